@@ -1,0 +1,41 @@
+# fivmin build and test
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(abspath $(VENV)/bin)
+JOBS ?= $(shell nproc)
+SAMPLE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1
+
+.PHONY: install tools run test sample signoff pending clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+install: $(VENV)/installed
+
+tools:
+	@for tool in ngspice sta yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool is not on the path"; exit 1; }; \
+	done
+	@echo "tools: ngspice sta yosys signoff found"
+
+run: install tools
+	$(BIN)/fivmin -j $(JOBS) run
+
+sample: install tools
+	$(BIN)/fivmin -j $(JOBS) liberty $(SAMPLE)
+
+signoff: install tools
+	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
+
+pending: install
+	$(BIN)/python -m fivmin.pending signoff/pending
+
+test: install tools
+	$(BIN)/python -m pytest -q
+	$(MAKE) sample signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+# fivmin package
+__version__ = "0.1.0"

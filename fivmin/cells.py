@@ -1,0 +1,116 @@
+# Cell table
+from dataclasses import dataclass, field
+from itertools import product
+
+RISE, FALL = "rise", "fall"
+
+
+@dataclass(frozen=True)
+class Event:
+    """One input change of a delay sequence; a measured one names its output edge."""
+    pin: str
+    level: int
+    measured: str | None = None
+    state: str = ""
+    moves: bool = False
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A delay arc: the related pin's edge moves one output, over every side state."""
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    sequence: tuple
+    initial: dict
+
+    @property
+    def name(self):
+        return f"{self.related}->{self.output}"
+
+    def edges(self):
+        return sorted({event.measured for event in self.sequence if event.measured})
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    clock: str
+    functions: dict
+    state_group: dict
+    capacitance_states: dict
+    arcs: tuple = field(default=())
+
+
+def _clock_sequence(first_edge, second_edge):
+    """Release reset, then store 1 and 0, each on a rising clock edge."""
+    return (
+        Event("RESET_B", 1),
+        Event("D", 1),
+        Event("CLK", 1, measured=first_edge, state="D=1", moves=True),
+        Event("CLK", 0),
+        Event("D", 0),
+        Event("CLK", 1, measured=second_edge, state="D=0", moves=True),
+    )
+
+
+def _reset_sequence(output_edge):
+    """RESET_B falling from a stored 1, once for each CLK and D side state."""
+    sequence = [Event("RESET_B", 1)]
+    clock = 0
+    for clock_state, data_state in product((0, 1), (0, 1)):
+        if clock:
+            sequence.append(Event("CLK", 0))
+        sequence += [Event("D", 1), Event("CLK", 1, moves=True)]
+        clock = 1
+        if clock_state == 0:
+            sequence.append(Event("CLK", 0))
+            clock = 0
+        sequence += [
+            Event("D", data_state),
+            Event("RESET_B", 0, measured=output_edge, state=f"CLK={clock_state} D={data_state}", moves=True),
+            Event("RESET_B", 1),
+        ]
+    return tuple(sequence)
+
+
+DFRBP_1 = Cell(
+    name="sg13g2_dfrbp_1",
+    ports=("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
+    inputs=("CLK", "D", "RESET_B"),
+    outputs=("Q", "Q_N"),
+    clock="CLK",
+    functions={"Q": "IQ", "Q_N": "IQN"},
+    state_group={"kind": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+    capacitance_states={"CLK": {"D": 0, "RESET_B": 1}, "D": {"CLK": 0, "RESET_B": 1}, "RESET_B": {"CLK": 0, "D": 0}},
+    arcs=(
+        Arc("CLK", "Q", "rising_edge", "non_unate", _clock_sequence(RISE, FALL), {"CLK": 0, "D": 0, "RESET_B": 0}),
+        Arc("CLK", "Q_N", "rising_edge", "non_unate", _clock_sequence(FALL, RISE), {"CLK": 0, "D": 0, "RESET_B": 0}),
+        Arc("RESET_B", "Q", "clear", "positive_unate", _reset_sequence(FALL), {"CLK": 0, "D": 0, "RESET_B": 0}),
+        Arc("RESET_B", "Q_N", "preset", "negative_unate", _reset_sequence(RISE), {"CLK": 0, "D": 0, "RESET_B": 0}),
+    ),
+)
+
+INV_1 = Cell(
+    name="sg13g2_inv_1",
+    ports=("Y", "A", "VDD", "VSS"),
+    inputs=("A",),
+    outputs=("Y",),
+    clock="",
+    functions={"Y": "!A"},
+    state_group={},
+    capacitance_states={"A": {}},
+)
+
+CELLS = {cell.name: cell for cell in (DFRBP_1, INV_1)}
+
+
+def get_cell(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}") from None

@@ -1,0 +1,185 @@
+# Table characterisation
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import deck, measure, waveform
+from .cells import FALL, RISE
+from .jobs import Job
+
+CALIBRATION_WINDOW = 2e-6
+CALIBRATION_STEP = 0.5e-9
+CALIBRATION_SPAN = 200.0
+DELAY_TABLES = {RISE: ("cell_rise", "rise_transition"), FALL: ("cell_fall", "fall_transition")}
+
+
+class CharacterisationError(Exception):
+    """A figure that a table needs could not be measured."""
+
+
+def calibration_job(kit, corner, window=CALIBRATION_WINDOW, max_step=CALIBRATION_STEP):
+    vdd = corner.vdd
+    ramp = deck.ramp_time(kit.slew_index[0], kit.header, RISE)
+    start, fall = window / 20, window / 2
+    pwl = f"0 0 {start:.9g} 0 {start + ramp:.9g} {vdd} {fall:.9g} {vdd} {fall + ramp:.9g} 0"
+    text = deck.render(
+        "calibrate", vdd=vdd, section=corner.section, temperature=corner.temperature, pwl=pwl,
+        load=f"{deck.CALIBRATION_LOAD:.6g}", step=f"{max_step / 10:.6g}", stop=f"{window:.6g}",
+        max_step=f"{max_step:.6g}",
+    )
+    return Job(f"calibrate {corner.name}", text, measure.calibration,
+               {"vdd": vdd, "limits": measure.thresholds(kit.header)})
+
+
+def _calibration_figures(result, corner):
+    figures = result.get("figures")
+    if result["status"] != "ok" or not figures or any(value is None for value in figures.values()):
+        raise CharacterisationError(f"calibration at {corner.name} failed: {result.get('message', figures)}")
+    delay = (figures["delay_rise"] + figures["delay_fall"]) / 2
+    transition = (figures["transition_rise"] + figures["transition_fall"]) / 2
+    return delay, transition
+
+
+def calibrate(pool, kit, corner):
+    """Inverter delay and transition at a corner, refined once on its own time scale."""
+    first = pool.run([calibration_job(kit, corner)], title=f"calibration {corner.name}")[0]
+    delay, transition = _calibration_figures(first, corner)
+    refined_job = calibration_job(kit, corner, window=CALIBRATION_SPAN * delay, max_step=transition * deck.STEP_FRACTION)
+    refined = pool.run([refined_job], title=f"calibration {corner.name}")[0]
+    return _calibration_figures(refined, corner)
+
+
+def timebase(pool, kit, corner):
+    nominal = deck.Corner(kit.header.nom_voltage, corner.temperature, corner.section)
+    _, nominal_transition = calibrate(pool, kit, nominal)
+    delay, transition = calibrate(pool, kit, corner)
+    return deck.Timebase(delay=delay, transition=transition, nominal_transition=nominal_transition)
+
+
+@dataclass
+class Grid:
+    slews: tuple
+    loads: tuple
+
+
+def corner_grid(kit, base):
+    return Grid(slews=tuple(value * base.slew_scale for value in kit.slew_index), loads=tuple(kit.load_index))
+
+
+def delay_job(kit, cell, arc, corner, base, slew, load, aux_slew):
+    plan = deck.schedule(arc.sequence, arc.initial, corner.vdd, kit.header, slew, load, base, aux_slew)
+    loads = [f"c{deck.node(arc.output)} {deck.node(arc.output)} 0 {load:.6g}"]
+    vectors = " ".join(f"v({deck.node(pin)})" for pin in sorted({arc.related, arc.output}))
+    text = deck.render(
+        "delay", cell=cell.name, arc=arc.name, vdd=corner.vdd, slew=f"{slew:.6g}", load=f"{load:.6g}",
+        section=corner.section, temperature=corner.temperature,
+        sources="\n".join(plan.sources[pin] for pin in cell.inputs),
+        ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
+        loads="\n".join(loads), step=f"{base.max_step / 10:.6g}", stop=f"{plan.stop:.9g}",
+        max_step=f"{base.max_step:.6g}", vectors=vectors,
+    )
+    return Job(f"{cell.name} {arc.name} {corner.name} slew {slew:.3g} load {load:.3g}", text,
+               measure.delay_events,
+               {"vdd": corner.vdd, "output": arc.output, "windows": plan.windows,
+                "limits": measure.thresholds(kit.header)})
+
+
+@dataclass
+class ArcTables:
+    """Delay and transition tables of one arc, with the state that set each entry."""
+    arc: object
+    tables: dict = field(default_factory=dict)
+    states: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+
+
+def worst_event(events, out_dir):
+    """The slowest passing edge of a direction, or None with the reason."""
+    chosen = [event for event in events if event["out_dir"] == out_dir]
+    if not chosen:
+        return None, f"no {out_dir} edge measured"
+    failed = [event for event in chosen if event["outcome"] != waveform.PASS or event["delay"] is None
+              or event["transition"] is None]
+    if failed:
+        event = failed[0]
+        return None, f"{event['state']}: {event['outcome']} ({event['detail']})"
+    return max(chosen, key=lambda event: event["delay"]), ""
+
+
+def delay_tables(pool, kit, cell, corner, base, grid):
+    """All delay and transition tables of a cell at a corner."""
+    aux_slew = grid.slews[0]
+    jobs, places = [], []
+    for arc in cell.arcs:
+        for row, slew in enumerate(grid.slews):
+            for column, load in enumerate(grid.loads):
+                jobs.append(delay_job(kit, cell, arc, corner, base, slew, load, aux_slew))
+                places.append((arc, row, column))
+    results = pool.run(jobs, title=f"{cell.name} delay tables {corner.name}")
+
+    shape = (len(grid.slews), len(grid.loads))
+    models = {arc.name: ArcTables(arc) for arc in cell.arcs}
+    for arc in cell.arcs:
+        for out_dir in arc.edges():
+            delay_name, transition_name = DELAY_TABLES[out_dir]
+            models[arc.name].tables[delay_name] = np.full(shape, np.nan)
+            models[arc.name].tables[transition_name] = np.full(shape, np.nan)
+            models[arc.name].states[delay_name] = np.full(shape, "", dtype=object)
+
+    for (arc, row, column), result, job in zip(places, results, jobs):
+        model = models[arc.name]
+        if result["status"] != "ok":
+            model.misses.append(f"{job.name}: ngspice error: {result.get('message')}")
+            continue
+        for out_dir in arc.edges():
+            event, reason = worst_event(result["figures"]["events"], out_dir)
+            delay_name, transition_name = DELAY_TABLES[out_dir]
+            if event is None:
+                model.misses.append(f"{job.name}: {reason}")
+                continue
+            model.tables[delay_name][row, column] = event["delay"]
+            model.tables[transition_name][row, column] = event["transition"]
+            model.states[delay_name][row, column] = event["state"]
+    return models
+
+
+def capacitance_job(kit, cell, pin, corner, base, slew):
+    vdd = corner.vdd
+    settle = base.settle(0.0)
+    ramp_rise = deck.ramp_time(slew, kit.header, RISE)
+    ramp_fall = deck.ramp_time(slew, kit.header, FALL)
+    start = settle
+    fall = start + ramp_rise + settle
+    stop = fall + ramp_fall + settle
+    sources = [f"v{deck.node(pin)} {deck.node(pin)} 0 pwl(0 0 {start:.9g} 0 {start + ramp_rise:.9g} {vdd} "
+               f"{fall:.9g} {vdd} {fall + ramp_fall:.9g} 0)"]
+    for other, level in cell.capacitance_states[pin].items():
+        sources.append(f"v{deck.node(other)} {deck.node(other)} 0 {level * vdd}")
+    text = deck.render(
+        "capacitance", cell=cell.name, pin=pin, vdd=vdd, section=corner.section,
+        temperature=corner.temperature, sources="\n".join(sources),
+        ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
+        step=f"{base.max_step / 10:.6g}", stop=f"{stop:.9g}", max_step=f"{base.max_step:.6g}",
+        node=deck.node(pin), source=f"v{deck.node(pin)}",
+    )
+    windows = {RISE: (start, fall), FALL: (fall, stop)}
+    return Job(f"{cell.name} capacitance {pin} {corner.name}", text, measure.pin_charge,
+               {"vdd": vdd, "node": deck.node(pin), "source": f"v{deck.node(pin)}", "windows": windows})
+
+
+def pin_capacitances(pool, kit, cell, corner, base, grid):
+    """Rise and fall capacitance of every input by charge over a full swing."""
+    slew = grid.slews[len(grid.slews) // 2]
+    jobs = [capacitance_job(kit, cell, pin, corner, base, slew) for pin in cell.inputs]
+    results = pool.run(jobs, title=f"{cell.name} pin capacitance {corner.name}")
+    capacitances, misses = {}, []
+    for pin, result in zip(cell.inputs, results):
+        if result["status"] != "ok":
+            misses.append(f"{cell.name} {pin} capacitance: ngspice error: {result.get('message')}")
+            continue
+        figures = result["figures"]
+        if figures["sign_rise"] <= 0 or figures["sign_fall"] >= 0:
+            misses.append(f"{cell.name} {pin} capacitance: charge flows the wrong way")
+            continue
+        capacitances[pin] = {direction: figures[f"charge_{direction}"] / corner.vdd for direction in (RISE, FALL)}
+    return capacitances, misses

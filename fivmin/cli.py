@@ -1,0 +1,131 @@
+# fivmin command
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, deck, kit as kitmod, liberty
+from .cells import get_cell
+from .jobs import Pool
+
+LIBERTY_CORNERS = (1.20, 0.50)
+DEFAULT_CELLS = ("sg13g2_dfrbp_1",)
+
+
+class UsageError(Exception):
+    """A command-line value is out of range or unknown."""
+
+
+def _supply(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"supply {text!r} is not a number") from None
+    if not 0.2 <= value <= 1.5:
+        raise argparse.ArgumentTypeError(f"supply {value} V is outside 0.2 to 1.5 V")
+    return value
+
+
+def _tables_json(models, capacitances, base, grid, misses):
+    return {
+        "timebase": {"delay": base.delay, "transition": base.transition,
+                     "nominal_transition": base.nominal_transition, "slew_scale": base.slew_scale,
+                     "max_step": base.max_step},
+        "grid": {"slews": list(grid.slews), "loads": list(grid.loads)},
+        "capacitance": capacitances,
+        "arcs": {name: {"tables": {table: values.tolist() for table, values in model.tables.items()},
+                        "states": {table: values.tolist() for table, values in model.states.items()},
+                        "misses": model.misses}
+                 for name, model in models.items()},
+        "misses": misses,
+    }
+
+
+def characterise_corner(pool, kit, cells, vdd, build):
+    """Measure every table of the cells at one supply and write its library."""
+    corner = deck.Corner(vdd, kit.header.nom_temperature)
+    print(f"corner {corner.name}", flush=True)
+    base = characterise.timebase(pool, kit, corner)
+    grid = characterise.corner_grid(kit, base)
+    print(f"  calibration delay {base.delay * 1e12:.1f} ps, transition {base.transition * 1e12:.1f} ps, "
+          f"slew scale {base.slew_scale:.2f}, max step {base.max_step * 1e12:.2f} ps", flush=True)
+
+    written, misses, record = [], [], {}
+    for cell in cells:
+        models = characterise.delay_tables(pool, kit, cell, corner, base, grid)
+        capacitances, capacitance_misses = characterise.pin_capacitances(pool, kit, cell, corner, base, grid)
+        misses += capacitance_misses
+        kept = []
+        for name, model in models.items():
+            if model.misses:
+                misses.append(f"{cell.name}/{corner.name}/{name}: left out, {len(model.misses)} points failed; "
+                              f"first: {model.misses[0]}")
+            else:
+                kept.append(model)
+        record[cell.name] = _tables_json(models, capacitances, base, grid, capacitance_misses)
+        if capacitance_misses:
+            misses.append(f"{cell.name}/{corner.name}: left out, a pin capacitance failed")
+            continue
+        written.append((cell, kept, capacitances))
+
+    path = build / "lib" / f"{liberty.library_name(corner)}.lib"
+    liberty.write_library(path, kit, corner, grid, written)
+    (build / "lib" / f"{liberty.library_name(corner)}.json").write_text(json.dumps(record, indent=1))
+    print(f"  wrote {path}", flush=True)
+    for miss in misses:
+        print(f"  miss: {miss}", flush=True)
+    return path, misses
+
+
+def command_liberty(args):
+    kit = kitmod.load_kit(args.kit)
+    cells = [get_cell(name) for name in args.cell]
+    build = Path(args.build)
+    pool = Pool(build, workers=args.jobs, kit=kit, keep_raw=args.keep_raw)
+    all_misses = []
+    for vdd in args.supply:
+        _, misses = characterise_corner(pool, kit, cells, vdd, build)
+        all_misses += misses
+    misses_path = build / "lib" / "misses.txt"
+    misses_path.write_text("".join(f"{miss}\n" for miss in all_misses))
+    print(f"{len(all_misses)} misses, listed in {misses_path}")
+    return 0
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="fivmin", description="Low-supply characterisation of SG13G2 sequential cells")
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    parser.add_argument("--kit", default=kitmod.KIT_NAME, help="process kit (only ihp-sg13g2)")
+    parser.add_argument("--keep-raw", action="store_true", help="keep raw files beside the results")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    liberty_command = commands.add_parser("liberty", help="characterise cells and write one Liberty file per supply")
+    liberty_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
+    liberty_command.add_argument("--cell", action="append", help="cell name (repeatable)")
+    liberty_command.set_defaults(handler=command_liberty)
+
+    run_command = commands.add_parser("run", help="every built stage with its defaults")
+    run_command.set_defaults(handler=command_liberty, supply=None, cell=None)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    args.supply = args.supply or list(LIBERTY_CORNERS)
+    args.cell = args.cell or list(DEFAULT_CELLS)
+    if args.jobs < 1:
+        print("fivmin: -j must be at least 1", file=sys.stderr)
+        return 2
+    try:
+        return args.handler(args)
+    except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError) as error:
+        print(f"fivmin: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

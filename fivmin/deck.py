@@ -1,0 +1,111 @@
+# Deck building
+import string
+from dataclasses import dataclass
+from importlib import resources
+
+from .cells import FALL, RISE
+
+SETTLE_DELAYS = 12.0
+SETTLE_PER_LOAD = 3.0
+CALIBRATION_LOAD = 10e-15
+STEP_FRACTION = 0.1
+
+
+def load_template(name):
+    text = resources.files("fivmin").joinpath("decks", f"{name}.sp").read_text()
+    return string.Template(text)
+
+
+def render(name, **fields):
+    """Fill a deck template; a field left unset is an error."""
+    return load_template(name).substitute(**{key: str(value) for key, value in fields.items()})
+
+
+def corner_name(vdd, temperature=25.0):
+    millivolts = round(vdd * 100)
+    return f"tt_{millivolts // 100}p{millivolts % 100:02d}V_{temperature:g}C"
+
+
+@dataclass(frozen=True)
+class Corner:
+    vdd: float
+    temperature: float = 25.0
+    section: str = "mos_tt"
+
+    @property
+    def name(self):
+        return corner_name(self.vdd, self.temperature)
+
+
+@dataclass(frozen=True)
+class Timebase:
+    """A corner's calibration figures and the scales drawn from them."""
+    delay: float
+    transition: float
+    nominal_transition: float
+
+    @property
+    def slew_scale(self):
+        return self.transition / self.nominal_transition
+
+    @property
+    def max_step(self):
+        return STEP_FRACTION * self.transition
+
+    def settle(self, load):
+        """Generous wait for an output to reach its rail through a load."""
+        return self.delay * (SETTLE_DELAYS + SETTLE_PER_LOAD * load / CALIBRATION_LOAD)
+
+
+def ramp_time(slew, header, direction):
+    """Full 0 to 100 % time of a straight ramp whose threshold time is the slew."""
+    span = (header.slew_upper_pct[direction] - header.slew_lower_pct[direction]) / 100.0
+    return slew * header.slew_derate / span
+
+
+def node(pin):
+    return pin.lower()
+
+
+@dataclass
+class Schedule:
+    """Piecewise-linear sources and the measured windows of a sequence."""
+    sources: dict
+    windows: list
+    stop: float
+
+
+def schedule(sequence, initial, vdd, header, slew, load, timebase, aux_slew):
+    """Place each event of a sequence and build its sources."""
+    levels = dict(initial)
+    points = {pin: [(0.0, level * vdd)] for pin, level in levels.items()}
+    windows = []
+    now = timebase.settle(load)
+
+    for event in sequence:
+        if levels[event.pin] == event.level:
+            continue
+        direction = RISE if event.level else FALL
+        edge_slew = slew if event.measured else aux_slew
+        ramp = ramp_time(edge_slew, header, direction)
+        points[event.pin].append((now, levels[event.pin] * vdd))
+        points[event.pin].append((now + ramp, event.level * vdd))
+        levels[event.pin] = event.level
+
+        if event.moves:
+            length = ramp + timebase.settle(load)
+        else:
+            length = ramp + timebase.settle(0.0)
+        if event.measured:
+            windows.append({
+                "pin": event.pin, "in_dir": direction, "out_dir": event.measured,
+                "start": now, "stop": now + length, "state": event.state,
+            })
+        now += length
+
+    sources = {}
+    for pin, pairs in points.items():
+        text = " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs)
+        sources[pin] = f"v{node(pin)} {node(pin)} 0 pwl({text})"
+    # End a little after the last window so that rounding never cuts it
+    return Schedule(sources=sources, windows=windows, stop=now + 0.1 * timebase.settle(0.0))

@@ -1,0 +1,74 @@
+# Deck measurements
+import numpy as np
+
+from . import rawfile, waveform
+
+
+def thresholds(header):
+    """Header thresholds in the plain form that a job carries."""
+    return {
+        "input": dict(header.input_pct),
+        "output": dict(header.output_pct),
+        "lower": dict(header.slew_lower_pct),
+        "upper": dict(header.slew_upper_pct),
+        "derate": header.slew_derate,
+    }
+
+
+def _transition(time, value, vdd, direction, start, stop, limits):
+    # Liberty's table value times the derate is the threshold-to-threshold time
+    measured = waveform.transition(time, value, vdd, direction, start, stop,
+                                   lower_pct=limits["lower"][direction],
+                                   upper_pct=limits["upper"][direction])
+    return None if measured is None else measured / limits["derate"]
+
+
+def calibration(raw, vdd, limits):
+    """Delay and transition of the second inverter of the chain."""
+    vectors = rawfile.read_vectors(raw, ["time", "v(b)", "v(y)"])
+    time, driver, output = vectors["time"], vectors["v(b)"], vectors["v(y)"]
+    figures = {}
+    for out_dir, in_dir in ((waveform.RISE, waveform.FALL), (waveform.FALL, waveform.RISE)):
+        figures[f"delay_{out_dir}"] = waveform.delay(
+            time, driver, output, vdd, in_dir, out_dir,
+            in_pct=limits["input"][in_dir], out_pct=limits["output"][out_dir])
+        figures[f"transition_{out_dir}"] = _transition(time, output, vdd, out_dir, None, None, limits)
+    return figures
+
+
+def delay_events(raw, vdd, output, windows, limits):
+    """Outcome, delay and transition of every measured edge of a delay deck."""
+    names = sorted({f"v({window['pin'].lower()})" for window in windows} | {f"v({output.lower()})"})
+    vectors = rawfile.read_vectors(raw, ["time"] + names)
+    time = vectors["time"]
+    vout = vectors[f"v({output.lower()})"]
+    events = []
+    for window in windows:
+        vin = vectors[f"v({window['pin'].lower()})"]
+        in_dir, out_dir = window["in_dir"], window["out_dir"]
+        result = waveform.classify_edge(time, vin, vout, vdd, in_dir, out_dir, window["start"], window["stop"])
+        delay = waveform.delay(time, vin, vout, vdd, in_dir, out_dir, window["start"], window["stop"],
+                               in_pct=limits["input"][in_dir], out_pct=limits["output"][out_dir])
+        transition = _transition(time, vout, vdd, out_dir, window["start"], window["stop"], limits)
+        events.append({
+            "state": window["state"], "in_dir": in_dir, "out_dir": out_dir,
+            "outcome": result.outcome, "detail": result.detail,
+            "delay": delay, "transition": transition,
+        })
+    return {"events": events}
+
+
+def pin_charge(raw, vdd, node, source, windows):
+    """Charge drawn from a pin's source over each full swing."""
+    vectors = rawfile.read_vectors(raw, ["time", f"v({node})", f"i({source})"])
+    time, current = vectors["time"], vectors[f"i({source})"]
+    figures = {}
+    for direction, (start, stop) in windows.items():
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise waveform.MeasureError(f"capacitance window {start}..{stop} holds too few points")
+        # A source delivering charge into the pin shows a negative branch current
+        charge = -np.trapezoid(current[inside], time[inside])
+        figures[f"charge_{direction}"] = float(abs(charge))
+        figures[f"sign_{direction}"] = float(np.sign(charge))
+    return figures

@@ -1,0 +1,37 @@
+# Table selection tests
+import pytest
+
+from fivmin import characterise, waveform
+
+
+def event(state, out_dir, delay, transition=1e-11, outcome=waveform.PASS):
+    return {"state": state, "out_dir": out_dir, "outcome": outcome, "detail": "", "delay": delay,
+            "transition": transition}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_event_is_slowest_in_either_order(order):
+    events = [event("CLK=0", "fall", 2.0e-10, 3e-11), event("CLK=1", "fall", 2.5e-10, 4e-11)]
+    chosen, reason = characterise.worst_event([events[index] for index in order], "fall")
+    assert reason == ""
+    assert chosen["state"] == "CLK=1" and chosen["transition"] == 4e-11
+
+
+def test_worst_event_ignores_other_direction():
+    events = [event("D=1", "rise", 9e-10), event("D=0", "fall", 1e-10)]
+    chosen, _ = characterise.worst_event(events, "fall")
+    assert chosen["delay"] == 1e-10
+
+
+@pytest.mark.parametrize("outcome", [waveform.LATE, waveform.WRONG, waveform.NO_EDGE])
+def test_worst_event_refuses_a_failed_edge(outcome):
+    events = [event("CLK=0", "fall", 2e-10), event("CLK=1", "fall", 1e-10, outcome=outcome)]
+    chosen, reason = characterise.worst_event(events, "fall")
+    assert chosen is None and outcome in reason
+
+
+def test_worst_event_refuses_a_missing_figure():
+    chosen, reason = characterise.worst_event([event("CLK=0", "rise", None)], "rise")
+    assert chosen is None and reason
+    chosen, reason = characterise.worst_event([], "rise")
+    assert chosen is None and "no rise edge" in reason

@@ -1,0 +1,66 @@
+# fivmin
+
+fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
+
+This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V. What is not built yet is listed, a row each, in `signoff/pending`.
+
+## Set up and run
+
+On a fresh machine, from a clone of this repository:
+
+```
+make test      # installs the Python packages, runs the tests, builds the sample and signs it off
+make run       # characterises the default cells and corners into build/lib/
+```
+
+`make` creates a virtual environment in `build/venv`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, in batch mode, one thread a run |
+| OpenSTA (`sta`) | reads every Liberty file in sign-off |
+| Yosys | reads every Liberty file in sign-off |
+| `signoff` | the project's sign-off command (`signoff run signoff/fivmin.toml`) |
+| Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, pytest |
+
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`. fivmin sets `PDK=ihp-sg13g2` for every ngspice process, whatever the shell's `PDK` says, and copies the kit's `.spiceinit` beside every deck.
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which must be empty before a release.
+
+## Command
+
+```
+fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--cell NAME ...]
+fivmin run
+```
+
+| Option | Meaning | Default |
+|---|---|---|
+| `-j N` | ngspice runs at a time, one run folder each | number of cores |
+| `--build DIR` | folder for runs, results and libraries | `build` |
+| `--keep-raw` | keep each raw file beside its result | off |
+| `--supply V` | corner supply in volts, 0.2 to 1.5 | 1.20 and 0.50 |
+| `--cell NAME` | cell to characterise | `sg13g2_dfrbp_1` |
+
+Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files and the measurement code, so an interrupted run resumes where it stopped.
+
+## Outputs
+
+| File | Content |
+|---|---|
+| `build/lib/fivmin_sg13g2_tt_<V>_25C.lib` | the Liberty file of one corner |
+| `build/lib/fivmin_sg13g2_tt_<V>_25C.json` | the measured tables, the side state behind each entry, calibration figures and misses |
+| `build/lib/misses.txt` | every table point, arc or pin that failed, with its reason |
+| `lib/` | committed samples of both libraries, compared with the rebuilt ones in sign-off |
+
+An arc with any failed point is left out of the library and named in `misses.txt`. A failed ngspice run is never given a value.
+
+## Method
+
+Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a tenth of that transition.
+
+Each table point is one deck. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D, and the table holds the slowest. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply.
+
+Design notes and measured figures are in `doc/`.

@@ -10,6 +10,9 @@ from .jobs import Job
 CALIBRATION_WINDOW = 2e-6
 CALIBRATION_STEP = 0.5e-9
 CALIBRATION_SPAN = 200.0
+# Transitions bend sharply below 23.4 fF, where the kit's load index has no point
+# after 1 fF, so three loads are added there (chosen by the grid survey)
+ADDED_LOADS = (3e-15, 6e-15, 12e-15)
 DELAY_TABLES = {RISE: ("cell_rise", "rise_transition"), FALL: ("cell_fall", "fall_transition")}
 
 
@@ -63,7 +66,8 @@ class Grid:
 
 
 def corner_grid(kit, base):
-    return Grid(slews=tuple(value * base.slew_scale for value in kit.slew_index), loads=tuple(kit.load_index))
+    loads = tuple(sorted(set(kit.load_index) | set(ADDED_LOADS)))
+    return Grid(slews=tuple(value * base.slew_scale for value in kit.slew_index), loads=loads)
 
 
 def delay_job(kit, cell, arc, corner, base, slew, load, aux_slew):
@@ -94,7 +98,11 @@ class ArcTables:
 
 
 def worst_event(events, out_dir):
-    """The slowest passing edge of a direction, or None with the reason."""
+    """Greatest delay and greatest transition over the side states of one output edge.
+
+    The two are taken separately, because the state with the slowest delay can
+    change across the table and its transition would then jump between entries.
+    """
     chosen = [event for event in events if event["out_dir"] == out_dir]
     if not chosen:
         return None, f"no {out_dir} edge measured"
@@ -103,7 +111,10 @@ def worst_event(events, out_dir):
     if failed:
         event = failed[0]
         return None, f"{event['state']}: {event['outcome']} ({event['detail']})"
-    return max(chosen, key=lambda event: event["delay"]), ""
+    slowest = max(chosen, key=lambda event: event["delay"])
+    widest = max(chosen, key=lambda event: event["transition"])
+    return {"delay": slowest["delay"], "transition": widest["transition"],
+            "state": slowest["state"], "transition_state": widest["state"]}, ""
 
 
 def delay_tables(pool, kit, cell, corner, base, grid):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, deck, kit as kitmod, liberty
+from . import characterise, deck, kit as kitmod, liberty, survey
 from .cells import get_cell
 from .jobs import Pool
 
@@ -95,6 +95,25 @@ def command_liberty(args):
     return 0
 
 
+def command_survey(args):
+    kit = kitmod.load_kit(args.kit)
+    limits = survey.read_limits()
+    build = Path(args.build)
+    pool = Pool(build, workers=args.jobs, kit=kit, keep_raw=args.keep_raw)
+    for name in args.cell:
+        cell = get_cell(name)
+        for vdd in args.supply:
+            rows = survey.survey_corner(pool, kit, cell, vdd, build, limits)
+            corner = rows[0]["corner"]
+            table_path = survey.write_rows(build / "survey" / f"{cell.name}_{corner}.csv", rows)
+            plot_path = survey.plot_rows(build / "survey" / f"{cell.name}_{corner}.png", rows)
+            print(f"{cell.name} {corner}: {len(rows)} comparisons in {table_path}, map in {plot_path}")
+            for row in survey.worst_rows(rows):
+                print(f"  {row['arc']:14s} {row['table']:16s} worst {row['error_pct']:+6.2f} % "
+                      f"({row['of_bound']:.2f} of the bound) at slew {row['slew_ns']:.4g} ns, load {row['load_pf']:.4g} pF")
+    return 0
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="fivmin", description="Low-supply characterisation of SG13G2 sequential cells")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -107,6 +126,11 @@ def build_parser():
     liberty_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
     liberty_command.add_argument("--cell", action="append", help="cell name (repeatable)")
     liberty_command.set_defaults(handler=command_liberty)
+
+    survey_command = commands.add_parser("survey", help="compare each grid cell's centre with a direct run")
+    survey_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
+    survey_command.add_argument("--cell", action="append", help="cell name (repeatable)")
+    survey_command.set_defaults(handler=command_survey)
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_liberty, supply=None, cell=None)
@@ -122,7 +146,8 @@ def main(argv=None):
         return 2
     try:
         return args.handler(args)
-    except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError) as error:
+    except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError,
+            survey.SurveyError) as error:
         print(f"fivmin: {error}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,7 @@ from .cells import FALL, RISE
 SETTLE_DELAYS = 12.0
 SETTLE_PER_LOAD = 3.0
 CALIBRATION_LOAD = 10e-15
-STEP_FRACTION = 0.1
+STEP_FRACTION = 0.05
 
 
 def load_template(name):

@@ -33,8 +33,8 @@ def ngspice_command():
     return path
 
 
-def run_deck(deck_text, folder, kit=None, name="deck"):
-    """Run one deck in its own folder and return the path of its raw file."""
+def simulate(deck_text, folder, kit=None, name="deck"):
+    """Run one deck in its own folder; return its raw file and the CPU seconds it took."""
     kit = kit or kitmod.load_kit()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,11 +49,15 @@ def run_deck(deck_text, folder, kit=None, name="deck"):
     deck_path.write_text(deck_text)
 
     with open(log_path, "w") as log:
-        status = subprocess.run(
+        process = subprocess.Popen(
             [ngspice_command(), "-b", deck_path.name],
             cwd=folder, env=kit.environment(), stdout=log, stderr=subprocess.STDOUT,
             stdin=subprocess.DEVNULL,
-        ).returncode
+        )
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(wait_status)
+    status = process.returncode
+    cpu_seconds = usage.ru_utime + usage.ru_stime
 
     log_text = log_path.read_text(errors="replace")
     tail = "\n".join(log_text.splitlines()[-LOG_TAIL_LINES:])
@@ -65,7 +69,12 @@ def run_deck(deck_text, folder, kit=None, name="deck"):
             failed = True
     if failed:
         raise SimulationError(f"ngspice failed on {deck_path} (exit {status})", tail)
-    return raw_path
+    return raw_path, cpu_seconds
+
+
+def run_deck(deck_text, folder, kit=None, name="deck"):
+    """Run one deck in its own folder and return the path of its raw file."""
+    return simulate(deck_text, folder, kit, name)[0]
 
 
 def _file_digest(paths):
@@ -143,9 +152,9 @@ class Pool:
         folder = folders.get()
         try:
             try:
-                raw = run_deck(job.deck, folder, self.kit, name="deck")
+                raw, cpu_seconds = simulate(job.deck, folder, self.kit, name="deck")
                 figures = job.measure(raw, **job.args)
-                result = {"status": "ok", "figures": figures}
+                result = {"status": "ok", "figures": figures, "cpu_s": cpu_seconds}
             except SimulationError as error:
                 result = {"status": "error", "figures": None, "message": str(error), "log_tail": error.log_tail}
             finally:
@@ -177,7 +186,7 @@ class Pool:
             folder.mkdir(parents=True, exist_ok=True)
             folders.put(folder)
 
-        finished = 0
+        finished, cpu_seconds = 0, 0.0
         step = max(1, len(todo) // 20)
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
             futures = {executor.submit(self._run_one, jobs[index], keys[index], folders): index for index in todo}
@@ -185,10 +194,11 @@ class Pool:
                 index = futures[future]
                 done[index] = future.result()
                 finished += 1
+                cpu_seconds += done[index].get("cpu_s", 0.0)
                 if done[index]["status"] != "ok":
                     self._print(f"  error in {jobs[index].name}: {done[index]['message']}")
                 if finished % step == 0 or finished == len(todo):
-                    self._print(f"  {title}: {finished}/{len(todo)} run")
+                    self._print(f"  {title}: {finished}/{len(todo)} run, {cpu_seconds:.0f} ngspice CPU s")
         return [done[index] for index in range(len(jobs))]
 
     def _print(self, text):

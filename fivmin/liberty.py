@@ -7,7 +7,6 @@ from liberty.types import Attribute, EscapedString, Group
 
 from . import __version__
 
-DELAY_TEMPLATE = "delay_template_7x7"
 GENERATOR = "fivmin liberty (fivmin/liberty.py)"
 
 
@@ -41,6 +40,10 @@ def _table(name, template, index_1, index_2, values):
     group["index_2"] = [EscapedString(_numbers(index_2))]
     group["values"] = [EscapedString(_numbers(row)) for row in values]
     return group
+
+
+def delay_template(grid):
+    return f"delay_template_{len(grid.slews)}x{len(grid.loads)}"
 
 
 def _header(kit, corner, grid, time_scale, cap_scale):
@@ -77,7 +80,7 @@ def _header(kit, corner, grid, time_scale, cap_scale):
     conditions = Group("operating_conditions", [corner.name], [
         Attribute("process", 1), Attribute("temperature", corner.temperature), Attribute("voltage", corner.vdd),
     ])
-    template = Group("lu_table_template", [DELAY_TEMPLATE], [
+    template = Group("lu_table_template", [delay_template(grid)], [
         Attribute("variable_1", "input_net_transition"),
         Attribute("variable_2", "total_output_net_capacitance"),
     ])
@@ -130,7 +133,7 @@ def cell_group(kit, cell, arcs, capacitances, grid, time_scale, cap_scale):
             ])
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if name in tables.tables:
-                    timing.groups.append(_table(f"{name}", DELAY_TEMPLATE, slews, loads,
+                    timing.groups.append(_table(name, delay_template(grid), slews, loads,
                                                 tables.tables[name] / time_scale))
             pin.groups.append(timing)
         group.groups.append(pin)

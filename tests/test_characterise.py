@@ -17,6 +17,14 @@ def test_worst_event_is_slowest_in_either_order(order):
     assert chosen["state"] == "CLK=1" and chosen["transition"] == 4e-11
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_delay_and_transition_are_taken_separately(order):
+    events = [event("CLK=0", "rise", 3.0e-10, 5e-11), event("CLK=1", "rise", 2.0e-10, 9e-11)]
+    chosen, _ = characterise.worst_event([events[index] for index in order], "rise")
+    assert chosen["delay"] == 3.0e-10 and chosen["state"] == "CLK=0"
+    assert chosen["transition"] == 9e-11 and chosen["transition_state"] == "CLK=1"
+
+
 def test_worst_event_ignores_other_direction():
     events = [event("D=1", "rise", 9e-10), event("D=0", "fall", 1e-10)]
     chosen, _ = characterise.worst_event(events, "fall")

@@ -26,7 +26,8 @@ def test_ramp_is_slew_over_threshold_span(header):
 def test_timebase_scales():
     base = deck.Timebase(delay=2e-9, transition=1.5e-9, nominal_transition=0.05e-9)
     assert base.slew_scale == pytest.approx(30.0)
-    assert base.max_step == pytest.approx(0.15e-9)
+    # A twentieth of the calibration transition
+    assert base.max_step == pytest.approx(0.075e-9)
     assert base.settle(20e-15) > base.settle(10e-15) > base.settle(0.0)
 
 

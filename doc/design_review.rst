@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was accepted and the plan carries its fix. Rows R1 to R12 come from the first review. Rows S1 to S3 come from a second reading of the plan and were found by reasoning, with nothing simulated. A finding whose part is not built yet stands on ``signoff/pending`` under the key given, and its rule goes in with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - A trial on the failing side of a bracket, or a 0.40 V sample whose Q stops at 68 % of the supply, has no output edge. Treating that as a tool error drops the commonest low-supply failure from the failure ratio.
+     - high
+     - Every trial and sample is classified as pass, late, wrong or no edge. Only an ngspice failure is an error, and errored samples widen the failure ratio to the range k/n to (k+u)/n.
+     - ``tests/test_waveform.py`` (each outcome, Q stuck at 68 %), ``tests/test_comparisons.py`` (0.40 V deck with Q held off the rail by a resistor). The failure-ratio range stands as ``usecase:2:failure-ratio``.
+   * - R2
+     - The Monte Carlo window followed the inverter time scale while failure was judged at a 100 ns period, so a sample settling after the window but before the period was misjudged.
+     - high
+     - The window follows each capture by at least the largest period, and the period is part of the result key.
+     - Not built: ``usecase:1:montecarlo``.
+   * - R3
+     - With no failure in 100 samples at 0.45 V, a zero failure ratio gave a yield of 1 for any N, and the probit of 0 was infinite.
+     - high
+     - VDDmin uses the 95 % Clopper-Pearson upper limit. A target that n samples cannot resolve is reported as not resolved. The probit is interpolated only between supplies with 0 < k < n.
+     - Not built: ``usecase:2:failure-ratio``.
+   * - R4
+     - CI at the plan's per-run times needed 38 to 118 minutes on 2 cores.
+     - high
+     - Run counts come from the cell table and are printed before each group of runs. The CI sample is ``sg13g2_dfrbp_1`` at 1.20 V and 0.50 V, sized from measured times.
+     - ``doc/performance.md`` (measured ``.ci/run`` with 2 workers).
+   * - R5
+     - A maximum step of a tenth of clock-to-Q read the 0.50 V smallest-load transition 24 % to 66 % high.
+     - high
+     - The maximum step is a tenth of the calibration inverter's transition at the corner.
+     - ``tests/test_comparisons.py`` (halving the step at 0.50 V moves the smallest-load transition and delay by less than 1 %).
+   * - R6
+     - A stop width of 0.5 % of the time scale stopped constraint searches at 15 ps (0.50 V) and 97 ps (0.40 V), coarser than the constraints themselves.
+     - high
+     - The stop width is 0.5 ps at every corner, the step limit is derived from the first bracket, and reaching it is an error.
+     - Not built: ``usecase:3:constraints``.
+   * - R7
+     - A clock-gate hold trial passed a GCLK pulse cut short, and several constraints have no output edge when they pass.
+     - high
+     - Each constraint table names its pass rule (capture, no change, pulse).
+     - Not built: ``usecase:3:constraints``.
+   * - R8
+     - The 0.50 V corner had no ``unlike_kit``, so the reference check looked for a kit table that does not exist.
+     - medium
+     - Every corner that the kit does not ship sets ``unlike_kit`` with its reason.
+     - ``signoff/fivmin.toml``, checked by ``signoff validate`` and by the CI ``signoff run``.
+   * - R9
+     - The counter was launched on the 0x7F to 0x80 edge, where only bit 0 switches, so no carry edge reached d7.
+     - medium
+     - The path is launched on the 0x7E to 0x7F edge and d7 rising is measured.
+     - Not built: ``usecase:3:counter``.
+   * - R10
+     - Twenty Monte Carlo samples against a 20-sample bench could not separate a correct spread from a factor-2 fault.
+     - medium
+     - 100 samples each side and a stated factor of 1.4.
+     - Not built: ``usecase:1:montecarlo``.
+   * - R11
+     - The full library was estimated at 7 CPU hours, while the kit's arc count gives about 11.
+     - medium
+     - The budget uses counted runs, and measured times replace estimates as parts are built.
+     - ``doc/performance.md``.
+   * - R12
+     - An interrupted run could leave a torn result whose key was intact, and the key covered only the deck text.
+     - medium
+     - Each result is written to a temporary file and renamed. The key covers the deck text, the kit's model, netlist and start-up files, the measurement code and the measurement's arguments. An unreadable result is run again.
+     - ``tests/test_jobs.py`` (a torn result is run again, the key follows deck and arguments).
+   * - S1
+     - With ``--period 50`` a nominal flop at 0.40 V settles in 50 to 100 ns, so slower samples have no edge in a 50 ns window and mean and sigma come from the fast samples only. At 0.25 V a 100 ns window reports no edge for a flop that captures in 1.6 us.
+     - high
+     - The window is the larger of the longest period and a multiple of the calibration delay that covers slow samples, and a sample with no edge is rerun in a longer window before it is classified. Delay statistics never depend on the period.
+     - Not built: ``review2:1:montecarlo-window``.
+   * - S2
+     - Steps of 50 mV between 0.50 and 0.40 V are about a factor 2.6 in delay, so few supplies have 0 < k < n, VDDmin snaps to a swept supply, and an estimate that ignores mismatch still lands within one step.
+     - high
+     - Supplies about 10 mV apart are added across the failure transition of each period until several have 0 < k < n, and the alpha-power bound is stated in millivolts below the shift that mismatch causes.
+     - Not built: ``review2:2:supply-steps``.
+   * - S3
+     - The clock-gate pulse rule passes a GCLK pulse that starts late, because the pulse width is set by the deck's clock high time. The library then allows a GATE arrival whose CLK to GCLK delay has doubled.
+     - high
+     - Where GCLK must pulse, the CLK to GCLK rising delay must also be at most 10 % above its long-skew value.
+     - Not built: ``review2:3:clock-gate-pulse``.

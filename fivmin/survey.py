@@ -1,0 +1,144 @@
+# Grid survey
+import csv
+import json
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, deck, liberty
+
+LIMITS_FILE = Path("signoff/fivmin.limits.toml")
+
+
+class SurveyError(Exception):
+    """The tables or limits that a survey needs are missing or unusable."""
+
+
+def read_limits(path=LIMITS_FILE):
+    """The specification's bound on a delay or transition, from the locked limits."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())["limits"]
+        return float(limits["arc_error_pct"]), float(limits["arc_error_ps"]) * 1e-12
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SurveyError(f"{path}: cannot read arc_error_pct and arc_error_ps: {error}") from None
+
+
+def _interval(index, value, axis):
+    if not index[0] <= value <= index[-1]:
+        raise SurveyError(f"{axis} {value:.6g} lies outside the table ({index[0]:.6g} to {index[-1]:.6g})")
+    position = int(np.searchsorted(index, value, side="right")) - 1
+    return min(position, len(index) - 2)
+
+
+def bilinear(slews, loads, table, slew, load):
+    """Liberty's interpolation between the four entries around a point; never extrapolates."""
+    slews, loads, table = np.asarray(slews, float), np.asarray(loads, float), np.asarray(table, float)
+    if table.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
+        raise SurveyError(f"table of shape {table.shape} does not fit a {len(slews)} x {len(loads)} index")
+    if np.isnan(table).any():
+        raise SurveyError("table holds unmeasured entries")
+    row, column = _interval(slews, slew, "slew"), _interval(loads, load, "load")
+    x = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    y = (load - loads[column]) / (loads[column + 1] - loads[column])
+    corners = table[row:row + 2, column:column + 2]
+    return float((1 - x) * (1 - y) * corners[0, 0] + (1 - x) * y * corners[0, 1]
+                 + x * (1 - y) * corners[1, 0] + x * y * corners[1, 1])
+
+
+def midpoints(grid):
+    """The centre of every cell of the grid."""
+    return [(row, column, (grid.slews[row] + grid.slews[row + 1]) / 2, (grid.loads[column] + grid.loads[column + 1]) / 2)
+            for row in range(len(grid.slews) - 1) for column in range(len(grid.loads) - 1)]
+
+
+def survey_corner(pool, kit, cell, vdd, build, limits):
+    """Simulate the centre of every grid cell and compare it with the interpolated table."""
+    corner = deck.Corner(vdd, kit.header.nom_temperature)
+    record_path = build / "lib" / f"{liberty.library_name(corner)}.json"
+    try:
+        record = json.loads(record_path.read_text())[cell.name]
+    except (OSError, KeyError, ValueError) as error:
+        raise SurveyError(f"{record_path}: no tables of {cell.name} ({error}); run fivmin liberty first") from None
+
+    base = characterise.timebase(pool, kit, corner)
+    grid = characterise.Grid(slews=tuple(record["grid"]["slews"]), loads=tuple(record["grid"]["loads"]))
+    points = midpoints(grid)
+    jobs, places = [], []
+    for arc in cell.arcs:
+        for row, column, slew, load in points:
+            jobs.append(characterise.delay_job(kit, cell, arc, corner, base, slew, load, grid.slews[0]))
+            places.append((arc, row, column, slew, load))
+    results = pool.run(jobs, title=f"{cell.name} grid survey {corner.name}")
+
+    percent, floor = limits
+    rows = []
+    for (arc, row, column, slew, load), result, job in zip(places, results, jobs):
+        if result["status"] != "ok":
+            raise SurveyError(f"{job.name}: ngspice error: {result.get('message')}")
+        tables = record["arcs"][arc.name]["tables"]
+        for out_dir in arc.edges():
+            event, reason = characterise.worst_event(result["figures"]["events"], out_dir)
+            if event is None:
+                raise SurveyError(f"{job.name}: {reason}")
+            for name, figure in zip(characterise.DELAY_TABLES[out_dir], ("delay", "transition")):
+                predicted = bilinear(grid.slews, grid.loads, tables[name], slew, load)
+                simulated = event[figure]
+                bound = max(percent / 100 * abs(simulated), floor)
+                rows.append({
+                    "corner": corner.name, "arc": arc.name, "table": name, "row": row, "column": column,
+                    "slew_ns": slew * 1e9, "load_pf": load * 1e12, "table_ns": predicted * 1e9,
+                    "ngspice_ns": simulated * 1e9, "error_pct": 100 * (predicted - simulated) / simulated,
+                    "of_bound": abs(predicted - simulated) / bound,
+                })
+    return rows
+
+
+def worst_rows(rows):
+    """The row of largest error against its bound for each arc and table."""
+    worst = {}
+    for row in rows:
+        key = (row["corner"], row["arc"], row["table"])
+        if key not in worst or row["of_bound"] > worst[key]["of_bound"]:
+            worst[key] = row
+    return [worst[key] for key in sorted(worst)]
+
+
+def write_rows(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+def plot_rows(path, rows):
+    """Heat map of error over bound at each grid cell, one panel per arc and table."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    panels = sorted({(row["arc"], row["table"]) for row in rows})
+    shape = (max(row["row"] for row in rows) + 1, max(row["column"] for row in rows) + 1)
+    columns = 4
+    figure, axes = plt.subplots((len(panels) + columns - 1) // columns, columns,
+                                figsize=(4 * columns, 3.4 * ((len(panels) + columns - 1) // columns)), squeeze=False,
+                                layout="constrained")
+    for axis, (arc, table) in zip(axes.flat, panels):
+        image = np.full(shape, np.nan)
+        for row in rows:
+            if (row["arc"], row["table"]) == (arc, table):
+                image[row["row"], row["column"]] = row["of_bound"]
+        shown = axis.imshow(image, vmin=0, vmax=1.2, cmap="viridis", origin="lower", aspect="auto")
+        axis.set_title(f"{arc} {table}", fontsize=9)
+        axis.set_xlabel("load interval")
+        axis.set_ylabel("slew interval")
+    for axis in axes.flat[len(panels):]:
+        axis.axis("off")
+    figure.colorbar(shown, ax=axes, shrink=0.8, label="error / bound")
+    figure.suptitle(f"{rows[0]['corner']}: table against ngspice at the centre of each grid cell")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path

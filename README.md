@@ -33,8 +33,11 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 ```
 fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--cell NAME ...]
+fivmin [-j N] survey [--supply V ...] [--cell NAME ...]
 fivmin run
 ```
+
+`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the tables that `liberty` wrote and compares each with the interpolated table, to show where the grid needs more points. `run` is `liberty` with the defaults.
 
 | Option | Meaning | Default |
 |---|---|---|
@@ -53,14 +56,15 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/lib/fivmin_sg13g2_tt_<V>_25C.lib` | the Liberty file of one corner |
 | `build/lib/fivmin_sg13g2_tt_<V>_25C.json` | the measured tables, the side state behind each entry, calibration figures and misses |
 | `build/lib/misses.txt` | every table point, arc or pin that failed, with its reason |
+| `build/survey/CELL_CORNER.csv`, `.png` | grid survey: table against ngspice at each grid cell's centre, as a table and a heat map |
 | `lib/` | committed samples of both libraries, compared with the rebuilt ones in sign-off |
 
 An arc with any failed point is left out of the library and named in `misses.txt`. A failed ngspice run is never given a value.
 
 ## Method
 
-Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a tenth of that transition.
+Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's, with 3, 6 and 12 fF added because the output transitions bend sharply below 23.4 fF. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a twentieth of that transition.
 
-Each table point is one deck. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D, and the table holds the slowest. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply.
+Each table point is one deck. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D. Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply.
 
 Design notes and measured figures are in `doc/`.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was accepted and the plan carries its fix. Rows R1 to R12 come from the first review. Rows S1 to S3 come from a second reading of the plan and were found by reasoning, with nothing simulated. A finding whose part is not built yet stands on ``signoff/pending`` under the key given, and its rule goes in with that part.
+The plan went through a design review before design work, with only the requirements and the plan as input. Each finding below was accepted and the plan carries its fix. Rows R1 to R12 come from the first review. Rows S1 to S3 come from a second reading of the plan and were found by reasoning, with nothing simulated. A finding whose part is not built yet stands on ``signoff/pending`` under the key given, and its rule goes in with that part.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R5
      - A maximum step of a tenth of clock-to-Q read the 0.50 V smallest-load transition 24 % to 66 % high.
      - high
-     - The maximum step is a tenth of the calibration inverter's transition at the corner.
+     - The maximum step follows the calibration inverter's transition at the corner. The plan's tenth still moved the 1 fF rise transition at 0.50 V by 1.06 % when halved, so the step is a twentieth.
      - ``tests/test_comparisons.py`` (halving the step at 0.50 V moves the smallest-load transition and delay by less than 1 %).
    * - R6
      - A stop width of 0.5 % of the time scale stopped constraint searches at 15 ps (0.50 V) and 97 ps (0.40 V), coarser than the constraints themselves.

@@ -70,20 +70,24 @@ def ac_capacitance(kit, folder, cell, pin, corner, bias=None):
     return float(-current[0].imag / (2 * math.pi * AC_FREQUENCY * AC_AMPLITUDE))
 
 
+def charge_over_swing(tmp_path):
+    """Rise and fall capacitance of every input as fivmin measures them."""
+    kit = load_kit()
+    corner = deck.Corner(CAPACITANCE_VDD)
+    pool = jobs.Pool(tmp_path / "build", workers=2, kit=kit, stream=sys.stdout)
+    base = characterise.timebase(pool, kit, corner)
+    grid = characterise.corner_grid(kit, base)
+    charges, misses = characterise.pin_capacitances(pool, kit, DFRBP_1, corner, base, grid)
+    assert not misses, misses
+    return kit, corner, charges
+
+
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, reason="listed miss: at VDD/2 the first stage behind the pin switches and the "
                    "Miller effect makes the small-signal figure about 5 times the charge over a swing")
 def test_pin_capacitance_against_small_signal(tmp_path):
     began = time.monotonic()
-    kit = load_kit()
-    corner = deck.Corner(CAPACITANCE_VDD)
-    pool = jobs.Pool(tmp_path / "build", workers=2, kit=kit, stream=sys.stdout)
-
-    # Measure charge over a swing as fivmin does
-    base = characterise.timebase(pool, kit, corner)
-    grid = characterise.corner_grid(kit, base)
-    charges, misses = characterise.pin_capacitances(pool, kit, DFRBP_1, corner, base, grid)
-    assert not misses, misses
+    kit, corner, charges = charge_over_swing(tmp_path)
 
     # Compare each pin with its AC figure
     ratios = {}
@@ -221,15 +225,7 @@ def test_delay_insensitive_to_max_step(tmp_path):
 @pytest.mark.ngspice
 def test_pin_capacitance_against_small_signal_over_the_swing(tmp_path):
     began = time.monotonic()
-    kit = load_kit()
-    corner = deck.Corner(CAPACITANCE_VDD)
-    pool = jobs.Pool(tmp_path / "build", workers=2, kit=kit, stream=sys.stdout)
-
-    # Measure charge over a swing as fivmin does
-    base = characterise.timebase(pool, kit, corner)
-    grid = characterise.corner_grid(kit, base)
-    charges, misses = characterise.pin_capacitances(pool, kit, DFRBP_1, corner, base, grid)
-    assert not misses, misses
+    kit, corner, charges = charge_over_swing(tmp_path)
 
     # Average the small-signal C(V) from rail to rail, which is the charge over a swing divided by the swing
     biases = np.linspace(0.0, corner.vdd, SWING_POINTS)

@@ -22,8 +22,12 @@ def render(name, **fields):
 
 
 def corner_name(vdd, temperature=25.0):
-    millivolts = round(vdd * 100)
-    return f"tt_{millivolts // 100}p{millivolts % 100:02d}V_{temperature:g}C"
+    """Kit-style corner name, with a third digit only where the supply needs it."""
+    millivolts = round(vdd * 1000)
+    fraction = f"{millivolts % 1000:03d}"
+    if fraction.endswith("0"):
+        fraction = fraction[:2]
+    return f"tt_{millivolts // 1000}p{fraction}V_{temperature:g}C"
 
 
 @dataclass(frozen=True)

@@ -14,6 +14,8 @@ def test_corner_names():
     assert deck.corner_name(1.2) == "tt_1p20V_25C"
     assert deck.corner_name(0.5) == "tt_0p50V_25C"
     assert deck.corner_name(0.45) == "tt_0p45V_25C"
+    assert deck.corner_name(0.425) == "tt_0p425V_25C"
+    assert deck.corner_name(0.475) != deck.corner_name(0.47)
     assert deck.Corner(0.4).name == "tt_0p40V_25C"
 
 

@@ -1,0 +1,57 @@
+# Clock-to-Q across low supplies
+"""Run with: build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]"""
+import argparse
+import sys
+from pathlib import Path
+
+from fivmin import characterise, deck, kit as kitmod
+from fivmin.cells import get_cell
+from fivmin.jobs import Pool
+
+SUPPLIES = (0.50, 0.475, 0.45, 0.425, 0.40)
+LOAD = 6e-15
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="CLK->Q delay of sg13g2_dfrbp_1 at the low supplies")
+    parser.add_argument("-j", type=int, default=2)
+    parser.add_argument("--supply", type=float, action="append")
+    parser.add_argument("--build", type=Path, default=Path("build/probe"))
+    args = parser.parse_args(argv)
+
+    kit = kitmod.load_kit()
+    cell = get_cell("sg13g2_dfrbp_1")
+    arc = next(arc for arc in cell.arcs if arc.name == "CLK->Q")
+    pool = Pool(args.build, workers=args.j, kit=kit)
+
+    # Measure each supply at the first slew point
+    rows = []
+    for vdd in args.supply or SUPPLIES:
+        corner = deck.Corner(vdd, kit.header.nom_temperature)
+        base = characterise.timebase(pool, kit, corner)
+        slew = kit.slew_index[0] * base.slew_scale
+        job = characterise.delay_job(kit, cell, arc, corner, base, slew, LOAD, slew)
+        result = pool.run([job], title=f"CLK->Q {corner.name}")[0]
+        if result["status"] != "ok":
+            sys.exit(f"error: {job.name}: {result.get('message')}")
+        delays = {}
+        for event in result["figures"]["events"]:
+            if event["outcome"] != "pass" or event["delay"] is None:
+                sys.exit(f"error: {job.name}: {event['state']} {event['outcome']} ({event['detail']})")
+            delays[event["out_dir"]] = event["delay"]
+        rows.append((vdd, slew, delays["rise"], delays["fall"]))
+
+    # Print delays and the ratio per step
+    print(f"sg13g2_dfrbp_1 CLK->Q, load {LOAD * 1e15:.0f} fF, first slew point of each corner")
+    print("| supply (V) | input slew (ns) | rise (ns) | fall (ns) | slowest over the previous supply |")
+    print("|---|---|---|---|---|")
+    previous = None
+    for vdd, slew, rise, fall in rows:
+        slowest = max(rise, fall)
+        ratio = f"{slowest / previous:.2f}" if previous else ""
+        print(f"| {vdd:.3f} | {slew * 1e9:.3f} | {rise * 1e9:.3f} | {fall * 1e9:.3f} | {ratio} |")
+        previous = slowest
+
+
+if __name__ == "__main__":
+    main()

@@ -76,12 +76,12 @@ The plan went through a design review before design work, with only the requirem
      - With ``--period 50`` a nominal flop at 0.40 V settles in 50 to 100 ns, so slower samples have no edge in a 50 ns window and mean and sigma come from the fast samples only. At 0.25 V a 100 ns window reports no edge for a flop that captures in 1.6 us.
      - high
      - The window is the larger of the longest period and a multiple of the calibration delay that covers slow samples, and a sample with no edge is rerun in a longer window before it is classified. Delay statistics never depend on the period.
-     - Not built: ``review2:1:montecarlo-window``.
+     - Not built: ``review2:1:montecarlo-window``. The case holds for the nominal flop: ``scripts/supply_steps.py`` (commit 1cf2920, 6 fF, first slew point) measured CLK to Q at 0.40 V as 44.6 ns rising and 58.5 ns falling.
    * - S2
      - Steps of 50 mV between 0.50 and 0.40 V are about a factor 2.6 in delay, so few supplies have 0 < k < n, VDDmin snaps to a swept supply, and an estimate that ignores mismatch still lands within one step.
      - high
      - Supplies about 10 mV apart are added across the failure transition of each period until several have 0 < k < n, and the alpha-power bound is stated in millivolts below the shift that mismatch causes.
-     - Not built: ``review2:2:supply-steps``.
+     - Not built: ``review2:2:supply-steps``. The same run measured the slower CLK to Q edge growing 2.46 times from 0.50 to 0.45 V and 2.94 times from 0.45 to 0.40 V.
    * - S3
      - The clock-gate pulse rule passes a GCLK pulse that starts late, because the pulse width is set by the deck's clock high time. The library then allows a GATE arrival whose CLK to GCLK delay has doubled.
      - high

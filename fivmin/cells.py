@@ -86,7 +86,11 @@ DFRBP_1 = Cell(
     clock="CLK",
     functions={"Q": "IQ", "Q_N": "IQN"},
     state_group={"kind": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
-    capacitance_states={"CLK": {"D": 0, "RESET_B": 1}, "D": {"CLK": 0, "RESET_B": 1}, "RESET_B": {"CLK": 0, "D": 0}},
+    capacitance_states={
+        "CLK": ({"D": 0, "RESET_B": 1}, {"D": 1, "RESET_B": 1}),
+        "D": ({"CLK": 0, "RESET_B": 1}, {"CLK": 1, "RESET_B": 1}),
+        "RESET_B": tuple({"CLK": clock, "D": data} for clock, data in product((0, 1), (0, 1))),
+    },
     arcs=(
         Arc("CLK", "Q", "rising_edge", "non_unate", _clock_sequence(RISE, FALL), {"CLK": 0, "D": 0, "RESET_B": 0}),
         Arc("CLK", "Q_N", "rising_edge", "non_unate", _clock_sequence(FALL, RISE), {"CLK": 0, "D": 0, "RESET_B": 0}),
@@ -103,7 +107,7 @@ INV_1 = Cell(
     clock="",
     functions={"Y": "!A"},
     state_group={},
-    capacitance_states={"A": {}},
+    capacitance_states={"A": ({},)},
 )
 
 CELLS = {cell.name: cell for cell in (DFRBP_1, INV_1)}

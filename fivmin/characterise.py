@@ -154,7 +154,11 @@ def delay_tables(pool, kit, cell, corner, base, grid):
     return models
 
 
-def capacitance_job(kit, cell, pin, corner, base, slew):
+def state_text(state):
+    return " ".join(f"{pin}={level}" for pin, level in sorted(state.items()))
+
+
+def capacitance_job(kit, cell, pin, corner, base, slew, state):
     vdd = corner.vdd
     settle = base.settle(0.0)
     ramp_rise = deck.ramp_time(slew, kit.header, RISE)
@@ -164,7 +168,7 @@ def capacitance_job(kit, cell, pin, corner, base, slew):
     stop = fall + ramp_fall + settle
     sources = [f"v{deck.node(pin)} {deck.node(pin)} 0 pwl(0 0 {start:.9g} 0 {start + ramp_rise:.9g} {vdd} "
                f"{fall:.9g} {vdd} {fall + ramp_fall:.9g} 0)"]
-    for other, level in cell.capacitance_states[pin].items():
+    for other, level in state.items():
         sources.append(f"v{deck.node(other)} {deck.node(other)} 0 {level * vdd}")
     text = deck.render(
         "capacitance", cell=cell.name, pin=pin, vdd=vdd, section=corner.section,
@@ -174,23 +178,54 @@ def capacitance_job(kit, cell, pin, corner, base, slew):
         node=deck.node(pin), source=f"v{deck.node(pin)}",
     )
     windows = {RISE: (start, fall), FALL: (fall, stop)}
-    return Job(f"{cell.name} capacitance {pin} {corner.name}", text, measure.pin_charge,
+    name = " ".join(part for part in (cell.name, "capacitance", pin, state_text(state), corner.name) if part)
+    return Job(name, text, measure.pin_charge,
                {"vdd": vdd, "node": deck.node(pin), "source": f"v{deck.node(pin)}", "windows": windows})
 
 
+def largest_capacitance(per_state, vdd):
+    """Greatest rise and greatest fall capacitance over a pin's side states.
+
+    per_state holds (state, figures) pairs, figures being a pin_charge result.
+    Returns the capacitances with the state behind each, or None and a reason
+    when a state's charge flows the wrong way.
+    """
+    if not per_state:
+        return None, "no side state measured"
+    measured = []
+    for state, figures in per_state:
+        missing = [key for key in ("charge_rise", "charge_fall", "sign_rise", "sign_fall") if key not in (figures or {})]
+        if missing:
+            raise CharacterisationError(f"{state_text(state)}: capacitance figures lack {', '.join(missing)}")
+        if figures["sign_rise"] <= 0 or figures["sign_fall"] >= 0:
+            return None, f"{state_text(state)}: charge flows the wrong way"
+        measured.append((state, {direction: figures[f"charge_{direction}"] / vdd for direction in (RISE, FALL)}))
+    chosen = {}
+    for direction in (RISE, FALL):
+        state, values = max(measured, key=lambda item: item[1][direction])
+        chosen[direction] = values[direction]
+        chosen[f"{direction}_state"] = state_text(state)
+    chosen["states"] = [{"state": state_text(state), **values} for state, values in measured]
+    return chosen, ""
+
+
 def pin_capacitances(pool, kit, cell, corner, base, grid):
-    """Rise and fall capacitance of every input by charge over a full swing."""
+    """Rise and fall capacitance of every input by charge over a full swing, largest over side states."""
     slew = grid.slews[len(grid.slews) // 2]
-    jobs = [capacitance_job(kit, cell, pin, corner, base, slew) for pin in cell.inputs]
+    places = [(pin, state) for pin in cell.inputs for state in cell.capacitance_states[pin]]
+    jobs = [capacitance_job(kit, cell, pin, corner, base, slew, state) for pin, state in places]
     results = pool.run(jobs, title=f"{cell.name} pin capacitance {corner.name}")
     capacitances, misses = {}, []
-    for pin, result in zip(cell.inputs, results):
-        if result["status"] != "ok":
-            misses.append(f"{cell.name} {pin} capacitance: ngspice error: {result.get('message')}")
+    for pin in cell.inputs:
+        pin_results = [(state, result, job) for (other, state), result, job in zip(places, results, jobs) if other == pin]
+        failed = [(job, result) for _, result, job in pin_results if result["status"] != "ok"]
+        if failed:
+            misses += [f"{job.name}: ngspice error: {result.get('message')}" for job, result in failed]
             continue
-        figures = result["figures"]
-        if figures["sign_rise"] <= 0 or figures["sign_fall"] >= 0:
-            misses.append(f"{cell.name} {pin} capacitance: charge flows the wrong way")
+        per_state = [(state, result["figures"]) for state, result, _ in pin_results]
+        chosen, reason = largest_capacitance(per_state, corner.vdd)
+        if chosen is None:
+            misses.append(f"{cell.name} {pin} capacitance: {reason}")
             continue
-        capacitances[pin] = {direction: figures[f"charge_{direction}"] / corner.vdd for direction in (RISE, FALL)}
+        capacitances[pin] = chosen
     return capacitances, misses

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from fivmin import characterise, deck, kit as kitmod
 from fivmin.cells import get_cell
+from fivmin.cli import _supply
 from fivmin.jobs import Pool
 
 SUPPLIES = (0.50, 0.475, 0.45, 0.425, 0.40)
@@ -15,9 +16,11 @@ LOAD = 6e-15
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CLK->Q delay of sg13g2_dfrbp_1 at the low supplies")
     parser.add_argument("-j", type=int, default=2)
-    parser.add_argument("--supply", type=float, action="append")
+    parser.add_argument("--supply", type=_supply, action="append")
     parser.add_argument("--build", type=Path, default=Path("build/probe"))
     args = parser.parse_args(argv)
+    if args.j < 1:
+        parser.error("-j must be at least 1")
 
     kit = kitmod.load_kit()
     cell = get_cell("sg13g2_dfrbp_1")

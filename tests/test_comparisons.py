@@ -50,13 +50,13 @@ def relative(value, reference):
 # Pin capacitance: charge over a swing against a small-signal run
 
 
-def ac_capacitance(kit, folder, cell, pin, corner, bias=None):
-    """Small-signal input capacitance of a pin at one bias (default mid supply)."""
+def ac_capacitance(kit, folder, cell, pin, corner, state, bias=None):
+    """Small-signal input capacitance of a pin in one side state at one bias (default mid supply)."""
     bias = corner.vdd / 2 if bias is None else bias
     node = deck.node(pin)
     source = f"v{node}"
     holds = [f"v{deck.node(other)} {deck.node(other)} 0 {level * corner.vdd}"
-             for other, level in cell.capacitance_states[pin].items()]
+             for other, level in state.items()]
     text = string.Template((CASES / "compare_capacitance_ac.sp").read_text()).substitute(
         cell=cell.name, pin=pin, vdd=corner.vdd, temperature=corner.temperature, source=source, node=node,
         bias=bias, amplitude=AC_AMPLITUDE, holds="\n".join(holds),
@@ -82,6 +82,14 @@ def charge_over_swing(tmp_path):
     return kit, corner, charges
 
 
+def swing_state(charges, pin):
+    """The side state that set the rise capacitance, and its own mean of rise and fall."""
+    text = charges[pin][f"{RISE}_state"]
+    state = next(state for state in DFRBP_1.capacitance_states[pin] if characterise.state_text(state) == text)
+    figures = next(entry for entry in charges[pin]["states"] if entry["state"] == text)
+    return state, (figures[RISE] + figures[FALL]) / 2
+
+
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, reason="listed miss: at VDD/2 the first stage behind the pin switches and the "
                    "Miller effect makes the small-signal figure about 5 times the charge over a swing")
@@ -92,13 +100,12 @@ def test_pin_capacitance_against_small_signal(tmp_path):
     # Compare each pin with its AC figure
     ratios = {}
     for pin in ("CLK", "D"):
-        swing = (charges[pin][RISE] + charges[pin][FALL]) / 2
-        small = ac_capacitance(kit, tmp_path / f"ac_{pin.lower()}", DFRBP_1, pin, corner)
+        state, swing = swing_state(charges, pin)
+        small = ac_capacitance(kit, tmp_path / f"ac_{pin.lower()}", DFRBP_1, pin, corner, state)
         assert small > 0, f"{pin}: small-signal capacitance {small:.4g} F is not positive"
         ratios[pin] = small / swing
-        say(f"{pin}: charge over swing {swing * 1e15:.4f} fF (rise {charges[pin][RISE] * 1e15:.4f}, "
-            f"fall {charges[pin][FALL] * 1e15:.4f}), AC at {corner.vdd / 2:g} V {small * 1e15:.4f} fF, "
-            f"ratio {ratios[pin]:.3f}")
+        say(f"{pin} ({characterise.state_text(state)}): charge over swing {swing * 1e15:.4f} fF, "
+            f"AC at {corner.vdd / 2:g} V {small * 1e15:.4f} fF, ratio {ratios[pin]:.3f}")
     say(f"capacitance comparison took {time.monotonic() - began:.1f} s")
 
     outside = {pin: ratio for pin, ratio in ratios.items() if abs(ratio - 1.0) > CAPACITANCE_RATIO_LIMIT}
@@ -230,12 +237,13 @@ def test_pin_capacitance_against_small_signal_over_the_swing(tmp_path):
     # Average the small-signal C(V) from rail to rail, which is the charge over a swing divided by the swing
     biases = np.linspace(0.0, corner.vdd, SWING_POINTS)
     for pin in ("CLK", "D"):
-        curve = np.array([ac_capacitance(kit, tmp_path / f"swing_{pin.lower()}_{index}", DFRBP_1, pin, corner, bias)
+        state, swing = swing_state(charges, pin)
+        curve = np.array([ac_capacitance(kit, tmp_path / f"swing_{pin.lower()}_{index}", DFRBP_1, pin, corner,
+                                         state, bias)
                           for index, bias in enumerate(biases)])
         assert (curve > 0).all(), f"{pin}: a small-signal capacitance is not positive"
         average = np.trapezoid(curve, biases) / corner.vdd
-        swing = (charges[pin][RISE] + charges[pin][FALL]) / 2
-        say(f"{pin}: charge over swing {swing * 1e15:.4f} fF, small-signal average over {SWING_POINTS} "
+        say(f"{pin} ({characterise.state_text(state)}): charge over swing {swing * 1e15:.4f} fF, small-signal average over {SWING_POINTS} "
             f"biases {average * 1e15:.4f} fF, ratio {average / swing:.4f}")
         assert relative(average, swing) < SWING_TOLERANCE, \
             f"{pin}: averaged small-signal {average * 1e15:.4f} fF against charge over swing {swing * 1e15:.4f} fF"

@@ -39,6 +39,8 @@ fivmin run
 
 `liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the tables that `liberty` wrote and compares each with the interpolated table, to show where the grid needs more points. `run` is `liberty` with the defaults.
 
+`build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
+
 | Option | Meaning | Default |
 |---|---|---|
 | `-j N` | ngspice runs at a time, one run folder each | number of cores |
@@ -65,6 +67,6 @@ An arc with any failed point is left out of the library and named in `misses.txt
 
 Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's, with 3, 6 and 12 fF added because the output transitions bend sharply below 23.4 fF. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a twentieth of that transition.
 
-Each table point is one deck. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D. Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply.
+Each table point is one deck. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D. Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply. It is measured with the other inputs held in each of their states (two for CLK and D, four for RESET_B), and the largest rise and the largest fall figure are written.
 
 Design notes and measured figures are in `doc/`.

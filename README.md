@@ -69,4 +69,4 @@ Thresholds and units are read from the header of the kit's typical Liberty file 
 
 Each table point is one deck. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D. Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply. It is measured with the other inputs held in each of their states (two for CLK and D, four for RESET_B), and the largest rise and the largest fall figure are written.
 
-Design notes and measured figures are in `doc/`.
+Design review findings are in `doc/design_review.rst`, measured accuracy in `doc/results.md`, and run counts and times in `doc/performance.md`.

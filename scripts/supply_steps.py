@@ -1,16 +1,27 @@
 # Clock-to-Q across low supplies
-"""Run with: build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]"""
 import argparse
 import sys
 from pathlib import Path
 
-from fivmin import characterise, deck, kit as kitmod
+from fivmin import characterise, deck, kit as kitmod, waveform
 from fivmin.cells import get_cell
 from fivmin.cli import _supply
 from fivmin.jobs import Pool
 
 SUPPLIES = (0.50, 0.475, 0.45, 0.425, 0.40)
 LOAD = 6e-15
+
+
+def step_ratios(rows):
+    """Slower edge at each supply over the slower edge at the supply before it."""
+    ratios, previous = [], None
+    for _, _, rise, fall in rows:
+        if rise is None or fall is None or rise <= 0 or fall <= 0:
+            raise ValueError(f"delays must be positive, got rise {rise} and fall {fall}")
+        slowest = max(rise, fall)
+        ratios.append(slowest / previous if previous else None)
+        previous = slowest
+    return ratios
 
 
 def main(argv=None):
@@ -39,7 +50,7 @@ def main(argv=None):
             sys.exit(f"error: {job.name}: {result.get('message')}")
         delays = {}
         for event in result["figures"]["events"]:
-            if event["outcome"] != "pass" or event["delay"] is None:
+            if event["outcome"] != waveform.PASS or event["delay"] is None:
                 sys.exit(f"error: {job.name}: {event['state']} {event['outcome']} ({event['detail']})")
             delays[event["out_dir"]] = event["delay"]
         rows.append((vdd, slew, delays["rise"], delays["fall"]))
@@ -48,13 +59,9 @@ def main(argv=None):
     print(f"sg13g2_dfrbp_1 CLK->Q, load {LOAD * 1e15:.0f} fF, first slew point of each corner")
     print("| supply (V) | input slew (ns) | rise (ns) | fall (ns) | slowest over the previous supply |")
     print("|---|---|---|---|---|")
-    previous = None
-    for vdd, slew, rise, fall in rows:
-        slowest = max(rise, fall)
-        ratio = f"{slowest / previous:.2f}" if previous else ""
-        print(f"| {vdd:.3f} | {slew * 1e9:.3f} | {rise * 1e9:.3f} | {fall * 1e9:.3f} | {ratio} |")
-        previous = slowest
-
+    for (vdd, slew, rise, fall), ratio in zip(rows, step_ratios(rows)):
+        shown = f"{ratio:.2f}" if ratio else ""
+        print(f"| {vdd:.3f} | {slew * 1e9:.3f} | {rise * 1e9:.3f} | {fall * 1e9:.3f} | {shown} |")
 
 if __name__ == "__main__":
     main()

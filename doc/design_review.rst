@@ -76,7 +76,7 @@ The plan went through a design review before design work, with only the requirem
      - With ``--period 50`` a nominal flop at 0.40 V settles in 50 to 100 ns, so slower samples have no edge in a 50 ns window and mean and sigma come from the fast samples only. At 0.25 V a 100 ns window reports no edge for a flop that captures in 1.6 us.
      - high
      - The window is the larger of the longest period and a multiple of the calibration delay that covers slow samples, and a sample with no edge is rerun in a longer window before it is classified. Delay statistics never depend on the period.
-     - Not built: ``review2:1:montecarlo-window``. The case holds for the nominal flop: ``scripts/supply_steps.py`` (commit 1cf2920, 6 fF, first slew point) measured CLK to Q at 0.40 V as 44.6 ns rising and 58.5 ns falling.
+     - Not built: ``review2:1:montecarlo-window``. The case holds for the nominal flop: ``scripts/supply_steps.py`` (commit ee90f9d, 6 fF, first slew point) measured CLK to Q at 0.40 V as 44.6 ns rising and 58.5 ns falling.
    * - S2
      - Steps of 50 mV between 0.50 and 0.40 V are about a factor 2.6 in delay, so few supplies have 0 < k < n, VDDmin snaps to a swept supply, and an estimate that ignores mismatch still lands within one step.
      - high

@@ -67,7 +67,7 @@ The AC figure at VDD/2 is not a fault of the swing measurement. At mid supply th
 
 ## Low supplies
 
-`build/venv/bin/python scripts/supply_steps.py -j 5` at commit 1cf2920 measured CLK to Q at 6 fF and the first slew point of each corner.
+`build/venv/bin/python scripts/supply_steps.py -j 5` at commit ee90f9d measured CLK to Q at 6 fF and the first slew point of each corner.
 
 | Supply (V) | Rise (ns) | Fall (ns) | Slower edge over the previous supply |
 |---|---|---|---|

@@ -35,9 +35,15 @@ The 0.50 V corner has no kit table to compare with, so the reference check cover
 | RESET_B to Q_N | cell_rise | -1.40 % | -1.16 % |
 | RESET_B to Q_N | rise_transition | -0.74 % | -1.23 % |
 
-The worst comparison uses 0.28 of its bound. Delay errors are largest between the two slowest slew points, where delay bends with slew. Transition errors are largest at the smallest loads. The loads of 3, 6 and 12 fF were added to the kit's load index because an earlier survey, on tables with the kit's index alone, found transition errors above the bound between 1 fF and 23.4 fF at both corners. The figures of that earlier run were not kept.
+The worst comparison uses 0.28 of its bound. Delay errors are largest between the two slowest slew points, where delay bends with slew. Transition errors are largest at the smallest loads. The loads of 3, 6 and 12 fF were added to the kit's load index because the kit's first load interval, from 1 fF to 23.4 fF, is too wide for the transition tables. A survey of the same method on the kit's index alone shows it. That run used a copy of commit 2c108ae with `ADDED_LOADS` emptied, then `fivmin -j 6 liberty` and `fivmin -j 6 survey`, 432 comparisons per corner. Every worst point lay at 12.2 fF, and three tables missed the bound.
 
-At one survey point (CLK to Q fall transition, 60.8 ns slew, 2 fF) fivmin's own run reads 646.5 ps and the table 648.3 ps, while the sign-off command's run at the same point reads 674.3 ps. That 4 % is inside the sign-off bound. fivmin's figure is the one that the step test below holds to 1 %.
+| Corner | Arc | Table | Worst error, kit loads only | Of the bound |
+|---|---|---|---|---|
+| tt_1p20V_25C | CLK to Q_N | fall_transition | -8.16 % | 1.63 |
+| tt_0p50V_25C | CLK to Q_N | rise_transition | -8.46 % | 1.69 |
+| tt_0p50V_25C | RESET_B to Q_N | rise_transition | -9.04 % | 1.81 |
+
+At one survey point (CLK to Q fall transition, 60.8 ns slew, 2 fF) fivmin's own run reads 646.5 ps and the table 648.3 ps, while the sign-off command's run at the same point reads 674.3 ps. That 4 % is inside the sign-off bound, and its cause has not been found. The step test below covers the first slew point and the smallest load only.
 
 ## Pin capacitance
 

@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from fivmin import characterise, deck, kit as kitmod, waveform
+from fivmin import characterise, deck, kit as kitmod
 from fivmin.cells import get_cell
 from fivmin.cli import _supply
 from fivmin.jobs import Pool
@@ -49,10 +49,11 @@ def main(argv=None):
         if result["status"] != "ok":
             sys.exit(f"error: {job.name}: {result.get('message')}")
         delays = {}
-        for event in result["figures"]["events"]:
-            if event["outcome"] != waveform.PASS or event["delay"] is None:
-                sys.exit(f"error: {job.name}: {event['state']} {event['outcome']} ({event['detail']})")
-            delays[event["out_dir"]] = event["delay"]
+        for out_dir in ("rise", "fall"):
+            event, reason = characterise.worst_event(result["figures"]["events"], out_dir)
+            if event is None:
+                sys.exit(f"error: {job.name}: {reason}")
+            delays[out_dir] = event["delay"]
         rows.append((vdd, slew, delays["rise"], delays["fall"]))
 
     # Print delays and the ratio per step

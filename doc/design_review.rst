@@ -41,12 +41,12 @@ The plan went through a design review before design work, with only the requirem
      - A stop width of 0.5 % of the time scale stopped constraint searches at 15 ps (0.50 V) and 97 ps (0.40 V), coarser than the constraints themselves.
      - high
      - The stop width is 0.5 ps at every corner, the step limit is derived from the first bracket, and reaching it is an error.
-     - Not built: ``usecase:3:constraints``.
+     - ``tests/test_search.py`` (a bracket that never brackets, the step limit reached, first brackets just over and just under 0.5 ps, the pulse-width floor), ``tests/test_unseen.py`` (class bounds), ``tests/test_pushout.py`` (push-out crossing against the bisection at 1.20 V), and the unseen-point bisections that ``fivmin liberty`` runs in CI at both corners.
    * - R7
      - A clock-gate hold trial passed a GCLK pulse cut short, and several constraints have no output edge when they pass.
      - high
      - Each constraint table names its pass rule (capture, no change, pulse).
-     - Not built: ``usecase:3:constraints``.
+     - ``tests/test_rules.py`` (each rule with a passing, a glitching and a truncated case, push-out and width just inside and just past 10 %, a full-width pulse that starts late, garbled figures).
    * - R8
      - The 0.50 V corner had no ``unlike_kit``, so the reference check looked for a kit table that does not exist.
      - medium

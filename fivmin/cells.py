@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 from itertools import product
 
 RISE, FALL = "rise", "fall"
+CAPTURE, NO_CHANGE, PULSE = "capture", "no change", "pulse"
+BEFORE, AFTER, WIDTH = "before", "after", "width"
 
 
 @dataclass(frozen=True)
@@ -34,6 +36,37 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Constraint:
+    """A constraint table: the constrained pin's edge placed at a skew from the related pin's edge.
+
+    placement is BEFORE (setup, recovery), AFTER (hold, removal) or WIDTH (a
+    pulse of the constrained pin).  A capture or pulse is timed from the edge
+    `timed` (pin, direction); no change holds the output at `rail`.
+    """
+    pin: str
+    related: str
+    timing_type: str
+    table: str
+    rule: str
+    placement: str
+    level: int
+    output: str
+    out_dir: str | None
+    rail: int | None
+    timed: tuple
+    initial: dict
+    prelude: tuple = ()
+
+    @property
+    def name(self):
+        return f"{self.pin}/{self.timing_type}/{self.table}"
+
+    @property
+    def kind(self):
+        return self.timing_type.removesuffix("_rising").removesuffix("_falling")
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     ports: tuple
@@ -44,6 +77,7 @@ class Cell:
     state_group: dict
     capacitance_states: dict
     arcs: tuple = field(default=())
+    constraints: tuple = field(default=())
 
 
 def _clock_sequence(first_edge, second_edge):
@@ -78,6 +112,33 @@ def _reset_sequence(output_edge):
     return tuple(sequence)
 
 
+_RESET = {"CLK": 0, "D": 0, "RESET_B": 0}
+# D is high from the start wherever the prelude needs it, which saves an event in every trial
+_RESET_D = {"CLK": 0, "D": 1, "RESET_B": 0}
+_STORE_ONE = (Event("RESET_B", 1), Event("CLK", 1), Event("CLK", 0))
+_CLOCK_RISE = ("CLK", RISE)
+
+DFRBP_1_CONSTRAINTS = (
+    Constraint("D", "CLK", "setup_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
+               _CLOCK_RISE, _RESET, (Event("RESET_B", 1),)),
+    Constraint("D", "CLK", "setup_rising", "fall_constraint", CAPTURE, BEFORE, 0, "Q", FALL, None,
+               _CLOCK_RISE, _RESET_D, _STORE_ONE),
+    Constraint("D", "CLK", "hold_rising", "rise_constraint", CAPTURE, AFTER, 1, "Q", FALL, None,
+               _CLOCK_RISE, _RESET_D, _STORE_ONE + (Event("D", 0),)),
+    Constraint("D", "CLK", "hold_rising", "fall_constraint", CAPTURE, AFTER, 0, "Q", RISE, None,
+               _CLOCK_RISE, _RESET_D, (Event("RESET_B", 1),)),
+    Constraint("RESET_B", "CLK", "recovery_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
+               _CLOCK_RISE, _RESET_D),
+    Constraint("RESET_B", "CLK", "removal_rising", "rise_constraint", NO_CHANGE, AFTER, 1, "Q", None, 0,
+               _CLOCK_RISE, _RESET_D),
+    Constraint("CLK", "CLK", "min_pulse_width", "rise_constraint", CAPTURE, WIDTH, 1, "Q", RISE, None,
+               _CLOCK_RISE, _RESET_D, (Event("RESET_B", 1),)),
+    Constraint("CLK", "CLK", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", RISE, None,
+               _CLOCK_RISE, _RESET, (Event("RESET_B", 1), Event("CLK", 1), Event("D", 1))),
+    Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
+               ("RESET_B", FALL), _RESET_D, _STORE_ONE),
+)
+
 DFRBP_1 = Cell(
     name="sg13g2_dfrbp_1",
     ports=("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"),
@@ -97,6 +158,7 @@ DFRBP_1 = Cell(
         Arc("RESET_B", "Q", "clear", "positive_unate", _reset_sequence(FALL), {"CLK": 0, "D": 0, "RESET_B": 0}),
         Arc("RESET_B", "Q_N", "preset", "negative_unate", _reset_sequence(RISE), {"CLK": 0, "D": 0, "RESET_B": 0}),
     ),
+    constraints=DFRBP_1_CONSTRAINTS,
 )
 
 INV_1 = Cell(

@@ -70,22 +70,41 @@ def corner_grid(kit, base):
     return Grid(slews=tuple(value * base.slew_scale for value in kit.slew_index), loads=loads)
 
 
-def delay_job(kit, cell, arc, corner, base, slew, load, aux_slew):
-    plan = deck.schedule(arc.sequence, arc.initial, corner.vdd, kit.header, slew, load, base, aux_slew)
-    loads = [f"c{deck.node(arc.output)} {deck.node(arc.output)} 0 {load:.6g}"]
-    vectors = " ".join(f"v({deck.node(pin)})" for pin in sorted({arc.related, arc.output}))
+def output_loads(cell, load):
+    """The same capacitance on every output, measured or not, as the sign-off bench loads them."""
+    return "\n".join(f"c{deck.node(output)} {deck.node(output)} 0 {load:.6g}" for output in cell.outputs)
+
+
+def arc_groups(cell):
+    """Arcs that share one stimulus, so that one deck measures them all."""
+    groups = {}
+    for arc in cell.arcs:
+        shape = tuple((event.pin, event.level, event.moves, event.measured is not None) for event in arc.sequence)
+        groups.setdefault((shape, tuple(sorted(arc.initial.items()))), []).append(arc)
+    return [tuple(group) for group in groups.values()]
+
+
+def delay_job(kit, cell, arcs, corner, base, slew, load, aux_slew):
+    """One table point of a group of arcs that share their stimulus."""
+    plans = [deck.schedule(arc.sequence, arc.initial, corner.vdd, kit.header, slew, load, base, aux_slew,
+                           first=deck.START_DELAYS * base.delay)
+             for arc in arcs]
+    if any(plan.sources != plans[0].sources for plan in plans):
+        raise CharacterisationError(f"{', '.join(arc.name for arc in arcs)} do not share one stimulus")
+    plan = plans[0]
+    pins = sorted({arc.related for arc in arcs} | set(cell.outputs))
+    names = " ".join(arc.name for arc in arcs)
     text = deck.render(
-        "delay", cell=cell.name, arc=arc.name, vdd=corner.vdd, slew=f"{slew:.6g}", load=f"{load:.6g}",
+        "delay", cell=cell.name, arc=names, vdd=corner.vdd, slew=f"{slew:.6g}", load=f"{load:.6g}",
         section=corner.section, temperature=corner.temperature,
         sources="\n".join(plan.sources[pin] for pin in cell.inputs),
         ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
-        loads="\n".join(loads), step=f"{base.max_step / 10:.6g}", stop=f"{plan.stop:.9g}",
-        max_step=f"{base.max_step:.6g}", vectors=vectors,
+        loads=output_loads(cell, load), step=f"{base.max_step / 10:.6g}", stop=f"{plan.stop:.9g}",
+        max_step=f"{base.max_step:.6g}", vectors=" ".join(f"v({deck.node(pin)})" for pin in pins),
     )
-    return Job(f"{cell.name} {arc.name} {corner.name} slew {slew:.3g} load {load:.3g}", text,
-               measure.delay_events,
-               {"vdd": corner.vdd, "output": arc.output, "windows": plan.windows,
-                "limits": measure.thresholds(kit.header)})
+    measured = {arc.name: {"output": arc.output, "windows": arc_plan.windows} for arc, arc_plan in zip(arcs, plans)}
+    return Job(f"{cell.name} {names} {corner.name} slew {slew:.3g} load {load:.3g}", text,
+               measure.arc_events, {"vdd": corner.vdd, "arcs": measured, "limits": measure.thresholds(kit.header)})
 
 
 @dataclass
@@ -121,11 +140,11 @@ def delay_tables(pool, kit, cell, corner, base, grid):
     """All delay and transition tables of a cell at a corner."""
     aux_slew = grid.slews[0]
     jobs, places = [], []
-    for arc in cell.arcs:
+    for group in arc_groups(cell):
         for row, slew in enumerate(grid.slews):
             for column, load in enumerate(grid.loads):
-                jobs.append(delay_job(kit, cell, arc, corner, base, slew, load, aux_slew))
-                places.append((arc, row, column))
+                jobs.append(delay_job(kit, cell, group, corner, base, slew, load, aux_slew))
+                places.append((group, row, column))
     results = pool.run(jobs, title=f"{cell.name} delay tables {corner.name}")
 
     shape = (len(grid.slews), len(grid.loads))
@@ -137,20 +156,21 @@ def delay_tables(pool, kit, cell, corner, base, grid):
             models[arc.name].tables[transition_name] = np.full(shape, np.nan)
             models[arc.name].states[delay_name] = np.full(shape, "", dtype=object)
 
-    for (arc, row, column), result, job in zip(places, results, jobs):
-        model = models[arc.name]
-        if result["status"] != "ok":
-            model.misses.append(f"{job.name}: ngspice error: {result.get('message')}")
-            continue
-        for out_dir in arc.edges():
-            event, reason = worst_event(result["figures"]["events"], out_dir)
-            delay_name, transition_name = DELAY_TABLES[out_dir]
-            if event is None:
-                model.misses.append(f"{job.name}: {reason}")
+    for (group, row, column), result, job in zip(places, results, jobs):
+        for arc in group:
+            model = models[arc.name]
+            if result["status"] != "ok":
+                model.misses.append(f"{job.name}: ngspice error: {result.get('message')}")
                 continue
-            model.tables[delay_name][row, column] = event["delay"]
-            model.tables[transition_name][row, column] = event["transition"]
-            model.states[delay_name][row, column] = event["state"]
+            for out_dir in arc.edges():
+                event, reason = worst_event(result["figures"]["arcs"][arc.name]["events"], out_dir)
+                delay_name, transition_name = DELAY_TABLES[out_dir]
+                if event is None:
+                    model.misses.append(f"{job.name} {arc.name}: {reason}")
+                    continue
+                model.tables[delay_name][row, column] = event["delay"]
+                model.tables[transition_name][row, column] = event["transition"]
+                model.states[delay_name][row, column] = event["state"]
     return models
 
 

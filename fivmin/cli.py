@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, deck, kit as kitmod, liberty, survey
+from . import characterise, constraint, deck, kit as kitmod, liberty, survey
 from .cells import get_cell
-from .jobs import Pool
+from .jobs import BuildBusyError, Pool
 
 LIBERTY_CORNERS = (1.20, 0.50)
 DEFAULT_CELLS = ("sg13g2_dfrbp_1",)
@@ -27,6 +27,46 @@ def _supply(text):
     if not 0.2 <= value <= 1.5:
         raise argparse.ArgumentTypeError(f"supply {value} V is outside 0.2 to 1.5 V")
     return value
+
+
+def _constraints_json(found, slews, rows, verdicts):
+    return {
+        "slews": list(slews),
+        "tables": {name: {"values": table.values.tolist(), "misses": table.misses,
+                          "searches": [{"place": list(search.key[1]), "bracket": search.bracket,
+                                        "trials": len(search.trials), "error": search.error}
+                                       for search in table.searches]}
+                   for name, table in found.items()},
+        "unseen": rows,
+        "classes": verdicts,
+    }
+
+
+def characterise_constraints(pool, kit, cell, corner, base, grid, build):
+    """Constraint tables by bisection, their unseen points and the tables each class may keep."""
+    slews = constraint.constraint_slews(kit, base)
+    found = constraint.constraint_tables(pool, kit, cell, corner, base, slews, grid.slews[0])
+    rows = constraint.unseen_points(pool, kit, cell, corner, base, slews, found, grid.slews[0])
+    verdicts = constraint.class_verdicts(rows, constraint.UNSEEN_BOUNDS_PS.get(corner.name, {}), survey.read_limits())
+    constraint.write_unseen(build / "lib" / f"{liberty.library_name(corner)}.unseen.csv", rows)
+
+    print(f"  unseen constraint points {corner.name}:", flush=True)
+    for row in rows:
+        direct = "failed" if row["direct_ps"] is None else f"{row['direct_ps']:10.2f} ps"
+        error = row["error"] if row["error_ps"] is None else f"{row['error_ps']:+8.3f} ps"
+        print(f"    {row['table']:40s} table {row['table_ps']:10.2f} ps  direct {direct}  error {error}", flush=True)
+    kept, misses = [], []
+    for name, table in found.items():
+        verdict = verdicts.get(table.constraint.kind, {"passed": False, "reason": "no unseen point"})
+        if table.misses:
+            misses.append(f"{cell.name}/{corner.name}/{name}: left out, {len(table.misses)} points failed; "
+                          f"first: {table.misses[0]}")
+        elif not verdict["passed"]:
+            misses.append(f"{cell.name}/{corner.name}/{name}: left out, unseen {table.constraint.kind} "
+                          f"point: {verdict['reason']}")
+        else:
+            kept.append(table)
+    return slews, kept, misses, _constraints_json(found, slews, rows, verdicts)
 
 
 def _tables_json(models, capacitances, base, grid, misses):
@@ -53,11 +93,16 @@ def characterise_corner(pool, kit, cells, vdd, build):
     print(f"  calibration delay {base.delay * 1e12:.1f} ps, transition {base.transition * 1e12:.1f} ps, "
           f"slew scale {base.slew_scale:.2f}, max step {base.max_step * 1e12:.2f} ps", flush=True)
 
-    written, misses, record = [], [], {}
+    written, misses, record, slews = [], [], {}, ()
     for cell in cells:
         models = characterise.delay_tables(pool, kit, cell, corner, base, grid)
         capacitances, capacitance_misses = characterise.pin_capacitances(pool, kit, cell, corner, base, grid)
         misses += capacitance_misses
+        kept_constraints, constraint_record = [], {}
+        if cell.constraints:
+            slews, kept_constraints, constraint_misses, constraint_record = characterise_constraints(
+                pool, kit, cell, corner, base, grid, build)
+            misses += constraint_misses
         kept = []
         for name, model in models.items():
             if model.misses:
@@ -66,13 +111,14 @@ def characterise_corner(pool, kit, cells, vdd, build):
             else:
                 kept.append(model)
         record[cell.name] = _tables_json(models, capacitances, base, grid, capacitance_misses)
+        record[cell.name]["constraints"] = constraint_record
         if capacitance_misses:
             misses.append(f"{cell.name}/{corner.name}: left out, a pin capacitance failed")
             continue
-        written.append((cell, kept, capacitances))
+        written.append((cell, kept, capacitances, kept_constraints))
 
     path = build / "lib" / f"{liberty.library_name(corner)}.lib"
-    liberty.write_library(path, kit, corner, grid, written)
+    liberty.write_library(path, kit, corner, grid, written, slews)
     (build / "lib" / f"{liberty.library_name(corner)}.json").write_text(json.dumps(record, indent=1))
     print(f"  wrote {path}", flush=True)
     for miss in misses:
@@ -147,7 +193,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError,
-            survey.SurveyError) as error:
+            survey.SurveyError, constraint.SearchError, BuildBusyError) as error:
         print(f"fivmin: {error}", file=sys.stderr)
         return 1
 

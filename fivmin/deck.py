@@ -6,6 +6,8 @@ from importlib import resources
 from .cells import FALL, RISE
 
 SETTLE_DELAYS = 12.0
+# Every sequence starts with reset asserted, which the operating point settles, so the first event waits little
+START_DELAYS = 2.0
 SETTLE_PER_LOAD = 3.0
 CALIBRATION_LOAD = 10e-15
 STEP_FRACTION = 0.05
@@ -79,12 +81,17 @@ class Schedule:
     stop: float
 
 
-def schedule(sequence, initial, vdd, header, slew, load, timebase, aux_slew):
-    """Place each event of a sequence and build its sources."""
+def place_events(sequence, initial, vdd, header, slew, load, timebase, aux_slew, first=None, gap=None):
+    """Place each event of a sequence in turn; return the points of every pin, the measured windows and the end.
+
+    first is the wait before the first event and gap the wait after an event
+    that moves no output; both default to the generous settle times.
+    """
     levels = dict(initial)
     points = {pin: [(0.0, level * vdd)] for pin, level in levels.items()}
     windows = []
-    now = timebase.settle(load)
+    now = timebase.settle(load) if first is None else first
+    quiet = timebase.settle(0.0) if gap is None else gap
 
     for event in sequence:
         if levels[event.pin] == event.level:
@@ -99,17 +106,24 @@ def schedule(sequence, initial, vdd, header, slew, load, timebase, aux_slew):
         if event.moves:
             length = ramp + timebase.settle(load)
         else:
-            length = ramp + timebase.settle(0.0)
+            length = ramp + quiet
         if event.measured:
             windows.append({
                 "pin": event.pin, "in_dir": direction, "out_dir": event.measured,
                 "start": now, "stop": now + length, "state": event.state,
             })
         now += length
+    return points, windows, now
 
-    sources = {}
-    for pin, pairs in points.items():
-        text = " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs)
-        sources[pin] = f"v{node(pin)} {node(pin)} 0 pwl({text})"
+
+def pwl_source(pin, pairs):
+    text = " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs)
+    return f"v{node(pin)} {node(pin)} 0 pwl({text})"
+
+
+def schedule(sequence, initial, vdd, header, slew, load, timebase, aux_slew, first=None):
+    """Place each event of a sequence and build its sources."""
+    points, windows, now = place_events(sequence, initial, vdd, header, slew, load, timebase, aux_slew, first=first)
+    sources = {pin: pwl_source(pin, pairs) for pin, pairs in points.items()}
     # End a little after the last window so that rounding never cuts it
     return Schedule(sources=sources, windows=windows, stop=now + 0.1 * timebase.settle(0.0))

@@ -1,4 +1,5 @@
 # Simulation jobs
+import fcntl
 import hashlib
 import json
 import os
@@ -12,10 +13,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kitmod
+from . import rawfile, waveform
 
 RAW_NAME = "out.raw"
 LOG_TAIL_LINES = 30
-MEASUREMENT_SOURCES = ("rawfile.py", "waveform.py", "measure.py")
+MEASUREMENT_SOURCES = ("rawfile.py", "waveform.py", "measure.py", "rules.py")
+
+
+class BuildBusyError(Exception):
+    """Another run holds the build folder, whose run folders it would share."""
 
 
 class SimulationError(Exception):
@@ -148,6 +154,14 @@ class Pool:
         self.results = self.build / "results"
         self.results.mkdir(parents=True, exist_ok=True)
 
+        # Hold the build folder, because two runs in it would overwrite each other's raw files
+        self._lock = open(self.build / "runs.lock", "w")
+        try:
+            fcntl.flock(self._lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            self._lock.close()
+            raise BuildBusyError(f"another fivmin run is using {self.build}; give this one its own --build") from None
+
     def _run_one(self, job, key, folders):
         folder = folders.get()
         try:
@@ -157,6 +171,8 @@ class Pool:
                 result = {"status": "ok", "figures": figures, "cpu_s": cpu_seconds}
             except SimulationError as error:
                 result = {"status": "error", "figures": None, "message": str(error), "log_tail": error.log_tail}
+            except (rawfile.RawError, waveform.MeasureError) as error:
+                result = {"status": "error", "figures": None, "message": f"measurement failed: {error}"}
             finally:
                 raw_path = Path(folder) / RAW_NAME
                 if raw_path.exists() and not self.keep_raw:
@@ -169,8 +185,8 @@ class Pool:
         _write_atomic(self.results / f"{key}.json", result)
         return result
 
-    def run(self, jobs, title="simulations"):
-        """Run every job not already stored and return results in job order."""
+    def run(self, jobs, title="simulations", quiet=False):
+        """Run every job not already stored and return results in job order; quiet prints errors only."""
         keys = [job.key(self.kit) for job in jobs]
         done = {}
         for index, key in enumerate(keys):
@@ -178,7 +194,8 @@ class Pool:
             if stored is not None:
                 done[index] = stored
         todo = [index for index in range(len(jobs)) if index not in done]
-        self._print(f"{title}: {len(jobs)} simulations, {len(done)} stored, {len(todo)} to run on {self.workers} workers")
+        if not quiet:
+            self._print(f"{title}: {len(jobs)} simulations, {len(done)} stored, {len(todo)} to run on {self.workers} workers")
 
         folders = queue.Queue()
         for worker in range(self.workers):
@@ -197,9 +214,12 @@ class Pool:
                 cpu_seconds += done[index].get("cpu_s", 0.0)
                 if done[index]["status"] != "ok":
                     self._print(f"  error in {jobs[index].name}: {done[index]['message']}")
-                if finished % step == 0 or finished == len(todo):
+                if not quiet and (finished % step == 0 or finished == len(todo)):
                     self._print(f"  {title}: {finished}/{len(todo)} run, {cpu_seconds:.0f} ngspice CPU s")
         return [done[index] for index in range(len(jobs))]
+
+    def say(self, text):
+        self._print(text)
 
     def _print(self, text):
         if self.stream is not None:

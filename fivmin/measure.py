@@ -1,7 +1,7 @@
 # Deck measurements
 import numpy as np
 
-from . import rawfile, waveform
+from . import rawfile, rules, waveform
 
 
 def thresholds(header):
@@ -58,6 +58,11 @@ def delay_events(raw, vdd, output, windows, limits):
     return {"events": events}
 
 
+def arc_events(raw, vdd, arcs, limits):
+    """delay_events of every arc that one deck measures, by arc name."""
+    return {"arcs": {name: delay_events(raw, vdd, arc["output"], arc["windows"], limits) for name, arc in arcs.items()}}
+
+
 def pin_charge(raw, vdd, node, source, windows):
     """Charge drawn from a pin's source over each full swing."""
     vectors = rawfile.read_vectors(raw, ["time", f"v({node})", f"i({source})"])
@@ -72,3 +77,29 @@ def pin_charge(raw, vdd, node, source, windows):
         figures[f"charge_{direction}"] = float(abs(charge))
         figures[f"sign_{direction}"] = float(np.sign(charge))
     return figures
+
+
+def _thresholds(limits):
+    return waveform.Thresholds(
+        input_pct_rise=limits["input"]["rise"], input_pct_fall=limits["input"]["fall"],
+        output_pct_rise=limits["output"]["rise"], output_pct_fall=limits["output"]["fall"],
+        slew_lower_pct_rise=limits["lower"]["rise"], slew_lower_pct_fall=limits["lower"]["fall"],
+        slew_upper_pct_rise=limits["upper"]["rise"], slew_upper_pct_fall=limits["upper"]["fall"],
+        slew_derate=limits["derate"],
+    )
+
+
+def constraint_trial(raw, vdd, rule, output, out_dir, rail, timed, start, stop, limits):
+    """Figures of one constraint trial under its rule; the verdict is drawn later against the long-skew trial."""
+    pin, in_dir = timed
+    names = sorted({f"v({pin.lower()})", f"v({output.lower()})"})
+    vectors = rawfile.read_vectors(raw, ["time"] + names)
+    time, vin, vout = vectors["time"], vectors[f"v({pin.lower()})"], vectors[f"v({output.lower()})"]
+    thresholds = _thresholds(limits)
+    if rule == rules.NO_CHANGE:
+        return rules.steady_figures(time, vout, vdd, rail, start, stop)
+    if rule == rules.CAPTURE:
+        return rules.capture_figures(time, vin, vout, vdd, in_dir, out_dir, start, stop, thresholds)
+    if rule == rules.PULSE:
+        return rules.pulse_figures(time, vin, vout, vdd, in_dir, out_dir, start, stop, thresholds)
+    raise waveform.MeasureError(f"unknown pass rule {rule!r}")

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, deck, liberty
+from .tables import bilinear
 
 LIMITS_FILE = Path("signoff/fivmin.limits.toml")
 
@@ -22,28 +23,6 @@ def read_limits(path=LIMITS_FILE):
         return float(limits["arc_error_pct"]), float(limits["arc_error_ps"]) * 1e-12
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         raise SurveyError(f"{path}: cannot read arc_error_pct and arc_error_ps: {error}") from None
-
-
-def _interval(index, value, axis):
-    if not index[0] <= value <= index[-1]:
-        raise SurveyError(f"{axis} {value:.6g} lies outside the table ({index[0]:.6g} to {index[-1]:.6g})")
-    position = int(np.searchsorted(index, value, side="right")) - 1
-    return min(position, len(index) - 2)
-
-
-def bilinear(slews, loads, table, slew, load):
-    """Liberty's interpolation between the four entries around a point; never extrapolates."""
-    slews, loads, table = np.asarray(slews, float), np.asarray(loads, float), np.asarray(table, float)
-    if table.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
-        raise SurveyError(f"table of shape {table.shape} does not fit a {len(slews)} x {len(loads)} index")
-    if np.isnan(table).any():
-        raise SurveyError("table holds unmeasured entries")
-    row, column = _interval(slews, slew, "slew"), _interval(loads, load, "load")
-    x = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    y = (load - loads[column]) / (loads[column + 1] - loads[column])
-    corners = table[row:row + 2, column:column + 2]
-    return float((1 - x) * (1 - y) * corners[0, 0] + (1 - x) * y * corners[0, 1]
-                 + x * (1 - y) * corners[1, 0] + x * y * corners[1, 1])
 
 
 def midpoints(grid):
@@ -65,20 +44,22 @@ def survey_corner(pool, kit, cell, vdd, build, limits):
     grid = characterise.Grid(slews=tuple(record["grid"]["slews"]), loads=tuple(record["grid"]["loads"]))
     points = midpoints(grid)
     jobs, places = [], []
-    for arc in cell.arcs:
+    for group in characterise.arc_groups(cell):
         for row, column, slew, load in points:
-            jobs.append(characterise.delay_job(kit, cell, arc, corner, base, slew, load, grid.slews[0]))
-            places.append((arc, row, column, slew, load))
+            jobs.append(characterise.delay_job(kit, cell, group, corner, base, slew, load, grid.slews[0]))
+            places.append((group, row, column, slew, load))
     results = pool.run(jobs, title=f"{cell.name} grid survey {corner.name}")
 
     percent, floor = limits
     rows = []
-    for (arc, row, column, slew, load), result, job in zip(places, results, jobs):
+    measured = [(arc, row, column, slew, load, result, job)
+                for (group, row, column, slew, load), result, job in zip(places, results, jobs) for arc in group]
+    for arc, row, column, slew, load, result, job in measured:
         if result["status"] != "ok":
             raise SurveyError(f"{job.name}: ngspice error: {result.get('message')}")
         tables = record["arcs"][arc.name]["tables"]
         for out_dir in arc.edges():
-            event, reason = characterise.worst_event(result["figures"]["events"], out_dir)
+            event, reason = characterise.worst_event(result["figures"]["arcs"][arc.name]["events"], out_dir)
             if event is None:
                 raise SurveyError(f"{job.name}: {reason}")
             for name, figure in zip(characterise.DELAY_TABLES[out_dir], ("delay", "transition")):

@@ -44,13 +44,13 @@ def main(argv=None):
         corner = deck.Corner(vdd, kit.header.nom_temperature)
         base = characterise.timebase(pool, kit, corner)
         slew = kit.slew_index[0] * base.slew_scale
-        job = characterise.delay_job(kit, cell, arc, corner, base, slew, LOAD, slew)
+        job = characterise.delay_job(kit, cell, (arc,), corner, base, slew, LOAD, slew)
         result = pool.run([job], title=f"CLK->Q {corner.name}")[0]
         if result["status"] != "ok":
             sys.exit(f"error: {job.name}: {result.get('message')}")
         delays = {}
         for out_dir in ("rise", "fall"):
-            event, reason = characterise.worst_event(result["figures"]["events"], out_dir)
+            event, reason = characterise.worst_event(result["figures"]["arcs"][arc.name]["events"], out_dir)
             if event is None:
                 sys.exit(f"error: {job.name}: {reason}")
             delays[out_dir] = event["delay"]

@@ -1,7 +1,16 @@
 # Table selection tests
+import re
+
 import pytest
 
-from fivmin import characterise, waveform
+from fivmin import characterise, deck, waveform
+from fivmin import kit as kitmod
+from fivmin.cells import DFRBP_1, FALL, RISE
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kitmod.load_kit()
 
 
 def event(state, out_dir, delay, transition=1e-11, outcome=waveform.PASS):
@@ -75,3 +84,77 @@ def test_largest_capacitance_refuses_missing_input():
         characterise.largest_capacitance([({"D": 0}, garbled)], 1.2)
     with pytest.raises(characterise.CharacterisationError):
         characterise.largest_capacitance([({"D": 0}, None)], 1.2)
+
+
+class RecordingPool:
+    """Keeps the jobs it is given and answers each with an ngspice error, so nothing runs."""
+
+    def __init__(self):
+        self.jobs = []
+
+    def run(self, jobs, title):
+        self.jobs += jobs
+        return [{"status": "error", "message": "not run"} for _ in jobs]
+
+
+def pwl_ramps(text):
+    """(duration, direction) of each change of every piecewise-linear source in a deck, by node."""
+    ramps = {}
+    for match in re.finditer(r"^v(\S+) \1 0 pwl\((.*)\)$", text, re.MULTILINE):
+        values = [float(x) for x in match.group(2).split()]
+        points = list(zip(values[0::2], values[1::2]))
+        ramps[match.group(1)] = [(t1 - t0, RISE if v1 > v0 else FALL)
+                                 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+    return ramps
+
+
+def input_edges(arc):
+    """(direction, measured) of each input change of an arc's sequence, by node; events that change nothing are skipped."""
+    levels = dict(arc.initial)
+    edges = {deck.node(pin): [] for pin in levels}
+    for event in arc.sequence:
+        if levels[event.pin] != event.level:
+            edges[deck.node(event.pin)].append((RISE if event.level else FALL, event.measured is not None))
+            levels[event.pin] = event.level
+    return edges
+
+
+def test_unmeasured_edges_ramp_in_the_smallest_slew(kit):
+    # All slews differ, so the slew of the edges that are not measured tells slews[0] from the others
+    grid = characterise.Grid(slews=(20e-12, 80e-12, 300e-12), loads=(5e-15, 40e-15))
+    corner = deck.Corner(1.2)
+    base = deck.Timebase(delay=50e-12, transition=40e-12, nominal_transition=40e-12)
+    pool = RecordingPool()
+    models = characterise.delay_tables(pool, kit, DFRBP_1, corner, base, grid)
+
+    places = [(group, slew) for group in characterise.arc_groups(DFRBP_1) for slew in grid.slews for _ in grid.loads]
+    assert len(pool.jobs) == len(places)
+    for job, (group, slew) in zip(pool.jobs, places):
+        arc = group[0]
+        title = job.deck.splitlines()[0]
+        assert f" {arc.name} " in title and f"slew {slew:.6g} s" in title, title
+        ramps, edges = pwl_ramps(job.deck), input_edges(arc)
+        assert set(ramps) == set(edges), job.name
+        measured_edges = sum(measured for pin_edges in edges.values() for _, measured in pin_edges)
+        assert all(len(job.args["arcs"][member.name]["windows"]) == measured_edges for member in group)
+        for node, pin_edges in edges.items():
+            assert [direction for _, direction in ramps[node]] == [direction for direction, _ in pin_edges], job.name
+            for (duration, direction), (_, measured) in zip(ramps[node], pin_edges):
+                # Deck times carry nine significant digits
+                expected = deck.ramp_time(slew if measured else grid.slews[0], kit.header, direction)
+                assert duration == pytest.approx(expected, rel=1e-4), (job.name, node, direction, measured)
+    # Nothing ran, so every table point is a miss
+    assert all(len(model.misses) == len(grid.slews) * len(grid.loads) for model in models.values())
+
+
+def test_arcs_sharing_a_stimulus_share_a_deck():
+    groups = characterise.arc_groups(DFRBP_1)
+    assert [[arc.name for arc in group] for group in groups] == [["CLK->Q", "CLK->Q_N"], ["RESET_B->Q", "RESET_B->Q_N"]]
+
+
+def test_every_output_carries_the_load(kit):
+    base = deck.Timebase(delay=50e-12, transition=40e-12, nominal_transition=40e-12)
+    group = characterise.arc_groups(DFRBP_1)[0]
+    job = characterise.delay_job(kit, DFRBP_1, group, deck.Corner(1.2), base, 20e-12, 7e-15, 20e-12)
+    loads = re.findall(r"^c(\S+) \1 0 (\S+)$", job.deck, re.MULTILINE)
+    assert sorted(loads) == [("q", "7e-15"), ("q_n", "7e-15")]

@@ -201,7 +201,7 @@ def test_delay_insensitive_to_max_step(tmp_path):
     arc = next(arc for arc in DFRBP_1.arcs if arc.name == "CLK->Q")
 
     # Build the smallest point as fivmin does, then with half its maximum step
-    job = characterise.delay_job(kit, DFRBP_1, arc, corner, base, grid.slews[0], grid.loads[0], grid.slews[0])
+    job = characterise.delay_job(kit, DFRBP_1, (arc,), corner, base, grid.slews[0], grid.loads[0], grid.slews[0])
     finer_text, max_step = halve_max_step(job.deck)
     assert relative(max_step, deck.STEP_FRACTION * base.transition) < 1e-5, \
         f"deck maximum step {max_step:.6g} s is not {deck.STEP_FRACTION} of the transition {base.transition:.6g} s"
@@ -214,9 +214,9 @@ def test_delay_insensitive_to_max_step(tmp_path):
     # Compare delay and transition of each output edge
     changes = {}
     for out_dir in (RISE, FALL):
-        coarse, reason = characterise.worst_event(results[0]["figures"]["events"], out_dir)
+        coarse, reason = characterise.worst_event(results[0]["figures"]["arcs"][arc.name]["events"], out_dir)
         assert coarse is not None, reason
-        fine, reason = characterise.worst_event(results[1]["figures"]["events"], out_dir)
+        fine, reason = characterise.worst_event(results[1]["figures"]["arcs"][arc.name]["events"], out_dir)
         assert fine is not None, reason
         for figure in ("delay", "transition"):
             changes[f"{figure} {out_dir}"] = relative(coarse[figure], fine[figure])

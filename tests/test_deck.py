@@ -39,7 +39,7 @@ def test_render_needs_every_field():
 
 
 def test_templates_have_title_and_one_thread():
-    for name in ("calibrate", "delay", "capacitance"):
+    for name in ("calibrate", "delay", "capacitance", "constraint"):
         text = deck.load_template(name).template
         assert text.startswith("* fivmin "), name
         assert "set num_threads=1" in text, name
@@ -73,3 +73,15 @@ def test_schedule_skips_events_that_change_nothing(header):
     assert len(plan.windows) == 1
     values = plan.sources["D"].split("pwl(")[1].rstrip(")").split()
     assert len(values) == 2 * 3
+
+
+def test_every_sequence_starts_with_reset_asserted():
+    # The first event waits only START_DELAYS, which holds only when the operating point is a reset state
+    from fivmin.cells import CELLS
+
+    for cell in CELLS.values():
+        for item in cell.arcs + cell.constraints:
+            if "RESET_B" in item.initial:
+                assert item.initial["RESET_B"] == 0, (cell.name, getattr(item, "name", item))
+            else:
+                assert not item.initial, (cell.name, item)

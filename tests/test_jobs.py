@@ -69,3 +69,20 @@ def test_read_result_rejects_garbage(tmp_path):
     assert jobs.read_result(path) is None
     path.write_text("{")
     assert jobs.read_result(path) is None
+
+
+def test_second_pool_on_one_build_folder_is_refused(tmp_path):
+    first = jobs.Pool(tmp_path, workers=1, stream=None)
+    with pytest.raises(jobs.BuildBusyError, match="own --build"):
+        jobs.Pool(tmp_path, workers=1, stream=None)
+    assert first.results.is_dir()
+
+
+def test_garbled_measurement_is_an_error_not_a_crash(tmp_path):
+    def wrong_vector(raw):
+        return {"final": float(rawfile.read_vectors(raw, ["v(nothere)"])["v(nothere)"][-1])}
+
+    result = jobs.Pool(tmp_path, workers=1, stream=None).run([jobs.Job("wrong", DECK.replace("${level}", "0.5"),
+                                                                        wrong_vector)])[0]
+    assert result["status"] == "error" and result["figures"] is None
+    assert "measurement failed" in result["message"]

@@ -410,6 +410,50 @@ def test_final_level_just_inside_and_outside_the_band(vdd):
     assert (inside.outcome, outside.outcome) == (PASS, NO_EDGE)
 
 
+# Supplies and bands whose edges need no rounding: 10 % of 2.5 V is 0.25 V and
+# 12.5 % of 1.0 V is 0.125 V, so vdd - band and vdd + band are exact.
+EXACT_BANDS = [(2.5, 10.0), (1.0, 12.5)]
+
+
+def band_edge(vdd, band_pct):
+    """The band as classify_edge computes it; the levels vdd - band and vdd + band must be exact."""
+    band = band_pct / 100.0 * vdd
+    assert vdd - (vdd - band) == band and (vdd + band) - vdd == band
+    return band
+
+
+@pytest.mark.parametrize("vdd, band_pct", EXACT_BANDS)
+def test_final_level_exactly_on_the_band_edge_is_at_the_expected_rail(vdd, band_pct):
+    band = band_edge(vdd, band_pct)
+    for out_dir, rail, level, start in ((RISE, vdd, vdd - band, 0.0), (FALL, 0.0, band, vdd)):
+        r = edge(vdd, ((0, start), (3, start), (5, level), (20, level)), out_dir=out_dir, band_pct=band_pct)
+        assert r.final == level and abs(r.final - rail) == band
+        assert r.outcome == PASS, (out_dir, r.detail)
+        # The output reaches the band edge at 5 ns, 3.5 ns after the input's 50 % at 1.5 ns.
+        assert r.settle == pytest.approx(3.5 * NS, abs=FS)
+        # One unit in the last place further from the rail is outside the band.
+        past = float(np.nextafter(level, start))
+        r = edge(vdd, ((0, start), (3, start), (5, past), (20, past)), out_dir=out_dir, band_pct=band_pct)
+        assert r.final == past and abs(r.final - rail) > band
+        assert r.outcome == NO_EDGE and "between the rails" in r.detail, out_dir
+
+
+@pytest.mark.parametrize("vdd, band_pct", EXACT_BANDS)
+def test_final_level_exactly_on_the_band_edge_is_at_the_other_rail(vdd, band_pct):
+    band = band_edge(vdd, band_pct)
+    # The output crosses, then comes back to the band edge of the rail it started from.
+    for out_dir, start, far, level in ((RISE, 0.0, vdd, band), (FALL, vdd, 0.0, vdd - band)):
+        points = ((0, start), (3, start), (4, far), (6, far), (7, level), (20, level))
+        r = edge(vdd, points, out_dir=out_dir, band_pct=band_pct)
+        assert r.final == level and abs(r.final - start) == band
+        assert r.outcome == WRONG and "comes back" in r.detail, (out_dir, r.detail)
+        past = float(np.nextafter(level, far))
+        points = ((0, start), (3, start), (4, far), (6, far), (7, past), (20, past))
+        r = edge(vdd, points, out_dir=out_dir, band_pct=band_pct)
+        assert r.final == past and abs(r.final - start) > band
+        assert r.outcome == NO_EDGE and "between the rails" in r.detail, out_dir
+
+
 def test_stuck_at_68_percent_is_no_edge():
     vdd = 0.4
     r = edge(vdd, ((0, 0), (3, 0), (5, 0.68 * vdd), (20, 0.68 * vdd)), limit=100 * NS)
@@ -464,6 +508,20 @@ def test_steady_glitch_just_inside_and_outside(rail, sign):
         assert r.outcome == outcome, (rail, height)
         assert r.final == rail and r.delay is None and r.settle is None
         assert "2.5 ns" in r.detail
+
+
+@pytest.mark.parametrize("vdd, band_pct", EXACT_BANDS)
+@pytest.mark.parametrize("at_vdd, sign", [(False, 1.0), (False, -1.0), (True, 1.0), (True, -1.0)])
+def test_steady_glitch_exactly_on_the_band_edge(vdd, band_pct, at_vdd, sign):
+    band = band_edge(vdd, band_pct)
+    rail = vdd if at_vdd else 0.0
+    level = rail + sign * band
+    past = float(np.nextafter(level, sign * np.inf))
+    assert abs(level - rail) == band and abs(past - rail) > band
+    for peak, outcome in ((level, PASS), (past, WRONG)):
+        t, v = pwl((0, rail), (2, rail), (2.5, peak), (3, rail), (10, rail))
+        r = classify_steady(t, v, vdd, rail, 0.0, 10 * NS, band_pct=band_pct)
+        assert r.outcome == outcome, (rail, sign, peak)
 
 
 @pytest.mark.parametrize("heights", [(0.2, 0.3), (0.3, 0.2)])

@@ -1,0 +1,565 @@
+# Constraint search
+import csv
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import characterise, deck, measure, rules, tables, waveform
+from .cells import AFTER, BEFORE, FALL, RISE, WIDTH
+from .jobs import Job
+
+STOP_WIDTH = 0.5e-12
+# Bracket ends carry rounding, so a width within a part in 10^9 of the stop width counts as at it
+ROUNDING = 1e-9
+FIRST_HALF_WIDTH = 32
+MAX_DOUBLINGS = 16
+# Constraint tables have no load axis, so every output carries 10 fF, the Monte Carlo point's load
+LOAD = 10e-15
+# A tenth of the calibration transition; at 1.20 V a twentieth gave the same results to the stop width,
+# while a fifth moved them by up to 270 ps at 0.50 V
+STEP_FRACTION = 0.10
+# A gap of 6 calibration delays after a quiet prelude event moved the CLK high pulse width by
+# 9.5 ps at 1.20 V, while 10 and 12 agree
+PRELUDE_GAP_DELAYS = 10.0
+# A capture must settle within 10 % of its long-skew delay, about 6 calibration delays, so its tail is
+# shorter; an output that must not move is watched longer, because a late move would pass unseen
+CAPTURE_TAIL_DELAYS = 10.0
+STEADY_TAIL_DELAYS = 15.0
+PROGRESS_ROUNDS = 5
+PWL_SEPARATION = 1e-4
+
+
+class SearchError(Exception):
+    """A search that cannot decide: no bracket, step limit reached or a garbled trial."""
+
+
+# Bisection
+
+
+def step_limit(width, stop=STOP_WIDTH):
+    """Halvings allowed for a first bracket of this width: one more than it needs."""
+    if not width > 0 or not stop > 0:
+        raise SearchError(f"bracket width {width!r} or stop width {stop!r} is not positive")
+    return max(0, math.ceil(math.log2(width / stop) - ROUNDING)) + 1
+
+
+def narrow(width, stop=STOP_WIDTH):
+    """A bracket no wider than the stop width, to rounding."""
+    return width <= stop * (1 + ROUNDING)
+
+
+def bisect(centre, stop=STOP_WIDTH, half_width=None, doublings=MAX_DOUBLINGS, floor=None, limit=None):
+    """Smallest passing skew, as a generator.
+
+    It yields a list of skews to try and takes back a list of verdicts (True
+    for pass) in the same order.  Its return value is the (fail, pass) ends of
+    the last bracket, which is no wider than the stop width.  Longer skews must
+    pass and shorter ones fail; anything else is a SearchError.
+    """
+    half = FIRST_HALF_WIDTH * stop if half_width is None else half_width
+    low, high = centre - half, centre + half
+    if floor is not None:
+        low = max(low, floor)
+        if not low < high:
+            raise SearchError(f"first bracket {low:.4g} to {high:.4g} s lies below the floor")
+
+    # Simulate both ends of the first bracket
+    low_pass, high_pass = _verdicts((yield [low, high]), 2)
+
+    # Double the bracket while it does not bracket
+    doubled = 0
+    while low_pass == high_pass:
+        if doubled == doublings:
+            side = "passes" if low_pass else "fails"
+            raise SearchError(f"no bracket after {doublings} doublings: {low:.4g} to {high:.4g} s every trial {side}")
+        doubled += 1
+        half *= 2
+        if low_pass:
+            if floor is not None and low <= floor:
+                raise SearchError(f"passes at the floor {floor:.4g} s, so there is nothing to bracket")
+            high, high_pass = low, True
+            low = centre - half if floor is None else max(centre - half, floor)
+            (low_pass,) = _verdicts((yield [low]), 1)
+        else:
+            low, low_pass = high, False
+            high = centre + half
+            (high_pass,) = _verdicts((yield [high]), 1)
+    if low_pass and not high_pass:
+        raise SearchError(f"the short end {low:.4g} s passes and the long end {high:.4g} s fails")
+
+    # Halve until no wider than the stop width
+    allowed = step_limit(high - low, stop) if limit is None else limit
+    steps = 0
+    while not narrow(high - low, stop):
+        if steps == allowed:
+            raise SearchError(f"step limit {allowed} reached with the bracket {low:.6g} to {high:.6g} s")
+        steps += 1
+        middle = (low + high) / 2
+        (passed,) = _verdicts((yield [middle]), 1)
+        if passed:
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def _verdicts(values, count):
+    if not isinstance(values, (list, tuple)) or len(values) != count or not all(isinstance(v, bool) for v in values):
+        raise SearchError(f"expected {count} verdicts, got {values!r}")
+    return values
+
+
+# Trial decks
+
+
+def _edge_start(t50, ramp, header, direction):
+    """Start of a straight ramp whose input threshold crossing is at t50."""
+    share = header.input_pct[direction] / 100.0
+    return t50 - ramp * (share if direction == RISE else 1.0 - share)
+
+
+def _append_edge(points, start, ramp, low, high):
+    points.append((start, low))
+    points.append((start + ramp, high))
+
+
+def _pulse_points(points, t_first, width, ramp_first, ramp_second, header, level, vdd):
+    """Two edges of a pulse whose threshold crossings are `width` apart; a short pulse is a runt triangle."""
+    first_dir, second_dir = (RISE, FALL) if level else (FALL, RISE)
+    home, far = (1 - level) * vdd, level * vdd
+    start_first = _edge_start(t_first, ramp_first, header, first_dir)
+    start_second = _edge_start(t_first + width, ramp_second, header, second_dir)
+    end_first = start_first + ramp_first
+    # Take a pulse within a part in 10^4 of its ramp as a runt, so that no two PWL times print alike
+    if start_second >= end_first + PWL_SEPARATION * ramp_first:
+        _append_edge(points, start_first, ramp_first, home, far)
+        _append_edge(points, start_second, ramp_second, far, home)
+        return start_second + ramp_second
+
+    # Meet the two ramps where they cross, short of the far rail
+    slope_first, slope_second = 1.0 / ramp_first, 1.0 / ramp_second
+    meet = (1.0 + slope_first * start_first + slope_second * start_second) / (slope_first + slope_second)
+    share = min(1.0, slope_first * (meet - start_first))
+    points.append((start_first, home))
+    points.append((meet, home + share * (far - home) if share < 1.0 else far))
+    points.append((start_second + ramp_second, home))
+    return start_second + ramp_second
+
+
+@dataclass
+class TrialBlock:
+    points: dict
+    start: float
+    stop: float
+
+
+def place_test(constraint, initial_points, levels, now, vdd, header, constrained_slew, related_slew, skew, settle):
+    """Add the constrained and related edges at a skew after the prelude."""
+    points = {pin: list(pairs) for pin, pairs in initial_points.items()}
+    pin_dir = RISE if constraint.level else FALL
+    ramp = deck.ramp_time(constrained_slew, header, pin_dir)
+    start = now
+
+    if constraint.placement == WIDTH:
+        if skew <= 0:
+            raise SearchError(f"pulse width {skew!r} s is not positive")
+        back_dir = FALL if constraint.level else RISE
+        end = _pulse_points(points[constraint.pin], now + ramp, skew, ramp, deck.ramp_time(constrained_slew, header, back_dir),
+                            header, constraint.level, vdd)
+        return TrialBlock(points, start, end + settle)
+
+    related_level = 1 if constraint.timed[1] == RISE else 0
+    related_dir = constraint.timed[1]
+    related_ramp = deck.ramp_time(related_slew, header, related_dir)
+    if levels[constraint.related] == related_level or levels[constraint.pin] == constraint.level:
+        raise SearchError(f"{constraint.name}: the prelude leaves nothing for the test edges to change")
+    if constraint.placement == BEFORE:
+        t_related = now + max(ramp + skew, related_ramp)
+        t_pin = t_related - skew
+    elif constraint.placement == AFTER:
+        t_related = now + max(related_ramp, ramp - skew)
+        t_pin = t_related + skew
+    else:
+        raise SearchError(f"{constraint.name}: unknown placement {constraint.placement!r}")
+    pin_start = _edge_start(t_pin, ramp, header, pin_dir)
+    related_start = _edge_start(t_related, related_ramp, header, related_dir)
+    _append_edge(points[constraint.pin], pin_start, ramp, (1 - constraint.level) * vdd, constraint.level * vdd)
+    _append_edge(points[constraint.related], related_start, related_ramp, (1 - related_level) * vdd,
+                 related_level * vdd)
+    end = max(pin_start + ramp, related_start + related_ramp)
+    return TrialBlock(points, start, end + settle)
+
+
+def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_slew, skew, aux_slew):
+    vdd, header = corner.vdd, kit.header
+    points, _, now = deck.place_events(constraint.prelude, constraint.initial, vdd, header, aux_slew, LOAD, base,
+                                       aux_slew, first=deck.START_DELAYS * base.delay,
+                                       gap=PRELUDE_GAP_DELAYS * base.delay)
+    levels = dict(constraint.initial)
+    for event in constraint.prelude:
+        levels[event.pin] = event.level
+    tail = (CAPTURE_TAIL_DELAYS if constraint.rule == rules.CAPTURE else STEADY_TAIL_DELAYS) * base.delay
+    block = place_test(constraint, points, levels, now, vdd, header, constrained_slew, related_slew, skew, tail)
+
+    sources = "\n".join(deck.pwl_source(pin, block.points[pin]) for pin in cell.inputs)
+    max_step = STEP_FRACTION * base.transition
+    pins = sorted({constraint.pin, constraint.related, constraint.timed[0], constraint.output})
+    text = deck.render(
+        "constraint", cell=cell.name, constraint=constraint.name, vdd=vdd, skew=f"{skew:.6g}",
+        section=corner.section, temperature=corner.temperature, sources=sources,
+        ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
+        loads=characterise.output_loads(cell, LOAD), step=f"{max_step / 10:.6g}", stop=f"{block.stop + 0.1 * base.settle(0.0):.9g}",
+        max_step=f"{max_step:.6g}", vectors=" ".join(f"v({deck.node(pin)})" for pin in pins),
+    )
+    name = (f"{cell.name} {constraint.name} {corner.name} constrained {constrained_slew:.3g} "
+            f"related {related_slew:.3g} skew {skew:.6g}")
+    args = {"vdd": vdd, "rule": constraint.rule, "output": constraint.output, "out_dir": constraint.out_dir,
+            "rail": constraint.rail, "timed": list(constraint.timed), "start": block.start, "stop": block.stop,
+            "limits": measure.thresholds(header)}
+    return Job(name, text, measure.constraint_trial, args)
+
+
+# Searches over a table
+
+
+@dataclass
+class Search:
+    """One bisection: a table point, the long-skew figures it is judged against and its neighbour."""
+    key: tuple
+    constraint: object
+    constrained_slew: float
+    related_slew: float
+    reference: dict | None
+    depends: tuple | None = None
+    centre: float | None = None
+    floor: float | None = None
+    trials: list = field(default_factory=list)
+    bracket: tuple | None = None
+    error: str = ""
+
+    @property
+    def value(self):
+        """The passing end of the last bracket."""
+        return None if self.bracket is None else self.bracket[1]
+
+
+def long_skew(base, header, constrained_slew, related_slew):
+    """A skew long enough that both edges and the output have settled before the other edge."""
+    ramps = deck.ramp_time(constrained_slew, header, RISE) + deck.ramp_time(related_slew, header, RISE)
+    return base.settle(LOAD) + ramps
+
+
+def run_searches(pool, searches, make_job, title):
+    """Run many bisections in step; each starts from its neighbour's result once that is known."""
+    waiting = list(searches)
+    finished, running = {}, []
+    rounds = trials = 0
+    cpu_seconds = 0.0
+    pool.say(f"{title}: {len(searches)} searches, stop width {STOP_WIDTH * 1e12:g} ps")
+
+    while waiting or running:
+        # Start every search whose neighbour has finished
+        for search in [search for search in waiting if search.depends is None or search.depends in finished]:
+            waiting.remove(search)
+            neighbour = finished.get(search.depends)
+            if search.centre is None:
+                search.centre = neighbour.value if neighbour is not None and neighbour.value is not None else 0.0
+            generator = bisect(search.centre, floor=search.floor)
+            running.append((search, generator, next(generator)))
+        if not running:
+            raise SearchError(f"{title}: searches wait on neighbours that never run")
+
+        # Run one round of trials
+        jobs, owners = [], []
+        for search, generator, skews in running:
+            for skew in skews:
+                try:
+                    jobs.append(make_job(search, skew))
+                except SearchError as error:
+                    search.error = str(error)
+                    break
+                owners.append((search, skew))
+        results = pool.run(jobs, title=title, quiet=True) if jobs else []
+        rounds += 1
+        trials += len(jobs)
+        cpu_seconds += sum(result.get("cpu_s", 0.0) for result in results)
+
+        # Feed each search its verdicts
+        verdicts = {}
+        for (search, skew), result in zip(owners, results):
+            verdict = _trial_verdict(search, skew, result)
+            verdicts.setdefault(search.key, []).append(verdict)
+        still = []
+        for search, generator, skews in running:
+            answers = verdicts.get(search.key, [])
+            if search.error or any(answer is None for answer in answers):
+                finished[search.key] = search
+                continue
+            try:
+                still.append((search, generator, generator.send([answer.passed for answer in answers])))
+            except StopIteration as done:
+                search.bracket = done.value
+                finished[search.key] = search
+            except SearchError as error:
+                search.error = str(error)
+                finished[search.key] = search
+        running = still
+
+        if rounds % PROGRESS_ROUNDS == 0 or not (waiting or running):
+            pool.say(f"  {title}: round {rounds}, {len(finished)}/{len(searches)} searches done, "
+                     f"{trials} trials, {cpu_seconds:.0f} ngspice CPU s")
+    return [finished[search.key] for search in searches]
+
+
+def _trial_verdict(search, skew, result):
+    """Judge one trial and record it on its search; None when the trial cannot be judged."""
+    if result["status"] != "ok":
+        search.error = f"trial at skew {skew:.6g} s failed: {result.get('message')}"
+        search.trials.append({"skew": skew, "outcome": waveform.ERROR, "detail": result.get("message", "")})
+        return None
+    try:
+        verdict = rules.judge(search.constraint.rule, result["figures"], search.reference)
+    except rules.RuleError as error:
+        search.error = f"trial at skew {skew:.6g} s: {error}"
+        return None
+    search.trials.append({"skew": skew, "passed": verdict.passed, "outcome": verdict.outcome,
+                          "detail": verdict.detail})
+    return verdict
+
+
+# Tables
+
+
+def constraint_slews(kit, base):
+    """The 4-point constraint index scaled to the corner."""
+    return tuple(value * base.slew_scale for value in kit.constraint_index)
+
+
+@dataclass
+class ConstraintTable:
+    constraint: object
+    values: np.ndarray
+    searches: list
+    misses: list = field(default_factory=list)
+
+
+def _points(constraint, slews):
+    """Table places with the neighbour that warms each search: the one to the left, else the one above."""
+    if constraint.placement == WIDTH:
+        return [((row,), slews[row], None, (row - 1,) if row else None) for row in range(len(slews))]
+    places = []
+    for row in range(len(slews)):
+        for column in range(len(slews)):
+            neighbour = (row, column - 1) if column else ((row - 1, column) if row else None)
+            places.append(((row, column), slews[row], slews[column], neighbour))
+    return places
+
+
+def references(pool, kit, cell, corner, base, constraint, related_slews, aux_slew):
+    """Figures of the long-skew trial for each related slew (each constrained slew for a pulse width)."""
+    if constraint.rule == rules.NO_CHANGE:
+        return {slew: None for slew in related_slews}, []
+    jobs = []
+    for slew in related_slews:
+        constrained, related = (slew, aux_slew) if constraint.placement == WIDTH else (aux_slew, slew)
+        skew = long_skew(base, kit.header, constrained, related)
+        jobs.append(trial_job(kit, cell, constraint, corner, base, constrained, related, skew, aux_slew))
+    results = pool.run(jobs, title=f"{cell.name} {constraint.name} long-skew trials {corner.name}", quiet=True)
+    figures, misses = {}, []
+    for slew, job, result in zip(related_slews, jobs, results):
+        if result["status"] != "ok":
+            misses.append(f"{job.name}: ngspice error: {result.get('message')}")
+            continue
+        if result["figures"].get("outcome") != waveform.PASS:
+            misses.append(f"{job.name}: long-skew trial {result['figures'].get('outcome')}: "
+                          f"{result['figures'].get('detail')}")
+            continue
+        figures[slew] = result["figures"]
+    return figures, misses
+
+
+def _job_maker(kit, cell, corner, base, aux_slew):
+    def make(search, skew):
+        related = search.related_slew if search.related_slew is not None else aux_slew
+        return trial_job(kit, cell, search.constraint, corner, base, search.constrained_slew, related, skew, aux_slew)
+    return make
+
+
+def constraint_tables(pool, kit, cell, corner, base, slews, aux_slew):
+    """Every constraint table of a cell at a corner, each point found by bisection."""
+    searches, found = [], {}
+    for constraint in cell.constraints:
+        places = _points(constraint, slews)
+        figures, misses = references(pool, kit, cell, corner, base, constraint, slews, aux_slew)
+        shape = (len(slews),) if constraint.placement == WIDTH else (len(slews), len(slews))
+        found[constraint.name] = ConstraintTable(constraint, np.full(shape, np.nan), [], misses)
+        floor = STOP_WIDTH if constraint.placement == WIDTH else None
+        for place, constrained, related, neighbour in places:
+            reference_slew = constrained if constraint.placement == WIDTH else related
+            if constraint.rule != rules.NO_CHANGE and reference_slew not in figures:
+                found[constraint.name].misses.append(f"{constraint.name} {place}: no long-skew figures")
+                continue
+            search = Search((constraint.name, place), constraint, constrained, related, figures.get(reference_slew),
+                            depends=None if neighbour is None else (constraint.name, neighbour), floor=floor)
+            searches.append(search)
+            found[constraint.name].searches.append(search)
+
+    # Let a search whose neighbour was never made start cold
+    keys = {search.key for search in searches}
+    for search in searches:
+        if search.depends not in keys:
+            search.depends = None
+
+    run_searches(pool, searches, _job_maker(kit, cell, corner, base, aux_slew),
+                 f"{cell.name} constraints {corner.name}")
+    for table in found.values():
+        for search in table.searches:
+            place = search.key[1]
+            if search.error:
+                table.misses.append(f"{search.constraint.name} {place}: {search.error}")
+            else:
+                table.values[place] = search.value
+    return found
+
+
+# Unseen points
+
+
+def unseen_place(constraint, slews):
+    """The centre of the first grid interval in both axes, where the index steps furthest in ratio."""
+    constrained = (slews[0] + slews[1]) / 2
+    related = None if constraint.placement == WIDTH else (slews[0] + slews[1]) / 2
+    return constrained, related
+
+
+def interpolate(table, slews, constrained, related):
+    """The table's value at a point, as an STA tool reads it (bilinear, linear for a pulse width)."""
+    values = np.asarray(table, float)
+    if values.ndim == 1:
+        return tables.linear(slews, values, constrained)
+    return tables.bilinear(slews, slews, values, constrained, related)
+
+
+def unseen_points(pool, kit, cell, corner, base, slews, found, aux_slew):
+    """A direct bisection at a point between grid points for every complete table, against its interpolation."""
+    searches, predicted = [], {}
+    for name, table in found.items():
+        constraint = table.constraint
+        if table.misses:
+            continue
+        constrained, related = unseen_place(constraint, slews)
+        reference_slew = constrained if constraint.placement == WIDTH else related
+        figures, misses = references(pool, kit, cell, corner, base, constraint, [reference_slew], aux_slew)
+        if misses:
+            table.misses += [f"unseen point: {miss}" for miss in misses]
+            continue
+        predicted[name] = interpolate(table.values, slews, constrained, related)
+        searches.append(Search((name, "unseen"), constraint, constrained, related, figures.get(reference_slew),
+                               centre=predicted[name],
+                               floor=STOP_WIDTH if constraint.placement == WIDTH else None))
+    run_searches(pool, searches, _job_maker(kit, cell, corner, base, aux_slew),
+                 f"{cell.name} unseen constraint points {corner.name}")
+
+    rows = []
+    for search in searches:
+        name = search.key[0]
+        row = {"corner": corner.name, "table": name, "class": search.constraint.kind,
+               "constrained_ns": search.constrained_slew * 1e9,
+               "related_ns": None if search.related_slew is None else search.related_slew * 1e9,
+               "table_ps": predicted[name] * 1e12, "direct_ps": None, "error_ps": None,
+               "trials": len(search.trials), "error": search.error}
+        if not search.error:
+            row["direct_ps"] = search.value * 1e12
+            row["error_ps"] = row["table_ps"] - row["direct_ps"]
+        rows.append(row)
+    return rows
+
+
+# Each class's bound at the unseen point, by corner: the specification's at the class's tightest point,
+# or twice that where the measured error needs it (setup at 1.20 V, recovery at 0.50 V); the reasons
+# and the errors are in doc/results.md
+UNSEEN_BOUNDS_PS = {
+    "tt_1p20V_25C": {"setup": 13.7, "hold": 5.2, "recovery": 7.9, "removal": 7.1, "min_pulse_width": 20.4},
+    "tt_0p50V_25C": {"setup": 415.6, "hold": 8.8, "recovery": 986.0, "removal": 436.0, "min_pulse_width": 1155.0},
+}
+
+
+def class_verdicts(rows, bounds, limits):
+    """Worst unseen error of each class against its bound, which may be at most twice the specification's.
+
+    rows are unseen_points rows; bounds holds each class's bound in ps; limits
+    is the specification's (percent, floor in s).  A class with a failed
+    search, no bound or no row fails.
+    """
+    percent, floor = limits
+    for row in rows:
+        missing = [key for key in ("class", "table", "direct_ps", "error_ps", "error") if key not in row]
+        if missing:
+            raise SearchError(f"unseen row {row!r} lacks {', '.join(missing)}")
+    verdicts = {}
+    for kind in sorted({row["class"] for row in rows} | set(bounds)):
+        chosen = [row for row in rows if row["class"] == kind]
+        verdict = {"class": kind, "bound_ps": bounds.get(kind), "worst_ps": None, "table": "", "passed": False}
+        verdicts[kind] = verdict
+        if not chosen:
+            verdict["reason"] = "no unseen point was compared"
+            continue
+        failed = [row for row in chosen if row["error"] or row["error_ps"] is None]
+        if failed:
+            verdict["reason"] = f"{failed[0]['table']}: {failed[0]['error'] or 'no direct value'}"
+            continue
+        if kind not in bounds:
+            verdict["reason"] = "the class states no bound"
+            continue
+        worst = max(chosen, key=lambda row: abs(row["error_ps"]))
+        ceiling = min(2 * max(percent / 100 * abs(row["direct_ps"]), floor * 1e12) for row in chosen)
+        verdict.update(worst_ps=worst["error_ps"], table=worst["table"], ceiling_ps=ceiling)
+        if bounds[kind] > ceiling:
+            verdict["reason"] = f"bound {bounds[kind]:g} ps is over twice the specification's ({ceiling:.4g} ps)"
+        elif abs(worst["error_ps"]) > bounds[kind]:
+            verdict["reason"] = f"{worst['table']}: {worst['error_ps']:+.3f} ps is over the bound {bounds[kind]:g} ps"
+        else:
+            verdict["passed"] = True
+            verdict["reason"] = ""
+    return verdicts
+
+
+def write_unseen(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    columns = ["corner", "table", "class", "constrained_ns", "related_ns", "table_ps", "direct_ps", "error_ps",
+               "trials", "error"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+# Push-out curve
+
+
+def push_out_crossing(skews, delays, limit):
+    """Skew where the delay, read from the longest skew toward shorter ones, first rises through limit.
+
+    delays holds None where the output did not capture.  The crossing is
+    linear between the two sweep points around it; where the capture fails
+    outright after a point under the limit, it is the middle of that step.
+    """
+    if len(skews) != len(delays) or len(skews) < 2:
+        raise SearchError(f"a push-out curve needs matching skews and delays, got {len(skews)} and {len(delays)}")
+    if not limit > 0:
+        raise SearchError(f"push-out limit {limit!r} is not positive")
+    curve = sorted(zip(skews, delays), key=lambda pair: pair[0], reverse=True)
+    if len({skew for skew, _ in curve}) != len(curve):
+        raise SearchError("the sweep repeats a skew")
+    longest, longest_delay = curve[0]
+    if longest_delay is None or longest_delay > limit:
+        raise SearchError(f"the longest skew {longest:.6g} s does not capture within the limit")
+
+    for (long_skew, long_delay), (short_skew, short_delay) in zip(curve, curve[1:]):
+        if short_delay is None:
+            return (long_skew + short_skew) / 2
+        if short_delay > limit:
+            return long_skew + (limit - long_delay) * (short_skew - long_skew) / (short_delay - long_delay)
+    raise SearchError(f"the sweep down to {curve[-1][0]:.6g} s never crosses the limit")

@@ -1,0 +1,294 @@
+# Constraint deck tests
+import re
+
+import pytest
+
+from fivmin import characterise, constraint, deck
+from fivmin import kit as kitmod
+from fivmin.cells import AFTER, BEFORE, DFRBP_1, WIDTH
+from fivmin.constraint import SearchError
+
+PS = 1e-12
+# Source times are written to 9 digits, so crossings agree to well under a femtosecond
+TIME_TOLERANCE = 1e-15
+
+BASE = deck.Timebase(delay=50e-12, transition=40e-12, nominal_transition=40e-12)
+CORNER = deck.Corner(1.2)
+VDD = CORNER.vdd
+
+CONSTRAINED_SLEW = 30 * PS
+RELATED_SLEW = 75 * PS
+AUX_SLEW = 45 * PS
+
+BY_PLACEMENT = {placement: [item for item in DFRBP_1.constraints if item.placement == placement]
+                for placement in (BEFORE, AFTER, WIDTH)}
+
+
+def ids(items):
+    return [item.name for item in items]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kitmod.load_kit()
+
+
+def build(kit, item, skew, constrained=CONSTRAINED_SLEW, related=RELATED_SLEW, aux=AUX_SLEW):
+    return constraint.trial_job(kit, DFRBP_1, item, CORNER, BASE, constrained, related, skew, aux)
+
+
+# Waveform parsing
+
+
+def sources(text):
+    """Time and level pairs of every PWL source, by pin name."""
+    waves = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"v(\w+) (\w+) 0 pwl\((.*)\)", line.strip())
+        if match:
+            assert match.group(1) == match.group(2), line
+            numbers = [float(number) for number in match.group(3).split()]
+            assert len(numbers) % 2 == 0, line
+            waves[match.group(1)] = list(zip(numbers[0::2], numbers[1::2]))
+    return waves
+
+
+def edges(pairs):
+    """Segments that change level, as (start, stop, from, to)."""
+    return [(t0, t1, v0, v1) for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]) if v0 != v1]
+
+
+def crossing(segment, level=VDD / 2):
+    t0, t1, v0, v1 = segment
+    assert min(v0, v1) <= level <= max(v0, v1), f"segment {segment} does not cross {level} V"
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def prelude_counts(item):
+    """Edges the prelude puts on each pin."""
+    levels, counts = dict(item.initial), {pin: 0 for pin in item.initial}
+    for event in item.prelude:
+        if levels[event.pin] != event.level:
+            counts[event.pin] += 1
+            levels[event.pin] = event.level
+    return counts
+
+
+def split_edges(item, waves):
+    """Prelude edges of every pin, and the test edges of the constrained and related pins."""
+    counts = prelude_counts(item)
+    prelude, test = [], {}
+    for pin in DFRBP_1.inputs:
+        found = edges(waves[deck.node(pin)])
+        prelude += found[:counts[pin]]
+        test[pin] = found[counts[pin]:]
+    return prelude, test
+
+
+# Setup, recovery, hold and removal placement
+
+
+def test_ramp_is_slew_over_six_tenths(kit):
+    for direction in ("rise", "fall"):
+        assert deck.ramp_time(CONSTRAINED_SLEW, kit.header, direction) == pytest.approx(CONSTRAINED_SLEW / 0.6)
+
+
+@pytest.mark.parametrize("skew", [40 * PS, 0.0, -40 * PS], ids=["positive", "zero", "negative"])
+@pytest.mark.parametrize("item", BY_PLACEMENT[BEFORE] + BY_PLACEMENT[AFTER],
+                         ids=ids(BY_PLACEMENT[BEFORE] + BY_PLACEMENT[AFTER]))
+def test_skew_places_pin_against_clock(kit, item, skew):
+    # Setup and recovery count the pin ahead of the clock, hold and removal behind it
+    ahead = item.placement == BEFORE
+    job = build(kit, item, skew)
+    _, test = split_edges(item, sources(job.deck))
+    assert len(test[item.pin]) == 1 and len(test[item.related]) == 1
+    pin_edge, clock_edge = test[item.pin][0], test[item.related][0]
+    print(f"{item.name} skew {skew / PS:g} ps: {item.pin} at {crossing(pin_edge) / PS:.3f} ps, "
+          f"{item.related} at {crossing(clock_edge) / PS:.3f} ps")
+
+    measured = crossing(clock_edge) - crossing(pin_edge) if ahead else crossing(pin_edge) - crossing(clock_edge)
+    assert measured == pytest.approx(skew, abs=TIME_TOLERANCE)
+    if skew < 0:
+        assert (crossing(pin_edge) > crossing(clock_edge)) is ahead
+    assert clock_edge[3] == VDD and clock_edge[2] == 0.0
+    assert pin_edge[3] == item.level * VDD
+
+
+@pytest.mark.parametrize("skew", [25 * PS, -25 * PS], ids=["positive", "negative"])
+@pytest.mark.parametrize("item", BY_PLACEMENT[BEFORE] + BY_PLACEMENT[AFTER],
+                         ids=ids(BY_PLACEMENT[BEFORE] + BY_PLACEMENT[AFTER]))
+def test_edge_ramps_follow_their_slews(kit, item, skew):
+    job = build(kit, item, skew)
+    prelude, test = split_edges(item, sources(job.deck))
+    (pin_edge,), (clock_edge,) = test[item.pin], test[item.related]
+    print(f"{item.name}: {len(prelude)} prelude edges")
+
+    # Check the test edges
+    assert pin_edge[1] - pin_edge[0] == pytest.approx(CONSTRAINED_SLEW / 0.6, abs=TIME_TOLERANCE)
+    assert clock_edge[1] - clock_edge[0] == pytest.approx(RELATED_SLEW / 0.6, abs=TIME_TOLERANCE)
+
+    # Check the prelude edges
+    assert len(prelude) == sum(prelude_counts(item).values())
+    for start, stop, _, _ in prelude:
+        assert stop - start == pytest.approx(AUX_SLEW / 0.6, abs=TIME_TOLERANCE)
+
+
+# Pulse width placement
+
+@pytest.mark.parametrize("width", [
+    300 * PS,
+    20 * PS,
+    100 * PS,
+    100 * PS * (1 + 1e-15),
+    100 * PS * (1 - 1e-15),
+], ids=["wide", "runt", "at ramp", "just over the ramp", "just under the ramp"])
+@pytest.mark.parametrize("item", BY_PLACEMENT[WIDTH], ids=ids(BY_PLACEMENT[WIDTH]))
+def test_pulse_crossings_are_width_apart(kit, item, width):
+    slew = 60 * PS
+    ramp = slew / 0.6
+    job = build(kit, item, width, constrained=slew)
+    waves = sources(job.deck)
+    prelude, test = split_edges(item, waves)
+    pulse = test[item.pin]
+    assert len(pulse) == 2
+    first, second = crossing(pulse[0]), crossing(pulse[1])
+    print(f"{item.name} width {width / PS:g} ps: crossings at {first / PS:.3f} and {second / PS:.3f} ps")
+
+    assert second - first == pytest.approx(width, abs=TIME_TOLERANCE)
+
+    # Check both slopes against the constrained ramp
+    for start, stop, low, high in pulse:
+        assert abs(high - low) / (stop - start) == pytest.approx(VDD / ramp, rel=1e-6)
+
+    # Check the prelude edges
+    for start, stop, _, _ in prelude:
+        assert stop - start == pytest.approx(AUX_SLEW / 0.6, abs=TIME_TOLERANCE)
+
+    # Check the source times
+    pairs = waves[deck.node(item.pin)]
+    times = [time for time, _ in pairs]
+    assert all(later > earlier for earlier, later in zip(times, times[1:])), f"{item.pin}: {pairs}"
+
+    # Check how far the pulse swings from its home rail
+    home = (1 - item.level) * VDD
+    swing = abs(pulse[0][3] - home)
+    if width < ramp * (1 - 1e-9):
+        assert pulse[0][1] == pulse[1][0]
+        assert 0.5 * VDD < swing < VDD
+    elif width < ramp:
+        # A width a rounding error under the ramp peaks at the far rail
+        assert 0.5 * VDD < swing <= VDD
+    else:
+        assert swing == VDD
+
+
+@pytest.mark.parametrize("width", [0.0, -10 * PS])
+@pytest.mark.parametrize("item", BY_PLACEMENT[WIDTH], ids=ids(BY_PLACEMENT[WIDTH]))
+def test_pulse_width_must_be_positive(kit, item, width):
+    with pytest.raises(SearchError):
+        build(kit, item, width)
+
+
+# Sources of every constraint
+
+
+SKEWS = [-150 * PS, 0.0, 1 * PS, 50 * PS, 2e-9]
+
+
+def source_cases():
+    for item in DFRBP_1.constraints:
+        for skew in SKEWS:
+            if item.placement == WIDTH and skew <= 0:
+                continue
+            yield pytest.param(item, skew, id=f"{item.name} {skew / PS:g} ps")
+
+
+@pytest.mark.parametrize("item, skew", list(source_cases()))
+def test_sources_are_monotonic_and_on_rails(kit, item, skew):
+    waves = sources(build(kit, item, skew).deck)
+    assert sorted(waves) == sorted(deck.node(pin) for pin in DFRBP_1.inputs)
+    for pin, pairs in waves.items():
+        print(f"{item.name} skew {skew / PS:g} ps: {pin} has {len(pairs)} points")
+        times = [time for time, _ in pairs]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), f"{pin}: {pairs}"
+        assert all(0.0 <= level <= VDD for _, level in pairs), f"{pin}: {pairs}"
+
+
+# Deck contents
+
+
+@pytest.mark.parametrize("item", DFRBP_1.constraints, ids=ids(DFRBP_1.constraints))
+def test_deck_loads_outputs_and_writes_vectors(kit, item):
+    text = build(kit, item, 20 * PS).deck
+    lines = text.splitlines()
+
+    assert lines[0].startswith("* fivmin constraint:")
+    assert "set num_threads=1" in lines
+    assert " m=" not in text
+
+    # Check the output loads
+    assert characterise.output_loads(DFRBP_1, constraint.LOAD) in text
+    for output in DFRBP_1.outputs:
+        node = deck.node(output)
+        (load,) = [line for line in lines if line.split()[:3] == [f"c{node}", node, "0"]]
+        assert float(load.split()[3]) == pytest.approx(constraint.LOAD)
+
+    # Check the written vectors
+    (write,) = [line for line in lines if line.startswith("write ")]
+    vectors = write.split()[2:]
+    assert f"v({deck.node(item.output)})" in vectors
+    assert f"v({deck.node(item.timed[0])})" in vectors
+
+    # Check the transient step
+    (tran,) = [line for line in lines if line.startswith("tran ")]
+    arguments = [float(value) for value in tran.split()[1:]]
+    assert arguments[3] == pytest.approx(constraint.STEP_FRACTION * BASE.transition)
+
+
+# Measurement window
+
+
+@pytest.mark.parametrize("skew", [-40 * PS, 40 * PS])
+@pytest.mark.parametrize("item", DFRBP_1.constraints, ids=ids(DFRBP_1.constraints))
+def test_window_spans_test_edges(kit, item, skew):
+    if item.placement == WIDTH:
+        skew = abs(skew)
+    job = build(kit, item, skew)
+    prelude, test = split_edges(item, sources(job.deck))
+    tested = [segment for segments in test.values() for segment in segments]
+    start, stop = job.args["start"], job.args["stop"]
+    print(f"{item.name} skew {skew / PS:g} ps: window {start / PS:.1f} to {stop / PS:.1f} ps")
+
+    if prelude:
+        assert start >= max(end for _, end, _, _ in prelude)
+    assert start <= min(begin for begin, _, _, _ in tested)
+    assert stop > max(end for _, end, _, _ in tested)
+
+    # Check that the transient runs past the window
+    (tran,) = [line for line in job.deck.splitlines() if line.startswith("tran ")]
+    assert float(tran.split()[2]) > stop
+
+
+# Long skew
+
+
+@pytest.mark.parametrize("slews", [(20 * PS, 2.5e-9), (2.5e-9, 20 * PS), (0.5e-9, 1.2e-9)])
+@pytest.mark.parametrize("item", DFRBP_1.constraints, ids=ids(DFRBP_1.constraints))
+def test_long_skew_outlasts_both_ramps(kit, item, slews):
+    constrained, related = slews
+    skew = constraint.long_skew(BASE, kit.header, constrained, related)
+    assert skew > constrained / 0.6 + related / 0.6
+
+
+# Unseen points
+
+
+@pytest.mark.parametrize("item", DFRBP_1.constraints, ids=ids(DFRBP_1.constraints))
+def test_unseen_place_is_inside_first_interval(kit, item):
+    slews = constraint.constraint_slews(kit, BASE)
+    constrained, related = constraint.unseen_place(item, slews)
+    assert slews[0] < constrained < slews[1]
+    if item.placement == WIDTH:
+        assert related is None
+    else:
+        assert slews[0] < related < slews[1]

@@ -1,0 +1,319 @@
+# Constraint driver tests
+import re
+from dataclasses import dataclass
+
+import numpy as np
+import pytest
+
+from fivmin import constraint, deck, liberty
+from fivmin import kit as kitmod
+from fivmin.cells import DFRBP_1, NO_CHANGE, WIDTH
+from fivmin.constraint import FIRST_HALF_WIDTH, MAX_DOUBLINGS, STOP_WIDTH, Search, SearchError
+from fivmin.jobs import Job
+
+PS = 1e-12
+# Skews pass through 6-digit job names and float sums, so bounds allow a femtosecond
+TOLERANCE = 1e-15
+REFERENCE = {"outcome": "pass", "delay": 1e-10}
+SETUP = DFRBP_1.constraints[0]
+TITLE = "sg13g2_dfrbp_1 fake constraints"
+
+
+@dataclass(frozen=True)
+class Trial:
+    key: object
+    skew: float
+
+
+def capture(skew, threshold):
+    if skew >= threshold:
+        figures = {"outcome": "pass", "delay": 1e-10, "detail": ""}
+    else:
+        figures = {"outcome": "no edge", "delay": None, "detail": ""}
+    return {"status": "ok", "figures": figures, "cpu_s": 0.0}
+
+
+class FakePool:
+    """Answers each trial from a function of its job; records every call and progress line."""
+
+    def __init__(self, answer):
+        self.answer = answer
+        self.calls = []
+        self.lines = []
+
+    def run(self, jobs, title="simulations", quiet=False):
+        self.calls.append({"title": title, "quiet": quiet, "jobs": list(jobs)})
+        return [self.answer(job) for job in jobs]
+
+    def say(self, text):
+        self.lines.append(text)
+        print(text)
+
+    def skews(self, key):
+        """Skews tried for one search key, in order."""
+        return [job.skew for call in self.calls for job in call["jobs"] if job.key == key]
+
+    def rounds(self, key):
+        return [index for index, call in enumerate(self.calls) if any(job.key == key for job in call["jobs"])]
+
+
+def threshold_pool(thresholds, special=None):
+    """A pool whose searches pass at or above their threshold; special maps a key to its own answer."""
+    special = special or {}
+
+    def answer(trial):
+        if trial.key in special:
+            return special[trial.key](trial.skew)
+        return capture(trial.skew, thresholds[trial.key])
+    return FakePool(answer)
+
+
+def make_search(key, depends=None, centre=None, floor=None):
+    return Search(key, SETUP, 30 * PS, 75 * PS, dict(REFERENCE), depends=depends, centre=centre, floor=floor)
+
+
+def make_job(search, skew):
+    return Trial(search.key, skew)
+
+
+def assert_found(search, threshold):
+    assert not search.error, search.error
+    assert search.bracket is not None
+    assert threshold - TOLERANCE <= search.value <= threshold + STOP_WIDTH + TOLERANCE
+
+
+# Bisection in step
+
+
+def test_every_search_ends_just_above_its_threshold():
+    thresholds = {"early": -83.17 * PS, "zero": 0.0, "late": 412.9 * PS, "far": 3.3e-9}
+    pool = threshold_pool(thresholds)
+    searches = [make_search(key) for key in thresholds]
+    done = constraint.run_searches(pool, searches, make_job, TITLE)
+
+    assert [search.key for search in done] == list(thresholds)
+    for search in done:
+        print(f"{search.key}: {search.value / PS:.4f} ps after {len(search.trials)} trials")
+        assert_found(search, thresholds[search.key])
+        assert len(search.trials) == len(pool.skews(search.key))
+    assert all(call["quiet"] and call["title"] == TITLE for call in pool.calls)
+
+
+def test_dependent_search_starts_around_its_neighbour():
+    thresholds = {"first": 137.3 * PS, "second": 151.9 * PS}
+    pool = threshold_pool(thresholds)
+    first = make_search("first")
+    second = make_search("second", depends="first")
+    constraint.run_searches(pool, [second, first], make_job, TITLE)
+
+    assert_found(first, thresholds["first"])
+    assert_found(second, thresholds["second"])
+    half = FIRST_HALF_WIDTH * STOP_WIDTH
+    assert half == pytest.approx(32 * STOP_WIDTH)
+    assert pool.skews("second")[:2] == pytest.approx([first.value - half, first.value + half], abs=TOLERANCE)
+    assert min(pool.rounds("second")) > max(pool.rounds("first"))
+    print(f"second started at {pool.skews('second')[0] / PS:.4f} ps after {len(pool.skews('first'))} trials of first")
+
+
+def test_ngspice_error_ends_search_and_neighbour_starts_cold():
+    message = "ngspice failed on deck.sp (exit 1)"
+    thresholds = {"after": 21.4 * PS, "other": -5.2 * PS}
+    pool = threshold_pool(thresholds, {"broken": lambda skew: {"status": "error", "message": message}})
+    broken = make_search("broken")
+    after = make_search("after", depends="broken")
+    other = make_search("other")
+    constraint.run_searches(pool, [broken, after, other], make_job, TITLE)
+
+    print(f"broken: {broken.error}")
+    assert "failed" in broken.error and message in broken.error
+    assert broken.bracket is None and broken.value is None
+    assert broken.trials[0]["outcome"] == "error"
+
+    # Check the neighbour started around zero
+    half = FIRST_HALF_WIDTH * STOP_WIDTH
+    assert after.centre == 0.0
+    assert pool.skews("after")[:2] == pytest.approx([-half, half], abs=TOLERANCE)
+    assert_found(after, thresholds["after"])
+    assert_found(other, thresholds["other"])
+
+
+@pytest.mark.parametrize("figures, words", [
+    (None, "garbled"),
+    ({"outcome": "maybe", "delay": 1e-10, "detail": ""}, "garbled"),
+    ({"outcome": "pass", "delay": None, "detail": ""}, "not a finite number"),
+], ids=["no figures", "unknown outcome", "pass without delay"])
+def test_garbled_trial_ends_only_its_search(figures, words):
+    thresholds = {"left": 12.5 * PS, "right": -40.0 * PS}
+    pool = threshold_pool(thresholds, {"garbled": lambda skew: {"status": "ok", "figures": figures, "cpu_s": 0.0}})
+    searches = [make_search("left"), make_search("garbled"), make_search("right")]
+    constraint.run_searches(pool, searches, make_job, TITLE)
+
+    garbled = searches[1]
+    print(f"garbled: {garbled.error}")
+    assert words in garbled.error
+    assert garbled.bracket is None
+    assert_found(searches[0], thresholds["left"])
+    assert_found(searches[2], thresholds["right"])
+
+
+@pytest.mark.parametrize("threshold, floor, words", [
+    (1e-3, None, f"no bracket after {MAX_DOUBLINGS} doublings"),
+    (-1e-3, None, f"no bracket after {MAX_DOUBLINGS} doublings"),
+    (-1e-3, STOP_WIDTH, "passes at the floor"),
+], ids=["always fails", "always passes", "passes at floor"])
+def test_unbracketed_search_ends_with_error(threshold, floor, words):
+    # Beyond the widest bracket of 2^16 doublings
+    assert abs(threshold) > FIRST_HALF_WIDTH * STOP_WIDTH * 2 ** MAX_DOUBLINGS
+    thresholds = {"lost": threshold, "found": 77.7 * PS}
+    pool = threshold_pool(thresholds)
+    lost = make_search("lost", floor=floor)
+    found = make_search("found")
+    constraint.run_searches(pool, [lost, found], make_job, TITLE)
+
+    print(f"lost after {len(pool.skews('lost'))} trials: {lost.error}")
+    assert words in lost.error
+    assert lost.bracket is None
+    assert_found(found, thresholds["found"])
+
+
+def test_missing_neighbour_is_refused():
+    pool = threshold_pool({"orphan": 0.0})
+    with pytest.raises(SearchError, match="never run"):
+        constraint.run_searches(pool, [make_search("orphan", depends="nobody")], make_job, TITLE)
+
+
+def test_progress_names_searches_and_ends_done():
+    thresholds = {f"point {index}": index * 9.1 * PS for index in range(7)}
+    pool = threshold_pool(thresholds)
+    searches = [make_search(key) for key in thresholds]
+    constraint.run_searches(pool, searches, make_job, TITLE)
+
+    assert len(pool.lines) >= 2
+    assert f"{len(searches)} searches" in pool.lines[0]
+    assert "searches done" in pool.lines[-1]
+    assert f"{len(searches)}/{len(searches)} searches done" in pool.lines[-1]
+
+
+# Tables of a cell
+
+
+BASE = deck.Timebase(delay=50e-12, transition=40e-12, nominal_transition=40e-12)
+CORNER = deck.Corner(1.2)
+AUX_SLEW = 100 * PS
+NAMES = [item.name for item in DFRBP_1.constraints]
+JOB_NAME = re.compile(r"^(\S+) (\S+) (\S+) constrained (\S+) related (\S+) skew (\S+)$")
+
+
+def table_threshold(name, row, column):
+    """Fake threshold of one table entry; pulse widths stay positive."""
+    index = NAMES.index(name)
+    if column is None:
+        return (40.13 + 15 * row + 5 * index) * PS
+    return (-30.37 + 11 * index + 9 * row - 4 * column) * PS
+
+
+class CellPool(FakePool):
+    """Answers real trial jobs by decoding the table entry and skew from each job name."""
+
+    def __init__(self, slews):
+        super().__init__(self.trial)
+        self.places = {f"{slew:.3g}": index for index, slew in enumerate(slews)}
+        self.rules = {item.name: item for item in DFRBP_1.constraints}
+
+    def trial(self, job):
+        assert isinstance(job, Job)
+        assert job.args["start"] < job.args["stop"]
+        match = JOB_NAME.match(job.name)
+        assert match, job.name
+        name, constrained, related, skew = match.group(2), match.group(4), match.group(5), float(match.group(6))
+        item = self.rules[name]
+
+        # Long-skew trials run with the auxiliary slew on the other pin and always pass
+        if item.placement == WIDTH:
+            threshold = table_threshold(name, self.places[constrained], None)
+        elif constrained in self.places:
+            threshold = table_threshold(name, self.places[constrained], self.places[related])
+        else:
+            threshold = 0.0
+        if item.rule == NO_CHANGE:
+            outcome = "pass" if skew >= threshold else "wrong"
+            return {"status": "ok", "figures": {"outcome": outcome, "detail": ""}, "cpu_s": 0.0}
+        return capture(skew, threshold)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kitmod.load_kit()
+
+
+@pytest.fixture(scope="module")
+def tables_run(kit):
+    slews = constraint.constraint_slews(kit, BASE)
+    pool = CellPool(slews)
+    found = constraint.constraint_tables(pool, kit, DFRBP_1, CORNER, BASE, slews, AUX_SLEW)
+    trials = sum(len(call["jobs"]) for call in pool.calls)
+    print(f"{len(found)} tables from {len(pool.calls)} pool calls, {trials} trials")
+    return slews, pool, found
+
+
+def test_tables_have_their_shapes(tables_run):
+    slews, _, found = tables_run
+    assert len(slews) == 4
+    assert sorted(found) == sorted(NAMES)
+    for name, table in found.items():
+        assert table.values.shape == ((4,) if table.constraint.placement == WIDTH else (4, 4)), name
+        assert not table.misses, table.misses
+        assert not np.isnan(table.values).any(), name
+
+
+def test_table_entries_sit_above_thresholds(tables_run):
+    _, _, found = tables_run
+    for name, table in found.items():
+        for place, value in np.ndenumerate(table.values):
+            row, column = (place[0], None) if len(place) == 1 else place
+            threshold = table_threshold(name, row, column)
+            assert threshold - TOLERANCE <= value <= threshold + STOP_WIDTH + TOLERANCE, (name, place, value)
+        print(f"{name}: {table.values.size} entries, {sum(len(search.trials) for search in table.searches)} trials")
+
+
+def test_long_skew_trials_come_first(kit, tables_run):
+    slews, pool, found = tables_run
+    titles = [call["title"] for call in pool.calls]
+    references = [index for index, title in enumerate(titles) if "long-skew" in title]
+    searches = [index for index, title in enumerate(titles) if "long-skew" not in title]
+
+    # Check the order and count of the calls
+    measured = [item for item in DFRBP_1.constraints if item.rule != NO_CHANGE]
+    assert len(references) == len(measured)
+    assert searches and max(references) < min(searches)
+    assert all(call["quiet"] for call in pool.calls)
+
+    # Check the skews of the long-skew trials
+    for index, item in zip(references, measured):
+        call = pool.calls[index]
+        assert item.name in call["title"]
+        assert len(call["jobs"]) == len(slews)
+        for slew, job in zip(slews, call["jobs"]):
+            constrained, related = (slew, AUX_SLEW) if item.placement == WIDTH else (AUX_SLEW, slew)
+            skew = constraint.long_skew(BASE, kit.header, constrained, related)
+            match = JOB_NAME.match(job.name)
+            assert match.group(2) == item.name
+            assert match.group(4, 5, 6) == (f"{constrained:.3g}", f"{related:.3g}", f"{skew:.6g}")
+
+    # Check every search holds the long-skew figures
+    for table in found.values():
+        for search in table.searches:
+            if table.constraint.rule == NO_CHANGE:
+                assert search.reference is None
+            else:
+                assert search.reference["outcome"] == "pass" and search.reference["delay"] == 1e-10
+
+
+def test_tables_feed_liberty_timings(kit, tables_run):
+    slews, _, found = tables_run
+    time_scale = kit.header.time_scale
+    groups = liberty.constraint_timings("D", list(found.values()), slews, time_scale)
+    text = "\n".join(str(group) for group in groups)
+    assert len(groups) == 2
+    assert "setup_rising" in text and "hold_rising" in text
+    assert text.count("rise_constraint") == 2 and text.count("fall_constraint") == 2

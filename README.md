@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V. What is not built yet is listed, a row each, in `signoff/pending`.
+This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. What is not built yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
@@ -57,16 +57,36 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 |---|---|
 | `build/lib/fivmin_sg13g2_tt_<V>_25C.lib` | the Liberty file of one corner |
 | `build/lib/fivmin_sg13g2_tt_<V>_25C.json` | the measured tables, the side state behind each entry, calibration figures and misses |
-| `build/lib/misses.txt` | every table point, arc or pin that failed, with its reason |
+| `build/lib/fivmin_sg13g2_tt_<V>_25C.unseen.csv` | each constraint table at a point between grid points, against a direct bisection there |
+| `build/lib/misses.txt` | every table point, arc, constraint or pin that failed, with its reason |
 | `build/survey/CELL_CORNER.csv`, `.png` | grid survey: table against ngspice at each grid cell's centre, as a table and a heat map |
 | `lib/` | committed samples of both libraries, compared with the rebuilt ones in sign-off |
 
-An arc with any failed point is left out of the library and named in `misses.txt`. A failed ngspice run is never given a value.
+An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class whose unseen point misses its bound. A failed ngspice run is never given a value.
 
 ## Method
 
 Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's, with 3, 6 and 12 fF added because the output transitions bend sharply below 23.4 fF. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a twentieth of that transition.
 
-Each table point is one deck. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D. Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply. It is measured with the other inputs held in each of their states (two for CLK and D, four for RESET_B), and the largest rise and the largest fall figure are written.
+Each table point is one deck, and the arcs that share a stimulus (CLK to Q and CLK to Q_N, RESET_B to Q and RESET_B to Q_N) share the deck. Every output carries the table point's load, whether it is measured or not, because the delay of Q depends on the load of Q_N. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D. Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply. It is measured with the other inputs held in each of their states (two for CLK and D, four for RESET_B), and the largest rise and the largest fall figure are written.
+
+### Constraints
+
+Each constraint entry is the shortest skew at which the cell still works, found by bisection between the constrained pin's edge and the related pin's edge, measured between their 50 % crossings. Both outputs carry 10 fF. The grid is the kit's 4-point constraint index times the corner's slew scale, in both the constrained and the related transition. Pulse widths are one-dimensional tables over the pin's own transition, and a pulse narrower than its ramps is a triangle that does not reach the far rail.
+
+| Table | Pin, related pin | Trial | Pass rule |
+|---|---|---|---|
+| `setup_rising` rise and fall | D, CLK | D moves before CLK rises, the flop holding the other value | capture |
+| `hold_rising` rise and fall | D, CLK | D moves after CLK rises, the flop holding the value opposite to the one captured | capture |
+| `recovery_rising` | RESET_B, CLK | RESET_B is released before CLK rises with D high | capture |
+| `removal_rising` | RESET_B, CLK | RESET_B is released after CLK rises with D high | no change |
+| `min_pulse_width` rise and fall | CLK | a high pulse that captures D high, or a low pulse between two rising edges | capture |
+| `min_pulse_width` fall | RESET_B | a low pulse that clears a stored 1 with CLK low and D high | capture |
+
+A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. No change passes when Q stays within 10 % of its rail over the whole window. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
+
+A search starts from a bracket of 32 stop widths each way around the result of the table point beside it (left, else above), and the first point of a table starts around zero. Both ends are simulated and must bracket the change. While they do not, the bracket grows, doubling its distance from the start, up to 16 times. The bracket is then halved until it is 0.5 ps wide or less, at every corner, and its passing end is the table entry. The number of halvings is limited to one more than the first bracket needs, and reaching the limit is an error.
+
+For each table, a direct bisection at the centre of the first grid interval in both axes (the first interval of a pulse width table) is compared with the table's bilinear interpolation. Each class (setup, hold, recovery, removal, pulse width) has one bound in ps at each corner, at most twice the specification's at that point. A class that misses its bound is left out of the library with all its tables. The bounds and the errors measured are in `doc/results.md`.
 
 Design review findings are in `doc/design_review.rst`, measured accuracy in `doc/results.md`, and run counts and times in `doc/performance.md`.

@@ -3,7 +3,8 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(abspath $(VENV)/bin)
 JOBS ?= $(shell nproc)
-SAMPLE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1
+# The 0.50 V constraint searches do not fit in the CI budget, so the sample holds constraints at 1.20 V only
+SAMPLE := --supply 1.2 --supply 0.5 --constraint-supply 1.2 --cell sg13g2_dfrbp_1
 
 .PHONY: install tools run test sample signoff pending clean
 

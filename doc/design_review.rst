@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before design work, with only the requirements and the plan as input. Each finding below was accepted and the plan carries its fix. Rows R1 to R12 come from the first review. Rows S1 to S3 come from a second reading of the plan and were found by reasoning, with nothing simulated. A finding whose part is not built yet stands on ``signoff/pending`` under the key given, and its rule goes in with that part.
+The plan went through a design review before design work, with only the requirements and the plan as input. Each finding below was accepted and the plan carries its fix. Rows R1 to R12 come from the first review. Rows S1 to S3 come from a second reading of the plan and were found by reasoning, with nothing simulated. Row S4 was found by simulation while the first build was reviewed. A finding whose part is not built yet stands on ``signoff/pending`` under the key given, and its rule goes in with that part.
 
 .. list-table::
    :header-rows: 1
@@ -86,4 +86,9 @@ The plan went through a design review before design work, with only the requirem
      - The clock-gate pulse rule passes a GCLK pulse that starts late, because the pulse width is set by the deck's clock high time. The library then allows a GATE arrival whose CLK to GCLK delay has doubled.
      - high
      - Where GCLK must pulse, the CLK to GCLK rising delay must also be at most 10 % above its long-skew value.
-     - Not built: ``review2:3:clock-gate-pulse``.
+     - ``tests/test_rules.py`` (a full-width pulse whose delay has doubled fails the pulse rule). No clock-gate deck exists yet to run a late-GATE trial, so ``review2:3:clock-gate-pulse`` stays open.
+   * - S4
+     - The first build left Q_N open while Q was measured, and the sign-off bench loads both outputs alike. At 1.20 V, 174 ps slew and 23.4 fF, CLK to Q rising read 307.0 ps with Q_N open and 297.2 ps with Q_N loaded, about 3 % at every CLK to Q grid point.
+     - medium
+     - Every output that a deck does not measure carries the same load as the measured one. The Liberty comment and the user guide say so, and the change is measured at each corner.
+     - ``tests/test_characterise.py`` (every output of a delay deck carries the load). ``doc/results.md`` gives the change at three grid points per corner (297.3 ps at the point above).

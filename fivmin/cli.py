@@ -84,7 +84,7 @@ def _tables_json(models, capacitances, base, grid, misses):
     }
 
 
-def characterise_corner(pool, kit, cells, vdd, build):
+def characterise_corner(pool, kit, cells, vdd, build, constraints=True):
     """Measure every table of the cells at one supply and write its library."""
     corner = deck.Corner(vdd, kit.header.nom_temperature)
     print(f"corner {corner.name}", flush=True)
@@ -99,7 +99,10 @@ def characterise_corner(pool, kit, cells, vdd, build):
         capacitances, capacitance_misses = characterise.pin_capacitances(pool, kit, cell, corner, base, grid)
         misses += capacitance_misses
         kept_constraints, constraint_record = [], {}
-        if cell.constraints:
+        if cell.constraints and not constraints:
+            print(f"  {cell.name}: constraints not characterised at {corner.name} (not a --constraint-supply)",
+                  flush=True)
+        elif cell.constraints:
             slews, kept_constraints, constraint_misses, constraint_record = characterise_constraints(
                 pool, kit, cell, corner, base, grid, build)
             misses += constraint_misses
@@ -132,8 +135,10 @@ def command_liberty(args):
     build = Path(args.build)
     pool = Pool(build, workers=args.jobs, kit=kit, keep_raw=args.keep_raw)
     all_misses = []
+    chosen = args.supply if args.constraint_supply is None else args.constraint_supply
     for vdd in args.supply:
-        _, misses = characterise_corner(pool, kit, cells, vdd, build)
+        with_constraints = any(abs(vdd - other) < 1e-9 for other in chosen)
+        _, misses = characterise_corner(pool, kit, cells, vdd, build, constraints=with_constraints)
         all_misses += misses
     misses_path = build / "lib" / "misses.txt"
     misses_path.write_text("".join(f"{miss}\n" for miss in all_misses))
@@ -171,6 +176,8 @@ def build_parser():
     liberty_command = commands.add_parser("liberty", help="characterise cells and write one Liberty file per supply")
     liberty_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
     liberty_command.add_argument("--cell", action="append", help="cell name (repeatable)")
+    liberty_command.add_argument("--constraint-supply", type=_supply, action="append",
+                                 help="supply whose constraints are characterised (repeatable; default: every supply)")
     liberty_command.set_defaults(handler=command_liberty)
 
     survey_command = commands.add_parser("survey", help="compare each grid cell's centre with a direct run")
@@ -179,7 +186,7 @@ def build_parser():
     survey_command.set_defaults(handler=command_survey)
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
-    run_command.set_defaults(handler=command_liberty, supply=None, cell=None)
+    run_command.set_defaults(handler=command_liberty, supply=None, cell=None, constraint_supply=None)
     return parser
 
 
@@ -189,6 +196,11 @@ def main(argv=None):
     args.cell = args.cell or list(DEFAULT_CELLS)
     if args.jobs < 1:
         print("fivmin: -j must be at least 1", file=sys.stderr)
+        return 2
+    stray = [vdd for vdd in getattr(args, "constraint_supply", None) or []
+             if not any(abs(vdd - other) < 1e-9 for other in args.supply)]
+    if stray:
+        print(f"fivmin: --constraint-supply {stray[0]:g} V is not one of the --supply corners", file=sys.stderr)
         return 2
     try:
         return args.handler(args)

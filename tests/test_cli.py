@@ -35,3 +35,8 @@ def test_no_workers(tmp_path, capsys):
 def test_survey_needs_tables(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "-j", "1", "survey", "--supply", "1.2"]) == 1
     assert "run fivmin liberty first" in capsys.readouterr().err
+
+
+def test_constraint_supply_must_be_a_corner(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "liberty", "--supply", "1.2", "--constraint-supply", "0.5"]) == 2
+    assert "--constraint-supply 0.5 V is not one of" in capsys.readouterr().err

@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. What is not built yet is listed, a row each, in `signoff/pending`.
+This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. The committed samples in `lib/` hold the constraint classes that pass their unseen-point check at 1.20 V (setup, recovery and removal). What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
@@ -13,7 +13,7 @@ make test      # installs the Python packages, runs the tests, builds the sample
 make run       # characterises the default cells and corners into build/lib/
 ```
 
-`make` creates a virtual environment in `build/venv`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
+`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample, which searches constraints at 1.20 V only, because the 0.50 V searches alone take about 3300 ngspice CPU s. `make run` searches them at every corner. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
 
 ## Tools
 
@@ -32,7 +32,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 ## Command
 
 ```
-fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--cell NAME ...]
+fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--cell NAME ...]
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...]
 fivmin run
 ```
@@ -47,6 +47,7 @@ fivmin run
 | `--build DIR` | folder for runs, results and libraries | `build` |
 | `--keep-raw` | keep each raw file beside its result | off |
 | `--supply V` | corner supply in volts, 0.2 to 1.5 | 1.20 and 0.50 |
+| `--constraint-supply V` | corner whose constraint tables are searched, one of the `--supply` corners | every corner |
 | `--cell NAME` | cell to characterise | `sg13g2_dfrbp_1` |
 
 Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files and the measurement code, so an interrupted run resumes where it stopped.

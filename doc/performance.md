@@ -4,33 +4,38 @@ Every figure below is measured, and each names the run that made it. CPU seconds
 
 ## Runs per corner
 
-`fivmin liberty` for `sg13g2_dfrbp_1` needs these simulations at each corner.
+`fivmin liberty` for `sg13g2_dfrbp_1` needs these simulations at each corner. The counts are from `fivmin -j 7 liberty` (into its own build folder) on the working tree of commit 6a618eb, before its unseen-point bounds were set, so the libraries of that run left every constraint table out. The simulations are the same as in the commit.
 
-| Group | Runs | Notes |
-|---|---|---|
-| calibration | 2 | `sg13g2_inv_1` at the corner, then again on its own time scale; the two nominal runs are shared by every corner |
-| delay tables | 280 | 4 arcs on 7 slews and 10 loads; a reset deck holds all four CLK and D states |
-| pin capacitance | 8 | CLK and D in 2 states each, RESET_B in 4 |
-| grid survey | 216 | 4 arcs on 6 × 9 grid-cell centres, only when you run `fivmin survey` |
+| Group | Runs at 1.20 V | Runs at 0.50 V | Notes |
+|---|---|---|---|
+| calibration | 2 | 2 | `sg13g2_inv_1` at the corner, then again on its own time scale; the two nominal runs are shared by every corner |
+| delay tables | 140 | 140 | 2 decks (CLK and RESET_B stimulus, each measuring Q and Q_N) on 7 slews and 10 loads |
+| pin capacitance | 8 | 8 | CLK and D in 2 states each, RESET_B in 4 |
+| long-skew trials | 32 | 32 | one per related slew of each capture table, one per slew of each pulse width table |
+| constraint searches | 108 searches, 1228 trials | 108 searches, 2664 trials | 6 tables of 4 × 4 and 3 pulse width tables of 4 |
+| unseen constraint points | 9 searches and 8 long-skew trials, 72 trials | 9 searches and 8 long-skew trials, 146 trials | one per table |
+| grid survey | 108 | 108 | 2 decks on 6 × 9 grid-cell centres, only when you run `fivmin survey` |
+
+A search takes 11.4 trials on average at 1.20 V and 24.7 at 0.50 V. Each search starts from a bracket of ±16 ps around its neighbour's result, while neighbouring entries differ by 40 to 160 ps at 1.20 V and by 2 to 20 ns at 0.50 V. The bracket therefore doubles about three times at 1.20 V and about ten times at 0.50 V, and every doubling also adds a halving. The pulse width tables have the widest steps between entries and take the most trials.
 
 ## CPU time
 
-The run is `.ci/run` on a clean clone of commit 0c03689, with an empty HOME, `JOBS=2` and the job held to two cores by `taskset -c 0,1`.
+The same run, with seven ngspice processes on eight cores:
 
-| Corner | Delay tables (ngspice CPU s) | Pin capacitance (ngspice CPU s) | Calibration |
-|---|---|---|---|
-| tt_1p20V_25C | 1498 | 10 | below 1 s |
-| tt_0p50V_25C | 1517 | 7 | below 1 s |
+| Corner | Delay tables | Pin capacitance | Constraint searches | Unseen points |
+|---|---|---|---|---|
+| tt_1p20V_25C | 675 | 10 | 1331 | 46 |
+| tt_0p50V_25C | 757 | 11 | 3458 | 140 |
 
-The two corners cost about the same, because the time step and every window follow the corner's calibration figures. A delay run takes 5.4 CPU s on average.
+A constraint trial takes 1.1 CPU s at 1.20 V and 1.3 CPU s at 0.50 V, against 0.4 s in the plan's budget. A trial holds a prelude that stores the starting state, both test edges and a tail of 10 to 15 calibration delays, and at the two largest slews the input ramps alone last 50 to 90 calibration delays. The same 0.50 V searches took 2684 CPU s in an earlier run with four processes on the machine's other cores, so part of the 3458 s is contention between seven processes.
 
-`fivmin -j 5 liberty` followed by `fivmin -j 5 survey` at commit 1cf2920, on five cores while another `.ci/run` used two more, took 17 min 36 s of wall time. The survey's 216 runs took 1119 ngspice CPU s at 1.20 V and 1108 at 0.50 V.
+Sharing one deck between the arcs of one stimulus halved the delay runs. With the shorter wait before the first event, the delay tables now take 675 and 757 CPU s, against 1498 and 1517 CPU s at commit 0c03689.
 
 ## CI time
 
 | Run | Workers | Time |
 |---|---|---|
 | `.ci/run`, commit 0c03689, quiet machine | 2 | 1663 s |
-| `.ci/run`, commit 1cf2920, with the survey above on five other cores | 2 | 1541 s |
+| `.ci/run`, commit 777f092, quiet machine | 2 | 1406 s |
 
-Of the 1663 s, the tests took 50 s and the sign-off checks about 33 s. The rest went to installing packages and to the 582 simulations of the two libraries. The specification allows 60 minutes on 2 cores and the plan budgets 45, so one more corner of this cell at the same cost fits in the budget and two do not.
+The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners, the `.ci/run` of commit 6a618eb on cores 0 and 1 reached the 0.50 V constraint searches after about 1560 s, and those searches took 3458 ngspice CPU s in the full run above, which is over 1700 s more on 2 workers. The CI sample (`make sample`) therefore searches constraints at 1.20 V only, and `make run` searches them at every corner. The 0.50 V constraint figures in `doc/results.md` come from the full run above.

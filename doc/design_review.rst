@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before design work, with only the requirements and the plan as input. Each finding below was accepted and the plan carries its fix. Rows R1 to R12 come from the first review. Rows S1 to S3 come from a second reading of the plan and were found by reasoning, with nothing simulated. Row S4 was found by simulation while the first build was reviewed. A finding whose part is not built yet stands on ``signoff/pending`` under the key given, and its rule goes in with that part.
+The plan went through a design review before design work, with only the requirements and the plan as input. Each finding below was accepted and the plan carries its fix. Rows R1 to R12 come from the first review. Rows S1 to S3 come from a second reading of the plan and were found by reasoning, with nothing simulated. Row S4 was found by simulation after the first build. A finding whose part is not built yet stands on ``signoff/pending`` under the key given, and its rule goes in with that part.
 
 .. list-table::
    :header-rows: 1

@@ -37,5 +37,7 @@ Sharing one deck between the arcs of one stimulus halved the delay runs. With th
 |---|---|---|
 | `.ci/run`, commit 0c03689, quiet machine | 2 | 1663 s |
 | `.ci/run`, commit 777f092, quiet machine | 2 | 1406 s |
+| `.ci/run`, commit 6a618eb, constraints at both corners, cores 0 and 1, the run below on cores 2 and 3 | 2 | 2964 s |
+| `.ci/run`, commit ce69199, constraints at 1.20 V only, cores 2 and 3, the run above on cores 0 and 1 | 2 | 1448 s |
 
-The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners, the `.ci/run` of commit 6a618eb on cores 0 and 1 reached the 0.50 V constraint searches after about 1560 s, and those searches took 3458 ngspice CPU s in the full run above, which is over 1700 s more on 2 workers. The CI sample (`make sample`) therefore searches constraints at 1.20 V only, and `make run` searches them at every corner. The 0.50 V constraint figures in `doc/results.md` come from the full run above.
+The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners, the `.ci/run` of commit 6a618eb signed off but took 2964 s. It reached the 0.50 V constraint searches after 1554 s, and they took most of the remaining time. The CI sample (`make sample`) therefore searches constraints at 1.20 V only, and `make run` searches them at every corner. The 0.50 V constraint figures in `doc/results.md` come from the run named under Runs per corner, and the `.ci/run` of commit 6a618eb gave the same.

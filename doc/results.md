@@ -4,7 +4,7 @@ This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 
 
 ## Sign-off
 
-You sign off the libraries with `make signoff`, which runs `signoff run signoff/fivmin.toml` on the libraries that `make sample` wrote. The sample searches constraints at 1.20 V only (see `doc/performance.md`). The run below is `make signoff` on the working tree of the commit that wrote this page, with the samples now in `lib/`.
+You sign off the libraries with `make signoff`, which runs `signoff run signoff/fivmin.toml` on the libraries that `make sample` wrote. The sample searches constraints at 1.20 V only (see `doc/performance.md`). The run below is `.ci/run` on a clean clone of commit ce69199 with 2 workers.
 
 | Check | Result |
 |---|---|
@@ -19,7 +19,7 @@ The 0.50 V corner has no kit table to compare with, so the reference check cover
 
 ## Constraints
 
-Each class of constraint is compared at one point that the table does not hold, the centre of the first grid interval in both axes. A direct bisection there is compared with the bilinear interpolation of the table. The figures are from `fivmin -j 7 liberty` on the tree of commit 6a618eb, which searched constraints at both corners. The `.ci/run` of that commit gave the same 1.20 V figures, because nothing in the search is random. The error is the table's value less the direct one.
+Each class of constraint is compared at one point that the table does not hold, the centre of the first grid interval in both axes. A direct bisection there is compared with the bilinear interpolation of the table. The figures are from `fivmin -j 7 liberty` on the tree of commit 6a618eb, which searched constraints at both corners. The `.ci/run` of that commit gave the same figures at both corners, because nothing in the search is random. The error is the table's value less the direct one.
 
 | Corner | Table | Direct (ps) | Table (ps) | Error (ps) |
 |---|---|---|---|---|

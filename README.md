@@ -13,7 +13,7 @@ make test      # installs the Python packages, runs the tests, builds the sample
 make run       # characterises the default cells and corners into build/lib/
 ```
 
-`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample, which searches constraints at 1.20 V only, because the 0.50 V searches alone take about 3300 ngspice CPU s. `make run` searches them at every corner. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
+`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample, which searches constraints at 1.20 V only, because the 0.50 V searches alone took 2578 ngspice CPU s in the `.ci/run` of commit 6a618eb. `make run` searches them at every corner. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
 
 ## Tools
 

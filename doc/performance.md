@@ -27,7 +27,7 @@ The same run, with seven ngspice processes on eight cores:
 | tt_1p20V_25C | 675 | 10 | 1331 | 46 |
 | tt_0p50V_25C | 757 | 11 | 3458 | 140 |
 
-A constraint trial takes 1.1 CPU s at 1.20 V and 1.3 CPU s at 0.50 V, against 0.4 s in the plan's budget. A trial holds a prelude that stores the starting state, both test edges and a tail of 10 to 15 calibration delays, and at the two largest slews the input ramps alone last 50 to 90 calibration delays. The same 0.50 V searches took 2684 CPU s in an earlier run with four processes on the machine's other cores, so part of the 3458 s is contention between seven processes.
+A constraint trial takes 1.1 CPU s at 1.20 V and 1.3 CPU s at 0.50 V, against 0.4 s in the plan's budget. A trial holds a prelude that stores the starting state, both test edges and a tail of 10 to 15 calibration delays, and at the two largest slews the input ramps alone last 50 to 90 calibration delays. The same 0.50 V searches took 2578 CPU s in the `.ci/run` of commit 6a618eb with two processes, so part of the 3458 s is contention between seven processes.
 
 Sharing one deck between the arcs of one stimulus halved the delay runs. With the shorter wait before the first event, the delay tables now take 675 and 757 CPU s, against 1498 and 1517 CPU s at commit 0c03689.
 

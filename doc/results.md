@@ -15,7 +15,7 @@ You sign off the libraries with `make signoff`, which runs `signoff run signoff/
 | planted fault `raw_neighbour.patch` | caught |
 | verdict | SIGNOFF PASS |
 
-The 0.50 V corner has no kit table to compare with, so the reference check covers 1.20 V only. The kit median rose from 2.05 % when Q_N became loaded (see Output loads below). The command compares constraints only roughly: it checks that the cell works a little beyond each entry and is disturbed 30 % short of it. Their bounds between grid points are fivmin's own, below.
+The 0.50 V corner has no kit table to compare with, so the reference check covers 1.20 V only. The kit median was 2.05 % before commit 6a618eb, which loaded Q_N (see Output loads below). The command compares constraints only roughly: it checks that the cell works a little beyond each entry and is disturbed 30 % short of it. Their bounds between grid points are fivmin's own, below.
 
 ## Constraints
 
@@ -85,7 +85,7 @@ Every output carries the same load as the measured one, because the delay of Q d
 | tt_0p50V_25C | CLK to Q cell_fall | 5.608 | 0.0234 | 12977.6 | 12564.6 | -3.18 % |
 | tt_0p50V_25C | CLK to Q cell_fall | 80.82 | 0.3 | 73691.3 | 73220.4 | -0.64 % |
 
-The same commit also shortened the wait before the first event of every delay deck, which moves no table entry by design, so the change above is the load's.
+The same commit also shortened the wait before the first event of every delay deck, from the settle time to 2 calibration delays, while the flop is held in reset. That change was not measured on its own, so the figures above hold both.
 
 ## Grid survey
 

@@ -160,6 +160,8 @@ def place_test(constraint, initial_points, levels, now, vdd, header, constrained
     pin_dir = RISE if constraint.level else FALL
     ramp = deck.ramp_time(constrained_slew, header, pin_dir)
     start = now
+    if levels[constraint.pin] == constraint.level:
+        raise SearchError(f"{constraint.name}: the prelude leaves {constraint.pin} where its test edge goes")
 
     if constraint.placement == WIDTH:
         if skew <= 0:
@@ -172,8 +174,8 @@ def place_test(constraint, initial_points, levels, now, vdd, header, constrained
     related_level = 1 if constraint.timed[1] == RISE else 0
     related_dir = constraint.timed[1]
     related_ramp = deck.ramp_time(related_slew, header, related_dir)
-    if levels[constraint.related] == related_level or levels[constraint.pin] == constraint.level:
-        raise SearchError(f"{constraint.name}: the prelude leaves nothing for the test edges to change")
+    if levels[constraint.related] == related_level:
+        raise SearchError(f"{constraint.name}: the prelude leaves {constraint.related} where its test edge goes")
     if constraint.placement == BEFORE:
         t_related = now + max(ramp + skew, related_ramp)
         t_pin = t_related - skew

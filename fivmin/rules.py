@@ -38,7 +38,7 @@ def capture_figures(time, vin, vout, vdd, in_dir, out_dir, start, stop, threshol
     t_in = waveform.first_crossing(time, vin, thresholds.input(in_dir) / 100.0 * vdd, in_dir, start, stop)
     entry = waveform.first_crossing(time, vout, edge_level, out_dir, t_in, stop)
     if entry is None:
-        entry = t_in
+        raise waveform.MeasureError("a passing capture never enters the band of its new rail")
 
     # Refuse a return out of the band after that
     time, vout = np.asarray(time, float), np.asarray(vout, float)

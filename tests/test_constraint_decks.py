@@ -292,3 +292,16 @@ def test_unseen_place_is_inside_first_interval(kit, item):
         assert related is None
     else:
         assert slews[0] < related < slews[1]
+
+
+@pytest.mark.parametrize("placement", [WIDTH, BEFORE])
+def test_prelude_that_leaves_the_pin_at_its_test_level_fails(kit, placement):
+    # A prelude ending with CLK high leaves no rising test edge for CLK
+    from dataclasses import replace
+
+    from fivmin.cells import Event
+
+    item = next(item for item in DFRBP_1.constraints if item.placement == placement and item.level == 1)
+    stuck = replace(item, prelude=item.prelude + (Event(item.pin, 1),))
+    with pytest.raises(SearchError, match="the prelude leaves"):
+        build(kit, stuck, 100 * PS)

@@ -5,8 +5,10 @@ BIN := $(abspath $(VENV)/bin)
 JOBS ?= $(shell nproc)
 # The 0.50 V constraint searches do not fit in the CI budget, so the sample holds constraints at 1.20 V only
 SAMPLE := --supply 1.2 --supply 0.5 --constraint-supply 1.2 --cell sg13g2_dfrbp_1
+# The spread bench of signoff/fivmin.toml runs at 0.50 V, so the CI Monte Carlo sample does too
+MC_SAMPLE := --supply 0.5 --samples 100 --cell sg13g2_dfrbp_1
 
-.PHONY: install tools run test sample signoff pending clean
+.PHONY: install tools run test sample mc-sample signoff crosscheck pending clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -28,15 +30,21 @@ run: install tools
 sample: install tools
 	$(BIN)/fivmin -j $(JOBS) liberty $(SAMPLE)
 
+mc-sample: install tools
+	$(BIN)/fivmin -j $(JOBS) mc $(MC_SAMPLE)
+
 signoff: install tools
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
+
+crosscheck: install
+	$(BIN)/python -m fivmin.crosscheck
 
 pending: install
 	$(BIN)/python -m fivmin.pending signoff/pending
 
 test: install tools
 	$(BIN)/python -m pytest -q
-	$(MAKE) sample signoff pending
+	$(MAKE) sample mc-sample signoff crosscheck pending
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constraint, deck, kit as kitmod, liberty, survey
+from . import characterise, constraint, deck, kit as kitmod, liberty, montecarlo, survey
 from .cells import get_cell
 from .jobs import BuildBusyError, Pool
 
@@ -129,11 +129,18 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True):
     return path, misses
 
 
+def _pool(args, kit):
+    """The run's one pool, which holds the build folder for the whole command."""
+    if getattr(args, "pool", None) is None:
+        args.pool = Pool(Path(args.build), workers=args.jobs, kit=kit, keep_raw=args.keep_raw)
+    return args.pool
+
+
 def command_liberty(args):
     kit = kitmod.load_kit(args.kit)
     cells = [get_cell(name) for name in args.cell]
     build = Path(args.build)
-    pool = Pool(build, workers=args.jobs, kit=kit, keep_raw=args.keep_raw)
+    pool = _pool(args, kit)
     all_misses = []
     chosen = args.supply if args.constraint_supply is None else args.constraint_supply
     for vdd in args.supply:
@@ -165,6 +172,65 @@ def command_survey(args):
     return 0
 
 
+def _samples(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"sample count {text!r} is not a whole number") from None
+    try:
+        return montecarlo.check_count(count)
+    except montecarlo.MonteCarloError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def _period(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"period {text!r} is not a number") from None
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"period {value} ns is not positive")
+    return value * 1e-9
+
+
+def _seed(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"seed {text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"seed {value} is below 1")
+    return value
+
+
+def command_mc(args):
+    kit = kitmod.load_kit(args.kit)
+    cells = [get_cell(name) for name in (args.mc_cell or list(DEFAULT_CELLS))]
+    supplies = args.mc_supply or list(montecarlo.SUPPLIES)
+    periods = args.period or list(montecarlo.DEFAULT_PERIODS)
+    build = Path(args.build)
+    pool = _pool(args, kit)
+    out = build / "mc"
+    _, table, checks = montecarlo.sweep(pool, kit, cells, supplies, args.samples, args.seed, periods, out)
+    print(f"wrote {out / 'samples.csv'}, {out / 'statistics.csv'}, {out / 'nominal.csv'} and one histogram "
+          f"per cell and supply in {out}")
+    misses = [check for check in checks if not check["passed"]]
+    for check in misses:
+        error = "not measured" if check["error"] is None else f"{check['error']:+.4g} ns, bound {check['bound']:.4g} ns"
+        print(f"  miss: nominal sample of {check['cell']} at {check['corner']}, Q {check['edge']} {check['figure']}: {error}")
+    print(f"nominal check: {len(checks) - len(misses)}/{len(checks)} within {montecarlo.NOMINAL_PCT:g} % "
+          f"or {montecarlo.NOMINAL_PS:g} ps of the delay deck")
+    return 0
+
+
+def command_run(args):
+    status = command_liberty(args)
+    if status:
+        return status
+    args.mc_cell, args.mc_supply = None, None
+    return command_mc(args)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="fivmin", description="Low-supply characterisation of SG13G2 sequential cells")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -185,15 +251,27 @@ def build_parser():
     survey_command.add_argument("--cell", action="append", help="cell name (repeatable)")
     survey_command.set_defaults(handler=command_survey)
 
+    mc_command = commands.add_parser("mc", help="Monte Carlo delay distributions over the supply sweep")
+    mc_command.add_argument("--cell", dest="mc_cell", metavar="NAME", action="append", help="cell name (repeatable)")
+    mc_command.add_argument("--supply", dest="mc_supply", metavar="V", type=_supply, action="append",
+                            help="supply in V (repeatable; default: the sweep from 1.20 to 0.40 V)")
+    mc_command.add_argument("--samples", metavar="N", type=_samples, default=montecarlo.DEFAULT_SAMPLES,
+                            help=f"mismatch samples, {montecarlo.MIN_SAMPLES} to {montecarlo.MAX_SAMPLES}")
+    mc_command.add_argument("--seed", metavar="S", type=_seed, default=montecarlo.DEFAULT_SEED, help="base seed, 1 or more")
+    mc_command.add_argument("--period", metavar="NS", type=_period, action="append",
+                            help="clock period in ns (repeatable; default: 10, 20, 50 and 100)")
+    mc_command.set_defaults(handler=command_mc)
+
     run_command = commands.add_parser("run", help="every built stage with its defaults")
-    run_command.set_defaults(handler=command_liberty, supply=None, cell=None, constraint_supply=None)
+    run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None,
+                             samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
     return parser
 
 
 def main(argv=None):
     args = build_parser().parse_args(argv)
-    args.supply = args.supply or list(LIBERTY_CORNERS)
-    args.cell = args.cell or list(DEFAULT_CELLS)
+    args.supply = getattr(args, "supply", None) or list(LIBERTY_CORNERS)
+    args.cell = getattr(args, "cell", None) or list(DEFAULT_CELLS)
     if args.jobs < 1:
         print("fivmin: -j must be at least 1", file=sys.stderr)
         return 2
@@ -205,7 +283,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError,
-            survey.SurveyError, constraint.SearchError, BuildBusyError) as error:
+            survey.SurveyError, constraint.SearchError, montecarlo.MonteCarloError, BuildBusyError) as error:
         print(f"fivmin: {error}", file=sys.stderr)
         return 1
 

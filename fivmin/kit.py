@@ -180,3 +180,46 @@ def load_kit(name=KIT_NAME, pdk_root=None):
         slew_index=tuple(value * header.time_scale for value in slew_index),
         constraint_index=tuple(value * header.time_scale for value in constraint_index),
     )
+
+
+# Model sections and mismatch parameters
+
+MISMATCH_PARAMETERS = tuple(f"sg13g2_lv_{device}_{name}_mm" for device in ("nmos", "pmos")
+                            for name in ("delvto", "factuo", "dw", "dl"))
+
+
+def model_sections(corner_lib):
+    """Section names that a corner library opens with .LIB, in file order."""
+    try:
+        text = Path(corner_lib).read_text(errors="replace")
+    except FileNotFoundError:
+        raise KitError(f"kit file missing: {corner_lib}") from None
+    return [match.group(1) for match in re.finditer(r"^\s*\.lib\s+(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)]
+
+
+def require_sections(corner_lib, names):
+    """Fail unless the corner library provides every named section."""
+    found = model_sections(corner_lib)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise KitError(f"{corner_lib}: no section {', '.join(missing)}; it provides {', '.join(found) or 'none'}")
+    return list(names)
+
+
+def mismatch_parameters(mismatch_lib, names=MISMATCH_PARAMETERS):
+    """Values of the mismatch parameters that the mismatch sections scale their draws by."""
+    try:
+        text = Path(mismatch_lib).read_text(errors="replace")
+    except FileNotFoundError:
+        raise KitError(f"kit file missing: {mismatch_lib}") from None
+    values = {}
+    for match in re.finditer(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE):
+        if match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise KitError(f"{mismatch_lib}: {match.group(1)} = {match.group(2)!r} is not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise KitError(f"{mismatch_lib}: mismatch parameter {', '.join(missing)} missing")
+    return {name: values[name] for name in names}

@@ -103,3 +103,26 @@ def constraint_trial(raw, vdd, rule, output, out_dir, rail, timed, start, stop, 
     if rule == rules.PULSE:
         return rules.pulse_figures(time, vin, vout, vdd, in_dir, out_dir, start, stop, thresholds)
     raise waveform.MeasureError(f"unknown pass rule {rule!r}")
+
+
+def captures(raw, vdd, related, output, captures, limit, limits):
+    """Outcome, delay, transition, settle time and captured value of each capture of a Monte Carlo sample."""
+    names = [f"v({related.lower()})", f"v({output.lower()})"]
+    vectors = rawfile.read_vectors(raw, ["time"] + names)
+    time, vin, vout = vectors["time"], vectors[names[0]], vectors[names[1]]
+    band = waveform.RAIL_BAND_PCT / 100.0 * vdd
+    edges = []
+    for capture in captures:
+        result = waveform.classify_edge(time, vin, vout, vdd, waveform.RISE, capture["out_dir"], capture["start"],
+                                        capture["stop"], limit=limit, thresholds=_thresholds(limits))
+        captured = None
+        if abs(result.final - vdd) <= band:
+            captured = 1
+        elif abs(result.final) <= band:
+            captured = 0
+        edges.append({"out_dir": capture["out_dir"], "outcome": result.outcome, "detail": result.detail,
+                      "delay": result.delay, "settle": result.settle,
+                      "transition": _transition(time, vout, vdd, capture["out_dir"], capture["start"],
+                                                capture["stop"], limits),
+                      "final": result.final, "captured": captured})
+    return {"captures": edges}

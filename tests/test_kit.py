@@ -51,3 +51,59 @@ def test_missing_kit_file(tmp_path):
 def test_bad_header(case, message):
     with pytest.raises(kitmod.KitError, match=message):
         kitmod.read_header(CASES / case)
+
+
+# Model sections and mismatch parameters
+
+MISMATCH_VALUES = {
+    "sg13g2_lv_nmos_delvto_mm": 0.0039, "sg13g2_lv_nmos_factuo_mm": 0.005,
+    "sg13g2_lv_nmos_dw_mm": 4e-9, "sg13g2_lv_nmos_dl_mm": 2e-9,
+    "sg13g2_lv_pmos_delvto_mm": 0.0022, "sg13g2_lv_pmos_factuo_mm": 0.0033,
+    "sg13g2_lv_pmos_dw_mm": 4e-9, "sg13g2_lv_pmos_dl_mm": 2e-9,
+}
+
+
+def test_installed_kit_has_nominal_and_mismatch_sections():
+    kit = kitmod.load_kit()
+    sections = kitmod.model_sections(kit.corner_lib)
+    print(f"{kit.corner_lib.name}: {', '.join(sections)}", flush=True)
+    assert "mos_tt" in sections and "mos_tt_mismatch" in sections
+    assert kitmod.require_sections(kit.corner_lib, ("mos_tt", "mos_tt_mismatch")) == ["mos_tt", "mos_tt_mismatch"]
+
+
+def test_installed_kit_mismatch_parameters():
+    kit = kitmod.load_kit()
+    values = kitmod.mismatch_parameters(kit.mismatch_lib)
+    print(f"{kit.mismatch_lib.name}: {values}", flush=True)
+    assert list(values) == list(MISMATCH_VALUES)
+    for name, value in MISMATCH_VALUES.items():
+        assert values[name] == pytest.approx(value, rel=1e-12), name
+
+
+def test_corner_library_without_mismatch_section():
+    path = CASES / "corner_no_mismatch.lib"
+    assert kitmod.model_sections(path) == ["mos_tt", "mos_ss"]
+    with pytest.raises(kitmod.KitError, match="no section mos_tt_mismatch") as error:
+        kitmod.require_sections(path, ("mos_tt", "mos_tt_mismatch"))
+    print(error.value, flush=True)
+    assert "mos_tt," not in str(error.value).split(";")[0]
+
+
+def test_mismatch_file_without_a_parameter():
+    with pytest.raises(kitmod.KitError, match="sg13g2_lv_pmos_dl_mm") as error:
+        kitmod.mismatch_parameters(CASES / "mismatch_no_pmos_dl.lib")
+    print(error.value, flush=True)
+    assert "missing" in str(error.value)
+    assert "sg13g2_lv_nmos_dl_mm" not in str(error.value)
+
+
+def test_mismatch_file_with_a_garbled_value():
+    with pytest.raises(kitmod.KitError, match="sg13g2_lv_nmos_factuo_mm = '0.0o5' is not a number") as error:
+        kitmod.mismatch_parameters(CASES / "mismatch_bad_value.lib")
+    print(error.value, flush=True)
+
+
+@pytest.mark.parametrize("function", [kitmod.model_sections, kitmod.mismatch_parameters])
+def test_missing_model_file(function):
+    with pytest.raises(kitmod.KitError, match="kit file missing"):
+        function(CASES / "absent.lib")

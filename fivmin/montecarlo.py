@@ -1,0 +1,572 @@
+# Monte Carlo delay distributions
+import csv
+import io
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, deck, measure, waveform
+from .cells import FALL, RISE
+from .jobs import Job
+
+SUPPLIES = (1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45, 0.40)
+# Seeds are spaced by the cell's place in this list, so a cell keeps its seeds when others are added
+CELL_ORDER = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1",
+              "sg13g2_slgcp_1")
+SEED_STRIDE = 1000
+DEFAULT_SEED = 1
+DEFAULT_SAMPLES = 100
+MIN_SAMPLES, MAX_SAMPLES = 50, 200
+DEFAULT_PERIODS = (10e-9, 20e-9, 50e-9, 100e-9)
+
+NOMINAL_SECTION = "mos_tt"
+MISMATCH_SECTION = "mos_tt_mismatch"
+NOMINAL = "nominal"
+
+SLEW = 0.1e-9
+LOAD = 10e-15
+WINDOW_DELAYS = 40.0
+RERUN_FACTOR = 4.0
+# The setup time of a nominal flop at 0.50 V is near 2 calibration delays at this slew, so 20 leave
+# room for a slow sample
+SETUP_DELAYS = 20.0
+GAP_DELAYS = 10.0
+SEQUENCE_PINS = ("CLK", "D", "RESET_B")
+
+NOMINAL_PCT = 5.0
+NOMINAL_PS = 2.0
+NOMINAL_FIGURES = ("delay", "transition")
+MEASURED = (waveform.PASS, waveform.LATE)
+OUTCOMES = waveform.OUTCOMES
+FOOTER = "# rows"
+
+
+class MonteCarloError(Exception):
+    """A Monte Carlo input is out of range, or a samples file is garbled."""
+
+
+@dataclass(frozen=True)
+class Sample:
+    """One virtual flop: the nominal one (seed None) or mismatch sample k."""
+    index: int | None
+    seed: int | None
+
+    @property
+    def label(self):
+        return NOMINAL if self.seed is None else str(self.index)
+
+    @property
+    def section(self):
+        return NOMINAL_SECTION if self.seed is None else MISMATCH_SECTION
+
+
+# Seeds and choices
+
+
+def cell_index(name):
+    try:
+        return CELL_ORDER.index(name)
+    except ValueError:
+        raise MonteCarloError(f"{name} has no Monte Carlo seed block; known: {', '.join(CELL_ORDER)}") from None
+
+
+def sample_seed(base, cell, k):
+    """Seed of sample k of a cell, the same at every supply."""
+    return base + SEED_STRIDE * cell_index(cell) + k
+
+
+def check_count(count):
+    if isinstance(count, bool) or not isinstance(count, int) or not MIN_SAMPLES <= count <= MAX_SAMPLES:
+        raise MonteCarloError(f"--samples {count} is outside {MIN_SAMPLES} to {MAX_SAMPLES}")
+    return count
+
+
+def samples(cell, count, base=DEFAULT_SEED):
+    """The nominal sample, then mismatch samples 0 to count - 1."""
+    return [Sample(None, None)] + [Sample(k, sample_seed(base, cell, k)) for k in range(count)]
+
+
+def capture_window(base, periods):
+    """Time watched after each capture: the longest period or 40 calibration delays, whichever is longer."""
+    if not periods or any(not period > 0 for period in periods):
+        raise MonteCarloError(f"periods {periods!r} must be positive")
+    return max(max(periods), WINDOW_DELAYS * base.delay)
+
+
+# Deck
+
+
+def _edge(points, start, ramp, low, high):
+    points.append((start, low))
+    points.append((start + ramp, high))
+    return start + ramp
+
+
+def sample_plan(header, vdd, base, window):
+    """Sources and capture windows: store a 1, then a 0, each followed by its window."""
+    slew = SLEW * base.slew_scale
+    rise, fall = deck.ramp_time(slew, header, RISE), deck.ramp_time(slew, header, FALL)
+    gap, setup = GAP_DELAYS * base.delay, SETUP_DELAYS * base.delay
+    points = {pin: [(0.0, 0.0)] for pin in SEQUENCE_PINS}
+    captures = []
+
+    # Release reset, then store 1 and 0
+    now = _edge(points["RESET_B"], gap, rise, 0.0, vdd) + gap
+    for level, out_dir in ((1, RISE), (0, FALL)):
+        data_ramp = rise if level else fall
+        now = _edge(points["D"], now, data_ramp, (1 - level) * vdd, level * vdd) + setup
+        crossing = now + rise * header.input_pct[RISE] / 100.0
+        _edge(points["CLK"], now, rise, 0.0, vdd)
+        stop = crossing + window
+        captures.append({"out_dir": out_dir, "start": now, "stop": stop, "level": level})
+        if level:
+            now = _edge(points["CLK"], stop, fall, vdd, 0.0) + gap
+    # End a little after the last window so that rounding never cuts it
+    return points, captures, captures[-1]["stop"] + 2 * base.delay
+
+
+def sample_job(kit, cell, corner, base, window, sample, limit):
+    """One sample's deck with both captures; limit is the period that tells late from pass."""
+    if set(cell.inputs) != set(SEQUENCE_PINS) or "Q" not in cell.outputs:
+        raise MonteCarloError(f"{cell.name} has no Monte Carlo sequence: it needs inputs "
+                              f"{', '.join(SEQUENCE_PINS)} and output Q")
+    vdd = corner.vdd
+    points, captures, stop = sample_plan(kit.header, vdd, base, window)
+    options = "" if sample.seed is None else f".option seed={sample.seed}"
+    text = deck.render(
+        "montecarlo", cell=cell.name, sample=f"sample {sample.label}", vdd=vdd, window=f"{window:.6g}",
+        section=sample.section, temperature=corner.temperature, options=options,
+        sources="\n".join(deck.pwl_source(pin, points[pin]) for pin in cell.inputs),
+        ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
+        loads=characterise.output_loads(cell, LOAD), step=f"{base.max_step / 10:.6g}", stop=f"{stop:.9g}",
+        max_step=f"{base.max_step:.6g}", vectors="v(clk) v(q)",
+    )
+    name = f"{cell.name} {corner.name} sample {sample.label} window {window * 1e9:.4g} ns"
+    return Job(name, text, measure.captures, {"vdd": vdd, "related": "CLK", "output": "Q", "captures": captures,
+                                               "limit": limit, "limits": measure.thresholds(kit.header)})
+
+
+# Samples
+
+
+def needs_rerun(result):
+    """Whether a sample has an edge that no window showed, so a longer one is due."""
+    if result["status"] != "ok":
+        return False
+    return any(edge["outcome"] == waveform.NO_EDGE for edge in result["figures"]["captures"])
+
+
+def sample_rows(cell, corner, sample, window, reruns, result, unit):
+    """One row per edge of a sample's result, times in the header's unit."""
+    scale = unit[1]
+    rows = []
+    edges = result["figures"]["captures"] if result["status"] == "ok" else [
+        {"out_dir": RISE}, {"out_dir": FALL}]
+    for edge in edges:
+        failed = result["status"] != "ok"
+        rows.append({
+            "cell": cell.name, "supply_v": corner.vdd, "corner": corner.name, "sample": sample.label,
+            "seed": sample.seed, "section": sample.section,
+            "edge": edge["out_dir"], "window": window / scale, "reruns": reruns,
+            "delay": None if failed else _scaled(edge["delay"], scale),
+            "transition": None if failed else _scaled(edge["transition"], scale),
+            "settle": None if failed else _scaled(edge["settle"], scale),
+            "captured": None if failed else edge["captured"],
+            "final_v": None if failed else edge["final"],
+            "outcome": waveform.ERROR if failed else edge["outcome"],
+            "detail": result.get("message", "") if failed else edge["detail"],
+            "cpu_s": result.get("cpu_s"),
+        })
+    return rows
+
+
+def _scaled(value, scale):
+    return None if value is None else value / scale
+
+
+def time_unit(header):
+    """Column suffix and scale of the header's time unit, such as ('ns', 1e-9)."""
+    match = re.fullmatch(r"\s*1\s*([a-z]+)\s*", header.time_unit)
+    if match is None:
+        raise MonteCarloError(f"time unit {header.time_unit!r} is not one of a prefix and s")
+    return match.group(1), header.time_scale
+
+
+def measure_samples(pool, kit, cell, corner, base, window, chosen, limit, title):
+    """Run every sample in one window and rerun those with a missing edge in a window four times as long."""
+    unit = time_unit(kit.header)
+    jobs = [sample_job(kit, cell, corner, base, window, sample, limit) for sample in chosen]
+    results = pool.run(jobs, title=title)
+    again = [index for index, result in enumerate(results) if needs_rerun(result)]
+    final = {index: (window, 0, result) for index, result in enumerate(results)}
+    if again:
+        longer = RERUN_FACTOR * window
+        pool.say(f"  {len(again)} samples with no edge in {window * 1e9:.4g} ns, rerun in {longer * 1e9:.4g} ns")
+        retried = pool.run([sample_job(kit, cell, corner, base, longer, chosen[index], limit) for index in again],
+                           title=f"{title} rerun")
+        for index, result in zip(again, retried):
+            final[index] = (longer, 1, result)
+    rows = []
+    for index, sample in enumerate(chosen):
+        used, reruns, result = final[index]
+        rows += sample_rows(cell, corner, sample, used, reruns, result, unit)
+    return rows
+
+
+# Statistics
+
+
+def statistics(rows):
+    """Mean and sigma over mean of the delay per cell, supply and edge, from the mismatch samples."""
+    groups = {}
+    for row in rows:
+        if row["sample"] == NOMINAL:
+            continue
+        groups.setdefault((row["cell"], row["supply_v"], row["edge"]), []).append(row)
+    nominal = {(row["cell"], row["supply_v"], row["edge"]): row for row in rows
+               if row["sample"] == NOMINAL and row["outcome"] in MEASURED}
+
+    table = []
+    for key in sorted(groups, key=lambda key: (key[0], -key[1], (RISE, FALL).index(key[2]))):
+        members = groups[key]
+        measured = [row for row in members if row["outcome"] in MEASURED and row["delay"] is not None]
+        delays = np.array([row["delay"] for row in measured], dtype=float)
+        settles = np.array([row["settle"] for row in measured if row["settle"] is not None], dtype=float)
+        mean = float(np.mean(delays)) if len(delays) else None
+        sigma = float(np.std(delays, ddof=1)) if len(delays) > 1 else None
+        entry = {
+            "cell": key[0], "supply_v": key[1], "edge": key[2], "samples": len(members), "measured": len(measured),
+            "mean": mean, "sigma": sigma,
+            "sigma_over_mean": None if mean is None or sigma is None else sigma / mean,
+            "settle_mean": float(np.mean(settles)) if len(settles) else None,
+            "settle_sigma": float(np.std(settles, ddof=1)) if len(settles) > 1 else None,
+            "nominal": nominal[key]["delay"] if key in nominal else None,
+        }
+        for outcome in OUTCOMES:
+            entry[outcome] = sum(1 for row in members if row["outcome"] == outcome)
+        entry["left_out"] = " | ".join(f"{row['sample']}: {row['outcome']}: {row['detail']}"
+                                       for row in members if row not in measured)
+        table.append(entry)
+    return table
+
+
+# Files
+
+
+SAMPLE_COLUMNS = ("cell", "supply_v", "corner", "sample", "seed", "section", "edge", "window", "reruns", "delay",
+                  "transition", "settle", "captured", "final_v", "outcome", "detail", "cpu_s")
+TIME_COLUMNS = ("window", "delay", "transition", "settle")
+STATISTICS_COLUMNS = ("cell", "supply_v", "edge", "samples", "measured", "mean", "sigma", "sigma_over_mean",
+                      "settle_mean", "settle_sigma", "nominal") + OUTCOMES + ("left_out",)
+STATISTICS_TIME = ("mean", "sigma", "settle_mean", "settle_sigma", "nominal")
+
+
+def _header_names(columns, timed, unit):
+    return [f"{name}_{unit}" if name in timed else name.replace(" ", "_") for name in columns]
+
+
+def _cell_text(value):
+    if value is None:
+        return ""
+    if isinstance(value, float):
+        return f"{value:.9g}"
+    return str(value)
+
+
+def _write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def write_samples(path, rows, unit):
+    """Write samples.csv in one rename, with a closing row count that a cut file lacks."""
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(_header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit))
+    for row in rows:
+        writer.writerow([_cell_text(row[name]) for name in SAMPLE_COLUMNS])
+    buffer.write(f"{FOOTER} {len(rows)}\n")
+    _write_atomic(path, buffer.getvalue())
+    return Path(path)
+
+
+def _number(text, kind, where):
+    if text == "":
+        return None
+    try:
+        value = kind(text)
+    except ValueError:
+        raise MonteCarloError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MonteCarloError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def read_samples(path, unit):
+    """Rows of samples.csv; a missing, cut or garbled file is an error."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MonteCarloError(f"{path}: no such file") from None
+    expected = _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit)
+    if not lines or next(csv.reader([lines[0]])) != expected:
+        raise MonteCarloError(f"{path}: the first line is not the samples header with times in {unit}")
+    if not lines[-1].startswith(FOOTER):
+        raise MonteCarloError(f"{path}: the closing row count is missing, so the file is cut short")
+    try:
+        count = int(lines[-1][len(FOOTER):])
+    except ValueError:
+        raise MonteCarloError(f"{path}: the closing row count {lines[-1]!r} is garbled") from None
+    body = lines[1:-1]
+    if count != len(body):
+        raise MonteCarloError(f"{path}: {len(body)} rows, but the closing count says {count}")
+
+    rows = []
+    for number, fields in enumerate(csv.reader(body), start=2):
+        where = f"{path}:{number}"
+        if len(fields) != len(SAMPLE_COLUMNS):
+            raise MonteCarloError(f"{where}: {len(fields)} fields, expected {len(SAMPLE_COLUMNS)}")
+        row = dict(zip(SAMPLE_COLUMNS, fields))
+        for name in ("supply_v", "window", "delay", "transition", "settle", "final_v", "cpu_s"):
+            row[name] = _number(row[name], float, where)
+        for name in ("seed", "reruns", "captured"):
+            row[name] = _number(row[name], int, where)
+        if row["outcome"] not in OUTCOMES:
+            raise MonteCarloError(f"{where}: unknown outcome {row['outcome']!r}")
+        if row["edge"] not in (RISE, FALL):
+            raise MonteCarloError(f"{where}: unknown edge {row['edge']!r}")
+        if row["supply_v"] is None or row["window"] is None:
+            raise MonteCarloError(f"{where}: supply or window missing")
+        if row["outcome"] in MEASURED and row["delay"] is None:
+            raise MonteCarloError(f"{where}: outcome {row['outcome']} without a delay")
+        rows.append(row)
+    return rows
+
+
+def merge_rows(old, new):
+    """Old rows of other cells and supplies, then the new ones."""
+    fresh = {(row["cell"], round(row["supply_v"], 6)) for row in new}
+    return [row for row in old if (row["cell"], round(row["supply_v"], 6)) not in fresh] + list(new)
+
+
+def write_statistics(path, table, unit):
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(_header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit))
+    for entry in table:
+        writer.writerow([_cell_text(entry[name]) for name in STATISTICS_COLUMNS])
+    _write_atomic(path, buffer.getvalue())
+    return Path(path)
+
+
+def plot_histogram(path, rows, table, unit):
+    """Delay histograms of one cell and supply, rise and fall side by side, the nominal sample marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
+    for axis, edge in zip(axes, (RISE, FALL)):
+        entry = next((item for item in table if item["edge"] == edge), None)
+        values = [row["delay"] for row in rows if row["edge"] == edge and row["sample"] != NOMINAL
+                  and row["outcome"] in MEASURED and row["delay"] is not None]
+        if values:
+            axis.hist(values, bins=max(5, int(math.sqrt(len(values)))), color="tab:blue", alpha=0.8)
+        if entry and entry["nominal"] is not None:
+            axis.axvline(entry["nominal"], color="tab:red", linestyle="--", label="nominal sample")
+            axis.legend(loc="upper right", fontsize=8)
+        spread = "no samples measured" if not entry or entry["mean"] is None else (
+            f"mean {entry['mean']:.4g} {unit}, sigma/mean "
+            + ("n/a" if entry["sigma_over_mean"] is None else f"{100 * entry['sigma_over_mean']:.2f} %")
+            + f", {entry['measured']}/{entry['samples']} measured")
+        axis.set_title(f"Q {edge}: {spread}", fontsize=9)
+        axis.set_xlabel(f"CLK to Q delay ({unit})")
+        axis.set_ylabel("samples")
+    first = rows[0]
+    figure.suptitle(f"{first['cell']} at {first['supply_v']:.2f} V", fontsize=10)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return Path(path)
+
+
+# Nominal check
+
+
+def nominal_job(kit, cell, corner, base):
+    """The CLK arcs' delay deck at the Monte Carlo point, which no table holds."""
+    slew = SLEW * base.slew_scale
+    group = next(group for group in characterise.arc_groups(cell) if group[0].related == "CLK")
+    return characterise.delay_job(kit, cell, group, corner, base, slew, LOAD, slew)
+
+
+def nominal_errors(rows, result, unit):
+    """The nominal sample's delay and transition against the delay deck's, per edge."""
+    scale = unit[1]
+    checks = []
+    for edge in (RISE, FALL):
+        row = next((row for row in rows if row["sample"] == NOMINAL and row["edge"] == edge), None)
+        event = None
+        if result["status"] == "ok":
+            event, _ = characterise.worst_event(result["figures"]["arcs"]["CLK->Q"]["events"], edge)
+        for figure in NOMINAL_FIGURES:
+            direct = None if event is None else event[figure] / scale
+            sampled = None if row is None or row["outcome"] not in MEASURED else row[figure]
+            check = {"edge": edge, "figure": figure, "sample": sampled, "direct": direct, "error": None,
+                     "bound": None, "passed": False}
+            if sampled is not None and direct is not None:
+                check["bound"] = max(NOMINAL_PCT / 100.0 * abs(direct), NOMINAL_PS * 1e-12 / scale)
+                check["error"] = sampled - direct
+                check["passed"] = abs(check["error"]) <= check["bound"]
+            checks.append(check)
+    return checks
+
+
+# Sweep
+
+
+NOMINAL_COLUMNS = ("cell", "supply_v", "corner", "edge", "figure", "sample", "direct", "error", "bound", "passed")
+
+
+def write_nominal(path, checks):
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(NOMINAL_COLUMNS)
+    for check in checks:
+        writer.writerow([_cell_text(check[name]) for name in NOMINAL_COLUMNS[:-1]]
+                        + ["yes" if check["passed"] else "no"])
+    _write_atomic(path, buffer.getvalue())
+    return Path(path)
+
+
+def read_nominal(path):
+    """Rows of nominal.csv as write_nominal wrote them; a missing or garbled file is an error."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            names = next(reader, None)
+            body = list(reader)
+    except FileNotFoundError:
+        raise MonteCarloError(f"{path}: no such file") from None
+    if names != list(NOMINAL_COLUMNS):
+        raise MonteCarloError(f"{path}: the first line is not the nominal check header")
+    checks = []
+    for number, fields in enumerate(body, start=2):
+        where = f"{path}:{number}"
+        if len(fields) != len(NOMINAL_COLUMNS):
+            raise MonteCarloError(f"{where}: {len(fields)} fields, expected {len(NOMINAL_COLUMNS)}")
+        check = dict(zip(NOMINAL_COLUMNS, fields))
+        if check["passed"] not in ("yes", "no") or check["figure"] not in NOMINAL_FIGURES \
+                or check["edge"] not in (RISE, FALL):
+            raise MonteCarloError(f"{where}: garbled nominal check row")
+        check["passed"] = check["passed"] == "yes"
+        for name in ("supply_v", "sample", "direct", "error", "bound"):
+            check[name] = _number(check[name], float, where)
+        checks.append(check)
+    return checks
+
+
+def write_models(path, kit, sections, parameters, seed):
+    lines = [f"model file: {kit.corner_lib}", f"nominal section: {sections[0]}", f"mismatch section: {sections[1]}",
+             f"seed of sample k of a cell: {seed} + {SEED_STRIDE} x cell index + k, cells in the order "
+             + ", ".join(CELL_ORDER), f"mismatch parameters from {kit.mismatch_lib}:"]
+    lines += [f"  {name} = {value:g}" for name, value in parameters.items()]
+    _write_atomic(path, "\n".join(lines) + "\n")
+    return Path(path)
+
+
+def sweep(pool, kit, cells, supplies, count, seed, periods, out):
+    """Nominal and mismatch samples of every cell at every supply, with statistics, histograms and the nominal check."""
+    from . import kit as kitmod
+
+    check_count(count)
+    sections = kitmod.require_sections(kit.corner_lib, (NOMINAL_SECTION, MISMATCH_SECTION))
+    parameters = kitmod.mismatch_parameters(kit.mismatch_lib)
+    unit = time_unit(kit.header)
+    for cell in cells:
+        cell_index(cell.name)
+    pool.say(f"monte carlo: {len(cells)} cells x {len(supplies)} supplies x ({count} mismatch + 1 nominal) samples "
+             f"+ 1 nominal delay deck = {len(cells) * len(supplies) * (count + 2)} runs, before reruns")
+    pool.say(f"  sections {', '.join(sections)} of {kit.corner_lib.name}; seed of sample k: "
+             f"{seed} + {SEED_STRIDE} x cell index + k")
+    pool.say("  mismatch parameters of " + kit.mismatch_lib.name + ": "
+             + ", ".join(f"{name} = {value:g}" for name, value in parameters.items()))
+
+    samples_path, statistics_path = out / "samples.csv", out / "statistics.csv"
+    rows = read_samples(samples_path, unit[0]) if samples_path.exists() else []
+    nominal_checks = []
+    bases = {}
+    for vdd in supplies:
+        corner = deck.Corner(vdd, kit.header.nom_temperature)
+        if corner.name not in bases:
+            bases[corner.name] = characterise.timebase(pool, kit, corner)
+        base = bases[corner.name]
+        window = capture_window(base, periods)
+        for cell in cells:
+            title = f"{cell.name} monte carlo {corner.name}"
+            pool.say(f"{title}: window {window / unit[1]:.4g} {unit[0]} after each capture, "
+                     f"late beyond {max(periods) / unit[1]:.4g} {unit[0]}")
+            new = measure_samples(pool, kit, cell, corner, base, window, samples(cell.name, count, seed),
+                                  max(periods), title)
+            rows = merge_rows(rows, new)
+            write_samples(samples_path, rows, unit[0])
+
+            direct = pool.run([nominal_job(kit, cell, corner, base)], title=f"{cell.name} nominal check {corner.name}",
+                              quiet=True)[0]
+            for check in nominal_errors(new, direct, unit):
+                check.update(cell=cell.name, supply_v=vdd, corner=corner.name)
+                nominal_checks.append(check)
+
+            table = statistics(new)
+            for entry in table:
+                spread = "n/a" if entry["sigma_over_mean"] is None else f"{100 * entry['sigma_over_mean']:.2f} %"
+                mean = "n/a" if entry["mean"] is None else f"{entry['mean']:.5g} {unit[0]}"
+                pool.say(f"  Q {entry['edge']}: mean {mean}, sigma/mean {spread}, "
+                         f"{entry['measured']}/{entry['samples']} measured")
+            plot_histogram(out / f"{cell.name}_{corner.name}.png", new, table, unit[0])
+
+    table = statistics(rows)
+    write_statistics(statistics_path, table, unit[0])
+    nominal_path = out / "nominal.csv"
+    nominal_checks = merge_rows(read_nominal(nominal_path) if nominal_path.exists() else [], nominal_checks)
+    write_nominal(nominal_path, nominal_checks)
+    write_models(out / "models.txt", kit, sections, parameters, seed)
+    return rows, table, nominal_checks
+
+
+def read_statistics(path, unit):
+    """Rows of statistics.csv; a missing or garbled file is an error."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            names = next(reader, None)
+            body = list(reader)
+    except FileNotFoundError:
+        raise MonteCarloError(f"{path}: no such file") from None
+    if names != _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit):
+        raise MonteCarloError(f"{path}: the first line is not the statistics header with times in {unit}")
+    table = []
+    for number, fields in enumerate(body, start=2):
+        where = f"{path}:{number}"
+        if len(fields) != len(STATISTICS_COLUMNS):
+            raise MonteCarloError(f"{where}: {len(fields)} fields, expected {len(STATISTICS_COLUMNS)}")
+        entry = dict(zip(STATISTICS_COLUMNS, fields))
+        for name in ("supply_v", "mean", "sigma", "sigma_over_mean", "settle_mean", "settle_sigma", "nominal"):
+            entry[name] = _number(entry[name], float, where)
+        for name in ("samples", "measured") + OUTCOMES:
+            entry[name] = _number(entry[name], int, where)
+            if entry[name] is None:
+                raise MonteCarloError(f"{where}: count {name} missing")
+        table.append(entry)
+    return table

@@ -1,0 +1,217 @@
+# Monte Carlo tests in ngspice
+import sys
+import time
+
+import pytest
+
+from fivmin import characterise, deck, jobs, montecarlo, waveform
+from fivmin.cells import DFRBP_1, FALL, RISE
+
+pytestmark = pytest.mark.ngspice
+
+CELL = DFRBP_1.name
+NS = 1e-9
+# Columns that a rerun of the same deck must repeat exactly; the CPU time is the machine's
+REPEATED = tuple(name for name in montecarlo.SAMPLE_COLUMNS if name != "cpu_s")
+SETTLE_TOLERANCE = 0.005
+PERIOD_TOLERANCE = 0.005
+
+HELD_VDD = 0.40
+HOLD = "rhold q mid 2k\nvmid mid 0 {mid:g}\n"
+
+
+def say(text):
+    print(text, flush=True)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return jobs.kitmod.load_kit()
+
+
+@pytest.fixture(scope="module")
+def timebases(kit, tmp_path_factory):
+    """Calibrated timebases by supply, from one calibration folder for the whole module."""
+    pool = jobs.Pool(tmp_path_factory.mktemp("timebase"), workers=1, kit=kit, stream=sys.stdout)
+    found = {}
+
+    def get(vdd):
+        if vdd not in found:
+            began = time.monotonic()
+            corner = deck.Corner(vdd, kit.header.nom_temperature)
+            found[vdd] = (corner, characterise.timebase(pool, kit, corner))
+            say(f"timebase {corner.name}: delay {found[vdd][1].delay * 1e12:.4g} ps, "
+                f"took {time.monotonic() - began:.1f} s")
+        return found[vdd]
+    return get
+
+
+def run_samples(kit, folder, corner, base, window, chosen, limit):
+    """measure_samples in a build folder of its own, so that nothing comes from another test's store."""
+    pool = jobs.Pool(folder, workers=1, kit=kit, stream=sys.stdout)
+    say(f"{corner.name}: samples {[sample.label for sample in chosen]} in a {window / NS:.6g} ns window, "
+        f"limit {limit / NS:g} ns, in {folder.name}")
+    return montecarlo.measure_samples(pool, kit, DFRBP_1, corner, base, window, chosen, limit,
+                                      f"{CELL} monte carlo {corner.name}")
+
+
+def edge_row(rows, sample, edge):
+    found = [row for row in rows if row["sample"] == sample and row["edge"] == edge]
+    assert len(found) == 1, f"{len(found)} rows of sample {sample}, {edge}"
+    return found[0]
+
+
+def show(rows):
+    for row in rows:
+        say(f"  sample {row['sample']} {row['edge']}: {row['outcome']}, delay {row['delay']}, settle {row['settle']}, "
+            f"window {row['window']:.6g} ns, reruns {row['reruns']}, captured {row['captured']}, "
+            f"final {row['final_v']}")
+
+
+# --------------------------------------------------------------------------
+# Seeds
+
+
+def test_one_seed_repeats_and_two_seeds_differ(kit, timebases, tmp_path):
+    began = time.monotonic()
+    corner, base = timebases(0.50)
+    window = montecarlo.capture_window(base, [1 * NS])
+    assert window == pytest.approx(montecarlo.WINDOW_DELAYS * base.delay)
+    chosen = montecarlo.samples(CELL, 2)[1:]
+    assert [sample.seed for sample in chosen] == [1, 2]
+
+    # Run sample 0 in two build folders, and sample 1 beside it in the first
+    first = run_samples(kit, tmp_path / "first", corner, base, window, chosen, 1 * NS)
+    again = run_samples(kit, tmp_path / "again", corner, base, window, chosen[:1], 1 * NS)
+    show(first + again)
+    for edge in (RISE, FALL):
+        one, other = edge_row(first, "0", edge), edge_row(again, "0", edge)
+        assert one["outcome"] in montecarlo.MEASURED and one["delay"] is not None, one["detail"]
+        assert one["reruns"] == 0
+        for name in REPEATED:
+            assert one[name] == other[name], f"{edge} {name}: {one[name]!r} then {other[name]!r}"
+
+    # Sample 1 has other devices
+    for edge in (RISE, FALL):
+        zero, one = edge_row(first, "0", edge), edge_row(first, "1", edge)
+        assert one["outcome"] in montecarlo.MEASURED, one["detail"]
+        say(f"{edge}: seed 1 {zero['delay']:.6g} ns, seed 2 {one['delay']:.6g} ns, "
+            f"apart by {100 * abs(one['delay'] / zero['delay'] - 1):.3g} %")
+        assert abs(one["delay"] / zero["delay"] - 1) > 1e-3
+    say(f"seeds took {time.monotonic() - began:.1f} s")
+
+
+# --------------------------------------------------------------------------
+# Window rule
+
+
+def test_window_just_short_of_the_settle_time_is_rerun(kit, timebases, tmp_path):
+    began = time.monotonic()
+    corner, base = timebases(1.20)
+    nominal = montecarlo.samples(CELL, 1)[0]
+    limit = 2 * NS
+
+    # Read the settle time in a generous window
+    wide = run_samples(kit, tmp_path / "wide", corner, base, 2 * NS, [nominal], limit)
+    show(wide)
+    rise, fall = edge_row(wide, montecarlo.NOMINAL, RISE), edge_row(wide, montecarlo.NOMINAL, FALL)
+    assert rise["outcome"] == fall["outcome"] == waveform.PASS, (rise["detail"], fall["detail"])
+    settle = rise["settle"]
+    # The fall must settle sooner, or it, not the rise, would decide the rerun
+    assert fall["settle"] < settle / 1.01, f"fall settles in {fall['settle']} ns, rise in {settle} ns"
+
+    # A window a hundredth short of it misses the edge, so the sample is rerun in four times the window
+    short = settle * NS / 1.01
+    rows = run_samples(kit, tmp_path / "short", corner, base, short, [nominal], limit)
+    show(rows)
+    rerun = edge_row(rows, montecarlo.NOMINAL, RISE)
+    assert rerun["reruns"] == 1
+    assert rerun["window"] == pytest.approx(montecarlo.RERUN_FACTOR * short / NS, rel=1e-12)
+    assert rerun["outcome"] == waveform.PASS, rerun["detail"]
+    say(f"rerun settle {rerun['settle']:.6g} ns against {settle:.6g} ns: "
+        f"{100 * abs(rerun['settle'] / settle - 1):.3g} % apart")
+    assert abs(rerun["settle"] / settle - 1) <= SETTLE_TOLERANCE
+    assert rerun["captured"] == 1
+
+    # A window a hundredth longer holds it
+    longer = settle * NS * 1.01
+    rows = run_samples(kit, tmp_path / "long", corner, base, longer, [nominal], limit)
+    show(rows)
+    for edge in (RISE, FALL):
+        row = edge_row(rows, montecarlo.NOMINAL, edge)
+        assert row["reruns"] == 0 and row["window"] == pytest.approx(longer / NS, rel=1e-12)
+        assert row["outcome"] == waveform.PASS, row["detail"]
+    kept = edge_row(rows, montecarlo.NOMINAL, RISE)["settle"]
+    assert abs(kept / settle - 1) <= SETTLE_TOLERANCE
+    say(f"window rule took {time.monotonic() - began:.1f} s")
+
+
+# --------------------------------------------------------------------------
+# Period
+
+
+def test_statistics_do_not_depend_on_the_period(kit, timebases, tmp_path):
+    began = time.monotonic()
+    corner, base = timebases(0.40)
+    chosen = montecarlo.samples(CELL, 3)
+    tables = {}
+    for period in (100 * NS, 800 * NS):
+        window = montecarlo.capture_window(base, [period])
+        rows = run_samples(kit, tmp_path / f"period_{period / NS:g}", corner, base, window, chosen, period)
+        show(rows)
+        tables[period] = montecarlo.statistics(rows)
+    assert montecarlo.capture_window(base, [100 * NS]) == pytest.approx(montecarlo.WINDOW_DELAYS * base.delay)
+    assert montecarlo.capture_window(base, [800 * NS]) == 800 * NS
+
+    apart = []
+    for edge in (RISE, FALL):
+        short = next(entry for entry in tables[100 * NS] if entry["edge"] == edge)
+        long = next(entry for entry in tables[800 * NS] if entry["edge"] == edge)
+        assert short["measured"] == long["measured"] == 3, (short["left_out"], long["left_out"])
+        for name in ("mean", "sigma", "nominal"):
+            difference = abs(long[name] / short[name] - 1)
+            say(f"{edge} {name}: {short[name]:.6g} ns at 100 ns, {long[name]:.6g} ns at 800 ns, "
+                f"{100 * difference:.3g} % apart")
+            if difference > PERIOD_TOLERANCE:
+                apart.append(f"{edge} {name} {short[name]:.6g} against {long[name]:.6g} ns")
+    say(f"periods took {time.monotonic() - began:.1f} s")
+    assert not apart, f"more than {100 * PERIOD_TOLERANCE:g} % apart: {'; '.join(apart)}"
+
+
+# --------------------------------------------------------------------------
+# Output held away from its rail
+
+
+def test_output_held_between_the_rails(kit, timebases, tmp_path):
+    began = time.monotonic()
+    corner, base = timebases(HELD_VDD)
+    nominal = montecarlo.samples(CELL, 1)[0]
+    window = montecarlo.capture_window(base, [100 * NS])
+    plain = montecarlo.sample_job(kit, DFRBP_1, corner, base, window, nominal, 100 * NS)
+    assert plain.deck.count(".control") == 1
+    text = plain.deck.replace(".control", HOLD.format(mid=HELD_VDD / 2) + ".control")
+    held = jobs.Job(f"{plain.name} held at {HELD_VDD / 2:g} V", text, plain.measure, plain.args)
+    say(f"held deck:\n{text}")
+
+    pool = jobs.Pool(tmp_path / "held", workers=1, kit=kit, stream=sys.stdout)
+    held_result, plain_result = pool.run([held, plain], title=f"{CELL} held output {corner.name}")
+    band = waveform.RAIL_BAND_PCT / 100.0 * HELD_VDD
+    assert held_result["status"] == "ok", held_result.get("message")
+    assert montecarlo.needs_rerun(held_result)
+    rows = montecarlo.sample_rows(DFRBP_1, corner, nominal, window, 0, held_result, montecarlo.time_unit(kit.header))
+    show(rows)
+    for row in rows:
+        assert row["outcome"] == waveform.NO_EDGE, row["detail"]
+        assert "between the rails" in row["detail"]
+        assert row["captured"] is None and row["settle"] is None
+        assert band < row["final_v"] < HELD_VDD - band, f"Q ends at {row['final_v']:.4g} V"
+
+    # The same deck without the hold captures both values
+    assert plain_result["status"] == "ok", plain_result.get("message")
+    rows = montecarlo.sample_rows(DFRBP_1, corner, nominal, window, 0, plain_result, montecarlo.time_unit(kit.header))
+    show(rows)
+    assert [(row["edge"], row["outcome"], row["captured"]) for row in rows] == [
+        (RISE, waveform.PASS, 1), (FALL, waveform.PASS, 0)]
+    assert all(row["settle"] is not None and row["settle"] >= row["delay"] for row in rows)
+    assert abs(rows[0]["final_v"] - HELD_VDD) <= band and abs(rows[1]["final_v"]) <= band
+    say(f"held output took {time.monotonic() - began:.1f} s")

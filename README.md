@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. The committed samples in `lib/` hold the constraint classes that pass their unseen-point check at 1.20 V (setup, recovery and removal). What is not built or not met yet is listed, a row each, in `signoff/pending`.
+This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of `sg13g2_dfrbp_1` under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`). The committed samples in `lib/` hold the constraint classes that pass their unseen-point check at 1.20 V (setup, recovery and removal). What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
@@ -10,10 +10,10 @@ On a fresh machine, from a clone of this repository:
 
 ```
 make test      # installs the Python packages, runs the tests, builds the sample and signs it off
-make run       # characterises the default cells and corners into build/lib/
+make run       # characterises the default cells and corners into build/lib/, then runs the Monte Carlo sweep into build/mc/
 ```
 
-`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample, which searches constraints at 1.20 V only, because the 0.50 V searches alone took 2578 ngspice CPU s in the `.ci/run` of commit 6a618eb. `make run` searches them at every corner. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
+`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample, which searches constraints at 1.20 V only, because the 0.50 V searches alone took 2578 ngspice CPU s in the `.ci/run` of commit 6a618eb. `make run` searches them at every corner. `make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
 
 ## Tools
 
@@ -34,10 +34,11 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 ```
 fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--cell NAME ...]
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...]
+fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...]
 fivmin run
 ```
 
-`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the tables that `liberty` wrote and compares each with the interpolated table, to show where the grid needs more points. `run` is `liberty` with the defaults.
+`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the tables that `liberty` wrote and compares each with the interpolated table, to show where the grid needs more points. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `run` is `liberty` and then `mc`, each with the defaults.
 
 `build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
 
@@ -61,6 +62,7 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/lib/fivmin_sg13g2_tt_<V>_25C.unseen.csv` | each constraint table at a point between grid points, against a direct bisection there |
 | `build/lib/misses.txt` | every table point, arc, constraint or pin that failed, with its reason |
 | `build/survey/CELL_CORNER.csv`, `.png` | grid survey: table against ngspice at each grid cell's centre, as a table and a heat map |
+| `build/mc/` | Monte Carlo samples, statistics, nominal checks and histograms (see `doc/montecarlo.md`) |
 | `lib/` | committed samples of both libraries, compared with the rebuilt ones in sign-off |
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class whose unseen point misses its bound. A failed ngspice run is never given a value.
@@ -90,4 +92,4 @@ A search starts from a bracket of 32 stop widths each way around the result of t
 
 For each table, a direct bisection at the centre of the first grid interval in both axes (the first interval of a pulse width table) is compared with the table's bilinear interpolation. Each class (setup, hold, recovery, removal, pulse width) has one bound in ps at each corner, at most twice the specification's at that point. A class that misses its bound is left out of the library with all its tables. The bounds and the errors measured are in `doc/results.md`.
 
-Design review findings are in `doc/design_review.rst`, measured accuracy in `doc/results.md`, and run counts and times in `doc/performance.md`.
+Design review findings are in `doc/design_review.rst`, the Monte Carlo guide in `doc/montecarlo.md`, measured accuracy in `doc/results.md`, and run counts and times in `doc/performance.md`.

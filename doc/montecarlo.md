@@ -1,0 +1,81 @@
+# Monte Carlo delay distributions
+
+`fivmin mc` shows how the clock-to-Q delay of a flop spreads under local mismatch as the supply falls. Each sample is one virtual flop, simulated in one deck that stores a 1 and then a 0, so every sample gives a rising and a falling CLK to Q delay. The statistics are taken per cell, edge and supply, and never across supplies.
+
+## Running it
+
+```
+fivmin [-j N] [--build DIR] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...]
+```
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--cell NAME` | cell to sample (repeatable) | `sg13g2_dfrbp_1` |
+| `--supply V` | supply in volts (repeatable) | 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45 and 0.40 |
+| `--samples N` | mismatch samples per cell and supply, 50 to 200 | 100 |
+| `--seed S` | base seed, 1 or more | 1 |
+| `--period NS` | clock period in ns (repeatable) | 10, 20, 50 and 100 |
+
+A sample count outside 50 to 200 is a usage error. Before it starts, `fivmin mc` prints the number of runs, the model sections, the seed rule and the mismatch parameters it read from the kit. It then prints progress for each supply, followed by the mean and sigma over mean of each edge. `make run` runs `fivmin mc` with the defaults after the Liberty corners.
+
+Results are stored by deck, as for every fivmin run, so an interrupted sweep resumes where it stopped. `samples.csv` is rewritten, in one rename, after each cell and supply.
+
+## The sample deck
+
+| Item | Value |
+|---|---|
+| template | `fivmin/decks/montecarlo.sp` |
+| models | `.lib cornerMOSlv.lib mos_tt_mismatch` with `.option seed=S`; `mos_tt` and no seed for the nominal sample |
+| sequence | reset released, D rises, CLK rises (capture of a 1), CLK falls, D falls, CLK rises (capture of a 0) |
+| input transition | 0.1 ns times the corner's slew scale, 20 % to 80 %, on every input edge |
+| load | 10 fF on Q and on Q_N |
+| D before CLK | 20 calibration delays |
+| window | the longest period or 40 calibration delays, whichever is longer, after each CLK 50 % crossing |
+| time step | at most a twentieth of the corner's calibration transition, as in the delay decks |
+
+The seed of sample k of a cell is `S + 1000 × cell index + k`, with the cells indexed in the order `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhrq_1`, `sg13g2_dllrq_1`, `sg13g2_slgcp_1`. The seed does not depend on the supply, so sample k is the same virtual flop at every supply.
+
+The mismatch sections of the kit draw `w`, `l`, `delvto` and `factuo` of every transistor from these parameters of `sg13g2_moslv_mismatch.lib`. fivmin reads them, and a missing section or parameter stops the run.
+
+| Parameter | nmos | pmos |
+|---|---|---|
+| `delvto` (V µm) | 0.0039 | 0.0022 |
+| `factuo` (µm) | 0.005 | 0.0033 |
+| `dw` (m) | 4e-9 | 4e-9 |
+| `dl` (m) | 2e-9 | 2e-9 |
+
+## Outcomes
+
+Each edge of each sample is classified by its Q waveform in its window.
+
+| Outcome | Meaning |
+|---|---|
+| pass | Q reaches the new rail and stays within 10 % of it no later than the longest period after the CLK crossing |
+| late | as pass, but Q settles after the longest period |
+| wrong | Q ends at the wrong rail, or crosses and comes back |
+| no edge | Q never crosses 50 %, or stops between the rails |
+| error | ngspice failed; the log tail is kept in the result |
+
+A sample with a "no edge" edge is run once more with both windows four times as long before it is classified, so a slow sample is measured rather than dropped, and the statistics do not depend on the period. The delay is taken between the 50 % crossings of CLK and Q, the transition between the 20 % and 80 % crossings of Q, and the settle time from the CLK crossing to the moment Q last enters the 10 % band of its rail. The thresholds and the time unit are read from the kit's typical Liberty header.
+
+## Outputs
+
+| File | Content |
+|---|---|
+| `build/mc/samples.csv` | one row per sample and edge: seed, section, window, reruns, delay, transition, settle time, captured value, final level, outcome and its detail, ngspice CPU seconds; it ends with a `# rows N` line, and a file without it is refused as cut short |
+| `build/mc/statistics.csv` | per cell, supply and edge: samples, measured, mean, sigma, sigma over mean, settle-time mean and sigma, the nominal sample's delay, the count of each outcome, and every sample left out with its reason |
+| `build/mc/nominal.csv` | the nominal check of each cell, supply and edge |
+| `build/mc/models.txt` | the model file, sections, seed rule and mismatch parameter values used |
+| `build/mc/CELL_CORNER.png` | histograms of the rising and falling delay, with the nominal sample marked |
+
+Times are in the header's unit (ns). Mean and sigma are taken over the samples whose edge passed or was late. The sigma is the sample standard deviation (n − 1 in the denominator).
+
+## Checks
+
+The delay and transition of the nominal sample are compared with those of the delay deck of the Liberty tables (`delay.sp` with `mos_tt`), run at the Monte Carlo point, which no table holds. They must agree within 5 % or 2 ps at every supply. A miss is printed and must stand on `signoff/pending` under `mc:nominal:CELL/CORNER/EDGE/FIGURE` with its error.
+
+The spread is compared with a second simulation. The `spread` bench of `signoff/fivmin.toml` (`signoff/benches/spread_dfrbp_1.sp`) is a plain deck with its own stimulus and `.meas` lines, which `signoff run` simulates over 100 mismatch samples at 0.50 V. `python3 -m fivmin.crosscheck` (`make crosscheck`) reads the bench's sigma over mean from `report.json` and requires fivmin's 100-sample figure to lie within a factor of 1.4 of it for both edges. `signoff` seeds its samples 1 to 100, which are the seeds of fivmin's samples 0 to 99 of `sg13g2_dfrbp_1` with the default base seed, so both sides simulate the same 100 virtual flops. CI runs both checks at 0.50 V (`make mc-sample signoff crosscheck`).
+
+## Results
+
+RESULTS_TABLE

@@ -21,7 +21,7 @@ The plan went through a design review before design work, with only the requirem
      - The Monte Carlo window followed the inverter time scale while failure was judged at a 100 ns period, so a sample settling after the window but before the period was misjudged.
      - high
      - The window follows each capture by at least the largest period, and the period is part of the result key.
-     - Not built: ``usecase:1:montecarlo``.
+     - ``tests/test_montecarlo.py`` (the window is the longest period or 40 calibration delays, each just past the other), ``tests/test_montecarlo_runs.py`` (a sample that settles 1 % after its window is rerun and measured).
    * - R3
      - With no failure in 100 samples at 0.45 V, a zero failure ratio gave a yield of 1 for any N, and the probit of 0 was infinite.
      - high
@@ -61,7 +61,7 @@ The plan went through a design review before design work, with only the requirem
      - Twenty Monte Carlo samples against a 20-sample bench could not separate a correct spread from a factor-2 fault.
      - medium
      - 100 samples each side and a stated factor of 1.4.
-     - Not built: ``usecase:1:montecarlo``.
+     - ``make crosscheck`` in CI, after the ``spread`` bench of ``signoff run`` at 0.50 V. ``tests/test_crosscheck.py`` (a ratio just inside and just past 1.4 each way, and a factor of 2, which fails).
    * - R11
      - The full library was estimated at 7 CPU hours, while the kit's arc count gives about 11.
      - medium
@@ -76,7 +76,7 @@ The plan went through a design review before design work, with only the requirem
      - With ``--period 50`` a nominal flop at 0.40 V settles in 50 to 100 ns, so slower samples have no edge in a 50 ns window and mean and sigma come from the fast samples only. At 0.25 V a 100 ns window reports no edge for a flop that captures in 1.6 us.
      - high
      - The window is the larger of the longest period and a multiple of the calibration delay that covers slow samples, and a sample with no edge is rerun in a longer window before it is classified. Delay statistics never depend on the period.
-     - Not built: ``review2:1:montecarlo-window``. The case holds for the nominal flop: ``scripts/supply_steps.py`` (commit ee90f9d, 6 fF, first slew point) measured CLK to Q at 0.40 V as 44.6 ns rising and 58.5 ns falling.
+     - ``tests/test_montecarlo_runs.py`` (a 0.40 V run at periods of 100 and 800 ns gives the same mean and sigma, and a sample that settles 1 % after its window is rerun and measured). The case holds for the nominal flop: ``scripts/supply_steps.py`` (commit ee90f9d, 6 fF, first slew point) measured CLK to Q at 0.40 V as 44.6 ns rising and 58.5 ns falling.
    * - S2
      - Steps of 50 mV between 0.50 and 0.40 V are about a factor 2.6 in delay, so few supplies have 0 < k < n, VDDmin snaps to a swept supply, and an estimate that ignores mismatch still lands within one step.
      - high

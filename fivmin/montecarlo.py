@@ -31,8 +31,8 @@ SLEW = 0.1e-9
 LOAD = 10e-15
 WINDOW_DELAYS = 40.0
 RERUN_FACTOR = 4.0
-# The setup time of a nominal flop at 0.50 V is near 2 calibration delays at this slew, so 20 leave
-# room for a slow sample
+# D moves well ahead of CLK, beyond the 12 calibration delays of the delay decks, so that a sample
+# with a slow master latch still meets its setup time
 SETUP_DELAYS = 20.0
 GAP_DELAYS = 10.0
 SEQUENCE_PINS = ("CLK", "D", "RESET_B")

@@ -78,4 +78,19 @@ The spread is compared with a second simulation. The `spread` bench of `signoff/
 
 ## Results
 
-RESULTS_TABLE
+The sweep below is from `fivmin -j 5 --build DIR mc` with the defaults (100 samples, base seed 1, periods 10 to 100 ns). The samples were simulated on 2026-12-23 on the tree of commit c6a56b7, and the files were written again from the stored results at commit 7a734ec, where every deck matched a stored result and nothing was simulated again. Every edge of every sample was measured, and no sample needed a longer window. The three late falling edges at 0.40 V settle after 100 ns.
+
+| Supply (V) | Rise mean (ns) | Rise sigma/mean | Fall mean (ns) | Fall sigma/mean | Late at 100 ns (rise, fall) |
+|---|---|---|---|---|---|
+| 1.20 | 0.2352 | 1.44 % | 0.2146 | 1.24 % | 0, 0 |
+| 1.00 | 0.3677 | 1.70 % | 0.3380 | 1.46 % | 0, 0 |
+| 0.90 | 0.5000 | 1.93 % | 0.4647 | 1.69 % | 0, 0 |
+| 0.80 | 0.7441 | 2.28 % | 0.7045 | 2.07 % | 0, 0 |
+| 0.70 | 1.272 | 2.87 % | 1.241 | 2.74 % | 0, 0 |
+| 0.60 | 2.737 | 3.94 % | 2.802 | 4.02 % | 0, 0 |
+| 0.55 | 4.611 | 4.80 % | 4.887 | 5.10 % | 0, 0 |
+| 0.50 | 8.919 | 6.01 % | 9.891 | 6.63 % | 0, 0 |
+| 0.45 | 20.64 | 7.55 % | 24.17 | 8.47 % | 0, 0 |
+| 0.40 | 57.58 | 8.98 % | 70.84 | 9.89 % | 0, 3 |
+
+The nominal sample agreed with the delay deck at every supply. The largest error was 0.18 % (0.102 ns of 56.55 ns, rising delay at 0.40 V), against a bound of 5 %. In the `.ci/run` of commit c6a56b7, fivmin's 100 samples at 0.50 V gave a sigma over mean of 6.010 % rising and 6.628 % falling, and the `spread` bench gave the same to the third decimal, a ratio of 1.000 for both edges. The two agree this closely because both simulate the same 100 virtual flops.

@@ -1,6 +1,6 @@
 # Performance
 
-Every figure below is measured, and each names the run that made it. CPU seconds are those of the ngspice processes alone, as `fivmin` prints them while it runs. Nothing here is random, so no seed applies.
+Every figure below is measured, and each names the run that made it. CPU seconds are those of the ngspice processes alone, as `fivmin` prints them while it runs. The Monte Carlo runs use the default base seed 1, and nothing else is random.
 
 ## Runs per corner
 
@@ -31,6 +31,25 @@ A constraint trial takes 1.1 CPU s at 1.20 V and 1.3 CPU s at 0.50 V, against 0.
 
 Sharing one deck between the arcs of one stimulus halved the delay runs. With the shorter wait before the first event, the delay tables now take 675 and 757 CPU s, against 1498 and 1517 CPU s at commit 0c03689.
 
+## Monte Carlo
+
+One sample is one deck with two captures. The CPU seconds below are those of the sweep in `doc/montecarlo.md` (`fivmin -j 5 --build DIR mc` with the defaults, tree of commit c6a56b7, five ngspice processes on five cores), over the 101 decks (100 mismatch samples and the nominal one) at each supply.
+
+| Supply (V) | Window (ns) | Median CPU s | Range | CPU s at the supply |
+|---|---|---|---|---|
+| 1.20 | 100 | 48.7 | 41.6 to 63.2 | 4944 |
+| 1.00 | 100 | 33.0 | 29.6 to 41.0 | 3392 |
+| 0.90 | 100 | 25.5 | 21.1 to 36.2 | 2686 |
+| 0.80 | 100 | 17.4 | 15.2 to 23.4 | 1812 |
+| 0.70 | 100 | 10.2 | 9.4 to 15.8 | 1075 |
+| 0.60 | 100 | 5.6 | 5.1 to 9.1 | 623 |
+| 0.55 | 100 | 3.8 | 3.6 to 5.7 | 398 |
+| 0.50 | 100 | 2.6 | 2.4 to 3.2 | 262 |
+| 0.45 | 139.8 | 2.1 | 1.9 to 3.4 | 228 |
+| 0.40 | 396.7 | 2.2 | 1.9 to 3.2 | 226 |
+
+The whole sweep took 15,645 CPU s and 54 minutes on five cores, against the plan's 65 CPU minutes for six cells. The high supplies cost the most, because the window is at least the longest period (100 ns) while the time step is at most a twentieth of the calibration transition (2.16 ps at 1.20 V), so each window at 1.20 V takes over 46,000 steps. The plan's 0.65 s a sample holds near 0.5 V and below only. In CI, the 101 decks at 0.50 V took 282 CPU s, and the `spread` bench of `signoff run` took 182 s on two cores.
+
 ## CI time
 
 | Run | Workers | Time |
@@ -39,5 +58,6 @@ Sharing one deck between the arcs of one stimulus halved the delay runs. With th
 | `.ci/run`, commit 777f092, quiet machine | 2 | 1406 s |
 | `.ci/run`, commit 6a618eb, constraints at both corners, cores 0 and 1, the run below on cores 2 and 3 | 2 | 2964 s |
 | `.ci/run`, commit ce69199, constraints at 1.20 V only, cores 2 and 3, the run above on cores 0 and 1 | 2 | 1448 s |
+| `.ci/run`, commit c6a56b7, with 100 Monte Carlo samples and the spread bench, cores 0 and 1, the sweep above on cores 2 to 6 | 2 | 2077 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners, the `.ci/run` of commit 6a618eb signed off but took 2964 s. It reached the 0.50 V constraint searches after 1554 s, and they took most of the remaining time. The CI sample (`make sample`) therefore searches constraints at 1.20 V only, and `make run` searches them at every corner. The 0.50 V constraint figures in `doc/results.md` come from the run named under Runs per corner, and the `.ci/run` of commit 6a618eb gave the same.

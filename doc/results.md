@@ -1,6 +1,6 @@
 # Results
 
-This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 V and 0.50 V. Each figure names the run that made it. Nothing here is random, so no seed applies.
+This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 V and 0.50 V. Each figure names the run that made it. The Monte Carlo figures use the default base seed 1, and nothing else is random.
 
 ## Sign-off
 
@@ -14,6 +14,8 @@ You sign off the libraries with `make signoff`, which runs `signoff run signoff/
 | OpenSTA and Yosys read both libraries | pass |
 | planted fault `raw_neighbour.patch` | caught |
 | verdict | SIGNOFF PASS |
+
+The `.ci/run` of commit c6a56b7 also ran the Monte Carlo `spread` bench (2 of 2 rows) and the planted fault `sigma_mixed_supplies.patch`, and it ended SIGNOFF PASS with the same arcs (58 of 58) and both faults caught.
 
 The 0.50 V corner has no kit table to compare with, so the reference check covers 1.20 V only. The kit median was 2.05 % before commit 6a618eb, which loaded Q_N (see Output loads below). The command compares constraints only roughly: it checks that the cell works a little beyond each entry and is disturbed 30 % short of it. Their bounds between grid points are fivmin's own, below.
 
@@ -130,7 +132,7 @@ Before commit 0c03689, RESET_B was measured at CLK = 0, D = 0 only, which wrote 
 
 ## Second-method comparisons
 
-These run in `make test`. The figures are from `pytest -s tests/test_comparisons.py` at commit 0c03689.
+These run in `make test`. The first five rows are from `pytest -s tests/test_comparisons.py` at commit 0c03689, and the runs behind the others are named in their rows.
 
 | Figure | Second method | Result |
 |---|---|---|
@@ -139,6 +141,9 @@ These run in `make test`. The figures are from `pytest -s tests/test_comparisons
 | settle time and outcome at 0.40 V | Q held off the rail by a resistor, and read off the samples | held Q is "no edge", open Q settles at 44.44 ns on both readings |
 | smallest-load transition and delay at 0.50 V | maximum step halved | moved by 0.35 % at most (rise transition) |
 | delay and transition | hand calculation on piecewise-linear ramps, on their corner points and resampled | agree within 1 fs |
+| Monte Carlo nominal sample, delay and transition, 1.20 to 0.40 V | the delay deck at the Monte Carlo point (`fivmin mc`, tree of commit c6a56b7) | within 0.18 % at every supply (0.102 ns of 56.55 ns, rising delay at 0.40 V) |
+| Monte Carlo sigma over mean at 0.50 V | the `spread` bench of `signoff run`, 100 samples (`.ci/run` of commit c6a56b7) | ratio 1.000 for both edges (6.010 % rising, 6.628 % falling) |
+| Monte Carlo outcome and captured value at 0.40 V | Q held near half the supply by a resistor (`pytest -s tests/test_montecarlo_runs.py` at commit 7a734ec) | both edges "no edge", no captured value, Q ends at 0.201 V and 0.199 V |
 
 The AC figure at VDD/2 is not a fault of the swing measurement. At mid supply the first stage behind the pin is switching, and its gain multiplies the gate-drain capacitance. The test stays in as written and fails, and it is listed on `signoff/pending` as `miss:capacitance-ac-midsupply`.
 

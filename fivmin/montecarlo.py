@@ -285,16 +285,40 @@ def _write_atomic(path, text):
     os.replace(temporary, path)
 
 
-def write_samples(path, rows, unit):
-    """Write samples.csv in one rename, with a closing row count that a cut file lacks."""
+def _write_csv(path, names, records, footer=""):
+    """Write a table in one rename; records are lists of cell values."""
     buffer = io.StringIO()
     writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(_header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit))
-    for row in rows:
-        writer.writerow([_cell_text(row[name]) for name in SAMPLE_COLUMNS])
-    buffer.write(f"{FOOTER} {len(rows)}\n")
+    writer.writerow(names)
+    writer.writerows([_cell_text(value) for value in record] for record in records)
+    buffer.write(footer)
     _write_atomic(path, buffer.getvalue())
     return Path(path)
+
+
+def _read_csv(path, names, what, lines=None):
+    """(where, row) pairs of a table whose header is exactly names; a missing file or a short row is an error."""
+    path = Path(path)
+    if lines is None:
+        try:
+            lines = path.read_text().splitlines()
+        except FileNotFoundError:
+            raise MonteCarloError(f"{path}: no such file") from None
+    if not lines or next(csv.reader([lines[0]])) != list(names):
+        raise MonteCarloError(f"{path}: the first line is not the {what} header")
+    pairs = []
+    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
+        where = f"{path}:{number}"
+        if len(fields) != len(names):
+            raise MonteCarloError(f"{where}: {len(fields)} fields, expected {len(names)}")
+        pairs.append((where, fields))
+    return pairs
+
+
+def write_samples(path, rows, unit):
+    """Write samples.csv in one rename, with a closing row count that a cut file lacks."""
+    return _write_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit),
+                      [[row[name] for name in SAMPLE_COLUMNS] for row in rows], f"{FOOTER} {len(rows)}\n")
 
 
 def _number(text, kind, where):
@@ -316,24 +340,19 @@ def read_samples(path, unit):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise MonteCarloError(f"{path}: no such file") from None
-    expected = _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit)
-    if not lines or next(csv.reader([lines[0]])) != expected:
-        raise MonteCarloError(f"{path}: the first line is not the samples header with times in {unit}")
-    if not lines[-1].startswith(FOOTER):
+    if lines and not lines[-1].startswith(FOOTER):
         raise MonteCarloError(f"{path}: the closing row count is missing, so the file is cut short")
+    pairs = _read_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit), f"samples (times in {unit})",
+                      lines[:-1])
     try:
         count = int(lines[-1][len(FOOTER):])
     except ValueError:
         raise MonteCarloError(f"{path}: the closing row count {lines[-1]!r} is garbled") from None
-    body = lines[1:-1]
-    if count != len(body):
-        raise MonteCarloError(f"{path}: {len(body)} rows, but the closing count says {count}")
+    if count != len(pairs):
+        raise MonteCarloError(f"{path}: {len(pairs)} rows, but the closing count says {count}")
 
     rows = []
-    for number, fields in enumerate(csv.reader(body), start=2):
-        where = f"{path}:{number}"
-        if len(fields) != len(SAMPLE_COLUMNS):
-            raise MonteCarloError(f"{where}: {len(fields)} fields, expected {len(SAMPLE_COLUMNS)}")
+    for where, fields in pairs:
         row = dict(zip(SAMPLE_COLUMNS, fields))
         for name in ("supply_v", "window", "delay", "transition", "settle", "final_v", "cpu_s"):
             row[name] = _number(row[name], float, where)
@@ -358,13 +377,8 @@ def merge_rows(old, new):
 
 
 def write_statistics(path, table, unit):
-    buffer = io.StringIO()
-    writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(_header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit))
-    for entry in table:
-        writer.writerow([_cell_text(entry[name]) for name in STATISTICS_COLUMNS])
-    _write_atomic(path, buffer.getvalue())
-    return Path(path)
+    return _write_csv(path, _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit),
+                      [[entry[name] for name in STATISTICS_COLUMNS] for entry in table])
 
 
 def plot_histogram(path, rows, table, unit):
@@ -438,33 +452,14 @@ NOMINAL_COLUMNS = ("cell", "supply_v", "corner", "edge", "figure", "sample", "di
 
 
 def write_nominal(path, checks):
-    buffer = io.StringIO()
-    writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(NOMINAL_COLUMNS)
-    for check in checks:
-        writer.writerow([_cell_text(check[name]) for name in NOMINAL_COLUMNS[:-1]]
-                        + ["yes" if check["passed"] else "no"])
-    _write_atomic(path, buffer.getvalue())
-    return Path(path)
+    return _write_csv(path, NOMINAL_COLUMNS, [[check[name] for name in NOMINAL_COLUMNS[:-1]]
+                                              + ["yes" if check["passed"] else "no"] for check in checks])
 
 
 def read_nominal(path):
     """Rows of nominal.csv as write_nominal wrote them; a missing or garbled file is an error."""
-    path = Path(path)
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.reader(handle)
-            names = next(reader, None)
-            body = list(reader)
-    except FileNotFoundError:
-        raise MonteCarloError(f"{path}: no such file") from None
-    if names != list(NOMINAL_COLUMNS):
-        raise MonteCarloError(f"{path}: the first line is not the nominal check header")
     checks = []
-    for number, fields in enumerate(body, start=2):
-        where = f"{path}:{number}"
-        if len(fields) != len(NOMINAL_COLUMNS):
-            raise MonteCarloError(f"{where}: {len(fields)} fields, expected {len(NOMINAL_COLUMNS)}")
+    for where, fields in _read_csv(path, NOMINAL_COLUMNS, "nominal check"):
         check = dict(zip(NOMINAL_COLUMNS, fields))
         if check["passed"] not in ("yes", "no") or check["figure"] not in NOMINAL_FIGURES \
                 or check["edge"] not in (RISE, FALL):
@@ -546,21 +541,9 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
 
 def read_statistics(path, unit):
     """Rows of statistics.csv; a missing or garbled file is an error."""
-    path = Path(path)
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.reader(handle)
-            names = next(reader, None)
-            body = list(reader)
-    except FileNotFoundError:
-        raise MonteCarloError(f"{path}: no such file") from None
-    if names != _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit):
-        raise MonteCarloError(f"{path}: the first line is not the statistics header with times in {unit}")
     table = []
-    for number, fields in enumerate(body, start=2):
-        where = f"{path}:{number}"
-        if len(fields) != len(STATISTICS_COLUMNS):
-            raise MonteCarloError(f"{where}: {len(fields)} fields, expected {len(STATISTICS_COLUMNS)}")
+    names = _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit)
+    for where, fields in _read_csv(path, names, f"statistics (times in {unit})"):
         entry = dict(zip(STATISTICS_COLUMNS, fields))
         for name in ("supply_v", "mean", "sigma", "sigma_over_mean", "settle_mean", "settle_sigma", "nominal"):
             entry[name] = _number(entry[name], float, where)

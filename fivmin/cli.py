@@ -214,9 +214,11 @@ def command_mc(args):
     _, table, checks = montecarlo.sweep(pool, kit, cells, supplies, args.samples, args.seed, periods, out)
     print(f"wrote {out / 'samples.csv'}, {out / 'statistics.csv'}, {out / 'nominal.csv'} and one histogram "
           f"per cell and supply in {out}")
+    unit = montecarlo.time_unit(kit.header)[0]
     misses = [check for check in checks if not check["passed"]]
     for check in misses:
-        error = "not measured" if check["error"] is None else f"{check['error']:+.4g} ns, bound {check['bound']:.4g} ns"
+        error = ("not measured" if check["error"] is None
+                 else f"{check['error']:+.4g} {unit}, bound {check['bound']:.4g} {unit}")
         print(f"  miss: nominal sample of {check['cell']} at {check['corner']}, Q {check['edge']} {check['figure']}: {error}")
     print(f"nominal check: {len(checks) - len(misses)}/{len(checks)} within {montecarlo.NOMINAL_PCT:g} % "
           f"or {montecarlo.NOMINAL_PS:g} ps of the delay deck")

@@ -68,7 +68,7 @@ def nominal_key(check):
 
 
 def nominal_findings(checks, rows):
-    """Misses not on the pending list, and pending rows of nominal checks that pass or were never run."""
+    """Misses not on the pending list, and pending rows of nominal checks that now pass."""
     listed = {row.key for row in rows if row.key.startswith(f"{NOMINAL_KEY}:")}
     keys = {nominal_key(check): check for check in checks}
     findings = []

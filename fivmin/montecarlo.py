@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, deck, measure, waveform
+from . import kit as kitmod
 from .cells import FALL, RISE
 from .jobs import Job
 
@@ -482,8 +483,6 @@ def write_models(path, kit, sections, parameters, seed):
 
 def sweep(pool, kit, cells, supplies, count, seed, periods, out):
     """Nominal and mismatch samples of every cell at every supply, with statistics, histograms and the nominal check."""
-    from . import kit as kitmod
-
     check_count(count)
     sections = kitmod.require_sections(kit.corner_lib, (NOMINAL_SECTION, MISMATCH_SECTION))
     parameters = kitmod.mismatch_parameters(kit.mismatch_lib)
@@ -497,8 +496,10 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
     pool.say("  mismatch parameters of " + kit.mismatch_lib.name + ": "
              + ", ".join(f"{name} = {value:g}" for name, value in parameters.items()))
 
-    samples_path, statistics_path = out / "samples.csv", out / "statistics.csv"
+    # Read earlier results first, so that a garbled file stops the run before any simulation
+    samples_path, statistics_path, nominal_path = out / "samples.csv", out / "statistics.csv", out / "nominal.csv"
     rows = read_samples(samples_path, unit[0]) if samples_path.exists() else []
+    earlier_checks = read_nominal(nominal_path) if nominal_path.exists() else []
     nominal_checks = []
     bases = {}
     for vdd in supplies:
@@ -532,8 +533,7 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
 
     table = statistics(rows)
     write_statistics(statistics_path, table, unit[0])
-    nominal_path = out / "nominal.csv"
-    nominal_checks = merge_rows(read_nominal(nominal_path) if nominal_path.exists() else [], nominal_checks)
+    nominal_checks = merge_rows(earlier_checks, nominal_checks)
     write_nominal(nominal_path, nominal_checks)
     write_models(out / "models.txt", kit, sections, parameters, seed)
     return rows, table, nominal_checks

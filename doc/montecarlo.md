@@ -78,7 +78,7 @@ The spread is compared with a second simulation. The `spread` bench of `signoff/
 
 ## Results
 
-The sweep below is from `fivmin -j 5 --build DIR mc` with the defaults (100 samples, base seed 1, periods 10 to 100 ns). The samples were simulated on 2026-12-23 on the tree of commit c6a56b7, and the files were written again from the stored results at commit 7a734ec, where every deck matched a stored result and nothing was simulated again. Every edge of every sample was measured, and no sample needed a longer window. The three late falling edges at 0.40 V settle after 100 ns.
+The sweep below is from `fivmin -j 5 --build DIR mc` with the defaults (100 samples, base seed 1, periods 10 to 100 ns). The samples were simulated on 2026-12-23 on the tree of commit c6a56b7, and the files were written again from the stored results at commits 7a734ec and 65b5f7c, byte for byte the same, where every deck matched a stored result and nothing was simulated again. Every edge of every sample was measured, and no sample needed a longer window. The three late falling edges at 0.40 V settle after 100 ns.
 
 | Supply (V) | Rise mean (ns) | Rise sigma/mean | Fall mean (ns) | Fall sigma/mean | Late at 100 ns (rise, fall) |
 |---|---|---|---|---|---|

@@ -59,5 +59,6 @@ The whole sweep took 15,645 CPU s and 54 minutes on five cores, against the plan
 | `.ci/run`, commit 6a618eb, constraints at both corners, cores 0 and 1, the run below on cores 2 and 3 | 2 | 2964 s |
 | `.ci/run`, commit ce69199, constraints at 1.20 V only, cores 2 and 3, the run above on cores 0 and 1 | 2 | 1448 s |
 | `.ci/run`, commit c6a56b7, with 100 Monte Carlo samples and the spread bench, cores 0 and 1, the sweep above on cores 2 to 6 | 2 | 2077 s |
+| `.ci/run`, commit bee0293, the same CI as c6a56b7, cores 0 and 1, quiet machine | 2 | 1806 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners, the `.ci/run` of commit 6a618eb signed off but took 2964 s. It reached the 0.50 V constraint searches after 1554 s, and they took most of the remaining time. The CI sample (`make sample`) therefore searches constraints at 1.20 V only, and `make run` searches them at every corner. The 0.50 V constraint figures in `doc/results.md` come from the run named under Runs per corner, and the `.ci/run` of commit 6a618eb gave the same.

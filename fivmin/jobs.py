@@ -125,9 +125,12 @@ class Job:
         return digest.hexdigest()[:24]
 
 
-def _write_atomic(path, data):
-    temporary = path.with_suffix(f".tmp{os.getpid()}.{threading.get_ident()}")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
+def write_atomic(path, text):
+    """Write a file in one rename, so that a reader never sees it half written."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.tmp{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
     os.replace(temporary, path)
 
 
@@ -182,7 +185,7 @@ class Pool:
         finally:
             folders.put(folder)
         result["name"] = job.name
-        _write_atomic(self.results / f"{key}.json", result)
+        write_atomic(self.results / f"{key}.json", json.dumps(result, indent=1, sort_keys=True))
         return result
 
     def run(self, jobs, title="simulations", quiet=False):

@@ -2,7 +2,6 @@
 import csv
 import io
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 from . import characterise, deck, measure, waveform
 from . import kit as kitmod
 from .cells import FALL, RISE
-from .jobs import Job
+from .jobs import Job, write_atomic
 
 SUPPLIES = (1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45, 0.40)
 # Seeds are spaced by the cell's place in this list, so a cell keeps its seeds when others are added
@@ -278,14 +277,6 @@ def _cell_text(value):
     return str(value)
 
 
-def _write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp{os.getpid()}")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-
-
 def _write_csv(path, names, records, footer=""):
     """Write a table in one rename; records are lists of cell values."""
     buffer = io.StringIO()
@@ -293,7 +284,7 @@ def _write_csv(path, names, records, footer=""):
     writer.writerow(names)
     writer.writerows([_cell_text(value) for value in record] for record in records)
     buffer.write(footer)
-    _write_atomic(path, buffer.getvalue())
+    write_atomic(path, buffer.getvalue())
     return Path(path)
 
 
@@ -446,9 +437,6 @@ def nominal_errors(rows, result, unit):
     return checks
 
 
-# Sweep
-
-
 NOMINAL_COLUMNS = ("cell", "supply_v", "corner", "edge", "figure", "sample", "direct", "error", "bound", "passed")
 
 
@@ -477,8 +465,11 @@ def write_models(path, kit, sections, parameters, seed):
              f"seed of sample k of a cell: {seed} + {SEED_STRIDE} x cell index + k, cells in the order "
              + ", ".join(CELL_ORDER), f"mismatch parameters from {kit.mismatch_lib}:"]
     lines += [f"  {name} = {value:g}" for name, value in parameters.items()]
-    _write_atomic(path, "\n".join(lines) + "\n")
+    write_atomic(path, "\n".join(lines) + "\n")
     return Path(path)
+
+
+# Sweep
 
 
 def sweep(pool, kit, cells, supplies, count, seed, periods, out):

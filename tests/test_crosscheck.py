@@ -137,3 +137,19 @@ def test_main_missing_inputs(tmp_path):
     assert run_main(tmp_path) == 2
     (tmp_path / "nominal.csv").unlink()
     assert run_main(tmp_path) == 2
+
+
+@pytest.mark.parametrize("name, garble", [
+    ("statistics.csv", lambda text: text.replace("mean_ns", "mean_ps")),
+    ("statistics.csv", lambda text: text.rsplit(",", 3)[0] + "\n"),
+    ("statistics.csv", lambda text: text.replace(",100,100,", ",100,x,", 1)),
+    ("nominal.csv", lambda text: text.replace(",yes", ",maybe", 1)),
+    ("nominal.csv", lambda text: text.replace(",delay,", ",settle,", 1)),
+    ("nominal.csv", lambda text: text.rsplit(",", 2)[0] + "\n"),
+])
+def test_main_garbled_inputs(tmp_path, name, garble):
+    print(f"garbled {name}", flush=True)
+    write_inputs(tmp_path, table(1.0, 1.0), [nominal(RISE, True), nominal(FALL, True)])
+    path = tmp_path / name
+    path.write_text(garble(path.read_text()))
+    assert run_main(tmp_path) == 2

@@ -105,24 +105,47 @@ def constraint_trial(raw, vdd, rule, output, out_dir, rail, timed, start, stop, 
     raise waveform.MeasureError(f"unknown pass rule {rule!r}")
 
 
-def captures(raw, vdd, related, output, captures, limit, limits):
-    """Outcome, delay, transition, settle time and captured value of each capture of a Monte Carlo sample."""
-    names = [f"v({related.lower()})", f"v({output.lower()})"]
+def captures(raw, vdd, related, output, outputs, captures, limit, limits):
+    """Outcome, delay, transition, settle time and captured value of each capture of a Monte Carlo sample,
+    and whether every output held its rail over the capture's hold span."""
+    names = [f"v({pin.lower()})" for pin in [related] + list(outputs)]
     vectors = rawfile.read_vectors(raw, ["time"] + names)
-    time, vin, vout = vectors["time"], vectors[names[0]], vectors[names[1]]
-    band = waveform.RAIL_BAND_PCT / 100.0 * vdd
+    levels = {pin: vectors[name] for pin, name in zip(outputs, names[1:])}
+    return capture_edges(vectors["time"], vectors[names[0]], levels, vdd, output, captures, limit, limits)
+
+
+def capture_edges(time, vin, levels, vdd, output, captures, limit, limits):
+    """captures on arrays: levels holds each output's waveform by pin name."""
+    vout = levels[output]
     edges = []
     for capture in captures:
         result = waveform.classify_edge(time, vin, vout, vdd, waveform.RISE, capture["out_dir"], capture["start"],
                                         capture["stop"], limit=limit, thresholds=_thresholds(limits))
-        captured = None
-        if abs(result.final - vdd) <= band:
-            captured = 1
-        elif abs(result.final) <= band:
-            captured = 0
+        held, hold_detail = _held(time, levels, vdd, capture)
         edges.append({"out_dir": capture["out_dir"], "outcome": result.outcome, "detail": result.detail,
                       "delay": result.delay, "settle": result.settle,
                       "transition": _transition(time, vout, vdd, capture["out_dir"], capture["start"],
                                                 capture["stop"], limits),
-                      "final": result.final, "captured": captured})
+                      "final": result.final, "captured": waveform.rail_level(result.final, vdd),
+                      "held": held, "hold_detail": hold_detail})
     return {"captures": edges}
+
+
+def _held(time, levels, vdd, capture):
+    """Whether every output named in the capture's rails stays within the band of its rail from hold to stop."""
+    if "rails" not in capture or "hold" not in capture:
+        raise waveform.MeasureError("a capture without its output rails or hold span cannot be judged")
+    rails = capture["rails"]
+    if not rails:
+        raise waveform.MeasureError("a capture names no output to hold")
+    missing = sorted(set(rails) - set(levels))
+    if missing:
+        raise waveform.MeasureError(f"hold rails name outputs {', '.join(missing)} that the deck did not write")
+    for pin in sorted(rails):
+        rail = rails[pin]
+        if rail not in (0, 1):
+            raise waveform.MeasureError(f"hold rail of {pin} is {rail!r}, not 0 or 1")
+        result = waveform.classify_steady(time, levels[pin], vdd, rail * vdd, capture["hold"], capture["stop"])
+        if result.outcome != waveform.PASS:
+            return False, f"{pin} leaves the band of {rail * vdd:g} V: {result.detail}"
+    return True, f"{', '.join(sorted(rails))} held their rails"

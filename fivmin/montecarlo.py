@@ -31,6 +31,8 @@ SLEW = 0.1e-9
 LOAD = 10e-15
 WINDOW_DELAYS = 40.0
 RERUN_FACTOR = 4.0
+SHORT, LONG, LONGER = "short", "long", "long x4"
+JUDGED = (SHORT, LONG, LONGER)
 # D moves well ahead of CLK, beyond the 12 calibration delays of the delay decks, so that a sample
 # with a slow master latch still meets its setup time
 SETUP_DELAYS = 20.0
@@ -94,7 +96,24 @@ def capture_window(base, periods):
     """Time watched after each capture: the longest period or 40 calibration delays, whichever is longer."""
     if not periods or any(not period > 0 for period in periods):
         raise MonteCarloError(f"periods {periods!r} must be positive")
-    return max(max(periods), WINDOW_DELAYS * base.delay)
+    return max(max(periods), short_window(base))
+
+
+def short_window(base):
+    """Time watched after each capture in the first deck of a sample: 40 calibration delays."""
+    return WINDOW_DELAYS * base.delay
+
+
+def output_rails(cell, level):
+    """The rail of each output once the cell has captured level: the state variable or its complement."""
+    variables = cell.state_group.get("variables", ())
+    rails = {}
+    for output in cell.outputs:
+        function = cell.functions.get(output)
+        if len(variables) != 2 or function not in variables:
+            raise MonteCarloError(f"{cell.name} output {output} has no state variable to hold it to a rail")
+        rails[output] = level if function == variables[0] else 1 - level
+    return rails
 
 
 # Deck
@@ -122,7 +141,8 @@ def sample_plan(header, vdd, base, window):
         crossing = now + rise * header.input_pct[RISE] / 100.0
         _edge(points["CLK"], now, rise, 0.0, vdd)
         stop = crossing + window
-        captures.append({"out_dir": out_dir, "start": now, "stop": stop, "level": level})
+        captures.append({"out_dir": out_dir, "start": now, "stop": stop, "hold": crossing + window / 2,
+                         "level": level})
         if level:
             now = _edge(points["CLK"], stop, fall, vdd, 0.0) + gap
     # End a little after the last window so that rounding never cuts it
@@ -136,6 +156,8 @@ def sample_job(kit, cell, corner, base, window, sample, limit):
                               f"{', '.join(SEQUENCE_PINS)} and output Q")
     vdd = corner.vdd
     points, captures, stop = sample_plan(kit.header, vdd, base, window)
+    for capture in captures:
+        capture["rails"] = output_rails(cell, capture["level"])
     options = "" if sample.seed is None else f".option seed={sample.seed}"
     text = deck.render(
         "montecarlo", cell=cell.name, sample=f"sample {sample.label}", vdd=vdd, window=f"{window:.6g}",
@@ -143,10 +165,12 @@ def sample_job(kit, cell, corner, base, window, sample, limit):
         sources="\n".join(deck.pwl_source(pin, points[pin]) for pin in cell.inputs),
         ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
         loads=characterise.output_loads(cell, LOAD), step=f"{base.max_step / 10:.6g}", stop=f"{stop:.9g}",
-        max_step=f"{base.max_step:.6g}", vectors="v(clk) v(q)",
+        max_step=f"{base.max_step:.6g}",
+        vectors=" ".join(f"v({deck.node(pin)})" for pin in ("CLK",) + tuple(cell.outputs)),
     )
     name = f"{cell.name} {corner.name} sample {sample.label} window {window * 1e9:.4g} ns"
-    return Job(name, text, measure.captures, {"vdd": vdd, "related": "CLK", "output": "Q", "captures": captures,
+    return Job(name, text, measure.captures, {"vdd": vdd, "related": "CLK", "output": "Q",
+                                               "outputs": list(cell.outputs), "captures": captures,
                                                "limit": limit, "limits": measure.thresholds(kit.header)})
 
 
@@ -160,8 +184,19 @@ def needs_rerun(result):
     return any(edge["outcome"] == waveform.NO_EDGE for edge in result["figures"]["captures"])
 
 
-def sample_rows(cell, corner, sample, window, reruns, result, unit):
-    """One row per edge of a sample's result, times in the header's unit."""
+def held(result):
+    """Whether a short deck may judge its sample: every output of both captures held its rail."""
+    if result["status"] != "ok":
+        return False
+    edges = result["figures"]["captures"]
+    if len(edges) != 2 or any(edge.get("held") not in (True, False) for edge in edges):
+        raise MonteCarloError(f"{result.get('name', 'a sample')}: the deck's captures carry no hold verdict")
+    return all(edge["held"] for edge in edges)
+
+
+def sample_rows(cell, corner, sample, window, reruns, result, unit, judged=LONG, cpu_s=None):
+    """One row per edge of a sample's result, times in the header's unit; cpu_s covers every deck of the
+    sample that reported its time, and defaults to the judging deck's."""
     scale = unit[1]
     rows = []
     edges = result["figures"]["captures"] if result["status"] == "ok" else [
@@ -171,7 +206,7 @@ def sample_rows(cell, corner, sample, window, reruns, result, unit):
         rows.append({
             "cell": cell.name, "supply_v": corner.vdd, "corner": corner.name, "sample": sample.label,
             "seed": sample.seed, "section": sample.section,
-            "edge": edge["out_dir"], "window": window / scale, "reruns": reruns,
+            "edge": edge["out_dir"], "window": window / scale, "reruns": reruns, "judged_in": judged,
             "delay": None if failed else _scaled(edge["delay"], scale),
             "transition": None if failed else _scaled(edge["transition"], scale),
             "settle": None if failed else _scaled(edge["settle"], scale),
@@ -179,7 +214,7 @@ def sample_rows(cell, corner, sample, window, reruns, result, unit):
             "final_v": None if failed else edge["final"],
             "outcome": waveform.ERROR if failed else edge["outcome"],
             "detail": result.get("message", "") if failed else edge["detail"],
-            "cpu_s": result.get("cpu_s"),
+            "cpu_s": result.get("cpu_s") if cpu_s is None else cpu_s,
         })
     return rows
 
@@ -196,24 +231,45 @@ def time_unit(header):
     return match.group(1), header.time_scale
 
 
-def measure_samples(pool, kit, cell, corner, base, window, chosen, limit, title):
-    """Run every sample in one window and rerun those with a missing edge in a window four times as long."""
+def measure_samples(pool, kit, cell, corner, base, window, chosen, limit, title, short=None):
+    """Judge every sample from one deck: the short window's where it is shorter and every output held its
+    rail there, else the long window's, else one four times as long where the long one showed no edge."""
     unit = time_unit(kit.header)
-    jobs = [sample_job(kit, cell, corner, base, window, sample, limit) for sample in chosen]
-    results = pool.run(jobs, title=title)
-    again = [index for index, result in enumerate(results) if needs_rerun(result)]
-    final = {index: (window, 0, result) for index, result in enumerate(results)}
+    final = {}
+    decks = {index: 0 for index in range(len(chosen))}
+    cpu = {index: None for index in range(len(chosen))}
+
+    def run(indices, span, stage):
+        jobs = [sample_job(kit, cell, corner, base, span, chosen[index], limit) for index in indices]
+        results = pool.run(jobs, title=f"{title} {stage} window")
+        for index, result in zip(indices, results):
+            decks[index] += 1
+            # Count only decks that report their time, because a failed ngspice run has none
+            if result.get("cpu_s") is not None:
+                cpu[index] = (cpu[index] or 0.0) + result["cpu_s"]
+            final[index] = (span, stage, result)
+        return results
+
+    # Judge in the short window where every output held its rail
+    todo = list(range(len(chosen)))
+    if short is not None and short < window:
+        results = run(todo, short, SHORT)
+        todo = [index for index, result in zip(todo, results) if not held(result)]
+        pool.say(f"  {len(chosen) - len(todo)} samples judged in the {short * 1e9:.4g} ns window, "
+                 f"{len(todo)} run again in {window * 1e9:.4g} ns")
+
+    # Run the rest whole in the long window, and again four times as long where an edge is missing
+    results = run(todo, window, LONG) if todo else []
+    again = [index for index, result in zip(todo, results) if needs_rerun(result)]
     if again:
         longer = RERUN_FACTOR * window
         pool.say(f"  {len(again)} samples with no edge in {window * 1e9:.4g} ns, rerun in {longer * 1e9:.4g} ns")
-        retried = pool.run([sample_job(kit, cell, corner, base, longer, chosen[index], limit) for index in again],
-                           title=f"{title} rerun")
-        for index, result in zip(again, retried):
-            final[index] = (longer, 1, result)
+        run(again, longer, LONGER)
+
     rows = []
     for index, sample in enumerate(chosen):
-        used, reruns, result = final[index]
-        rows += sample_rows(cell, corner, sample, used, reruns, result, unit)
+        used, judged, result = final[index]
+        rows += sample_rows(cell, corner, sample, used, decks[index] - 1, result, unit, judged, cpu[index])
     return rows
 
 
@@ -257,8 +313,8 @@ def statistics(rows):
 # Files
 
 
-SAMPLE_COLUMNS = ("cell", "supply_v", "corner", "sample", "seed", "section", "edge", "window", "reruns", "delay",
-                  "transition", "settle", "captured", "final_v", "outcome", "detail", "cpu_s")
+SAMPLE_COLUMNS = ("cell", "supply_v", "corner", "sample", "seed", "section", "edge", "window", "reruns",
+                  "judged_in", "delay", "transition", "settle", "captured", "final_v", "outcome", "detail", "cpu_s")
 TIME_COLUMNS = ("window", "delay", "transition", "settle")
 STATISTICS_COLUMNS = ("cell", "supply_v", "edge", "samples", "measured", "mean", "sigma", "sigma_over_mean",
                       "settle_mean", "settle_sigma", "nominal") + OUTCOMES + ("left_out",)
@@ -354,6 +410,8 @@ def read_samples(path, unit):
             raise MonteCarloError(f"{where}: unknown outcome {row['outcome']!r}")
         if row["edge"] not in (RISE, FALL):
             raise MonteCarloError(f"{where}: unknown edge {row['edge']!r}")
+        if row["judged_in"] not in JUDGED:
+            raise MonteCarloError(f"{where}: unknown judging window {row['judged_in']!r}")
         if row["supply_v"] is None or row["window"] is None:
             raise MonteCarloError(f"{where}: supply or window missing")
         if row["outcome"] in MEASURED and row["delay"] is None:
@@ -498,13 +556,14 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
         if corner.name not in bases:
             bases[corner.name] = characterise.timebase(pool, kit, corner)
         base = bases[corner.name]
-        window = capture_window(base, periods)
+        window, short = capture_window(base, periods), short_window(base)
         for cell in cells:
             title = f"{cell.name} monte carlo {corner.name}"
-            pool.say(f"{title}: window {window / unit[1]:.4g} {unit[0]} after each capture, "
+            first = f"short window {short / unit[1]:.4g} {unit[0]}, then " if short < window else ""
+            pool.say(f"{title}: {first}window {window / unit[1]:.4g} {unit[0]} after each capture, "
                      f"late beyond {max(periods) / unit[1]:.4g} {unit[0]}")
             new = measure_samples(pool, kit, cell, corner, base, window, samples(cell.name, count, seed),
-                                  max(periods), title)
+                                  max(periods), title, short)
             rows = merge_rows(rows, new)
             write_samples(samples_path, rows, unit[0])
 

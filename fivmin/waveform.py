@@ -107,6 +107,21 @@ def _band(band_pct, vdd, name="band_pct"):
     return _pct(band_pct, name) / 100.0 * vdd
 
 
+def _rail_band(band_pct, vdd):
+    band = _band(band_pct, vdd)
+    if band >= 0.5 * vdd:
+        raise MeasureError(f"band_pct = {band_pct} % lets the bands of both rails overlap")
+    return band
+
+
+def _rail_level(value, vdd, band):
+    if abs(value - vdd) <= band:
+        return 1
+    if abs(value) <= band:
+        return 0
+    return None
+
+
 # --------------------------------------------------------------------------
 # Crossings (internal: arrays already checked)
 
@@ -225,6 +240,13 @@ def _settle(t, v, rail, band, lo, hi):
 
 # --------------------------------------------------------------------------
 # Public measurements
+
+
+def rail_level(value, vdd, band_pct=RAIL_BAND_PCT):
+    """1 or 0 for a value within band_pct % of the supply of VDD or VSS (exactly on the band edge is
+    inside), else None."""
+    vdd = _vdd(vdd)
+    return _rail_level(_scalar(value, "value"), vdd, _rail_band(band_pct, vdd))
 
 
 def value_at(time, value, when):
@@ -435,9 +457,7 @@ def classify_edge(time, vin, vout, vdd, in_dir, out_dir, start, stop, limit=None
     in_dir, out_dir = _direction(in_dir), _direction(out_dir)
     if not isinstance(thresholds, Thresholds):
         raise MeasureError(f"thresholds must be a Thresholds, got {type(thresholds).__name__}")
-    band = _band(band_pct, vdd)
-    if band >= 0.5 * vdd:
-        raise MeasureError(f"band_pct = {band_pct} % lets the bands of both rails overlap")
+    band = _rail_band(band_pct, vdd)
     if limit is not None:
         limit = _scalar(limit, "limit")
         if limit < 0.0:
@@ -446,10 +466,11 @@ def classify_edge(time, vin, vout, vdd, in_dir, out_dir, start, stop, limit=None
 
     in_level = thresholds.input(in_dir) / 100.0 * vdd
     mid = thresholds.output(out_dir) / 100.0 * vdd
-    expected, other = (vdd, 0.0) if out_dir == RISE else (0.0, vdd)
+    expected = vdd if out_dir == RISE else 0.0
     final = _value_at(t, vo, hi)
-    at_expected = abs(final - expected) <= band
-    at_other = abs(final - other) <= band
+    level = _rail_level(final, vdd, band)
+    at_expected = level == (1 if out_dir == RISE else 0)
+    at_other = level == (0 if out_dir == RISE else 1)
     where = f"ends at {final:.4g} V ({_pct_of(final, vdd)})"
 
     t_in = _first(_crossings(t, vi, in_level, in_dir, lo, hi))

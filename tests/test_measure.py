@@ -1,4 +1,5 @@
 # Deck measurement tests
+import numpy as np
 import pytest
 
 from fivmin import jobs, measure, waveform
@@ -14,6 +15,16 @@ write out.raw v(p) i(vp)
 .endc
 .end
 """
+
+NS = 1e-9
+# 10 % of 2.5 V is 0.25 V, so both band edges are exact
+EXACT_VDD = 2.5
+LIMITS = {"input": {"rise": 50.0, "fall": 50.0}, "output": {"rise": 50.0, "fall": 50.0},
+          "lower": {"rise": 20.0, "fall": 20.0}, "upper": {"rise": 80.0, "fall": 80.0}, "derate": 1.0}
+
+
+def say(text):
+    print(text, flush=True)
 
 
 def test_pin_charge_of_a_known_capacitor(tmp_path):
@@ -37,3 +48,31 @@ def test_pin_charge_needs_its_vectors(tmp_path):
     raw = jobs.run_deck(DECK, tmp_path)
     with pytest.raises(Exception, match="v\\(q\\)"):
         measure.pin_charge(raw, 0.5, "q", "vp", {"rise": (0.5e-9, 4e-9)})
+
+
+def final_capture(level, final, vdd=EXACT_VDD):
+    """capture_edges on a CLK rise at 1..2 ns and Q swinging from the other rail to final at 3..5 ns."""
+    start = (1 - level) * vdd
+    time = np.array([0.0, 1.0, 2.0, 3.0, 5.0, 20.0]) * NS
+    clock = np.array([0.0, 0.0, vdd, vdd, vdd, vdd])
+    q = np.array([start, start, start, start, final, final])
+    capture = {"out_dir": "rise" if level else "fall", "start": 0.0, "stop": 20 * NS, "hold": 10.75 * NS,
+               "level": level, "rails": {"Q": level}}
+    return measure.capture_edges(time, clock, {"Q": q}, vdd, "Q", [capture], None, LIMITS)["captures"][0]
+
+
+@pytest.mark.parametrize("level, rail", [(1, EXACT_VDD), (0, 0.0)])
+@pytest.mark.parametrize("side", [-1.0, 1.0], ids=["below", "above"])
+def test_captured_value_on_and_past_the_band_edge(level, rail, side):
+    band = waveform.RAIL_BAND_PCT / 100.0 * EXACT_VDD
+    assert EXACT_VDD - (EXACT_VDD - band) == band and (EXACT_VDD + band) - EXACT_VDD == band
+    on = rail + side * band
+    past = float(np.nextafter(on, side * np.inf))
+    assert abs(on - rail) == band and abs(past - rail) > band
+    for final, captured in ((on, level), (past, None)):
+        edge = final_capture(level, final)
+        say(f"Q ends at {final!r} V, {abs(final - rail)!r} V from the {rail:g} V rail: captured {edge['captured']}, "
+            f"held {edge['held']}, outcome {edge['outcome']}")
+        assert edge["final"] == final
+        assert edge["captured"] == captured
+        assert edge["held"] is (captured is not None)

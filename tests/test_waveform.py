@@ -20,6 +20,10 @@ FS = 1e-15
 VDD = 1.2
 
 
+def say(text):
+    print(text, flush=True)
+
+
 def pwl(*points):
     """Piecewise-linear waveform from (time in ns, volts) corner points."""
     t = np.array([p[0] for p in points], dtype=float) * NS
@@ -370,6 +374,18 @@ def test_pass_carries_hand_calculated_figures():
     assert r.settle == pytest.approx(3.9 * NS - 1.5 * NS, abs=FS)
 
 
+def test_limit_of_zero_is_accepted_and_a_negative_one_is_not():
+    out = ((0, 0), (3, 0), (5, VDD), (20, VDD))      # settles 3.3 ns after the input
+    r = edge(VDD, out, limit=0.0)
+    say(f"limit 0: {r.outcome}, settle {r.settle / NS:.6g} ns ({r.detail})")
+    assert r.outcome == LATE
+    assert r.settle == pytest.approx(3.3 * NS, abs=FS)
+    below = float(np.nextafter(0.0, -1.0))
+    with pytest.raises(MeasureError) as error:
+        edge(VDD, out, limit=below)
+    say(f"limit {below!r}: {error.value}")
+
+
 def test_thresholds_from_header_by_direction():
     header = SimpleNamespace(
         input_pct={"rise": 30.0, "fall": 60.0}, output_pct={"rise": 40.0, "fall": 70.0},
@@ -452,6 +468,39 @@ def test_final_level_exactly_on_the_band_edge_is_at_the_other_rail(vdd, band_pct
         r = edge(vdd, points, out_dir=out_dir, band_pct=band_pct)
         assert r.final == past and abs(r.final - start) > band
         assert r.outcome == NO_EDGE and "between the rails" in r.detail, out_dir
+
+
+@pytest.mark.parametrize("vdd, band_pct", EXACT_BANDS)
+def test_rail_level_inside_on_and_past_the_band_edge(vdd, band_pct):
+    band = band_edge(vdd, band_pct)
+    for rail, level in ((vdd, 1), (0.0, 0)):
+        for value, expected in ((rail, level), (rail - band / 2, level), (rail + band / 2, level),
+                                (rail - band, level), (rail + band, level),
+                                (float(np.nextafter(rail - band, -np.inf)), None),
+                                (float(np.nextafter(rail + band, np.inf)), None)):
+            found = wf.rail_level(value, vdd, band_pct)
+            say(f"{value!r} V against the {rail:g} V rail, band {band:g} V: {found}")
+            assert found == expected, (value, rail)
+    assert wf.rail_level(vdd / 2, vdd, band_pct) is None
+
+
+def test_rail_level_uses_the_default_band():
+    vdd = 2.5
+    band = band_edge(vdd, wf.RAIL_BAND_PCT)
+    assert wf.rail_level(vdd - band, vdd) == 1 and wf.rail_level(band, vdd) == 0
+    assert wf.rail_level(float(np.nextafter(vdd - band, 0.0)), vdd) is None
+    assert wf.rail_level(float(np.nextafter(band, vdd)), vdd) is None
+
+
+@pytest.mark.parametrize("value, vdd, band_pct", [
+    ("high", VDD, 10.0), (float("nan"), VDD, 10.0), (float("inf"), VDD, 10.0), (None, VDD, 10.0),
+    (VDD, VDD, 50.0), (VDD, VDD, 60.0), (VDD, VDD, -1.0), (VDD, VDD, float("nan")),
+    (VDD, 0.0, 10.0), (VDD, -1.2, 10.0), (VDD, "vdd", 10.0),
+])
+def test_rail_level_garbled_input_raises(value, vdd, band_pct):
+    with pytest.raises(MeasureError) as error:
+        wf.rail_level(value, vdd, band_pct)
+    say(f"rail_level({value!r}, {vdd!r}, {band_pct!r}): {error.value}")
 
 
 def test_stuck_at_68_percent_is_no_edge():

@@ -1,10 +1,12 @@
 # Monte Carlo tests in ngspice
+import dataclasses
 import sys
 import time
+from pathlib import Path
 
 import pytest
 
-from fivmin import characterise, deck, jobs, montecarlo, waveform
+from fivmin import characterise, deck, jobs, montecarlo, rawfile, waveform
 from fivmin.cells import DFRBP_1, FALL, RISE
 
 pytestmark = pytest.mark.ngspice
@@ -18,6 +20,12 @@ PERIOD_TOLERANCE = 0.005
 
 HELD_VDD = 0.40
 HOLD = "rhold q mid 2k\nvmid mid 0 {mid:g}\n"
+
+DRIFTING = Path(__file__).resolve().parent / "cases" / "mc_drifting_output.sp"
+DRIFTING_CELL = "drifting_dfrbp_1"
+# The case file's Q leaves its rail from about 0.60 to 0.80 of the short window, inside the half that the hold
+# rule watches, and for good from 1.51 of it on
+DRIFT_WINDOW = 20 * NS
 
 
 def say(text):
@@ -215,3 +223,110 @@ def test_output_held_between_the_rails(kit, timebases, tmp_path):
     assert all(row["settle"] is not None and row["settle"] >= row["delay"] for row in rows)
     assert abs(rows[0]["final_v"] - HELD_VDD) <= band and abs(rows[1]["final_v"]) <= band
     say(f"held output took {time.monotonic() - began:.1f} s")
+
+
+# --------------------------------------------------------------------------
+# Output that leaves its rail in the short window and drifts off it after
+
+
+def drifting_job(job, tau):
+    """The same sample with the case file's drifting flop in place of the kit's."""
+    include = ".include sg13g2_stdcell.spice\n"
+    instance = f"xdut q q_n clk d reset_b vdd vss {CELL}\n"
+    assert job.deck.count(include) == 1 and job.deck.count(instance) == 1, job.deck
+    text = job.deck.replace(include, f"{include}.include {DRIFTING}\n")
+    text = text.replace(instance, f"xdut q q_n clk d reset_b vdd vss {DRIFTING_CELL} tau={tau:.6g}\n")
+    return dataclasses.replace(job, name=f"{job.name} {DRIFTING_CELL}", deck=text)
+
+
+def run_samples_in(kit, folder, corner, base, sample, short):
+    pool = jobs.Pool(folder, workers=1, kit=kit, stream=sys.stdout)
+    say(f"{corner.name}: sample {sample.label} in {short / NS:.4g} ns, then {DRIFT_WINDOW / NS:g} ns, "
+        f"in {folder.name}")
+    return montecarlo.measure_samples(pool, kit, DFRBP_1, corner, base, DRIFT_WINDOW, [sample], DRIFT_WINDOW,
+                                      f"{CELL} monte carlo {corner.name}", short)
+
+
+def show_judged(rows):
+    show(rows)
+    for row in rows:
+        say(f"  sample {row['sample']} {row['edge']}: judged in {row['judged_in']}, {row['detail']}")
+
+
+def test_output_drifting_off_its_rail_is_judged_in_the_long_window(kit, timebases, tmp_path, monkeypatch):
+    began = time.monotonic()
+    corner, base = timebases(1.20)
+    nominal = montecarlo.samples(CELL, 1)[0]
+    short = montecarlo.short_window(base)
+    assert short < DRIFT_WINDOW
+    # Set the slow node's time constant to the short window
+    tau = short
+    say(f"{corner.name}: short window {short / NS:.4g} ns, long window {DRIFT_WINDOW / NS:g} ns, tau {tau / NS:.4g} ns")
+
+    # Run the kit flop in both windows
+    plain = run_samples_in(kit, tmp_path / "plain", corner, base, nominal, short)
+    show_judged(plain)
+    for edge in (RISE, FALL):
+        row = edge_row(plain, montecarlo.NOMINAL, edge)
+        assert row["judged_in"] == montecarlo.SHORT and row["reruns"] == 0, (row["judged_in"], row["reruns"])
+        assert row["window"] == pytest.approx(short / NS, rel=1e-12)
+        assert row["outcome"] == waveform.PASS, row["detail"]
+
+    # Swap in the drifting flop
+    original = montecarlo.sample_job
+
+    def sample_job(*args, **kwargs):
+        return drifting_job(original(*args, **kwargs), tau)
+    monkeypatch.setattr(montecarlo, "sample_job", sample_job)
+
+    # Run the short deck alone and keep its raw file
+    pool = jobs.Pool(tmp_path / "short", workers=1, kit=kit, keep_raw=True, stream=sys.stdout)
+    job = montecarlo.sample_job(kit, DFRBP_1, corner, base, short, nominal, DRIFT_WINDOW)
+    say(f"drifting deck:\n{job.deck}")
+    result, = pool.run([job], title=f"{DRIFTING_CELL} short window {corner.name}")
+    assert result["status"] == "ok", result.get("message")
+    edges = result["figures"]["captures"]
+    for edge in edges:
+        say(f"  short {edge['out_dir']}: {edge['outcome']}, delay {edge['delay']}, held {edge['held']}, "
+            f"{edge['hold_detail']}")
+
+    # Expect a pass from the short deck's own outcome, which the hold rule overrules
+    assert not montecarlo.held(result)
+    for edge in edges:
+        assert edge["outcome"] == waveform.PASS, edge["detail"]
+        assert not edge["held"] and edge["hold_detail"].startswith("Q leaves"), edge["hold_detail"]
+
+    # Check that Q settled at its rail, left it in the watched half and came back
+    raw = pool.results / f"{job.key(kit)}.raw"
+    vectors = rawfile.read_vectors(raw, ["time", "v(clk)", "v(q)"])
+    vdd = corner.vdd
+    band = waveform.RAIL_BAND_PCT / 100.0 * vdd
+    for capture, edge in zip(job.args["captures"], edges):
+        assert edge["delay"] is not None, edge["detail"]
+        crossing = waveform.first_crossing(vectors["time"], vectors["v(clk)"], vdd / 2, RISE, capture["start"])
+        rail = capture["rails"]["Q"] * vdd
+        settled = waveform.settle_time(vectors["time"], vectors["v(q)"], vdd, rail, crossing, capture["hold"])
+        steady = waveform.classify_steady(vectors["time"], vectors["v(q)"], vdd, rail, capture["hold"],
+                                          capture["stop"])
+        assert settled is not None and settled < capture["hold"], f"Q never settles at {rail:g} V"
+        assert steady.outcome == waveform.WRONG, steady.detail
+        edge_of_band = rail + band if rail == 0.0 else rail - band
+        crossings = waveform.crossings(vectors["time"], vectors["v(q)"], edge_of_band, None, capture["hold"],
+                                       capture["stop"])
+        assert len(crossings) == 2, f"Q crosses its band edge {len(crossings)} times in the watched half"
+        left, back = crossings
+        say(f"  short {edge['out_dir']}: Q in the band of {rail:g} V from {(settled - crossing) / NS:.4g} ns "
+            f"after CLK, out of it from {(left - crossing) / short:.3g} to {(back - crossing) / short:.3g} of the "
+            f"short window, ends at {steady.final:.4g} V")
+        assert capture["hold"] < left < back < capture["stop"]
+        assert waveform.rail_level(steady.final, vdd) == capture["rails"]["Q"]
+
+    # Judge the sample in the long window
+    rows = run_samples_in(kit, tmp_path / "drifting", corner, base, nominal, short)
+    show_judged(rows)
+    for edge in (RISE, FALL):
+        row = edge_row(rows, montecarlo.NOMINAL, edge)
+        assert row["judged_in"] == montecarlo.LONG and row["reruns"] == 1, (row["judged_in"], row["reruns"])
+        assert row["window"] == pytest.approx(DRIFT_WINDOW / NS, rel=1e-12)
+        assert row["outcome"] == waveform.WRONG, row["detail"]
+    say(f"drifting output took {time.monotonic() - began:.1f} s")

@@ -20,7 +20,7 @@ The plan went through a design review before design work, with only the requirem
    * - R2
      - The Monte Carlo window followed the inverter time scale while failure was judged at a 100 ns period, so a sample settling after the window but before the period was misjudged.
      - high
-     - The window follows each capture by at least the largest period, and the period is part of the result key.
+     - The long window follows each capture by at least the largest period, and the period is part of the result key. A shorter first window judges only the samples whose outputs have held their rails in it (T4).
      - ``tests/test_montecarlo.py`` (the window is the longest period or 40 calibration delays, each just past the other), ``tests/test_montecarlo_runs.py`` (a sample that settles 1 % after its window is rerun and measured).
    * - R3
      - With no failure in 100 samples at 0.45 V, a zero failure ratio gave a yield of 1 for any N, and the probit of 0 was infinite.
@@ -92,3 +92,25 @@ The plan went through a design review before design work, with only the requirem
      - medium
      - Every output that a deck does not measure carries the same load as the measured one. The Liberty comment and the user guide say so, and the change is measured at each corner.
      - ``tests/test_characterise.py`` (every output of a delay deck carries the load). ``doc/results.md`` gives the change at three grid points per corner (297.3 ps at the point above).
+
+A third reading of the plan, after the first builds, gave rows T1 to T7. Rows T4 and T5 concern the Monte Carlo window and are listed here. The others go in with the constraint repair that they belong to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T4
+     - A rail band alone is also met by an output that has not moved yet. At 0.40 V with ``--period 1000``, a sample whose Q falls at 450 ns would be judged in the 396.7 ns short window as no edge and left out of the statistics, without the rerun of S1.
+     - medium
+     - The short deck judges a sample only when every output (Q at the captured value, Q_N at its complement) has stayed within 10 % of the rail that the captured value requires over the last half of the window. Any other sample is run again in the long window.
+     - ``tests/test_montecarlo_window.py`` (an output still at its old rail, an output at the wrong rail, the band entered at exactly half the window and one step later, one and two outputs), ``tests/test_montecarlo_runs.py`` with ``tests/cases/mc_drifting_output.sp`` (an output that settles at the right rail and then drifts to the wrong one is run again and classified wrong).
+   * - T5
+     - Judged capture by capture, a 0.50 V sample whose rise settles in the short window but whose fall does not would take its two figures from two decks, while the specification asks for one deck a sample.
+     - medium
+     - The short deck is kept only when both captures hold their rails. Otherwise the whole sample is run again, so every figure of a sample comes from one deck, and ``samples.csv`` names the window that judged it.
+     - ``tests/test_montecarlo_window.py`` (one capture held and the other not, so both rows come from the long deck).

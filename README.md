@@ -42,6 +42,8 @@ fivmin run
 
 `build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
 
+`build/venv/bin/python scripts/compare_sweeps.py OLD NEW` compares two `fivmin mc` output folders (`build/mc` of two builds) sample by sample. It reports every outcome that differs and every delay, transition, mean and sigma over mean that moved by more than 0.1 %, and exits 1 when there is one, or 2 when a file is missing or garbled.
+
 | Option | Meaning | Default |
 |---|---|---|
 | `-j N` | ngspice runs at a time, one run folder each | number of cores |

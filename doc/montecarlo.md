@@ -30,7 +30,9 @@ Results are stored by deck, as for every fivmin run, so an interrupted sweep res
 | input transition | 0.1 ns times the corner's slew scale, 20 % to 80 %, on every input edge |
 | load | 10 fF on Q and on Q_N |
 | D before CLK | 20 calibration delays |
-| window | the longest period or 40 calibration delays, whichever is longer, after each CLK 50 % crossing |
+| short window | 40 calibration delays after each CLK 50 % crossing |
+| long window | the longest period or 40 calibration delays, whichever is longer, after each CLK 50 % crossing |
+| written vectors | CLK, Q and Q_N |
 | time step | at most a twentieth of the corner's calibration transition, as in the delay decks |
 
 The seed of sample k of a cell is `S + 1000 × cell index + k`, with the cells indexed in the order `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhrq_1`, `sg13g2_dllrq_1`, `sg13g2_slgcp_1`. The seed does not depend on the supply, so sample k is the same virtual flop at every supply.
@@ -44,6 +46,20 @@ The mismatch sections of the kit draw `w`, `l`, `delvto` and `factuo` of every t
 | `dw` (m) | 4e-9 | 4e-9 |
 | `dl` (m) | 2e-9 | 2e-9 |
 
+## Windows
+
+Each sample is first simulated in the short window. That deck judges the sample only when, in both captures, Q has stayed within 10 % of the supply of the captured value's rail, and Q_N within 10 % of the other rail, over the last half of the window. Every other sample is simulated again, whole, in the long window. This includes a sample with an output still at its old rail, one at the wrong rail, one whose output left its rail and came back, and one whose short deck failed in ngspice. A sample with a "no edge" edge in the long window is run once more, whole, with windows four times as long. Every figure of a sample therefore comes from one deck, and `samples.csv` names that deck's window in `judged_in`.
+
+| `judged_in` | Deck that gave the figures | `reruns` |
+|---|---|---|
+| `short` | the short window | 0 |
+| `long` | the long window | 1, or 0 where the short window is not shorter |
+| `long x4` | four times the long window | 2, or 1 where the short window is not shorter |
+
+Where 40 calibration delays already reach the longest period (0.45 V and 0.40 V with the default periods), the long window is the only one.
+
+Note that the rule cannot see an output that leaves its rail only after the short window has ended. It relies on the cells being static: a flop whose outputs have held their rails for 20 calibration delays after its last input edge keeps them until the next edge. `tests/cases/mc_drifting_output.sp` holds a flop of the project's own whose Q leaves its rail inside the watched half and comes back before the window ends, then drifts to the wrong rail for good. Its short deck alone reads pass on both edges, while the sample is judged in the long window and classified wrong.
+
 ## Outcomes
 
 Each edge of each sample is classified by its Q waveform in its window.
@@ -56,13 +72,13 @@ Each edge of each sample is classified by its Q waveform in its window.
 | no edge | Q never crosses 50 %, or stops between the rails |
 | error | ngspice failed; the log tail is kept in the result |
 
-A sample with a "no edge" edge is run once more with both windows four times as long before it is classified, so a slow sample is measured rather than dropped, and the statistics do not depend on the period. The delay is taken between the 50 % crossings of CLK and Q, the transition between the 20 % and 80 % crossings of Q, and the settle time from the CLK crossing to the moment Q last enters the 10 % band of its rail. The thresholds and the time unit are read from the kit's typical Liberty header.
+A slow sample is measured in the long window, or in the one four times as long, rather than dropped, so the statistics do not depend on the period. The delay is taken between the 50 % crossings of CLK and Q, the transition between the 20 % and 80 % crossings of Q, and the settle time from the CLK crossing to the moment Q last enters the 10 % band of its rail. The thresholds and the time unit are read from the kit's typical Liberty header.
 
 ## Outputs
 
 | File | Content |
 |---|---|
-| `build/mc/samples.csv` | one row per sample and edge: seed, section, window, reruns, delay, transition, settle time, captured value, final level, outcome and its detail, ngspice CPU seconds; it ends with a `# rows N` line, and a file without it is refused as cut short |
+| `build/mc/samples.csv` | one row per sample and edge: seed, section, window, reruns, the window that judged it, delay, transition, settle time, captured value, final level, outcome and its detail, and the ngspice CPU seconds of every deck of the sample; it ends with a `# rows N` line, and a file without it is refused as cut short |
 | `build/mc/statistics.csv` | per cell, supply and edge: samples, measured, mean, sigma, sigma over mean, settle-time mean and sigma, the nominal sample's delay, the count of each outcome, and every sample left out with its reason |
 | `build/mc/nominal.csv` | the nominal check of each cell, supply and edge |
 | `build/mc/models.txt` | the model file, sections, seed rule and mismatch parameter values used |
@@ -78,7 +94,9 @@ The spread is compared with a second simulation. The `spread` bench of `signoff/
 
 ## Results
 
-The sweep below is from `fivmin -j 5 --build DIR mc` with the defaults (100 samples, base seed 1, periods 10 to 100 ns). The samples were simulated on 2026-12-23 on the tree of commit c6a56b7, and the files were written again from the stored results at commits 7a734ec and 65b5f7c, byte for byte the same, where every deck matched a stored result and nothing was simulated again. Every edge of every sample was measured, and no sample needed a longer window. The three late falling edges at 0.40 V settle after 100 ns.
+The sweep below is from `fivmin -j 2 --build DIR mc` with the defaults (100 samples, base seed 1, periods 10 to 100 ns), simulated on 2026-12-23 on the tree of commit 095bec5. Every sample from 1.20 V to 0.50 V was judged in the short window, and every sample at 0.45 V and 0.40 V in the long window, which is the only one there. Every edge of every sample was measured, and no sample needed a window four times as long. The three late falling edges at 0.40 V settle after 100 ns.
+
+The same command on the tree of commit 5a1fa1d, which simulates every sample in the long window, ran at the same time into a build folder of its own. `scripts/compare_sweeps.py` on the two `mc` folders found the same outcome on all 2020 sample edges. The largest change was 0.0001 % in delay and under 0.00005 % in transition, and mean and sigma over mean moved by at most 0.0001 % at every supply and edge. Both sweeps round to the figures below, which the long-window sweep of commit c6a56b7 gave first.
 
 | Supply (V) | Rise mean (ns) | Rise sigma/mean | Fall mean (ns) | Fall sigma/mean | Late at 100 ns (rise, fall) |
 |---|---|---|---|---|---|
@@ -93,4 +111,4 @@ The sweep below is from `fivmin -j 5 --build DIR mc` with the defaults (100 samp
 | 0.45 | 20.64 | 7.55 % | 24.17 | 8.47 % | 0, 0 |
 | 0.40 | 57.58 | 8.98 % | 70.84 | 9.89 % | 0, 3 |
 
-The nominal sample agreed with the delay deck at every supply. The largest error was 0.18 % (0.102 ns of 56.55 ns, rising delay at 0.40 V), against a bound of 5 %. In the `.ci/run` of commit c6a56b7, fivmin's 100 samples at 0.50 V gave a sigma over mean of 6.010 % rising and 6.628 % falling, and the `spread` bench gave the same to the third decimal, a ratio of 1.000 for both edges. The two agree this closely because both simulate the same 100 virtual flops.
+In both sweeps the nominal sample agreed with the delay deck at every supply. The largest error was 0.18 % (0.102 ns of 56.55 ns, rising delay at 0.40 V), against a bound of 5 %. In the `.ci/run` of commit c6a56b7, fivmin's 100 samples at 0.50 V gave a sigma over mean of 6.010 % rising and 6.628 % falling, and the `spread` bench gave the same to the third decimal, a ratio of 1.000 for both edges. The two agree this closely because both simulate the same 100 virtual flops.

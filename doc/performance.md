@@ -33,22 +33,29 @@ Sharing one deck between the arcs of one stimulus halved the delay runs. With th
 
 ## Monte Carlo
 
-One sample is one deck with two captures. The CPU seconds below are those of the sweep in `doc/montecarlo.md` (`fivmin -j 5 --build DIR mc` with the defaults, tree of commit c6a56b7, five ngspice processes on five cores), over the 101 decks (100 mismatch samples and the nominal one) at each supply.
+One sample is one deck with two captures, and a sample whose outputs do not hold their rails in the short window needs a second deck (`doc/montecarlo.md`, Windows). The table compares two sweeps with the defaults, which ran at the same time on 2026-12-23, each into a build folder of its own:
 
-| Supply (V) | Window (ns) | Median CPU s | Range | CPU s at the supply |
-|---|---|---|---|---|
-| 1.20 | 100 | 48.7 | 41.6 to 63.2 | 4944 |
-| 1.00 | 100 | 33.0 | 29.6 to 41.0 | 3392 |
-| 0.90 | 100 | 25.5 | 21.1 to 36.2 | 2686 |
-| 0.80 | 100 | 17.4 | 15.2 to 23.4 | 1812 |
-| 0.70 | 100 | 10.2 | 9.4 to 15.8 | 1075 |
-| 0.60 | 100 | 5.6 | 5.1 to 9.1 | 623 |
-| 0.55 | 100 | 3.8 | 3.6 to 5.7 | 398 |
-| 0.50 | 100 | 2.6 | 2.4 to 3.2 | 262 |
-| 0.45 | 139.8 | 2.1 | 1.9 to 3.4 | 228 |
-| 0.40 | 396.7 | 2.2 | 1.9 to 3.2 | 226 |
+- before: the tree of commit 5a1fa1d, where every sample is simulated in the long window, with six ngspice processes on cores 2 to 7, in 27.7 minutes;
+- after: the tree of commit 095bec5, where the short window judges first, with two ngspice processes on cores 0 and 1, in 13.5 minutes.
 
-The whole sweep took 15,645 CPU s and 54 minutes on five cores, against the plan's 65 CPU minutes for six cells. The high supplies cost the most, because the window is at least the longest period (100 ns) while the time step is at most a twentieth of the calibration transition (2.16 ps at 1.20 V), so each window at 1.20 V takes over 46,000 steps. The plan's 0.65 s a sample holds near 0.5 V and below only. In CI, the 101 decks at 0.50 V took 282 CPU s, and the `spread` bench of `signoff run` took 182 s on two cores.
+The CPU seconds of a sample cover every deck that it needed. Each supply has 101 samples (100 mismatch samples and the nominal one).
+
+| Supply (V) | Short window (ns) | Long window (ns) | Judged in the short window | Median CPU s, before | Median CPU s, after | CPU s at the supply, before | CPU s at the supply, after |
+|---|---|---|---|---|---|---|---|
+| 1.20 | 1.802 | 100 | 101 | 30.2 | 1.45 | 3085 | 166 |
+| 1.00 | 2.698 | 100 | 101 | 21.3 | 1.46 | 2194 | 154 |
+| 0.90 | 3.599 | 100 | 101 | 15.6 | 1.46 | 1611 | 154 |
+| 0.80 | 5.268 | 100 | 101 | 10.4 | 1.47 | 1059 | 155 |
+| 0.70 | 8.881 | 100 | 101 | 6.57 | 1.62 | 672 | 179 |
+| 0.60 | 18.84 | 100 | 101 | 3.57 | 1.47 | 364 | 156 |
+| 0.55 | 31.52 | 100 | 101 | 2.41 | 1.45 | 245 | 151 |
+| 0.50 | 60.50 | 100 | 101 | 1.65 | 1.51 | 168 | 163 |
+| 0.45 | none | 139.8 | none | 1.34 | 1.37 | 136 | 140 |
+| 0.40 | none | 396.7 | none | 1.31 | 1.32 | 134 | 137 |
+
+The samples took 9667 CPU s before and 1555 CPU s after. With the calibration runs and the ten delay decks of the nominal check, the whole sweep took 9683 and 1574 CPU s. The median sample judged in the short window costs at most 1.07 times the median 0.50 V sample of the same run (0.70 V against 0.50 V). Single samples judged there took 1.3 to 3.1 CPU s, and those at 0.50 V 1.4 to 2.8 CPU s. At 0.45 V and 0.40 V, 40 calibration delays exceed the longest period, so the long window is the only one and the cost does not change.
+
+The long-window decks cost less here than in the first sweep (tree of commit c6a56b7, five processes, 48.7 CPU s a sample at 1.20 V and 15,645 CPU s in all), while the results agree to 0.0001 %. CPU seconds per deck depend on what else the machine runs, so compare figures from one run only. The high supplies cost the most in the long window because its 100 ns take over 46,000 steps of at most a twentieth of the calibration transition (2.16 ps at 1.20 V). The short window holds the same number of calibration delays at every supply, so a sample costs about the same from 1.20 V to 0.50 V. In CI, the 101 decks at 0.50 V took 282 CPU s in the long window (`.ci/run` of commit c6a56b7), and the `spread` bench of `signoff run` took 182 s on two cores.
 
 ## CI time
 

@@ -247,10 +247,15 @@ def run_samples_in(kit, folder, corner, base, sample, short):
                                       f"{CELL} monte carlo {corner.name}", short)
 
 
-def show_judged(rows):
+def check_judged(rows, judged, reruns, window, outcome):
+    """Both edges of the nominal sample came from the deck of one window, with one outcome."""
     show(rows)
-    for row in rows:
-        say(f"  sample {row['sample']} {row['edge']}: judged in {row['judged_in']}, {row['detail']}")
+    for edge in (RISE, FALL):
+        row = edge_row(rows, montecarlo.NOMINAL, edge)
+        say(f"  sample {row['sample']} {edge}: judged in {row['judged_in']}, {row['detail']}")
+        assert row["judged_in"] == judged and row["reruns"] == reruns, (row["judged_in"], row["reruns"])
+        assert row["window"] == pytest.approx(window / NS, rel=1e-12)
+        assert row["outcome"] == outcome, row["detail"]
 
 
 def test_output_drifting_off_its_rail_is_judged_in_the_long_window(kit, timebases, tmp_path, monkeypatch):
@@ -265,12 +270,7 @@ def test_output_drifting_off_its_rail_is_judged_in_the_long_window(kit, timebase
 
     # Run the kit flop in both windows
     plain = run_samples_in(kit, tmp_path / "plain", corner, base, nominal, short)
-    show_judged(plain)
-    for edge in (RISE, FALL):
-        row = edge_row(plain, montecarlo.NOMINAL, edge)
-        assert row["judged_in"] == montecarlo.SHORT and row["reruns"] == 0, (row["judged_in"], row["reruns"])
-        assert row["window"] == pytest.approx(short / NS, rel=1e-12)
-        assert row["outcome"] == waveform.PASS, row["detail"]
+    check_judged(plain, montecarlo.SHORT, 0, short, waveform.PASS)
 
     # Swap in the drifting flop
     original = montecarlo.sample_job
@@ -323,10 +323,5 @@ def test_output_drifting_off_its_rail_is_judged_in_the_long_window(kit, timebase
 
     # Judge the sample in the long window
     rows = run_samples_in(kit, tmp_path / "drifting", corner, base, nominal, short)
-    show_judged(rows)
-    for edge in (RISE, FALL):
-        row = edge_row(rows, montecarlo.NOMINAL, edge)
-        assert row["judged_in"] == montecarlo.LONG and row["reruns"] == 1, (row["judged_in"], row["reruns"])
-        assert row["window"] == pytest.approx(DRIFT_WINDOW / NS, rel=1e-12)
-        assert row["outcome"] == waveform.WRONG, row["detail"]
+    check_judged(rows, montecarlo.LONG, 1, DRIFT_WINDOW, waveform.WRONG)
     say(f"drifting output took {time.monotonic() - began:.1f} s")

@@ -59,11 +59,17 @@ def read_table(path, needed, footer=False):
     return rows
 
 
+def _supply(row):
+    value = _number(row["supply_v"], row["where"])
+    if value is None:
+        raise SweepError(f"{row['where']}: supply missing")
+    return f"{value:.4f}"
+
+
 def _keyed(rows, key, path):
     table = {}
     for row in rows:
-        entry = tuple(row[name] if name != "supply_v" else f"{_number(row[name], row['where']):.4f}"
-                      for name in key)
+        entry = tuple(_supply(row) if name == "supply_v" else row[name] for name in key)
         if entry in table:
             raise SweepError(f"{row['where']}: a second row for {entry} in {path}")
         table[entry] = row

@@ -121,6 +121,7 @@ def test_cut_file_fails(compare, tmp_path):
     (lambda line: line.replace("0.25", "0.2x5"), "not a number"),
     (lambda line: line.replace("0.25", "nan"), "not a finite number"),
     (lambda line: line.rsplit(",", 1)[0], "fields"),
+    (lambda line: line.replace(",1.2,tt_", ",,tt_"), "supply missing"),
 ])
 def test_garbled_row_fails(compare, tmp_path, garble, words):
     old = write_samples(tmp_path / "old.csv", [sample_line(0, "rise", 0.25, new=False)], new=False)

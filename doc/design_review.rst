@@ -108,7 +108,7 @@ A third reading of the plan, after the first builds, gave rows T1 to T7. Rows T4
      - A rail band alone is also met by an output that has not moved yet. At 0.40 V with ``--period 1000``, a sample whose Q falls at 450 ns would be judged in the 396.7 ns short window as no edge and left out of the statistics, without the rerun of S1.
      - medium
      - The short deck judges a sample only when every output (Q at the captured value, Q_N at its complement) has stayed within 10 % of the rail that the captured value requires over the last half of the window. Any other sample is run again in the long window.
-     - ``tests/test_montecarlo_window.py`` (an output still at its old rail, an output at the wrong rail, the band entered at exactly half the window and one step later, one and two outputs), ``tests/test_montecarlo_runs.py`` with ``tests/cases/mc_drifting_output.sp`` (an output that settles at the right rail and then drifts to the wrong one is run again and classified wrong).
+     - ``tests/test_montecarlo_window.py`` (an output still at its old rail, an output at the wrong rail, the band entered at exactly half the window and one step later, one and two outputs), ``tests/test_montecarlo_runs.py`` with ``tests/cases/mc_drifting_output.sp`` (an output that settles at the right rail, leaves it in the last half of the short window and is back by its end, so that the short deck alone reads pass, is run again and classified wrong, because it drifts to the wrong rail later).
    * - T5
      - Judged capture by capture, a 0.50 V sample whose rise settles in the short window but whose fall does not would take its two figures from two decks, while the specification asks for one deck a sample.
      - medium

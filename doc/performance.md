@@ -55,7 +55,7 @@ The CPU seconds of a sample cover every deck that it needed. Each supply has 101
 
 The samples took 9667 CPU s before and 1555 CPU s after. With the calibration runs and the ten delay decks of the nominal check, the whole sweep took 9683 and 1574 CPU s. The median sample judged in the short window costs at most 1.07 times the median 0.50 V sample of the same run (0.70 V against 0.50 V). Single samples judged there took 1.3 to 3.1 CPU s, and those at 0.50 V 1.4 to 2.8 CPU s. At 0.45 V and 0.40 V, 40 calibration delays exceed the longest period, so the long window is the only one and the cost does not change.
 
-The long-window decks cost less here than in the first sweep (tree of commit c6a56b7, five processes, 48.7 CPU s a sample at 1.20 V and 15,645 CPU s in all), while the results agree to 0.0001 %. CPU seconds per deck depend on what else the machine runs, so compare figures from one run only. The high supplies cost the most in the long window because its 100 ns take over 46,000 steps of at most a twentieth of the calibration transition (2.16 ps at 1.20 V). The short window holds the same number of calibration delays at every supply, so a sample costs about the same from 1.20 V to 0.50 V. In CI, the 101 decks at 0.50 V took 282 CPU s in the long window (`.ci/run` of commit c6a56b7) and 147 CPU s with the short window first (`.ci/run` of commit 095bec5). The `spread` bench of `signoff run` took 182 s and 103 s on two cores in those runs.
+The long-window decks cost less here than in the first sweep (tree of commit c6a56b7, five processes, 48.7 CPU s a sample at 1.20 V and 15,645 CPU s in all), while both round to the figures that `doc/montecarlo.md` publishes. The files of that first sweep are not kept, so it was compared only at those printed digits. CPU seconds per deck depend on what else the machine runs, so compare figures from one run only. The high supplies cost the most in the long window because its 100 ns take over 46,000 steps of at most a twentieth of the calibration transition (2.16 ps at 1.20 V). The short window holds the same number of calibration delays at every supply, so a sample costs about the same from 1.20 V to 0.50 V. In CI, the 101 decks at 0.50 V took 282 CPU s in the long window (`.ci/run` of commit c6a56b7) and 147 CPU s with the short window first (`.ci/run` of commit 095bec5). The `spread` bench of `signoff run` took 182 s and 103 s on two cores in those runs.
 
 ## CI time
 

@@ -26,6 +26,9 @@ PRELUDE_GAP_DELAYS = 10.0
 # shorter; an output that must not move is watched longer, because a late move would pass unseen
 CAPTURE_TAIL_DELAYS = 10.0
 STEADY_TAIL_DELAYS = 15.0
+# A search that no step predicts starts this many calibration delays either side, which holds the
+# first entry of every table at 1.20 V and most at 0.50 V (doc/performance.md, Constraint searches)
+COLD_DELAYS = 4.0
 PROGRESS_ROUNDS = 5
 PWL_SEPARATION = 1e-4
 
@@ -227,14 +230,25 @@ def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_sle
 
 @dataclass
 class Search:
-    """One bisection: a table point, the long-skew figures it is judged against and its neighbour."""
+    """One bisection: a table point, the long-skew figures it is judged against and the points that warm it.
+
+    line holds the finished points before this one in its row or column as
+    (key, slew) pairs, nearest last, and line_slew is this point's slew on that
+    axis.  parallel holds the keys (from, to) of the same step in the row
+    before.  cold is the half-width of a bracket that no step predicts.
+    """
     key: tuple
     constraint: object
     constrained_slew: float
     related_slew: float
     reference: dict | None
-    depends: tuple | None = None
+    line: tuple = ()
+    line_slew: float | None = None
+    parallel: tuple | None = None
+    cold: float | None = None
     centre: float | None = None
+    half_width: float | None = None
+    step: float | None = None
     floor: float | None = None
     trials: list = field(default_factory=list)
     bracket: tuple | None = None
@@ -245,6 +259,65 @@ class Search:
         """The passing end of the last bracket."""
         return None if self.bracket is None else self.bracket[1]
 
+    @property
+    def depends(self):
+        """Keys of every search this one waits for."""
+        return tuple(key for key, _ in self.line) + tuple(self.parallel or ())
+
+    @property
+    def missed(self):
+        """How far the result lies from a centre that a step predicted; None without a step."""
+        if self.step is None or self.value is None:
+            return None
+        return self.value - self.centre
+
+
+def predict(slew, before, last_miss=None, parallel_step=None, cold=None, stop=STOP_WIDTH):
+    """Centre, half-width and predicted step of a search's first bracket.
+
+    before holds up to two (slew, value) pairs of finished results before the
+    point in its row or column, nearest last.  The step from the nearest one
+    is parallel_step, the same step in the row before, where there is one;
+    otherwise two results give a step scaled by the ratio of the index
+    intervals.  The half-width is twice last_miss, the miss of the previous
+    prediction in the line, or a quarter of the step where there is none, and
+    never less than 32 stop widths.  Without a step the bracket is centred on
+    the nearest result, or on zero, with the half-width cold.
+    """
+    least = FIRST_HALF_WIDTH * stop
+    cold = least if cold is None else max(least, cold)
+    if not before:
+        return 0.0, cold, None
+    near_slew, near = before[-1]
+    if parallel_step is not None:
+        step = parallel_step
+    elif len(before) >= 2:
+        far_slew, far = before[-2]
+        if not far_slew < near_slew < slew:
+            raise SearchError(f"slews {far_slew:.4g}, {near_slew:.4g} and {slew:.4g} s do not rise along the line")
+        step = (near - far) * (slew - near_slew) / (near_slew - far_slew)
+    else:
+        return near, cold, None
+    spread = 2 * abs(last_miss) if last_miss is not None else abs(step) / 4
+    return near + step, max(least, spread), step
+
+
+def _first_bracket(search, finished):
+    """Predict a search's first bracket from its finished neighbours; a failed one is left out."""
+    if search.centre is not None:
+        return search.centre, search.half_width or FIRST_HALF_WIDTH * STOP_WIDTH, None
+    before = [(slew, finished[key].value) for key, slew in search.line
+              if key in finished and finished[key].value is not None]
+    parallel_step = None
+    if search.parallel is not None:
+        start, end = (finished.get(key) for key in search.parallel)
+        if start is not None and end is not None and start.value is not None and end.value is not None:
+            parallel_step = end.value - start.value
+    last_miss = None
+    if search.line and search.line[-1][0] in finished:
+        last_miss = finished[search.line[-1][0]].missed
+    return predict(search.line_slew, before, last_miss, parallel_step, search.cold)
+
 
 def long_skew(base, header, constrained_slew, related_slew):
     """A skew long enough that both edges and the output have settled before the other edge."""
@@ -253,7 +326,7 @@ def long_skew(base, header, constrained_slew, related_slew):
 
 
 def run_searches(pool, searches, make_job, title):
-    """Run many bisections in step; each starts from its neighbour's result once that is known."""
+    """Run many bisections in step; each starts once the neighbours that predict it are known."""
     waiting = list(searches)
     finished, running = {}, []
     rounds = trials = 0
@@ -261,15 +334,17 @@ def run_searches(pool, searches, make_job, title):
     pool.say(f"{title}: {len(searches)} searches, stop width {STOP_WIDTH * 1e12:g} ps")
 
     while waiting or running:
-        # Start every search whose neighbour has finished
-        for search in [search for search in waiting if search.depends is None or search.depends in finished]:
+        # Start every search whose neighbours have finished
+        for search in [search for search in waiting if all(key in finished for key in search.depends)]:
             waiting.remove(search)
-            neighbour = finished.get(search.depends)
-            if search.centre is None:
-                search.centre = neighbour.value if neighbour is not None and neighbour.value is not None else 0.0
-            generator = bisect(search.centre, floor=search.floor)
-            running.append((search, generator, next(generator)))
-        if not running:
+            try:
+                search.centre, search.half_width, search.step = _first_bracket(search, finished)
+                generator = bisect(search.centre, half_width=search.half_width, floor=search.floor)
+                running.append((search, generator, next(generator)))
+            except SearchError as error:
+                search.error = str(error)
+                finished[search.key] = search
+        if not running and waiting:
             raise SearchError(f"{title}: searches wait on neighbours that never run")
 
         # Run one round of trials
@@ -309,8 +384,9 @@ def run_searches(pool, searches, make_job, title):
         running = still
 
         if rounds % PROGRESS_ROUNDS == 0 or not (waiting or running):
+            average = f" ({trials / len(searches):.1f} a search)" if not (waiting or running) else ""
             pool.say(f"  {title}: round {rounds}, {len(finished)}/{len(searches)} searches done, "
-                     f"{trials} trials, {cpu_seconds:.0f} ngspice CPU s")
+                     f"{trials} trials{average}, {cpu_seconds:.0f} ngspice CPU s")
     return [finished[search.key] for search in searches]
 
 
@@ -333,9 +409,17 @@ def _trial_verdict(search, skew, result):
 # Tables
 
 
-def constraint_slews(kit, base):
-    """The 4-point constraint index scaled to the corner."""
-    return tuple(value * base.slew_scale for value in kit.constraint_index)
+# Index points added to the kit's constraint index at each corner, in seconds before the slew scale,
+# placed by the constraint survey (doc/results.md, Constraints)
+ADDED_SLEWS = {}
+
+
+def constraint_slews(kit, base, added=()):
+    """The kit's constraint index with the added points, scaled to the corner."""
+    points = sorted(set(kit.constraint_index) | set(added))
+    if points[0] <= 0 or any(not math.isfinite(point) for point in points):
+        raise SearchError(f"constraint index point {points[0]!r} s is not a positive slew")
+    return tuple(value * base.slew_scale for value in points)
 
 
 @dataclass
@@ -346,15 +430,33 @@ class ConstraintTable:
     misses: list = field(default_factory=list)
 
 
+@dataclass
+class Place:
+    """A table entry, its slews and the entries that predict its search."""
+    index: tuple
+    constrained: float
+    related: float | None
+    line: tuple
+    line_slew: float
+    parallel: tuple | None = None
+
+
 def _points(constraint, slews):
-    """Table places with the neighbour that warms each search: the one to the left, else the one above."""
+    """Table places, each predicted from the row before where there is one, else along its row or column."""
     if constraint.placement == WIDTH:
-        return [((row,), slews[row], None, (row - 1,) if row else None) for row in range(len(slews))]
+        return [Place((row,), slews[row], None, tuple(((before,), slews[before]) for before in (row - 2, row - 1)
+                                                      if before >= 0), slews[row])
+                for row in range(len(slews))]
     places = []
     for row in range(len(slews)):
         for column in range(len(slews)):
-            neighbour = (row, column - 1) if column else ((row - 1, column) if row else None)
-            places.append(((row, column), slews[row], slews[column], neighbour))
+            if column:
+                line = tuple(((row, before), slews[before]) for before in (column - 2, column - 1) if before >= 0)
+                parallel = ((row - 1, column - 1), (row - 1, column)) if row else None
+                places.append(Place((row, column), slews[row], slews[column], line, slews[column], parallel))
+            else:
+                line = tuple(((before, 0), slews[before]) for before in (row - 2, row - 1) if before >= 0)
+                places.append(Place((row, column), slews[row], slews[column], line, slews[row]))
     return places
 
 
@@ -392,26 +494,31 @@ def constraint_tables(pool, kit, cell, corner, base, slews, aux_slew):
     """Every constraint table of a cell at a corner, each point found by bisection."""
     searches, found = [], {}
     for constraint in cell.constraints:
-        places = _points(constraint, slews)
         figures, misses = references(pool, kit, cell, corner, base, constraint, slews, aux_slew)
         shape = (len(slews),) if constraint.placement == WIDTH else (len(slews), len(slews))
         found[constraint.name] = ConstraintTable(constraint, np.full(shape, np.nan), [], misses)
         floor = STOP_WIDTH if constraint.placement == WIDTH else None
-        for place, constrained, related, neighbour in places:
-            reference_slew = constrained if constraint.placement == WIDTH else related
+        for place in _points(constraint, slews):
+            reference_slew = place.constrained if constraint.placement == WIDTH else place.related
             if constraint.rule != rules.NO_CHANGE and reference_slew not in figures:
-                found[constraint.name].misses.append(f"{constraint.name} {place}: no long-skew figures")
+                found[constraint.name].misses.append(f"{constraint.name} {place.index}: no long-skew figures")
                 continue
-            search = Search((constraint.name, place), constraint, constrained, related, figures.get(reference_slew),
-                            depends=None if neighbour is None else (constraint.name, neighbour), floor=floor)
+            search = Search((constraint.name, place.index), constraint, place.constrained, place.related,
+                            figures.get(reference_slew),
+                            line=tuple(((constraint.name, index), slew) for index, slew in place.line),
+                            line_slew=place.line_slew,
+                            parallel=None if place.parallel is None else tuple((constraint.name, index)
+                                                                               for index in place.parallel),
+                            cold=COLD_DELAYS * base.delay, floor=floor)
             searches.append(search)
             found[constraint.name].searches.append(search)
 
-    # Let a search whose neighbour was never made start cold
+    # Let a search whose neighbours were never made go without them
     keys = {search.key for search in searches}
     for search in searches:
-        if search.depends not in keys:
-            search.depends = None
+        search.line = tuple((key, slew) for key, slew in search.line if key in keys)
+        if search.parallel is not None and not set(search.parallel) <= keys:
+            search.parallel = None
 
     run_searches(pool, searches, _job_maker(kit, cell, corner, base, aux_slew),
                  f"{cell.name} constraints {corner.name}")
@@ -425,14 +532,29 @@ def constraint_tables(pool, kit, cell, corner, base, slews, aux_slew):
     return found
 
 
-# Unseen points
+# Points between grid points
 
 
-def unseen_place(constraint, slews):
-    """The centre of the first grid interval in both axes, where the index steps furthest in ratio."""
-    constrained = (slews[0] + slews[1]) / 2
-    related = None if constraint.placement == WIDTH else (slews[0] + slews[1]) / 2
-    return constrained, related
+def _centre(slews, interval):
+    return (slews[interval] + slews[interval + 1]) / 2
+
+
+def unseen_places(constraint, slews):
+    """Centres of every diagonal grid cell and of the two off-diagonal corner cells; of every interval for a pulse width."""
+    last = len(slews) - 2
+    if constraint.placement == WIDTH:
+        return [((interval, 0), _centre(slews, interval), None) for interval in range(last + 1)]
+    cells = [(interval, interval) for interval in range(last + 1)]
+    cells += [cell for cell in ((0, last), (last, 0)) if cell not in cells]
+    return [(cell, _centre(slews, cell[0]), _centre(slews, cell[1])) for cell in cells]
+
+
+def survey_places(constraint, slews):
+    """Centres of every grid cell; of every interval for a pulse width."""
+    intervals = range(len(slews) - 1)
+    if constraint.placement == WIDTH:
+        return [((interval, 0), _centre(slews, interval), None) for interval in intervals]
+    return [((row, column), _centre(slews, row), _centre(slews, column)) for row in intervals for column in intervals]
 
 
 def interpolate(table, slews, constrained, related):
@@ -443,94 +565,104 @@ def interpolate(table, slews, constrained, related):
     return tables.bilinear(slews, slews, values, constrained, related)
 
 
-def unseen_points(pool, kit, cell, corner, base, slews, found, aux_slew):
-    """A direct bisection at a point between grid points for every complete table, against its interpolation."""
+def bound(value, limits):
+    """The specification's bound at a compared value: a share of its magnitude or a floor, the larger."""
+    percent, floor = limits
+    return max(percent / 100 * abs(value), floor)
+
+
+def direct_points(pool, kit, cell, corner, base, slews, found, place_maker, aux_slew, limits, title):
+    """A direct bisection at each place between grid points of every complete table, against its interpolation.
+
+    place_maker gives a table's ((row, column), constrained, related) places.
+    Each search starts at the interpolated value, with a half-width of the
+    bound there.
+    """
     searches, predicted = [], {}
     for name, table in found.items():
         constraint = table.constraint
         if table.misses:
             continue
-        constrained, related = unseen_place(constraint, slews)
-        reference_slew = constrained if constraint.placement == WIDTH else related
-        figures, misses = references(pool, kit, cell, corner, base, constraint, [reference_slew], aux_slew)
+        places = place_maker(constraint, slews)
+        reference_slews = sorted({constrained if constraint.placement == WIDTH else related
+                                  for _, constrained, related in places})
+        figures, misses = references(pool, kit, cell, corner, base, constraint, reference_slews, aux_slew)
         if misses:
-            table.misses += [f"unseen point: {miss}" for miss in misses]
+            table.misses += [f"{title}: {miss}" for miss in misses]
             continue
-        predicted[name] = interpolate(table.values, slews, constrained, related)
-        searches.append(Search((name, "unseen"), constraint, constrained, related, figures.get(reference_slew),
-                               centre=predicted[name],
-                               floor=STOP_WIDTH if constraint.placement == WIDTH else None))
-    run_searches(pool, searches, _job_maker(kit, cell, corner, base, aux_slew),
-                 f"{cell.name} unseen constraint points {corner.name}")
+        for cell_index, constrained, related in places:
+            key = (name, cell_index)
+            predicted[key] = interpolate(table.values, slews, constrained, related)
+            reference_slew = constrained if constraint.placement == WIDTH else related
+            searches.append(Search(key, constraint, constrained, related, figures.get(reference_slew),
+                                   centre=predicted[key],
+                                   half_width=max(FIRST_HALF_WIDTH * STOP_WIDTH, bound(predicted[key], limits)),
+                                   floor=STOP_WIDTH if constraint.placement == WIDTH else None))
+    run_searches(pool, searches, _job_maker(kit, cell, corner, base, aux_slew), f"{cell.name} {title} {corner.name}")
 
     rows = []
     for search in searches:
-        name = search.key[0]
-        row = {"corner": corner.name, "table": name, "class": search.constraint.kind,
-               "constrained_ns": search.constrained_slew * 1e9,
+        name, (row_index, column_index) = search.key
+        row = {"corner": corner.name, "table": name, "class": search.constraint.kind, "row": row_index,
+               "column": column_index, "constrained_ns": search.constrained_slew * 1e9,
                "related_ns": None if search.related_slew is None else search.related_slew * 1e9,
-               "table_ps": predicted[name] * 1e12, "direct_ps": None, "error_ps": None,
-               "trials": len(search.trials), "error": search.error}
+               "table_ps": predicted[search.key] * 1e12, "direct_ps": None, "error_ps": None, "bound_ps": None,
+               "of_bound": None, "trials": len(search.trials), "error": search.error}
         if not search.error:
             row["direct_ps"] = search.value * 1e12
             row["error_ps"] = row["table_ps"] - row["direct_ps"]
+            row["bound_ps"] = bound(search.value, limits) * 1e12
+            row["of_bound"] = abs(row["error_ps"]) / row["bound_ps"]
         rows.append(row)
     return rows
 
 
-# Each class's bound at the unseen point, by corner: the specification's at the class's tightest point,
-# or twice that where the measured error needs it (setup at 1.20 V, recovery at 0.50 V); the reasons
-# and the errors are in doc/results.md
-UNSEEN_BOUNDS_PS = {
-    "tt_1p20V_25C": {"setup": 13.7, "hold": 5.2, "recovery": 7.9, "removal": 7.1, "min_pulse_width": 20.4},
-    "tt_0p50V_25C": {"setup": 415.6, "hold": 8.8, "recovery": 986.0, "removal": 436.0, "min_pulse_width": 1155.0},
-}
+def unseen_points(pool, kit, cell, corner, base, slews, found, aux_slew, limits):
+    return direct_points(pool, kit, cell, corner, base, slews, found, unseen_places, aux_slew, limits,
+                         "unseen constraint points")
 
 
-def class_verdicts(rows, bounds, limits):
-    """Worst unseen error of each class against its bound, which may be at most twice the specification's.
+def class_verdicts(rows, kinds):
+    """Worst unseen point of each class against the specification's bound at that point.
 
-    rows are unseen_points rows; bounds holds each class's bound in ps; limits
-    is the specification's (percent, floor in s).  A class with a failed
-    search, no bound or no row fails.
+    rows are direct_points rows; kinds names every class that must be judged.
+    A class with a failed search, a garbled row or no row fails.
     """
-    percent, floor = limits
     for row in rows:
-        missing = [key for key in ("class", "table", "direct_ps", "error_ps", "error") if key not in row]
+        missing = [key for key in ("class", "table", "direct_ps", "error_ps", "bound_ps", "error") if key not in row]
         if missing:
             raise SearchError(f"unseen row {row!r} lacks {', '.join(missing)}")
     verdicts = {}
-    for kind in sorted({row["class"] for row in rows} | set(bounds)):
+    for kind in sorted({row["class"] for row in rows} | set(kinds)):
         chosen = [row for row in rows if row["class"] == kind]
-        verdict = {"class": kind, "bound_ps": bounds.get(kind), "worst_ps": None, "table": "", "passed": False}
+        verdict = {"class": kind, "worst_ps": None, "bound_ps": None, "table": "", "points": len(chosen),
+                   "passed": False}
         verdicts[kind] = verdict
         if not chosen:
             verdict["reason"] = "no unseen point was compared"
             continue
-        failed = [row for row in chosen if row["error"] or row["error_ps"] is None]
+        failed = [row for row in chosen if row["error"] or row["error_ps"] is None or row["bound_ps"] is None]
         if failed:
             verdict["reason"] = f"{failed[0]['table']}: {failed[0]['error'] or 'no direct value'}"
             continue
-        if kind not in bounds:
-            verdict["reason"] = "the class states no bound"
-            continue
-        worst = max(chosen, key=lambda row: abs(row["error_ps"]))
-        ceiling = min(2 * max(percent / 100 * abs(row["direct_ps"]), floor * 1e12) for row in chosen)
-        verdict.update(worst_ps=worst["error_ps"], table=worst["table"], ceiling_ps=ceiling)
-        if bounds[kind] > ceiling:
-            verdict["reason"] = f"bound {bounds[kind]:g} ps is over twice the specification's ({ceiling:.4g} ps)"
-        elif abs(worst["error_ps"]) > bounds[kind]:
-            verdict["reason"] = f"{worst['table']}: {worst['error_ps']:+.3f} ps is over the bound {bounds[kind]:g} ps"
+        worst = max(chosen, key=lambda row: abs(row["error_ps"]) / row["bound_ps"])
+        verdict.update(worst_ps=worst["error_ps"], bound_ps=worst["bound_ps"], table=worst["table"],
+                       place=[worst.get("row"), worst.get("column")])
+        over = [row for row in chosen if abs(row["error_ps"]) > row["bound_ps"]]
+        if over:
+            verdict["reason"] = (f"{len(over)} of {len(chosen)} points over the bound, worst {worst['table']} "
+                                 f"cell {worst.get('row')},{worst.get('column')}: {worst['error_ps']:+.3f} ps "
+                                 f"against {worst['bound_ps']:.3f} ps")
         else:
             verdict["passed"] = True
             verdict["reason"] = ""
     return verdicts
 
 
-def write_unseen(path, rows):
+def write_points(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
-    columns = ["corner", "table", "class", "constrained_ns", "related_ns", "table_ps", "direct_ps", "error_ps",
-               "trials", "error"]
+    columns = ["corner", "table", "class", "row", "column", "constrained_ns", "related_ns", "table_ps", "direct_ps",
+               "error_ps", "bound_ps", "of_bound", "trials", "error"]
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()

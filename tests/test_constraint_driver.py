@@ -68,8 +68,11 @@ def threshold_pool(thresholds, special=None):
     return FakePool(answer)
 
 
-def make_search(key, depends=None, centre=None, floor=None):
-    return Search(key, SETUP, 30 * PS, 75 * PS, dict(REFERENCE), depends=depends, centre=centre, floor=floor)
+def make_search(key, after=None, centre=None, floor=None):
+    """A search, warmed by the one search `after` where that is given."""
+    line = () if after is None else ((after, 10 * PS),)
+    return Search(key, SETUP, 30 * PS, 75 * PS, dict(REFERENCE), line=line, line_slew=20 * PS, centre=centre,
+                  floor=floor)
 
 
 def make_job(search, skew):
@@ -103,7 +106,7 @@ def test_dependent_search_starts_around_its_neighbour():
     thresholds = {"first": 137.3 * PS, "second": 151.9 * PS}
     pool = threshold_pool(thresholds)
     first = make_search("first")
-    second = make_search("second", depends="first")
+    second = make_search("second", after="first")
     constraint.run_searches(pool, [second, first], make_job, TITLE)
 
     assert_found(first, thresholds["first"])
@@ -120,7 +123,7 @@ def test_ngspice_error_ends_search_and_neighbour_starts_cold():
     thresholds = {"after": 21.4 * PS, "other": -5.2 * PS}
     pool = threshold_pool(thresholds, {"broken": lambda skew: {"status": "error", "message": message}})
     broken = make_search("broken")
-    after = make_search("after", depends="broken")
+    after = make_search("after", after="broken")
     other = make_search("other")
     constraint.run_searches(pool, [broken, after, other], make_job, TITLE)
 
@@ -179,7 +182,7 @@ def test_unbracketed_search_ends_with_error(threshold, floor, words):
 def test_missing_neighbour_is_refused():
     pool = threshold_pool({"orphan": 0.0})
     with pytest.raises(SearchError, match="never run"):
-        constraint.run_searches(pool, [make_search("orphan", depends="nobody")], make_job, TITLE)
+        constraint.run_searches(pool, [make_search("orphan", after="nobody")], make_job, TITLE)
 
 
 def test_progress_names_searches_and_ends_done():

@@ -29,11 +29,15 @@ def _supply(text):
     return value
 
 
-def _constraints_json(found, slews, rows, verdicts):
+def _constraints_json(found, slews, added, rows, verdicts):
+    searches = [search for table in found.values() for search in table.searches]
     return {
         "slews": list(slews),
+        "added_slews": list(added),
+        "trials_per_search": sum(len(search.trials) for search in searches) / len(searches) if searches else None,
         "tables": {name: {"values": table.values.tolist(), "misses": table.misses,
                           "searches": [{"place": list(search.key[1]), "bracket": search.bracket,
+                                        "centre": search.centre, "half_width": search.half_width,
                                         "trials": len(search.trials), "error": search.error}
                                        for search in table.searches]}
                    for name, table in found.items()},
@@ -42,19 +46,26 @@ def _constraints_json(found, slews, rows, verdicts):
     }
 
 
-def characterise_constraints(pool, kit, cell, corner, base, grid, build):
+def characterise_constraints(pool, kit, cell, corner, base, grid, build, added=()):
     """Constraint tables by bisection, their unseen points and the tables each class may keep."""
-    slews = constraint.constraint_slews(kit, base)
+    limits = survey.read_limits()
+    added = tuple(sorted(set(constraint.ADDED_SLEWS.get(corner.name, ())) | set(added)))
+    slews = constraint.constraint_slews(kit, base, added)
+    if added:
+        print(f"  constraint index {corner.name}: {', '.join(f'{slew * 1e9:.4g}' for slew in slews)} ns, "
+              f"with {', '.join(f'{point * 1e9:.4g}' for point in added)} ns of the kit's scale added", flush=True)
     found = constraint.constraint_tables(pool, kit, cell, corner, base, slews, grid.slews[0])
-    rows = constraint.unseen_points(pool, kit, cell, corner, base, slews, found, grid.slews[0])
-    verdicts = constraint.class_verdicts(rows, constraint.UNSEEN_BOUNDS_PS.get(corner.name, {}), survey.read_limits())
-    constraint.write_unseen(build / "lib" / f"{liberty.library_name(corner)}.unseen.csv", rows)
+    rows = constraint.unseen_points(pool, kit, cell, corner, base, slews, found, grid.slews[0], limits)
+    verdicts = constraint.class_verdicts(rows, {table.constraint.kind for table in found.values()})
+    constraint.write_points(build / "lib" / f"{liberty.library_name(corner)}.unseen.csv", rows)
 
     print(f"  unseen constraint points {corner.name}:", flush=True)
     for row in rows:
         direct = "failed" if row["direct_ps"] is None else f"{row['direct_ps']:10.2f} ps"
-        error = row["error"] if row["error_ps"] is None else f"{row['error_ps']:+8.3f} ps"
-        print(f"    {row['table']:40s} table {row['table_ps']:10.2f} ps  direct {direct}  error {error}", flush=True)
+        error = (row["error"] if row["error_ps"] is None
+                 else f"{row['error_ps']:+8.3f} ps of {row['bound_ps']:.2f}")
+        print(f"    {row['table']:40s} cell {row['row']},{row['column']}  table {row['table_ps']:10.2f} ps  "
+              f"direct {direct}  error {error}", flush=True)
     kept, misses = [], []
     for name, table in found.items():
         verdict = verdicts.get(table.constraint.kind, {"passed": False, "reason": "no unseen point"})
@@ -63,10 +74,10 @@ def characterise_constraints(pool, kit, cell, corner, base, grid, build):
                           f"first: {table.misses[0]}")
         elif not verdict["passed"]:
             misses.append(f"{cell.name}/{corner.name}/{name}: left out, unseen {table.constraint.kind} "
-                          f"point: {verdict['reason']}")
+                          f"points: {verdict['reason']}")
         else:
             kept.append(table)
-    return slews, kept, misses, _constraints_json(found, slews, rows, verdicts)
+    return slews, added, kept, misses, _constraints_json(found, slews, added, rows, verdicts)
 
 
 def _tables_json(models, capacitances, base, grid, misses):
@@ -84,7 +95,7 @@ def _tables_json(models, capacitances, base, grid, misses):
     }
 
 
-def characterise_corner(pool, kit, cells, vdd, build, constraints=True):
+def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=()):
     """Measure every table of the cells at one supply and write its library."""
     corner = deck.Corner(vdd, kit.header.nom_temperature)
     print(f"corner {corner.name}", flush=True)
@@ -93,7 +104,7 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True):
     print(f"  calibration delay {base.delay * 1e12:.1f} ps, transition {base.transition * 1e12:.1f} ps, "
           f"slew scale {base.slew_scale:.2f}, max step {base.max_step * 1e12:.2f} ps", flush=True)
 
-    written, misses, record, slews = [], [], {}, ()
+    written, misses, record, slews, added_slews = [], [], {}, (), ()
     for cell in cells:
         models = characterise.delay_tables(pool, kit, cell, corner, base, grid)
         capacitances, capacitance_misses = characterise.pin_capacitances(pool, kit, cell, corner, base, grid)
@@ -103,8 +114,8 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True):
             print(f"  {cell.name}: constraints not characterised at {corner.name} (not a --constraint-supply)",
                   flush=True)
         elif cell.constraints:
-            slews, kept_constraints, constraint_misses, constraint_record = characterise_constraints(
-                pool, kit, cell, corner, base, grid, build)
+            slews, added_slews, kept_constraints, constraint_misses, constraint_record = characterise_constraints(
+                pool, kit, cell, corner, base, grid, build, added)
             misses += constraint_misses
         kept = []
         for name, model in models.items():
@@ -121,7 +132,8 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True):
         written.append((cell, kept, capacitances, kept_constraints))
 
     path = build / "lib" / f"{liberty.library_name(corner)}.lib"
-    liberty.write_library(path, kit, corner, grid, written, slews)
+    liberty.write_library(path, kit, corner, grid, written, slews,
+                          tuple(point * base.slew_scale for point in added_slews))
     (build / "lib" / f"{liberty.library_name(corner)}.json").write_text(json.dumps(record, indent=1))
     print(f"  wrote {path}", flush=True)
     for miss in misses:
@@ -145,7 +157,8 @@ def command_liberty(args):
     chosen = args.supply if args.constraint_supply is None else args.constraint_supply
     for vdd in args.supply:
         with_constraints = any(abs(vdd - other) < 1e-9 for other in chosen)
-        _, misses = characterise_corner(pool, kit, cells, vdd, build, constraints=with_constraints)
+        _, misses = characterise_corner(pool, kit, cells, vdd, build, constraints=with_constraints,
+                                        added=tuple(value * 1e-9 for value in args.constraint_slew or ()))
         all_misses += misses
     misses_path = build / "lib" / "misses.txt"
     misses_path.write_text("".join(f"{miss}\n" for miss in all_misses))
@@ -157,19 +170,56 @@ def command_survey(args):
     kit = kitmod.load_kit(args.kit)
     limits = survey.read_limits()
     build = Path(args.build)
-    pool = Pool(build, workers=args.jobs, kit=kit, keep_raw=args.keep_raw)
+    pool = _pool(args, kit)
+    failed = 0
     for name in args.cell:
         cell = get_cell(name)
         for vdd in args.supply:
-            rows = survey.survey_corner(pool, kit, cell, vdd, build, limits)
-            corner = rows[0]["corner"]
-            table_path = survey.write_rows(build / "survey" / f"{cell.name}_{corner}.csv", rows)
-            plot_path = survey.plot_rows(build / "survey" / f"{cell.name}_{corner}.png", rows)
-            print(f"{cell.name} {corner}: {len(rows)} comparisons in {table_path}, map in {plot_path}")
-            for row in survey.worst_rows(rows):
-                print(f"  {row['arc']:14s} {row['table']:16s} worst {row['error_pct']:+6.2f} % "
-                      f"({row['of_bound']:.2f} of the bound) at slew {row['slew_ns']:.4g} ns, load {row['load_pf']:.4g} pF")
-    return 0
+            if args.part in ("all", "delay"):
+                rows = survey.survey_corner(pool, kit, cell, vdd, build, limits)
+                corner = rows[0]["corner"]
+                table_path = survey.write_rows(build / "survey" / f"{cell.name}_{corner}.csv", rows)
+                plot_path = survey.plot_rows(build / "survey" / f"{cell.name}_{corner}.png", rows)
+                print(f"{cell.name} {corner}: {len(rows)} comparisons in {table_path}, map in {plot_path}")
+                for row in survey.worst_rows(rows):
+                    print(f"  {row['arc']:14s} {row['table']:16s} worst {row['error_pct']:+6.2f} % "
+                          f"({row['of_bound']:.2f} of the bound) at slew {row['slew_ns']:.4g} ns, "
+                          f"load {row['load_pf']:.4g} pF")
+            if args.part in ("all", "constraint"):
+                failed += survey_constraints(pool, kit, cell, vdd, build, limits)
+    return 1 if failed else 0
+
+
+def survey_constraints(pool, kit, cell, vdd, build, limits):
+    """Constraint survey of one cell at one supply; returns the number of places that could not be compared."""
+    rows = survey.constraint_survey(pool, kit, cell, vdd, build, limits)
+    corner = rows[0]["corner"]
+    table_path = constraint.write_points(build / "survey" / f"{cell.name}_{corner}_constraints.csv", rows)
+    measured = [row for row in rows if row["of_bound"] is not None]
+    plot_path = None
+    if measured:
+        plot_path = survey.plot_rows(build / "survey" / f"{cell.name}_{corner}_constraints.png",
+                                     [{**row, "arc": row["table"], "table": ""} for row in measured])
+    over = [row for row in measured if row["of_bound"] > 1]
+    print(f"{cell.name} {corner}: {len(rows)} constraint comparisons in {table_path}, map in {plot_path}, "
+          f"{len(over)} over the bound")
+    for row in survey.worst_constraint_rows(rows):
+        if row["of_bound"] is None:
+            print(f"  {row['table']:38s} cell {row['row']},{row['column']}: not compared, {row['error']}")
+            continue
+        print(f"  {row['table']:38s} worst {row['error_ps']:+10.2f} ps against {row['bound_ps']:8.2f} ps "
+              f"({row['of_bound']:.2f} of the bound) in cell {row['row']},{row['column']}")
+    return len(rows) - len(measured)
+
+
+def _slew(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"slew {text!r} is not a number") from None
+    if not 0 < value < 100:
+        raise argparse.ArgumentTypeError(f"slew {value} ns is outside 0 to 100 ns")
+    return value
 
 
 def _samples(text):
@@ -246,11 +296,16 @@ def build_parser():
     liberty_command.add_argument("--cell", action="append", help="cell name (repeatable)")
     liberty_command.add_argument("--constraint-supply", type=_supply, action="append",
                                  help="supply whose constraints are characterised (repeatable; default: every supply)")
+    liberty_command.add_argument("--constraint-slew", type=_slew, action="append", metavar="NS",
+                                 help="constraint index point to add at every corner, in ns of the kit's scale "
+                                      "before the corner's slew scale (repeatable)")
     liberty_command.set_defaults(handler=command_liberty)
 
     survey_command = commands.add_parser("survey", help="compare each grid cell's centre with a direct run")
     survey_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
     survey_command.add_argument("--cell", action="append", help="cell name (repeatable)")
+    survey_command.add_argument("--part", choices=("all", "delay", "constraint"), default="all",
+                                help="tables to survey (default: all)")
     survey_command.set_defaults(handler=command_survey)
 
     mc_command = commands.add_parser("mc", help="Monte Carlo delay distributions over the supply sweep")
@@ -265,7 +320,7 @@ def build_parser():
     mc_command.set_defaults(handler=command_mc)
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
-    run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None,
+    run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
                              samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
     return parser
 

@@ -212,7 +212,15 @@ def cell_group(kit, cell, arcs, capacitances, grid, time_scale, cap_scale, const
     return group
 
 
-def write_library(path, kit, corner, grid, cells, constraint_slews=()):
+def _added_text(added, time_scale):
+    """Header note of the constraint index points added to the kit's."""
+    if not added:
+        return ""
+    return ("\n   The constraint index adds " + ", ".join(f"{point / time_scale:.6g}" for point in added)
+            + " to the kit's points, where the bound between points needed them.")
+
+
+def write_library(path, kit, corner, grid, cells, constraint_slews=(), added_slews=()):
     """Write one corner's library; cells holds (cell, arcs, capacitances, constraint tables) for each cell."""
     time_scale, cap_scale = kit.header.time_scale, kit.header.cap_scale
     library = _header(kit, corner, grid, time_scale, cap_scale)
@@ -225,7 +233,8 @@ def write_library(path, kit, corner, grid, cells, constraint_slews=()):
             f"   Every table comes from ngspice runs of the kit's transistor netlists at {corner.vdd} V, "
             f"{corner.temperature:g} C, {corner.section}.\n"
             f"   Every output carries the same load as the measured one. Constraints and pulse widths are found by\n"
-            f"   bisection to {constraint.STOP_WIDTH * 1e12:g} ps with {constraint.LOAD * 1e15:g} fF on every output. */\n"
+            f"   bisection to {constraint.STOP_WIDTH * 1e12:g} ps with {constraint.LOAD * 1e15:g} fF on every output."
+            + _added_text(added_slews, time_scale) + " */\n"
             + str(library) + "\n")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, deck, liberty
+from . import characterise, constraint, deck, liberty
 from .tables import bilinear
 
 LIMITS_FILE = Path("signoff/fivmin.limits.toml")
@@ -31,15 +31,19 @@ def midpoints(grid):
             for row in range(len(grid.slews) - 1) for column in range(len(grid.loads) - 1)]
 
 
-def survey_corner(pool, kit, cell, vdd, build, limits):
-    """Simulate the centre of every grid cell and compare it with the interpolated table."""
+def _record(kit, cell, vdd, build):
     corner = deck.Corner(vdd, kit.header.nom_temperature)
     record_path = build / "lib" / f"{liberty.library_name(corner)}.json"
     try:
         record = json.loads(record_path.read_text())[cell.name]
     except (OSError, KeyError, ValueError) as error:
         raise SurveyError(f"{record_path}: no tables of {cell.name} ({error}); run fivmin liberty first") from None
+    return corner, record_path, record
 
+
+def survey_corner(pool, kit, cell, vdd, build, limits):
+    """Simulate the centre of every grid cell and compare it with the interpolated table."""
+    corner, _, record = _record(kit, cell, vdd, build)
     base = characterise.timebase(pool, kit, corner)
     grid = characterise.Grid(slews=tuple(record["grid"]["slews"]), loads=tuple(record["grid"]["loads"]))
     points = midpoints(grid)
@@ -73,6 +77,50 @@ def survey_corner(pool, kit, cell, vdd, build, limits):
                     "of_bound": abs(predicted - simulated) / bound,
                 })
     return rows
+
+
+def constraint_survey(pool, kit, cell, vdd, build, limits):
+    """Bisect the centre of every grid cell of every constraint table and compare it with the interpolation.
+
+    A table with an unmeasured entry cannot be interpolated, so each of its
+    places gets a row that carries the reason instead of a figure.
+    """
+    corner, record_path, record = _record(kit, cell, vdd, build)
+    tables = (record.get("constraints") or {}).get("tables")
+    if not tables:
+        raise SurveyError(f"{record_path}: no constraint tables of {cell.name} at {corner.name}; "
+                          f"run fivmin liberty with this --constraint-supply first")
+    slews = tuple(record["constraints"]["slews"])
+    by_name = {item.name: item for item in cell.constraints}
+    found, holes = {}, []
+    for name, table in tables.items():
+        if name not in by_name:
+            raise SurveyError(f"{record_path}: {cell.name} has no constraint table {name}")
+        values = np.array(table["values"], dtype=float)
+        if np.isnan(values).any():
+            holes += [{"corner": corner.name, "table": name, "class": by_name[name].kind, "row": place[0],
+                       "column": place[1], "constrained_ns": constrained * 1e9,
+                       "related_ns": None if related is None else related * 1e9, "table_ps": None,
+                       "direct_ps": None, "error_ps": None, "bound_ps": None, "of_bound": None, "trials": 0,
+                       "error": "the table has unmeasured entries"}
+                      for place, constrained, related in constraint.survey_places(by_name[name], slews)]
+            continue
+        found[name] = constraint.ConstraintTable(by_name[name], values, [])
+
+    base = characterise.timebase(pool, kit, corner)
+    rows = constraint.direct_points(pool, kit, cell, corner, base, slews, found, constraint.survey_places,
+                                    record["grid"]["slews"][0], limits, "constraint survey")
+    return rows + holes
+
+
+def worst_constraint_rows(rows):
+    """The row of largest error against its bound for each constraint table; a failed row wins."""
+    worst = {}
+    for row in rows:
+        score = float("inf") if row["of_bound"] is None else row["of_bound"]
+        if row["table"] not in worst or score > worst[row["table"]][0]:
+            worst[row["table"]] = (score, row)
+    return [worst[name][1] for name in sorted(worst)]
 
 
 def worst_rows(rows):

@@ -284,14 +284,14 @@ def test_long_skew_outlasts_both_ramps(kit, item, slews):
 
 
 @pytest.mark.parametrize("item", DFRBP_1.constraints, ids=ids(DFRBP_1.constraints))
-def test_unseen_place_is_inside_first_interval(kit, item):
+def test_unseen_places_lie_inside_their_cells(kit, item):
     slews = constraint.constraint_slews(kit, BASE)
-    constrained, related = constraint.unseen_place(item, slews)
-    assert slews[0] < constrained < slews[1]
-    if item.placement == WIDTH:
-        assert related is None
-    else:
-        assert slews[0] < related < slews[1]
+    for (row, column), constrained, related in constraint.unseen_places(item, slews):
+        assert slews[row] < constrained < slews[row + 1]
+        if item.placement == WIDTH:
+            assert related is None
+        else:
+            assert slews[column] < related < slews[column + 1]
 
 
 @pytest.mark.parametrize("placement", [WIDTH, BEFORE])

@@ -4,6 +4,7 @@ import pytest
 from fivmin import constraint, rules
 from fivmin.cells import DFRBP_1
 from fivmin.constraint import SearchError, push_out_crossing
+from fivmin.survey import read_limits
 
 PS = 1e-12
 
@@ -101,7 +102,7 @@ def test_push_out_crossing_agrees_with_bisection(bench, name):
     fine = [low + step * PS for step in range(0, 26)]
     crossing = constraint.push_out_crossing(fine, sweep(bench, chosen, reference, fine), limit)
 
-    bound = constraint.UNSEEN_BOUNDS_PS[corner.name][chosen.kind]
+    bound = constraint.bound(crossing, read_limits())
     print(f"{name}: bisection {search.value / PS:.2f} ps, push-out crossing {crossing / PS:.2f} ps, "
-          f"bound {bound} ps", flush=True)
-    assert abs(search.value - crossing) <= bound * PS
+          f"bound {bound / PS:.2f} ps", flush=True)
+    assert abs(search.value - crossing) <= bound

@@ -5,10 +5,12 @@ BIN := $(abspath $(VENV)/bin)
 JOBS ?= $(shell nproc)
 # The 0.50 V constraint searches do not fit in the CI budget, so the sample holds constraints at 1.20 V only
 SAMPLE := --supply 1.2 --supply 0.5 --constraint-supply 1.2 --cell sg13g2_dfrbp_1
+# The release build searches constraints at both corners, in a build folder of its own
+RELEASE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1
 # The spread bench of signoff/fivmin.toml runs at 0.50 V, so the CI Monte Carlo sample does too
 MC_SAMPLE := --supply 0.5 --samples 100 --cell sg13g2_dfrbp_1
 
-.PHONY: install tools run test sample mc-sample signoff crosscheck pending clean
+.PHONY: install tools run test sample mc-sample signoff crosscheck pending release release-check clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,6 +37,13 @@ mc-sample: install tools
 
 signoff: install tools
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
+
+release: install tools
+	$(BIN)/fivmin -j $(JOBS) --build build/release liberty $(RELEASE)
+
+release-check: sample mc-sample release
+	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
+	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release.toml
 
 crosscheck: install
 	$(BIN)/python -m fivmin.crosscheck

@@ -409,9 +409,11 @@ def _trial_verdict(search, skew, result):
 # Tables
 
 
-# Index points added to the kit's constraint index at each corner, in seconds before the slew scale,
-# placed by the constraint survey (doc/results.md, Constraints)
-ADDED_SLEWS = {}
+# Index points added to the kit's constraint index at each corner, in seconds before the slew scale.
+# The constraint survey placed them: constraints bend with the constrained slew inside the kit's first
+# interval and with the related slew above 0.5 ns (doc/results.md, Constraint index)
+_SURVEYED = (0.07e-9, 0.16e-9, 0.30e-9, 0.85e-9, 1.80e-9)
+ADDED_SLEWS = {"tt_1p20V_25C": _SURVEYED, "tt_0p50V_25C": _SURVEYED}
 
 
 def constraint_slews(kit, base, added=()):

@@ -93,7 +93,7 @@ The plan went through a design review before design work, with only the requirem
      - Every output that a deck does not measure carries the same load as the measured one. The Liberty comment and the user guide say so, and the change is measured at each corner.
      - ``tests/test_characterise.py`` (every output of a delay deck carries the load). ``doc/results.md`` gives the change at three grid points per corner (297.3 ps at the point above).
 
-A third reading of the plan, after the first builds, gave rows T1 to T7. Rows T4 and T5 concern the Monte Carlo window and are listed here. The others go in with the constraint repair that they belong to.
+A third reading of the plan, after the first builds, gave rows T1 to T7. Rows T4 and T5 concern the Monte Carlo window, and rows T1 to T3 and T6 the constraint grid, its searches and its bounds. Row T7, the long-skew reference, goes in with the repair that it belongs to.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +104,26 @@ A third reading of the plan, after the first builds, gave rows T1 to T7. Rows T4
      - Severity
      - Fix
      - Test or run that covers it
+   * - T1
+     - With one point added at about 0.098 ns, the unseen point moves to the centre of the new first interval, where the 1.20 V hold rise error is about 0.25 ps, while the old failing point (0.267 ns, +10.0 ps against a 5.2 ps bound) lies inside a cell that nothing compares. The class would be kept with a 6.8 ps error between points.
+     - high
+     - Unseen points at the centre of every diagonal grid cell, of the two off-diagonal corner cells and of every interval of a pulse width table. ``fivmin survey --part constraint`` bisects the centre of every grid cell, and the index of each corner is placed from it.
+     - ``tests/test_unseen.py`` (the places on a 5-point index, a 2-point index and a pulse width table), ``tests/test_survey.py`` (every cell surveyed, a table with holes, missing tables). ``doc/results.md`` gives the unseen-point table per class and corner and the survey of three indexes. On the kit's index, the off-diagonal corner cell was the worst at 1.20 V for four of six tables.
+   * - T2
+     - At 0.50 V, neighbouring entries lie 2 to 20 ns apart, so a first bracket of a quarter step needs 11 to 15 halvings even with a perfect prediction, and a prediction that ignores unequal index intervals is off by up to 4.3 steps after a point is added. A target of 12 trials a search could not be met.
+     - medium
+     - The first bracket is centred on the entry before plus a predicted step, with a half-width of twice the last miss in the row (a quarter of the step where there is none), never below 32 stop widths. In the first row and column the step is the one along the line, scaled by the ratio of the index intervals. Inside the table it is the step between the same two columns in the row above, because the step along a row missed by up to 3.2 ns at 0.50 V where the rows bend. Entries without a step start with 4 calibration delays each way. The targets are 12 trials a search at 1.20 V and 14 at 0.50 V.
+     - ``tests/test_prediction.py`` (equal and unequal steps and index intervals in both orders, one neighbour, none, the row above, a failed neighbour, a prediction outside the final bracket). The run prints trials a search; ``doc/performance.md`` gives 8.4 at 1.20 V and 12.2 at 0.50 V on the 9-point index.
+   * - T3
+     - Reaching the 8.8 ps bound of 0.50 V hold from a 431.5 ps miss needs several added points if the error falls with the square of the interval, and the index is shared by every table, so the searches grow several times over. Comparing the corner cells also tightens the 1.20 V setup bound to about 4 ps, because setup rise crosses zero there.
+     - medium
+     - Five points are added at both corners (0.07, 0.16, 0.30, 0.85 and 1.80 ns before the slew scale), which take 513 searches a corner. CI holds the 1.20 V constraints, and ``make release-check`` with ``signoff/fivmin_release.toml`` judges both corners. A class that misses stays out and listed.
+     - ``tests/test_constraint_index.py`` (added points keep the corner values, interpolation off the grid and in the last interval). The release run in ``doc/results.md``: every class passes at 1.20 V, and 0.50 V hold (9 of 20 points) and pulse width (2 of 24) miss and are listed.
+   * - T6
+     - The first build set a class's bound at twice the specification's wherever its own error needed it (setup at 1.20 V, +7.0 ps; recovery at 0.50 V, +705.5 ps). A bound widened by the error it judges always passes, so the check could not fail on that class.
+     - high
+     - Every unseen point is held to the specification's bound at that point, 5 % of the direct value or 2 ps. No class carries a wider bound, because no property of the method has been measured for one.
+     - ``tests/test_unseen.py`` (a point just past its bound and one just inside, the 2 ps floor, the worst against each point's own bound in both orders, a failed search, a garbled row).
    * - T4
      - A rail band alone is also met by an output that has not moved yet. At 0.40 V with ``--period 1000``, a sample whose Q falls at 450 ns would be judged in the 396.7 ns short window as no edge and left out of the statistics, without the rerun of S1.
      - medium

@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of `sg13g2_dfrbp_1` under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`). The committed samples in `lib/` hold the constraint classes that pass their unseen-point check at 1.20 V (setup, recovery and removal). What is not built or not met yet is listed, a row each, in `signoff/pending`.
+This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of `sg13g2_dfrbp_1` under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`). The committed samples in `lib/` hold every constraint class at 1.20 V, where all five pass their unseen-point check, and none at 0.50 V, which CI does not search. The release build searches both corners, and at 0.50 V it keeps setup, recovery and removal, although the constraint survey finds the bound missed between their unseen points (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
@@ -11,9 +11,10 @@ On a fresh machine, from a clone of this repository:
 ```
 make test      # installs the Python packages, runs the tests, builds the sample and signs it off
 make run       # characterises the default cells and corners into build/lib/, then runs the Monte Carlo sweep into build/mc/
+make release-check   # builds the CI sample and the release libraries, and signs off both
 ```
 
-`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample, which searches constraints at 1.20 V only, because the 0.50 V searches alone took 2578 ngspice CPU s in the `.ci/run` of commit 6a618eb. `make run` searches them at every corner. `make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
+`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample, which searches constraints at 1.20 V only, because the 0.50 V searches and their unseen points take about 4,400 ngspice CPU s (`doc/performance.md`). `make release` builds both corners with every constraint class into `build/release/lib/`, and `make release-check` signs off the CI sample with `signoff/fivmin.toml` and the release libraries with `signoff/fivmin_release.toml`. `make run` searches constraints at every corner into `build/lib/`. `make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
 
 ## Tools
 
@@ -32,13 +33,13 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 ## Command
 
 ```
-fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--cell NAME ...]
-fivmin [-j N] survey [--supply V ...] [--cell NAME ...]
+fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...]
+fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint]
 fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...]
 fivmin run
 ```
 
-`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the tables that `liberty` wrote and compares each with the interpolated table, to show where the grid needs more points. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `run` is `liberty` and then `mc`, each with the defaults.
+`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. It exits 1 when a constraint table has an unmeasured entry. You run it by hand when you place index points; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `run` is `liberty` and then `mc`, each with the defaults.
 
 `build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
 
@@ -51,6 +52,8 @@ fivmin run
 | `--keep-raw` | keep each raw file beside its result | off |
 | `--supply V` | corner supply in volts, 0.2 to 1.5 | 1.20 and 0.50 |
 | `--constraint-supply V` | corner whose constraint tables are searched, one of the `--supply` corners | every corner |
+| `--constraint-slew NS` | constraint index point to try at every corner, in ns before the corner's slew scale | none beyond the built-in points |
+| `--part P` | tables that `survey` compares: `all`, `delay` or `constraint` | `all` |
 | `--cell NAME` | cell to characterise | `sg13g2_dfrbp_1` |
 
 Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files and the measurement code, so an interrupted run resumes where it stopped.
@@ -64,10 +67,12 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/lib/fivmin_sg13g2_tt_<V>_25C.unseen.csv` | each constraint table at a point between grid points, against a direct bisection there |
 | `build/lib/misses.txt` | every table point, arc, constraint or pin that failed, with its reason |
 | `build/survey/CELL_CORNER.csv`, `.png` | grid survey: table against ngspice at each grid cell's centre, as a table and a heat map |
+| `build/survey/CELL_CORNER_constraints.csv`, `.png` | constraint survey: table against a direct bisection at each grid cell's centre, with the bound there |
+| `build/release/lib/` | the release libraries and their records, from `make release` |
 | `build/mc/` | Monte Carlo samples, statistics, nominal checks and histograms (see `doc/montecarlo.md`) |
 | `lib/` | committed samples of both libraries, compared with the rebuilt ones in sign-off |
 
-An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class whose unseen point misses its bound. A failed ngspice run is never given a value.
+An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
 
 ## Method
 
@@ -77,7 +82,7 @@ Each table point is one deck, and the arcs that share a stimulus (CLK to Q and C
 
 ### Constraints
 
-Each constraint entry is the shortest skew at which the cell still works, found by bisection between the constrained pin's edge and the related pin's edge, measured between their 50 % crossings. Both outputs carry 10 fF. The grid is the kit's 4-point constraint index times the corner's slew scale, in both the constrained and the related transition. Pulse widths are one-dimensional tables over the pin's own transition, and a pulse narrower than its ramps is a triangle that does not reach the far rail.
+Each constraint entry is the shortest skew at which the cell still works, found by bisection between the constrained pin's edge and the related pin's edge, measured between their 50 % crossings. Both outputs carry 10 fF. The grid is the kit's 4-point constraint index with five points added (0.07, 0.16, 0.30, 0.85 and 1.80 ns), times the corner's slew scale, in both the constrained and the related transition. The constraint survey placed the added points, and the library header lists them. Pulse widths are one-dimensional tables over the pin's own transition, and a pulse narrower than its ramps is a triangle that does not reach the far rail.
 
 | Table | Pin, related pin | Trial | Pass rule |
 |---|---|---|---|
@@ -90,8 +95,8 @@ Each constraint entry is the shortest skew at which the cell still works, found 
 
 A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. No change passes when Q stays within 10 % of its rail over the whole window. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
 
-A search starts from a bracket of 32 stop widths each way around the result of the table point beside it (left, else above), and the first point of a table starts around zero. Both ends are simulated and must bracket the change. While they do not, the bracket grows, doubling its distance from the start, up to 16 times. The bracket is then halved until it is 0.5 ps wide or less, at every corner, and its passing end is the table entry. The number of halvings is limited to one more than the first bracket needs, and reaching the limit is an error.
+A search starts from a bracket around a prediction. Inside a table, the prediction is the entry to the left plus the step between the same two columns in the row above. In the first row and the first column it is the entry before plus the step between the two entries before it, scaled by the ratio of the index intervals. The half-width is twice the previous prediction's miss in that row (a quarter of the step where there is none yet), and at least 32 stop widths (16 ps). An entry with only one neighbour, or none, starts around that neighbour, or zero, with a half-width of 4 calibration delays. Both ends are simulated and must bracket the change. While they do not, the bracket grows, doubling its distance from the start, up to 16 times. The bracket is then halved until it is 0.5 ps wide or less, at every corner, and its passing end is the table entry. The number of halvings is limited to one more than the first bracket needs, and reaching the limit is an error. The run prints the trials a search took on average.
 
-For each table, a direct bisection at the centre of the first grid interval in both axes (the first interval of a pulse width table) is compared with the table's bilinear interpolation. Each class (setup, hold, recovery, removal, pulse width) has one bound in ps at each corner, at most twice the specification's at that point. A class that misses its bound is left out of the library with all its tables. The bounds and the errors measured are in `doc/results.md`.
+Each table is compared with direct bisections at its unseen points, the centres of every diagonal grid cell and of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. Each comparison is held to the specification's bound at that point, 5 % of the direct value or 2 ps, whichever is larger. A class (setup, hold, recovery, removal, pulse width) with any point over its bound is left out of the library with all its tables. The errors measured are in `doc/results.md`.
 
 Design review findings are in `doc/design_review.rst`, the Monte Carlo guide in `doc/montecarlo.md`, measured accuracy in `doc/results.md`, and run counts and times in `doc/performance.md`.

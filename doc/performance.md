@@ -4,32 +4,64 @@ Every figure below is measured, and each names the run that made it. CPU seconds
 
 ## Runs per corner
 
-`fivmin liberty` for `sg13g2_dfrbp_1` needs these simulations at each corner. The counts are from `fivmin -j 7 liberty` (into its own build folder) on the working tree of commit 6a618eb, before its unseen-point bounds were set, so the libraries of that run left every constraint table out. The simulations are the same as in the commit.
+`fivmin liberty` for `sg13g2_dfrbp_1` needs these simulations at each corner on the 9-point constraint index. The 1.20 V counts are from `fivmin -j 3 --build DIR liberty --supply 1.2` with the five index points given by `--constraint-slew`, on the tree of commit 07b2088 (the index that commit 47b1945 builds in), and the 0.50 V counts from `fivmin -j 5 --build build/release liberty --supply 1.2 --supply 0.5` with the same points, which `make release` at commit 47b1945 then found stored.
 
 | Group | Runs at 1.20 V | Runs at 0.50 V | Notes |
 |---|---|---|---|
 | calibration | 2 | 2 | `sg13g2_inv_1` at the corner, then again on its own time scale; the two nominal runs are shared by every corner |
 | delay tables | 140 | 140 | 2 decks (CLK and RESET_B stimulus, each measuring Q and Q_N) on 7 slews and 10 loads |
 | pin capacitance | 8 | 8 | CLK and D in 2 states each, RESET_B in 4 |
-| long-skew trials | 32 | 32 | one per related slew of each capture table, one per slew of each pulse width table |
-| constraint searches | 108 searches, 1228 trials | 108 searches, 2664 trials | 6 tables of 4 × 4 and 3 pulse width tables of 4 |
-| unseen constraint points | 9 searches and 8 long-skew trials, 72 trials | 9 searches and 8 long-skew trials, 146 trials | one per table |
+| long-skew trials | 72 | 72 | one per related slew of each capture table, one per slew of each pulse width table |
+| constraint searches | 513 searches, 4334 trials | 513 searches, 6281 trials | 6 tables of 9 × 9 and 3 pulse width tables of 9 |
+| unseen constraint points | 84 searches, 689 trials | 84 searches, 1104 trials | 10 a two-dimensional table, 8 a pulse width table, each with its long-skew trials |
+| constraint survey | 408 searches, 3338 trials | 408 searches | only when you run `fivmin survey --part constraint` |
 | grid survey | 108 | 108 | 2 decks on 6 × 9 grid-cell centres, only when you run `fivmin survey` |
 
-A search takes 11.4 trials on average at 1.20 V and 24.7 at 0.50 V. Each search starts from a bracket of ±16 ps around its neighbour's result, while neighbouring entries differ by 40 to 160 ps at 1.20 V and by 2 to 20 ns at 0.50 V. The bracket therefore doubles about three times at 1.20 V and about ten times at 0.50 V, and every doubling also adds a halving. The pulse width tables have the widest steps between entries and take the most trials.
+## Constraint searches
+
+A search takes 8.4 trials on average at 1.20 V and 12.2 at 0.50 V on the 9-point index, against a budget of 12 and 14. The run prints the figure after the searches of each corner. The first build took 11.4 and 24.7 trials on the kit's 4-point index, with a bracket of ±16 ps around the entry beside it.
+
+| Index | Bracket rule | Trials a search at 1.20 V | At 0.50 V | Run |
+|---|---|---|---|---|
+| kit, 4 points | ±16 ps around the entry beside it | 11.4 | 24.7 | `fivmin -j 7 liberty`, tree of commit 6a618eb |
+| kit, 4 points | step along the row or column, scaled by the index intervals | 11.6 | 18.5 | `fivmin -j 6 liberty`, tree of commit 945c7c5 with that rule |
+| 7 points | step of the row above, cold brackets of 4 calibration delays | 8.8 | 12.9 | `fivmin -j 6 liberty --constraint-slew ...`, tree of commit 07b2088 |
+| 9 points | the same | 8.4 | 12.2 | the runs of the table above |
+
+A step along a row misses where the constraint bends with slew. On the kit's index at 0.50 V, row 0 of setup rise reads 8124, 2055, −3838 and −11554 ps, so the step of the first interval, scaled to the second, predicts −7050 ps for the third entry, 3.2 ns away. The rows of a table bend alike, so the step between the same two columns in the row above misses by 0.1 to 1.2 ns in that table. The rule now takes that step wherever the row above exists, and the step along the line only in the first row and column. An entry with a single neighbour, or none, has no step to go on. Its bracket spans 4 calibration delays each way (180 ps at 1.20 V, 6.0 ns at 0.50 V), not 16 ps, because at 0.50 V the first entries of the tables lie up to 8.5 ns from zero and the second entries 5.5 to 18 ns from the first.
+
+Even a perfect prediction needs the two ends and log2 of the first bracket's width over 0.5 ps. A bracket of 2 × 16 ps needs 6 halvings, so 8 trials is the least a search can take.
 
 ## CPU time
 
-The same run, with seven ngspice processes on eight cores:
+The CPU seconds of the constraint groups, from the runs of the tables above. The 1.20 V runs had three ngspice processes on three cores while six more ran on other cores, and the 0.50 V run had five processes on five cores.
 
-| Corner | Delay tables | Pin capacitance | Constraint searches | Unseen points |
+| Corner | Constraint searches | Unseen points | CPU s a trial |
+|---|---|---|---|
+| tt_1p20V_25C | 2675 | 366 | 0.61 |
+| tt_0p50V_25C | 3748 | 618 | 0.60 |
+
+The delay tables take 675 and 757 CPU s at the two corners (`fivmin -j 7 liberty`, tree of commit 6a618eb). Sharing one deck between the arcs of one stimulus halved the delay runs, against 1498 and 1517 CPU s at commit 0c03689.
+
+### Where a trial's time goes
+
+Each of 36 trial decks per corner (every table at its four kit slews, with the skew at the table's entry, which at 0.50 V is the 1.20 V entry scaled by the ratio of calibration delays) was run as it is and cut short at the end of each part, and its time points were counted. The shares are averaged over the four slews. The runs were made on the tree of commit 945c7c5, pinned to two cores.
+
+| Part | Share of CPU s at 1.20 V | At 0.50 V | Share of time points at 1.20 V | At 0.50 V |
 |---|---|---|---|---|
-| tt_1p20V_25C | 675 | 10 | 1331 | 46 |
-| tt_0p50V_25C | 757 | 11 | 3458 | 140 |
+| ngspice start-up (models, netlist, operating point) | 40.0 % | 39.5 % | | |
+| prelude, the events that store the starting state | 13.8 % | 16.9 % | 31.1 % | 31.6 % |
+| test block, both ramps and the skew between them | 35.5 % | 36.6 % | 52.5 % | 51.7 % |
+| tail after the test edges | 10.6 % | 6.9 % | 16.4 % | 16.7 % |
 
-A constraint trial takes 1.1 CPU s at 1.20 V and 1.3 CPU s at 0.50 V, against 0.4 s in the plan's budget. A trial holds a prelude that stores the starting state, both test edges and a tail of 10 to 15 calibration delays, and at the two largest slews the input ramps alone last 50 to 90 calibration delays. The same 0.50 V searches took 2578 CPU s in the `.ci/run` of commit 6a618eb with two processes, so part of the 3458 s is contention between seven processes.
+A trial of these decks took 0.60 CPU s at 1.20 V and 0.57 s at 0.50 V. Start-up is 0.17 s, of which loading the model library takes about 0.085 s, and it is paid by every deck. Elsewhere the maximum step sets the step almost everywhere: without it a deck needs 8 to 12 % of the points, but a coarser step moved 0.50 V entries by up to 270 ps (see `STEP_FRACTION` in `fivmin/constraint.py`).
 
-Sharing one deck between the arcs of one stimulus halved the delay runs. With the shorter wait before the first event, the delay tables now take 675 and 757 CPU s, against 1498 and 1517 CPU s at commit 0c03689.
+Two cuts were tried on whole tables, each against a run of the unchanged tree, and neither was kept.
+
+| Cut | Entries that moved | CPU s of the same 36 decks, before and after | Verdict |
+|---|---|---|---|
+| tails of 8 and 12 calibration delays instead of 10 and 15, and the deck stopping one maximum step after its window | none of 108 at 1.20 V, none of 20 in two 0.50 V tables | 20.44 and 20.93 at 1.20 V, 20.80 and 20.90 at 0.50 V | not kept: 3 % fewer points and no measurable saving |
+| the same with a prelude gap of 8 calibration delays instead of 10 | 3 of 108 at 1.20 V by 0.5 ps, two of them over a tenth of their bound (D hold rise at 0,0 and 0,3) | 19.96 at 1.20 V, 19.27 at 0.50 V | refused |
 
 ## Monte Carlo
 
@@ -68,5 +100,6 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 | `.ci/run`, commit c6a56b7, with 100 Monte Carlo samples and the spread bench, cores 0 and 1, the sweep above on cores 2 to 6 | 2 | 2077 s |
 | `.ci/run`, commit bee0293, the same CI as c6a56b7, cores 0 and 1, quiet machine | 2 | 1806 s |
 | `.ci/run`, commit 095bec5, the Monte Carlo sample judged in the short window, cores 0 and 1, two short tests on cores 2 and 3 | 2 | 1119 s |
+| `.ci/run`, commit 47b1945, constraints at 1.20 V on the 9-point index, cores 3 and 4, the release build and a survey on five other cores | 2 | 2169 s |
 
-The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners, the `.ci/run` of commit 6a618eb signed off but took 2964 s. It reached the 0.50 V constraint searches after 1554 s, and they took most of the remaining time. The CI sample (`make sample`) therefore searches constraints at 1.20 V only, and `make run` searches them at every corner. The 0.50 V constraint figures in `doc/results.md` come from the run named under Runs per corner, and the `.ci/run` of commit 6a618eb gave the same.
+The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners on the kit's index, the `.ci/run` of commit 6a618eb signed off but took 2964 s. The CI sample (`make sample`) therefore searches constraints at 1.20 V only. On the 9-point index, the 1.20 V searches and unseen points took 2409 and 357 ngspice CPU s in the `.ci/run` of commit 47b1945, and the whole run 2169 s. The 0.50 V searches and unseen points take about 4,400 CPU s more, which would take the run past 4,000 s, so `make release` searches them and `make release-check` signs them off (`doc/results.md`, Sign-off).

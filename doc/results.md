@@ -4,24 +4,44 @@ This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 
 
 ## Sign-off
 
-You sign off the libraries with `make signoff`, which runs `signoff run signoff/fivmin.toml` on the libraries that `make sample` wrote. The sample searches constraints at 1.20 V only (see `doc/performance.md`). The run below is `.ci/run` on a clean clone of commit ce69199 with 2 workers.
+You sign off the libraries with `make signoff`, which runs `signoff run signoff/fivmin.toml` on the libraries that `make sample` wrote. The sample searches constraints at 1.20 V only (see `doc/performance.md`). The run below is `.ci/run` on a clean clone of commit 47b1945 with 2 workers and an empty HOME.
 
 | Check | Result |
 |---|---|
-| kit median error at 1.20 V | 2.56 % over 840 table entries (the specification allows 25 %) |
-| constraints against the kit at 1.20 V | 3.75 % at the median, noted and not judged by the command |
-| arcs against ngspice | 58 of 58, delays and slews at grid points and between them, and setup, recovery and removal at one grid point |
+| kit median error at 1.20 V | 2.56 % of the delay and slew entries (the specification allows 25 %) |
+| constraints against the kit at 1.20 V | 5.87 % at the median, noted and not judged by the command |
+| arcs against ngspice | 63 of 63, delays and slews at grid points and between them, and each constraint class at one grid point |
 | OpenSTA and Yosys read both libraries | pass |
-| planted fault `raw_neighbour.patch` | caught |
+| Monte Carlo `spread` bench at 0.50 V | 2 of 2 rows |
+| planted faults `raw_neighbour.patch` and `sigma_mixed_supplies.patch` | both caught |
 | verdict | SIGNOFF PASS |
 
-The `.ci/run` of commit c6a56b7 also ran the Monte Carlo `spread` bench (2 of 2 rows) and the planted fault `sigma_mixed_supplies.patch`, and it ended SIGNOFF PASS with the same arcs (58 of 58) and both faults caught.
+`make release-check JOBS=5` at commit 47b1945 (with the documentation of this page not yet committed) ran the same configuration on a fresh CI sample, SIGNOFF PASS with 63 of 63 arcs, and then `signoff/fivmin_release.toml` on the release libraries, which hold the 0.50 V constraint classes that pass their unseen points (setup, recovery and removal). That run ended SIGNOFF PASS with 67 of 67 arcs and the reference check at 1.20 V. The command notes that the 0.50 V release library leaves out the hold of D. The release is not cut, because `signoff/pending` holds rows.
 
 The 0.50 V corner has no kit table to compare with, so the reference check covers 1.20 V only. The kit median was 2.05 % before commit 6a618eb, which loaded Q_N (see Output loads below). The command compares constraints only roughly: it checks that the cell works a little beyond each entry and is disturbed 30 % short of it. Their bounds between grid points are fivmin's own, below.
 
 ## Constraints
 
-Each class of constraint is compared at one point that the table does not hold, the centre of the first grid interval in both axes. A direct bisection there is compared with the bilinear interpolation of the table. The figures are from `fivmin -j 7 liberty` on the tree of commit 6a618eb, which searched constraints at both corners. The `.ci/run` of that commit gave the same figures at both corners, because nothing in the search is random. The error is the table's value less the direct one.
+Each constraint class is judged at its unseen points: the centre of every diagonal grid cell, of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. A direct bisection at each point is compared with the table's bilinear interpolation, and the error is the table's value less the direct one. Each point is held to the specification's bound there, 5 % of the direct value or 2 ps, whichever is larger. No class has a wider bound, because no property of the method has been measured that would carry one. A class with any point over its bound is left out of the library with all its tables.
+
+The figures below are from the release build, `make release-check JOBS=5` at commit 47b1945, on the 9-point index described under Constraint index. The CI sample searches the same 1.20 V tables and gives the same figures, because nothing in a search is random.
+
+| Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | setup | 20 | 0 | D setup rise, 0,0 | 115.7 | +1.5 | 5.79 | kept |
+| tt_1p20V_25C | hold | 20 | 0 | D hold rise, 0,0 | -48.3 | -1.0 | 2.42 | kept |
+| tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery, 1,1 | 130.6 | +1.5 | 6.53 | kept |
+| tt_1p20V_25C | removal | 10 | 0 | RESET_B removal, 0,0 | -102.0 | -1.0 | 5.10 | kept |
+| tt_1p20V_25C | pulse width | 24 | 0 | RESET_B low pulse, 0 | 103.6 | +3.5 | 5.18 | kept |
+| tt_0p50V_25C | setup | 20 | 0 | D setup fall, 4,4 | 4618.2 | +101.9 | 230.91 | kept in the release build, misses between points in the survey |
+| tt_0p50V_25C | hold | 20 | 9 | D hold rise, 3,3 | -44.2 | -39.5 | 2.21 | left out |
+| tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery, 1,1 | 8307.7 | +117.7 | 415.39 | kept in the release build, misses between points in the survey |
+| tt_0p50V_25C | removal | 10 | 0 | RESET_B removal, 1,1 | -7010.1 | -78.9 | 350.51 | kept in the release build, misses between points in the survey |
+| tt_0p50V_25C | pulse width | 24 | 2 | CLK low pulse, 1 | 7112.4 | +478.1 | 355.62 | left out |
+
+The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. At 0.50 V the hold tables cross zero inside cells where neighbouring entries lie 10 to 20 ns apart, so the 2 ps floor of the bound is met at the small slews only. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`.
+
+The first build compared one point per table, the centre of the first grid interval, on the kit's 4-point index, and widened the bound of a class to twice the specification's where its own error needed it (setup at 1.20 V and recovery at 0.50 V). Its figures were these (`fivmin -j 7 liberty` on the tree of commit 6a618eb):
 
 | Corner | Table | Direct (ps) | Table (ps) | Error (ps) |
 |---|---|---|---|---|
@@ -44,22 +64,33 @@ Each class of constraint is compared at one point that the table does not hold, 
 | tt_0p50V_25C | CLK low pulse | 11550.3 | 12917.8 | +1367.5 |
 | tt_0p50V_25C | RESET_B low pulse | 12881.5 | 12346.0 | -535.5 |
 
-A class has one bound in ps at each corner. It is the specification's bound (5 % or 2 ps, whichever is larger) at the class's tightest compared point, and it is doubled only where a measured error needs it. No class may go beyond twice the specification's.
+With the bounds of the first build, setup at 1.20 V and recovery at 0.50 V could not fail. Held to the specification's bound at every diagonal and corner cell on the kit's index, every class misses at 1.20 V, and the off-diagonal corner cell (first constrained, last related interval) is the worst for four of the six two-dimensional tables there.
 
-| Corner | Class | Bound (ps) | Reason | Verdict |
+### Constraint index
+
+The constraint survey (`fivmin survey --part constraint`) bisects the centre of every grid cell of every constraint table and compares it with the interpolation. It placed the index points. The survey of each index was run on the tables that `fivmin -j 6 liberty` wrote into a build folder of its own, with `fivmin -j 6 survey --part constraint`, or `-j 3` for the 9-point index. The kit-index run used the working tree of commit 945c7c5 with this repair's first prediction rule, and the later runs the tree of commit 07b2088 with `--constraint-slew`, which is the index that commit 47b1945 builds in. The prediction rule changes an entry by at most the stop width.
+
+| Index (ns before the slew scale) | Cells at 1.20 V | Over the bound at 1.20 V | Cells at 0.50 V | Over the bound at 0.50 V |
 |---|---|---|---|---|
-| tt_1p20V_25C | setup | 13.7 | setup fall reads 7.0 ps high, 5.1 % of 137.6 ps, so the bound is twice the specification's | kept |
-| tt_1p20V_25C | hold | 5.2 | twice the 2.6 ps of hold fall, the most the class may have | left out, hold rise +10.0 ps |
-| tt_1p20V_25C | recovery | 7.9 | the specification's, 5 % of 159.3 ps | kept |
-| tt_1p20V_25C | removal | 7.1 | the specification's, 5 % of 142.4 ps | kept |
-| tt_1p20V_25C | pulse width | 20.4 | twice the 10.2 ps of the CLK low pulse, the most the class may have | left out, RESET_B low -23.5 ps |
-| tt_0p50V_25C | setup | 415.6 | twice the 207.8 ps of setup fall, the most the class may have | left out, setup rise +827.5 ps |
-| tt_0p50V_25C | hold | 8.8 | twice the 4.4 ps of hold rise, the most the class may have | left out, hold fall +431.5 ps |
-| tt_0p50V_25C | recovery | 986.0 | recovery reads 705.5 ps high, 7.2 % of 9860.3 ps, so the bound is twice the specification's | kept |
-| tt_0p50V_25C | removal | 436.0 | the specification's, 5 % of 8721.6 ps | kept |
-| tt_0p50V_25C | pulse width | 1155.0 | twice the 577.5 ps of the CLK low pulse, the most the class may have | left out, CLK low +1367.5 ps |
+| kit: 0.0186, 0.516, 1.263, 2.507 | 63 | 19 | 63 | 16 |
+| kit and 0.07, 0.16, 0.30 | 234 | 11 | not surveyed | |
+| kit and 0.07, 0.16, 0.30, 0.85, 1.80 | 408 | 0 | 408 | 31 |
 
-The full run therefore keeps setup, recovery and removal at 1.20 V, and recovery and removal at 0.50 V. The committed samples hold the 1.20 V classes only, because CI does not search constraints at 0.50 V. Each class left out, and each 0.50 V class, stands on `signoff/pending` with its error. The misses all come from the first interval of the kit's constraint index, from 18.6 ps to 516 ps at 1.20 V (times 32.2 at 0.50 V), in which the constraints bend with slew. The grid needs an index point inside that interval, and a 5 × 5 grid costs about 1.5 times the searches of a 4 × 4 one. Note that the pulse width errors at 1.20 V and the hold rise error at 0.50 V are negative, so there the table would allow a narrower pulse or a shorter hold than the cell needs.
+On the kit's index, the 1.20 V misses lie in the first constrained interval (18.6 to 516 ps), across every related interval. With three points added there, the misses that remain lie in the last two related intervals (0.52 to 2.51 ns), where the constraints cross zero and the 2 ps floor rules, up to +5.5 ps for setup fall. The points at 0.85 and 1.80 ns split those intervals. The worst cell of each table on the kit's index and on the final index is below, as error in ps, the share of the bound, and the cell.
+
+| Table | 1.20 V, kit index | 1.20 V, 9 points | 0.50 V, kit index |
+|---|---|---|---|
+| D setup rise | -11.0 (3.42, 0,2) | -1.0 (0.44, 2,7) | +827.8 (1.85, 0,0) |
+| D setup fall | -5.5 (2.75, 0,2) | +1.5 (0.75, 0,4) | +363.7 (1.75, 0,0) |
+| D hold rise | +13.0 (6.50, 0,2) | +1.5 (0.54, 3,7) | -122.0 (27.54, 0,0) |
+| D hold fall | +10.5 (5.25, 0,1) | +1.5 (0.75, 4,6) | +431.8 (78.08, 0,0) |
+| RESET_B recovery | -8.5 (2.36, 0,2) | +0.5 (0.25, 0,5) | +705.8 (1.43, 0,0) |
+| RESET_B removal | +9.5 (2.85, 0,2) | -0.5 (0.25, 1,7) | -145.8 (0.81, 0,2) |
+| CLK high pulse | -11.5 (1.08, 0) | +2.5 (0.45, 0) | -679.8 (0.39, 1) |
+| CLK low pulse | -8.5 (0.83, 0) | +2.0 (0.31, 0) | +1367.5 (2.37, 0) |
+| RESET_B low pulse | -23.5 (2.09, 0) | +3.5 (0.68, 0) | -535.3 (0.83, 0) |
+
+Both corners use the same five points, because the slew scale carries the index to each corner. At 1.20 V the 9-point index meets the bound in every cell. At 0.50 V it does not. The survey of the release tables (`fivmin -j 5 --build build/release survey --part constraint --supply 0.5` after the release run) finds 31 of 408 cells over the bound: 17 of hold, 2 of pulse width, and 9 of setup, 2 of recovery and 1 of removal, which the unseen-point check keeps. The worst of those is setup fall at cell 3,4 (+91.6 ps against 29.4 ps), recovery at 1,5 (+41.0 ps against 3.2 ps) and removal at 0,4 (−55.5 ps against 10.9 ps). They lie where the constraints cross zero, so the bound falls to its 2 ps floor, while neighbouring entries lie nanoseconds apart. The 0.50 V index needs more points there, and until it has them these classes stand on `signoff/pending` with their survey errors, although the release build keeps them.
 
 Setup and hold are also compared with a second method in `tests/test_pushout.py`. A sweep of trials at 1.20 V and the smallest slews gives the CLK to Q delay against skew, in steps of 25 ps and then 1 ps, and the skew where the delay crosses 1.1 times its long-skew value is read off by linear interpolation. `pytest -s tests/test_pushout.py` at commit 6a618eb gave these figures.
 

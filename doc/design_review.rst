@@ -108,11 +108,11 @@ A third reading of the plan, after the first builds, gave rows T1 to T7. Rows T4
      - With one point added at about 0.098 ns, the unseen point moves to the centre of the new first interval, where the 1.20 V hold rise error is about 0.25 ps, while the old failing point (0.267 ns, +10.0 ps against a 5.2 ps bound) lies inside a cell that nothing compares. The class would be kept with a 6.8 ps error between points.
      - high
      - Unseen points at the centre of every diagonal grid cell, of the two off-diagonal corner cells and of every interval of a pulse width table. ``fivmin survey --part constraint`` bisects the centre of every grid cell, and the index of each corner is placed from it.
-     - ``tests/test_unseen.py`` (the places on a 5-point index, a 2-point index and a pulse width table), ``tests/test_survey.py`` (every cell surveyed, a table with holes, missing tables). ``doc/results.md`` gives the unseen-point table per class and corner and the survey of three indexes. On the kit's index, the off-diagonal corner cell was the worst at 1.20 V for four of six tables.
+     - ``tests/test_unseen.py`` (the places on a 5-point index, a 2-point index and a pulse width table), ``tests/test_survey.py`` (every cell surveyed, a table with holes, missing tables). ``doc/results.md`` gives the unseen-point table per class and corner and the survey of three indexes. On the kit's index, the off-diagonal corner cell was the worst unseen point of all six two-dimensional tables at 1.20 V. At 0.50 V on the 9-point index, the survey finds misses in setup, recovery and removal between unseen points that pass, and those classes stand on the pending list.
    * - T2
      - At 0.50 V, neighbouring entries lie 2 to 20 ns apart, so a first bracket of a quarter step needs 11 to 15 halvings even with a perfect prediction, and a prediction that ignores unequal index intervals is off by up to 4.3 steps after a point is added. A target of 12 trials a search could not be met.
      - medium
-     - The first bracket is centred on the entry before plus a predicted step, with a half-width of twice the last miss in the row (a quarter of the step where there is none), never below 32 stop widths. In the first row and column the step is the one along the line, scaled by the ratio of the index intervals. Inside the table it is the step between the same two columns in the row above, because the step along a row missed by up to 3.2 ns at 0.50 V where the rows bend. Entries without a step start with 4 calibration delays each way. The targets are 12 trials a search at 1.20 V and 14 at 0.50 V.
+     - The first bracket is centred on the entry before plus a predicted step, with a half-width of twice the last miss in the row (a quarter of the step where there is none), never below 32 stop widths. In the first row and column the step is the one along the line, scaled by the ratio of the index intervals. Inside the table it is the step between the same two columns in the row above, because on the kit's index at 0.50 V the step along the first row missed the third entry by 3.2 ns (setup rise) to 7.9 ns (hold rise) where the rows bend. Entries without a step start with 4 calibration delays each way. The targets are 12 trials a search at 1.20 V and 14 at 0.50 V.
      - ``tests/test_prediction.py`` (equal and unequal steps and index intervals in both orders, one neighbour, none, the row above, a failed neighbour, a prediction outside the final bracket). The run prints trials a search; ``doc/performance.md`` gives 8.4 at 1.20 V and 12.2 at 0.50 V on the 9-point index.
    * - T3
      - Reaching the 8.8 ps bound of 0.50 V hold from a 431.5 ps miss needs several added points if the error falls with the square of the interval, and the index is shared by every table, so the searches grow several times over. Comparing the corner cells also tightens the 1.20 V setup bound to about 4 ps, because setup rise crosses zero there.

@@ -14,7 +14,7 @@ Every figure below is measured, and each names the run that made it. CPU seconds
 | long-skew trials | 72 | 72 | one per related slew of each capture table, one per slew of each pulse width table |
 | constraint searches | 513 searches, 4334 trials | 513 searches, 6281 trials | 6 tables of 9 × 9 and 3 pulse width tables of 9 |
 | unseen constraint points | 84 searches, 689 trials | 84 searches, 1104 trials | 10 a two-dimensional table, 8 a pulse width table, each with its long-skew trials |
-| constraint survey | 408 searches, 3338 trials | 408 searches | only when you run `fivmin survey --part constraint` |
+| constraint survey | 408 searches, 3338 trials | 408 searches, 5434 trials | only when you run `fivmin survey --part constraint` |
 | grid survey | 108 | 108 | 2 decks on 6 × 9 grid-cell centres, only when you run `fivmin survey` |
 
 ## Constraint searches
@@ -34,7 +34,7 @@ Even a perfect prediction needs the two ends and log2 of the first bracket's wid
 
 ## CPU time
 
-The CPU seconds of the constraint groups, from the runs of the tables above. The 1.20 V runs had three ngspice processes on three cores while six more ran on other cores, and the 0.50 V run had five processes on five cores.
+The CPU seconds of the constraint groups, from the runs of the tables above. The 1.20 V run had three ngspice processes on three cores, which another run of six processes shared for part of the time, and the 0.50 V run had five processes on five cores. In the `.ci/run` of commit 47b1945, with two processes on two cores, the 1.20 V groups took 2409 and 357 CPU s.
 
 | Corner | Constraint searches | Unseen points | CPU s a trial |
 |---|---|---|---|

@@ -24,7 +24,7 @@ The 0.50 V corner has no kit table to compare with, so the reference check cover
 
 Each constraint class is judged at its unseen points: the centre of every diagonal grid cell, of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. A direct bisection at each point is compared with the table's bilinear interpolation, and the error is the table's value less the direct one. Each point is held to the specification's bound there, 5 % of the direct value or 2 ps, whichever is larger. No class has a wider bound, because no property of the method has been measured that would carry one. A class with any point over its bound is left out of the library with all its tables.
 
-The figures below are from the release build, `make release-check JOBS=5` at commit 47b1945, on the 9-point index described under Constraint index. The CI sample searches the same 1.20 V tables and gives the same figures, because nothing in a search is random.
+The figures below are from the release build, `make release-check JOBS=5` at commit 47b1945, on the 9-point index described under Constraint index. The `.ci/run` of the same commit searched the same 1.20 V tables and wrote an unseen-point file identical to the release build's.
 
 | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below are from the release build, `make release-check JOBS=5` at com
 | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal, 1,1 | -7010.1 | -78.9 | 350.51 | kept in the release build, misses between points in the survey |
 | tt_0p50V_25C | pulse width | 24 | 2 | CLK low pulse, 1 | 7112.4 | +478.1 | 355.62 | left out |
 
-The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. At 0.50 V the hold tables cross zero inside cells where neighbouring entries lie 10 to 20 ns apart, so the 2 ps floor of the bound is met at the small slews only. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`.
+The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. At 0.50 V the hold misses lie on the diagonal cells 1,1 to 5,5, with errors of 11.5 to 215.5 ps against bounds of 2.2 to 196.6 ps. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`.
 
 The first build compared one point per table, the centre of the first grid interval, on the kit's 4-point index, and widened the bound of a class to twice the specification's where its own error needed it (setup at 1.20 V and recovery at 0.50 V). Its figures were these (`fivmin -j 7 liberty` on the tree of commit 6a618eb):
 
@@ -64,11 +64,11 @@ The first build compared one point per table, the centre of the first grid inter
 | tt_0p50V_25C | CLK low pulse | 11550.3 | 12917.8 | +1367.5 |
 | tt_0p50V_25C | RESET_B low pulse | 12881.5 | 12346.0 | -535.5 |
 
-With the bounds of the first build, setup at 1.20 V and recovery at 0.50 V could not fail. Held to the specification's bound at every diagonal and corner cell on the kit's index, every class misses at 1.20 V, and the off-diagonal corner cell (first constrained, last related interval) is the worst for four of the six two-dimensional tables there.
+With the bounds of the first build, setup at 1.20 V and recovery at 0.50 V could not fail. Held to the specification's bound at every diagonal and corner cell on the kit's index, every class misses at 1.20 V, and the off-diagonal corner cell (first constrained, last related interval) is the worst point of every two-dimensional table there.
 
 ### Constraint index
 
-The constraint survey (`fivmin survey --part constraint`) bisects the centre of every grid cell of every constraint table and compares it with the interpolation. It placed the index points. The survey of each index was run on the tables that `fivmin -j 6 liberty` wrote into a build folder of its own, with `fivmin -j 6 survey --part constraint`, or `-j 3` for the 9-point index. The kit-index run used the working tree of commit 945c7c5 with this repair's first prediction rule, and the later runs the tree of commit 07b2088 with `--constraint-slew`, which is the index that commit 47b1945 builds in. The prediction rule changes an entry by at most the stop width.
+The constraint survey (`fivmin survey --part constraint`) bisects the centre of every grid cell of every constraint table and compares it with the interpolation. It placed the index points. The survey of each index was run on the tables that `fivmin -j 6 liberty` (`-j 3` for the 9-point index at 1.20 V) wrote into a build folder of its own, with `fivmin -j 3` to `-j 6` `survey --part constraint`. The 0.50 V survey of the 9-point index ran on the release build, as named below. The kit-index run used the working tree of commit 945c7c5 with this repair's first prediction rule, and the later runs the tree of commit 07b2088 with `--constraint-slew`, which is the index that commit 47b1945 builds in. The prediction rule changes an entry by at most the stop width.
 
 | Index (ns before the slew scale) | Cells at 1.20 V | Over the bound at 1.20 V | Cells at 0.50 V | Over the bound at 0.50 V |
 |---|---|---|---|---|

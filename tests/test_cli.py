@@ -57,3 +57,62 @@ def test_run_shares_one_pool(tmp_path):
     args = cli.build_parser().parse_args(["--build", str(tmp_path), "-j", "1", "run"])
     kit = cli.kitmod.load_kit()
     assert cli._pool(args, kit) is cli._pool(args, kit)
+
+
+@pytest.mark.parametrize("slew", ["0", "-0.1", "soon", "100"])
+def test_constraint_slew_out_of_range(slew, capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["liberty", "--constraint-slew", slew])
+    assert "slew" in capsys.readouterr().err
+
+
+# Classes kept and left out
+
+
+def _fake_constraints(monkeypatch, error_ps, direct_ps=120.0):
+    """Constraint tables that all search cleanly, with every unseen point of setup off by error_ps."""
+    import numpy as np
+
+    from fivmin import constraint, deck
+    from fivmin.cells import DFRBP_1, WIDTH
+
+    def tables(pool, kit, cell, corner, base, slews, aux_slew):
+        shape = lambda item: (len(slews),) if item.placement == WIDTH else (len(slews), len(slews))
+        return {item.name: constraint.ConstraintTable(item, np.zeros(shape(item)), []) for item in DFRBP_1.constraints}
+
+    def unseen(pool, kit, cell, corner, base, slews, found, aux_slew, limits):
+        rows = []
+        for name, table in found.items():
+            error = error_ps if table.constraint.kind == "setup" else 0.0
+            bound = constraint.bound(direct_ps * 1e-12, limits) * 1e12
+            rows.append({"corner": corner.name, "table": name, "class": table.constraint.kind, "row": 0, "column": 0,
+                         "constrained_ns": 0.1, "related_ns": 0.1, "table_ps": direct_ps + error,
+                         "direct_ps": direct_ps, "error_ps": error, "bound_ps": bound, "of_bound": abs(error) / bound,
+                         "trials": 8, "error": ""})
+        return rows
+
+    monkeypatch.setattr(constraint, "constraint_tables", tables)
+    monkeypatch.setattr(constraint, "unseen_points", unseen)
+    return deck.Timebase(45e-12, 43e-12, 43e-12), deck.Corner(1.2)
+
+
+@pytest.mark.parametrize("error_ps, kept", [(6.0, True), (-6.0, True), (6.01, False), (-6.01, False)])
+def test_class_just_past_its_bound_is_left_out(tmp_path, monkeypatch, error_ps, kept):
+    # 5 % of 120 ps is 6 ps
+    from fivmin import characterise
+    from fivmin.cells import DFRBP_1
+    base, corner = _fake_constraints(monkeypatch, error_ps)
+    kit = cli.kitmod.load_kit()
+    grid = characterise.corner_grid(kit, base)
+    (tmp_path / "lib").mkdir()
+    slews, added, tables, misses, record = cli.characterise_constraints(None, kit, DFRBP_1, corner, base, grid,
+                                                                        tmp_path)
+    names = {table.constraint.name for table in tables}
+    print(f"setup error {error_ps} ps: kept {sorted(names)}, misses {misses}")
+    setup = {item.name for item in DFRBP_1.constraints if item.kind == "setup"}
+    assert (setup <= names) is kept
+    assert len(slews) == 9 and len(added) == 5
+    assert len(names) == len(DFRBP_1.constraints) - (0 if kept else len(setup))
+    if not kept:
+        assert all("left out" in miss and "setup" in miss for miss in misses) and len(misses) == len(setup)
+    assert record["classes"]["setup"]["passed"] is kept

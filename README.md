@@ -95,7 +95,7 @@ Each constraint entry is the shortest skew at which the cell still works, found 
 
 A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. No change passes when Q stays within 10 % of its rail over the whole window. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
 
-A search starts from a bracket around a prediction. Inside a table, the prediction is the entry to the left plus the step between the same two columns in the row above. In the first row and the first column it is the entry before plus the step between the two entries before it, scaled by the ratio of the index intervals. The half-width is twice the previous prediction's miss in that row (a quarter of the step where there is none yet), and at least 32 stop widths (16 ps). An entry with only one neighbour, or none, starts around that neighbour, or zero, with a half-width of 4 calibration delays. Both ends are simulated and must bracket the change. While they do not, the bracket grows, doubling its distance from the start, up to 16 times. The bracket is then halved until it is 0.5 ps wide or less, at every corner, and its passing end is the table entry. The number of halvings is limited to one more than the first bracket needs, and reaching the limit is an error. The run prints the trials a search took on average.
+A search starts from a bracket around a prediction. Inside a table, the prediction is the entry to the left plus the step between the same two columns in the row above. In the first row and the first column it is the entry before plus the step between the two entries before it, scaled by the ratio of the index intervals. The half-width is twice the miss of the previous prediction in that row, or in the first column down that column (a quarter of the step where there is none yet), and at least 32 stop widths (16 ps). An entry with only one neighbour, or none, starts around that neighbour, or zero, with a half-width of 4 calibration delays. Both ends are simulated and must bracket the change. While they do not, the bracket grows, doubling its distance from the start, up to 16 times. The bracket is then halved until it is 0.5 ps wide or less, at every corner, and its passing end is the table entry. The number of halvings is limited to one more than the first bracket needs, and reaching the limit is an error. The run prints the trials a search took on average.
 
 Each table is compared with direct bisections at its unseen points, the centres of every diagonal grid cell and of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. Each comparison is held to the specification's bound at that point, 5 % of the direct value or 2 ps, whichever is larger. A class (setup, hold, recovery, removal, pulse width) with any point over its bound is left out of the library with all its tables. The errors measured are in `doc/results.md`.
 

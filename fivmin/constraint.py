@@ -334,16 +334,19 @@ def run_searches(pool, searches, make_job, title):
     pool.say(f"{title}: {len(searches)} searches, stop width {STOP_WIDTH * 1e12:g} ps")
 
     while waiting or running:
-        # Start every search whose neighbours have finished
-        for search in [search for search in waiting if all(key in finished for key in search.depends)]:
-            waiting.remove(search)
-            try:
-                search.centre, search.half_width, search.step = _first_bracket(search, finished)
-                generator = bisect(search.centre, half_width=search.half_width, floor=search.floor)
-                running.append((search, generator, next(generator)))
-            except SearchError as error:
-                search.error = str(error)
-                finished[search.key] = search
+        # Start every search whose neighbours have finished, again while a start fails
+        ready = [search for search in waiting if all(key in finished for key in search.depends)]
+        while ready:
+            for search in ready:
+                waiting.remove(search)
+                try:
+                    search.centre, search.half_width, search.step = _first_bracket(search, finished)
+                    generator = bisect(search.centre, half_width=search.half_width, floor=search.floor)
+                    running.append((search, generator, next(generator)))
+                except SearchError as error:
+                    search.error = str(error)
+                    finished[search.key] = search
+            ready = [search for search in waiting if all(key in finished for key in search.depends)]
         if not running and waiting:
             raise SearchError(f"{title}: searches wait on neighbours that never run")
 

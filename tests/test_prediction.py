@@ -172,3 +172,16 @@ def test_parallel_search_waits_for_both_lines():
     assert last.step == pytest.approx(row_above[1].value - row_above[0].value)
     assert last.centre == pytest.approx(row[0].value + last.step)
     assert_found(last, thresholds[("b", 1)])
+
+
+def test_search_that_fails_to_start_lets_its_neighbour_start():
+    # A first bracket wholly below the floor fails before any trial runs
+    failed = Search("below", SETUP, 1e-9, 1e-9, dict(REFERENCE), centre=-1e-9, half_width=LEAST, floor=STOP_WIDTH)
+    after = Search("after", SETUP, 2e-9, 2e-9, dict(REFERENCE), line=(("below", 1e-9),), line_slew=2e-9)
+    pool = threshold_pool({"below": 0.0, "after": 30 * PS})
+    constraint.run_searches(pool, [failed, after], make_job, TITLE)
+
+    print(f"below: {failed.error}; after: {len(after.trials)} trials")
+    assert "below the floor" in failed.error and not failed.trials
+    assert after.centre == 0.0
+    assert_found(after, 30 * PS)

@@ -76,7 +76,7 @@ The constraint survey (`fivmin survey --part constraint`) bisects the centre of 
 | kit and 0.07, 0.16, 0.30 | 234 | 11 | not surveyed | |
 | kit and 0.07, 0.16, 0.30, 0.85, 1.80 | 408 | 0 | 408 | 31 |
 
-On the kit's index, the 1.20 V misses lie in the first constrained interval (18.6 to 516 ps), across every related interval. With three points added there, the misses that remain lie in the last two related intervals (0.52 to 2.51 ns), where the constraints cross zero and the 2 ps floor rules, up to +5.5 ps for setup fall. The points at 0.85 and 1.80 ns split those intervals. The worst cell of each table on the kit's index and on the final index is below, as error in ps, the share of the bound, and the cell.
+On the kit's index, the 1.20 V misses lie in the first constrained interval (18.6 to 516 ps), across every related interval. With three points added there, the misses that remain lie in the last two related intervals (0.52 to 2.51 ns), where the constraints are near zero and the bound is close to its 2 ps floor, with errors up to +5.5 ps for setup fall. The points at 0.85 and 1.80 ns split those intervals. The worst cell of each table on the kit's index and on the final index is below, as error in ps, the share of the bound, and the cell.
 
 | Table | 1.20 V, kit index | 1.20 V, 9 points | 0.50 V, kit index |
 |---|---|---|---|
@@ -90,7 +90,7 @@ On the kit's index, the 1.20 V misses lie in the first constrained interval (18.
 | CLK low pulse | -8.5 (0.83, 0) | +2.0 (0.31, 0) | +1367.5 (2.37, 0) |
 | RESET_B low pulse | -23.5 (2.09, 0) | +3.5 (0.68, 0) | -535.3 (0.83, 0) |
 
-Both corners use the same five points, because the slew scale carries the index to each corner. At 1.20 V the 9-point index meets the bound in every cell. At 0.50 V it does not. The survey of the release tables (`fivmin -j 5 --build build/release survey --part constraint --supply 0.5` after the release run) finds 31 of 408 cells over the bound: 17 of hold, 2 of pulse width, and 9 of setup, 2 of recovery and 1 of removal, which the unseen-point check keeps. The worst of those is setup fall at cell 3,4 (+91.6 ps against 29.4 ps), recovery at 1,5 (+41.0 ps against 3.2 ps) and removal at 0,4 (−55.5 ps against 10.9 ps). They lie where the constraints cross zero, so the bound falls to its 2 ps floor, while neighbouring entries lie nanoseconds apart. The 0.50 V index needs more points there, and until it has them these classes stand on `signoff/pending` with their survey errors, although the release build keeps them.
+Both corners use the same five points, because the slew scale carries the index to each corner. At 1.20 V the 9-point index meets the bound in every cell. At 0.50 V it does not. The survey of the release tables (`fivmin -j 5 --build build/release survey --part constraint --supply 0.5` after the release run) finds 31 of 408 cells over the bound: 17 of hold, 2 of pulse width, and 9 of setup, 2 of recovery and 1 of removal, which the unseen-point check keeps. The worst of those is setup fall at cell 3,4 (+91.6 ps against 29.4 ps), recovery at 1,5 (+41.0 ps against 3.2 ps) and removal at 0,4 (−55.5 ps against 10.9 ps). Their direct values are small (−589 to 63 ps) while neighbouring entries lie nanoseconds apart, so the bound there is only 3.2 to 29.4 ps. The 0.50 V index needs more points there, and until it has them these classes stand on `signoff/pending` with their survey errors, although the release build keeps them.
 
 Setup and hold are also compared with a second method in `tests/test_pushout.py`. A sweep of trials at 1.20 V and the smallest slews gives the CLK to Q delay against skew, in steps of 25 ps and then 1 ps, and the skew where the delay crosses 1.1 times its long-skew value is read off by linear interpolation. `pytest -s tests/test_pushout.py` at commit 6a618eb gave these figures.
 

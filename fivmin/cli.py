@@ -56,7 +56,7 @@ def characterise_constraints(pool, kit, cell, corner, base, grid, build, added=(
               f"with {', '.join(f'{point * 1e9:.4g}' for point in added)} ns of the kit's scale added", flush=True)
     found = constraint.constraint_tables(pool, kit, cell, corner, base, slews, grid.slews[0])
     rows = constraint.unseen_points(pool, kit, cell, corner, base, slews, found, grid.slews[0], limits)
-    verdicts = constraint.class_verdicts(rows, {table.constraint.kind for table in found.values()})
+    verdicts = constraint.class_verdicts(rows, {table.constraint.kind for table in found.values()}, limits)
     constraint.write_points(build / "lib" / f"{liberty.library_name(corner)}.unseen.csv", rows)
 
     print(f"  unseen constraint points {corner.name}:", flush=True)

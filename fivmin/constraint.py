@@ -627,14 +627,16 @@ def unseen_points(pool, kit, cell, corner, base, slews, found, aux_slew, limits)
                          "unseen constraint points")
 
 
-def class_verdicts(rows, kinds):
+def class_verdicts(rows, kinds, limits):
     """Worst unseen point of each class against the specification's bound at that point.
 
-    rows are direct_points rows; kinds names every class that must be judged.
-    A class with a failed search, a garbled row or no row fails.
+    rows are direct_points rows; kinds names every class that must be judged;
+    limits is the specification's (percent, floor in s).  The bound of each
+    point is taken from its direct value here, not from the row.  A class
+    with a failed search, a garbled row or no row fails.
     """
     for row in rows:
-        missing = [key for key in ("class", "table", "direct_ps", "error_ps", "bound_ps", "error") if key not in row]
+        missing = [key for key in ("class", "table", "direct_ps", "error_ps", "error") if key not in row]
         if missing:
             raise SearchError(f"unseen row {row!r} lacks {', '.join(missing)}")
     verdicts = {}
@@ -646,18 +648,19 @@ def class_verdicts(rows, kinds):
         if not chosen:
             verdict["reason"] = "no unseen point was compared"
             continue
-        failed = [row for row in chosen if row["error"] or row["error_ps"] is None or row["bound_ps"] is None]
+        failed = [row for row in chosen if row["error"] or row["error_ps"] is None or row["direct_ps"] is None]
         if failed:
             verdict["reason"] = f"{failed[0]['table']}: {failed[0]['error'] or 'no direct value'}"
             continue
-        worst = max(chosen, key=lambda row: abs(row["error_ps"]) / row["bound_ps"])
-        verdict.update(worst_ps=worst["error_ps"], bound_ps=worst["bound_ps"], table=worst["table"],
+        judged = [(row, bound(row["direct_ps"] * 1e-12, limits) * 1e12) for row in chosen]
+        worst, worst_bound = max(judged, key=lambda pair: abs(pair[0]["error_ps"]) / pair[1])
+        verdict.update(worst_ps=worst["error_ps"], bound_ps=worst_bound, table=worst["table"],
                        place=[worst.get("row"), worst.get("column")])
-        over = [row for row in chosen if abs(row["error_ps"]) > row["bound_ps"]]
+        over = [row for row, limit in judged if abs(row["error_ps"]) > limit]
         if over:
             verdict["reason"] = (f"{len(over)} of {len(chosen)} points over the bound, worst {worst['table']} "
                                  f"cell {worst.get('row')},{worst.get('column')}: {worst['error_ps']:+.3f} ps "
-                                 f"against {worst['bound_ps']:.3f} ps")
+                                 f"against {worst_bound:.3f} ps")
         else:
             verdict["passed"] = True
             verdict["reason"] = ""

@@ -62,7 +62,7 @@ def test_bound_is_the_specification_at_the_point(value, expected):
 
 
 def test_class_within_its_bound_passes():
-    verdicts = class_verdicts([row("D/setup_rising/rise_constraint", 120.0, 1.5)], {"setup"})
+    verdicts = class_verdicts([row("D/setup_rising/rise_constraint", 120.0, 1.5)], {"setup"}, LIMITS)
     print(verdicts, flush=True)
     assert verdicts["setup"]["passed"] and verdicts["setup"]["worst_ps"] == 1.5
 
@@ -70,14 +70,14 @@ def test_class_within_its_bound_passes():
 @pytest.mark.parametrize("error, passed", [(6.0, True), (-6.0, True), (6.01, False), (-6.01, False)])
 def test_error_just_past_the_bound_is_left_out(error, passed):
     # 5 % of 120 ps is 6 ps
-    verdicts = class_verdicts([row("D/hold_rising/fall_constraint", 120.0, error, kind="hold")], {"hold"})
+    verdicts = class_verdicts([row("D/hold_rising/fall_constraint", 120.0, error, kind="hold")], {"hold"}, LIMITS)
     print(f"error {error} ps: {verdicts['hold']}")
     assert verdicts["hold"]["passed"] is passed
 
 
 @pytest.mark.parametrize("error, passed", [(2.0, True), (2.01, False)])
 def test_floor_rules_near_zero(error, passed):
-    verdicts = class_verdicts([row("D/hold_rising/rise_constraint", -3.0, error, kind="hold")], {"hold"})
+    verdicts = class_verdicts([row("D/hold_rising/rise_constraint", -3.0, error, kind="hold")], {"hold"}, LIMITS)
     assert verdicts["hold"]["passed"] is passed
 
 
@@ -86,7 +86,7 @@ def test_worst_is_taken_against_each_point_bound_in_either_order(order):
     # 8 ps is 0.8 of the bound at 200 ps, while 2.5 ps is over the 2 ps bound near zero
     rows = [row("D/setup_rising/rise_constraint", 200.0, 8.0, place=(1, 1)),
             row("D/setup_rising/fall_constraint", 10.0, -2.5, place=(0, 3))]
-    verdict = class_verdicts([rows[index] for index in order], {"setup"})["setup"]
+    verdict = class_verdicts([rows[index] for index in order], {"setup"}, LIMITS)["setup"]
     assert verdict["worst_ps"] == -2.5 and verdict["table"] == "D/setup_rising/fall_constraint"
     assert verdict["place"] == [0, 3]
     assert not verdict["passed"] and "-2.500 ps" in verdict["reason"] and "1 of 2" in verdict["reason"]
@@ -96,22 +96,30 @@ def test_one_point_over_fails_the_class():
     rows = [row("CLK/min_pulse_width/rise_constraint", 200.0, 1.0, kind="min_pulse_width", place=(index, 0))
             for index in range(3)]
     rows.append(row("CLK/min_pulse_width/fall_constraint", 200.0, -10.5, kind="min_pulse_width", place=(2, 0)))
-    verdict = class_verdicts(rows, {"min_pulse_width"})["min_pulse_width"]
+    verdict = class_verdicts(rows, {"min_pulse_width"}, LIMITS)["min_pulse_width"]
     assert not verdict["passed"] and verdict["points"] == 4
 
 
 def test_failed_search_and_missing_point_fail():
     rows = [row("D/setup_rising/rise_constraint", None, None, failed="ngspice error"),
             row("RESET_B/removal_rising/rise_constraint", -100.0, 0.5, kind="removal")]
-    verdicts = class_verdicts(rows, {"setup", "removal", "min_pulse_width"})
+    verdicts = class_verdicts(rows, {"setup", "removal", "min_pulse_width"}, LIMITS)
     assert not verdicts["setup"]["passed"] and "ngspice error" in verdicts["setup"]["reason"]
     assert verdicts["removal"]["passed"]
     assert not verdicts["min_pulse_width"]["passed"] and "no unseen point" in verdicts["min_pulse_width"]["reason"]
 
 
-@pytest.mark.parametrize("key", ["error_ps", "bound_ps"])
+@pytest.mark.parametrize("key", ["error_ps", "direct_ps"])
 def test_garbled_row_fails(key):
     garbled = row("D/setup_rising/rise_constraint", 100.0, 1.0)
     del garbled[key]
     with pytest.raises(SearchError, match=key):
-        class_verdicts([garbled], {"setup"})
+        class_verdicts([garbled], {"setup"}, LIMITS)
+
+
+def test_bound_comes_from_the_direct_value_not_the_row():
+    # A row that states a wide bound is still held to 5 % of its direct value
+    wide = row("D/setup_rising/rise_constraint", 120.0, 7.0)
+    wide["bound_ps"] = 50.0
+    verdict = class_verdicts([wide], {"setup"}, LIMITS)["setup"]
+    assert not verdict["passed"] and verdict["bound_ps"] == pytest.approx(6.0)

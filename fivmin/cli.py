@@ -36,6 +36,10 @@ def _constraints_json(found, slews, added, rows, verdicts):
         "added_slews": list(added),
         "trials_per_search": sum(len(search.trials) for search in searches) / len(searches) if searches else None,
         "tables": {name: {"values": table.values.tolist(), "misses": table.misses,
+                          "references": [{"slew": slew, "skew": figures["reference_skew"], "delay": figures["delay"],
+                                          "doubled_delay": figures["doubled_delay"],
+                                          "change": figures["reference_change"]}
+                                         for slew, figures in sorted(table.references.items()) if figures],
                           "searches": [{"place": list(search.key[1]), "bracket": search.bracket,
                                         "centre": search.centre, "half_width": search.half_width,
                                         "trials": len(search.trials), "error": search.error}

@@ -30,6 +30,10 @@ STEADY_TAIL_DELAYS = 15.0
 # first entry of every table at 1.20 V and most at 0.50 V (doc/performance.md, Constraint searches)
 COLD_DELAYS = 4.0
 PROGRESS_ROUNDS = 5
+# The long-skew trial is taken where doubling its skew moves the delay by less than this share; at 0.50 V a
+# 0.6 % shift of the reference moved a hold entry by 0.56 ns (doc/results.md, Long-skew reference)
+REFERENCE_CHANGE = 1e-3
+REFERENCE_DOUBLINGS = 5
 PWL_SEPARATION = 1e-4
 
 
@@ -246,6 +250,7 @@ class Search:
     line_slew: float | None = None
     parallel: tuple | None = None
     cold: float | None = None
+    push_out: float = rules.PUSH_OUT
     centre: float | None = None
     half_width: float | None = None
     step: float | None = None
@@ -317,6 +322,19 @@ def _first_bracket(search, finished):
     if search.line and search.line[-1][0] in finished:
         last_miss = finished[search.line[-1][0]].missed
     return predict(search.line_slew, before, last_miss, parallel_step, search.cold)
+
+
+def reference_change(delay, doubled):
+    """Share by which the delay at twice the skew differs from the delay at the skew."""
+    for value in (delay, doubled):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise SearchError(f"long-skew delay {value!r} is not a positive number")
+    return abs(doubled - delay) / delay
+
+
+def reference_converged(delay, doubled):
+    """True when doubling the skew moves the delay by less than REFERENCE_CHANGE."""
+    return reference_change(delay, doubled) < REFERENCE_CHANGE
 
 
 def long_skew(base, header, constrained_slew, related_slew):
@@ -400,7 +418,7 @@ def _trial_verdict(search, skew, result):
         search.trials.append({"skew": skew, "outcome": waveform.ERROR, "detail": result.get("message", "")})
         return None
     try:
-        verdict = rules.judge(search.constraint.rule, result["figures"], search.reference)
+        verdict = rules.judge(search.constraint.rule, result["figures"], search.reference, search.push_out)
     except rules.RuleError as error:
         search.error = f"trial at skew {skew:.6g} s: {error}"
         return None
@@ -433,6 +451,7 @@ class ConstraintTable:
     values: np.ndarray
     searches: list
     misses: list = field(default_factory=list)
+    references: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -466,26 +485,84 @@ def _points(constraint, slews):
 
 
 def references(pool, kit, cell, corner, base, constraint, related_slews, aux_slew):
-    """Figures of the long-skew trial for each related slew (each constrained slew for a pulse width)."""
+    """Figures of the converged long-skew trial for each related slew (each constrained slew for a pulse width).
+
+    The first skew lets both edges and the output settle.  It is doubled
+    until doubling it once more moves the delay by less than
+    REFERENCE_CHANGE, at most REFERENCE_DOUBLINGS times.  The figures are
+    those of that skew, with reference_skew, doubled_delay and
+    reference_change added.  A slew whose trials fail, garble or never
+    converge gets no figures and a miss.
+    """
     if constraint.rule == rules.NO_CHANGE:
         return {slew: None for slew in related_slews}, []
-    jobs = []
+    skews, runs = {}, {}
     for slew in related_slews:
         constrained, related = (slew, aux_slew) if constraint.placement == WIDTH else (aux_slew, slew)
-        skew = long_skew(base, kit.header, constrained, related)
-        jobs.append(trial_job(kit, cell, constraint, corner, base, constrained, related, skew, aux_slew))
-    results = pool.run(jobs, title=f"{cell.name} {constraint.name} long-skew trials {corner.name}", quiet=True)
+        skews[slew] = long_skew(base, kit.header, constrained, related)
     figures, misses = {}, []
-    for slew, job, result in zip(related_slews, jobs, results):
-        if result["status"] != "ok":
-            misses.append(f"{job.name}: ngspice error: {result.get('message')}")
-            continue
-        if result["figures"].get("outcome") != waveform.PASS:
-            misses.append(f"{job.name}: long-skew trial {result['figures'].get('outcome')}: "
-                          f"{result['figures'].get('detail')}")
-            continue
-        figures[slew] = result["figures"]
+    title = f"{cell.name} {constraint.name} long-skew trials {corner.name}"
+
+    for doubling in range(REFERENCE_DOUBLINGS + 1):
+        # Run the skew and its double for every slew still open
+        jobs, owners = [], []
+        for slew, skew in skews.items():
+            constrained, related = (slew, aux_slew) if constraint.placement == WIDTH else (aux_slew, slew)
+            for trial_skew in (skew, 2 * skew):
+                if (slew, trial_skew) not in runs:
+                    jobs.append(trial_job(kit, cell, constraint, corner, base, constrained, related, trial_skew,
+                                          aux_slew))
+                    owners.append((slew, trial_skew))
+        for owner, job, result in zip(owners, jobs, pool.run(jobs, title=title, quiet=True)):
+            runs[owner] = (job, result)
+
+        # Keep each slew whose delay no longer moves
+        still = {}
+        for slew, skew in skews.items():
+            try:
+                short, long = (_long_skew_figures(*runs[(slew, value)]) for value in (skew, 2 * skew))
+            except SearchError as error:
+                misses.append(str(error))
+                continue
+            try:
+                change = reference_change(short.get("delay"), long.get("delay"))
+            except SearchError as error:
+                misses.append(f"{runs[(slew, skew)][0].name}: {error}")
+                continue
+            if change < REFERENCE_CHANGE:
+                figures[slew] = {**short, "reference_skew": skew, "doubled_delay": long["delay"],
+                                 "reference_change": change}
+            elif doubling == REFERENCE_DOUBLINGS:
+                misses.append(f"{runs[(slew, 2 * skew)][0].name}: long-skew delay still moves "
+                              f"{100 * change:.3g} % when the skew doubles from {skew * 1e9:.6g} ns, "
+                              f"after {REFERENCE_DOUBLINGS} doublings")
+            else:
+                still[slew] = 2 * skew
+        skews = still
+        if not skews:
+            break
+
+    # Report the reference skews and their change
+    if figures:
+        first = {slew: long_skew(base, kit.header, *((slew, aux_slew) if constraint.placement == WIDTH
+                                                     else (aux_slew, slew))) for slew in figures}
+        doublings = max(round(math.log2(figures[slew]["reference_skew"] / first[slew])) for slew in figures)
+        worst = max(figures[slew]["reference_change"] for slew in figures)
+        pool.say(f"  {title}: {len(figures)}/{len(related_slews)} converged, at most {doublings} doublings, "
+                 f"largest change {100 * worst:.3g} %")
     return figures, misses
+
+
+def _long_skew_figures(job, result):
+    """Figures of a passing long-skew trial; a failed or garbled one is a SearchError."""
+    if result.get("status") != "ok":
+        raise SearchError(f"{job.name}: ngspice error: {result.get('message')}")
+    figures = result.get("figures")
+    if not isinstance(figures, dict) or figures.get("outcome") != waveform.PASS:
+        outcome = figures.get("outcome") if isinstance(figures, dict) else figures
+        detail = figures.get("detail") if isinstance(figures, dict) else ""
+        raise SearchError(f"{job.name}: long-skew trial {outcome}: {detail}")
+    return figures
 
 
 def _job_maker(kit, cell, corner, base, aux_slew):
@@ -501,7 +578,7 @@ def constraint_tables(pool, kit, cell, corner, base, slews, aux_slew):
     for constraint in cell.constraints:
         figures, misses = references(pool, kit, cell, corner, base, constraint, slews, aux_slew)
         shape = (len(slews),) if constraint.placement == WIDTH else (len(slews), len(slews))
-        found[constraint.name] = ConstraintTable(constraint, np.full(shape, np.nan), [], misses)
+        found[constraint.name] = ConstraintTable(constraint, np.full(shape, np.nan), [], misses, figures)
         floor = STOP_WIDTH if constraint.placement == WIDTH else None
         for place in _points(constraint, slews):
             reference_slew = place.constrained if constraint.placement == WIDTH else place.related

@@ -109,8 +109,11 @@ def _number(figures, key):
     return float(value)
 
 
-def judge(rule, figures, reference=None):
-    """Pass or fail of one trial under its table's rule, against the long-skew trial's figures."""
+def judge(rule, figures, reference=None, push_out=PUSH_OUT):
+    """Pass or fail of one trial under its table's rule, against the long-skew trial's figures.
+
+    push_out is the share by which the delay may exceed the long-skew delay.
+    """
     if not isinstance(figures, dict) or figures.get("outcome") not in waveform.OUTCOMES:
         raise RuleError(f"garbled trial result {figures!r}")
     outcome, detail = figures["outcome"], figures.get("detail", "")
@@ -124,7 +127,9 @@ def judge(rule, figures, reference=None):
     # Bound the push-out, and for a pulse its width too
     if not isinstance(reference, dict):
         raise RuleError(f"{rule} needs the long-skew trial's figures, got {reference!r}")
-    delay, limit = _number(figures, "delay"), (1 + PUSH_OUT) * _number(reference, "delay")
+    if not isinstance(push_out, (int, float)) or isinstance(push_out, bool) or not 0 < push_out < 1:
+        raise RuleError(f"push-out limit {push_out!r} is not a share between 0 and 1")
+    delay, limit = _number(figures, "delay"), (1 + push_out) * _number(reference, "delay")
     if delay > limit:
         return Verdict(False, waveform.LATE, f"delay {delay * 1e12:.4g} ps is over {limit * 1e12:.4g} ps")
     if rule == PULSE:

@@ -291,17 +291,18 @@ def test_long_skew_trials_come_first(kit, tables_run):
     assert searches and max(references) < min(searches)
     assert all(call["quiet"] for call in pool.calls)
 
-    # Check the skews of the long-skew trials
+    # Check the skews of the long-skew trials and their doubles
     for index, item in zip(references, measured):
         call = pool.calls[index]
         assert item.name in call["title"]
-        assert len(call["jobs"]) == len(slews)
-        for slew, job in zip(slews, call["jobs"]):
+        assert len(call["jobs"]) == 2 * len(slews)
+        for slew, pair in zip(slews, zip(call["jobs"][::2], call["jobs"][1::2])):
             constrained, related = (slew, AUX_SLEW) if item.placement == WIDTH else (AUX_SLEW, slew)
             skew = constraint.long_skew(BASE, kit.header, constrained, related)
-            match = JOB_NAME.match(job.name)
-            assert match.group(2) == item.name
-            assert match.group(4, 5, 6) == (f"{constrained:.3g}", f"{related:.3g}", f"{skew:.6g}")
+            for job, expected in zip(pair, (skew, 2 * skew)):
+                match = JOB_NAME.match(job.name)
+                assert match.group(2) == item.name
+                assert match.group(4, 5, 6) == (f"{constrained:.3g}", f"{related:.3g}", f"{expected:.6g}")
 
     # Check every search holds the long-skew figures
     for table in found.values():
@@ -310,6 +311,7 @@ def test_long_skew_trials_come_first(kit, tables_run):
                 assert search.reference is None
             else:
                 assert search.reference["outcome"] == "pass" and search.reference["delay"] == 1e-10
+                assert search.reference["reference_change"] == 0.0
 
 
 def test_tables_feed_liberty_timings(kit, tables_run):

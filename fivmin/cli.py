@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constraint, deck, kit as kitmod, liberty, montecarlo, survey
+from . import characterise, constraint, deck, kit as kitmod, liberty, montecarlo, spread, survey
 from .cells import get_cell
 from .jobs import BuildBusyError, Pool
 
@@ -191,7 +191,27 @@ def command_survey(args):
                           f"load {row['load_pf']:.4g} pF")
             if args.part in ("all", "constraint"):
                 failed += survey_constraints(pool, kit, cell, vdd, build, limits)
+            if args.part in ("all", "spread"):
+                failed += survey_spread(pool, kit, cell, vdd, build, limits)
     return 1 if failed else 0
+
+
+def survey_spread(pool, kit, cell, vdd, build, limits):
+    """Push-out spread of one cell at one supply; returns the number of points that could not be searched."""
+    rows, verdicts = survey.spread_survey(pool, kit, cell, vdd, build, limits)
+    corner = deck.Corner(vdd, kit.header.nom_temperature).name
+    path = spread.write_rows(build / "survey" / f"{cell.name}_{corner}_spread.csv", rows)
+    print(f"{cell.name} {corner}: {len(rows)} points searched at push-out limits "
+          f"{' and '.join(f'{100 * value:g} %' for value in spread.PUSH_OUTS)}, in {path}")
+    for verdict in verdicts.values():
+        if verdict["spread_ps"] is None:
+            print(f"  {verdict['class']:16s} not measured: {verdict['reason']}")
+            continue
+        state = "within" if verdict["passed"] else "MISS, over"
+        print(f"  {verdict['class']:16s} worst spread {verdict['spread_ps']:10.2f} ps against a bound of "
+              f"{verdict['bound_ps']:8.2f} ps ({verdict['of_bound']:.2f}), {state} {spread.SPREAD_BOUNDS:g} bounds, "
+              f"{verdict['table']} {verdict['place'][0]},{verdict['place'][1]}")
+    return sum(1 for row in rows if row["error"])
 
 
 def survey_constraints(pool, kit, cell, vdd, build, limits):
@@ -308,8 +328,8 @@ def build_parser():
     survey_command = commands.add_parser("survey", help="compare each grid cell's centre with a direct run")
     survey_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
     survey_command.add_argument("--cell", action="append", help="cell name (repeatable)")
-    survey_command.add_argument("--part", choices=("all", "delay", "constraint"), default="all",
-                                help="tables to survey (default: all)")
+    survey_command.add_argument("--part", choices=("all", "delay", "constraint", "spread"), default="all",
+                                help="tables to survey, or the push-out spread of the constraints (default: all)")
     survey_command.set_defaults(handler=command_survey)
 
     mc_command = commands.add_parser("mc", help="Monte Carlo delay distributions over the supply sweep")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constraint, deck, liberty
+from . import characterise, constraint, deck, liberty, spread
 from .tables import bilinear
 
 LIMITS_FILE = Path("signoff/fivmin.limits.toml")
@@ -77,6 +77,32 @@ def survey_corner(pool, kit, cell, vdd, build, limits):
                     "of_bound": abs(predicted - simulated) / bound,
                 })
     return rows
+
+
+def constraint_record(kit, cell, vdd, build):
+    """The corner, constraint index, auxiliary slew and entries of a cell's written constraint tables."""
+    corner, record_path, record = _record(kit, cell, vdd, build)
+    tables = (record.get("constraints") or {}).get("tables")
+    if not tables:
+        raise SurveyError(f"{record_path}: no constraint tables of {cell.name} at {corner.name}; "
+                          f"run fivmin liberty with this --constraint-supply first")
+    known = {item.name for item in cell.constraints}
+    for name in tables:
+        if name not in known:
+            raise SurveyError(f"{record_path}: {cell.name} has no constraint table {name}")
+    values = {name: [[float("nan") if value is None else value for value in line] if isinstance(line, list)
+                     else (float("nan") if line is None else line) for line in table["values"]]
+              for name, table in tables.items()}
+    return corner, tuple(record["constraints"]["slews"]), record["grid"]["slews"][0], values
+
+
+def spread_survey(pool, kit, cell, vdd, build, limits):
+    """Search the spread points of every written constraint table at both push-out limits."""
+    corner, slews, aux_slew, values = constraint_record(kit, cell, vdd, build)
+    base = characterise.timebase(pool, kit, corner)
+    rows = spread.spread_rows(pool, kit, cell, corner, base, slews, values, aux_slew, limits)
+    kinds = {item.kind for item in cell.constraints if item.name in values and item.rule != constraint.rules.NO_CHANGE}
+    return rows, spread.class_spreads(rows, kinds, limits)
 
 
 def constraint_survey(pool, kit, cell, vdd, build, limits):

@@ -119,3 +119,41 @@ def test_worst_constraint_row_in_either_order(order):
     rows = [{"table": "t", "of_bound": 0.4}, {"table": "t", "of_bound": 1.7}, {"table": "u", "of_bound": 0.2}]
     worst = survey.worst_constraint_rows([rows[index] for index in order])
     assert [row["of_bound"] for row in worst] == [1.7, 0.2]
+
+
+# Push-out spread survey
+
+
+def test_spread_survey_reads_the_written_tables(tmp_path, monkeypatch):
+    from fivmin import deck, spread
+    from fivmin.cells import DFRBP_1
+    seen = {}
+
+    def spread_rows(pool, kit, cell, corner, base, slews, values, aux_slew, limits):
+        seen.update(values=values, slews=slews, aux=aux_slew)
+        return [{"class": "setup", "table": name, "row": 0, "column": 0, "table_ps": 10.0, "low_ps": 11.0,
+                 "high_ps": 9.0, "error": ""} for name in values]
+
+    monkeypatch.setattr(characterise, "timebase", lambda pool, kit, corner: deck.Timebase(5e-11, 4e-11, 4e-11))
+    monkeypatch.setattr(spread, "spread_rows", spread_rows)
+    nan = float("nan")
+    build = constraint_record(tmp_path, {
+        "D/setup_rising/rise_constraint": {"values": [[1e-11, nan, 4e-11], [3e-11, 5e-11, 8e-11],
+                                                      [6e-11, 9e-11, 1.3e-10]]},
+        "RESET_B/removal_rising/rise_constraint": {"values": [[1e-11] * 3] * 3},
+    })
+    rows, verdicts = survey.spread_survey(None, kitmod.load_kit(), DFRBP_1, 1.2, build, (5.0, 2e-12))
+    print(f"{len(rows)} rows, classes {sorted(verdicts)}")
+    assert seen["aux"] == 15 * PS and seen["slews"] == (20 * PS, 300 * PS, 900 * PS)
+    assert seen["values"]["D/setup_rising/rise_constraint"][0][1] != seen["values"]["D/setup_rising/rise_constraint"][0][1]
+    # Removal has no push-out, so it is no class of the spread
+    assert sorted(verdicts) == ["setup"] and verdicts["setup"]["passed"]
+
+
+def test_spread_survey_without_tables_fails(tmp_path):
+    from fivmin.cells import DFRBP_1
+    with pytest.raises(survey.SurveyError, match="run fivmin liberty first"):
+        survey.spread_survey(None, kitmod.load_kit(), DFRBP_1, 1.2, tmp_path, (5.0, 2e-12))
+    build = constraint_record(tmp_path, {})
+    with pytest.raises(survey.SurveyError, match="no constraint tables"):
+        survey.spread_survey(None, kitmod.load_kit(), DFRBP_1, 1.2, build, (5.0, 2e-12))

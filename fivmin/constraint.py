@@ -33,7 +33,9 @@ PROGRESS_ROUNDS = 5
 # The long-skew trial is taken where doubling its skew moves the delay by less than this share; at 0.50 V a
 # 0.6 % shift of the reference moved a hold entry by 0.56 ns (doc/results.md, Long-skew reference)
 REFERENCE_CHANGE = 1e-3
-REFERENCE_DOUBLINGS = 5
+# At 0.50 V the Q-rise delay at the smallest slews still falls 0.2 % a doubling at 32 times the first skew,
+# because the flop's internal nodes settle over microseconds; it converges after 7 doublings (3.2 us)
+REFERENCE_DOUBLINGS = 10
 PWL_SEPARATION = 1e-4
 
 

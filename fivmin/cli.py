@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constraint, deck, kit as kitmod, liberty, montecarlo, spread, survey
+from . import characterise, constraint, deck, kit as kitmod, liberty, montecarlo, second, spread, survey
 from .cells import get_cell
 from .jobs import BuildBusyError, Pool
 
@@ -193,7 +193,21 @@ def command_survey(args):
                 failed += survey_constraints(pool, kit, cell, vdd, build, limits)
             if args.part in ("all", "spread"):
                 failed += survey_spread(pool, kit, cell, vdd, build, limits)
+            if args.part in ("all", "second"):
+                failed += survey_second(pool, kit, cell, vdd, build, limits)
     return 1 if failed else 0
+
+
+def survey_second(pool, kit, cell, vdd, build, limits):
+    """Second bisection at two grid points of every constraint table; returns the points that could not be compared."""
+    rows = second.compare_corner(pool, kit, cell, vdd, build, limits)
+    corner = deck.Corner(vdd, kit.header.nom_temperature).name
+    path = second.write_rows(build / "survey" / f"{cell.name}_{corner}_second.csv", rows)
+    missed = [row for row in rows if not row["agrees"]]
+    print(f"{cell.name} {corner}: {len(rows)} grid points bisected again with the second method, in {path}, "
+          f"{len(missed)} not within a tenth of the bound")
+    print(second.summary(rows))
+    return sum(1 for row in rows if row["error"])
 
 
 def survey_spread(pool, kit, cell, vdd, build, limits):
@@ -328,8 +342,9 @@ def build_parser():
     survey_command = commands.add_parser("survey", help="compare each grid cell's centre with a direct run")
     survey_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
     survey_command.add_argument("--cell", action="append", help="cell name (repeatable)")
-    survey_command.add_argument("--part", choices=("all", "delay", "constraint", "spread"), default="all",
-                                help="tables to survey, or the push-out spread of the constraints (default: all)")
+    survey_command.add_argument("--part", choices=("all", "delay", "constraint", "spread", "second"),
+                                default="all", help="tables to survey, the push-out spread of the constraints, or "
+                                                    "their second bisection (default: all)")
     survey_command.set_defaults(handler=command_survey)
 
     mc_command = commands.add_parser("mc", help="Monte Carlo delay distributions over the supply sweep")
@@ -364,7 +379,8 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError,
-            survey.SurveyError, constraint.SearchError, montecarlo.MonteCarloError, BuildBusyError) as error:
+            survey.SurveyError, constraint.SearchError, second.SecondError, montecarlo.MonteCarloError,
+            BuildBusyError) as error:
         print(f"fivmin: {error}", file=sys.stderr)
         return 1
 

@@ -116,3 +116,11 @@ def test_class_just_past_its_bound_is_left_out(tmp_path, monkeypatch, error_ps, 
     if not kept:
         assert all("left out" in miss and "setup" in miss for miss in misses) and len(misses) == len(setup)
     assert record["classes"]["setup"]["passed"] is kept
+
+
+@pytest.mark.parametrize("part", ["spread", "second"])
+def test_spread_and_second_need_tables(tmp_path, capsys, part):
+    assert cli.main(["--build", str(tmp_path), "-j", "1", "survey", "--supply", "1.2", "--part", part]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "no constraint tables" in error or "run fivmin liberty first" in error

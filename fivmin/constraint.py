@@ -23,9 +23,11 @@ STEP_FRACTION = 0.10
 # 9.5 ps at 1.20 V, while 10 and 12 agree
 PRELUDE_GAP_DELAYS = 10.0
 # A capture must settle within 10 % of its long-skew delay, about 6 calibration delays, so its tail is
-# shorter; an output that must not move is watched longer, because a late move would pass unseen
+# shorter; an output that must not move is watched longer, because a late move would pass unseen.  At 0.50 V
+# a removal trial near its entry flips Q up to about 90 ns late, and the entry moved 414 ps between tails of
+# 15 and 240 delays but 1.5 ps between 120 and 240 (scripts/quiet_time.py --vary tail)
 CAPTURE_TAIL_DELAYS = 10.0
-STEADY_TAIL_DELAYS = 15.0
+STEADY_TAIL_DELAYS = 120.0
 # A search that no step predicts starts this many calibration delays either side, which holds the
 # first entry of every table at 1.20 V and most at 0.50 V (doc/performance.md, Constraint searches)
 COLD_DELAYS = 4.0

@@ -34,12 +34,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 ```
 fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...]
-fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint]
+fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint|spread|second]
 fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...]
 fivmin run
 ```
 
-`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. It exits 1 when a constraint table has an unmeasured entry. You run it by hand when you place index points; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `run` is `liberty` and then `mc`, each with the defaults.
+`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `run` is `liberty` and then `mc`, each with the defaults.
 
 `build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
 
@@ -53,7 +53,7 @@ fivmin run
 | `--supply V` | corner supply in volts, 0.2 to 1.5 | 1.20 and 0.50 |
 | `--constraint-supply V` | corner whose constraint tables are searched, one of the `--supply` corners | every corner |
 | `--constraint-slew NS` | constraint index point to try at every corner, in ns before the corner's slew scale | none beyond the built-in points |
-| `--part P` | tables that `survey` compares: `all`, `delay` or `constraint` | `all` |
+| `--part P` | what `survey` compares: `all`, `delay`, `constraint`, `spread` or `second` | `all` |
 | `--cell NAME` | cell to characterise | `sg13g2_dfrbp_1` |
 
 Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files and the measurement code, so an interrupted run resumes where it stopped.
@@ -68,6 +68,8 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/lib/misses.txt` | every table point, arc, constraint or pin that failed, with its reason |
 | `build/survey/CELL_CORNER.csv`, `.png` | grid survey: table against ngspice at each grid cell's centre, as a table and a heat map |
 | `build/survey/CELL_CORNER_constraints.csv`, `.png` | constraint survey: table against a direct bisection at each grid cell's centre, with the bound there |
+| `build/survey/CELL_CORNER_spread.csv` | entries found again with the push-out limit at 9 % and 11 %, with their spread and bound |
+| `build/survey/CELL_CORNER_second.csv` | table against the second bisection at two grid points of every constraint table |
 | `build/release/lib/` | the release libraries and their records, from `make release` |
 | `build/mc/` | Monte Carlo samples, statistics, nominal checks and histograms (see `doc/montecarlo.md`) |
 | `lib/` | committed samples of both libraries, compared with the rebuilt ones in sign-off |
@@ -93,7 +95,7 @@ Each constraint entry is the shortest skew at which the cell still works, found 
 | `min_pulse_width` rise and fall | CLK | a high pulse that captures D high, or a low pulse between two rising edges | capture |
 | `min_pulse_width` fall | RESET_B | a low pulse that clears a stored 1 with CLK low and D high | capture |
 
-A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. No change passes when Q stays within 10 % of its rail over the whole window. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
+A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. The long skew starts at 12 calibration delays plus 3 for the 10 fF load and both full ramps. It is doubled, up to 10 times, until doubling it once more moves the delay by less than 0.1 %, and a table point whose long-skew delay never settles is an error. No change passes when Q stays within 10 % of its rail over the whole window. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
 
 A search starts from a bracket around a prediction. Inside a table, the prediction is the entry to the left plus the step between the same two columns in the row above. In the first row and the first column it is the entry before plus the step between the two entries before it, scaled by the ratio of the index intervals. The half-width is twice the miss of the previous prediction in that row, or in the first column down that column (a quarter of the step where there is none yet), and at least 32 stop widths (16 ps). An entry with only one neighbour, or none, starts around that neighbour, or zero, with a half-width of 4 calibration delays. Both ends are simulated and must bracket the change. While they do not, the bracket grows, doubling its distance from the start, up to 16 times. The bracket is then halved until it is 0.5 ps wide or less, at every corner, and its passing end is the table entry. The number of halvings is limited to one more than the first bracket needs, and reaching the limit is an error. The run prints the trials a search took on average.
 

@@ -11,11 +11,13 @@ Every figure below is measured, and each names the run that made it. CPU seconds
 | calibration | 2 | 2 | `sg13g2_inv_1` at the corner, then again on its own time scale; the two nominal runs are shared by every corner |
 | delay tables | 140 | 140 | 2 decks (CLK and RESET_B stimulus, each measuring Q and Q_N) on 7 slews and 10 loads |
 | pin capacitance | 8 | 8 | CLK and D in 2 states each, RESET_B in 4 |
-| long-skew trials | 72 | 72 | one per related slew of each capture table, one per slew of each pulse width table |
+| long-skew trials | 144 | 219 | two per related slew of each capture table (the long skew and its double), two per slew of each pulse width table, and one more for each doubling; at 0.50 V three tables double 25 times each (tree of commit 2a981ea) |
 | constraint searches | 513 searches, 4334 trials | 513 searches, 6281 trials | 6 tables of 9 × 9 and 3 pulse width tables of 9 |
 | unseen constraint points | 84 searches, 689 trials | 84 searches, 1104 trials | 10 a two-dimensional table, 8 a pulse width table, each with its long-skew trials |
 | constraint survey | 408 searches, 3338 trials | 408 searches, 5434 trials | only when you run `fivmin survey --part constraint` |
 | grid survey | 108 | 108 | 2 decks on 6 × 9 grid-cell centres, only when you run `fivmin survey` |
+| push-out spread | 324 searches, 2678 trials | 324 searches, 4472 trials | 162 points at two limits, only when you run `fivmin survey --part spread` |
+| second method | 18 searches | 18 searches | two grid points of each table with their own references, at a twentieth of the transition, only when you run `fivmin survey --part second` |
 
 ## Constraint searches
 

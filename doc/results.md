@@ -22,9 +22,9 @@ The 0.50 V corner has no kit table to compare with, so the reference check cover
 
 ## Constraints
 
-Each constraint class is judged at its unseen points: the centre of every diagonal grid cell, of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. A direct bisection at each point is compared with the table's bilinear interpolation, and the error is the table's value less the direct one. Each point is held to the specification's bound there, 5 % of the direct value or 2 ps, whichever is larger. No class has a wider bound, because no property of the method has been measured that would carry one. A class with any point over its bound is left out of the library with all its tables.
+Each constraint class is judged at its unseen points: the centre of every diagonal grid cell, of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. A direct bisection at each point is compared with the table's bilinear interpolation, and the error is the table's value less the direct one. Each point is held to the specification's bound there, 5 % of the direct value or 2 ps, whichever is larger. No class has a wider bound. The push-out spread below is the property of the method that a wider bound could rest on, and no class uses it. A class with any point over its bound is left out of the library with all its tables.
 
-The figures below are from the release build, `make release-check JOBS=5` at commit 47b1945, on the 9-point index described under Constraint index. The `.ci/run` of the same commit searched the same 1.20 V tables and wrote an unseen-point file identical to the release build's.
+The figures below are from the release build, `fivmin -j 4 --build build/release liberty --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1` on the tree of commit 2a981ea, on the 9-point index described under Constraint index, with the long-skew reference and the removal watch time described below. The 1.20 V tables and unseen points are the same as those of the release build of commit 47b1945, and at 0.50 V only setup rise, recovery, the CLK low pulse and removal changed.
 
 | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -35,9 +35,9 @@ The figures below are from the release build, `make release-check JOBS=5` at com
 | tt_1p20V_25C | pulse width | 24 | 0 | RESET_B low pulse, 0 | 103.6 | +3.5 | 5.18 | kept |
 | tt_0p50V_25C | setup | 20 | 0 | D setup fall, 4,4 | 4618.2 | +101.9 | 230.91 | kept in the release build, misses between points in the survey |
 | tt_0p50V_25C | hold | 20 | 9 | D hold rise, 3,3 | -44.2 | -39.5 | 2.21 | left out |
-| tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery, 1,1 | 8307.7 | +117.7 | 415.39 | kept in the release build, misses between points in the survey |
-| tt_0p50V_25C | removal | 10 | 0 | RESET_B removal, 1,1 | -7010.1 | -78.9 | 350.51 | kept in the release build, misses between points in the survey |
-| tt_0p50V_25C | pulse width | 24 | 2 | CLK low pulse, 1 | 7112.4 | +478.1 | 355.62 | left out |
+| tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery, 1,1 | 8383.4 | +125.9 | 419.17 | kept in the release build, misses between points in the survey |
+| tt_0p50V_25C | removal | 10 | 0 | RESET_B removal, 1,1 | -6669.1 | -70.4 | 333.45 | kept in the release build, misses between points in the survey |
+| tt_0p50V_25C | pulse width | 24 | 2 | CLK high pulse, 0 | 4426.3 | +296.1 | 221.32 | left out |
 
 The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. At 0.50 V the hold misses lie on the diagonal cells 1,1 to 5,5, with errors of 11.5 to 215.5 ps against bounds of 2.2 to 196.6 ps. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`.
 
@@ -66,6 +66,88 @@ The first build compared one point per table, the centre of the first grid inter
 
 With the bounds of the first build, setup at 1.20 V and recovery at 0.50 V could not fail. Held to the specification's bound at every diagonal and corner cell on the kit's index, every class misses at 1.20 V, and the off-diagonal corner cell (first constrained, last related interval) is the worst point of every two-dimensional table there.
 
+### Long-skew reference
+
+Each capture is judged against the delay of a trial at a long skew, and a 10 % push-out from that delay is the pass limit. The long skew starts at 15 calibration delays plus both full ramps. It is doubled until doubling it once more moves the delay by less than 0.1 %, up to 10 times, and the figures of that skew are the reference. A slew whose delay still moves after 10 doublings, or whose long-skew trial fails or is garbled, gets no reference, and its table entries are errors. Every reference, with its skew, its delay and the delay at twice the skew, is in the `references` list of each table in `build/release/lib/*.json`.
+
+The run was `fivmin -j 6 --build build/release liberty --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1` on the tree of commit 313e207, and the tables before the rule are those of the release build of commit 47b1945.
+
+| Corner | Tables | Related slews that needed doublings | Most doublings | Largest change at the reference |
+|---|---|---|---|---|
+| tt_1p20V_25C | all 8 capture tables | none | 0 | 0.021 % (CLK low pulse) |
+| tt_0p50V_25C | setup fall, hold rise and fall, CLK high pulse, RESET_B low pulse | none | 0 | 0.073 % (setup fall) |
+| tt_0p50V_25C | setup rise, recovery, CLK low pulse | 0.60, 2.26, 5.16 and 9.67 ns | 7 (3.16 µs at 0.60 ns) | 0.094 % |
+
+At 1.20 V the first skew already meets the rule in every table, and no entry moved. At 0.50 V, every capture in which Q rises after a long wait with D high (setup rise, recovery and the CLK low pulse) is slower at the first skew than after microseconds. At the 0.60 ns slew of setup rise the delay falls from 7102.8 ps at 24.7 ns to 7003.1 ps at 3.16 µs, by 0.14 to 0.26 % a doubling, while a hold trial reads exactly the same delay at every skew, because its D edge comes after the capture. The same two decks at 24.7 ns and 197.5 ns, run once more with half the maximum step, read 5.8 and 5.3 ps later, and the fall between them was 41.4 ps against 40.9 ps, so the fall is the cell's, not the time step's. That check was run on the tree of commit 5f17b99 by a script that is not kept in the repository. The 1.4 % lower reference tightens the push-out limit, so the entries in the four smallest related slews grew:
+
+| Table at 0.50 V | Entries moved | First entry, before and after (ps) | Largest move (ps) |
+|---|---|---|---|
+| D setup rise | 36 of 81 | 8124.0, 8253.6 | +217.3 (row 8, column 0) |
+| RESET_B recovery | 36 of 81 | 8495.8, 8625.1 | +190.2 (row 8, column 0) |
+| CLK low pulse | 4 of 9 | 7360.7, 7490.4 | +129.6 (first entry) |
+
+The unseen-point verdicts of every class stayed as they were. Row T7 of the design review named the reference as the cause of a 0.56 ns difference in hold rise. The hold reference does not move with the skew, so the rule does not change the hold tables, and the second method below finds another cause.
+
+### Push-out spread
+
+The 10 % push-out limit is a definition, and where the delay falls slowly with the skew a small change of it moves an entry far. `fivmin survey --part spread` searches every grid point of the first, middle and last rows of every capture table, and every entry of a pulse width table, again with the limit at 9 % and at 11 %. The spread of a point is the distance between the two entries, and each point is compared with twice the specification's bound at its table entry. Removal has no push-out limit, so it has no spread. The runs were `fivmin -j 2 survey --part spread --supply 1.2` and `fivmin -j 4 survey --part spread --supply 0.5` on the tree of commit 036e54f, each in a build folder holding a copy of the release record of commit 313e207, 162 points a corner (2678 trials at 1.20 V and 4472 at 0.50 V).
+
+| Corner | Class | Points | Over twice the bound | Worst point (table, row, column) | Entry (ps) | At 9 % (ps) | At 11 % (ps) | Spread over bound | Largest spread (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | setup | 54 | 1 | D setup fall, 4,8 | 4.9 | 7.4 | 2.9 | 2.25 | 10.9 |
+| tt_1p20V_25C | hold | 54 | 5 | D hold fall, 4,6 | -17.2 | -14.2 | -19.7 | 2.75 | 28.5 |
+| tt_1p20V_25C | recovery | 27 | 0 | RESET_B recovery, 0,5 | 34.6 | 36.1 | 33.6 | 1.25 | 8.9 |
+| tt_1p20V_25C | pulse width | 27 | 0 | CLK low pulse, 0 | 131.4 | 133.4 | 129.4 | 0.61 | 14.2 |
+| tt_0p50V_25C | setup | 54 | 1 | D setup rise, 0,5 | -771.6 | -695.4 | -841.2 | 3.78 | 302.3 |
+| tt_0p50V_25C | hold | 54 | 13 | D hold rise, 0,0 | -29.5 | 68.5 | -120.5 | 94.5 | 2426.7 |
+| tt_0p50V_25C | recovery | 27 | 2 | RESET_B recovery, 0,5 | -396.3 | -319.8 | -465.9 | 7.38 | 264.9 |
+| tt_0p50V_25C | pulse width | 27 | 0 | RESET_B low pulse, 1 | 5183.6 | 5291.9 | 5089.7 | 0.78 | 887.4 |
+
+Setup and hold at both corners and recovery at 0.50 V move by more than twice the bound somewhere, so they are misses, and each stands on `signoff/pending` with its worst point. The worst points lie where the entry is near zero and the bound is at or near its 2 ps floor. The largest moves are in 0.50 V hold rise, where the delay falls 0.35 ns per ns of skew near the entry: 1872 ps at row 4, column 6 (entry 4255.8 ps) and 2427 ps at row 0, column 6 (18.7 % of the entry). Only pulse width stays within twice the bound at both corners. No class carries a wider bound than the specification's.
+
+### Second method
+
+`fivmin survey --part second` bisects two grid points of every constraint table again: the first entry, and the entry at the kit's second constrained and third related index points (0.516 and 1.263 ns before the slew scale, row 4 and column 6). The second method shares no deck code with the tables. `fivmin/second.py` builds its own stimulus, with 15 calibration delays between prelude events, runs its own deck (`fivmin/decks/second.sp`) at a twentieth of the calibration transition instead of a tenth, reads crossings and rail bands from its own measurements in the ngspice log, takes its own converged reference at each point's own slews, and bisects to 0.05 ps. It keeps the same pass rules. Each point must agree within a tenth of the specification's bound at the second value. The runs were `fivmin -j 2 survey --part second --supply 1.2` and `--supply 0.5` on the tree of commit 2a981ea, each in a build folder holding a copy of the release record of that commit, 219 trials at 1.20 V and 336 at 0.50 V.
+
+| Corner | Points | Within a tenth of the bound | Largest difference over a tenth of the bound |
+|---|---|---|---|
+| tt_1p20V_25C | 18 | 18 | 0.47 (RESET_B low pulse at row 4, 306.529 ps against 306.080 ps) |
+| tt_0p50V_25C | 18 | 15 | 9.4 (D hold rise at 0,0) |
+
+The three misses, in ps:
+
+| Table at 0.50 V | Point | Table | Second | Difference | Tenth of the bound |
+|---|---|---|---|---|---|
+| D hold rise | 0,0 | -29.540 | -27.665 | -1.875 | 0.200 |
+| D hold rise | 4,6 | 4255.823 | 4412.586 | -156.762 | 22.063 |
+| D hold fall | 0,0 | 94.899 | 98.383 | -3.485 | 0.492 |
+
+Before the reference rule, the second method could not give setup rise, recovery and the CLK low pulse at 0,0 at all, because their long-skew delay did not settle within its 5 doublings. Their entries now agree within 2.5 ps. Before the removal watch time grew, both removal points missed by 125.1 and 62.1 ps (second method watching for 20 calibration delays, the tables for 15). They now agree within 4.6 ps.
+
+The hold rise point at 4,6 is row T7's point, and its difference follows the time that the flop rests after its prelude, when D has just fallen. With the second method's gap moved from 10 to 120 calibration delays, and its step at the tables' tenth of the transition, its entry moved from 4453.7 to 3818.5 ps, and at the tables' effective rest (32.4 calibration delays, because the tables place the related edge a whole ramp after the prelude gap) it read within 0.7 ps of the table. Those runs changed the module's constants from a script that is not kept. `scripts/quiet_time.py` measures the same on the tables' own decks (`build/venv/bin/python scripts/quiet_time.py -j 2 --table D/hold_rising/rise_constraint --row 4 --column 6` on the tree of commit 036e54f, with the first version of the script, which had no `--vary`):
+
+| Prelude gap (calibration delays) | Gap (ns) | Long-skew delay (ns) | Entry (ps) |
+|---|---|---|---|
+| 10 | 15.12 | 30.8381 | 4255.7 |
+| 20 | 30.25 | 30.8358 | 4183.7 |
+| 40 | 60.5 | 30.8320 | 4062.6 |
+| 80 | 121 | 30.8258 | 3880.9 |
+| 160 | 242 | 30.8166 | 3648.6 |
+
+The entry falls further at every doubling and has not settled at 242 ns, so the tables' gap of 10 calibration delays sets it. A shorter rest gives the larger, safer hold figure. No rule for the rest yet fixes it, and it stands on `signoff/pending` as `method:quiet-time`. The two small hold misses at 0,0 are 1.9 and 3.5 ps, while the bound there is its 2 ps floor. A run of the second method with the tables' step, gap and watch time read within 0.15 ps of the table at both points (again from a script that is not kept), so they come from the time step and the rest together. Neither was measured apart.
+
+The removal watch time was measured with `scripts/quiet_time.py --vary tail --table RESET_B/removal_rising/rise_constraint --row 0 --column 0` and `--supply 0.5` or `1.2`, on the tree of commit 036e54f with the script as commit 2a981ea holds it:
+
+| Tail (calibration delays) | Entry at 1.20 V (ps) | Entry at 0.50 V (ps) |
+|---|---|---|
+| 15 | -101.4 | -6683.9 |
+| 30 | -101.4 | -6418.8 |
+| 60 | -101.4 | -6296.9 |
+| 120 | -101.4 | -6271.1 |
+| 240 | -101.4 | -6269.6 |
+
+At 0.50 V a trial near its entry flips Q long after the test edges, which a short window passes unseen. The tables now watch removal for 120 calibration delays, and every 0.50 V removal entry moved, by up to +412.8 ps at 0,0. The 1.20 V entries did not move.
+
 ### Constraint index
 
 The constraint survey (`fivmin survey --part constraint`) bisects the centre of every grid cell of every constraint table and compares it with the interpolation. It placed the index points. The survey of each index was run on the tables that `fivmin -j 6 liberty` (`-j 3` for the 9-point index at 1.20 V) wrote into a build folder of its own, with `fivmin -j 3` to `-j 6` `survey --part constraint`. The 0.50 V survey of the 9-point index ran on the release build, as named below. The kit-index run used the working tree of commit 945c7c5 with this repair's first prediction rule, and the later runs the tree of commit 07b2088 with `--constraint-slew`, which is the index that commit 47b1945 builds in. The prediction rule changes an entry by at most the stop width.
@@ -90,7 +172,7 @@ On the kit's index, the 1.20 V misses lie in the first constrained interval (18.
 | CLK low pulse | -8.5 (0.83, 0) | +2.0 (0.31, 0) | +1367.5 (2.37, 0) |
 | RESET_B low pulse | -23.5 (2.09, 0) | +3.5 (0.68, 0) | -535.3 (0.83, 0) |
 
-Both corners use the same five points, because the slew scale carries the index to each corner. At 1.20 V the 9-point index meets the bound in every cell. At 0.50 V it does not. The survey of the release tables (`fivmin -j 5 --build build/release survey --part constraint --supply 0.5` after the release run) finds 31 of 408 cells over the bound: 17 of hold, 2 of pulse width, and 9 of setup, 2 of recovery and 1 of removal, which the unseen-point check keeps. The worst of those is setup fall at cell 3,4 (+91.6 ps against 29.4 ps), recovery at 1,5 (+41.0 ps against 3.2 ps) and removal at 0,4 (−55.5 ps against 10.9 ps). Their direct values are small (−589 to 63 ps) while neighbouring entries lie nanoseconds apart, so the bound there is only 3.2 to 29.4 ps. The 0.50 V index needs more points there, and until it has them these classes stand on `signoff/pending` with their survey errors, although the release build keeps them.
+Both corners use the same five points, because the slew scale carries the index to each corner. At 1.20 V the 9-point index meets the bound in every cell. At 0.50 V it does not. The survey of the release tables of commit 2a981ea (`fivmin -j 4 survey --part constraint --supply 0.5` in a build folder holding a copy of their record) finds 31 of 408 cells over the bound: 17 of hold, 2 of pulse width, and 9 of setup, 2 of recovery and 1 of removal, which the unseen-point check keeps. The worst of those is setup fall at cell 3,4 (+91.6 ps against 29.4 ps), recovery at 1,5 (+41.0 ps against 3.1 ps) and removal at 0,4 (−52.0 ps against 4.4 ps). The survey of the tables of commit 47b1945 gave the same counts, with removal at 0,4 at −55.5 ps against 10.9 ps. Their direct values are small (−589 to 87 ps) while neighbouring entries lie nanoseconds apart, so the bound there is only 3.1 to 29.4 ps. The 0.50 V index needs more points there, and until it has them these classes stand on `signoff/pending` with their survey errors, although the release build keeps them.
 
 Setup and hold are also compared with a second method in `tests/test_pushout.py`. A sweep of trials at 1.20 V and the smallest slews gives the CLK to Q delay against skew, in steps of 25 ps and then 1 ps, and the skew where the delay crosses 1.1 times its long-skew value is read off by linear interpolation. `pytest -s tests/test_pushout.py` at commit 6a618eb gave these figures.
 

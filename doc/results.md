@@ -18,6 +18,8 @@ You sign off the libraries with `make signoff`, which runs `signoff run signoff/
 
 `make release-check JOBS=5` at commit 47b1945 (with the documentation of this page not yet committed) ran the same configuration on a fresh CI sample, SIGNOFF PASS with 63 of 63 arcs, and then `signoff/fivmin_release.toml` on the release libraries, which hold the 0.50 V constraint classes that pass their unseen points (setup, recovery and removal). That run ended SIGNOFF PASS with 67 of 67 arcs and the reference check at 1.20 V. The command notes that the 0.50 V release library leaves out the hold of D. The release is not cut, because `signoff/pending` holds rows.
 
+After the long-skew reference and the removal watch time changed the 0.50 V tables, `signoff run signoff/fivmin_release.toml` on the release libraries of commit 2a981ea (the build named under Constraints) ended SIGNOFF PASS with 67 of 67 arcs, again noting that the 0.50 V library leaves out the hold of D.
+
 The 0.50 V corner has no kit table to compare with, so the reference check covers 1.20 V only. The kit median was 2.05 % before commit 6a618eb, which loaded Q_N (see Output loads below). The command compares constraints only roughly: it checks that the cell works a little beyond each entry and is disturbed 30 % short of it. Their bounds between grid points are fivmin's own, below.
 
 ## Constraints

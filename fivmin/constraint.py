@@ -24,8 +24,8 @@ STEP_FRACTION = 0.10
 PRELUDE_GAP_DELAYS = 10.0
 # A capture must settle within 10 % of its long-skew delay, about 6 calibration delays, so its tail is
 # shorter; an output that must not move is watched longer, because a late move would pass unseen.  At 0.50 V
-# a removal trial near its entry flips Q up to about 90 ns late, and the entry moved 414 ps between tails of
-# 15 and 240 delays but 1.5 ps between 120 and 240 (scripts/quiet_time.py --vary tail)
+# a removal trial near its entry flips Q long after the test edges, and the entry moved 414 ps between tails
+# of 15 and 240 delays but 1.5 ps between 120 and 240 (scripts/quiet_time.py --vary tail)
 CAPTURE_TAIL_DELAYS = 10.0
 STEADY_TAIL_DELAYS = 120.0
 # A search that no step predicts starts this many calibration delays either side, which holds the
@@ -33,7 +33,7 @@ STEADY_TAIL_DELAYS = 120.0
 COLD_DELAYS = 4.0
 PROGRESS_ROUNDS = 5
 # The long-skew trial is taken where doubling its skew moves the delay by less than this share; at 0.50 V a
-# 0.6 % shift of the reference moved a hold entry by 0.56 ns (doc/results.md, Long-skew reference)
+# setup rise reference 1.4 % too slow moved entries by up to 217 ps (doc/results.md, Long-skew reference)
 REFERENCE_CHANGE = 1e-3
 # At 0.50 V the Q-rise delay at the smallest slews still falls 0.2 % a doubling at 32 times the first skew,
 # because the flop's internal nodes settle over microseconds; it converges after 7 doublings (3.2 us)

@@ -30,7 +30,7 @@ LEAD_DELAYS = 3.0
 GAP_DELAYS = 15.0
 CAPTURE_TAIL_DELAYS = 12.0
 # An output that must not move is watched longer, because a late move would pass unseen; at 0.50 V a
-# removal trial near its entry flips Q up to about 90 ns late
+# removal trial near its entry flips Q long after the test edges
 STEADY_TAIL_DELAYS = 160.0
 MARGIN_DELAYS = 2.0
 REFERENCE_DELAYS = 15.0

@@ -128,7 +128,7 @@ A third reading of the plan, after the first builds, gave rows T1 to T7. Rows T4
      - At 0.50 V, hold rise at (D 16.64 ns, CLK 40.71 ns), a grid point, read 4.256 ns in the table and 3.699 ns from a second bisection with its own decks. Pass and fail are monotonic there, and the CLK to Q delay falls only 0.35 ns per ns of skew, so the 10 % push-out boundary moves 0.56 ns when the long-skew delay differs by 0.6 % (30.64 against 30.82 ns). The entry is set by the method, not by the cell.
      - high
      - The long skew is doubled, up to 10 times, until doubling it once more moves the delay by less than 0.1 %. ``fivmin survey --part spread`` finds each class's entries again at push-out limits of 9 % and 11 %, and a class whose spread exceeds twice the bound is a listed miss. ``fivmin survey --part second`` bisects two grid points of every table again with its own deck, stimulus and measurements. The second method showed two more things that set 0.50 V entries. A removal trial near its entry flips Q long after the test edges, so Q is now watched for 120 calibration delays, where the entry stops moving (it moved 413 ps). The hold rise entry falls as the quiet time after the prelude grows (4256 ps at 10 calibration delays, 3649 ps at 160), and that is not fixed.
-     - ``tests/test_reference.py`` (a change just past and just under 0.1 %, each slew on its own, a delay that never settles, a failed, garbled or missing long-skew trial at either skew, a table without a reference), ``tests/test_spread.py`` (spread in both orders, the worst in both orders, just past twice the bound, failed and garbled rows), ``tests/test_second.py``. ``doc/results.md`` gives the reference per corner, the spread table, the second-method table and the quiet-time and watch-time runs. At 0.50 V, setup rise, recovery and the CLK low pulse needed up to 7 doublings (3.16 µs), and their entries grew by up to 217 ps. Hold at both corners, setup at both corners and recovery at 0.50 V miss on their spread, and five 0.50 V points miss the second method. All stand on the pending list.
+     - ``tests/test_reference.py`` (a change just past and just under 0.1 %, each slew on its own, a delay that never settles, a failed, garbled or missing long-skew trial at either skew, a table without a reference), ``tests/test_spread.py`` (spread in both orders, the worst in both orders, just past twice the bound, failed and garbled rows), ``tests/test_second.py``. ``doc/results.md`` gives the reference per corner, the spread table, the second-method table and the quiet-time and watch-time runs. At 0.50 V, setup rise, recovery and the CLK low pulse needed up to 7 doublings (3.16 µs), and their entries grew by up to 217 ps. Hold at both corners, setup at both corners and recovery at 0.50 V miss on their spread, and three 0.50 V points miss the second method. All stand on the pending list.
    * - T4
      - A rail band alone is also met by an output that has not moved yet. At 0.40 V with ``--period 1000``, a sample whose Q falls at 450 ns would be judged in the 396.7 ns short window as no edge and left out of the statistics, without the rerun of S1.
      - medium

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constraint, deck, kit as kitmod, liberty, montecarlo, second, spread, survey
+from . import characterise, constraint, deck, kit as kitmod, liberty, montecarlo, second, spread, survey, vddmin, yieldmodel
 from .cells import get_cell
 from .jobs import BuildBusyError, Pool
 
@@ -313,12 +313,94 @@ def command_mc(args):
     return 0
 
 
+def _flops(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"flop count {text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"flop count {value} is below 1")
+    return value
+
+
+def _target(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"target yield {text!r} is not a number") from None
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"target yield {value} is outside the open range 0 to 1")
+    return value
+
+
+def _ratio(log10):
+    return "below 1e-300" if log10 < -300 else f"{10 ** log10:.3g}"
+
+
+def command_vddmin(args):
+    kit = kitmod.load_kit(args.kit)
+    cell = get_cell(args.yield_cell or DEFAULT_CELLS[0])
+    periods = sorted(args.period or list(montecarlo.DEFAULT_PERIODS))
+    flops_list = sorted(set(args.flops or vddmin.DEFAULT_FLOPS))
+    build = Path(args.build)
+    pool = _pool(args, kit)
+    unit = montecarlo.time_unit(kit.header)[0]
+    records, fits, entries, checks, misses = vddmin.run(pool, kit, cell, periods, flops_list, args.target, build)
+
+    added = sorted({record["supply_v"] for record in records if record["added"]}, reverse=True)
+    print(f"{cell.name}: supplies added across the failure transitions: "
+          + (", ".join(f"{supply:.2f}" for supply in added) + " V" if added else "none"))
+    print("alpha-power law t = K V / (V - V_TH)^alpha, fitted on the log of the mean time over "
+          + ", ".join(f"{supply:g}" for supply in next(iter(fits.values()))["law"].supplies) + " V")
+    for (edge, figure), item in fits.items():
+        law = item["law"]
+        scores = ", ".join(f"{value:g} V {100 * score:+.2f} %" for value, score in item["scores"].items())
+        print(f"  Q {edge} {figure:6s}: alpha {law.alpha:.3f} +- {law.alpha_error:.3f} (paper: "
+              f"{vddmin.alphapower.PAPER_ALPHA:g}), V_TH {law.threshold:.4f} +- {law.threshold_error:.4f} V, "
+              f"threshold sigma {1000 * item['sigma']:.2f} mV; unseen supplies {scores}")
+
+    for period in sorted({record["period_ns"] for record in records}):
+        print(f"failure ratio at T = {period:g} {unit} (Monte Carlo k/n with its 95 % interval, Gaussian tail, "
+              f"alpha-power law):")
+        for record in (record for record in records if record["period_ns"] == period):
+            mark = "" if record["gaussian_inside"] else "  gaussian outside"
+            print(f"  {record['supply_v']:.2f} V{'*' if record['added'] else ' '} {record['failed']:3d}+"
+                  f"{record['unknown']}/{record['samples']}  [{record['interval_low']:.3g}, "
+                  f"{record['interval_high']:.3g}]  gaussian {_ratio(record['gaussian_log10'])}  alpha-power "
+                  f"{_ratio(record['alpha_power_log10'])}  nominal {record['nominal']}{mark}")
+
+    print("* marks a supply added across a failure transition")
+    print(f"VDDmin at a target yield of {100 * args.target:g} %:")
+    for entry in entries:
+        print(f"  T = {entry['period_ns']:g} {unit}, N = {entry['flops']:>8d}, Y at most "
+              f"{entry['allowed_ratio']:.3g}: {entry['estimate']:13s} {entry['text']}")
+    print(vddmin.N_NOTE)
+    for check in checks:
+        state = "met" if check["passed"] else "MISS"
+        print(f"  alpha-power check T = {check['period_ns']:g} {unit}, one flop at {100 * check['target']:g} %: "
+              f"{state} {check['reason']}".rstrip())
+    print(f"{len(misses)} method misses, listed in {build / 'yield' / 'misses.txt'}")
+    for line in misses:
+        print(f"  miss: {line}")
+    print(f"wrote {build / 'yield'}: estimates.csv, vddmin.csv, alphapower.csv, checks.csv, misses.txt and "
+          f"{cell.name}_failure_ratio.png")
+    failed = [entry for entry in entries if entry["kind"] == yieldmodel.NOT_MET]
+    for entry in failed:
+        print(f"fivmin: {entry['estimate']} misses the target at the highest supply for N = {entry['flops']} at "
+              f"T = {entry['period_ns']:g} {unit}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def command_run(args):
     status = command_liberty(args)
     if status:
         return status
     args.mc_cell, args.mc_supply = None, None
-    return command_mc(args)
+    status = command_mc(args)
+    if status:
+        return status
+    args.yield_cell, args.flops, args.target = None, None, vddmin.DEFAULT_TARGET
+    return command_vddmin(args)
 
 
 def build_parser():
@@ -358,6 +440,16 @@ def build_parser():
                             help="clock period in ns (repeatable; default: 10, 20, 50 and 100)")
     mc_command.set_defaults(handler=command_mc)
 
+    vddmin_command = commands.add_parser("vddmin", help="failure ratio, three estimates and VDDmin of N flops")
+    vddmin_command.add_argument("--cell", dest="yield_cell", metavar="NAME", help="cell name (default: sg13g2_dfrbp_1)")
+    vddmin_command.add_argument("--period", metavar="NS", type=_period, action="append",
+                                help="clock period in ns (repeatable; default: 10, 20, 50 and 100)")
+    vddmin_command.add_argument("--flops", metavar="N", type=_flops, action="append",
+                                help="flops in the design (repeatable; default: 1, 1000 and 1000000)")
+    vddmin_command.add_argument("--target", metavar="Y", type=_target, default=vddmin.DEFAULT_TARGET,
+                                help="target yield of the design, between 0 and 1 (default: 0.99)")
+    vddmin_command.set_defaults(handler=command_vddmin)
+
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
                              samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
@@ -380,7 +472,7 @@ def main(argv=None):
         return args.handler(args)
     except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError,
             survey.SurveyError, constraint.SearchError, second.SecondError, montecarlo.MonteCarloError,
-            BuildBusyError) as error:
+            yieldmodel.YieldError, BuildBusyError) as error:
         print(f"fivmin: {error}", file=sys.stderr)
         return 1
 

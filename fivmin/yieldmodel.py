@@ -31,3 +31,211 @@ def allowed_ratio(target, units):
     if isinstance(target, bool) or not isinstance(target, (int, float)) or not 0.0 < target < 1.0:
         raise YieldError(f"target yield {target!r} is outside the open range 0 to 1")
     return -math.expm1(math.log(target) / units)
+
+
+# Failure ratio with its interval
+
+CONFIDENCE = 0.95
+SMALL_LOG_TAIL = -30.0
+
+
+def clopper_pearson(failed, total, confidence=CONFIDENCE):
+    """Two-sided Clopper-Pearson interval of a failure ratio from `failed` of `total`."""
+    from scipy.stats import beta
+
+    if isinstance(total, bool) or not isinstance(total, int) or total < 1:
+        raise YieldError(f"sample count {total!r} is not a whole number of 1 or more")
+    if isinstance(failed, bool) or not isinstance(failed, int) or not 0 <= failed <= total:
+        raise YieldError(f"failed count {failed!r} is outside 0 to {total}")
+    tail = (1.0 - confidence) / 2.0
+    low = 0.0 if failed == 0 else float(beta.ppf(tail, failed, total - failed + 1))
+    high = 1.0 if failed == total else float(beta.ppf(1.0 - tail, failed + 1, total - failed))
+    return low, high
+
+
+def resolution(total, confidence=CONFIDENCE):
+    """The smallest upper limit that `total` samples can give: the limit at zero failures."""
+    return clopper_pearson(0, total, confidence)[1]
+
+
+# Probit scale
+
+
+def probit(ratio):
+    """The normal deviate z with a tail of `ratio` above it; 0 and 1 give +inf and -inf."""
+    from scipy.special import ndtri
+
+    ratio = _check_ratio(ratio)
+    return float(-ndtri(ratio))
+
+
+def either_fails(log_tails):
+    """Log of the chance that any of several independent edges fails, from the log of each edge's tail."""
+    from scipy.special import logsumexp
+
+    log_tails = [float(value) for value in log_tails]
+    if not log_tails:
+        raise YieldError("no edge to combine")
+    if any(not value <= 0.0 for value in log_tails):
+        raise YieldError(f"log tails {log_tails!r} are not logs of ratios")
+
+    if max(log_tails) == 0.0:
+        return 0.0
+    # Below 1e-13 a tail is summed in log form, because exp() of a tail of 1e-400 is zero
+    if max(log_tails) < SMALL_LOG_TAIL:
+        return float(logsumexp(log_tails))
+    log_pass = sum(_log_one_minus_exp(value) for value in log_tails)
+    return _log_one_minus_exp(log_pass)
+
+
+def _log_one_minus_exp(value):
+    """log(1 - exp(value)) for value < 0, accurate at both ends."""
+    if value > -math.log(2.0):
+        return math.log(-math.expm1(value))
+    return math.log1p(-math.exp(value))
+
+
+def probit_of_log(log_ratio):
+    """probit() of a ratio given as its logarithm, which keeps tails far below float range."""
+    from scipy.special import ndtri_exp
+
+    if not log_ratio <= 0.0:
+        raise YieldError(f"log ratio {log_ratio!r} is not the log of a ratio")
+    return float(-ndtri_exp(log_ratio))
+
+
+# Samples judged at a period
+
+EDGES = ("rise", "fall")
+FAILING = ("late", "wrong", "no edge")
+
+
+def edge_fails(row, period):
+    """Whether one edge of a sample fails at `period` (in the rows' time unit); None when ngspice failed."""
+    outcome = row["outcome"]
+    if outcome == "error":
+        return None
+    if outcome == "wrong":
+        return True
+    if outcome == "no edge":
+        # A missing edge counts only inside the window that looked for it
+        if period > row["window"]:
+            raise YieldError(f"{row['cell']} sample {row['sample']} at {row['supply_v']:g} V had no {row['edge']} "
+                             f"edge in a {row['window']:g} window, shorter than the period {period:g}; run "
+                             f"fivmin mc with this period")
+        return True
+    if outcome in ("pass", "late"):
+        if row["settle"] is None:
+            raise YieldError(f"{row['cell']} sample {row['sample']} at {row['supply_v']:g} V: {outcome} "
+                             f"{row['edge']} edge without a settle time")
+        return row["settle"] > period
+    raise YieldError(f"{row['cell']} sample {row['sample']}: unknown outcome {outcome!r}")
+
+
+def sample_fails(edges, period):
+    """A sample fails when either edge fails; it is unknown when no edge failed and one errored."""
+    found = sorted(row["edge"] for row in edges)
+    if found != sorted(EDGES):
+        first = edges[0] if edges else {}
+        raise YieldError(f"{first.get('cell', 'a cell')} sample {first.get('sample', '?')} at "
+                         f"{first.get('supply_v', '?')} V has edges {found}, not one rise and one fall")
+    verdicts = [edge_fails(row, period) for row in edges]
+    if True in verdicts:
+        return True
+    return None if None in verdicts else False
+
+
+def failure_counts(rows, period, nominal="nominal"):
+    """Per cell and supply: samples n, failed k, unknown u, and the nominal sample's verdict at `period`."""
+    grouped = {}
+    for row in rows:
+        key = (row["cell"], round(row["supply_v"], 6))
+        grouped.setdefault(key, {}).setdefault(row["sample"], []).append(row)
+    counts = {}
+    for key, by_sample in grouped.items():
+        entry = {"n": 0, "k": 0, "u": 0, "nominal": None}
+        for label, edges in by_sample.items():
+            verdict = sample_fails(edges, period)
+            if label == nominal:
+                entry["nominal"] = verdict
+                continue
+            entry["n"] += 1
+            entry["k"] += verdict is True
+            entry["u"] += verdict is None
+        if entry["n"] == 0:
+            raise YieldError(f"{key[0]} at {key[1]:g} V has no mismatch sample")
+        counts[key] = entry
+    return counts
+
+
+# Gaussian tail
+
+
+def gaussian_log_ratio(edges, period):
+    """Log failure ratio from each edge's settle-time mean and sigma, edges independent: 1 - prod(1 - Q((T - mu) / sigma))."""
+    from scipy.stats import norm
+
+    if sorted(edges) != sorted(EDGES):
+        raise YieldError(f"the Gaussian tail needs a rise and a fall edge, got {sorted(edges)}")
+    tails = []
+    for edge in EDGES:
+        mean, sigma = edges[edge]
+        if mean is None or sigma is None or not math.isfinite(mean) or not math.isfinite(sigma) or not sigma > 0:
+            raise YieldError(f"{edge} edge: settle-time mean {mean!r} and sigma {sigma!r} do not give a tail")
+        tails.append(float(norm.logsf((period - mean) / sigma)))
+    return either_fails(tails)
+
+
+# Interpolation between supplies
+
+
+def crossing(low, high, target):
+    """Supply where a straight line through (supply, z) points low and high reaches z = target."""
+    (v_low, z_low), (v_high, z_high) = low, high
+    if not (math.isfinite(z_low) and math.isfinite(z_high)) or z_low == z_high:
+        raise YieldError(f"no straight line through z = {z_low} at {v_low} V and {z_high} at {v_high} V")
+    return v_low + (target - z_low) * (v_high - v_low) / (z_high - z_low)
+
+
+VALUE, BOUND, UNRESOLVED, NOT_MET = "value", "bound", "not resolved", "not met"
+
+
+def lowest_supply(points, needed, interpolable):
+    """Lowest supply of a walk down from the highest at which a ratio meets `needed`.
+
+    points are (supply, log ratio) pairs, interpolable(supply) says whether the probit may be drawn
+    through that supply; returns (kind, supply) with kind VALUE, BOUND (met at the lowest supply) or
+    NOT_MET (missed at the highest)."""
+    if not points:
+        raise YieldError("no supply to search")
+    ordered = sorted(points, key=lambda point: -point[0])
+    supplies = [point[0] for point in ordered]
+    if len(set(round(value, 9) for value in supplies)) != len(supplies):
+        raise YieldError(f"supplies {supplies} repeat")
+    log_needed = math.log(needed)
+
+    if ordered[0][1] > log_needed:
+        return NOT_MET, ordered[0][0]
+    for above, below in zip(ordered, ordered[1:]):
+        if below[1] <= log_needed:
+            continue
+        if interpolable(above[0]) and interpolable(below[0]):
+            target = probit_of_log(log_needed)
+            return VALUE, crossing((below[0], probit_of_log(below[1])), (above[0], probit_of_log(above[1])), target)
+        return VALUE, above[0]
+    return BOUND, ordered[-1][0]
+
+
+def monte_carlo_vddmin(counts, needed, confidence=CONFIDENCE):
+    """VDDmin from counts {supply: (n, failed or unknown)}, on the upper limit of each interval."""
+    if not counts:
+        raise YieldError("no Monte Carlo supply")
+    largest = max(total for total, _ in counts.values())
+    if needed < resolution(largest, confidence):
+        return UNRESOLVED, None
+    points = []
+    for supply, (total, failed) in counts.items():
+        high = clopper_pearson(failed, total, confidence)[1]
+        points.append((supply, math.log(high)))
+    inside = {round(supply, 9) for supply, (total, failed) in counts.items() if 0 < failed < total}
+    return lowest_supply(points, needed, lambda supply: round(supply, 9) in inside)

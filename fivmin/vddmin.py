@@ -1,0 +1,531 @@
+# VDDmin of N flops
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import alphapower, montecarlo, yieldmodel
+from .montecarlo import NOMINAL, _number, _read_csv, _write_csv
+from .yieldmodel import BOUND, NOT_MET, UNRESOLVED, VALUE, YieldError
+
+FINE_STEP = 0.01
+MIN_TRANSITION = 3
+# Midpoints halve a 100 mV gap to 10 mV in four rounds
+MAX_ROUNDS = 6
+SCORED_SUPPLIES = (0.55, 0.45)
+ALPHA_BOUND_V = 0.010
+CHECK_TARGETS = (0.9, 0.5)
+SCAN_STEP = 0.001
+DEFAULT_FLOPS = (1, 1000, 1000000)
+DEFAULT_TARGET = 0.99
+
+MONTE_CARLO, GAUSSIAN, ALPHA = "monte carlo", "gaussian tail", "alpha-power"
+ESTIMATES = (MONTE_CARLO, GAUSSIAN, ALPHA)
+FOOTER = "# rows"
+N_NOTE = ("N counts flops here. In the SOTB ring-oscillator study the exponent counts whole 1001-stage ring "
+          "oscillators, so its N = 10 stands for a circuit of about 10k gates.")
+
+
+def _key(supply):
+    return round(supply, 6)
+
+
+# Fine supplies
+
+
+def transition(counts):
+    """Supplies (low, high) that bound the failure transition of one period, from {supply: (n, failing)}."""
+    ordered = sorted(counts)
+    high = ordered[-1]
+    for supply in reversed(ordered):
+        if counts[supply][1] != 0:
+            break
+        high = supply
+    below = [supply for supply in ordered if supply < high and counts[supply][1] == counts[supply][0]]
+    low = max(below) if below else ordered[0]
+    return low, high
+
+
+def fine_supplies(counts, step=FINE_STEP):
+    """Supplies on a grid of `step` to add across one period's transition, one at the middle of each gap.
+
+    Nothing is added once three supplies there have 0 < failing < n, or where every gap is one step."""
+    low, high = transition(counts)
+    inside = [supply for supply in counts if low <= supply <= high]
+    if sum(1 for supply in inside if 0 < counts[supply][1] < counts[supply][0]) >= MIN_TRANSITION:
+        return []
+    added = []
+    ordered = sorted(inside)
+    for below, above in zip(ordered, ordered[1:]):
+        low_step, high_step = round(below / step), round(above / step)
+        if high_step - low_step < 2:
+            continue
+        added.append(_key((low_step + high_step) // 2 * step))
+    return added
+
+
+def sweep_shape(rows, cell):
+    """Mismatch sample count and base seed of one cell's rows, which must be the same at every supply."""
+    counts, bases = {}, set()
+    for row in rows:
+        if row["cell"] != cell or row["sample"] == NOMINAL or row["edge"] != "rise":
+            continue
+        counts[_key(row["supply_v"])] = counts.get(_key(row["supply_v"]), 0) + 1
+        bases.add(row["seed"] - int(row["sample"]) - montecarlo.SEED_STRIDE * montecarlo.cell_index(cell))
+    if not counts:
+        raise YieldError(f"{cell} has no Monte Carlo samples; run fivmin mc first")
+    if len(set(counts.values())) != 1 or len(bases) != 1:
+        raise YieldError(f"{cell}: sample counts {sorted(set(counts.values()))} and base seeds {sorted(bases)} differ "
+                         f"between supplies")
+    return next(iter(counts.values())), bases.pop()
+
+
+def period_counts(rows, cell, period):
+    """{supply: (n, failed or unknown)} of one cell at one period."""
+    counts = yieldmodel.failure_counts([row for row in rows if row["cell"] == cell], period)
+    return {supply: (entry["n"], entry["k"] + entry["u"]) for (_, supply), entry in counts.items()}
+
+
+def add_fine_supplies(pool, kit, cell, rows, periods, out, unit):
+    """Run Monte Carlo at added supplies, with the same seeds, until every period's transition is resolved."""
+    count, seed = sweep_shape(rows, cell.name)
+    for round_number in range(1, MAX_ROUNDS + 1):
+        wanted = set()
+        for period in periods:
+            wanted |= set(fine_supplies(period_counts(rows, cell.name, period / unit[1])))
+        wanted = sorted(wanted - {_key(row["supply_v"]) for row in rows if row["cell"] == cell.name}, reverse=True)
+        if not wanted:
+            return rows
+        pool.say(f"vddmin: round {round_number} adds {', '.join(f'{supply:.2f}' for supply in wanted)} V "
+                 f"across the failure transitions")
+        rows, _, _ = montecarlo.sweep(pool, kit, [cell], wanted, count, seed, periods, out)
+    raise YieldError(f"the failure transitions still have gaps after {MAX_ROUNDS} rounds of added supplies")
+
+
+# Alpha-power fits
+
+
+def fit_laws(table, cell, sweep=montecarlo.SUPPLIES, scored=SCORED_SUPPLIES):
+    """Per edge, the law fitted to the mean settle time and to the mean delay over the sweep less the scored supplies,
+    with the threshold sigma from the highest supply and the error at each scored supply."""
+    entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
+    present = sorted({supply for supply, _ in entries if any(abs(supply - value) < 1e-6 for value in sweep)})
+    fitted = [supply for supply in present if all(abs(supply - value) > 1e-6 for value in scored)]
+    missing = [value for value in scored if _key(value) not in present]
+    if missing:
+        raise YieldError(f"{cell}: no statistics at the scored supplies {missing}")
+    fits = {}
+    for edge in yieldmodel.EDGES:
+        rows = [entries[(supply, edge)] for supply in fitted]
+        for figure, column in (("settle", "settle_mean"), ("delay", "mean")):
+            if any(row[column] is None for row in rows):
+                raise YieldError(f"{cell} {edge}: a mean {figure} is missing at a fitted supply")
+            law = alphapower.fit(fitted, [row[column] for row in rows])
+            top = entries[(fitted[-1], edge)]
+            spread = (top["settle_sigma"] / top["settle_mean"]) if figure == "settle" else top["sigma_over_mean"]
+            sigma = alphapower.threshold_sigma(law, fitted[-1], spread)
+            scores = {value: float(law.delay(value) / entries[(_key(value), edge)][column] - 1.0) for value in scored}
+            fits[(edge, figure)] = {"law": law, "sigma": sigma, "scores": scores}
+    return fits
+
+
+FIT_COLUMNS = ("cell", "edge", "figure", "log_k", "threshold_v", "alpha", "log_k_error", "threshold_error_v",
+               "alpha_error", "threshold_sigma_v", "paper_alpha", "fitted_supplies", "scored")
+
+
+def write_fits(path, cell, fits):
+    records = []
+    for (edge, figure), item in fits.items():
+        law = item["law"]
+        records.append([cell, edge, figure, law.log_k, law.threshold, law.alpha, law.log_k_error, law.threshold_error,
+                        law.alpha_error, item["sigma"], alphapower.PAPER_ALPHA,
+                        " ".join(f"{value:g}" for value in law.supplies),
+                        " ".join(f"{value:g}:{score:+.6f}" for value, score in item["scores"].items())])
+    return _write_csv(path, FIT_COLUMNS, records, f"{FOOTER} {len(records)}\n")
+
+
+def _lines(path, what):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise YieldError(f"{path}: no such file") from None
+    if not lines or not lines[-1].startswith(FOOTER):
+        raise YieldError(f"{path}: the closing row count is missing, so the {what} file is cut short")
+    try:
+        count = int(lines[-1][len(FOOTER):])
+    except ValueError:
+        raise YieldError(f"{path}: the closing row count {lines[-1]!r} is garbled") from None
+    if count != len(lines) - 2:
+        raise YieldError(f"{path}: {len(lines) - 2} rows, but the closing count says {count}")
+    return lines[:-1]
+
+
+def _read(path, columns, what):
+    try:
+        return _read_csv(path, columns, what, _lines(path, what))
+    except montecarlo.MonteCarloError as error:
+        raise YieldError(str(error)) from None
+
+
+def _float(text, where, allow_empty=False):
+    try:
+        value = _number(text, float, where)
+    except montecarlo.MonteCarloError as error:
+        raise YieldError(str(error)) from None
+    if value is None and not allow_empty:
+        raise YieldError(f"{where}: a number is missing")
+    return value
+
+
+def read_fits(path):
+    """{(cell, edge): (law, threshold sigma)} of the settle-time fits; a missing or garbled file is an error."""
+    laws = {}
+    for where, fields in _read(path, FIT_COLUMNS, "alpha-power fit"):
+        row = dict(zip(FIT_COLUMNS, fields))
+        if row["edge"] not in yieldmodel.EDGES or row["figure"] not in ("settle", "delay"):
+            raise YieldError(f"{where}: unknown edge or figure")
+        numbers = [_float(row[name], where) for name in ("log_k", "threshold_v", "alpha", "threshold_sigma_v")]
+        if not numbers[2] > 0 or not numbers[3] > 0:
+            raise YieldError(f"{where}: alpha and threshold sigma must be positive")
+        try:
+            supplies = tuple(float(value) for value in row["fitted_supplies"].split())
+        except ValueError:
+            raise YieldError(f"{where}: garbled fitted supplies") from None
+        if row["figure"] == "settle":
+            law = alphapower.Fit(numbers[0], numbers[1], numbers[2], 0.0, 0.0, 0.0, supplies)
+            laws[(row["cell"], row["edge"])] = (law, numbers[3])
+    return laws
+
+
+# Estimates per supply and period
+
+
+ESTIMATE_COLUMNS = ("cell", "period_ns", "supply_v", "added", "samples", "failed", "unknown", "ratio_low",
+                    "ratio_high", "interval_low", "interval_high", "gaussian", "gaussian_log10", "gaussian_inside",
+                    "alpha_power", "alpha_power_log10", "nominal", "nominal_settle")
+
+
+def _verdict(value):
+    return "unknown" if value is None else ("fail" if value else "pass")
+
+
+def nominal_settles(rows, cell):
+    """{supply: the later settle time of the nominal sample's two edges}, None where an edge has none."""
+    found = {}
+    for row in rows:
+        if row["cell"] != cell or row["sample"] != NOMINAL:
+            continue
+        settle = row["settle"] if row["outcome"] in montecarlo.MEASURED else None
+        key = _key(row["supply_v"])
+        found[key] = None if settle is None or found.get(key, 0.0) is None else max(found.get(key, 0.0), settle)
+    return found
+
+
+def estimates(rows, table, laws, cell, periods, sweep=montecarlo.SUPPLIES):
+    """One record per period and supply: the counts with their interval and the two model estimates."""
+    entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
+    settles = nominal_settles(rows, cell)
+    records = []
+    for period in periods:
+        counts = yieldmodel.failure_counts([row for row in rows if row["cell"] == cell], period)
+        for (_, supply), entry in sorted(counts.items(), key=lambda item: -item[0][1]):
+            n, k, u = entry["n"], entry["k"], entry["u"]
+            low = yieldmodel.clopper_pearson(k, n)[0]
+            high = yieldmodel.clopper_pearson(k + u, n)[1]
+            edges = {edge: (entries[(supply, edge)]["settle_mean"], entries[(supply, edge)]["settle_sigma"])
+                     for edge in yieldmodel.EDGES}
+            gaussian = yieldmodel.gaussian_log_ratio(edges, period)
+            alpha = alphapower.log_ratio([laws[(cell, edge)] for edge in yieldmodel.EDGES], period, supply)
+            records.append({
+                "cell": cell, "period_ns": period, "supply_v": supply,
+                "added": all(abs(supply - value) > 1e-6 for value in sweep),
+                "samples": n, "failed": k, "unknown": u, "ratio_low": k / n, "ratio_high": (k + u) / n,
+                "interval_low": low, "interval_high": high,
+                "gaussian": math.exp(gaussian), "gaussian_log10": gaussian / math.log(10),
+                "gaussian_inside": low <= math.exp(gaussian) <= high,
+                "alpha_power": math.exp(alpha), "alpha_power_log10": alpha / math.log(10),
+                "nominal": _verdict(entry["nominal"]), "nominal_settle": settles.get(supply),
+            })
+    return records
+
+
+def write_estimates(path, records):
+    text = {True: "yes", False: "no"}
+    rows = [[text.get(record[name], record[name]) if isinstance(record[name], bool) else record[name]
+             for name in ESTIMATE_COLUMNS] for record in records]
+    return _write_csv(path, ESTIMATE_COLUMNS, rows, f"{FOOTER} {len(rows)}\n")
+
+
+def read_estimates(path):
+    """Records of estimates.csv; a missing, cut or garbled file is an error."""
+    records = []
+    for where, fields in _read(path, ESTIMATE_COLUMNS, "estimates"):
+        record = dict(zip(ESTIMATE_COLUMNS, fields))
+        for name in ("period_ns", "supply_v", "ratio_low", "ratio_high", "interval_low", "interval_high",
+                     "gaussian", "gaussian_log10", "alpha_power", "alpha_power_log10"):
+            record[name] = _float(record[name], where)
+        record["nominal_settle"] = _float(record["nominal_settle"], where, allow_empty=True)
+        for name in ("samples", "failed", "unknown"):
+            try:
+                record[name] = int(record[name])
+            except ValueError:
+                raise YieldError(f"{where}: {name} {record[name]!r} is not a whole number") from None
+        for name in ("added", "gaussian_inside"):
+            if record[name] not in ("yes", "no"):
+                raise YieldError(f"{where}: {name} {record[name]!r} is neither yes nor no")
+            record[name] = record[name] == "yes"
+        if record["nominal"] not in ("pass", "fail", "unknown"):
+            raise YieldError(f"{where}: nominal verdict {record['nominal']!r} is unknown")
+        n, k, u = record["samples"], record["failed"], record["unknown"]
+        if not (n >= 1 and k >= 0 and u >= 0 and k + u <= n):
+            raise YieldError(f"{where}: counts {k} failed and {u} unknown of {n} do not fit")
+        ratios = [record[name] for name in ("ratio_low", "ratio_high", "gaussian", "alpha_power")]
+        if record["gaussian_log10"] > 0 or record["alpha_power_log10"] > 0 or not 0 <= record["interval_low"] \
+                <= record["interval_high"] <= 1 or any(not 0 <= ratio <= 1 for ratio in ratios):
+            raise YieldError(f"{where}: a ratio lies outside 0 to 1")
+        records.append(record)
+    if not records:
+        raise YieldError(f"{path}: no estimates")
+    return records
+
+
+# VDDmin
+
+
+def nominal_vddmin(records):
+    """Lowest supply, walking down, at which the nominal flop settles within the period; the log of its
+    settle time is interpolated linearly in supply where both neighbours were measured."""
+    ordered = sorted(records, key=lambda record: -record["supply_v"])
+    if ordered[0]["nominal"] != "pass":
+        return NOT_MET, ordered[0]["supply_v"]
+    for above, below in zip(ordered, ordered[1:]):
+        if below["nominal"] == "pass":
+            continue
+        if above["nominal_settle"] and below["nominal_settle"]:
+            return VALUE, yieldmodel.crossing((below["supply_v"], math.log(below["nominal_settle"])),
+                                              (above["supply_v"], math.log(above["nominal_settle"])),
+                                              math.log(above["period_ns"]))
+        return VALUE, above["supply_v"]
+    return BOUND, ordered[-1]["supply_v"]
+
+
+def vddmin(records, laws, cell, period, flops, target):
+    """{estimate: (kind, supply)} for one cell, period, flop count and target yield."""
+    chosen = [record for record in records if record["cell"] == cell and abs(record["period_ns"] - period) < 1e-9]
+    if not chosen:
+        raise YieldError(f"no estimates for {cell} at a period of {period:g}")
+    needed = yieldmodel.allowed_ratio(target, flops)
+    counts = {record["supply_v"]: (record["samples"], record["failed"] + record["unknown"]) for record in chosen}
+    found = {MONTE_CARLO: yieldmodel.monte_carlo_vddmin(counts, needed)}
+
+    points = [(record["supply_v"], record["gaussian_log10"] * math.log(10)) for record in chosen]
+    finite = {_key(supply) for supply, value in points if math.isfinite(yieldmodel.probit_of_log(value))}
+    found[GAUSSIAN] = yieldmodel.lowest_supply(points, needed, lambda supply: _key(supply) in finite)
+
+    # Scan the fitted law on a 1 mV grid over the sampled supplies
+    edges = [laws[(cell, edge)] for edge in yieldmodel.EDGES]
+    top, bottom = max(counts), min(counts)
+    grid = np.round(np.arange(top, bottom - SCAN_STEP / 2, -SCAN_STEP), 6)
+    scan = [(float(supply), alphapower.log_ratio(edges, period, float(supply))) for supply in grid]
+    finite = {_key(supply) for supply, value in scan if math.isfinite(yieldmodel.probit_of_log(value))}
+    found[ALPHA] = yieldmodel.lowest_supply(scan, needed, lambda supply: _key(supply) in finite)
+    return found
+
+
+def describe(kind, supply, samples="n"):
+    if kind == VALUE:
+        return f"{supply:.3f} V"
+    if kind == BOUND:
+        return f"{supply:.2f} V or lower"
+    if kind == UNRESOLVED:
+        return f"not resolved with {samples} samples"
+    return f"not met at {supply:.2f} V"
+
+
+VDDMIN_COLUMNS = ("cell", "period_ns", "flops", "target", "allowed_ratio", "estimate", "kind", "vddmin_v", "text")
+
+
+def vddmin_table(records, laws, cell, periods, flops_list, target):
+    table = []
+    samples = max(record["samples"] for record in records if record["cell"] == cell)
+    for period in periods:
+        for flops in flops_list:
+            found = vddmin(records, laws, cell, period, flops, target)
+            for estimate in ESTIMATES:
+                kind, supply = found[estimate]
+                table.append({"cell": cell, "period_ns": period, "flops": flops, "target": target,
+                              "allowed_ratio": yieldmodel.allowed_ratio(target, flops), "estimate": estimate,
+                              "kind": kind, "vddmin_v": supply, "text": describe(kind, supply, samples)})
+    return table
+
+
+def write_vddmin(path, table):
+    return _write_csv(path, VDDMIN_COLUMNS, [[entry[name] for name in VDDMIN_COLUMNS] for entry in table],
+                      f"{FOOTER} {len(table)}\n")
+
+
+# Method checks
+
+
+def gaussian_misses(records):
+    """Every supply and period where the Gaussian tail lies outside the Monte Carlo interval, with its distance."""
+    misses = []
+    for record in records:
+        if record["gaussian_inside"]:
+            continue
+        value = record["gaussian"]
+        side = "below" if value < record["interval_low"] else "above"
+        edge = record["interval_low"] if side == "below" else record["interval_high"]
+        misses.append({**record, "side": side, "edge": edge})
+    return misses
+
+
+def judge_alpha(monte_carlo, alpha, nominal, bound=ALPHA_BOUND_V):
+    """Check of one alpha-power VDDmin: within the bound of the Monte Carlo one, and the bound smaller than the
+    shift that mismatch causes (Monte Carlo VDDmin less the nominal flop's). Each argument is (kind, supply)."""
+    check = {"monte_carlo": monte_carlo[1], "alpha_power": alpha[1], "nominal": nominal[1], "error_v": None,
+             "shift_v": None, "passed": False}
+    if monte_carlo[0] != VALUE or alpha[0] != VALUE or nominal[0] != VALUE:
+        check["reason"] = (f"not compared: Monte Carlo {describe(*monte_carlo)}, alpha-power {describe(*alpha)}, "
+                           f"nominal flop {describe(*nominal)}")
+        return check
+    check["error_v"], check["shift_v"] = alpha[1] - monte_carlo[1], monte_carlo[1] - nominal[1]
+    close = abs(check["error_v"]) <= bound
+    telling = abs(check["shift_v"]) > bound
+    check["passed"] = close and telling
+    reasons = []
+    if not close:
+        reasons.append(f"{1000 * check['error_v']:+.1f} mV from Monte Carlo, bound {1000 * bound:.0f} mV")
+    if not telling:
+        reasons.append(f"mismatch shift {1000 * check['shift_v']:+.1f} mV is not larger than the bound")
+    check["reason"] = "; ".join(reasons)
+    return check
+
+
+def alpha_checks(records, laws, cell, periods, targets=CHECK_TARGETS):
+    """judge_alpha at one flop and each target, for every period."""
+    checks = []
+    for period in periods:
+        chosen = [record for record in records if record["cell"] == cell and abs(record["period_ns"] - period) < 1e-9]
+        nominal = nominal_vddmin(chosen)
+        for target in targets:
+            found = vddmin(records, laws, cell, period, 1, target)
+            check = judge_alpha(found[MONTE_CARLO], found[ALPHA], nominal)
+            checks.append({"cell": cell, "period_ns": period, "target": target, **check})
+    return checks
+
+
+CHECK_COLUMNS = ("cell", "period_ns", "target", "monte_carlo", "alpha_power", "nominal", "error_v", "shift_v",
+                 "passed", "reason")
+
+
+def write_checks(path, checks):
+    return _write_csv(path, CHECK_COLUMNS, [[check[name] if name != "passed" else ("yes" if check[name] else "no")
+                                             for name in CHECK_COLUMNS] for check in checks],
+                      f"{FOOTER} {len(checks)}\n")
+
+
+def miss_lines(cell, gaussian, alpha):
+    """The printed list of misses, one line each, worst Gaussian distance first."""
+    lines = []
+    worst = sorted(gaussian, key=lambda miss: -abs(math.log10(max(miss["gaussian"], 1e-300) / miss["edge"])
+                                                   if miss["edge"] > 0 else math.inf))
+    for miss in worst:
+        lines.append(f"estimate:gaussian-tail:{cell} at {miss['supply_v']:.2f} V, {miss['period_ns']:g} ns: "
+                     f"{miss['gaussian']:.3g} {miss['side']} the Monte Carlo interval {miss['interval_low']:.3g} to "
+                     f"{miss['interval_high']:.3g} ({miss['failed']} failed, {miss['unknown']} unknown of "
+                     f"{miss['samples']})")
+    for check in alpha:
+        if not check["passed"]:
+            lines.append(f"estimate:alpha-power:{cell} at {check['period_ns']:g} ns, one flop at "
+                         f"{100 * check['target']:g} %: {check['reason']}")
+    return lines
+
+
+# Plot
+
+
+def plot(path, records, laws, cell, periods, unit):
+    """Failure ratio against supply per period: the Monte Carlo interval band and counts, and both model estimates."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    floor = 1e-6
+    columns = min(2, len(periods))
+    rows = math.ceil(len(periods) / columns)
+    figure, axes = plt.subplots(rows, columns, figsize=(4.8 * columns, 3.6 * rows), squeeze=False)
+    for axis in axes.flat[len(periods):]:
+        axis.set_visible(False)
+    for axis, period in zip(axes.flat, periods):
+        chosen = sorted((record for record in records if record["cell"] == cell
+                         and abs(record["period_ns"] - period) < 1e-9), key=lambda record: record["supply_v"])
+        supplies = [record["supply_v"] for record in chosen]
+        low, high = vddmin_window(chosen)
+        axis.fill_between(supplies, [max(record["interval_low"], floor) for record in chosen],
+                          [record["interval_high"] for record in chosen], color="tab:blue", alpha=0.2,
+                          label="Monte Carlo 95 % interval")
+        failing = [record for record in chosen if record["failed"] + record["unknown"] > 0]
+        axis.plot([record["supply_v"] for record in failing], [record["ratio_high"] for record in failing], "o",
+                  color="tab:blue", markersize=4, label="Monte Carlo k/n (k > 0)")
+        axis.plot(supplies, [max(record["gaussian"], floor) for record in chosen], "-", marker=".",
+                  color="tab:orange", label="Gaussian tail")
+        dense = np.linspace(low, high, 300)
+        edges = [laws[(cell, edge)] for edge in yieldmodel.EDGES]
+        axis.plot(dense, [max(math.exp(alphapower.log_ratio(edges, period, value)), floor) for value in dense], "--",
+                  color="tab:green", label="alpha-power law")
+        axis.set_yscale("log")
+        axis.set_ylim(floor, 1.5)
+        axis.set_xlim(low, high)
+        axis.set_title(f"T = {period:g} {unit}", fontsize=9)
+        axis.set_xlabel("supply (V)")
+        axis.set_ylabel("failure ratio Y")
+        axis.grid(True, which="major", alpha=0.3)
+    axes.flat[0].legend(loc="upper right", fontsize=7)
+    figure.suptitle(f"{cell}: failure ratio of one flop", fontsize=10)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return Path(path)
+
+
+def vddmin_window(records, margin=0.05):
+    """Supplies to plot: the failure transition with a margin each side, within the sampled supplies."""
+    counts = {record["supply_v"]: (record["samples"], record["failed"] + record["unknown"]) for record in records}
+    low, high = transition(counts)
+    return max(min(counts), low - margin), min(max(counts), high + margin)
+
+
+# Whole run
+
+
+def run(pool, kit, cell, periods, flops_list, target, build):
+    """Added supplies, estimates, fits, VDDmin and method checks of one cell; returns the miss lines."""
+    unit = montecarlo.time_unit(kit.header)
+    mc_out, out = Path(build) / "mc", Path(build) / "yield"
+    samples_path = mc_out / "samples.csv"
+    if not samples_path.exists():
+        raise YieldError(f"{samples_path}: no such file; run fivmin mc first")
+    rows = montecarlo.read_samples(samples_path, unit[0])
+    scaled = [period / unit[1] for period in periods]
+    for period in scaled:
+        period_counts(rows, cell.name, period)
+
+    rows = add_fine_supplies(pool, kit, cell, rows, periods, mc_out, unit)
+    table = montecarlo.statistics(rows)
+    fits = fit_laws(table, cell.name)
+    fits_path = write_fits(out / "alphapower.csv", cell.name, fits)
+    laws = read_fits(fits_path)
+    estimates_path = write_estimates(out / "estimates.csv", estimates(rows, table, laws, cell.name, scaled))
+    records = read_estimates(estimates_path)
+
+    entries = vddmin_table(records, laws, cell.name, scaled, flops_list, target)
+    write_vddmin(out / "vddmin.csv", entries)
+    checks = alpha_checks(records, laws, cell.name, scaled)
+    write_checks(out / "checks.csv", checks)
+    misses = miss_lines(cell.name, gaussian_misses(records), checks)
+    (out / "misses.txt").write_text("".join(f"{line}\n" for line in misses))
+    plot(out / f"{cell.name}_failure_ratio.png", records, laws, cell.name, scaled, unit[0])
+    return records, fits, entries, checks, misses

@@ -59,12 +59,18 @@ def fit(supplies, delays):
     start_threshold = 0.5 * lowest
     start_alpha = PAPER_ALPHA
     start_log_k = float(np.mean(np.log(delays) - np.log(supplies) + start_alpha * np.log(supplies - start_threshold)))
+    low, high = (-np.inf, -2.0, 0.1), (np.inf, lowest - 1e-4, 10.0)
     try:
-        values, covariance = curve_fit(_log_law, supplies, np.log(delays),
-                                       p0=(start_log_k, start_threshold, start_alpha),
-                                       bounds=((-np.inf, -2.0, 0.1), (np.inf, lowest - 1e-4, 10.0)), maxfev=20000)
+        values, covariance = curve_fit(_log_law, supplies, np.log(delays), p0=(start_log_k, start_threshold, start_alpha),
+                                       bounds=(low, high), maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise FitError(f"curve_fit did not converge: {error}") from None
+
+    # A parameter held at its limit means the law does not describe these delays
+    for name, value, floor, ceiling in zip(("V_TH", "alpha"), values[1:], low[1:], high[1:]):
+        if min(value - floor, ceiling - value) <= 1e-6 * max(1.0, abs(value)):
+            raise FitError(f"the fit stopped at the limit of {name} ({value:.6g}, allowed {floor:g} to {ceiling:g}), "
+                           f"so the law does not describe these delays")
     errors = np.sqrt(np.diag(covariance)) if np.all(np.isfinite(covariance)) else np.full(3, np.nan)
     return Fit(float(values[0]), float(values[1]), float(values[2]), float(errors[0]), float(errors[1]),
                float(errors[2]), tuple(float(value) for value in supplies))

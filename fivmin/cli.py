@@ -334,13 +334,15 @@ def _target(text):
 
 
 def _ratio(log10):
+    if log10 is None:
+        return "none"
     return "below 1e-300" if log10 < -300 else f"{10 ** log10:.3g}"
 
 
 def command_vddmin(args):
     kit = kitmod.load_kit(args.kit)
     cell = get_cell(args.yield_cell or DEFAULT_CELLS[0])
-    periods = sorted(args.period or list(montecarlo.DEFAULT_PERIODS))
+    periods = sorted(set(args.period or montecarlo.DEFAULT_PERIODS))
     flops_list = sorted(set(args.flops or vddmin.DEFAULT_FLOPS))
     build = Path(args.build)
     pool = _pool(args, kit)
@@ -354,16 +356,18 @@ def command_vddmin(args):
           + ", ".join(f"{supply:g}" for supply in next(iter(fits.values()))["law"].supplies) + " V")
     for (edge, figure), item in fits.items():
         law = item["law"]
-        scores = ", ".join(f"{value:g} V {100 * score:+.2f} %" for value, score in item["scores"].items())
+        scores = ", ".join(f"{value:g} V {100 * error:+.2f} %" for value, (error, _) in item["scores"].items())
+        left = (f", left out for want of a mean: {', '.join(f'{value:g}' for value in item['left_out'])} V"
+                if item["left_out"] else "")
         print(f"  Q {edge} {figure:6s}: alpha {law.alpha:.3f} +- {law.alpha_error:.3f} (paper: "
               f"{vddmin.alphapower.PAPER_ALPHA:g}), V_TH {law.threshold:.4f} +- {law.threshold_error:.4f} V, "
-              f"threshold sigma {1000 * item['sigma']:.2f} mV; unseen supplies {scores}")
+              f"threshold sigma {1000 * item['sigma']:.2f} mV; supplies the fit did not see: {scores}{left}")
 
     for period in sorted({record["period_ns"] for record in records}):
         print(f"failure ratio at T = {period:g} {unit} (Monte Carlo k/n with its 95 % interval, Gaussian tail, "
               f"alpha-power law):")
         for record in (record for record in records if record["period_ns"] == period):
-            mark = "" if record["gaussian_inside"] else "  gaussian outside"
+            mark = "" if record["gaussian_inside"] else "  gaussian outside the interval"
             print(f"  {record['supply_v']:.2f} V{'*' if record['added'] else ' '} {record['failed']:3d}+"
                   f"{record['unknown']}/{record['samples']}  [{record['interval_low']:.3g}, "
                   f"{record['interval_high']:.3g}]  gaussian {_ratio(record['gaussian_log10'])}  alpha-power "

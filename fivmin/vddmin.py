@@ -13,13 +13,16 @@ MIN_TRANSITION = 3
 # Midpoints halve a 100 mV gap to 10 mV in four rounds
 MAX_ROUNDS = 6
 SCORED_SUPPLIES = (0.55, 0.45)
+# The specification's bound at points a fit never saw, in % and ps
+SCORE_PCT, SCORE_PS = 5.0, 2.0
 ALPHA_BOUND_V = 0.010
-CHECK_TARGETS = (0.9, 0.5)
+CHECK_TARGETS = (0.95, 0.9)
 SCAN_STEP = 0.001
 DEFAULT_FLOPS = (1, 1000, 1000000)
 DEFAULT_TARGET = 0.99
 
 MONTE_CARLO, GAUSSIAN, ALPHA = "monte carlo", "gaussian tail", "alpha-power"
+UNKNOWN = "unknown"
 ESTIMATES = (MONTE_CARLO, GAUSSIAN, ALPHA)
 FOOTER = "# rows"
 N_NOTE = ("N counts flops here. In the SOTB ring-oscillator study the exponent counts whole 1001-stage ring "
@@ -28,6 +31,11 @@ N_NOTE = ("N counts flops here. In the SOTB ring-oscillator study the exponent c
 
 def _key(supply):
     return round(supply, 6)
+
+
+def same_period(first, second):
+    """Whether two periods agree to the 9 digits that the files keep."""
+    return abs(first - second) <= 1e-8 * max(abs(first), abs(second))
 
 
 # Fine supplies
@@ -89,13 +97,15 @@ def period_counts(rows, cell, period):
 def add_fine_supplies(pool, kit, cell, rows, periods, out, unit):
     """Run Monte Carlo at added supplies, with the same seeds, until every period's transition is resolved."""
     count, seed = sweep_shape(rows, cell.name)
-    for round_number in range(1, MAX_ROUNDS + 1):
+    for round_number in range(1, MAX_ROUNDS + 2):
         wanted = set()
         for period in periods:
             wanted |= set(fine_supplies(period_counts(rows, cell.name, period / unit[1])))
         wanted = sorted(wanted - {_key(row["supply_v"]) for row in rows if row["cell"] == cell.name}, reverse=True)
         if not wanted:
             return rows
+        if round_number > MAX_ROUNDS:
+            break
         pool.say(f"vddmin: round {round_number} adds {', '.join(f'{supply:.2f}' for supply in wanted)} V "
                  f"across the failure transitions")
         rows, _, _ = montecarlo.sweep(pool, kit, [cell], wanted, count, seed, periods, out)
@@ -107,7 +117,8 @@ def add_fine_supplies(pool, kit, cell, rows, periods, out, unit):
 
 def fit_laws(table, cell, sweep=montecarlo.SUPPLIES, scored=SCORED_SUPPLIES):
     """Per edge, the law fitted to the mean settle time and to the mean delay over the sweep less the scored supplies,
-    with the threshold sigma from the highest supply and the error at each scored supply."""
+    with the threshold sigma from the highest supply and the error at each scored supply. A supply where no
+    sample settled has no mean and is left out of the fit."""
     entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
     present = sorted({supply for supply, _ in entries if any(abs(supply - value) < 1e-6 for value in sweep)})
     fitted = [supply for supply in present if all(abs(supply - value) > 1e-6 for value in scored)]
@@ -116,16 +127,21 @@ def fit_laws(table, cell, sweep=montecarlo.SUPPLIES, scored=SCORED_SUPPLIES):
         raise YieldError(f"{cell}: no statistics at the scored supplies {missing}")
     fits = {}
     for edge in yieldmodel.EDGES:
-        rows = [entries[(supply, edge)] for supply in fitted]
-        for figure, column in (("settle", "settle_mean"), ("delay", "mean")):
-            if any(row[column] is None for row in rows):
-                raise YieldError(f"{cell} {edge}: a mean {figure} is missing at a fitted supply")
-            law = alphapower.fit(fitted, [row[column] for row in rows])
-            top = entries[(fitted[-1], edge)]
-            spread = (top["settle_sigma"] / top["settle_mean"]) if figure == "settle" else top["sigma_over_mean"]
-            sigma = alphapower.threshold_sigma(law, fitted[-1], spread)
-            scores = {value: float(law.delay(value) / entries[(_key(value), edge)][column] - 1.0) for value in scored}
-            fits[(edge, figure)] = {"law": law, "sigma": sigma, "scores": scores}
+        for figure, column, spread_column in (("settle", "settle_mean", "settle_sigma"), ("delay", "mean", "sigma")):
+            used = [supply for supply in fitted if entries[(supply, edge)][column] is not None]
+            law = alphapower.fit(used, [entries[(supply, edge)][column] for supply in used])
+            top = entries[(used[-1], edge)]
+            if top[spread_column] is None:
+                raise YieldError(f"{cell} {edge}: no {figure} sigma at the highest fitted supply {used[-1]:g} V")
+            sigma = alphapower.threshold_sigma(law, used[-1], top[spread_column] / top[column])
+            scores = {}
+            for value in scored:
+                measured = entries[(_key(value), edge)][column]
+                if measured is None:
+                    raise YieldError(f"{cell} {edge}: no mean {figure} at the scored supply {value:g} V")
+                scores[value] = (float(law.delay(value) / measured - 1.0), measured)
+            fits[(edge, figure)] = {"law": law, "sigma": sigma, "scores": scores,
+                                    "left_out": [supply for supply in fitted if supply not in used]}
     return fits
 
 
@@ -140,7 +156,7 @@ def write_fits(path, cell, fits):
         records.append([cell, edge, figure, law.log_k, law.threshold, law.alpha, law.log_k_error, law.threshold_error,
                         law.alpha_error, item["sigma"], alphapower.PAPER_ALPHA,
                         " ".join(f"{value:g}" for value in law.supplies),
-                        " ".join(f"{value:g}:{score:+.6f}" for value, score in item["scores"].items())])
+                        " ".join(f"{value:g}:{error:+.6f}" for value, (error, _) in item["scores"].items())])
     return _write_csv(path, FIT_COLUMNS, records, f"{FOOTER} {len(records)}\n")
 
 
@@ -180,7 +196,7 @@ def _float(text, where, allow_empty=False):
 
 def read_fits(path):
     """{(cell, edge): (law, threshold sigma)} of the settle-time fits; a missing or garbled file is an error."""
-    laws = {}
+    laws, seen = {}, set()
     for where, fields in _read(path, FIT_COLUMNS, "alpha-power fit"):
         row = dict(zip(FIT_COLUMNS, fields))
         if row["edge"] not in yieldmodel.EDGES or row["figure"] not in ("settle", "delay"):
@@ -192,9 +208,19 @@ def read_fits(path):
             supplies = tuple(float(value) for value in row["fitted_supplies"].split())
         except ValueError:
             raise YieldError(f"{where}: garbled fitted supplies") from None
+        key = (row["cell"], row["edge"], row["figure"])
+        if key in seen:
+            raise YieldError(f"{where}: a second {row['edge']} {row['figure']} fit of {row['cell']}")
+        seen.add(key)
         if row["figure"] == "settle":
             law = alphapower.Fit(numbers[0], numbers[1], numbers[2], 0.0, 0.0, 0.0, supplies)
             laws[(row["cell"], row["edge"])] = (law, numbers[3])
+    for cell in {key[0] for key in seen}:
+        lacking = [edge for edge in yieldmodel.EDGES if (cell, edge) not in laws]
+        if lacking:
+            raise YieldError(f"{path}: no settle-time fit of {cell} for the {' and '.join(lacking)} edge")
+    if not laws:
+        raise YieldError(f"{path}: no fits")
     return laws
 
 
@@ -222,8 +248,18 @@ def nominal_settles(rows, cell):
     return found
 
 
+def _stored(value):
+    """A number as the files keep it, to 9 digits, so that a flag computed here holds for the values read back."""
+    return None if value is None else float(f"{value:.9g}")
+
+
+def inside(value, low, high):
+    return value is not None and low <= value <= high
+
+
 def estimates(rows, table, laws, cell, periods, sweep=montecarlo.SUPPLIES):
-    """One record per period and supply: the counts with their interval and the two model estimates."""
+    """One record per period and supply: the counts with their interval and the two model estimates. Where no
+    sample settled on an edge, the Gaussian tail has no mean or sigma and stays empty."""
     entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
     settles = nominal_settles(rows, cell)
     records = []
@@ -231,19 +267,22 @@ def estimates(rows, table, laws, cell, periods, sweep=montecarlo.SUPPLIES):
         counts = yieldmodel.failure_counts([row for row in rows if row["cell"] == cell], period)
         for (_, supply), entry in sorted(counts.items(), key=lambda item: -item[0][1]):
             n, k, u = entry["n"], entry["k"], entry["u"]
-            low = yieldmodel.clopper_pearson(k, n)[0]
-            high = yieldmodel.clopper_pearson(k + u, n)[1]
+            low = _stored(yieldmodel.clopper_pearson(k, n)[0])
+            high = _stored(yieldmodel.clopper_pearson(k + u, n)[1])
             edges = {edge: (entries[(supply, edge)]["settle_mean"], entries[(supply, edge)]["settle_sigma"])
                      for edge in yieldmodel.EDGES}
-            gaussian = yieldmodel.gaussian_log_ratio(edges, period)
+            gaussian = None
+            if all(value is not None for pair in edges.values() for value in pair):
+                gaussian = yieldmodel.gaussian_log_ratio(edges, period)
             alpha = alphapower.log_ratio([laws[(cell, edge)] for edge in yieldmodel.EDGES], period, supply)
+            ratio = None if gaussian is None else _stored(math.exp(gaussian))
             records.append({
                 "cell": cell, "period_ns": period, "supply_v": supply,
                 "added": all(abs(supply - value) > 1e-6 for value in sweep),
                 "samples": n, "failed": k, "unknown": u, "ratio_low": k / n, "ratio_high": (k + u) / n,
                 "interval_low": low, "interval_high": high,
-                "gaussian": math.exp(gaussian), "gaussian_log10": gaussian / math.log(10),
-                "gaussian_inside": low <= math.exp(gaussian) <= high,
+                "gaussian": ratio, "gaussian_log10": None if gaussian is None else gaussian / math.log(10),
+                "gaussian_inside": inside(ratio, low, high),
                 "alpha_power": math.exp(alpha), "alpha_power_log10": alpha / math.log(10),
                 "nominal": _verdict(entry["nominal"]), "nominal_settle": settles.get(supply),
             })
@@ -257,15 +296,21 @@ def write_estimates(path, records):
     return _write_csv(path, ESTIMATE_COLUMNS, rows, f"{FOOTER} {len(rows)}\n")
 
 
+def _agrees(stored, value):
+    return abs(stored - value) <= 1e-8 * max(abs(value), 1e-300)
+
+
 def read_estimates(path):
-    """Records of estimates.csv; a missing, cut or garbled file is an error."""
-    records = []
+    """Records of estimates.csv; a missing, cut or garbled file is an error, and so is a row whose ratios,
+    interval or flags do not follow from its counts and values."""
+    records, seen = [], set()
     for where, fields in _read(path, ESTIMATE_COLUMNS, "estimates"):
         record = dict(zip(ESTIMATE_COLUMNS, fields))
         for name in ("period_ns", "supply_v", "ratio_low", "ratio_high", "interval_low", "interval_high",
-                     "gaussian", "gaussian_log10", "alpha_power", "alpha_power_log10"):
+                     "alpha_power", "alpha_power_log10"):
             record[name] = _float(record[name], where)
-        record["nominal_settle"] = _float(record["nominal_settle"], where, allow_empty=True)
+        for name in ("gaussian", "gaussian_log10", "nominal_settle"):
+            record[name] = _float(record[name], where, allow_empty=True)
         for name in ("samples", "failed", "unknown"):
             try:
                 record[name] = int(record[name])
@@ -277,13 +322,37 @@ def read_estimates(path):
             record[name] = record[name] == "yes"
         if record["nominal"] not in ("pass", "fail", "unknown"):
             raise YieldError(f"{where}: nominal verdict {record['nominal']!r} is unknown")
+
+        # Counts, ratios and interval
         n, k, u = record["samples"], record["failed"], record["unknown"]
         if not (n >= 1 and k >= 0 and u >= 0 and k + u <= n):
             raise YieldError(f"{where}: counts {k} failed and {u} unknown of {n} do not fit")
-        ratios = [record[name] for name in ("ratio_low", "ratio_high", "gaussian", "alpha_power")]
-        if record["gaussian_log10"] > 0 or record["alpha_power_log10"] > 0 or not 0 <= record["interval_low"] \
-                <= record["interval_high"] <= 1 or any(not 0 <= ratio <= 1 for ratio in ratios):
+        ratios = [record[name] for name in ("ratio_low", "ratio_high", "alpha_power")]
+        if record["gaussian"] is not None:
+            ratios.append(record["gaussian"])
+        if any(not 0 <= ratio <= 1 for ratio in ratios) or record["alpha_power_log10"] > 0 \
+                or (record["gaussian_log10"] or 0.0) > 0:
             raise YieldError(f"{where}: a ratio lies outside 0 to 1")
+        interval = (yieldmodel.clopper_pearson(k, n)[0], yieldmodel.clopper_pearson(k + u, n)[1])
+        if not (_agrees(record["ratio_low"], k / n) and _agrees(record["ratio_high"], (k + u) / n)
+                and _agrees(record["interval_low"], interval[0]) and _agrees(record["interval_high"], interval[1])):
+            raise YieldError(f"{where}: ratios or interval do not follow from {k} failed and {u} unknown of {n}")
+
+        # Model values and flags
+        if (record["gaussian"] is None) != (record["gaussian_log10"] is None):
+            raise YieldError(f"{where}: the Gaussian ratio and its logarithm disagree")
+        for ratio, log10 in ((record["gaussian"], record["gaussian_log10"]),
+                             (record["alpha_power"], record["alpha_power_log10"])):
+            # Both are kept to 9 digits, so compare them on the log scale
+            if ratio is not None and log10 > -300 and (ratio <= 0.0 or abs(math.log10(ratio) - log10)
+                                                       > 1e-8 * max(1.0, abs(log10))):
+                raise YieldError(f"{where}: ratio {ratio!r} is not 10 to the {log10!r}")
+        if record["gaussian_inside"] != inside(record["gaussian"], record["interval_low"], record["interval_high"]):
+            raise YieldError(f"{where}: gaussian_inside does not match the ratio and the interval")
+        key = (record["cell"], record["period_ns"], record["supply_v"])
+        if key in seen:
+            raise YieldError(f"{where}: a second row of {key[0]} at {key[1]:g} and {key[2]:g} V")
+        seen.add(key)
         records.append(record)
     if not records:
         raise YieldError(f"{path}: no estimates")
@@ -297,6 +366,11 @@ def nominal_vddmin(records):
     """Lowest supply, walking down, at which the nominal flop settles within the period; the log of its
     settle time is interpolated linearly in supply where both neighbours were measured."""
     ordered = sorted(records, key=lambda record: -record["supply_v"])
+    for record in ordered:
+        if record["nominal"] == "unknown":
+            return UNKNOWN, record["supply_v"]
+        if record["nominal"] == "fail":
+            break
     if ordered[0]["nominal"] != "pass":
         return NOT_MET, ordered[0]["supply_v"]
     for above, below in zip(ordered, ordered[1:]):
@@ -312,14 +386,16 @@ def nominal_vddmin(records):
 
 def vddmin(records, laws, cell, period, flops, target):
     """{estimate: (kind, supply)} for one cell, period, flop count and target yield."""
-    chosen = [record for record in records if record["cell"] == cell and abs(record["period_ns"] - period) < 1e-9]
+    chosen = [record for record in records if record["cell"] == cell and same_period(record["period_ns"], period)]
     if not chosen:
         raise YieldError(f"no estimates for {cell} at a period of {period:g}")
     needed = yieldmodel.allowed_ratio(target, flops)
-    counts = {record["supply_v"]: (record["samples"], record["failed"] + record["unknown"]) for record in chosen}
+    counts = {record["supply_v"]: (record["samples"], record["failed"], record["unknown"]) for record in chosen}
     found = {MONTE_CARLO: yieldmodel.monte_carlo_vddmin(counts, needed)}
 
-    points = [(record["supply_v"], record["gaussian_log10"] * math.log(10)) for record in chosen]
+    # A supply where the Gaussian tail has no value counts as failing there
+    points = [(record["supply_v"], 0.0 if record["gaussian_log10"] is None else record["gaussian_log10"] * math.log(10))
+              for record in chosen]
     finite = {_key(supply) for supply, value in points if math.isfinite(yieldmodel.probit_of_log(value))}
     found[GAUSSIAN] = yieldmodel.lowest_supply(points, needed, lambda supply: _key(supply) in finite)
 
@@ -334,6 +410,8 @@ def vddmin(records, laws, cell, period, flops, target):
 
 
 def describe(kind, supply, samples="n"):
+    if kind == UNKNOWN:
+        return f"unknown, because ngspice failed at {supply:.2f} V"
     if kind == VALUE:
         return f"{supply:.3f} V"
     if kind == BOUND:
@@ -369,15 +447,20 @@ def write_vddmin(path, table):
 
 
 def gaussian_misses(records):
-    """Every supply and period where the Gaussian tail lies outside the Monte Carlo interval, with its distance."""
+    """Every supply and period where the Gaussian tail lies outside the Monte Carlo interval or has no value."""
     misses = []
     for record in records:
         if record["gaussian_inside"]:
             continue
         value = record["gaussian"]
+        if value is None:
+            misses.append({**record, "side": "none", "edge": None, "distance": math.inf})
+            continue
         side = "below" if value < record["interval_low"] else "above"
         edge = record["interval_low"] if side == "below" else record["interval_high"]
-        misses.append({**record, "side": side, "edge": edge})
+        # Distance in decades, so that a tail of 1e-9 against a limit of 0.01 ranks above 0.5 against 0.3
+        distance = math.inf if value == 0.0 else abs(math.log10(value / edge))
+        misses.append({**record, "side": side, "edge": edge, "distance": distance})
     return misses
 
 
@@ -407,17 +490,18 @@ def alpha_checks(records, laws, cell, periods, targets=CHECK_TARGETS):
     """judge_alpha at one flop and each target, for every period."""
     checks = []
     for period in periods:
-        chosen = [record for record in records if record["cell"] == cell and abs(record["period_ns"] - period) < 1e-9]
+        chosen = [record for record in records if record["cell"] == cell and same_period(record["period_ns"], period)]
         nominal = nominal_vddmin(chosen)
         for target in targets:
             found = vddmin(records, laws, cell, period, 1, target)
             check = judge_alpha(found[MONTE_CARLO], found[ALPHA], nominal)
-            checks.append({"cell": cell, "period_ns": period, "target": target, **check})
+            checks.append({"cell": cell, "period_ns": period, "target": target, "gaussian": found[GAUSSIAN][1],
+                           **check})
     return checks
 
 
 CHECK_COLUMNS = ("cell", "period_ns", "target", "monte_carlo", "alpha_power", "nominal", "error_v", "shift_v",
-                 "passed", "reason")
+                 "passed", "reason", "gaussian")
 
 
 def write_checks(path, checks):
@@ -426,20 +510,37 @@ def write_checks(path, checks):
                       f"{FOOTER} {len(checks)}\n")
 
 
-def miss_lines(cell, gaussian, alpha):
-    """The printed list of misses, one line each, worst Gaussian distance first."""
+def score_misses(cell, fits):
+    """Scored supplies where a fitted law misses the measured mean by more than 5 % or 2 ps."""
+    misses = []
+    for (edge, figure), item in fits.items():
+        for value, (error, measured) in item["scores"].items():
+            bound = max(SCORE_PCT / 100.0, SCORE_PS * 1e-3 / measured)
+            if abs(error) > bound:
+                misses.append({"cell": cell, "edge": edge, "figure": figure, "supply_v": value, "error": error,
+                               "bound": bound})
+    return sorted(misses, key=lambda miss: -abs(miss["error"]))
+
+
+def miss_lines(cell, gaussian, alpha, scores=()):
+    """The printed list of misses, one line each, each kind worst first."""
     lines = []
-    worst = sorted(gaussian, key=lambda miss: -abs(math.log10(max(miss["gaussian"], 1e-300) / miss["edge"])
-                                                   if miss["edge"] > 0 else math.inf))
-    for miss in worst:
-        lines.append(f"estimate:gaussian-tail:{cell} at {miss['supply_v']:.2f} V, {miss['period_ns']:g} ns: "
-                     f"{miss['gaussian']:.3g} {miss['side']} the Monte Carlo interval {miss['interval_low']:.3g} to "
-                     f"{miss['interval_high']:.3g} ({miss['failed']} failed, {miss['unknown']} unknown of "
-                     f"{miss['samples']})")
+    for miss in sorted(gaussian, key=lambda miss: -miss["distance"]):
+        where = f"estimate:gaussian-tail:{cell} at {miss['supply_v']:.2f} V, {miss['period_ns']:g} ns: "
+        counts = f"({miss['failed']} failed, {miss['unknown']} unknown of {miss['samples']})"
+        if miss["gaussian"] is None:
+            lines.append(where + f"no value, because an edge has no settle-time mean and sigma {counts}")
+            continue
+        lines.append(where + f"{miss['gaussian']:.3g} {miss['side']} the Monte Carlo interval "
+                     f"{miss['interval_low']:.3g} to {miss['interval_high']:.3g} {counts}")
     for check in alpha:
         if not check["passed"]:
             lines.append(f"estimate:alpha-power:{cell} at {check['period_ns']:g} ns, one flop at "
                          f"{100 * check['target']:g} %: {check['reason']}")
+    for miss in scores:
+        lines.append(f"estimate:alpha-power-fit:{cell} Q {miss['edge']} mean {miss['figure']} at "
+                     f"{miss['supply_v']:g} V, a supply the fit did not see: {100 * miss['error']:+.2f} %, bound "
+                     f"{100 * miss['bound']:.2f} %")
     return lines
 
 
@@ -460,7 +561,7 @@ def plot(path, records, laws, cell, periods, unit):
         axis.set_visible(False)
     for axis, period in zip(axes.flat, periods):
         chosen = sorted((record for record in records if record["cell"] == cell
-                         and abs(record["period_ns"] - period) < 1e-9), key=lambda record: record["supply_v"])
+                         and same_period(record["period_ns"], period)), key=lambda record: record["supply_v"])
         supplies = [record["supply_v"] for record in chosen]
         low, high = vddmin_window(chosen)
         axis.fill_between(supplies, [max(record["interval_low"], floor) for record in chosen],
@@ -469,7 +570,8 @@ def plot(path, records, laws, cell, periods, unit):
         failing = [record for record in chosen if record["failed"] + record["unknown"] > 0]
         axis.plot([record["supply_v"] for record in failing], [record["ratio_high"] for record in failing], "o",
                   color="tab:blue", markersize=4, label="Monte Carlo k/n (k > 0)")
-        axis.plot(supplies, [max(record["gaussian"], floor) for record in chosen], "-", marker=".",
+        axis.plot(supplies, [np.nan if record["gaussian"] is None else max(record["gaussian"], floor)
+                             for record in chosen], "-", marker=".",
                   color="tab:orange", label="Gaussian tail")
         dense = np.linspace(low, high, 300)
         edges = [laws[(cell, edge)] for edge in yieldmodel.EDGES]
@@ -525,7 +627,7 @@ def run(pool, kit, cell, periods, flops_list, target, build):
     write_vddmin(out / "vddmin.csv", entries)
     checks = alpha_checks(records, laws, cell.name, scaled)
     write_checks(out / "checks.csv", checks)
-    misses = miss_lines(cell.name, gaussian_misses(records), checks)
+    misses = miss_lines(cell.name, gaussian_misses(records), checks, score_misses(cell.name, fits))
     (out / "misses.txt").write_text("".join(f"{line}\n" for line in misses))
     plot(out / f"{cell.name}_failure_ratio.png", records, laws, cell.name, scaled, unit[0])
     return records, fits, entries, checks, misses

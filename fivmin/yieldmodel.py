@@ -227,15 +227,24 @@ def lowest_supply(points, needed, interpolable):
 
 
 def monte_carlo_vddmin(counts, needed, confidence=CONFIDENCE):
-    """VDDmin from counts {supply: (n, failed or unknown)}, on the upper limit of each interval."""
+    """VDDmin from counts {supply: (n, failed, unknown)}, on the upper limit of each interval, unknown samples
+    counted as failed; the probit is drawn only through supplies with some but not all samples failed."""
     if not counts:
         raise YieldError("no Monte Carlo supply")
-    largest = max(total for total, _ in counts.values())
+    for supply, (total, failed, unknown) in counts.items():
+        if not (total >= 1 and failed >= 0 and unknown >= 0 and failed + unknown <= total):
+            raise YieldError(f"counts {failed} failed and {unknown} unknown of {total} at {supply:g} V do not fit")
+
+    # A miss at the highest supply that even the lower limit shows is an error, whatever n resolves
+    top = max(counts)
+    if clopper_pearson(counts[top][1], counts[top][0], confidence)[0] > needed:
+        return NOT_MET, top
+    largest = max(total for total, _, _ in counts.values())
     if needed < resolution(largest, confidence):
         return UNRESOLVED, None
     points = []
-    for supply, (total, failed) in counts.items():
-        high = clopper_pearson(failed, total, confidence)[1]
-        points.append((supply, math.log(high)))
-    inside = {round(supply, 9) for supply, (total, failed) in counts.items() if 0 < failed < total}
+    for supply, (total, failed, unknown) in counts.items():
+        points.append((supply, math.log(clopper_pearson(failed + unknown, total, confidence)[1])))
+    inside = {round(supply, 9) for supply, (total, failed, unknown) in counts.items()
+              if 0 < failed and failed + unknown < total}
     return lowest_supply(points, needed, lambda supply: round(supply, 9) in inside)

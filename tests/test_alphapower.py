@@ -96,3 +96,10 @@ def test_tail_refuses_bad_inputs():
         alphapower.log_tail(law, 0.02, 0.5, 0.0)
     with pytest.raises(FitError):
         law.delay(0.25)
+
+
+def test_fit_held_at_a_limit_fails():
+    # Delays growing as exp((1.2 - V) / 60 mV), far from the law: alpha runs to its limit of 10
+    supplies = np.array([1.2, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4])
+    with pytest.raises(FitError, match="limit"):
+        alphapower.fit(supplies, 0.3 * np.exp((1.2 - supplies) / 0.06))

@@ -131,6 +131,28 @@ def test_estimates_round_trip(tmp_path):
                 assert read[name] == written[name], name
 
 
+def test_estimates_lines_are_what_the_garbling_cases_expect(tmp_path):
+    # The garbling cases below edit these exact fields, so a change of layout must show here first
+    lines = vddmin.write_estimates(tmp_path / "estimates.csv", sample_records()).read_text().splitlines()
+    say("\n".join(lines))
+    assert ",no,100,0,0,0,0,0," in lines[1] and ",1e-12,-12," in lines[1] and ",1e-06,-6," in lines[1]
+    assert ",yes,100,30,0,0.3,0.3," in lines[3]
+
+
+def test_gaussian_without_statistics_is_empty_and_a_miss(tmp_path):
+    records = sample_records()
+    records[3].update(gaussian=None, gaussian_log10=None, gaussian_inside=False)
+    back = vddmin.read_estimates(vddmin.write_estimates(tmp_path / "estimates.csv", records))
+    assert back[3]["gaussian"] is None and back[3]["gaussian_inside"] is False
+    misses = vddmin.gaussian_misses(back)
+    lines = vddmin.miss_lines(CELL, misses, [])
+    say("\n".join(lines))
+    assert any("0.40 V" in line and "no value" in line for line in lines)
+    # It counts as failing in the walk: a target met only there stops above it
+    back[3]["gaussian"], back[2]["gaussian_log10"] = None, -9.0
+    assert vddmin.vddmin(back, laws(), CELL, 10.0, 1, 0.9)[vddmin.GAUSSIAN] == (VALUE, 0.45)
+
+
 def test_missing_estimates_file_fails(tmp_path):
     with pytest.raises(YieldError, match="no such file"):
         vddmin.read_estimates(tmp_path / "estimates.csv")
@@ -158,6 +180,14 @@ def garble(tmp_path, change):
     (lambda lines: [lines[0], lines[1].replace(",0,0,", ",0,101,", 1)] + lines[2:], "do not fit"),
     (lambda lines: [lines[0], lines[1].replace("0.6,", "nan,", 1)] + lines[2:], "finite"),
     (lambda lines: [lines[0], "# rows 0"], "no estimates"),
+    (lambda lines: lines[:2] + lines[1:], "closing count"),
+    (lambda lines: lines[:2] + lines[1:-1] + ["# rows 5"], "second row"),
+    (lambda lines: [lines[0], lines[1].replace(",-12,yes,", ",-12,no,", 1)] + lines[2:], "gaussian_inside"),
+    (lambda lines: lines[:3] + [lines[3].replace(",yes,100,30,0,0.3,", ",yes,100,30,0,0.2,", 1)] + lines[4:],
+     "do not follow"),
+    (lambda lines: lines[:3] + [lines[3].replace(",yes,100,30,0,", ",yes,100,20,0,", 1)] + lines[4:],
+     "do not follow"),
+    (lambda lines: [lines[0], lines[1].replace(",1e-06,-6,", ",2e-06,-6,", 1)] + lines[2:], "10 to the"),
 ])
 def test_garbled_estimates_file_fails(tmp_path, change, message):
     path = garble(tmp_path, change)
@@ -167,7 +197,7 @@ def test_garbled_estimates_file_fails(tmp_path, change, message):
 
 def law_fits():
     law = alphapower.Fit(0.0, 0.3, 2.0, 0.01, 0.002, 0.03, (1.2, 1.0, 0.8, 0.6))
-    return {(edge, figure): {"law": law, "sigma": 0.01, "scores": {0.55: -0.05, 0.45: -0.15}}
+    return {(edge, figure): {"law": law, "sigma": 0.01, "scores": {0.55: (-0.05, 4.6), 0.45: (-0.15, 20.6)}}
             for edge in ("rise", "fall") for figure in ("settle", "delay")}
 
 
@@ -185,7 +215,7 @@ def test_fits_round_trip(tmp_path):
     (lambda lines: [lines[0], lines[1].replace(",2,", ",-2,", 1)] + lines[2:], "positive"),
     (lambda lines: [lines[0], lines[1].replace("1.2 1 0.8", "1.2 one 0.8", 1)] + lines[2:], "fitted supplies"),
 ])
-def test_garbled_fits_file_fails(tmp_path, change, message):
+def test_garbled_fits_file_fails_as_well(tmp_path, change, message):
     path = vddmin.write_fits(tmp_path / "alphapower.csv", CELL, law_fits())
     lines = change(path.read_text().splitlines())
     path.write_text("".join(f"{line}\n" for line in lines))
@@ -193,6 +223,83 @@ def test_garbled_fits_file_fails(tmp_path, change, message):
         vddmin.read_fits(path)
     with pytest.raises(YieldError, match="no such file"):
         vddmin.read_fits(tmp_path / "none.csv")
+
+
+def test_repeated_or_missing_fits_fail(tmp_path):
+    path = vddmin.write_fits(tmp_path / "alphapower.csv", CELL, law_fits())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + lines[1:-1] + ["# rows 5"]) + "\n")
+    with pytest.raises(YieldError, match="second"):
+        vddmin.read_fits(path)
+    delay_only = [line for line in lines[1:-1] if ",delay," in line]
+    path.write_text("\n".join([lines[0]] + delay_only + [f"# rows {len(delay_only)}"]) + "\n")
+    with pytest.raises(YieldError, match="settle-time fit"):
+        vddmin.read_fits(path)
+
+
+@pytest.mark.parametrize("error, passed", [(0.0499, True), (-0.0499, True), (0.0501, False), (-0.0501, False)])
+def test_scored_supply_just_inside_and_past_its_bound(error, passed):
+    fits = {("rise", "settle"): {"scores": {0.45: (error, 20.0)}}}
+    misses = vddmin.score_misses(CELL, fits)
+    assert (misses == []) is passed
+    # At 20 ps the 2 ps floor sets the bound at 10 %
+    fits = {("rise", "settle"): {"scores": {0.45: (0.0999, 0.02)}}}
+    assert vddmin.score_misses(CELL, fits) == []
+
+
+def test_score_misses_worst_first_in_both_orders():
+    scores = {0.55: (-0.06, 4.6), 0.45: (-0.17, 20.6)}
+    for order in (scores, dict(reversed(list(scores.items())))):
+        misses = vddmin.score_misses(CELL, {("fall", "settle"): {"scores": order}})
+        assert [miss["supply_v"] for miss in misses] == [0.45, 0.55]
+
+
+def test_periods_match_to_the_digits_kept():
+    assert vddmin.same_period(33.3333333, 33.333333333)
+    assert not vddmin.same_period(33.3333, 33.333333333)
+    records = [{**item, "period_ns": 33.3333333} for item in sample_records()]
+    assert vddmin.vddmin(records, laws(), CELL, 100 / 3, 1, 0.9)[vddmin.MONTE_CARLO][0] == VALUE
+
+
+def test_added_supply_rounds_stop_on_the_last_sweep(monkeypatch):
+    # Failures switch on from 0.733 V down to 0.635 V: from 1.20 and 0.40 V, five sweeps of midpoints find three
+    # supplies with some samples failing
+    def fake_rows(supplies):
+        rows = []
+        for supply in supplies:
+            for k in range(50):
+                settle = 50.0 if supply < 0.733 - 0.002 * k else 5.0
+                for edge in ("rise", "fall"):
+                    rows.append({"cell": CELL, "sample": str(k), "seed": 1 + k, "supply_v": supply, "edge": edge,
+                                 "outcome": "pass", "settle": settle, "window": 100.0})
+        return rows
+
+    swept = []
+
+    def fake_sweep(pool, kit, cells, supplies, count, seed, periods, out):
+        swept.append(list(supplies))
+        known = sorted({row["supply_v"] for row in state["rows"]} | set(supplies))
+        state["rows"] = fake_rows(known)
+        return state["rows"], None, None
+
+    class Quiet:
+        def say(self, text):
+            say(text)
+
+    class Cell:
+        name = CELL
+
+    state = {"rows": fake_rows([1.2, 0.4])}
+    monkeypatch.setattr(montecarlo, "sweep", fake_sweep)
+    monkeypatch.setattr(vddmin, "MAX_ROUNDS", 5)
+    rows = vddmin.add_fine_supplies(Quiet(), None, Cell(), state["rows"], [20e-9], None, ("ns", 1e-9))
+    say(f"{len(swept)} sweeps: {swept}")
+    assert len(swept) == 5 and rows is state["rows"]
+    monkeypatch.setattr(vddmin, "MAX_ROUNDS", 4)
+    state["rows"] = fake_rows([1.2, 0.4])
+    swept.clear()
+    with pytest.raises(YieldError, match="4 rounds"):
+        vddmin.add_fine_supplies(Quiet(), None, Cell(), state["rows"], [20e-9], None, ("ns", 1e-9))
 
 
 # --------------------------------------------------------------------------
@@ -256,8 +363,22 @@ def test_nominal_vddmin_bound_and_not_met():
     for item in records:
         item["nominal"] = "pass"
     assert vddmin.nominal_vddmin(records) == (BOUND, 0.40)
+    records[0]["nominal"] = "fail"
+    assert vddmin.nominal_vddmin(records) == (NOT_MET, 0.60)
+
+
+def test_nominal_vddmin_unknown_where_ngspice_failed():
+    # An errored nominal sample above the first failure is not a result
+    records = sample_records()
+    records[1]["nominal"] = "unknown"
+    assert vddmin.nominal_vddmin(records) == (vddmin.UNKNOWN, 0.50)
+    records = sample_records()
     records[0]["nominal"] = "unknown"
-    assert vddmin.nominal_vddmin(records)[0] == NOT_MET
+    assert vddmin.nominal_vddmin(records) == (vddmin.UNKNOWN, 0.60)
+    # Below the first failure it does not matter
+    records = sample_records()
+    records[3]["nominal"] = "unknown"
+    assert vddmin.nominal_vddmin(records)[0] == VALUE
 
 
 # --------------------------------------------------------------------------
@@ -319,3 +440,49 @@ def test_command_without_samples_fails(tmp_path, capsys):
     error = capsys.readouterr().err
     say(error.strip())
     assert status == 1 and "run fivmin mc first" in error
+
+
+# --------------------------------------------------------------------------
+# Estimates from samples
+
+
+def sample_rows(supply, settles, outcome="pass"):
+    rows = []
+    for label, settle in [("nominal", settles[0])] + [(str(k), value) for k, value in enumerate(settles)]:
+        for edge in ("rise", "fall"):
+            rows.append({"cell": CELL, "sample": label, "supply_v": supply, "edge": edge, "outcome": outcome,
+                         "settle": settle if outcome == "pass" else None, "window": 100.0})
+    return rows
+
+
+def statistics_entry(supply, edge, mean, sigma):
+    return {"cell": CELL, "supply_v": supply, "edge": edge, "settle_mean": mean, "settle_sigma": sigma,
+            "mean": mean, "sigma": sigma}
+
+
+def test_estimates_with_every_sample_missing_its_edge():
+    rows = sample_rows(0.50, [5.0, 6.0, 7.0]) + sample_rows(0.40, [None, None, None], outcome="no edge")
+    table = [statistics_entry(0.50, edge, 6.0, 1.0) for edge in ("rise", "fall")]
+    table += [statistics_entry(0.40, edge, None, None) for edge in ("rise", "fall")]
+    records = vddmin.estimates(rows, table, laws(), CELL, [10.0])
+    by_supply = {record["supply_v"]: record for record in records}
+    say(f"0.40 V: {by_supply[0.4]['failed']} of {by_supply[0.4]['samples']}, gaussian {by_supply[0.4]['gaussian']}")
+    assert by_supply[0.4]["failed"] == 3 and by_supply[0.4]["gaussian"] is None
+    assert by_supply[0.4]["gaussian_inside"] is False and by_supply[0.4]["nominal"] == "fail"
+    # At 0.50 V: Q(4) on both edges, 2 x 3.167e-5
+    assert by_supply[0.5]["gaussian"] == pytest.approx(2 * 3.16712e-5, rel=1e-4)
+    assert by_supply[0.5]["nominal_settle"] == 5.0
+
+
+def test_fit_without_a_sigma_at_the_top_fails_clearly():
+    table = []
+    for supply in montecarlo.SUPPLIES:
+        for edge in ("rise", "fall"):
+            mean = 0.05 * supply / (supply - 0.3) ** 2
+            table.append({**statistics_entry(supply, edge, mean, 0.02 * mean), "sigma_over_mean": 0.02})
+    fits = vddmin.fit_laws(table, CELL)
+    assert fits[("rise", "settle")]["law"].alpha == pytest.approx(2.0, rel=1e-3)
+    assert fits[("rise", "settle")]["sigma"] == pytest.approx(0.02 * 0.9 / 2.0, rel=1e-3)
+    table[0]["settle_sigma"] = None
+    with pytest.raises(YieldError, match="sigma"):
+        vddmin.fit_laws(table, CELL)

@@ -310,14 +310,14 @@ def test_lowest_supply_refuses_repeats_and_nothing():
 
 def test_zero_failures_next_to_failures():
     # 0 of 100 at 0.45 V, 12 of 100 at 0.40 V: the probit of 0 is never drawn through, so VDDmin stays at 0.45 V
-    counts = {0.50: (100, 0), 0.45: (100, 0), 0.40: (100, 12)}
+    counts = {0.50: (100, 0, 0), 0.45: (100, 0, 0), 0.40: (100, 12, 0)}
     assert yieldmodel.monte_carlo_vddmin(counts, 0.1) == (yieldmodel.VALUE, 0.45)
     # A ratio the 12 failures meet at their upper limit of 0.200: the lowest supply, as a bound
     assert yieldmodel.monte_carlo_vddmin(counts, 0.25) == (yieldmodel.BOUND, 0.40)
 
 
 def test_every_sample_failing():
-    counts = {0.50: (100, 0), 0.45: (100, 40), 0.40: (100, 100)}
+    counts = {0.50: (100, 0, 0), 0.45: (100, 40, 0), 0.40: (100, 100, 0)}
     # 40 of 100 reads 0.503 at its upper limit, under 0.6
     kind, supply = yieldmodel.monte_carlo_vddmin(counts, 0.6)
     say(f"with every sample failing at 0.40 V: {kind} {supply}")
@@ -325,7 +325,7 @@ def test_every_sample_failing():
 
 
 def test_interpolation_between_partly_failing_supplies():
-    counts = {0.50: (100, 0), 0.46: (100, 5), 0.44: (100, 30), 0.40: (100, 100)}
+    counts = {0.50: (100, 0, 0), 0.46: (100, 5, 0), 0.44: (100, 30, 0), 0.40: (100, 100, 0)}
     kind, supply = yieldmodel.monte_carlo_vddmin(counts, 0.2)
     high_46 = yieldmodel.clopper_pearson(5, 100)[1]
     high_44 = yieldmodel.clopper_pearson(30, 100)[1]
@@ -337,20 +337,45 @@ def test_interpolation_between_partly_failing_supplies():
 
 
 def test_target_just_past_what_the_samples_resolve():
-    counts = {0.50: (100, 0), 0.45: (100, 0), 0.40: (100, 50)}
+    counts = {0.50: (100, 0, 0), 0.45: (100, 0, 0), 0.40: (100, 50, 0)}
     limit = yieldmodel.resolution(100)
     assert yieldmodel.monte_carlo_vddmin(counts, limit * 0.999) == (yieldmodel.UNRESOLVED, None)
     assert yieldmodel.monte_carlo_vddmin(counts, limit * 1.001) == (yieldmodel.VALUE, 0.45)
 
 
 def test_monte_carlo_target_not_met_at_the_top():
-    counts = {0.50: (100, 20), 0.40: (100, 50)}
+    counts = {0.50: (100, 20, 0), 0.40: (100, 50, 0)}
     assert yieldmodel.monte_carlo_vddmin(counts, 0.1) == (yieldmodel.NOT_MET, 0.50)
 
 
 def test_unknown_samples_count_at_the_upper_end():
     # 0 failed and 3 unknown at 0.45 V reads as 3 failing
-    assert yieldmodel.monte_carlo_vddmin({0.50: (100, 0), 0.45: (100, 3)}, 0.05) == (yieldmodel.VALUE, 0.50)
+    assert yieldmodel.monte_carlo_vddmin({0.50: (100, 0, 0), 0.45: (100, 0, 3)}, 0.05) == (yieldmodel.VALUE, 0.50)
+
+
+def test_no_line_through_a_supply_whose_failures_are_all_unknown():
+    # 0 failed and 3 unknown at 0.46 V is not a supply with 0 < k < n, so VDDmin stays on it
+    counts = {0.50: (100, 0, 0), 0.46: (100, 0, 3), 0.44: (100, 30, 0)}
+    assert yieldmodel.monte_carlo_vddmin(counts, 0.1) == (yieldmodel.VALUE, 0.46)
+    # With one known failure there it is drawn through
+    counts[0.46] = (100, 1, 2)
+    kind, supply = yieldmodel.monte_carlo_vddmin(counts, 0.1)
+    assert kind == yieldmodel.VALUE and 0.44 < supply < 0.46
+
+
+def test_miss_at_the_top_is_not_met_even_beyond_resolution():
+    # 60 of 100 at the highest supply: its lower limit 0.497 is far above 0.01, so the target is missed
+    counts = {0.50: (100, 60, 0), 0.45: (100, 100, 0)}
+    assert yieldmodel.monte_carlo_vddmin(counts, 0.01) == (yieldmodel.NOT_MET, 0.50)
+    # 0 of 100 at the top: unresolved
+    counts[0.50] = (100, 0, 0)
+    assert yieldmodel.monte_carlo_vddmin(counts, 0.01) == (yieldmodel.UNRESOLVED, None)
+
+
+@pytest.mark.parametrize("counts", [{0.5: (100, 101, 0)}, {0.5: (100, 50, 51)}, {0.5: (0, 0, 0)}, {0.5: (100, -1, 0)}, {}])
+def test_monte_carlo_vddmin_refuses_bad_counts(counts):
+    with pytest.raises(YieldError):
+        yieldmodel.monte_carlo_vddmin(counts, 0.1)
 
 
 def test_either_fails_near_certain_failure():

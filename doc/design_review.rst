@@ -16,7 +16,7 @@ The plan went through a design review before design work, with only the requirem
      - A trial on the failing side of a bracket, or a 0.40 V sample whose Q stops at 68 % of the supply, has no output edge. Treating that as a tool error drops the commonest low-supply failure from the failure ratio.
      - high
      - Every trial and sample is classified as pass, late, wrong or no edge. Only an ngspice failure is an error, and errored samples widen the failure ratio to the range k/n to (k+u)/n.
-     - ``tests/test_waveform.py`` (each outcome, Q stuck at 68 %), ``tests/test_comparisons.py`` (0.40 V deck with Q held off the rail by a resistor). The failure-ratio range stands as ``usecase:2:failure-ratio``.
+     - ``tests/test_waveform.py`` (each outcome, Q stuck at 68 %), ``tests/test_comparisons.py`` (0.40 V deck with Q held off the rail by a resistor), ``tests/test_yieldmodel.py`` (an errored sample is unknown unless its other edge fails, and counts at the upper end).
    * - R2
      - The Monte Carlo window followed the inverter time scale while failure was judged at a 100 ns period, so a sample settling after the window but before the period was misjudged.
      - high
@@ -26,7 +26,7 @@ The plan went through a design review before design work, with only the requirem
      - With no failure in 100 samples at 0.45 V, a zero failure ratio gave a yield of 1 for any N, and the probit of 0 was infinite.
      - high
      - VDDmin uses the 95 % Clopper-Pearson upper limit. A target that n samples cannot resolve is reported as not resolved. The probit is interpolated only between supplies with 0 < k < n.
-     - Not built: ``usecase:2:failure-ratio``.
+     - ``tests/test_yieldmodel.py`` (the interval at 0 and 12 of 100 by hand, 0 failures next to 12, every sample failing, a target just past what 100 samples resolve) and the ``fivmin vddmin`` run in ``doc/yield.md``, where every Monte Carlo VDDmin at 99 % is "not resolved with 100 samples".
    * - R4
      - CI at the plan's per-run times needed 38 to 118 minutes on 2 cores.
      - high
@@ -81,7 +81,7 @@ The plan went through a design review before design work, with only the requirem
      - Steps of 50 mV between 0.50 and 0.40 V are about a factor 2.6 in delay, so few supplies have 0 < k < n, VDDmin snaps to a swept supply, and an estimate that ignores mismatch still lands within one step.
      - high
      - Supplies about 10 mV apart are added across the failure transition of each period until several have 0 < k < n, and the alpha-power bound is stated in millivolts below the shift that mismatch causes.
-     - Not built: ``review2:2:supply-steps``. The same run measured the slower CLK to Q edge growing 2.46 times from 0.50 to 0.45 V and 2.94 times from 0.45 to 0.40 V.
+     - ``tests/test_vddmin.py`` (midpoints on a 10 mV grid, the stop at three partial supplies and at 10 mV gaps, the round limit) and the ``fivmin vddmin`` run in ``doc/yield.md``, which added 10 supplies from 0.41 to 0.52 V. The transitions proved 20 to 30 mV wide, so no period reached three supplies with 0 < k < n, and the rounds stopped at 10 mV gaps. ``scripts/supply_steps.py`` measured the slower CLK to Q edge growing 2.46 times from 0.50 to 0.45 V and 2.94 times from 0.45 to 0.40 V.
    * - S3
      - The clock-gate pulse rule passes a GCLK pulse that starts late, because the pulse width is set by the deck's clock high time. The library then allows a GATE arrival whose CLK to GCLK delay has doubled.
      - high

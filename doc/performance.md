@@ -91,6 +91,10 @@ The samples took 9667 CPU s before and 1555 CPU s after. With the calibration ru
 
 The long-window decks cost less here than in the first sweep (tree of commit c6a56b7, five processes, 48.7 CPU s a sample at 1.20 V and 15,645 CPU s in all), while both round to the figures that `doc/montecarlo.md` publishes. The files of that first sweep are not kept, so it was compared only at those printed digits. CPU seconds per deck depend on what else the machine runs, so compare figures from one run only. The high supplies cost the most in the long window because its 100 ns take over 46,000 steps of at most a twentieth of the calibration transition (2.16 ps at 1.20 V). The short window holds the same number of calibration delays at every supply, so a sample costs about the same from 1.20 V to 0.50 V. In CI, the 101 decks at 0.50 V took 282 CPU s in the long window (`.ci/run` of commit c6a56b7) and 147 CPU s with the short window first (`.ci/run` of commit 095bec5). The `spread` bench of `signoff run` took 182 s and 103 s on two cores in those runs.
 
+## VDDmin
+
+`fivmin vddmin` simulates only the supplies it adds across the failure transitions, 101 samples each (100 mismatch samples and the nominal one), and reads the rest from `build/mc/samples.csv`. In the run of `doc/yield.md` (a `fivmin mc` with the defaults and then `fivmin vddmin`, 6 workers, an empty build folder), the sweep took 1,743 ngspice CPU s and the 10 added supplies 1,797 CPU s, so VDDmin roughly doubles the Monte Carlo cost of a cell. CI does not run it, because it needs the whole sweep. CI runs the tests of the yield function, the interval, both model estimates, the walk, the added-supply rule and the files, and the planted fault of the yield function.
+
 ## CI time
 
 | Run | Workers | Time |

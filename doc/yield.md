@@ -1,0 +1,139 @@
+# Failure ratio and VDDmin
+
+`fivmin vddmin` tells you the lowest supply at which a design of N flops still meets a target yield, and how far each estimate of that supply can be trusted. It reads the Monte Carlo samples that `fivmin mc` wrote (`doc/montecarlo.md`), adds samples at supplies 10 mV apart where the flops start to fail, and compares three estimates of the failure ratio of one flop with each other.
+
+N counts flops here. In the SOTB ring-oscillator study, the failure ratio is that of a whole 1001-stage ring oscillator and the exponent of (1 − Y)^N counts ring oscillators, so the study's N = 10 stands for a circuit of about 10k gates.
+
+## Running it
+
+```
+fivmin mc                     # the supply sweep, 100 samples a supply
+fivmin vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y]
+```
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--cell NAME` | cell whose samples are judged | `sg13g2_dfrbp_1` |
+| `--period NS` | clock period in ns (repeatable) | 10, 20, 50 and 100 |
+| `--flops N` | flops in the design (repeatable) | 1, 1000 and 1000000 |
+| `--target Y` | target yield of the design, between 0 and 1 | 0.99 |
+
+`fivmin vddmin` refuses to start without `build/mc/samples.csv`, and it stops with an error when a period is longer than the window in which a sample had no edge. Run `fivmin mc` with the same `--period` values, because the Monte Carlo window covers the longest period. `fivmin run` runs `fivmin vddmin` with the defaults after `fivmin mc`. The command exits 1 when an estimate misses the target at the highest supply, and 0 otherwise, also when there are method misses.
+
+## Failure rule
+
+A sample fails at supply V and period T when either capture leaves Q at the wrong rail, when Q never settles, or when Q settles later than T after the CLK edge. The settle time is the time from the CLK crossing to the moment Q last enters the 10 % band of its rail. A sample whose deck failed in ngspice is unknown. With k failed, u unknown and n samples, the failure ratio is reported as the range k/n to (k + u)/n with its 95 % Clopper-Pearson interval, and every later step uses the upper end, so an unknown sample counts as failed.
+
+Note that the rule judges the flop alone, with D well ahead of CLK. It leaves the setup time out, so it puts VDDmin too low for a flop-to-flop path.
+
+## Estimates
+
+| Estimate | Method | Stated bound against Monte Carlo |
+|---|---|---|
+| Monte Carlo | count of failed samples, with the 95 % Clopper-Pearson interval | reference |
+| Gaussian tail | 1 − Φ((T − μ)/σ) per edge from the settle-time mean and sigma at V, the rising and falling capture combined as independent | inside the Monte Carlo interval at every supply and period, also where no sample or every sample fails |
+| Alpha-power law | mean settle time t = K·V/(V − V_TH)^α fitted per edge with `scipy.optimize.curve_fit` on the logarithm of the time, over the sweep less 0.55 V and 0.45 V; the threshold is shifted by a Gaussian whose sigma makes the law's spread match the measured one at the highest supply, σ/μ = α·σ_VTH/(V − V_TH) | VDDmin within 10 mV of the Monte Carlo VDDmin, with that bound smaller than the rise in VDDmin that mismatch causes |
+
+The law is fitted on the logarithm because the times span a factor of about 300 over the sweep, and a plain least-squares fit would follow the lowest supplies alone. The load C of the body-bias optimisation paper's t = k·C·V/(V − V_TH)^α is the fixed 10 fF of the Monte Carlo deck, so it is part of K. fivmin also fits the law to the mean CLK to Q delay (50 % to 50 %) and reports α of both fits beside the paper's α = 2 (section IV.C). A fit that stops at a limit of V_TH or α is an error.
+
+A supply where no sample of an edge settled gives the Gaussian tail no mean or sigma. It is then left empty, counts as failing in the VDDmin walk and is listed as a miss. The same supply is left out of the law's fit.
+
+## Added supplies
+
+Steps of 50 mV between 0.50 and 0.40 V change the delay about 2.6 times, so few swept supplies would have some but not all samples failing. For each period, the failure transition runs from the lowest supply above which no sample fails down to the highest supply below it at which every sample fails (or the lowest supply sampled). Each gap in it that is wider than 10 mV gains a supply at its middle, on a 10 mV grid, with the same seeds. The rounds stop when three supplies in the transition have some but not all samples failing, or when every gap is 10 mV. At most six rounds are run, and a transition still open after them is an error. The added supplies are marked with `*` in the printed table and `added = yes` in `estimates.csv`.
+
+## VDDmin
+
+VDDmin(N, target) is the lowest supply, walking down from the highest, at which (1 − Y)^N meets the target. The Y that the target allows is 1 − target^(1/N).
+
+- The Monte Carlo estimate uses the upper end of each interval. Between two supplies that both have 0 < k and k + u < n, the probit of Y is interpolated linearly in V. Next to a supply with no failure, or with every sample failing, VDDmin stays on the supply above.
+- Where the allowed Y lies below the upper limit at zero failures (0.0362 for 100 samples, 0.0183 for 200), the Monte Carlo result is "not resolved with n samples", never a value.
+- The Gaussian tail is interpolated in the same way between every pair of supplies.
+- The alpha-power law is evaluated on a 1 mV grid from the highest to the lowest sampled supply, and interpolated in the same way.
+- A target met at the lowest supply is reported as a bound ("0.40 V or lower"). A target missed at the highest supply is an error.
+
+## Checks of the methods
+
+| Check | Rule |
+|---|---|
+| Gaussian tail | inside the Monte Carlo interval at every supply and period |
+| Alpha-power VDDmin | for one flop at 95 % and 90 % yield, the two targets that 100 samples resolve, within 10 mV of the Monte Carlo VDDmin, and the Monte Carlo VDDmin more than 10 mV above the nominal flop's, because otherwise an estimate that ignores mismatch would pass as well |
+| Alpha-power fit | the mean at 0.55 V and 0.45 V, which the fit does not see, within 5 % or 2 ps |
+
+The nominal flop's VDDmin is the lowest supply at which the nominal sample settles within T. Between the last supply that passes and the first that fails, the logarithm of its settle time is interpolated linearly in V. A check that cannot be compared (a Monte Carlo VDDmin that is only a bound, or an unknown nominal sample) is a miss. Each miss is printed, written to `build/yield/misses.txt` and must stand on `signoff/pending` under `estimate:METHOD:CELL` with its error.
+
+## Outputs
+
+| File | Content |
+|---|---|
+| `build/yield/estimates.csv` | per period and supply: n, k, u, the ratio range, the 95 % interval, the Gaussian tail and the alpha-power estimate (each with its log10), whether the Gaussian lies inside the interval, and the nominal sample's verdict and settle time |
+| `build/yield/vddmin.csv` | VDDmin per period, flop count and estimate, with its kind (value, bound, not resolved, not met) |
+| `build/yield/alphapower.csv` | the fitted K, V_TH and α per edge and figure with their standard errors, the threshold sigma, and the errors at the supplies the fit did not see |
+| `build/yield/checks.csv` | the alpha-power checks, with the Monte Carlo, alpha-power, Gaussian and nominal VDDmin |
+| `build/yield/misses.txt` | every method miss, one line each |
+| `build/yield/CELL_failure_ratio.png` | failure ratio against supply per period: the Monte Carlo interval and counts, the Gaussian tail and the alpha-power law |
+| `build/mc/samples.csv` | the samples of the added supplies join those of the sweep |
+
+Every file ends with a `# rows N` line, and `fivmin vddmin` reads `estimates.csv` and `alphapower.csv` back before it uses them. A file that is missing, cut short or garbled, or a row whose ratios, interval or flags do not follow from its counts, stops the command.
+
+## Results
+
+The figures below come from one run in an empty build folder: `fivmin -j 6 --build DIR mc` and then `fivmin -j 6 --build DIR vddmin`, with the defaults (`sg13g2_dfrbp_1`, 100 samples a supply, base seed 1, periods 10, 20, 50 and 100 ns, 99 % target). The samples were simulated on the tree of commit 237bcbe and read again, all from the result store, by both commands on the tree of commit 1cee685, which wrote the files. No deck or measurement file differs between the two commits. The sweep took 1,743 ngspice CPU s and the added supplies 1,797 CPU s.
+
+### Failure transitions
+
+The added supplies were 0.52, 0.51, 0.49, 0.48, 0.47, 0.46, 0.44, 0.43, 0.42 and 0.41 V, in three rounds. Every flop of the 100 fails within 20 to 30 mV, so no period reached three supplies with some but not all samples failing. The table gives the failed samples of 100 at each supply of the transition, none being unknown.
+
+| Period (ns) | Lowest supply with no failure | Partly failing supplies (k of 100) | Highest supply with every sample failing |
+|---|---|---|---|
+| 10 | 0.52 V | 0.51 V (24), 0.50 V (97) | 0.49 V |
+| 20 | 0.48 V | 0.47 V (19), 0.46 V (95) | 0.45 V |
+| 50 | 0.44 V | 0.43 V (3), 0.42 V (54) | 0.41 V |
+| 100 | 0.41 V | 0.40 V (3) | none above 0.40 V |
+
+### Alpha-power fits
+
+| Edge and figure | α | V_TH (V) | Threshold sigma (mV) | Error at 0.55 V | Error at 0.45 V |
+|---|---|---|---|---|---|
+| Q rise, settle time | 2.80 ± 0.13 | 0.318 ± 0.010 | 4.34 | −5.18 % | −14.97 % |
+| Q rise, CLK to Q delay | 2.86 ± 0.13 | 0.316 ± 0.010 | 4.44 | −5.04 % | −14.65 % |
+| Q fall, settle time | 2.95 ± 0.15 | 0.319 ± 0.011 | 3.71 | −6.01 % | −17.29 % |
+| Q fall, CLK to Q delay | 2.97 ± 0.15 | 0.318 ± 0.011 | 3.67 | −5.87 % | −16.96 % |
+
+The fitted α lies near 3 on both edges, against the value of 2 that the body-bias optimisation paper uses. The fit over 1.20 to 0.40 V predicts the mean 15 to 17 % low at 0.45 V and 5 to 6 % low at 0.55 V, so the law does not hold across the sweep, where the lowest supplies lie only about 0.1 V above the fitted threshold.
+
+### VDDmin at a 99 % target
+
+| Period (ns) | N | Monte Carlo | Gaussian tail | Alpha-power law |
+|---|---|---|---|---|
+| 10 | 1 | not resolved with 100 samples | 0.516 V | 0.508 V |
+| 10 | 1,000 | not resolved with 100 samples | 0.522 V | 0.516 V |
+| 10 | 1,000,000 | not resolved with 100 samples | 0.526 V | 0.521 V |
+| 20 | 1 | not resolved with 100 samples | 0.475 V | 0.466 V |
+| 20 | 1,000 | not resolved with 100 samples | 0.482 V | 0.474 V |
+| 20 | 1,000,000 | not resolved with 100 samples | 0.486 V | 0.479 V |
+| 50 | 1 | not resolved with 100 samples | 0.431 V | 0.426 V |
+| 50 | 1,000 | not resolved with 100 samples | 0.437 V | 0.434 V |
+| 50 | 1,000,000 | not resolved with 100 samples | 0.441 V | 0.439 V |
+| 100 | 1 | not resolved with 100 samples | 0.400 V | 0.404 V |
+| 100 | 1,000 | not resolved with 100 samples | 0.406 V | 0.412 V |
+| 100 | 1,000,000 | not resolved with 100 samples | 0.410 V | 0.417 V |
+
+A 99 % target allows a failure ratio of 0.01 for one flop, below the 0.0362 that 100 samples resolve, so Monte Carlo gives no value in this table. The two models differ by 2 to 9 mV. Neither can be checked at these ratios, and only the Gaussian tail has met its bound.
+
+### Method checks
+
+The Gaussian tail lies inside the Monte Carlo interval at every supply and period, 80 comparisons (20 supplies at 4 periods), including the supplies where no sample and where every sample fails.
+
+| Period (ns) | Target, one flop | Monte Carlo | Alpha-power | Gaussian tail | Nominal flop | Alpha-power error | Rise by mismatch | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 95 % | 0.520 V | 0.505 V | 0.514 V | 0.507 V | −15.2 mV | +13.0 mV | miss |
+| 10 | 90 % | 0.520 V | 0.503 V | 0.512 V | 0.507 V | −16.7 mV | +13.0 mV | miss |
+| 20 | 95 % | 0.480 V | 0.463 V | 0.473 V | 0.466 V | −16.9 mV | +14.0 mV | miss |
+| 20 | 90 % | 0.480 V | 0.462 V | 0.472 V | 0.466 V | −18.3 mV | +14.0 mV | miss |
+| 50 | 95 % | 0.440 V | 0.423 V | 0.428 V | 0.421 V | −16.7 mV | +19.2 mV | miss |
+| 50 | 90 % | 0.429 V | 0.422 V | 0.426 V | 0.421 V | −7.6 mV | +8.6 mV | miss: rise not above 10 mV |
+| 100 | 95 % | 0.410 V | 0.401 V | 0.400 V | 0.40 V or lower | | | not compared |
+| 100 | 90 % | 0.40 V or lower | 0.400 V | 0.400 V | 0.40 V or lower | | | not compared |
+
+The alpha-power law misses its 10 mV bound at every point that can be compared, always on the low side, because a threshold sigma taken at 1.20 V underestimates the spread at low supply. Note that the Monte Carlo VDDmin stays on the supply above wherever that supply has no failure, so it is known only to within the 10 mV step there, and part of each alpha-power error can come from that step. The 100 ns period cannot be compared until the sweep goes below 0.40 V. These misses stand on `signoff/pending`.

@@ -16,7 +16,7 @@ fivmin [-j N] [--build DIR] mc [--cell NAME ...] [--supply V ...] [--samples N] 
 | `--seed S` | base seed, 1 or more | 1 |
 | `--period NS` | clock period in ns (repeatable) | 10, 20, 50 and 100 |
 
-A sample count outside 50 to 200 is a usage error. Before it starts, `fivmin mc` prints the number of runs, the model sections, the seed rule and the mismatch parameters it read from the kit. It then prints progress for each supply, followed by the mean and sigma over mean of each edge. `make run` runs `fivmin mc` with the defaults after the Liberty corners.
+A sample count outside 50 to 200 is a usage error. Before it starts, `fivmin mc` prints the number of runs, the model sections, the seed rule and the mismatch parameters it read from the kit. It then prints progress for each supply, followed by the mean and sigma over mean of each edge. `make run` runs `fivmin mc` with the defaults after the Liberty corners, and `fivmin vddmin` (`doc/yield.md`) after it.
 
 Results are stored by deck, as for every fivmin run, so an interrupted sweep resumes where it stopped. `samples.csv` is rewritten, in one rename, after each cell and supply.
 

@@ -381,23 +381,29 @@ def _number(text, kind, where):
     return value
 
 
-def read_samples(path, unit):
-    """Rows of samples.csv; a missing, cut or garbled file is an error."""
+def read_counted(path, what):
+    """Lines of a table that closes with its row count, without that line; a missing, cut or miscounted file
+    is an error."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise MonteCarloError(f"{path}: no such file") from None
-    if lines and not lines[-1].startswith(FOOTER):
-        raise MonteCarloError(f"{path}: the closing row count is missing, so the file is cut short")
-    pairs = _read_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit), f"samples (times in {unit})",
-                      lines[:-1])
+    if not lines or not lines[-1].startswith(FOOTER):
+        raise MonteCarloError(f"{path}: the closing row count is missing, so the {what} file is cut short")
     try:
         count = int(lines[-1][len(FOOTER):])
     except ValueError:
         raise MonteCarloError(f"{path}: the closing row count {lines[-1]!r} is garbled") from None
-    if count != len(pairs):
-        raise MonteCarloError(f"{path}: {len(pairs)} rows, but the closing count says {count}")
+    if count != len(lines) - 2:
+        raise MonteCarloError(f"{path}: {len(lines) - 2} rows, but the closing count says {count}")
+    return lines[:-1]
+
+
+def read_samples(path, unit):
+    """Rows of samples.csv; a missing, cut or garbled file is an error."""
+    lines = read_counted(path, "samples")
+    pairs = _read_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit), f"samples (times in {unit})", lines)
 
     rows = []
     for where, fields in pairs:

@@ -24,7 +24,7 @@ DEFAULT_TARGET = 0.99
 MONTE_CARLO, GAUSSIAN, ALPHA = "monte carlo", "gaussian tail", "alpha-power"
 UNKNOWN = "unknown"
 ESTIMATES = (MONTE_CARLO, GAUSSIAN, ALPHA)
-FOOTER = "# rows"
+FOOTER = montecarlo.FOOTER
 N_NOTE = ("N counts flops here. In the SOTB ring-oscillator study the exponent counts whole 1001-stage ring "
           "oscillators, so its N = 10 stands for a circuit of about 10k gates.")
 
@@ -160,26 +160,9 @@ def write_fits(path, cell, fits):
     return _write_csv(path, FIT_COLUMNS, records, f"{FOOTER} {len(records)}\n")
 
 
-def _lines(path, what):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise YieldError(f"{path}: no such file") from None
-    if not lines or not lines[-1].startswith(FOOTER):
-        raise YieldError(f"{path}: the closing row count is missing, so the {what} file is cut short")
-    try:
-        count = int(lines[-1][len(FOOTER):])
-    except ValueError:
-        raise YieldError(f"{path}: the closing row count {lines[-1]!r} is garbled") from None
-    if count != len(lines) - 2:
-        raise YieldError(f"{path}: {len(lines) - 2} rows, but the closing count says {count}")
-    return lines[:-1]
-
-
 def _read(path, columns, what):
     try:
-        return _read_csv(path, columns, what, _lines(path, what))
+        return _read_csv(path, columns, what, montecarlo.read_counted(path, what))
     except montecarlo.MonteCarloError as error:
         raise YieldError(str(error)) from None
 

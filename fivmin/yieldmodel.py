@@ -1,6 +1,8 @@
 # Yield of N units
 import math
 
+from .waveform import ERROR, FALL, LATE, NO_EDGE, PASS, RISE, WRONG
+
 
 class YieldError(Exception):
     """A failure ratio, unit count or target yield is out of range."""
@@ -106,25 +108,24 @@ def probit_of_log(log_ratio):
 
 # Samples judged at a period
 
-EDGES = ("rise", "fall")
-FAILING = ("late", "wrong", "no edge")
+EDGES = (RISE, FALL)
 
 
 def edge_fails(row, period):
     """Whether one edge of a sample fails at `period` (in the rows' time unit); None when ngspice failed."""
     outcome = row["outcome"]
-    if outcome == "error":
+    if outcome == ERROR:
         return None
-    if outcome == "wrong":
+    if outcome == WRONG:
         return True
-    if outcome == "no edge":
+    if outcome == NO_EDGE:
         # A missing edge counts only inside the window that looked for it
         if period > row["window"]:
             raise YieldError(f"{row['cell']} sample {row['sample']} at {row['supply_v']:g} V had no {row['edge']} "
                              f"edge in a {row['window']:g} window, shorter than the period {period:g}; run "
                              f"fivmin mc with this period")
         return True
-    if outcome in ("pass", "late"):
+    if outcome in (PASS, LATE):
         if row["settle"] is None:
             raise YieldError(f"{row['cell']} sample {row['sample']} at {row['supply_v']:g} V: {outcome} "
                              f"{row['edge']} edge without a settle time")

@@ -10,6 +10,9 @@ from .jobs import Job
 CALIBRATION_WINDOW = 2e-6
 CALIBRATION_STEP = 0.5e-9
 CALIBRATION_SPAN = 200.0
+# Below 0.25 V the inverter is too slow for the first window, which then grows with its step
+CALIBRATION_GROWTH = 8.0
+CALIBRATION_TRIES = 3
 # Transitions bend sharply below 23.4 fF, where the kit's load index has no point
 # after 1 fF, so three loads are added there (chosen by the grid survey)
 ADDED_LOADS = (3e-15, 6e-15, 12e-15)
@@ -43,9 +46,21 @@ def _calibration_figures(result, corner):
     return delay, transition
 
 
+def _measured(result):
+    figures = result.get("figures")
+    return result["status"] == "ok" and bool(figures) and all(value is not None for value in figures.values())
+
+
 def calibrate(pool, kit, corner):
     """Inverter delay and transition at a corner, refined once on its own time scale."""
-    first = pool.run([calibration_job(kit, corner)], title=f"calibration {corner.name}")[0]
+    # Widen the first window while an edge is missing from it, but never retry an ngspice failure
+    window = CALIBRATION_WINDOW
+    for _ in range(CALIBRATION_TRIES):
+        job = calibration_job(kit, corner, window, CALIBRATION_STEP * window / CALIBRATION_WINDOW)
+        first = pool.run([job], title=f"calibration {corner.name}")[0]
+        if first["status"] != "ok" or _measured(first):
+            break
+        window *= CALIBRATION_GROWTH
     delay, transition = _calibration_figures(first, corner)
     refined_job = calibration_job(kit, corner, window=CALIBRATION_SPAN * delay, max_step=transition * deck.STEP_FRACTION)
     refined = pool.run([refined_job], title=f"calibration {corner.name}")[0]

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constraint, deck, kit as kitmod, liberty, montecarlo, second, spread, survey, vddmin, yieldmodel
+from . import (characterise, constraint, deck, floor, kit as kitmod, liberty, montecarlo, report, second, spread, survey,
+               vddmin, yieldmodel)
 from .cells import get_cell
 from .jobs import BuildBusyError, Pool
 
@@ -19,14 +20,19 @@ class UsageError(Exception):
     """A command-line value is out of range or unknown."""
 
 
-def _supply(text):
+def _supply(text, lowest=0.2):
     try:
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"supply {text!r} is not a number") from None
-    if not 0.2 <= value <= 1.5:
-        raise argparse.ArgumentTypeError(f"supply {value} V is outside 0.2 to 1.5 V")
+    if not lowest <= value <= 1.5:
+        raise argparse.ArgumentTypeError(f"supply {value} V is outside {lowest:g} to 1.5 V")
     return value
+
+
+def _mc_supply(text):
+    """A Monte Carlo supply, which may lie below the extended sweep to look for a floor under 0.20 V."""
+    return _supply(text, lowest=0.1)
 
 
 def _constraints_json(found, slews, added, rows, verdicts):
@@ -295,6 +301,8 @@ def command_mc(args):
     kit = kitmod.load_kit(args.kit)
     cells = [get_cell(name) for name in (args.mc_cell or list(DEFAULT_CELLS))]
     supplies = args.mc_supply or list(montecarlo.SUPPLIES)
+    if args.floor:
+        supplies += [supply for supply in floor.SUPPLIES if all(abs(supply - other) > 1e-9 for other in supplies)]
     periods = args.period or list(montecarlo.DEFAULT_PERIODS)
     build = Path(args.build)
     pool = _pool(args, kit)
@@ -302,6 +310,20 @@ def command_mc(args):
     _, table, checks = montecarlo.sweep(pool, kit, cells, supplies, args.samples, args.seed, periods, out)
     print(f"wrote {out / 'samples.csv'}, {out / 'statistics.csv'}, {out / 'nominal.csv'} and one histogram "
           f"per cell and supply in {out}")
+    if args.floor:
+        records, path = floor.run(pool, kit, cells, periods, out)
+        for cell, found, added_supplies in records:
+            added = ", ".join(f"{supply:.2f}" for supply in added_supplies) + " V" if added_supplies else "none"
+            print(f"{cell}: functional floor (every sample captures both values) {floor.describe(found[floor.SAMPLES])}, "
+                  f"nominal flop {floor.describe(found[floor.NOMINAL_FLOP])}; supplies the search added: {added}")
+            for who, item in found.items():
+                if item["failures"]:
+                    print(f"  {who}: first failure at {item['first_failure_v']:.2f} V: "
+                          f"{floor.failure_text(item['failures'])}")
+                if item["clean_below"]:
+                    print(f"  {who}: clean again below it at "
+                          f"{', '.join(f'{supply:.2f}' for supply in item['clean_below'])} V")
+        print(f"wrote {path}")
     unit = montecarlo.time_unit(kit.header)[0]
     misses = [check for check in checks if not check["passed"]]
     for check in misses:
@@ -395,16 +417,31 @@ def command_vddmin(args):
     return 1 if failed else 0
 
 
+def command_report(args):
+    kit = kitmod.load_kit(args.kit)
+    summary, paths, misses = report.write(Path(args.build), kit)
+    print(f"wrote {summary}")
+    for path in paths:
+        print(f"  {path}")
+    print(f"{len(misses)} misses in the report")
+    for line in misses:
+        print(f"  miss: {line}")
+    return 0
+
+
 def command_run(args):
     status = command_liberty(args)
     if status:
         return status
-    args.mc_cell, args.mc_supply = None, None
+    args.mc_cell, args.mc_supply, args.floor = None, None, True
     status = command_mc(args)
     if status:
         return status
     args.yield_cell, args.flops, args.target = None, None, vddmin.DEFAULT_TARGET
-    return command_vddmin(args)
+    status = command_vddmin(args)
+    if status:
+        return status
+    return command_report(args)
 
 
 def build_parser():
@@ -435,13 +472,15 @@ def build_parser():
 
     mc_command = commands.add_parser("mc", help="Monte Carlo delay distributions over the supply sweep")
     mc_command.add_argument("--cell", dest="mc_cell", metavar="NAME", action="append", help="cell name (repeatable)")
-    mc_command.add_argument("--supply", dest="mc_supply", metavar="V", type=_supply, action="append",
-                            help="supply in V (repeatable; default: the sweep from 1.20 to 0.40 V)")
+    mc_command.add_argument("--supply", dest="mc_supply", metavar="V", type=_mc_supply, action="append",
+                            help="supply in V, 0.1 to 1.5 (repeatable; default: the sweep from 1.20 to 0.40 V)")
     mc_command.add_argument("--samples", metavar="N", type=_samples, default=montecarlo.DEFAULT_SAMPLES,
                             help=f"mismatch samples, {montecarlo.MIN_SAMPLES} to {montecarlo.MAX_SAMPLES}")
     mc_command.add_argument("--seed", metavar="S", type=_seed, default=montecarlo.DEFAULT_SEED, help="base seed, 1 or more")
     mc_command.add_argument("--period", metavar="NS", type=_period, action="append",
                             help="clock period in ns (repeatable; default: 10, 20, 50 and 100)")
+    mc_command.add_argument("--floor", action="store_true",
+                            help="add 0.35, 0.30, 0.25 and 0.20 V and find each cell's functional floor")
     mc_command.set_defaults(handler=command_mc)
 
     vddmin_command = commands.add_parser("vddmin", help="failure ratio, three estimates and VDDmin of N flops")
@@ -453,6 +492,9 @@ def build_parser():
     vddmin_command.add_argument("--target", metavar="Y", type=_target, default=vddmin.DEFAULT_TARGET,
                                 help="target yield of the design, between 0 and 1 (default: 0.99)")
     vddmin_command.set_defaults(handler=command_vddmin)
+
+    report_command = commands.add_parser("report", help="summary, tables and plots of the answer in build/report")
+    report_command.set_defaults(handler=command_report)
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
@@ -476,7 +518,7 @@ def main(argv=None):
         return args.handler(args)
     except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError,
             survey.SurveyError, constraint.SearchError, second.SecondError, montecarlo.MonteCarloError,
-            yieldmodel.YieldError, BuildBusyError) as error:
+            yieldmodel.YieldError, report.ReportError, BuildBusyError) as error:
         print(f"fivmin: {error}", file=sys.stderr)
         return 1
 

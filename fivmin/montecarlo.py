@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, deck, measure, waveform
+from . import characterise, deck, intervals, measure, waveform
 from . import kit as kitmod
 from .cells import FALL, RISE
 from .jobs import Job, write_atomic
@@ -298,6 +298,7 @@ def statistics(rows):
             "cell": key[0], "supply_v": key[1], "edge": key[2], "samples": len(members), "measured": len(measured),
             "mean": mean, "sigma": sigma,
             "sigma_over_mean": None if mean is None or sigma is None else sigma / mean,
+            **intervals.spread_intervals(delays),
             "settle_mean": float(np.mean(settles)) if len(settles) else None,
             "settle_sigma": float(np.std(settles, ddof=1)) if len(settles) > 1 else None,
             "nominal": nominal[key]["delay"] if key in nominal else None,
@@ -317,8 +318,9 @@ SAMPLE_COLUMNS = ("cell", "supply_v", "corner", "sample", "seed", "section", "ed
                   "judged_in", "delay", "transition", "settle", "captured", "final_v", "outcome", "detail", "cpu_s")
 TIME_COLUMNS = ("window", "delay", "transition", "settle")
 STATISTICS_COLUMNS = ("cell", "supply_v", "edge", "samples", "measured", "mean", "sigma", "sigma_over_mean",
-                      "settle_mean", "settle_sigma", "nominal") + OUTCOMES + ("left_out",)
-STATISTICS_TIME = ("mean", "sigma", "settle_mean", "settle_sigma", "nominal")
+                      "mean_low", "mean_high", "sigma_over_mean_low", "sigma_over_mean_high", "interval",
+                      "normality_p", "settle_mean", "settle_sigma", "nominal") + OUTCOMES + ("left_out",)
+STATISTICS_TIME = ("mean", "sigma", "mean_low", "mean_high", "settle_mean", "settle_sigma", "nominal")
 
 
 def _header_names(columns, timed, unit):
@@ -434,7 +436,7 @@ def merge_rows(old, new):
 
 def write_statistics(path, table, unit):
     return _write_csv(path, _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit),
-                      [[entry[name] for name in STATISTICS_COLUMNS] for entry in table])
+                      [[entry[name] for name in STATISTICS_COLUMNS] for entry in table], f"{FOOTER} {len(table)}\n")
 
 
 def plot_histogram(path, rows, table, unit):
@@ -596,13 +598,24 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
 
 
 def read_statistics(path, unit):
-    """Rows of statistics.csv; a missing or garbled file is an error."""
+    """Rows of statistics.csv; a missing, cut or garbled file is an error."""
     table = []
     names = _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit)
-    for where, fields in _read_csv(path, names, f"statistics (times in {unit})"):
+    lines = read_counted(path, "statistics")
+    for where, fields in _read_csv(path, names, f"statistics (times in {unit})", lines):
         entry = dict(zip(STATISTICS_COLUMNS, fields))
-        for name in ("supply_v", "mean", "sigma", "sigma_over_mean", "settle_mean", "settle_sigma", "nominal"):
+        for name in ("supply_v", "mean", "sigma", "sigma_over_mean", "mean_low", "mean_high", "sigma_over_mean_low",
+                     "sigma_over_mean_high", "normality_p", "settle_mean", "settle_sigma", "nominal"):
             entry[name] = _number(entry[name], float, where)
+        if entry["interval"] not in intervals.METHODS:
+            raise MonteCarloError(f"{where}: unknown interval method {entry['interval']!r}")
+        bounds = (entry["mean_low"], entry["mean_high"], entry["sigma_over_mean_low"], entry["sigma_over_mean_high"])
+        if (entry["interval"] == intervals.NONE) != all(value is None for value in bounds) \
+                or (entry["interval"] != intervals.NONE and None in bounds):
+            raise MonteCarloError(f"{where}: the {entry['interval']} interval and its bounds disagree")
+        if entry["interval"] != intervals.NONE and not (entry["mean_low"] <= entry["mean"] <= entry["mean_high"] and
+                                                        entry["sigma_over_mean_low"] <= entry["sigma_over_mean_high"]):
+            raise MonteCarloError(f"{where}: the interval does not hold its own figure")
         for name in ("samples", "measured") + OUTCOMES:
             entry[name] = _number(entry[name], int, where)
             if entry[name] is None:

@@ -177,27 +177,42 @@ def _float(text, where, allow_empty=False):
     return value
 
 
-def read_fits(path):
-    """{(cell, edge): (law, threshold sigma)} of the settle-time fits; a missing or garbled file is an error."""
-    laws, seen = {}, set()
+def read_fit_rows(path):
+    """Every row of alphapower.csv with its numbers, supplies and scores; a missing or garbled file is an error."""
+    rows, seen = [], set()
     for where, fields in _read(path, FIT_COLUMNS, "alpha-power fit"):
         row = dict(zip(FIT_COLUMNS, fields))
         if row["edge"] not in yieldmodel.EDGES or row["figure"] not in ("settle", "delay"):
             raise YieldError(f"{where}: unknown edge or figure")
-        numbers = [_float(row[name], where) for name in ("log_k", "threshold_v", "alpha", "threshold_sigma_v")]
-        if not numbers[2] > 0 or not numbers[3] > 0:
+        for name in ("log_k", "threshold_v", "alpha", "threshold_sigma_v", "paper_alpha"):
+            row[name] = _float(row[name], where)
+        # A fit without a finite covariance writes its standard errors as nan
+        for name in ("log_k_error", "threshold_error_v", "alpha_error"):
+            row[name] = None if row[name] == "nan" else _float(row[name], where, allow_empty=True)
+        if not row["alpha"] > 0 or not row["threshold_sigma_v"] > 0:
             raise YieldError(f"{where}: alpha and threshold sigma must be positive")
         try:
-            supplies = tuple(float(value) for value in row["fitted_supplies"].split())
+            row["fitted_supplies"] = tuple(float(value) for value in row["fitted_supplies"].split())
+            row["scored"] = {float(value): float(error) for value, error in
+                             (item.split(":") for item in row["scored"].split())}
         except ValueError:
-            raise YieldError(f"{where}: garbled fitted supplies") from None
+            raise YieldError(f"{where}: garbled fitted supplies or scores") from None
         key = (row["cell"], row["edge"], row["figure"])
         if key in seen:
             raise YieldError(f"{where}: a second {row['edge']} {row['figure']} fit of {row['cell']}")
         seen.add(key)
+        rows.append(row)
+    return rows
+
+
+def read_fits(path):
+    """{(cell, edge): (law, threshold sigma)} of the settle-time fits; a missing or garbled file is an error."""
+    laws, seen = {}, set()
+    for row in read_fit_rows(path):
+        seen.add((row["cell"], row["edge"], row["figure"]))
         if row["figure"] == "settle":
-            law = alphapower.Fit(numbers[0], numbers[1], numbers[2], 0.0, 0.0, 0.0, supplies)
-            laws[(row["cell"], row["edge"])] = (law, numbers[3])
+            law = alphapower.Fit(row["log_k"], row["threshold_v"], row["alpha"], 0.0, 0.0, 0.0, row["fitted_supplies"])
+            laws[(row["cell"], row["edge"])] = (law, row["threshold_sigma_v"])
     for cell in {key[0] for key in seen}:
         lacking = [edge for edge in yieldmodel.EDGES if (cell, edge) not in laws]
         if lacking:
@@ -386,7 +401,7 @@ def vddmin(records, laws, cell, period, flops, target):
     edges = [laws[(cell, edge)] for edge in yieldmodel.EDGES]
     top, bottom = max(counts), min(counts)
     grid = np.round(np.arange(top, bottom - SCAN_STEP / 2, -SCAN_STEP), 6)
-    scan = [(float(supply), alphapower.log_ratio(edges, period, float(supply))) for supply in grid]
+    scan = list(zip((float(supply) for supply in grid), (float(value) for value in alphapower.log_ratios(edges, period, grid))))
     finite = {_key(supply) for supply, value in scan if math.isfinite(yieldmodel.probit_of_log(value))}
     found[ALPHA] = yieldmodel.lowest_supply(scan, needed, lambda supply: _key(supply) in finite)
     return found

@@ -35,6 +35,9 @@ def read_table(path, needed, footer=False):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise SweepError(f"{path}: no such file") from None
+    # Statistics files gained their row count later, so for them it is read where present
+    if footer is None:
+        footer = bool(lines) and lines[-1].startswith(FOOTER)
     if footer:
         if not lines or not lines[-1].startswith(FOOTER):
             raise SweepError(f"{path}: the closing row count is missing, so the file is cut short")
@@ -45,7 +48,9 @@ def read_table(path, needed, footer=False):
     header = next(reader)
     names = {}
     for name in needed:
-        found = [column for column in header if column == name or column.startswith(f"{name}_")]
+        # Take the column of that name, else the one with a unit after it, never mean_low_ns for mean
+        found = [column for column in header if column == name] or [
+            column for column in header if column.startswith(f"{name}_") and "_" not in column[len(name) + 1:]]
         if len(found) != 1:
             raise SweepError(f"{path}: no single column for {name} in the header")
         names[name] = header.index(found[0])
@@ -114,8 +119,8 @@ def compare_samples(old_path, new_path, tolerance=TOLERANCE):
 def compare_statistics(old_path, new_path, tolerance=TOLERANCE):
     """Differences between two statistics.csv files in mean and sigma over mean."""
     key = ("cell", "supply_v", "edge")
-    old = _keyed(read_table(old_path, key + STATISTICS), key, old_path)
-    new = _keyed(read_table(new_path, key + STATISTICS), key, new_path)
+    old = _keyed(read_table(old_path, key + STATISTICS, footer=None), key, old_path)
+    new = _keyed(read_table(new_path, key + STATISTICS, footer=None), key, new_path)
     lines, misses = [], []
     for entry in sorted(set(old) | set(new), key=lambda item: (item[0], -float(item[1]), item[2])):
         if entry not in new or entry not in old:

@@ -158,3 +158,44 @@ def test_every_output_carries_the_load(kit):
     job = characterise.delay_job(kit, DFRBP_1, group, deck.Corner(1.2), base, 20e-12, 7e-15, 20e-12)
     loads = re.findall(r"^c(\S+) \1 0 (\S+)$", job.deck, re.MULTILINE)
     assert sorted(loads) == [("q", "7e-15"), ("q_n", "7e-15")]
+
+
+class CalibrationPool:
+    """Answers calibration decks: an edge is found only in a window of at least `needed` seconds."""
+
+    def __init__(self, needed, status="ok"):
+        self.needed, self.status, self.windows = needed, status, []
+
+    def run(self, jobs, title=""):
+        stop = float(re.search(r"^tran \S+ (\S+)", jobs[0].deck, re.MULTILINE).group(1))
+        self.windows.append(stop)
+        if self.status != "ok":
+            return [{"status": "error", "message": "ngspice failed"}]
+        # A delay of a hundredth of the window it needs, so the refined window holds it too
+        value = self.needed / 100 if stop >= self.needed else None
+        return [{"status": "ok", "figures": {"delay_rise": value, "transition_rise": value,
+                                             "delay_fall": value, "transition_fall": value}}]
+
+
+@pytest.mark.parametrize("needed, windows", [(2e-6, [2e-6]), (16e-6, [2e-6, 16e-6]), (128e-6, [2e-6, 16e-6, 128e-6])])
+def test_calibration_window_grows_while_an_edge_is_missing(kit, needed, windows):
+    print(f"an inverter that needs {needed * 1e6:g} us: first windows {windows}", flush=True)
+    pool = CalibrationPool(needed)
+    characterise.calibrate(pool, kit, deck.Corner(0.2))
+    assert pool.windows[:-1] == pytest.approx(windows)
+
+
+def test_calibration_stops_after_its_tries(kit):
+    print("an inverter slower than the third window fails the calibration", flush=True)
+    pool = CalibrationPool(1.0)
+    with pytest.raises(characterise.CharacterisationError, match="calibration at tt_0p20V_25C failed"):
+        characterise.calibrate(pool, kit, deck.Corner(0.2))
+    assert len(pool.windows) == characterise.CALIBRATION_TRIES
+
+
+def test_calibration_never_retries_an_ngspice_failure(kit):
+    print("an ngspice failure is not retried with a wider window", flush=True)
+    pool = CalibrationPool(2e-6, status="error")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.calibrate(pool, kit, deck.Corner(0.2))
+    assert len(pool.windows) == 1

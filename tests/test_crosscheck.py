@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from fivmin import crosscheck, montecarlo, pending
+from fivmin import crosscheck, intervals, montecarlo, pending
 from fivmin.cells import FALL, RISE
 
 FIXTURE = Path(__file__).parent / "fixtures" / "signoff_spec_report.json"
@@ -20,7 +20,9 @@ def entry(edge, spread, samples=100, supply=0.5, cell="sg13g2_dfrbp_1"):
     mean = 9.0
     return {"cell": cell, "supply_v": supply, "edge": edge, "samples": samples, "measured": samples,
             "mean": mean, "sigma": spread * mean, "sigma_over_mean": spread, "settle_mean": None,
-            "settle_sigma": None, "nominal": None, **{outcome: 0 for outcome in montecarlo.OUTCOMES}, "left_out": ""}
+            "settle_sigma": None, "nominal": None, **{outcome: 0 for outcome in montecarlo.OUTCOMES}, "left_out": "",
+            "interval": intervals.NONE, "normality_p": None, "mean_low": None, "mean_high": None,
+            "sigma_over_mean_low": None, "sigma_over_mean_high": None}
 
 
 def table(rise_factor, fall_factor):

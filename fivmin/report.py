@@ -1,0 +1,497 @@
+# Report of the answer
+import datetime
+import math
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import floor, intervals, montecarlo, vddmin, yieldmodel
+from .jobs import write_atomic
+from .montecarlo import FOOTER, MonteCarloError, _write_csv
+from .yieldmodel import VALUE, YieldError
+
+REPORT_FLOPS = (1, 100, 10000, 1000000)
+REPORT_TARGETS = (0.99, 0.9)
+PLOT_FLOPS = tuple(int(round(value)) for value in np.logspace(0, 6, 25))
+TABLE_STEP = 0.05
+LISTED = 12
+# First failures of the SOTB ring-oscillator study's bulk chips, with back-gate bias adjusted and applied alike
+SOTB_BULK_V = (0.20, 0.25)
+
+
+class ReportError(Exception):
+    """An input of the report is missing or garbled."""
+
+
+@dataclass
+class Inputs:
+    statistics: list
+    floors: dict
+    models: list
+    nominal: list
+    records: list
+    laws: dict
+    fits: list
+    misses: list
+
+
+def _required(path, command):
+    if not Path(path).exists():
+        raise ReportError(f"{path}: no such file; run {command} first")
+    return Path(path)
+
+
+def load(build, unit):
+    """Every input of the report, statistics first; a missing or garbled one is an error."""
+    mc, out = Path(build) / "mc", Path(build) / "yield"
+    try:
+        statistics = montecarlo.read_statistics(_required(mc / "statistics.csv", "fivmin mc"), unit)
+        if not statistics:
+            raise ReportError(f"{mc / 'statistics.csv'}: no rows")
+        floors = floor.read_floors(_required(mc / "floor.csv", "fivmin mc --floor"))
+        models = _required(mc / "models.txt", "fivmin mc").read_text().splitlines()
+        if not models or not models[0].startswith("model file:"):
+            raise ReportError(f"{mc / 'models.txt'}: the model file line is missing")
+        nominal = montecarlo.read_nominal(_required(mc / "nominal.csv", "fivmin mc"))
+        records = vddmin.read_estimates(_required(out / "estimates.csv", "fivmin vddmin"))
+        laws = vddmin.read_fits(_required(out / "alphapower.csv", "fivmin vddmin"))
+        fits = vddmin.read_fit_rows(out / "alphapower.csv")
+        misses = _required(out / "misses.txt", "fivmin vddmin").read_text().splitlines()
+    except (MonteCarloError, YieldError) as error:
+        raise ReportError(str(error)) from None
+    return Inputs(statistics, floors, models, nominal, records, laws, fits, misses)
+
+
+def _commit():
+    """The checkout's commit, or a plain statement that there is none."""
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(__file__).parent,
+                               capture_output=True, text=True, check=False)
+    except OSError:
+        return "unknown (git is not on the path)"
+    return found.stdout.strip() if found.returncode == 0 else "unknown (not a git checkout)"
+
+
+# Figures
+
+
+def _number(value, digits=4):
+    return "n/a" if value is None else f"{value:.{digits}g}"
+
+
+def _volts(value):
+    return "n/a" if value is None else f"{value:.3f}"
+
+
+def _percent(value):
+    return "n/a" if value is None else f"{100 * value:.2f}"
+
+
+def statistics_rows(statistics, cell):
+    """Per supply and edge, highest supply first: the figures and their intervals."""
+    chosen = [entry for entry in statistics if entry["cell"] == cell]
+    return sorted(chosen, key=lambda entry: (-entry["supply_v"], yieldmodel.EDGES.index(entry["edge"])))
+
+
+def statistics_line(entry):
+    """One Markdown row: supply, edge, measured, mean with its interval, sigma over mean with its interval."""
+    if entry["interval"] == intervals.NONE:
+        mean = _number(entry["mean"])
+        spread = _percent(entry["sigma_over_mean"])
+        how = f"none ({entry['measured']} measured)"
+    else:
+        mean = f"{_number(entry['mean'])} [{_number(entry['mean_low'])}, {_number(entry['mean_high'])}]"
+        spread = (f"{_percent(entry['sigma_over_mean'])} [{_percent(entry['sigma_over_mean_low'])}, "
+                  f"{_percent(entry['sigma_over_mean_high'])}]")
+        how = f"{entry['interval']} (p = {entry['normality_p']:.2g})"
+    left = entry["samples"] - entry["measured"]
+    return (f"| {entry['supply_v']:.2f} | {entry['edge']} | {entry['measured']}/{entry['samples']} | {mean} | "
+            f"{spread} | {how} | {_number(entry['nominal'])} | {left or ''} |")
+
+
+def added_supplies(records, cell):
+    """Supplies of the estimates that are in neither the sweep nor the extended sweep."""
+    sweep = montecarlo.SUPPLIES + floor.SUPPLIES
+    found = {record["supply_v"] for record in records if record["cell"] == cell}
+    return sorted((supply for supply in found if all(abs(supply - value) > 1e-6 for value in sweep)), reverse=True)
+
+
+def on_table_grid(supply, step=TABLE_STEP):
+    """Whether a supply lies on the 50 mV grid that the summary's delay table shows."""
+    return abs(supply / step - round(supply / step)) < 1e-6
+
+
+def left_out_text(entry):
+    """Samples left out of one group, counted by outcome, with their numbers."""
+    found = {}
+    for item in entry["left_out"].split(" | "):
+        parts = item.split(": ", 2)
+        if len(parts) < 2:
+            raise ReportError(f"left_out entry {item!r} of {entry['cell']} at {entry['supply_v']:g} V is garbled")
+        found.setdefault(parts[1], []).append(parts[0])
+    return "; ".join(f"{len(labels)} {outcome} ({', '.join(labels[:LISTED])}"
+                     + (f" and {len(labels) - LISTED} more)" if len(labels) > LISTED else ")")
+                     for outcome, labels in sorted(found.items()))
+
+
+def vddmin_rows(records, laws, cell, periods, flops_list=REPORT_FLOPS, targets=REPORT_TARGETS):
+    """The three estimates side by side, with each model's error against a Monte Carlo value."""
+    samples = max(record["samples"] for record in records if record["cell"] == cell)
+    rows = []
+    for period in periods:
+        for target in targets:
+            for flops in flops_list:
+                found = vddmin.vddmin(records, laws, cell, period, flops, target)
+                row = {"cell": cell, "period_ns": period, "target": target, "flops": flops,
+                       "allowed_ratio": yieldmodel.allowed_ratio(target, flops)}
+                monte_carlo = found[vddmin.MONTE_CARLO]
+                for estimate, name in ((vddmin.MONTE_CARLO, "monte_carlo"), (vddmin.GAUSSIAN, "gaussian"),
+                                       (vddmin.ALPHA, "alpha_power")):
+                    kind, supply = found[estimate]
+                    row[f"{name}_kind"], row[f"{name}_v"] = kind, supply
+                    row[f"{name}_text"] = vddmin.describe(kind, supply, samples)
+                    if estimate != vddmin.MONTE_CARLO:
+                        both = kind == VALUE and monte_carlo[0] == VALUE
+                        row[f"{name}_error_v"] = supply - monte_carlo[1] if both else None
+                rows.append(row)
+    return rows
+
+
+def _with_error(row, name):
+    error = row[f"{name}_error_v"]
+    return row[f"{name}_text"] + ("" if error is None else f" ({1000 * error:+.1f} mV)")
+
+
+def trust_lines(records, checks, cell):
+    """How each model estimate fared against Monte Carlo, in counts."""
+    chosen = [record for record in records if record["cell"] == cell]
+    inside = sum(1 for record in chosen if record["gaussian_inside"])
+    compared = [check for check in checks if check["error_v"] is not None]
+    within = sum(1 for check in compared if abs(check["error_v"]) <= vddmin.ALPHA_BOUND_V)
+    passed = sum(1 for check in checks if check["passed"])
+    return [
+        f"Gaussian tail: inside the Monte Carlo 95 % interval at {inside} of {len(chosen)} supplies and periods.",
+        f"Alpha-power law: VDDmin of one flop within {1000 * vddmin.ALPHA_BOUND_V:.0f} mV of Monte Carlo at {within} "
+        f"of {len(compared)} compared checks, and {passed} of {len(checks)} checks met with a mismatch shift larger "
+        f"than the bound.",
+    ]
+
+
+def floor_lines(found, who_text):
+    item = found
+    lines = [f"| {who_text} | {item['text']} | "
+             + ("" if item["first_failure_v"] is None else f"{item['first_failure_v']:.2f} V") + " | "
+             + (str(item["failed_samples"]) if item["first_failure_v"] is not None else "") + " | "
+             + (item["failures"].replace(" | ", "; ") if item["failures"] else "") + " |"]
+    return lines
+
+
+# Files
+
+
+STATISTICS_COLUMNS = ("cell", "supply_v", "edge", "samples", "measured", "mean", "mean_low", "mean_high",
+                      "sigma_over_mean", "sigma_over_mean_low", "sigma_over_mean_high", "interval", "normality_p",
+                      "nominal", "left_out")
+VDDMIN_COLUMNS = ("cell", "period_ns", "target", "flops", "allowed_ratio", "monte_carlo_kind", "monte_carlo_v",
+                  "gaussian_kind", "gaussian_v", "gaussian_error_v", "alpha_power_kind", "alpha_power_v",
+                  "alpha_power_error_v")
+ALPHA_COLUMNS = ("cell", "edge", "figure", "alpha", "alpha_error", "paper_alpha", "threshold_v", "threshold_error_v",
+                 "threshold_sigma_v", "fitted_supplies", "scored")
+
+
+def _time_names(columns, timed, unit):
+    return [f"{name}_{unit}" if name in timed else name for name in columns]
+
+
+def write_tables(out, inputs, rows, unit):
+    """build/report/*.csv with the figures of the summary."""
+    paths = []
+    table = [[entry[name] for name in STATISTICS_COLUMNS] for entry in inputs.statistics]
+    paths.append(_write_csv(out / "statistics.csv", _time_names(STATISTICS_COLUMNS, ("mean", "mean_low", "mean_high",
+                                                                                     "nominal"), unit),
+                            table, f"{FOOTER} {len(table)}\n"))
+    table = [[row[name] for name in VDDMIN_COLUMNS] for row in rows]
+    paths.append(_write_csv(out / "vddmin.csv", VDDMIN_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
+    table = [[row[name] if name not in ("fitted_supplies", "scored") else
+              " ".join(f"{value:g}" for value in row["fitted_supplies"]) if name == "fitted_supplies" else
+              " ".join(f"{value:g}:{error:+.6f}" for value, error in row["scored"].items())
+              for name in ALPHA_COLUMNS] for row in inputs.fits]
+    paths.append(_write_csv(out / "alpha.csv", ALPHA_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
+    table = [[record[name] for name in floor.COLUMNS] for record in inputs.floors.values()]
+    paths.append(_write_csv(out / "floor.csv", floor.COLUMNS,
+                            [[" ".join(f"{value:.2f}" for value in cell) if isinstance(cell, list) else cell
+                              for cell in record] for record in table], f"{FOOTER} {len(table)}\n"))
+    return paths
+
+
+# Plots
+
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def _errorbars(entries, figure, low, high, scale=1.0):
+    values = np.array([np.nan if entry[figure] is None else entry[figure] * scale for entry in entries])
+    lows = np.array([np.nan if entry[low] is None else entry[low] * scale for entry in entries])
+    highs = np.array([np.nan if entry[high] is None else entry[high] * scale for entry in entries])
+    return values, np.vstack([np.nan_to_num(values - lows), np.nan_to_num(highs - values)])
+
+
+def drawn(statistics, cell, edge):
+    """Groups of one edge that carry an interval; a mean of a few samples below the floor would mislead."""
+    return [entry for entry in statistics_rows(statistics, cell)
+            if entry["edge"] == edge and entry["interval"] != intervals.NONE]
+
+
+def plot_delay(path, statistics, cell, unit, nominal_supply, found):
+    """Mean delay against supply on a log axis, with its 95 % interval, the nominal sample and the nominal supply."""
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for edge, colour in zip(yieldmodel.EDGES, ("tab:blue", "tab:red")):
+        entries = drawn(statistics, cell, edge)
+        supplies = [entry["supply_v"] for entry in entries]
+        values, bars = _errorbars(entries, "mean", "mean_low", "mean_high")
+        axis.errorbar(supplies, values, yerr=bars, fmt="o-", color=colour, markersize=3, capsize=2,
+                      label=f"Q {edge}, mean of the samples")
+        axis.plot(supplies, [np.nan if entry["nominal"] is None else entry["nominal"] for entry in entries], "x",
+                  color=colour, label=f"Q {edge}, nominal sample")
+    axis.axvline(nominal_supply, color="grey", linestyle=":", label=f"nominal supply {nominal_supply:g} V")
+    item = found[floor.SAMPLES]
+    if item["kind"] == floor.VALUE:
+        axis.axvline(item["floor_v"], color="black", linestyle="--", label=f"functional floor {item['floor_v']:.2f} V")
+    axis.set_yscale("log")
+    axis.set_xlabel("supply (V)")
+    axis.set_ylabel(f"CLK to Q delay ({unit})")
+    axis.set_title(f"{cell}: mean CLK to Q delay, 95 % interval\n(groups of at least {intervals.MIN_MEASURED} "
+                   f"measured samples)", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    return _save(figure, path)
+
+
+def plot_spread(path, statistics, cell):
+    """Sigma over mean against supply with its 95 % interval."""
+    plt = _pyplot()
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for edge, colour, shift in zip(yieldmodel.EDGES, ("tab:blue", "tab:red"), (-0.002, 0.002)):
+        entries = drawn(statistics, cell, edge)
+        values, bars = _errorbars(entries, "sigma_over_mean", "sigma_over_mean_low", "sigma_over_mean_high", 100.0)
+        axis.errorbar([entry["supply_v"] + shift for entry in entries], values, yerr=bars, fmt="o", color=colour,
+                      markersize=3, capsize=2, label=f"Q {edge}")
+    axis.set_xlabel("supply (V)")
+    axis.set_ylabel("sigma over mean (%)")
+    axis.set_title(f"{cell}: CLK to Q sigma over mean, 95 % interval\n(groups of at least {intervals.MIN_MEASURED} "
+                   f"measured samples)", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    return _save(figure, path)
+
+
+def plot_vddmin(path, records, laws, cell, periods, unit, targets=REPORT_TARGETS, flops_list=PLOT_FLOPS):
+    """VDDmin against N per period: both model estimates as lines and Monte Carlo values as points, per target."""
+    plt = _pyplot()
+    columns = min(2, len(periods))
+    rows = math.ceil(len(periods) / columns)
+    figure, axes = plt.subplots(rows, columns, figsize=(4.8 * columns, 3.6 * rows), squeeze=False)
+    for axis in axes.flat[len(periods):]:
+        axis.set_visible(False)
+    for axis, period in zip(axes.flat, periods):
+        for target, colour in zip(targets, ("tab:blue", "tab:green", "tab:purple")):
+            curves = {vddmin.MONTE_CARLO: [], vddmin.GAUSSIAN: [], vddmin.ALPHA: []}
+            for flops in flops_list:
+                found = vddmin.vddmin(records, laws, cell, period, flops, target)
+                for estimate, (kind, supply) in found.items():
+                    curves[estimate].append(supply if kind == VALUE else np.nan)
+            axis.plot(flops_list, curves[vddmin.GAUSSIAN], "-", color=colour, label=f"Gaussian tail, {100 * target:g} %")
+            axis.plot(flops_list, curves[vddmin.ALPHA], "--", color=colour, label=f"alpha-power, {100 * target:g} %")
+            axis.plot(flops_list, curves[vddmin.MONTE_CARLO], "o", color=colour, markersize=4,
+                      label=f"Monte Carlo, {100 * target:g} %")
+        axis.set_xscale("log")
+        axis.set_xlabel("flops in the design N")
+        axis.set_ylabel("VDDmin (V)")
+        axis.set_title(f"T = {period:g} {unit}", fontsize=9)
+        axis.grid(True, which="both", alpha=0.3)
+    axes.flat[0].legend(fontsize=6)
+    figure.suptitle(f"{cell}: VDDmin of N flops (Monte Carlo points only where resolved)", fontsize=10)
+    return _save(figure, path)
+
+
+def _save(figure, path):
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    _pyplot().close(figure)
+    return Path(path)
+
+
+# Summary
+
+
+def cell_section(inputs, cell, unit, periods, rows, checks, plots):
+    lines = [f"## {cell}", ""]
+    found = {who: inputs.floors.get((cell, who)) for who in floor.WHO}
+    if None in found.values():
+        raise ReportError(f"floor.csv holds no floor of {cell}; run fivmin mc --floor --cell {cell}")
+    samples_row = found[floor.SAMPLES]
+    count = max(entry["samples"] for entry in inputs.statistics if entry["cell"] == cell)
+
+    # Answer first
+    lines += ["| Question | Answer |", "|---|---|",
+              f"| lowest supply at which all {count} mismatch samples and the nominal flop capture both values, "
+              f"whatever the period | samples {samples_row['text']}, nominal flop {found[floor.NOMINAL_FLOP]['text']} |"]
+    for row in rows:
+        if row["flops"] in (1, max(REPORT_FLOPS)) and row["target"] == REPORT_TARGETS[0]:
+            lines.append(f"| VDDmin of {row['flops']:,} flop{'s' if row['flops'] > 1 else ''} at {100 * row['target']:g} % yield, T = "
+                         f"{row['period_ns']:g} {unit} | Monte Carlo {row['monte_carlo_text']}, Gaussian tail "
+                         f"{_with_error(row, 'gaussian')}, alpha-power {_with_error(row, 'alpha_power')} |")
+    lines += ["", *trust_lines(inputs.records, checks, cell), ""]
+
+    # Delay distributions
+    lines += ["### Delay distributions", "",
+              f"CLK to Q at the Monte Carlo point, {count} mismatch samples a supply. Intervals are 95 %. Where the "
+              f"delays pass a Shapiro-Wilk test at p >= {intervals.NORMALITY_P:g}, the mean has a Student-t interval "
+              f"and sigma a chi-square one; elsewhere both come from {intervals.RESAMPLES} bootstrap resamples with "
+              f"seed {intervals.SEED}. Times are in {unit}.", "",
+              "| Supply (V) | Edge | Measured | Mean [95 %] | Sigma over mean, % [95 %] | Interval | Nominal sample | "
+              "Left out |", "|---|---|---|---|---|---|---|---|"]
+    entries = [entry for entry in statistics_rows(inputs.statistics, cell) if on_table_grid(entry["supply_v"])]
+    lines += [statistics_line(entry) for entry in entries]
+    lines += ["", f"The supplies between, on 10 mV steps, are in `statistics.csv`, with the reason each sample was left "
+                  f"out. Samples left out of the supplies above:", ""]
+    left = [entry for entry in entries if entry["left_out"]]
+    lines += [f"- {entry['supply_v']:.2f} V, Q {entry['edge']}: {left_out_text(entry)}" for entry in left] or ["- none"]
+    lines += ["", f"![mean delay]({plots['delay'].name})", "", f"![sigma over mean]({plots['spread'].name})", ""]
+
+    # Functional floor
+    lines += ["### Functional floor", "",
+              "A sample fails functionally when an edge is wrong or missing, whatever the period. "
+              f"The extended sweep adds {', '.join(f'{value:.2f}' for value in floor.SUPPLIES[:-1])} and "
+              f"{floor.SUPPLIES[-1]:.2f} V. While every "
+              f"sample still captures, it goes on down in {1000 * floor.DOWN_STEP:g} mV steps to "
+              f"{floor.LOWEST:.2f} V, and then 10 mV steps fill the gap between the last clean supply and the first "
+              "failure.", "",
+              "| Samples | Floor | First failure | Failed samples | Failures (sample, edge, outcome) |",
+              "|---|---|---|---|---|"]
+    lines += floor_lines(samples_row, f"{count} mismatch samples")
+    lines += floor_lines(found[floor.NOMINAL_FLOP], "nominal flop")
+    for who, item in found.items():
+        if item["clean_below"]:
+            lines.append(f"\nThe {who} capture again below the first failure, at "
+                         f"{', '.join(f'{value:.2f}' for value in item['clean_below'])} V.")
+    lines += ["", f"For comparison, the SOTB ring-oscillator study (section 5, Low-Voltage Operation) saw the first "
+              f"failures of its 65-nm bulk chips at {SOTB_BULK_V[1]:.2f} V, and at {SOTB_BULK_V[0]:.2f} V with the "
+              f"back-gate bias adjusted. Those are whole 1001-stage ring oscillators of inverters, NAND and NOR "
+              f"gates, 1011 of them on a chip, measured on silicon. The floor here is one flop of another process, "
+              f"simulated with the kit's mismatch models, so the two are figures of different circuits and agree "
+              f"only in order of magnitude, if at all.", ""]
+
+    # Failure ratio and VDDmin
+    added = added_supplies(inputs.records, cell)
+    lines += ["### Failure ratio and VDDmin", "",
+              f"A sample fails at period T when an edge is wrong or missing, or Q settles later than T. The rule "
+              f"counts only the settle time of Q, so it leaves the setup time of a following flop out and puts "
+              f"VDDmin too low for a flop-to-flop path. Supplies added to the sweep and the extended sweep, across "
+              f"the failure transitions and by the floor search: "
+              + (", ".join(f"{value:.2f}" for value in added) + " V." if added else "none."), "",
+              f"![failure ratio]({plots['failure_ratio'].name})", "",
+              "| T | Target | N | Y at most | Monte Carlo | Gaussian tail (error) | Alpha-power (error) |",
+              "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['period_ns']:g} {unit} | {100 * row['target']:g} % | {row['flops']:,} | "
+                     f"{row['allowed_ratio']:.3g} | {row['monte_carlo_text']} | {_with_error(row, 'gaussian')} | "
+                     f"{_with_error(row, 'alpha_power')} |")
+    lines += ["", "Errors are the model's VDDmin less the Monte Carlo one, where both are values.", "",
+              f"![VDDmin against N]({plots['vddmin'].name})", ""]
+
+    # Alpha-power law
+    lines += ["### Alpha-power law", "",
+              "The law t = K V / (V - V_TH)^alpha is fitted on the log of the mean, over the sweep less the supplies "
+              "it is judged at. The body-bias optimisation paper (section IV.C) uses alpha = 2.", "",
+              "| Edge | Figure | Alpha | Paper | V_TH (V) | Threshold sigma (mV) | Error at supplies it did not see |",
+              "|---|---|---|---|---|---|---|"]
+    for fit in (fit for fit in inputs.fits if fit["cell"] == cell):
+        alpha = f"{fit['alpha']:.3f}" + ("" if fit["alpha_error"] is None else f" +- {fit['alpha_error']:.3f}")
+        scores = ", ".join(f"{100 * error:+.2f} % at {value:g} V" for value, error in fit["scored"].items())
+        lines.append(f"| {fit['edge']} | {fit['figure']} | {alpha} | {fit['paper_alpha']:g} | "
+                     f"{fit['threshold_v']:.4f} | {1000 * fit['threshold_sigma_v']:.2f} | {scores} |")
+
+    # Checks of the alpha-power VDDmin
+    lines += ["", "| T | Target, one flop | Monte Carlo (V) | Alpha-power (V) | Nominal flop (V) | Error (mV) | "
+              "Mismatch shift (mV) | Met |", "|---|---|---|---|---|---|---|---|"]
+    for check in checks:
+        lines.append(f"| {check['period_ns']:g} {unit} | {100 * check['target']:g} % | {_volts(check['monte_carlo'])} | "
+                     f"{_volts(check['alpha_power'])} | {_volts(check['nominal'])} | "
+                     + ("n/a" if check["error_v"] is None else f"{1000 * check['error_v']:+.1f}") + " | "
+                     + ("n/a" if check["shift_v"] is None else f"{1000 * check['shift_v']:+.1f}") + " | "
+                     + ("yes" if check["passed"] else f"no: {check['reason']}") + " |")
+    lines.append("")
+    return lines
+
+
+def miss_lines(inputs, cells):
+    """Every miss that the inputs record: method misses, nominal checks, floors that are no value."""
+    lines = [line for line in inputs.misses if line.strip()]
+    grouped = {}
+    for check in inputs.nominal:
+        if check["cell"] in cells and not check["passed"]:
+            error = "not measured" if check["error"] is None else f"{check['error']:+.4g}, bound {check['bound']:.4g}"
+            grouped.setdefault((check["cell"], check["supply_v"]), []).append(
+                f"Q {check['edge']} {check['figure']} {error}")
+    for (cell, supply), parts in sorted(grouped.items(), key=lambda item: (item[0][0], -item[0][1])):
+        lines.append(f"nominal check of {cell} at {supply:.2f} V against the delay deck: {', '.join(parts)}")
+    for (cell, who), record in sorted(inputs.floors.items()):
+        if cell in cells and record["kind"] in (floor.NOT_MET, floor.UNKNOWN):
+            lines.append(f"functional floor of {cell} ({who}): {record['text']}")
+    return lines
+
+
+def write(build, kit, periods=None):
+    """build/report/summary.md, its CSV files and plots."""
+    unit = montecarlo.time_unit(kit.header)[0]
+    inputs = load(build, unit)
+    out = Path(build) / "report"
+    cells = sorted({entry["cell"] for entry in inputs.statistics})
+    estimated = sorted({record["cell"] for record in inputs.records})
+    if periods is None:
+        periods = sorted({record["period_ns"] for record in inputs.records})
+
+    lines = ["# How low the flops go", "",
+             f"Written by `fivmin report` on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC at "
+             f"fivmin commit {_commit()}, from the files of `fivmin mc --floor` and `fivmin vddmin` in "
+             f"`{Path(build)}`. The kit's nominal supply is {kit.header.nom_voltage:g} V.", ""]
+    all_rows, paths = [], []
+    missing = []
+    for cell in cells:
+        if cell not in estimated:
+            missing.append(f"{cell}: no failure ratio or VDDmin, because fivmin vddmin has not been run for it")
+            continue
+        rows = vddmin_rows(inputs.records, inputs.laws, cell, periods)
+        checks = vddmin.alpha_checks(inputs.records, inputs.laws, cell, periods)
+        found = {who: inputs.floors.get((cell, who)) for who in floor.WHO}
+        plots = {
+            "delay": plot_delay(out / f"{cell}_mean_delay.png", inputs.statistics, cell, unit, kit.header.nom_voltage,
+                                found),
+            "spread": plot_spread(out / f"{cell}_spread.png", inputs.statistics, cell),
+            "failure_ratio": vddmin.plot(out / f"{cell}_failure_ratio.png", inputs.records, inputs.laws, cell,
+                                         periods, unit),
+            "vddmin": plot_vddmin(out / f"{cell}_vddmin.png", inputs.records, inputs.laws, cell, periods, unit),
+        }
+        paths += plots.values()
+        lines += cell_section(inputs, cell, unit, periods, rows, checks, plots)
+        all_rows += rows
+
+    lines += ["## Misses", ""]
+    misses = miss_lines(inputs, cells) + missing
+    lines += [f"- {line}" for line in misses] if misses else ["None."]
+    lines += ["", "## Models and seeds", "", "```", *inputs.models, "```", ""]
+    paths += write_tables(out, inputs, all_rows, unit)
+    summary = out / "summary.md"
+    out.mkdir(parents=True, exist_ok=True)
+    write_atomic(summary, "\n".join(lines) + "\n")
+    return summary, paths, misses

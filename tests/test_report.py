@@ -1,0 +1,169 @@
+# Report tests
+import csv
+from types import SimpleNamespace
+
+import pytest
+
+from fivmin import cli, floor, montecarlo, report, vddmin
+
+CELL = "sg13g2_dfrbp_1"
+COUNT = 60
+PERIODS = (10.0, 20.0, 50.0, 100.0)
+KIT = SimpleNamespace(header=SimpleNamespace(time_unit="1ns", time_scale=1e-9, nom_voltage=1.2))
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def settle_ns(supply, shift):
+    """A law of known shape: alpha 2.5, threshold 0.15 V shifted per sample."""
+    return 1.45 * supply / (supply - 0.15 - shift) ** 2.5
+
+
+def sample_row(supply, label, edge, settle, outcome="pass"):
+    measured = outcome in ("pass", "late")
+    return {"cell": CELL, "supply_v": supply, "corner": f"tt_{supply:.2f}V", "sample": label,
+            "seed": None if label == "nominal" else 1 + int(label), "section": "mos_tt",
+            "edge": edge, "window": 1e5, "reruns": 0, "judged_in": "long",
+            "delay": 0.9 * settle if measured else None, "transition": 0.2 * settle if measured else None,
+            "settle": settle if measured else None, "captured": 1 if edge == "rise" else 0,
+            "final_v": supply if edge == "rise" else 0.0, "outcome": outcome, "detail": "", "cpu_s": 1.0}
+
+
+def synthetic_rows():
+    """Every supply of both sweeps; at 1.20 V the rising delays are half 1.35 and half 1.41 ns, and at 0.20 V
+    sample 3 captures the wrong value on the falling edge."""
+    rows = []
+    for supply in montecarlo.SUPPLIES + floor.SUPPLIES:
+        for index in range(-1, COUNT):
+            label = "nominal" if index < 0 else str(index)
+            shift = 0.0 if index < 0 else 0.008 * ((index * 37) % COUNT - COUNT / 2) / (COUNT / 2)
+            for edge, factor in (("rise", 1.0), ("fall", 1.2)):
+                wrong = supply == 0.20 and label == "3" and edge == "fall"
+                row = sample_row(supply, label, edge, factor * settle_ns(supply, shift),
+                                 "wrong" if wrong else "pass")
+                if supply == 1.20 and edge == "rise" and index >= 0:
+                    row["delay"] = 1.35 if index % 2 else 1.41
+                rows.append(row)
+    return rows
+
+
+def synthetic_build(folder):
+    """The files of fivmin mc --floor and fivmin vddmin, from the same functions, without ngspice."""
+    mc, out = folder / "mc", folder / "yield"
+    mc.mkdir(parents=True)
+    out.mkdir()
+    rows = synthetic_rows()
+    table = montecarlo.statistics(rows)
+    montecarlo.write_samples(mc / "samples.csv", rows, "ns")
+    montecarlo.write_statistics(mc / "statistics.csv", table, "ns")
+    floor.write_floors(mc / "floor.csv", [(CELL, floor.floors(rows, CELL), [])])
+    (mc / "models.txt").write_text("model file: cornerMOSlv.lib\nnominal section: mos_tt\n"
+                                   "mismatch section: mos_tt_mismatch\n")
+    montecarlo.write_nominal(mc / "nominal.csv", [])
+    fits = vddmin.fit_laws(table, CELL)
+    laws = vddmin.read_fits(vddmin.write_fits(out / "alphapower.csv", CELL, fits))
+    records = vddmin.read_estimates(vddmin.write_estimates(out / "estimates.csv",
+                                                           vddmin.estimates(rows, table, laws, CELL, PERIODS)))
+    checks = vddmin.alpha_checks(records, laws, CELL, PERIODS)
+    lines = vddmin.miss_lines(CELL, vddmin.gaussian_misses(records), checks, vddmin.score_misses(CELL, fits))
+    (out / "misses.txt").write_text("".join(f"{line}\n" for line in lines))
+    return folder
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = synthetic_build(tmp_path_factory.mktemp("build"))
+    summary, paths, misses = report.write(folder, KIT)
+    return folder, summary, paths, misses
+
+
+def table_row(summary, start):
+    found = [line for line in summary.read_text().splitlines() if line.startswith(start)]
+    assert len(found) == 1, f"{len(found)} summary rows start with {start!r}"
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+def test_mean_and_spread_against_a_hand_calculation(built):
+    say("1.20 V rise: 30 delays of 1.35 ns and 30 of 1.41 ns give 1.38 ns and 0.030253/1.38 = 2.19 %")
+    _, summary, _, _ = built
+    cells = table_row(summary, "| 1.20 | rise |")
+    assert cells[2] == f"{COUNT}/{COUNT}"
+    assert cells[3].startswith("1.38 [")
+    # sigma = 0.03 * sqrt(60 / 59) by hand
+    assert cells[4].startswith("2.19 [")
+
+
+def test_mean_against_samples_file(built):
+    say("the 0.50 V fall mean of the summary against the delays of samples.csv")
+    folder, summary, _, _ = built
+    with open(folder / "mc" / "samples.csv") as handle:
+        delays = [float(row["delay_ns"]) for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                  if row["supply_v"] == "0.5" and row["edge"] == "fall" and row["sample"] != "nominal"]
+    assert len(delays) == COUNT
+    cells = table_row(summary, "| 0.50 | fall |")
+    assert cells[3].startswith(f"{sum(delays) / len(delays):.4g} [")
+
+
+def test_floor_and_its_failure_are_reported(built):
+    say("the floor is 0.25 V with sample 3's wrong fall at 0.20 V")
+    _, summary, _, _ = built
+    cells = table_row(summary, f"| {COUNT} mismatch samples |")
+    assert cells[1:4] == ["0.25 V", "0.20 V", "1"] and cells[4] == "3 fall wrong"
+    assert table_row(summary, "| nominal flop |")[1] == "0.20 V or lower"
+    assert "different circuits" in summary.read_text()
+
+
+def test_side_by_side_errors_are_model_less_monte_carlo(built):
+    say("every error in the VDDmin table is the model's supply less the Monte Carlo one")
+    folder, _, _, _ = built
+    records = vddmin.read_estimates(folder / "yield" / "estimates.csv")
+    laws = vddmin.read_fits(folder / "yield" / "alphapower.csv")
+    rows = report.vddmin_rows(records, laws, CELL, PERIODS)
+    compared = [row for row in rows if row["gaussian_error_v"] is not None]
+    assert compared, "no row where both the Gaussian tail and Monte Carlo give a value"
+    for row in compared:
+        assert row["gaussian_error_v"] == pytest.approx(row["gaussian_v"] - row["monte_carlo_v"])
+    for row in rows:
+        if row["monte_carlo_kind"] != vddmin.VALUE:
+            assert row["gaussian_error_v"] is None and row["alpha_power_error_v"] is None
+
+
+def test_files_and_plots_are_written(built):
+    say("summary, four tables and four plots")
+    folder, summary, paths, _ = built
+    names = sorted(path.name for path in paths)
+    assert names == sorted(["alpha.csv", "floor.csv", "statistics.csv", "vddmin.csv", f"{CELL}_mean_delay.png",
+                            f"{CELL}_spread.png", f"{CELL}_failure_ratio.png", f"{CELL}_vddmin.png"])
+    assert all(path.stat().st_size > 0 for path in paths)
+    assert summary.read_text().count("](") == 4
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("mc/statistics.csv", None, "statistics.csv: no such file"),
+    ("mc/statistics.csv", lambda text: text.replace(",60,60,", ",60,x,", 1), "not a number"),
+    ("mc/statistics.csv", lambda text: text.rsplit("#", 1)[0], "closing row count"),
+    ("mc/statistics.csv", lambda text: text.splitlines()[0] + "\n# rows 0\n", "no rows"),
+    ("mc/floor.csv", None, "run fivmin mc --floor first"),
+    ("yield/estimates.csv", None, "run fivmin vddmin first"),
+    ("yield/misses.txt", None, "run fivmin vddmin first"),
+    ("mc/models.txt", lambda text: "", "model file line"),
+])
+def test_missing_or_garbled_input_fails(tmp_path, name, change, message):
+    say(f"{name} {'missing' if change is None else 'garbled'}: the report must fail with '{message}'")
+    folder = synthetic_build(tmp_path)
+    path = folder / name
+    if change is None:
+        path.unlink()
+    else:
+        path.write_text(change(path.read_text()))
+    with pytest.raises(report.ReportError, match=message):
+        report.write(folder, KIT)
+    assert not (folder / "report" / "summary.md").exists()
+
+
+def test_command_without_inputs_fails(tmp_path, capsys):
+    say("fivmin report on an empty build folder fails with the file it lacks")
+    assert cli.main(["--build", str(tmp_path), "report"]) == 1
+    assert "statistics.csv: no such file" in capsys.readouterr().err

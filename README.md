@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of `sg13g2_dfrbp_1` under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`), and turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three estimates that it compares (`fivmin vddmin`, described in `doc/yield.md`). The committed samples in `lib/` hold every constraint class at 1.20 V, where all five pass their unseen-point check, and none at 0.50 V, which CI does not search. The release build searches both corners, and at 0.50 V it keeps setup, recovery and removal, although the constraint survey finds the bound missed between their unseen points (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
+This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of `sg13g2_dfrbp_1` under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`), and turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three estimates that it compares (`fivmin vddmin`, described in `doc/yield.md`). `fivmin mc --floor` follows the flop below the sweep to its functional floor, where a sample fails whatever the period, and `fivmin report` puts the answer on one page with its plots (`doc/report.md`). The committed samples in `lib/` hold every constraint class at 1.20 V, where all five pass their unseen-point check, and none at 0.50 V, which CI does not search. The release build searches both corners, and at 0.50 V it keeps setup, recovery and removal, although the constraint survey finds the bound missed between their unseen points (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
@@ -10,7 +10,7 @@ On a fresh machine, from a clone of this repository:
 
 ```
 make test      # installs the Python packages, runs the tests, builds the sample and signs it off
-make run       # characterises the default cells and corners into build/lib/, runs the Monte Carlo sweep into build/mc/ and VDDmin into build/yield/
+make run       # characterises the default cells and corners into build/lib/, runs the Monte Carlo sweep and the floor search into build/mc/, VDDmin into build/yield/ and the report into build/report/
 make release-check   # builds the CI sample and the release libraries, and signs off both
 ```
 
@@ -35,12 +35,13 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 ```
 fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...]
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint|spread|second]
-fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...]
+fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...] [--floor]
 fivmin [-j N] vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y]
+fivmin report
 fivmin run
 ```
 
-`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `vddmin` adds Monte Carlo supplies across each period's failure transition and writes the failure ratio, the three estimates and VDDmin, as `doc/yield.md` describes. `run` is `liberty`, `mc` and then `vddmin`, each with the defaults.
+`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `vddmin` adds Monte Carlo supplies across each period's failure transition and writes the failure ratio, the three estimates and VDDmin, as `doc/yield.md` describes. `mc --floor` adds the supplies below the sweep and finds each cell's functional floor. `report` writes the summary of `doc/report.md` from the files of `mc --floor` and `vddmin`, and fails when one is missing or garbled. `run` is `liberty`, `mc --floor`, `vddmin` and then `report`, each with the defaults.
 
 `build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
 
@@ -51,7 +52,7 @@ fivmin run
 | `-j N` | ngspice runs at a time, one run folder each | number of cores |
 | `--build DIR` | folder for runs, results and libraries | `build` |
 | `--keep-raw` | keep each raw file beside its result | off |
-| `--supply V` | corner supply in volts, 0.2 to 1.5 | 1.20 and 0.50 |
+| `--supply V` | corner supply in volts, 0.2 to 1.5 (0.1 to 1.5 for `mc`) | 1.20 and 0.50 |
 | `--constraint-supply V` | corner whose constraint tables are searched, one of the `--supply` corners | every corner |
 | `--constraint-slew NS` | constraint index point to try at every corner, in ns before the corner's slew scale | none beyond the built-in points |
 | `--part P` | what `survey` compares: `all`, `delay`, `constraint`, `spread` or `second` | `all` |
@@ -72,8 +73,9 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/survey/CELL_CORNER_spread.csv` | entries found again with the push-out limit at 9 % and 11 %, with their spread and bound |
 | `build/survey/CELL_CORNER_second.csv` | table against the second bisection at two grid points of every constraint table |
 | `build/release/lib/` | the release libraries and their records, from `make release` |
-| `build/mc/` | Monte Carlo samples, statistics, nominal checks and histograms (see `doc/montecarlo.md`) |
+| `build/mc/` | Monte Carlo samples, statistics with their intervals, nominal checks, histograms and the functional floor (see `doc/montecarlo.md`) |
 | `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, and a plot (see `doc/yield.md`) |
+| `build/report/` | `summary.md`, its tables as CSV and its plots (see `doc/report.md`) |
 | `lib/` | committed samples of both libraries, compared with the rebuilt ones in sign-off |
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
@@ -103,4 +105,4 @@ A search starts from a bracket around a prediction. Inside a table, the predicti
 
 Each table is compared with direct bisections at its unseen points, the centres of every diagonal grid cell and of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. Each comparison is held to the specification's bound at that point, 5 % of the direct value or 2 ps, whichever is larger. A class (setup, hold, recovery, removal, pulse width) with any point over its bound is left out of the library with all its tables. The errors measured are in `doc/results.md`.
 
-Design review findings are in `doc/design_review.rst`, the Monte Carlo guide in `doc/montecarlo.md`, the VDDmin guide in `doc/yield.md`, measured accuracy in `doc/results.md`, and run counts and times in `doc/performance.md`.
+Design review findings are in `doc/design_review.rst`, the Monte Carlo guide in `doc/montecarlo.md`, the VDDmin guide in `doc/yield.md`, the guide to the report in `doc/report.md`, measured accuracy in `doc/results.md`, and run counts and times in `doc/performance.md`.

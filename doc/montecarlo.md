@@ -5,18 +5,21 @@
 ## Running it
 
 ```
-fivmin [-j N] [--build DIR] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...]
+fivmin [-j N] [--build DIR] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...] [--floor]
 ```
 
 | Option | Meaning | Default |
 |---|---|---|
 | `--cell NAME` | cell to sample (repeatable) | `sg13g2_dfrbp_1` |
-| `--supply V` | supply in volts (repeatable) | 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45 and 0.40 |
+| `--supply V` | supply in volts, 0.1 to 1.5 (repeatable) | 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45 and 0.40 |
 | `--samples N` | mismatch samples per cell and supply, 50 to 200 | 100 |
 | `--seed S` | base seed, 1 or more | 1 |
 | `--period NS` | clock period in ns (repeatable) | 10, 20, 50 and 100 |
+| `--floor` | add 0.35, 0.30, 0.25 and 0.20 V, go on down to the functional floor and write `floor.csv` | off |
 
-A sample count outside 50 to 200 is a usage error. Before it starts, `fivmin mc` prints the number of runs, the model sections, the seed rule and the mismatch parameters it read from the kit. It then prints progress for each supply, followed by the mean and sigma over mean of each edge. `make run` runs `fivmin mc` with the defaults after the Liberty corners, and `fivmin vddmin` (`doc/yield.md`) after it.
+A sample count outside 50 to 200 is a usage error. Before it starts, `fivmin mc` prints the number of runs, the model sections, the seed rule and the mismatch parameters it read from the kit. It then prints progress for each supply, followed by the mean and sigma over mean of each edge. `make run` runs `fivmin mc --floor` with the defaults after the Liberty corners, and `fivmin vddmin` (`doc/yield.md`) and `fivmin report` (`doc/report.md`) after it.
+
+With `--floor`, the sweep gains 0.35, 0.30, 0.25 and 0.20 V, with the same seeds and window rules, each supply's windows and time step following its own calibration. A supply is clean when every sample captures both values, whatever the period (pass or late on both edges). While every sample is still clean at the lowest supply, the search goes on down in 50 mV steps to 0.10 V. It then runs every 10 mV step between the last clean supply and the first failing one, and writes the floor to `floor.csv`. The floor of the mismatch samples and that of the nominal flop are found apart. A cell that never fails is reported as a bound ("0.10 V or lower"), never as a value, and one that fails at the highest supply has no floor. An ngspice failure at the first supply that is not clean makes the floor unknown. Below 0.25 V the inverter of the calibration is too slow for the first 2 µs window, so that window grows eight times, at most twice, while an edge is missing from it.
 
 Results are stored by deck, as for every fivmin run, so an interrupted sweep resumes where it stopped. `samples.csv` is rewritten, in one rename, after each cell and supply.
 
@@ -79,12 +82,15 @@ A slow sample is measured in the long window, or in the one four times as long, 
 | File | Content |
 |---|---|
 | `build/mc/samples.csv` | one row per sample and edge: seed, section, window, reruns, the window that judged it, delay, transition, settle time, captured value, final level, outcome and its detail, and the ngspice CPU seconds of every deck of the sample; it ends with a `# rows N` line, and a file without it is refused as cut short |
-| `build/mc/statistics.csv` | per cell, supply and edge: samples, measured, mean, sigma, sigma over mean, settle-time mean and sigma, the nominal sample's delay, the count of each outcome, and every sample left out with its reason |
+| `build/mc/statistics.csv` | per cell, supply and edge: samples, measured, mean, sigma, sigma over mean, the 95 % intervals of the mean and of sigma over mean with the method that drew them, settle-time mean and sigma, the nominal sample's delay, the count of each outcome, and every sample left out with its reason; it ends with a `# rows N` line |
+| `build/mc/floor.csv` | with `--floor`: per cell, the floor of the mismatch samples and of the nominal flop, the first failing supply with the samples that failed there, clean supplies below it, and the supplies that the search added |
 | `build/mc/nominal.csv` | the nominal check of each cell, supply and edge |
 | `build/mc/models.txt` | the model file, sections, seed rule and mismatch parameter values used |
 | `build/mc/CELL_CORNER.png` | histograms of the rising and falling delay, with the nominal sample marked |
 
 Times are in the header's unit (ns). Mean and sigma are taken over the samples whose edge passed or was late. The sigma is the sample standard deviation (n − 1 in the denominator).
+
+Each mean and sigma over mean carries a 95 % interval, because 100 samples leave sigma uncertain by about ±14 %. Where the delays pass a Shapiro-Wilk test at p ≥ 0.01, the mean has a Student-t interval and sigma a chi-square one, divided by the mean. The mean's own spread is left out of that ratio, because at 100 samples and 8 % it moves the mean by 0.8 % against 7 % for sigma. Where the delays fail the test, both intervals are the 2.5 and 97.5 percentiles of 4,000 bootstrap resamples drawn with seed 1. A group with fewer than 8 measured samples has no interval, and the table says `none`.
 
 ## Checks
 

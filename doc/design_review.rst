@@ -139,3 +139,25 @@ A third reading of the plan, after the first builds, gave rows T1 to T7. Rows T4
      - medium
      - The short deck is kept only when both captures hold their rails. Otherwise the whole sample is run again, so every figure of a sample comes from one deck, and ``samples.csv`` names the window that judged it.
      - ``tests/test_montecarlo_window.py`` (one capture held and the other not, so both rows come from the long deck).
+
+Rows F1 and F2 come from the first run of the extended sweep of ``sg13g2_dfrbp_1``, 100 samples and seed 1, in the build folder of the work on the floor search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - Every one of the 100 samples captures both values at 0.20 V (CLK to Q about 6.1 µs rising and 7.4 µs falling), so the extended sweep of the plan, which ends there, finds no floor and can only report "0.20 V or lower". At 0.15 V, 10 samples fail and at 0.10 V all do.
+     - high
+     - While every sample still captures at the lowest supply, the floor search goes on down in 50 mV steps to 0.10 V, then runs every 10 mV step between the last clean supply and the first failure. The floors of the mismatch samples and of the nominal flop are found apart. ``fivmin mc`` takes supplies down to 0.10 V.
+     - ``tests/test_floor.py`` (the search goes down only to 0.10 V and only while the floor is a bound, then fills the gap, the floor in both orders of the supplies, a cell that never fails, one that fails at the highest supply, an ngspice error). The run of ``doc/report.md``.
+   * - F2
+     - The first calibration run of a corner has a fixed 2 µs window. At 0.20 V the inverter is too slow for it, so no edge is found and the calibration, and with it the whole sweep, stops.
+     - high
+     - While an edge is missing, the first window grows eight times with its time step, at most twice (16 and 128 µs). An ngspice failure is never retried.
+     - ``tests/test_characterise.py`` (windows of 2, 16 and 128 µs, an inverter too slow for the third, an ngspice failure tried once).

@@ -325,6 +325,9 @@ def command_mc(args):
                           f"{', '.join(f'{supply:.2f}' for supply in item['clean_below'])} V")
         print(f"wrote {path}")
     unit = montecarlo.time_unit(kit.header)[0]
+    if args.floor:
+        # Read the checks again, because the floor search adds supplies of its own
+        checks = montecarlo.read_nominal(out / "nominal.csv")
     misses = [check for check in checks if not check["passed"]]
     for check in misses:
         error = ("not measured" if check["error"] is None

@@ -77,8 +77,8 @@ def functional_floor(verdicts):
             kind = NOT_MET if verdict == "broken" else UNKNOWN
             found.update(kind=kind, floor_v=None, first_failure_v=supply, failures=failures)
         else:
-            found.update(kind=VALUE if verdict == "broken" else UNKNOWN, floor_v=above, first_failure_v=supply,
-                         failures=failures)
+            found.update(kind=VALUE if verdict == "broken" else UNKNOWN, floor_v=above if verdict == "broken" else None,
+                         first_failure_v=supply, failures=failures)
         found["clean_below"] = [lower for lower in ordered if lower < supply and verdicts[lower][0] == "clean"]
         break
     return found
@@ -133,7 +133,8 @@ def search(pool, kit, cell, rows, periods, out):
         below = {lower_supply(item) for item in floors(rows, cell.name).values()} - {None}
         if not below:
             break
-        pool.say(f"floor: every sample of {cell.name} captures down to {max(below) + DOWN_STEP:.2f} V, so "
+        clean = " and ".join(who for who, item in floors(rows, cell.name).items() if lower_supply(item) == max(below))
+        pool.say(f"floor: the {clean} of {cell.name} capture down to {max(below) + DOWN_STEP:.2f} V, so "
                  f"{max(below):.2f} V is added")
         added.add(max(below))
         rows, _, _ = montecarlo.sweep(pool, kit, [cell], [max(below)], count, seed, periods, out)
@@ -201,6 +202,11 @@ def read_floors(path):
             raise MonteCarloError(f"{where}: a {record['kind']} floor with supplies {fields[3]!r} and {fields[4]!r}")
         if record["kind"] == VALUE and not record["first_failure_v"] < record["floor_v"]:
             raise MonteCarloError(f"{where}: the first failure lies at or above the floor")
+        if record["text"] != describe(record):
+            raise MonteCarloError(f"{where}: the text {record['text']!r} does not follow from the floor")
+        samples = {item.split(" ", 1)[0] for item in record["failures"].split(" | ") if item}
+        if len(samples) != record["failed_samples"] or (record["kind"] == BOUND) != (not samples):
+            raise MonteCarloError(f"{where}: {record['failed_samples']} failed samples against the failures listed")
         record["clean_below"] = _supplies(record["clean_below"], where)
         record["added"] = _supplies(record["added"], where)
         key = (record["cell"], record["who"])

@@ -598,8 +598,9 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
 
 
 def read_statistics(path, unit):
-    """Rows of statistics.csv; a missing, cut or garbled file is an error."""
-    table = []
+    """Rows of statistics.csv; a missing, cut or garbled file is an error, and so is a row whose counts, figures
+    and interval do not fit together."""
+    table, seen = [], set()
     names = _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit)
     lines = read_counted(path, "statistics")
     for where, fields in _read_csv(path, names, f"statistics (times in {unit})", lines):
@@ -607,18 +608,40 @@ def read_statistics(path, unit):
         for name in ("supply_v", "mean", "sigma", "sigma_over_mean", "mean_low", "mean_high", "sigma_over_mean_low",
                      "sigma_over_mean_high", "normality_p", "settle_mean", "settle_sigma", "nominal"):
             entry[name] = _number(entry[name], float, where)
+        for name in ("samples", "measured") + OUTCOMES:
+            entry[name] = _number(entry[name], int, where)
+            if entry[name] is None or entry[name] < 0:
+                raise MonteCarloError(f"{where}: count {name} missing or negative")
+
+        # Counts and figures
+        key = (entry["cell"], entry["supply_v"], entry["edge"])
+        if key in seen:
+            raise MonteCarloError(f"{where}: a second row of {key[0]} Q {key[2]} at {key[1]:g} V")
+        seen.add(key)
+        if entry["samples"] != sum(entry[outcome] for outcome in OUTCOMES) \
+                or entry["measured"] > sum(entry[outcome] for outcome in MEASURED):
+            raise MonteCarloError(f"{where}: {entry['measured']} measured of {entry['samples']} samples do not fit "
+                                  f"the outcome counts")
+        if (entry["mean"] is None) != (entry["measured"] < 1) \
+                or (entry["sigma_over_mean"] is None) != (entry["measured"] < 2):
+            raise MonteCarloError(f"{where}: mean or sigma over mean does not fit {entry['measured']} measured")
+
+        # Interval and its method
         if entry["interval"] not in intervals.METHODS:
             raise MonteCarloError(f"{where}: unknown interval method {entry['interval']!r}")
         bounds = (entry["mean_low"], entry["mean_high"], entry["sigma_over_mean_low"], entry["sigma_over_mean_high"])
-        if (entry["interval"] == intervals.NONE) != all(value is None for value in bounds) \
-                or (entry["interval"] != intervals.NONE and None in bounds):
-            raise MonteCarloError(f"{where}: the {entry['interval']} interval and its bounds disagree")
-        if entry["interval"] != intervals.NONE and not (entry["mean_low"] <= entry["mean"] <= entry["mean_high"] and
-                                                        entry["sigma_over_mean_low"] <= entry["sigma_over_mean_high"]):
-            raise MonteCarloError(f"{where}: the interval does not hold its own figure")
-        for name in ("samples", "measured") + OUTCOMES:
-            entry[name] = _number(entry[name], int, where)
-            if entry[name] is None:
-                raise MonteCarloError(f"{where}: count {name} missing")
+        if entry["interval"] == intervals.NONE:
+            if entry["measured"] >= intervals.MIN_MEASURED or any(value is not None for value in bounds) \
+                    or entry["normality_p"] is not None:
+                raise MonteCarloError(f"{where}: no interval, but {entry['measured']} measured or bounds given")
+        else:
+            if None in bounds or entry["normality_p"] is None or not 0.0 <= entry["normality_p"] <= 1.0:
+                raise MonteCarloError(f"{where}: the {entry['interval']} interval and its bounds disagree")
+            if intervals.method_for(entry["normality_p"], entry["measured"]) != entry["interval"]:
+                raise MonteCarloError(f"{where}: normality p {entry['normality_p']:g} with {entry['measured']} "
+                                      f"measured calls for another interval than {entry['interval']}")
+            if not (entry["mean_low"] <= entry["mean"] <= entry["mean_high"]
+                    and 0.0 <= entry["sigma_over_mean_low"] <= entry["sigma_over_mean_high"]):
+                raise MonteCarloError(f"{where}: the interval does not hold its own figure")
         table.append(entry)
     return table

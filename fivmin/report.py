@@ -236,11 +236,13 @@ def _pyplot():
     return plt
 
 
-def _errorbars(entries, figure, low, high, scale=1.0):
-    values = np.array([np.nan if entry[figure] is None else entry[figure] * scale for entry in entries])
-    lows = np.array([np.nan if entry[low] is None else entry[low] * scale for entry in entries])
-    highs = np.array([np.nan if entry[high] is None else entry[high] * scale for entry in entries])
-    return values, np.vstack([np.nan_to_num(values - lows), np.nan_to_num(highs - values)])
+def _with_interval(axis, supplies, entries, figure, low, high, colour, style, label, scale=1.0):
+    """Points and lines of one figure, and its interval as a bar from low to high; a bootstrap interval
+    need not hold its own figure, so the bar is drawn apart from the point."""
+    values = [entry[figure] * scale for entry in entries]
+    axis.vlines(supplies, [entry[low] * scale for entry in entries], [entry[high] * scale for entry in entries],
+                color=colour, linewidth=1.2)
+    axis.plot(supplies, values, style, color=colour, markersize=3, label=label)
 
 
 def drawn(statistics, cell, edge):
@@ -256,9 +258,8 @@ def plot_delay(path, statistics, cell, unit, nominal_supply, found):
     for edge, colour in zip(yieldmodel.EDGES, ("tab:blue", "tab:red")):
         entries = drawn(statistics, cell, edge)
         supplies = [entry["supply_v"] for entry in entries]
-        values, bars = _errorbars(entries, "mean", "mean_low", "mean_high")
-        axis.errorbar(supplies, values, yerr=bars, fmt="o-", color=colour, markersize=3, capsize=2,
-                      label=f"Q {edge}, mean of the samples")
+        _with_interval(axis, supplies, entries, "mean", "mean_low", "mean_high", colour, "o-",
+                       f"Q {edge}, mean of the samples")
         axis.plot(supplies, [np.nan if entry["nominal"] is None else entry["nominal"] for entry in entries], "x",
                   color=colour, label=f"Q {edge}, nominal sample")
     axis.axvline(nominal_supply, color="grey", linestyle=":", label=f"nominal supply {nominal_supply:g} V")
@@ -281,9 +282,8 @@ def plot_spread(path, statistics, cell):
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
     for edge, colour, shift in zip(yieldmodel.EDGES, ("tab:blue", "tab:red"), (-0.002, 0.002)):
         entries = drawn(statistics, cell, edge)
-        values, bars = _errorbars(entries, "sigma_over_mean", "sigma_over_mean_low", "sigma_over_mean_high", 100.0)
-        axis.errorbar([entry["supply_v"] + shift for entry in entries], values, yerr=bars, fmt="o", color=colour,
-                      markersize=3, capsize=2, label=f"Q {edge}")
+        _with_interval(axis, [entry["supply_v"] + shift for entry in entries], entries, "sigma_over_mean",
+                       "sigma_over_mean_low", "sigma_over_mean_high", colour, "o", f"Q {edge}", 100.0)
     axis.set_xlabel("supply (V)")
     axis.set_ylabel("sigma over mean (%)")
     axis.set_title(f"{cell}: CLK to Q sigma over mean, 95 % interval\n(groups of at least {intervals.MIN_MEASURED} "
@@ -333,11 +333,17 @@ def _save(figure, path):
 # Summary
 
 
-def cell_section(inputs, cell, unit, periods, rows, checks, plots):
-    lines = [f"## {cell}", ""]
+def cell_floors(inputs, cell):
     found = {who: inputs.floors.get((cell, who)) for who in floor.WHO}
     if None in found.values():
         raise ReportError(f"floor.csv holds no floor of {cell}; run fivmin mc --floor --cell {cell}")
+    return found
+
+
+def cell_section(inputs, cell, unit, plots, rows=None, checks=None):
+    """Markdown of one cell; without rows and checks, the failure ratio and VDDmin part is left out."""
+    lines = [f"## {cell}", ""]
+    found = cell_floors(inputs, cell)
     samples_row = found[floor.SAMPLES]
     count = max(entry["samples"] for entry in inputs.statistics if entry["cell"] == cell)
 
@@ -345,12 +351,16 @@ def cell_section(inputs, cell, unit, periods, rows, checks, plots):
     lines += ["| Question | Answer |", "|---|---|",
               f"| lowest supply at which all {count} mismatch samples and the nominal flop capture both values, "
               f"whatever the period | samples {samples_row['text']}, nominal flop {found[floor.NOMINAL_FLOP]['text']} |"]
-    for row in rows:
+    for row in rows or []:
         if row["flops"] in (1, max(REPORT_FLOPS)) and row["target"] == REPORT_TARGETS[0]:
-            lines.append(f"| VDDmin of {row['flops']:,} flop{'s' if row['flops'] > 1 else ''} at {100 * row['target']:g} % yield, T = "
-                         f"{row['period_ns']:g} {unit} | Monte Carlo {row['monte_carlo_text']}, Gaussian tail "
-                         f"{_with_error(row, 'gaussian')}, alpha-power {_with_error(row, 'alpha_power')} |")
-    lines += ["", *trust_lines(inputs.records, checks, cell), ""]
+            lines.append(f"| VDDmin of {row['flops']:,} flop{'s' if row['flops'] > 1 else ''} at "
+                         f"{100 * row['target']:g} % yield, T = {row['period_ns']:g} {unit} | Monte Carlo "
+                         f"{row['monte_carlo_text']}, Gaussian tail {_with_error(row, 'gaussian')}, alpha-power "
+                         f"{_with_error(row, 'alpha_power')} |")
+    if rows is None:
+        lines += ["", f"fivmin vddmin has not been run for {cell}, so it has no failure ratio or VDDmin.", ""]
+    else:
+        lines += ["", *trust_lines(inputs.records, checks, cell), ""]
 
     # Delay distributions
     lines += ["### Delay distributions", "",
@@ -372,10 +382,9 @@ def cell_section(inputs, cell, unit, periods, rows, checks, plots):
     lines += ["### Functional floor", "",
               "A sample fails functionally when an edge is wrong or missing, whatever the period. "
               f"The extended sweep adds {', '.join(f'{value:.2f}' for value in floor.SUPPLIES[:-1])} and "
-              f"{floor.SUPPLIES[-1]:.2f} V. While every "
-              f"sample still captures, it goes on down in {1000 * floor.DOWN_STEP:g} mV steps to "
-              f"{floor.LOWEST:.2f} V, and then 10 mV steps fill the gap between the last clean supply and the first "
-              "failure.", "",
+              f"{floor.SUPPLIES[-1]:.2f} V. While the samples or the nominal flop still capture, it goes on down "
+              f"in {1000 * floor.DOWN_STEP:g} mV steps to {floor.LOWEST:.2f} V, and then 10 mV steps fill the gap "
+              "between each one's last clean supply and its first failure.", "",
               "| Samples | Floor | First failure | Failed samples | Failures (sample, edge, outcome) |",
               "|---|---|---|---|---|"]
     lines += floor_lines(samples_row, f"{count} mismatch samples")
@@ -390,6 +399,9 @@ def cell_section(inputs, cell, unit, periods, rows, checks, plots):
               f"gates, 1011 of them on a chip, measured on silicon. The floor here is one flop of another process, "
               f"simulated with the kit's mismatch models, so the two are figures of different circuits and agree "
               f"only in order of magnitude, if at all.", ""]
+
+    if rows is None:
+        return lines
 
     # Failure ratio and VDDmin
     added = added_supplies(inputs.records, cell)
@@ -452,10 +464,13 @@ def miss_lines(inputs, cells):
 
 
 def write(build, kit, periods=None):
-    """build/report/summary.md, its CSV files and plots."""
+    """build/report/summary.md, its CSV files and plots. The old summary goes first, so that a failed report
+    never leaves one behind."""
     unit = montecarlo.time_unit(kit.header)[0]
-    inputs = load(build, unit)
     out = Path(build) / "report"
+    summary = out / "summary.md"
+    summary.unlink(missing_ok=True)
+    inputs = load(build, unit)
     cells = sorted({entry["cell"] for entry in inputs.statistics})
     estimated = sorted({record["cell"] for record in inputs.records})
     if periods is None:
@@ -465,25 +480,26 @@ def write(build, kit, periods=None):
              f"Written by `fivmin report` on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC at "
              f"fivmin commit {_commit()}, from the files of `fivmin mc --floor` and `fivmin vddmin` in "
              f"`{Path(build)}`. The kit's nominal supply is {kit.header.nom_voltage:g} V.", ""]
-    all_rows, paths = [], []
-    missing = []
+    all_rows, paths, missing = [], [], []
     for cell in cells:
-        if cell not in estimated:
-            missing.append(f"{cell}: no failure ratio or VDDmin, because fivmin vddmin has not been run for it")
-            continue
-        rows = vddmin_rows(inputs.records, inputs.laws, cell, periods)
-        checks = vddmin.alpha_checks(inputs.records, inputs.laws, cell, periods)
-        found = {who: inputs.floors.get((cell, who)) for who in floor.WHO}
+        found = cell_floors(inputs, cell)
         plots = {
             "delay": plot_delay(out / f"{cell}_mean_delay.png", inputs.statistics, cell, unit, kit.header.nom_voltage,
                                 found),
             "spread": plot_spread(out / f"{cell}_spread.png", inputs.statistics, cell),
-            "failure_ratio": vddmin.plot(out / f"{cell}_failure_ratio.png", inputs.records, inputs.laws, cell,
-                                         periods, unit),
-            "vddmin": plot_vddmin(out / f"{cell}_vddmin.png", inputs.records, inputs.laws, cell, periods, unit),
         }
+        if cell not in estimated:
+            missing.append(f"{cell}: no failure ratio or VDDmin, because fivmin vddmin has not been run for it")
+            paths += plots.values()
+            lines += cell_section(inputs, cell, unit, plots)
+            continue
+        rows = vddmin_rows(inputs.records, inputs.laws, cell, periods)
+        checks = vddmin.alpha_checks(inputs.records, inputs.laws, cell, periods)
+        plots["failure_ratio"] = vddmin.plot(out / f"{cell}_failure_ratio.png", inputs.records, inputs.laws, cell,
+                                             periods, unit)
+        plots["vddmin"] = plot_vddmin(out / f"{cell}_vddmin.png", inputs.records, inputs.laws, cell, periods, unit)
         paths += plots.values()
-        lines += cell_section(inputs, cell, unit, periods, rows, checks, plots)
+        lines += cell_section(inputs, cell, unit, plots, rows, checks)
         all_rows += rows
 
     lines += ["## Misses", ""]
@@ -491,7 +507,5 @@ def write(build, kit, periods=None):
     lines += [f"- {line}" for line in misses] if misses else ["None."]
     lines += ["", "## Models and seeds", "", "```", *inputs.models, "```", ""]
     paths += write_tables(out, inputs, all_rows, unit)
-    summary = out / "summary.md"
-    out.mkdir(parents=True, exist_ok=True)
     write_atomic(summary, "\n".join(lines) + "\n")
     return summary, paths, misses

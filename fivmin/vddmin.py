@@ -402,7 +402,8 @@ def vddmin(records, laws, cell, period, flops, target):
     top, bottom = max(counts), min(counts)
     grid = np.round(np.arange(top, bottom - SCAN_STEP / 2, -SCAN_STEP), 6)
     scan = list(zip((float(supply) for supply in grid), (float(value) for value in alphapower.log_ratios(edges, period, grid))))
-    finite = {_key(supply) for supply, value in scan if math.isfinite(yieldmodel.probit_of_log(value))}
+    # The probit of a log ratio is finite exactly where the ratio lies strictly between 0 and 1
+    finite = {_key(supply) for supply, value in scan if -math.inf < value < 0.0}
     found[ALPHA] = yieldmodel.lowest_supply(scan, needed, lambda supply: _key(supply) in finite)
     return found
 

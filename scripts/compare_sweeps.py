@@ -35,9 +35,9 @@ def read_table(path, needed, footer=False):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise SweepError(f"{path}: no such file") from None
-    # Statistics files gained their row count later, so for them it is read where present
+    # Statistics files gained their row count with their interval columns, so only those must end with it
     if footer is None:
-        footer = bool(lines) and lines[-1].startswith(FOOTER)
+        footer = bool(lines) and "mean_low" in lines[0]
     if footer:
         if not lines or not lines[-1].startswith(FOOTER):
             raise SweepError(f"{path}: the closing row count is missing, so the file is cut short")

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from fivmin import montecarlo
+
 SCRIPT = Path(__file__).parents[1] / "scripts" / "compare_sweeps.py"
 OLD_HEADER = ("cell,supply_v,corner,sample,seed,section,edge,window_ns,reruns,delay_ns,transition_ns,settle_ns,"
               "captured,final_v,outcome,detail,cpu_s")
@@ -178,3 +180,31 @@ def test_command_exit_codes(compare, tmp_path, capsys):
     (tmp_path / "new" / "samples.csv").unlink()
     assert compare.main([str(tmp_path / "old"), str(tmp_path / "new")]) == 2
     say(capsys.readouterr().out)
+
+
+def write_new_statistics(path, mean, spread, footer=True):
+    """A statistics file as fivmin writes it now, with interval columns and a closing row count."""
+    table = [{"cell": "sg13g2_dfrbp_1", "supply_v": 0.5, "edge": "rise", "samples": 100, "measured": 100,
+              "mean": mean, "sigma": spread * mean, "sigma_over_mean": spread, "mean_low": 0.99 * mean,
+              "mean_high": 1.01 * mean, "sigma_over_mean_low": 0.9 * spread, "sigma_over_mean_high": 1.1 * spread,
+              "interval": "chi-square", "normality_p": 0.5, "settle_mean": None, "settle_sigma": None,
+              "nominal": None, "pass": 100, "late": 0, "wrong": 0, "no edge": 0, "error": 0, "left_out": ""}]
+    montecarlo.write_statistics(path, table, "ns")
+    if not footer:
+        path.write_text(path.read_text().rsplit("#", 1)[0])
+    return path
+
+
+def test_new_statistics_read_by_their_own_columns(compare, tmp_path):
+    say("a statistics file with interval columns is compared on mean_ns, never on mean_low_ns")
+    lines, misses = compare.compare_statistics(write_new_statistics(tmp_path / "old.csv", 8.919, 0.0601),
+                                               write_new_statistics(tmp_path / "new.csv", 8.919, 0.0601))
+    assert not misses and "mean 8.919 then 8.919" in lines[0]
+
+
+def test_new_statistics_without_their_row_count_fail(compare, tmp_path):
+    say("a statistics file with interval columns and no closing row count is cut short")
+    old = write_new_statistics(tmp_path / "old.csv", 8.919, 0.0601)
+    new = write_new_statistics(tmp_path / "new.csv", 8.919, 0.0601, footer=False)
+    with pytest.raises(compare.SweepError, match="cut short"):
+        compare.compare_statistics(old, new)

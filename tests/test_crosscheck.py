@@ -20,9 +20,9 @@ def entry(edge, spread, samples=100, supply=0.5, cell="sg13g2_dfrbp_1"):
     mean = 9.0
     return {"cell": cell, "supply_v": supply, "edge": edge, "samples": samples, "measured": samples,
             "mean": mean, "sigma": spread * mean, "sigma_over_mean": spread, "settle_mean": None,
-            "settle_sigma": None, "nominal": None, **{outcome: 0 for outcome in montecarlo.OUTCOMES}, "left_out": "",
-            "interval": intervals.NONE, "normality_p": None, "mean_low": None, "mean_high": None,
-            "sigma_over_mean_low": None, "sigma_over_mean_high": None}
+            "settle_sigma": None, "nominal": None, **{outcome: 0 for outcome in montecarlo.OUTCOMES}, "pass": samples,
+            "left_out": "", "interval": intervals.CHI_SQUARE, "normality_p": 0.5, "mean_low": 0.99 * mean,
+            "mean_high": 1.01 * mean, "sigma_over_mean_low": 0.88 * spread, "sigma_over_mean_high": 1.16 * spread}
 
 
 def table(rise_factor, fall_factor):

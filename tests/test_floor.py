@@ -177,6 +177,8 @@ def test_floor_file_round_trip(tmp_path):
     (lambda text: text.replace(",value,0.25,", ",value,,"), "value floor"),
     (lambda text: text.replace("0.24 0.23", "0.24 x"), "garbled supply list"),
     (lambda text: text.rsplit("#", 1)[0], "row count"),
+    (lambda text: text.replace(",0.25 V\n", ",0.40 V\n"), "does not follow"),
+    (lambda text: text.replace(",value,0.25,0.2,1,", ",value,0.25,0.2,2,"), "failed samples"),
 ])
 def test_garbled_floor_file_fails(tmp_path, change, message):
     say(f"a garbled floor file must fail with '{message}'")
@@ -190,3 +192,16 @@ def test_missing_floor_file_fails(tmp_path):
     say("a missing floor file must fail")
     with pytest.raises(montecarlo.MonteCarloError, match="no such file"):
         floor.read_floors(tmp_path / "floor.csv")
+
+
+@pytest.mark.parametrize("broken, kind", [({0.25: "error"}, floor.UNKNOWN), ({0.40: "wrong"}, floor.NOT_MET)])
+def test_floor_that_is_no_value_round_trip(tmp_path, broken, kind):
+    say(f"a {kind} floor is written with no floor supply and reads back")
+    rows = []
+    for supply in (0.40, 0.35, 0.30, 0.25, 0.20):
+        rows += rows_at(supply, {("1", "rise"): broken[supply]} if supply in broken else None)
+    found = floor.floors(rows, CELL)
+    assert found[floor.SAMPLES]["kind"] == kind and found[floor.SAMPLES]["floor_v"] is None
+    path = floor.write_floors(tmp_path / "floor.csv", [(CELL, found, [])])
+    record = floor.read_floors(path)[(CELL, floor.SAMPLES)]
+    assert (record["kind"], record["floor_v"], record["first_failure_v"]) == (kind, None, min(broken))

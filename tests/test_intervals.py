@@ -1,4 +1,5 @@
 # Interval tests
+import csv
 import math
 
 import numpy as np
@@ -124,7 +125,8 @@ def test_statistics_round_trip_with_intervals(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("chi-square", "guess"), "interval method"),
-    (lambda text: text.replace(",chi-square,", ",none,", 1), "disagree"),
+    (lambda text: text.replace(",chi-square,", ",none,", 1), "no interval"),
+    (lambda text: text.replace(",chi-square,", ",bootstrap,", 1), "calls for another interval"),
     (lambda text: text.rsplit("\n", 2)[0] + "\n", "row count"),
     (lambda text: text.replace("# rows 2", "# rows 3"), "closing count"),
 ])
@@ -144,4 +146,42 @@ def test_interval_that_misses_its_own_mean_fails(tmp_path):
     text = path.read_text().replace(f"{entry['mean_low']:.9g}", f"{entry['mean'] * 1.01:.9g}", 1)
     path.write_text(text)
     with pytest.raises(montecarlo.MonteCarloError, match="its own figure"):
+        montecarlo.read_statistics(path, "ns")
+
+
+def edit_first_row(path, changes):
+    """Set columns of the first data row by header name."""
+    lines = path.read_text().splitlines()
+    header = lines[0].split(",")
+    fields = next(csv.reader([lines[1]]))
+    for name, value in changes.items():
+        fields[header.index(name)] = value
+    lines[1] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"normality_p": ""}, "bounds disagree"),
+    ({"normality_p": "7.5"}, "bounds disagree"),
+    ({"mean_ns": ""}, "does not fit"),
+    ({"measured": "3"}, "calls for another interval"),
+    ({"measured": "999"}, "do not fit the outcome counts"),
+    ({"samples": "99"}, "do not fit the outcome counts"),
+    ({"sigma_over_mean_low": "-0.01"}, "its own figure"),
+    ({"pass": "-1"}, "negative"),
+])
+def test_statistics_rows_that_do_not_fit_together_fail(tmp_path, changes, message):
+    say(f"statistics row changed by {changes}: must fail with '{message}'")
+    path = written_statistics(tmp_path)
+    edit_first_row(path, changes)
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        montecarlo.read_statistics(path, "ns")
+
+
+def test_repeated_statistics_row_fails(tmp_path):
+    say("a second row of one cell, supply and edge must fail")
+    path = written_statistics(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0], lines[1], lines[1], lines[2], "# rows 3"]) + "\n")
+    with pytest.raises(montecarlo.MonteCarloError, match="a second row"):
         montecarlo.read_statistics(path, "ns")

@@ -1,5 +1,6 @@
 # Report tests
 import csv
+import math
 from types import SimpleNamespace
 
 import pytest
@@ -45,6 +46,9 @@ def synthetic_rows():
                                  "wrong" if wrong else "pass")
                 if supply == 1.20 and edge == "rise" and index >= 0:
                     row["delay"] = 1.35 if index % 2 else 1.41
+                # A nominal delay far off, so that a mean that took it in would show
+                if supply == 0.50 and edge == "fall" and index < 0:
+                    row["delay"] *= 10.0
                 rows.append(row)
     return rows
 
@@ -95,15 +99,26 @@ def test_mean_and_spread_against_a_hand_calculation(built):
     assert cells[4].startswith("2.19 [")
 
 
-def test_mean_against_samples_file(built):
-    say("the 0.50 V fall mean of the summary against the delays of samples.csv")
+def test_mean_and_interval_against_samples_file(built):
+    say("the 0.50 V fall mean and sigma interval of the report against the delays of samples.csv, by hand")
     folder, summary, _, _ = built
     with open(folder / "mc" / "samples.csv") as handle:
         delays = [float(row["delay_ns"]) for row in csv.DictReader(line for line in handle if not line.startswith("#"))
                   if row["supply_v"] == "0.5" and row["edge"] == "fall" and row["sample"] != "nominal"]
     assert len(delays) == COUNT
-    cells = table_row(summary, "| 0.50 | fall |")
-    assert cells[3].startswith(f"{sum(delays) / len(delays):.4g} [")
+    mean = sum(delays) / COUNT
+    sigma = math.sqrt(sum((delay - mean) ** 2 for delay in delays) / (COUNT - 1))
+    shown = float(table_row(summary, "| 0.50 | fall |")[3].split(" [")[0])
+    assert shown == pytest.approx(mean, rel=6e-4)
+
+    # Chi-square quantiles of 59 degrees of freedom, from a printed table
+    with open(folder / "report" / "statistics.csv") as handle:
+        entry = next(row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                     if row["supply_v"] == "0.5" and row["edge"] == "fall")
+    assert float(entry["mean_ns"]) == pytest.approx(mean, rel=1e-8)
+    assert entry["interval"] == "chi-square"
+    assert float(entry["sigma_over_mean_low"]) == pytest.approx(sigma / mean * math.sqrt(59 / 82.117), rel=1e-4)
+    assert float(entry["sigma_over_mean_high"]) == pytest.approx(sigma / mean * math.sqrt(59 / 39.662), rel=1e-4)
 
 
 def test_floor_and_its_failure_are_reported(built):
@@ -167,3 +182,52 @@ def test_command_without_inputs_fails(tmp_path, capsys):
     say("fivmin report on an empty build folder fails with the file it lacks")
     assert cli.main(["--build", str(tmp_path), "report"]) == 1
     assert "statistics.csv: no such file" in capsys.readouterr().err
+
+
+def test_failed_report_leaves_no_summary(tmp_path):
+    say("a report that fails after a good one leaves no summary behind")
+    folder = synthetic_build(tmp_path)
+    summary, _, _ = report.write(folder, KIT)
+    assert summary.exists()
+    (folder / "mc" / "statistics.csv").write_text("cell\n")
+    with pytest.raises(report.ReportError):
+        report.write(folder, KIT)
+    assert not summary.exists()
+
+
+def test_cell_without_vddmin_keeps_its_distributions_and_floor(tmp_path):
+    say("a second cell with samples and a floor but no VDDmin keeps its own sections and is named as a miss")
+    folder = synthetic_build(tmp_path)
+    other = "sg13g2_dfrbpq_2"
+    rows = [dict(row, cell=other) for row in synthetic_rows()]
+    table = montecarlo.read_statistics(folder / "mc" / "statistics.csv", "ns") + montecarlo.statistics(rows)
+    montecarlo.write_statistics(folder / "mc" / "statistics.csv", table, "ns")
+    records = list(floor.read_floors(folder / "mc" / "floor.csv").items())
+    floor.write_floors(folder / "mc" / "floor.csv", [(CELL, floor.floors(synthetic_rows(), CELL), []),
+                                                      (other, floor.floors(rows, other), [])])
+    assert records
+    summary, _, misses = report.write(folder, KIT)
+    text = summary.read_text()
+    assert f"## {other}" in text and f"fivmin vddmin has not been run for {other}" in text
+    assert any(line.startswith(f"{other}: no failure ratio") for line in misses)
+    section = text.split(f"## {other}")[1]
+    assert "| 0.50 | fall |" in section and "| nominal flop |" in section
+
+
+@pytest.mark.parametrize("broken, kind, text", [
+    ({0.25: "error"}, floor.UNKNOWN, "unknown, because ngspice failed at 0.25 V"),
+    ({1.20: "wrong"}, floor.NOT_MET, "none: a sample fails at 1.20 V, the highest supply"),
+])
+def test_floor_that_is_no_value_reaches_the_misses(tmp_path, broken, kind, text):
+    say(f"a {kind} floor goes through floor.csv into the report's misses")
+    folder = synthetic_build(tmp_path)
+    rows = synthetic_rows()
+    for row in rows:
+        if row["supply_v"] in broken and row["sample"] == "5" and row["edge"] == "rise":
+            row.update(outcome=broken[row["supply_v"]], delay=None, settle=None, transition=None)
+    found = floor.floors(rows, CELL)
+    assert found[floor.SAMPLES]["kind"] == kind
+    floor.write_floors(folder / "mc" / "floor.csv", [(CELL, found, [])])
+    assert floor.read_floors(folder / "mc" / "floor.csv")[(CELL, floor.SAMPLES)]["text"] == text
+    inputs = report.load(folder, "ns")
+    assert f"functional floor of {CELL} (samples): {text}" in report.miss_lines(inputs, [CELL])

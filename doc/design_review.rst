@@ -152,7 +152,7 @@ Rows F1 and F2 come from the first run of the extended sweep of ``sg13g2_dfrbp_1
      - Fix
      - Test or run that covers it
    * - F1
-     - Every one of the 100 samples captures both values at 0.20 V (CLK to Q about 6.1 µs rising and 7.4 µs falling), so the extended sweep of the plan, which ends there, finds no floor and can only report "0.20 V or lower". At 0.15 V, 10 samples fail and at 0.10 V all do.
+     - Every one of the 100 samples captures both values at 0.20 V (CLK to Q about 6.1 µs rising and 7.4 µs falling), so the extended sweep of the plan, which ends there, finds no floor and can only report "0.20 V or lower". At 0.15 V, 11 samples fail and at 0.10 V all 100 do.
      - high
      - While every sample still captures at the lowest supply, the floor search goes on down in 50 mV steps to 0.10 V, then runs every 10 mV step between the last clean supply and the first failure. The floors of the mismatch samples and of the nominal flop are found apart. ``fivmin mc`` takes supplies down to 0.10 V.
      - ``tests/test_floor.py`` (the search goes down only to 0.10 V and only while the floor is a bound, then fills the gap, the floor in both orders of the supplies, a cell that never fails, one that fails at the highest supply, an ngspice error). The run of ``doc/report.md``.

@@ -95,6 +95,10 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 
 `fivmin vddmin` simulates only the supplies it adds across the failure transitions, 101 samples each (100 mismatch samples and the nominal one), and reads the rest from `build/mc/samples.csv`. In the run of `doc/yield.md` (a `fivmin mc` with the defaults and then `fivmin vddmin`, 6 workers, an empty build folder), the sweep took 1,743 ngspice CPU s and the 10 added supplies 1,797 CPU s, so VDDmin roughly doubles the Monte Carlo cost of a cell. CI does not run it, because it needs the whole sweep. CI runs the tests of the yield function, the interval, both model estimates, the walk, the added-supply rule and the files, and the planted fault of the yield function.
 
+## Floor search and report
+
+`fivmin mc --floor` simulates the four supplies of the extended sweep and every supply that its search adds, 101 samples each. In the run of `doc/report.md` (`make run` at commit bde7bab, 6 workers, while a CI run shared the machine), the ten supplies of the sweep took 1,662 ngspice CPU s, the four of the extended sweep 724 CPU s, and the ten that the floor search added below 0.20 V 2,544 CPU s. The 13 supplies that `fivmin vddmin` then added across the failure transitions, three of them below 0.40 V for the 100 ns period, took 2,615 CPU s. A sample costs 1.5 to 1.9 CPU s from 0.40 V down to 0.15 V, where the windows still follow the calibration, and up to 4.2 CPU s at 0.13 to 0.10 V, where most samples have no edge and run a third deck four times as long. `fivmin report` simulates nothing and takes a few seconds, most of it drawing the plots. CI runs neither, but runs their tests on synthetic samples.
+
 ## CI time
 
 | Run | Workers | Time |

@@ -44,7 +44,7 @@ A mean with fewer than 8 measured samples has no interval, and the plots leave i
 
 ## Results for sg13g2_dfrbp_1
 
-The figures and plots below come from one run. `make run` was started in a fresh clone at commit bde7bab on 2026-12-24 with `JOBS=6`, and finished after 3,904 s while a CI run shared the machine. It ran the Liberty corners, `fivmin mc --floor`, `fivmin vddmin` and `fivmin report` with the defaults: `sg13g2_dfrbp_1`, 100 mismatch samples a supply, base seed 1, periods of 10, 20, 50 and 100 ns. The report was then written again by `fivmin report` at commit 141cd42 on the same build folder, which simulates nothing, and that is the report shown here.
+The figures and plots below come from one run. `make run` was started in a fresh clone at commit bde7bab on 2026-12-24 with `JOBS=6`, and finished after 3,904 s while a CI run shared the machine. It ran the Liberty corners, `fivmin mc --floor`, `fivmin vddmin` and `fivmin report` with the defaults: `sg13g2_dfrbp_1`, 100 mismatch samples a supply, base seed 1, periods of 10, 20, 50 and 100 ns. The report was then written again by `fivmin report` at commit 13f2985 on the same build folder, which simulates nothing, and that is the report shown here.
 
 ### Answer
 

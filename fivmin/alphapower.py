@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .yieldmodel import SMALL_LOG_TAIL, YieldError, either_fails
+from .yieldmodel import YieldError, either_fails
 
 PAPER_ALPHA = 2.0
 MIN_SUPPLIES = 4
@@ -86,40 +86,21 @@ def threshold_sigma(law, supply, sigma_over_mean):
 
 
 def log_tail(law, sigma, supply, period):
-    """Log chance that a flop whose threshold is shifted by N(0, sigma) takes longer than `period` at `supply`."""
+    """Log chance that a flop whose threshold is shifted by N(0, sigma) takes longer than `period` at `supply`,
+    a number or an array of supplies."""
     from scipy.stats import norm
 
     if not period > 0 or not sigma > 0:
         raise FitError(f"period {period!r} and threshold sigma {sigma!r} must be positive")
+    supply = np.asarray(supply, dtype=float)
     # The delay reaches the period where V_TH = V - (K V / T)^(1 / alpha)
     limit = supply - (law.k * supply / period) ** (1.0 / law.alpha)
-    return float(norm.logsf((limit - law.threshold) / sigma))
+    tail = norm.logsf((limit - law.threshold) / sigma)
+    return float(tail) if np.ndim(tail) == 0 else tail
 
 
 def log_ratio(laws, period, supply):
-    """Log failure ratio of a flop at `supply`, one (law, threshold sigma) per edge, edges independent."""
+    """Log failure ratio of a flop at `supply` (a number or an array), one (law, threshold sigma) per edge,
+    edges independent."""
     return either_fails([log_tail(law, sigma, supply, period) for law, sigma in laws])
 
-
-def _log_one_minus_exp(values):
-    with np.errstate(divide="ignore"):
-        return np.where(values > -math.log(2.0), np.log(-np.expm1(np.minimum(values, -1e-300))),
-                        np.log1p(-np.exp(values)))
-
-
-def log_ratios(laws, period, supplies):
-    """log_ratio() at many supplies at once, for the scan of a VDDmin."""
-    from scipy.special import log_ndtr, logsumexp
-
-    if not period > 0 or any(not sigma > 0 for _, sigma in laws):
-        raise FitError(f"period {period!r} and threshold sigmas must be positive")
-    supplies = np.asarray(supplies, dtype=float)
-    tails = np.array([log_ndtr(-((supplies - (law.k * supplies / period) ** (1.0 / law.alpha)) - law.threshold) / sigma)
-                      for law, sigma in laws])
-
-    # Sum tiny tails in log form, as either_fails does
-    small = tails.max(axis=0) < SMALL_LOG_TAIL
-    with np.errstate(divide="ignore"):
-        combined = _log_one_minus_exp(np.sum(_log_one_minus_exp(tails), axis=0))
-    combined = np.where(tails.max(axis=0) == 0.0, 0.0, combined)
-    return np.where(small, logsumexp(tails, axis=0), combined)

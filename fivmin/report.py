@@ -1,6 +1,5 @@
 # Report of the answer
 import datetime
-import math
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -56,8 +55,8 @@ def load(build, unit):
             raise ReportError(f"{mc / 'models.txt'}: the model file line is missing")
         nominal = montecarlo.read_nominal(_required(mc / "nominal.csv", "fivmin mc"))
         records = vddmin.read_estimates(_required(out / "estimates.csv", "fivmin vddmin"))
-        laws = vddmin.read_fits(_required(out / "alphapower.csv", "fivmin vddmin"))
-        fits = vddmin.read_fit_rows(out / "alphapower.csv")
+        fits = vddmin.read_fit_rows(_required(out / "alphapower.csv", "fivmin vddmin"))
+        laws = vddmin.settle_laws(fits, out / "alphapower.csv")
         misses = _required(out / "misses.txt", "fivmin vddmin").read_text().splitlines()
     except (MonteCarloError, YieldError) as error:
         raise ReportError(str(error)) from None
@@ -179,13 +178,12 @@ def trust_lines(records, checks, cell):
     ]
 
 
-def floor_lines(found, who_text):
-    item = found
-    lines = [f"| {who_text} | {item['text']} | "
-             + ("" if item["first_failure_v"] is None else f"{item['first_failure_v']:.2f} V") + " | "
-             + (str(item["failed_samples"]) if item["first_failure_v"] is not None else "") + " | "
-             + (item["failures"].replace(" | ", "; ") if item["failures"] else "") + " |"]
-    return lines
+def floor_line(item, who_text):
+    """One Markdown row of a floor: the floor, the first failure, and the samples that failed there."""
+    first, failed = "", ""
+    if item["first_failure_v"] is not None:
+        first, failed = f"{item['first_failure_v']:.2f} V", str(item["failed_samples"])
+    return f"| {who_text} | {item['text']} | {first} | {failed} | {item['failures'].replace(' | ', '; ')} |"
 
 
 # Files
@@ -205,7 +203,7 @@ def _time_names(columns, timed, unit):
     return [f"{name}_{unit}" if name in timed else name for name in columns]
 
 
-def write_tables(out, inputs, rows, unit):
+def write_tables(out, build, inputs, rows, unit):
     """build/report/*.csv with the figures of the summary."""
     paths = []
     table = [[entry[name] for name in STATISTICS_COLUMNS] for entry in inputs.statistics]
@@ -214,15 +212,16 @@ def write_tables(out, inputs, rows, unit):
                             table, f"{FOOTER} {len(table)}\n"))
     table = [[row[name] for name in VDDMIN_COLUMNS] for row in rows]
     paths.append(_write_csv(out / "vddmin.csv", VDDMIN_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
-    table = [[row[name] if name not in ("fitted_supplies", "scored") else
-              " ".join(f"{value:g}" for value in row["fitted_supplies"]) if name == "fitted_supplies" else
-              " ".join(f"{value:g}:{error:+.6f}" for value, error in row["scored"].items())
-              for name in ALPHA_COLUMNS] for row in inputs.fits]
+    table = []
+    for row in inputs.fits:
+        texts = {"fitted_supplies": " ".join(f"{value:g}" for value in row["fitted_supplies"]),
+                 "scored": " ".join(f"{value:g}:{error:+.6f}" for value, error in row["scored"].items())}
+        table.append([texts.get(name, row[name]) for name in ALPHA_COLUMNS])
     paths.append(_write_csv(out / "alpha.csv", ALPHA_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
-    table = [[record[name] for name in floor.COLUMNS] for record in inputs.floors.values()]
-    paths.append(_write_csv(out / "floor.csv", floor.COLUMNS,
-                            [[" ".join(f"{value:.2f}" for value in cell) if isinstance(cell, list) else cell
-                              for cell in record] for record in table], f"{FOOTER} {len(table)}\n"))
+
+    # Copy the floors as read, because load() has checked every row of them
+    write_atomic(out / "floor.csv", (Path(build) / "mc" / "floor.csv").read_text())
+    paths.append(out / "floor.csv")
     return paths
 
 
@@ -295,13 +294,8 @@ def plot_spread(path, statistics, cell):
 
 def plot_vddmin(path, records, laws, cell, periods, unit, targets=REPORT_TARGETS, flops_list=PLOT_FLOPS):
     """VDDmin against N per period: both model estimates as lines and Monte Carlo values as points, per target."""
-    plt = _pyplot()
-    columns = min(2, len(periods))
-    rows = math.ceil(len(periods) / columns)
-    figure, axes = plt.subplots(rows, columns, figsize=(4.8 * columns, 3.6 * rows), squeeze=False)
-    for axis in axes.flat[len(periods):]:
-        axis.set_visible(False)
-    for axis, period in zip(axes.flat, periods):
+    _, figure, axes = vddmin.period_panels(periods)
+    for axis, period in zip(axes, periods):
         for target, colour in zip(targets, ("tab:blue", "tab:green", "tab:purple")):
             curves = {vddmin.MONTE_CARLO: [], vddmin.GAUSSIAN: [], vddmin.ALPHA: []}
             for flops in flops_list:
@@ -317,7 +311,7 @@ def plot_vddmin(path, records, laws, cell, periods, unit, targets=REPORT_TARGETS
         axis.set_ylabel("VDDmin (V)")
         axis.set_title(f"T = {period:g} {unit}", fontsize=9)
         axis.grid(True, which="both", alpha=0.3)
-    axes.flat[0].legend(fontsize=6)
+    axes[0].legend(fontsize=6)
     figure.suptitle(f"{cell}: VDDmin of N flops (Monte Carlo points only where resolved)", fontsize=10)
     return _save(figure, path)
 
@@ -387,8 +381,7 @@ def cell_section(inputs, cell, unit, plots, rows=None, checks=None):
               "between each one's last clean supply and its first failure.", "",
               "| Samples | Floor | First failure | Failed samples | Failures (sample, edge, outcome) |",
               "|---|---|---|---|---|"]
-    lines += floor_lines(samples_row, f"{count} mismatch samples")
-    lines += floor_lines(found[floor.NOMINAL_FLOP], "nominal flop")
+    lines += [floor_line(samples_row, f"{count} mismatch samples"), floor_line(found[floor.NOMINAL_FLOP], "nominal flop")]
     for who, item in found.items():
         if item["clean_below"]:
             lines.append(f"\nThe {who} capture again below the first failure, at "
@@ -506,6 +499,6 @@ def write(build, kit, periods=None):
     misses = miss_lines(inputs, cells) + missing
     lines += [f"- {line}" for line in misses] if misses else ["None."]
     lines += ["", "## Models and seeds", "", "```", *inputs.models, "```", ""]
-    paths += write_tables(out, inputs, all_rows, unit)
+    paths += write_tables(out, build, inputs, all_rows, unit)
     write_atomic(summary, "\n".join(lines) + "\n")
     return summary, paths, misses

@@ -207,8 +207,13 @@ def read_fit_rows(path):
 
 def read_fits(path):
     """{(cell, edge): (law, threshold sigma)} of the settle-time fits; a missing or garbled file is an error."""
+    return settle_laws(read_fit_rows(path), path)
+
+
+def settle_laws(rows, path):
+    """{(cell, edge): (law, threshold sigma)} of the settle-time fits among the rows of `path`."""
     laws, seen = {}, set()
-    for row in read_fit_rows(path):
+    for row in rows:
         seen.add((row["cell"], row["edge"], row["figure"]))
         if row["figure"] == "settle":
             law = alphapower.Fit(row["log_k"], row["threshold_v"], row["alpha"], 0.0, 0.0, 0.0, row["fitted_supplies"])
@@ -401,7 +406,7 @@ def vddmin(records, laws, cell, period, flops, target):
     edges = [laws[(cell, edge)] for edge in yieldmodel.EDGES]
     top, bottom = max(counts), min(counts)
     grid = np.round(np.arange(top, bottom - SCAN_STEP / 2, -SCAN_STEP), 6)
-    scan = list(zip((float(supply) for supply in grid), (float(value) for value in alphapower.log_ratios(edges, period, grid))))
+    scan = [(float(supply), float(value)) for supply, value in zip(grid, alphapower.log_ratio(edges, period, grid))]
     # The probit of a log ratio is finite exactly where the ratio lies strictly between 0 and 1
     finite = {_key(supply) for supply, value in scan if -math.inf < value < 0.0}
     found[ALPHA] = yieldmodel.lowest_supply(scan, needed, lambda supply: _key(supply) in finite)
@@ -546,19 +551,25 @@ def miss_lines(cell, gaussian, alpha, scores=()):
 # Plot
 
 
-def plot(path, records, laws, cell, periods, unit):
-    """Failure ratio against supply per period: the Monte Carlo interval band and counts, and both model estimates."""
+def period_panels(periods):
+    """pyplot and a figure with one panel per period, two across, the spare panel hidden."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    floor = 1e-6
     columns = min(2, len(periods))
     rows = math.ceil(len(periods) / columns)
     figure, axes = plt.subplots(rows, columns, figsize=(4.8 * columns, 3.6 * rows), squeeze=False)
     for axis in axes.flat[len(periods):]:
         axis.set_visible(False)
-    for axis, period in zip(axes.flat, periods):
+    return plt, figure, list(axes.flat[:len(periods)])
+
+
+def plot(path, records, laws, cell, periods, unit):
+    """Failure ratio against supply per period: the Monte Carlo interval band and counts, and both model estimates."""
+    floor = 1e-6
+    plt, figure, axes = period_panels(periods)
+    for axis, period in zip(axes, periods):
         chosen = sorted((record for record in records if record["cell"] == cell
                          and same_period(record["period_ns"], period)), key=lambda record: record["supply_v"])
         supplies = [record["supply_v"] for record in chosen]
@@ -583,7 +594,7 @@ def plot(path, records, laws, cell, periods, unit):
         axis.set_xlabel("supply (V)")
         axis.set_ylabel("failure ratio Y")
         axis.grid(True, which="major", alpha=0.3)
-    axes.flat[0].legend(loc="upper right", fontsize=7)
+    axes[0].legend(loc="upper right", fontsize=7)
     figure.suptitle(f"{cell}: failure ratio of one flop", fontsize=10)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -72,29 +72,30 @@ def probit(ratio):
 
 
 def either_fails(log_tails):
-    """Log of the chance that any of several independent edges fails, from the log of each edge's tail."""
+    """Log of the chance that any of several independent edges fails, from the log of each edge's tail. Each
+    tail may be a number, or an array over supplies, and the result follows it."""
+    import numpy as np
     from scipy.special import logsumexp
 
-    log_tails = [float(value) for value in log_tails]
-    if not log_tails:
+    tails = np.asarray(log_tails, dtype=float)
+    if tails.ndim == 0 or tails.shape[0] == 0:
         raise YieldError("no edge to combine")
-    if any(not value <= 0.0 for value in log_tails):
+    if not np.all(tails <= 0.0):
         raise YieldError(f"log tails {log_tails!r} are not logs of ratios")
 
-    if max(log_tails) == 0.0:
-        return 0.0
+    worst = tails.max(axis=0)
+    with np.errstate(divide="ignore"):
+        combined = _log_one_minus_exp(np.sum(_log_one_minus_exp(tails), axis=0))
     # Below 1e-13 a tail is summed in log form, because exp() of a tail of 1e-400 is zero
-    if max(log_tails) < SMALL_LOG_TAIL:
-        return float(logsumexp(log_tails))
-    log_pass = sum(_log_one_minus_exp(value) for value in log_tails)
-    return _log_one_minus_exp(log_pass)
+    result = np.where(worst == 0.0, 0.0, np.where(worst < SMALL_LOG_TAIL, logsumexp(tails, axis=0), combined))
+    return float(result) if result.ndim == 0 else result
 
 
-def _log_one_minus_exp(value):
+def _log_one_minus_exp(values):
     """log(1 - exp(value)) for value < 0, accurate at both ends."""
-    if value > -math.log(2.0):
-        return math.log(-math.expm1(value))
-    return math.log1p(-math.exp(value))
+    import numpy as np
+
+    return np.where(values > -math.log(2.0), np.log(-np.expm1(values)), np.log1p(-np.exp(values)))
 
 
 def probit_of_log(log_ratio):

@@ -106,13 +106,13 @@ def test_fit_held_at_a_limit_fails():
 
 
 def test_scan_of_many_supplies_matches_one_at_a_time():
-    print("log_ratios over 1.20 to 0.20 V against log_ratio at each supply, tails from 0 to far below 1e-13",
-          flush=True)
+    print("log_ratio over an array of supplies from 1.20 to 0.20 V against one supply at a time, tails from 0 to "
+          "far below 1e-13", flush=True)
     laws = [(alphapower.Fit(-1.9, 0.318, 2.8, 0.0, 0.0, 0.0, ()), 0.0043),
             (alphapower.Fit(-2.08, 0.319, 2.95, 0.0, 0.0, 0.0, ()), 0.0037)]
     supplies = np.round(np.arange(1.2, 0.199, -0.01), 6)
     for period in (10.0, 100.0):
-        scanned = alphapower.log_ratios(laws, period, supplies)
+        scanned = alphapower.log_ratio(laws, period, supplies)
         single = [alphapower.log_ratio(laws, period, float(supply)) for supply in supplies]
         assert min(single) < -1000 and max(single) == 0.0
         assert scanned == pytest.approx(single, rel=1e-12, abs=1e-300)

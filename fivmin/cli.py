@@ -9,7 +9,7 @@ import numpy as np
 
 from . import (characterise, constraint, deck, floor, kit as kitmod, liberty, montecarlo, report, second, spread, survey,
                vddmin, yieldmodel)
-from .cells import get_cell
+from .cells import CELLS, CellError, get_cell
 from .jobs import BuildBusyError, Pool
 
 LIBERTY_CORNERS = (1.20, 0.50)
@@ -151,6 +151,11 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=()
     return path, misses
 
 
+def _cells(names, kit):
+    """Cells by name, each checked against the kit's netlist."""
+    return [get_cell(name, kitmod.subckt_ports(kit.netlist, name) if name in CELLS else None) for name in names]
+
+
 def _pool(args, kit):
     """The run's one pool, which holds the build folder for the whole command."""
     if getattr(args, "pool", None) is None:
@@ -160,7 +165,7 @@ def _pool(args, kit):
 
 def command_liberty(args):
     kit = kitmod.load_kit(args.kit)
-    cells = [get_cell(name) for name in args.cell]
+    cells = _cells(args.cell, kit)
     build = Path(args.build)
     pool = _pool(args, kit)
     all_misses = []
@@ -183,7 +188,7 @@ def command_survey(args):
     pool = _pool(args, kit)
     failed = 0
     for name in args.cell:
-        cell = get_cell(name)
+        cell, = _cells([name], kit)
         for vdd in args.supply:
             if args.part in ("all", "delay"):
                 rows = survey.survey_corner(pool, kit, cell, vdd, build, limits)
@@ -299,7 +304,7 @@ def _seed(text):
 
 def command_mc(args):
     kit = kitmod.load_kit(args.kit)
-    cells = [get_cell(name) for name in (args.mc_cell or list(DEFAULT_CELLS))]
+    cells = _cells(args.mc_cell or list(DEFAULT_CELLS), kit)
     supplies = args.mc_supply or list(montecarlo.SUPPLIES)
     if args.floor:
         supplies += [supply for supply in floor.SUPPLIES if all(abs(supply - other) > 1e-9 for other in supplies)]
@@ -366,7 +371,7 @@ def _ratio(log10):
 
 def command_vddmin(args):
     kit = kitmod.load_kit(args.kit)
-    cell = get_cell(args.yield_cell or DEFAULT_CELLS[0])
+    cell, = _cells([args.yield_cell or DEFAULT_CELLS[0]], kit)
     periods = sorted(set(args.period or montecarlo.DEFAULT_PERIODS))
     flops_list = sorted(set(args.flops or vddmin.DEFAULT_FLOPS))
     build = Path(args.build)
@@ -519,7 +524,7 @@ def main(argv=None):
         return 2
     try:
         return args.handler(args)
-    except (kitmod.KitError, KeyError, liberty.LibertyError, characterise.CharacterisationError,
+    except (kitmod.KitError, KeyError, CellError, liberty.LibertyError, characterise.CharacterisationError,
             survey.SurveyError, constraint.SearchError, second.SecondError, montecarlo.MonteCarloError,
             yieldmodel.YieldError, report.ReportError, BuildBusyError) as error:
         print(f"fivmin: {error}", file=sys.stderr)

@@ -182,8 +182,8 @@ def place_test(constraint, initial_points, levels, now, vdd, header, constrained
                             header, constraint.level, vdd)
         return TrialBlock(points, start, end + settle)
 
-    related_level = 1 if constraint.timed[1] == RISE else 0
-    related_dir = constraint.timed[1]
+    related_dir = constraint.related_dir
+    related_level = 1 if related_dir == RISE else 0
     related_ramp = deck.ramp_time(related_slew, header, related_dir)
     if levels[constraint.related] == related_level:
         raise SearchError(f"{constraint.name}: the prelude leaves {constraint.related} where its test edge goes")
@@ -339,6 +339,16 @@ def reference_change(delay, doubled):
 def reference_converged(delay, doubled):
     """True when doubling the skew moves the delay by less than REFERENCE_CHANGE."""
     return reference_change(delay, doubled) < REFERENCE_CHANGE
+
+
+def reference_slew(constraint, constrained, related):
+    """The slew that a point's long-skew trial shares: that of the pin its capture is timed from."""
+    return constrained if constraint.timed[0] == constraint.pin else related
+
+
+def reference_trial_slews(constraint, slew, aux_slew):
+    """(constrained, related) slews of the long-skew trial of one reference slew."""
+    return (slew, aux_slew) if constraint.timed[0] == constraint.pin else (aux_slew, slew)
 
 
 def long_skew(base, header, constrained_slew, related_slew):
@@ -502,7 +512,7 @@ def references(pool, kit, cell, corner, base, constraint, related_slews, aux_sle
         return {slew: None for slew in related_slews}, []
     skews, runs = {}, {}
     for slew in related_slews:
-        constrained, related = (slew, aux_slew) if constraint.placement == WIDTH else (aux_slew, slew)
+        constrained, related = reference_trial_slews(constraint, slew, aux_slew)
         skews[slew] = long_skew(base, kit.header, constrained, related)
     figures, misses = {}, []
     title = f"{cell.name} {constraint.name} long-skew trials {corner.name}"
@@ -511,7 +521,7 @@ def references(pool, kit, cell, corner, base, constraint, related_slews, aux_sle
         # Run the skew and its double for every slew still open
         jobs, owners = [], []
         for slew, skew in skews.items():
-            constrained, related = (slew, aux_slew) if constraint.placement == WIDTH else (aux_slew, slew)
+            constrained, related = reference_trial_slews(constraint, slew, aux_slew)
             for trial_skew in (skew, 2 * skew):
                 if (slew, trial_skew) not in runs:
                     jobs.append(trial_job(kit, cell, constraint, corner, base, constrained, related, trial_skew,
@@ -548,8 +558,8 @@ def references(pool, kit, cell, corner, base, constraint, related_slews, aux_sle
 
     # Report the reference skews and their change
     if figures:
-        first = {slew: long_skew(base, kit.header, *((slew, aux_slew) if constraint.placement == WIDTH
-                                                     else (aux_slew, slew))) for slew in figures}
+        first = {slew: long_skew(base, kit.header, *reference_trial_slews(constraint, slew, aux_slew))
+                 for slew in figures}
         doublings = max(round(math.log2(figures[slew]["reference_skew"] / first[slew])) for slew in figures)
         worst = max(figures[slew]["reference_change"] for slew in figures)
         pool.say(f"  {title}: {len(figures)}/{len(related_slews)} converged, at most {doublings} doublings, "
@@ -585,12 +595,12 @@ def constraint_tables(pool, kit, cell, corner, base, slews, aux_slew):
         found[constraint.name] = ConstraintTable(constraint, np.full(shape, np.nan), [], misses, figures)
         floor = STOP_WIDTH if constraint.placement == WIDTH else None
         for place in _points(constraint, slews):
-            reference_slew = place.constrained if constraint.placement == WIDTH else place.related
-            if constraint.rule != rules.NO_CHANGE and reference_slew not in figures:
+            point_slew = reference_slew(constraint, place.constrained, place.related)
+            if constraint.rule != rules.NO_CHANGE and point_slew not in figures:
                 found[constraint.name].misses.append(f"{constraint.name} {place.index}: no long-skew figures")
                 continue
             search = Search((constraint.name, place.index), constraint, place.constrained, place.related,
-                            figures.get(reference_slew),
+                            figures.get(point_slew),
                             line=tuple(((constraint.name, index), slew) for index, slew in place.line),
                             line_slew=place.line_slew,
                             parallel=None if place.parallel is None else tuple((constraint.name, index)
@@ -670,7 +680,7 @@ def direct_points(pool, kit, cell, corner, base, slews, found, place_maker, aux_
         if table.misses:
             continue
         places = place_maker(constraint, slews)
-        reference_slews = sorted({constrained if constraint.placement == WIDTH else related
+        reference_slews = sorted({reference_slew(constraint, constrained, related)
                                   for _, constrained, related in places})
         figures, misses = references(pool, kit, cell, corner, base, constraint, reference_slews, aux_slew)
         if misses:
@@ -679,8 +689,8 @@ def direct_points(pool, kit, cell, corner, base, slews, found, place_maker, aux_
         for cell_index, constrained, related in places:
             key = (name, cell_index)
             predicted[key] = interpolate(table.values, slews, constrained, related)
-            reference_slew = constrained if constraint.placement == WIDTH else related
-            searches.append(Search(key, constraint, constrained, related, figures.get(reference_slew),
+            searches.append(Search(key, constraint, constrained, related,
+                                   figures.get(reference_slew(constraint, constrained, related)),
                                    centre=predicted[key],
                                    half_width=max(FIRST_HALF_WIDTH * STOP_WIDTH, bound(predicted[key], limits)),
                                    floor=STOP_WIDTH if constraint.placement == WIDTH else None))

@@ -182,6 +182,22 @@ def load_kit(name=KIT_NAME, pdk_root=None):
     )
 
 
+def subckt_ports(netlist, cell):
+    """Ports of one subcircuit of the kit's netlist, in order; a missing cell is an error."""
+    lines = Path(netlist).read_text().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            ports = fields[2:]
+            # Continuation lines carry more ports
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return tuple(port for port in ports if "=" not in port)
+    raise KitError(f"{netlist}: no subcircuit {cell}")
+
+
 # Model sections and mismatch parameters
 
 MISMATCH_PARAMETERS = tuple(f"sg13g2_lv_{device}_{name}_mm" for device in ("nmos", "pmos")

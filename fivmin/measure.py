@@ -115,11 +115,18 @@ def captures(raw, vdd, related, output, outputs, captures, limit, limits):
 
 
 def capture_edges(time, vin, levels, vdd, output, captures, limit, limits):
-    """captures on arrays: levels holds each output's waveform by pin name."""
+    """captures on arrays: levels holds each output's waveform by pin name.
+
+    A capture is timed from the related pin's edge in_dir, rising where it
+    names none (a clock); a latch opened by a low enable names a fall.
+    """
     vout = levels[output]
     edges = []
     for capture in captures:
-        result = waveform.classify_edge(time, vin, vout, vdd, waveform.RISE, capture["out_dir"], capture["start"],
+        in_dir = capture.get("in_dir", waveform.RISE)
+        if in_dir not in (waveform.RISE, waveform.FALL):
+            raise waveform.MeasureError(f"capture edge direction {in_dir!r} is neither rise nor fall")
+        result = waveform.classify_edge(time, vin, vout, vdd, in_dir, capture["out_dir"], capture["start"],
                                         capture["stop"], limit=limit, thresholds=_thresholds(limits))
         held, hold_detail = _held(time, levels, vdd, capture)
         edges.append({"out_dir": capture["out_dir"], "outcome": result.outcome, "detail": result.detail,

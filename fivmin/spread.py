@@ -40,7 +40,7 @@ def spread_rows(pool, kit, cell, corner, base, slews, values, aux_slew, limits, 
         if item.rule == rules.NO_CHANGE:
             continue
         chosen = spread_places(item, slews)
-        reference_slews = sorted({constrained if item.placement == WIDTH else related
+        reference_slews = sorted({constraint.reference_slew(item, constrained, related)
                                   for _, constrained, related in chosen})
         figures, misses = constraint.references(pool, kit, cell, corner, base, item, reference_slews, aux_slew)
         for place, constrained, related in chosen:
@@ -50,7 +50,7 @@ def spread_rows(pool, kit, cell, corner, base, slews, values, aux_slew, limits, 
                    "high_ps": None, "spread_ps": None, "bound_ps": None, "of_bound": None, "trials": 0, "error": ""}
             rows.append(row)
             entry = table[place[0]][place[1]] if len(place) > 1 else table[place[0]]
-            reference = figures.get(constrained if item.placement == WIDTH else related)
+            reference = figures.get(constraint.reference_slew(item, constrained, related))
             if entry is None or entry != entry:
                 row["error"] = "the table has no entry here"
                 continue

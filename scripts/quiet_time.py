@@ -43,7 +43,7 @@ def main(argv=None):
     slews = constraint.constraint_slews(kit, base, constraint.ADDED_SLEWS.get(corner.name, ()))
     constrained = slews[args.row]
     related = None if item.placement == WIDTH else slews[args.column]
-    reference_slew = constrained if item.placement == WIDTH else related
+    reference_slew = constraint.reference_slew(item, constrained, related)
     print(f"{item.name} at {corner.name}, constrained {constrained * 1e9:.4g} ns, related "
           f"{'none' if related is None else f'{related * 1e9:.4g} ns'}, calibration delay {base.delay * 1e9:.4g} ns",
           flush=True)

@@ -114,8 +114,8 @@ def delay_job(kit, cell, arcs, corner, base, slew, load, aux_slew):
         section=corner.section, temperature=corner.temperature,
         sources="\n".join(plan.sources[pin] for pin in cell.inputs),
         ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
-        loads=output_loads(cell, load), step=f"{base.max_step / 10:.6g}", stop=f"{plan.stop:.9g}",
-        max_step=f"{base.max_step:.6g}", vectors=" ".join(f"v({deck.node(pin)})" for pin in pins),
+        loads=output_loads(cell, load), step=f"{base.load_step(load) / 10:.6g}", stop=f"{plan.stop:.9g}",
+        max_step=f"{base.load_step(load):.6g}", vectors=" ".join(f"v({deck.node(pin)})" for pin in pins),
     )
     measured = {arc.name: {"output": arc.output, "windows": arc_plan.windows} for arc, arc_plan in zip(arcs, plans)}
     return Job(f"{cell.name} {names} {corner.name} slew {slew:.3g} load {load:.3g}", text,

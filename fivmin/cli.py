@@ -13,7 +13,7 @@ from .cells import CELLS, CellError, get_cell
 from .jobs import BuildBusyError, Pool
 
 LIBERTY_CORNERS = (1.20, 0.50)
-DEFAULT_CELLS = ("sg13g2_dfrbp_1",)
+DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1")
 
 
 class UsageError(Exception):
@@ -105,8 +105,11 @@ def _tables_json(models, capacitances, base, grid, misses):
     }
 
 
-def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=()):
-    """Measure every table of the cells at one supply and write its library."""
+def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=(), constraint_cells=None):
+    """Measure every table of the cells at one supply and write its library.
+
+    constraint_cells names the cells whose constraints are searched; None is every cell.
+    """
     corner = deck.Corner(vdd, kit.header.nom_temperature)
     print(f"corner {corner.name}", flush=True)
     base = characterise.timebase(pool, kit, corner)
@@ -122,6 +125,9 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=()
         kept_constraints, constraint_record = [], {}
         if cell.constraints and not constraints:
             print(f"  {cell.name}: constraints not characterised at {corner.name} (not a --constraint-supply)",
+                  flush=True)
+        elif cell.constraints and constraint_cells is not None and cell.name not in constraint_cells:
+            print(f"  {cell.name}: constraints not characterised at {corner.name} (not a --constraint-cell)",
                   flush=True)
         elif cell.constraints:
             slews, added_slews, kept_constraints, constraint_misses, constraint_record = characterise_constraints(
@@ -166,6 +172,9 @@ def _pool(args, kit):
 def command_liberty(args):
     kit = kitmod.load_kit(args.kit)
     cells = _cells(args.cell, kit)
+    stray = [name for name in args.constraint_cell or () if name not in args.cell]
+    if stray:
+        raise KeyError(f"--constraint-cell {stray[0]} is not one of the --cell names")
     build = Path(args.build)
     pool = _pool(args, kit)
     all_misses = []
@@ -173,7 +182,8 @@ def command_liberty(args):
     for vdd in args.supply:
         with_constraints = any(abs(vdd - other) < 1e-9 for other in chosen)
         _, misses = characterise_corner(pool, kit, cells, vdd, build, constraints=with_constraints,
-                                        added=tuple(value * 1e-9 for value in args.constraint_slew or ()))
+                                        added=tuple(value * 1e-9 for value in args.constraint_slew or ()),
+                                        constraint_cells=args.constraint_cell)
         all_misses += misses
     misses_path = build / "lib" / "misses.txt"
     misses_path.write_text("".join(f"{miss}\n" for miss in all_misses))
@@ -465,6 +475,8 @@ def build_parser():
     liberty_command.add_argument("--cell", action="append", help="cell name (repeatable)")
     liberty_command.add_argument("--constraint-supply", type=_supply, action="append",
                                  help="supply whose constraints are characterised (repeatable; default: every supply)")
+    liberty_command.add_argument("--constraint-cell", action="append", metavar="NAME",
+                                 help="cell whose constraints are characterised (repeatable; default: every cell)")
     liberty_command.add_argument("--constraint-slew", type=_slew, action="append", metavar="NS",
                                  help="constraint index point to add at every corner, in ns of the kit's scale "
                                       "before the corner's slew scale (repeatable)")
@@ -506,7 +518,7 @@ def build_parser():
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
-                             samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
+                             constraint_cell=None, samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
     return parser
 
 

@@ -11,6 +11,10 @@ START_DELAYS = 2.0
 SETTLE_PER_LOAD = 3.0
 CALIBRATION_LOAD = 10e-15
 STEP_FRACTION = 0.05
+# A delay deck's maximum step grows with its load, to twice the calibration one from 20 fF on. At 300 fF and
+# 0.50 V a step twice as long moved delays by at most 0.02 % and four times as long by 0.11 %, and at 64.8 fF
+# by 0.06 % and 0.34 %, against a tenth of the 5 % bound (scripts/step_probe.py)
+LOAD_STEP_LIMIT = 2.0
 
 
 def load_template(name):
@@ -57,6 +61,10 @@ class Timebase:
     @property
     def max_step(self):
         return STEP_FRACTION * self.transition
+
+    def load_step(self, load):
+        """Maximum step of a delay deck with this load: the corner's, grown with the load up to LOAD_STEP_LIMIT."""
+        return self.max_step * min(LOAD_STEP_LIMIT, max(1.0, load / CALIBRATION_LOAD))
 
     def settle(self, load):
         """Generous wait for an output to reach its rail through a load."""

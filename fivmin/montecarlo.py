@@ -33,11 +33,10 @@ WINDOW_DELAYS = 40.0
 RERUN_FACTOR = 4.0
 SHORT, LONG, LONGER = "short", "long", "long x4"
 JUDGED = (SHORT, LONG, LONGER)
-# D moves well ahead of CLK, beyond the 12 calibration delays of the delay decks, so that a sample
+# D moves well ahead of the capturing edge, beyond the 12 calibration delays of the delay decks, so that a sample
 # with a slow master latch still meets its setup time
 SETUP_DELAYS = 20.0
 GAP_DELAYS = 10.0
-SEQUENCE_PINS = ("CLK", "D", "RESET_B")
 
 NOMINAL_PCT = 5.0
 NOMINAL_PS = 2.0
@@ -125,37 +124,56 @@ def _edge(points, start, ramp, low, high):
     return start + ramp
 
 
-def sample_plan(header, vdd, base, window):
-    """Sources and capture windows: store a 1, then a 0, each followed by its window."""
+def capture_pin(cell):
+    """The pin whose edge captures D, and the level it moves to: a flop's clock, or a latch's enable opening."""
+    group = cell.state_group
+    if group.get("kind") == "ff":
+        pin, level = group.get("clocked_on", ""), 1
+    elif group.get("kind") == "latch":
+        enable = group.get("enable", "")
+        pin, level = (enable[1:], 0) if enable.startswith("!") else (enable, 1)
+    else:
+        raise MonteCarloError(f"{cell.name} is neither a flop nor a latch, so it has no Monte Carlo sequence")
+    if set(cell.inputs) != {pin, "D", "RESET_B"} or "Q" not in cell.outputs:
+        raise MonteCarloError(f"{cell.name} has no Monte Carlo sequence: it needs inputs {pin or 'CLK'}, D and "
+                              f"RESET_B and output Q")
+    return pin, level
+
+
+def sample_plan(header, vdd, base, window, pin="CLK", level=1):
+    """Sources and capture windows: store a 1, then a 0, each by moving pin to level and followed by its window."""
     slew = SLEW * base.slew_scale
-    rise, fall = deck.ramp_time(slew, header, RISE), deck.ramp_time(slew, header, FALL)
+    ramps = {RISE: deck.ramp_time(slew, header, RISE), FALL: deck.ramp_time(slew, header, FALL)}
     gap, setup = GAP_DELAYS * base.delay, SETUP_DELAYS * base.delay
-    points = {pin: [(0.0, 0.0)] for pin in SEQUENCE_PINS}
+    points = {name: [(0.0, 0.0)] for name in (pin, "D", "RESET_B")}
+    points[pin] = [(0.0, (1 - level) * vdd)]
+    opening = RISE if level else FALL
+    closing = FALL if level else RISE
+    # Threshold crossing of the opening edge, as a share of its ramp
+    share = header.input_pct[RISE] / 100.0 if level else 1.0 - header.input_pct[FALL] / 100.0
     captures = []
 
     # Release reset, then store 1 and 0
-    now = _edge(points["RESET_B"], gap, rise, 0.0, vdd) + gap
-    for level, out_dir in ((1, RISE), (0, FALL)):
-        data_ramp = rise if level else fall
-        now = _edge(points["D"], now, data_ramp, (1 - level) * vdd, level * vdd) + setup
-        crossing = now + rise * header.input_pct[RISE] / 100.0
-        _edge(points["CLK"], now, rise, 0.0, vdd)
+    now = _edge(points["RESET_B"], gap, ramps[RISE], 0.0, vdd) + gap
+    for value, out_dir in ((1, RISE), (0, FALL)):
+        data_ramp = ramps[RISE] if value else ramps[FALL]
+        now = _edge(points["D"], now, data_ramp, (1 - value) * vdd, value * vdd) + setup
+        crossing = now + ramps[opening] * share
+        _edge(points[pin], now, ramps[opening], (1 - level) * vdd, level * vdd)
         stop = crossing + window
-        captures.append({"out_dir": out_dir, "start": now, "stop": stop, "hold": crossing + window / 2,
-                         "level": level})
-        if level:
-            now = _edge(points["CLK"], stop, fall, vdd, 0.0) + gap
+        captures.append({"out_dir": out_dir, "in_dir": opening, "start": now, "stop": stop,
+                         "hold": crossing + window / 2, "level": value})
+        if value:
+            now = _edge(points[pin], stop, ramps[closing], level * vdd, (1 - level) * vdd) + gap
     # End a little after the last window so that rounding never cuts it
     return points, captures, captures[-1]["stop"] + 2 * base.delay
 
 
 def sample_job(kit, cell, corner, base, window, sample, limit):
     """One sample's deck with both captures; limit is the period that tells late from pass."""
-    if set(cell.inputs) != set(SEQUENCE_PINS) or "Q" not in cell.outputs:
-        raise MonteCarloError(f"{cell.name} has no Monte Carlo sequence: it needs inputs "
-                              f"{', '.join(SEQUENCE_PINS)} and output Q")
+    pin, level = capture_pin(cell)
     vdd = corner.vdd
-    points, captures, stop = sample_plan(kit.header, vdd, base, window)
+    points, captures, stop = sample_plan(kit.header, vdd, base, window, pin, level)
     for capture in captures:
         capture["rails"] = output_rails(cell, capture["level"])
     options = "" if sample.seed is None else f".option seed={sample.seed}"
@@ -166,10 +184,10 @@ def sample_job(kit, cell, corner, base, window, sample, limit):
         ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
         loads=characterise.output_loads(cell, LOAD), step=f"{base.max_step / 10:.6g}", stop=f"{stop:.9g}",
         max_step=f"{base.max_step:.6g}",
-        vectors=" ".join(f"v({deck.node(pin)})" for pin in ("CLK",) + tuple(cell.outputs)),
+        vectors=" ".join(f"v({deck.node(name)})" for name in (pin,) + tuple(cell.outputs)),
     )
     name = f"{cell.name} {corner.name} sample {sample.label} window {window * 1e9:.4g} ns"
-    return Job(name, text, measure.captures, {"vdd": vdd, "related": "CLK", "output": "Q",
+    return Job(name, text, measure.captures, {"vdd": vdd, "related": pin, "output": "Q",
                                                "outputs": list(cell.outputs), "captures": captures,
                                                "limit": limit, "limits": measure.thresholds(kit.header)})
 
@@ -439,7 +457,7 @@ def write_statistics(path, table, unit):
                       [[entry[name] for name in STATISTICS_COLUMNS] for entry in table], f"{FOOTER} {len(table)}\n")
 
 
-def plot_histogram(path, rows, table, unit):
+def plot_histogram(path, rows, table, unit, pin="CLK"):
     """Delay histograms of one cell and supply, rise and fall side by side, the nominal sample marked."""
     import matplotlib
     matplotlib.use("Agg")
@@ -460,7 +478,7 @@ def plot_histogram(path, rows, table, unit):
             + ("n/a" if entry["sigma_over_mean"] is None else f"{100 * entry['sigma_over_mean']:.2f} %")
             + f", {entry['measured']}/{entry['samples']} measured")
         axis.set_title(f"Q {edge}: {spread}", fontsize=9)
-        axis.set_xlabel(f"CLK to Q delay ({unit})")
+        axis.set_xlabel(f"{pin} to Q delay ({unit})")
         axis.set_ylabel("samples")
     first = rows[0]
     figure.suptitle(f"{first['cell']} at {first['supply_v']:.2f} V", fontsize=10)
@@ -475,21 +493,22 @@ def plot_histogram(path, rows, table, unit):
 
 
 def nominal_job(kit, cell, corner, base):
-    """The CLK arcs' delay deck at the Monte Carlo point, which no table holds."""
+    """The delay deck of the capturing pin's arcs at the Monte Carlo point, which no table holds."""
     slew = SLEW * base.slew_scale
-    group = next(group for group in characterise.arc_groups(cell) if group[0].related == "CLK")
+    pin, _ = capture_pin(cell)
+    group = next(group for group in characterise.arc_groups(cell) if group[0].related == pin)
     return characterise.delay_job(kit, cell, group, corner, base, slew, LOAD, slew)
 
 
-def nominal_errors(rows, result, unit):
-    """The nominal sample's delay and transition against the delay deck's, per edge."""
+def nominal_errors(rows, result, unit, arc="CLK->Q"):
+    """The nominal sample's delay and transition against the delay deck's arc, per edge."""
     scale = unit[1]
     checks = []
     for edge in (RISE, FALL):
         row = next((row for row in rows if row["sample"] == NOMINAL and row["edge"] == edge), None)
         event = None
         if result["status"] == "ok":
-            event, _ = characterise.worst_event(result["figures"]["arcs"]["CLK->Q"]["events"], edge)
+            event, _ = characterise.worst_event(result["figures"]["arcs"][arc]["events"], edge)
         for figure in NOMINAL_FIGURES:
             direct = None if event is None else event[figure] / scale
             sampled = None if row is None or row["outcome"] not in MEASURED else row[figure]
@@ -546,6 +565,7 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
     unit = time_unit(kit.header)
     for cell in cells:
         cell_index(cell.name)
+        capture_pin(cell)
     pool.say(f"monte carlo: {len(cells)} cells x {len(supplies)} supplies x ({count} mismatch + 1 nominal) samples "
              f"+ 1 nominal delay deck = {len(cells) * len(supplies) * (count + 2)} runs, before reruns")
     pool.say(f"  sections {', '.join(sections)} of {kit.corner_lib.name}; seed of sample k: "
@@ -577,7 +597,7 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
 
             direct = pool.run([nominal_job(kit, cell, corner, base)], title=f"{cell.name} nominal check {corner.name}",
                               quiet=True)[0]
-            for check in nominal_errors(new, direct, unit):
+            for check in nominal_errors(new, direct, unit, f"{capture_pin(cell)[0]}->Q"):
                 check.update(cell=cell.name, supply_v=vdd, corner=corner.name)
                 nominal_checks.append(check)
 
@@ -587,7 +607,7 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
                 mean = "n/a" if entry["mean"] is None else f"{entry['mean']:.5g} {unit[0]}"
                 pool.say(f"  Q {entry['edge']}: mean {mean}, sigma/mean {spread}, "
                          f"{entry['measured']}/{entry['samples']} measured")
-            plot_histogram(out / f"{cell.name}_{corner.name}.png", new, table, unit[0])
+            plot_histogram(out / f"{cell.name}_{corner.name}.png", new, table, unit[0], capture_pin(cell)[0])
 
     table = statistics(rows)
     write_statistics(statistics_path, table, unit[0])

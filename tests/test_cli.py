@@ -124,3 +124,35 @@ def test_spread_and_second_need_tables(tmp_path, capsys, part):
     error = capsys.readouterr().err
     print(error)
     assert "no constraint tables" in error or "run fivmin liberty first" in error
+
+
+def test_constraint_cell_not_among_the_cells(tmp_path, capsys):
+    print("a --constraint-cell that is not a --cell is refused before any simulation", flush=True)
+    assert cli.main(["--build", str(tmp_path), "liberty", "--supply", "1.2", "--cell", "sg13g2_dfrbp_1",
+                     "--constraint-cell", "sg13g2_dlhrq_1"]) == 1
+    assert "--constraint-cell sg13g2_dlhrq_1 is not one of the --cell names" in capsys.readouterr().err
+    assert not (tmp_path / "results").exists() or not any((tmp_path / "results").iterdir())
+
+
+def test_constraint_cells_choose_which_cells_are_searched(tmp_path, monkeypatch, capsys):
+    print("only the cells named by constraint_cells have their constraints searched", flush=True)
+    from fivmin import characterise, deck
+    from fivmin.cells import DFRBP_1, DLHRQ_1
+
+    searched = []
+    base = deck.Timebase(45e-12, 43e-12, 43e-12)
+    monkeypatch.setattr(characterise, "timebase", lambda pool, kit, corner: base)
+    monkeypatch.setattr(characterise, "delay_tables", lambda *args: {})
+    monkeypatch.setattr(characterise, "pin_capacitances", lambda *args: ({}, []))
+    monkeypatch.setattr(cli, "characterise_constraints",
+                        lambda pool, kit, cell, *rest: searched.append(cell.name) or ((), (), [], [], {}))
+    monkeypatch.setattr(cli.liberty, "write_library", lambda path, *args: path)
+    (tmp_path / "lib").mkdir()
+    kit = cli.kitmod.load_kit()
+    cli.characterise_corner(None, kit, [DFRBP_1, DLHRQ_1], 1.2, tmp_path, constraint_cells=["sg13g2_dlhrq_1"])
+    assert searched == ["sg13g2_dlhrq_1"]
+    assert "sg13g2_dfrbp_1: constraints not characterised at tt_1p20V_25C (not a --constraint-cell)" \
+        in capsys.readouterr().out
+    searched.clear()
+    cli.characterise_corner(None, kit, [DFRBP_1, DLHRQ_1], 1.2, tmp_path)
+    assert searched == ["sg13g2_dfrbp_1", "sg13g2_dlhrq_1"]

@@ -150,7 +150,7 @@ def test_mc_options_reach_the_sweep(tmp_path, no_sweep):
     say(f"sweep called with {call}")
     assert call["count"] == 50 and call["seed"] == 3
     assert call["periods"] == pytest.approx([10e-9, 2.5e-9])
-    assert call["supplies"] == [0.5] and call["cells"] == [CELL]
+    assert call["supplies"] == [0.5] and call["cells"] == list(cli.DEFAULT_CELLS) and call["cells"][0] == CELL
     assert call["out"] == tmp_path / "mc"
 
 

@@ -11,10 +11,10 @@ START_DELAYS = 2.0
 SETTLE_PER_LOAD = 3.0
 CALIBRATION_LOAD = 10e-15
 STEP_FRACTION = 0.05
-# A delay deck's maximum step grows with its load, to twice the calibration one from 20 fF on. At 300 fF and
-# 0.50 V a step twice as long moved delays by at most 0.02 % and four times as long by 0.11 %, and at 64.8 fF
-# by 0.06 % and 0.34 %, against a tenth of the 5 % bound (scripts/step_probe.py)
-LOAD_STEP_LIMIT = 2.0
+# A delay deck's maximum step grows with its load, to three times the calibration one from 30 fF on. At 0.50 V
+# and the first slew a step three times as long moved delays by at most 0.15 % at 64.8 fF and 0.05 % at 300 fF,
+# and four times as long by 0.34 % and 0.11 %, against a tenth of the 5 % bound (scripts/step_probe.py)
+LOAD_STEP_LIMIT = 3.0
 
 
 def load_template(name):

@@ -88,11 +88,11 @@ def test_every_sequence_starts_with_reset_asserted():
 
 
 def test_load_step_grows_with_the_load_to_its_limit():
-    print("a delay deck's maximum step: the corner's up to 10 fF, then with the load, at most twice", flush=True)
+    print("a delay deck's maximum step: the corner's up to 10 fF, then with the load, at most three times", flush=True)
     base = deck.Timebase(delay=1e-10, transition=40e-12, nominal_transition=40e-12)
     assert base.load_step(1e-15) == base.max_step
     assert base.load_step(deck.CALIBRATION_LOAD) == base.max_step
     assert base.load_step(15e-15) == pytest.approx(1.5 * base.max_step)
-    assert base.load_step(19.9e-15) == pytest.approx(1.99 * base.max_step)
-    assert base.load_step(20.1e-15) == pytest.approx(deck.LOAD_STEP_LIMIT * base.max_step)
-    assert base.load_step(300e-15) == pytest.approx(2 * base.max_step)
+    assert base.load_step(29.9e-15) == pytest.approx(2.99 * base.max_step)
+    assert base.load_step(30.1e-15) == pytest.approx(deck.LOAD_STEP_LIMIT * base.max_step)
+    assert base.load_step(300e-15) == pytest.approx(3 * base.max_step)

@@ -4,7 +4,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from fivmin import characterise, deck, kit as kitmod, liberty
-from fivmin.cells import DFRBP_1
+from fivmin.cells import DFRBP_1, DLHRQ_1, DLLRQ_1
 
 
 @pytest.fixture(scope="module")
@@ -12,10 +12,10 @@ def kit():
     return kitmod.load_kit()
 
 
-def synthetic(kit):
+def synthetic(kit, cell=DFRBP_1):
     grid = characterise.Grid(slews=tuple(value * 2 for value in kit.slew_index), loads=kit.load_index)
     models = []
-    for number, arc in enumerate(DFRBP_1.arcs):
+    for number, arc in enumerate(cell.arcs):
         model = characterise.ArcTables(arc)
         for out_dir in arc.edges():
             delay_name, transition_name = characterise.DELAY_TABLES[out_dir]
@@ -23,7 +23,7 @@ def synthetic(kit):
             model.tables[delay_name] = base
             model.tables[transition_name] = base / 2
         models.append(model)
-    capacitances = {pin: {"rise": 1.5e-15 + index * 1e-16, "fall": 1.7e-15} for index, pin in enumerate(DFRBP_1.inputs)}
+    capacitances = {pin: {"rise": 1.5e-15 + index * 1e-16, "fall": 1.7e-15} for index, pin in enumerate(cell.inputs)}
     return grid, models, capacitances
 
 
@@ -76,3 +76,26 @@ def test_missing_capacitance_is_refused(kit, tmp_path):
 def test_unknown_cell_area(kit):
     with pytest.raises(liberty.LibertyError, match="no SIZE"):
         liberty.cell_area(kit, "sg13g2_nosuchcell_1")
+
+
+@pytest.mark.parametrize("cell, enable, edge", [(DLHRQ_1, "GATE", "rising_edge"), (DLLRQ_1, "!GATE_N", "falling_edge")],
+                         ids=["dlhrq_1", "dllrq_1"])
+def test_latch_group_and_arcs(kit, tmp_path, cell, enable, edge):
+    print(f"{cell.name}: latch group with enable {enable}, data_in D, clear !RESET_B", flush=True)
+    grid, models, capacitances = synthetic(kit, cell)
+    path = liberty.write_library(tmp_path / "latch.lib", kit, deck.Corner(1.2), grid, [(cell, models, capacitances, [])])
+    group = parse_liberty(path.read_text()).get_group("cell", cell.name)
+    latch = group.get_group("latch")
+    assert latch.args == ["IQ", "IQN"]
+    assert {key: str(latch[key]).strip('"') for key in ("enable", "data_in", "clear")} == \
+        {"enable": enable, "data_in": "D", "clear": "!RESET_B"}
+    assert not group.get_groups("ff")
+    pin = group.get_group("pin", "Q")
+    assert str(pin["function"]).strip('"') == "IQ"
+    timings = {str(timing["related_pin"]).strip('"'): timing for timing in pin.get_groups("timing")}
+    assert str(timings[cell.clock]["timing_type"]) == edge
+    assert str(timings["D"]["timing_type"]) == "combinational"
+    assert str(timings["D"]["timing_sense"]) == "positive_unate"
+    assert str(timings["RESET_B"]["timing_type"]) == "clear"
+    assert str(group.get_group("pin", cell.clock)["clock"]) == "true"
+    assert "clock" not in [attribute.name for attribute in group.get_group("pin", "D").attributes]

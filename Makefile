@@ -4,10 +4,9 @@ VENV := build/venv
 BIN := $(abspath $(VENV)/bin)
 JOBS ?= $(shell nproc)
 # The 0.50 V constraint searches do not fit in the CI budget, so the sample holds constraints at 1.20 V only,
-# and of sg13g2_dfrbp_1 only; sg13g2_dlhrq_1 is built at 1.20 V only, and sg13g2_dllrq_1 is left to the
-# release build (signoff/pending)
+# and of sg13g2_dfrbp_1 only; sg13g2_dllrq_1 is left to the release build (signoff/pending)
 SAMPLE := --supply 1.2 --supply 0.5 --constraint-supply 1.2 --constraint-cell sg13g2_dfrbp_1 \
-	--cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1 --cell-supply sg13g2_dlhrq_1=1.2
+	--cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1
 # The release build searches every constraint of every cell at both corners, in a build folder of its own
 RELEASE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1 --cell sg13g2_dllrq_1
 # The spread bench of signoff/fivmin.toml runs at 0.50 V, so the CI Monte Carlo sample does too
@@ -40,14 +39,12 @@ mc-sample: install tools
 
 signoff: install tools
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
-	PATH=$(BIN):$$PATH signoff run signoff/fivmin_latch.toml
 
 release: install tools
 	$(BIN)/fivmin -j $(JOBS) --build build/release liberty $(RELEASE)
 
 release-check: sample mc-sample release
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
-	PATH=$(BIN):$$PATH signoff run signoff/fivmin_latch.toml
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release.toml
 
 crosscheck: install

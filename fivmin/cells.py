@@ -205,7 +205,8 @@ def _latch_sequences(enable, on):
         Event("D", 1, measured=RISE, state=state, moves=True),
         Event("D", 0, measured=FALL, state=state, moves=True),
     )
-    # Q is high before each reset: stored with the latch opaque and D either way, or passed with it transparent
+    # Q is high before each reset: stored with the latch opaque and D either way, or passed with it transparent,
+    # where the release lets D through again
     reset = [Event("RESET_B", 1)]
     for data_state in (0, 1):
         reset += list(store_one) + [
@@ -216,7 +217,7 @@ def _latch_sequences(enable, on):
     reset += [
         Event(enable, on, moves=True),
         Event("RESET_B", 0, measured=FALL, state=f"{enable}={on} D=1", moves=True),
-        Event("RESET_B", 1, moves=True),
+        Event("RESET_B", 1, measured=RISE, state=f"{enable}={on} D=1", moves=True),
     ]
     return open_edge, enabling, data, tuple(reset)
 

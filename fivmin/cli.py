@@ -175,20 +175,14 @@ def command_liberty(args):
     stray = [name for name in args.constraint_cell or () if name not in args.cell]
     if stray:
         raise KeyError(f"--constraint-cell {stray[0]} is not one of the --cell names")
-    only = {}
-    for name, vdd in args.cell_supply or ():
-        if name not in args.cell or not any(abs(vdd - other) < 1e-9 for other in args.supply):
-            raise KeyError(f"--cell-supply {name}={vdd:g}: not one of the --cell names and --supply corners")
-        only.setdefault(name, []).append(vdd)
+
     build = Path(args.build)
     pool = _pool(args, kit)
     all_misses = []
     chosen = args.supply if args.constraint_supply is None else args.constraint_supply
     for vdd in args.supply:
         with_constraints = any(abs(vdd - other) < 1e-9 for other in chosen)
-        chosen_cells = [cell for cell in cells
-                        if cell.name not in only or any(abs(vdd - other) < 1e-9 for other in only[cell.name])]
-        _, misses = characterise_corner(pool, kit, chosen_cells, vdd, build, constraints=with_constraints,
+        _, misses = characterise_corner(pool, kit, cells, vdd, build, constraints=with_constraints,
                                         added=tuple(value * 1e-9 for value in args.constraint_slew or ()),
                                         constraint_cells=args.constraint_cell)
         all_misses += misses
@@ -276,14 +270,6 @@ def survey_constraints(pool, kit, cell, vdd, build, limits):
         print(f"  {row['table']:38s} worst {row['error_ps']:+10.2f} ps against {row['bound_ps']:8.2f} ps "
               f"({row['of_bound']:.2f} of the bound) in cell {row['row']},{row['column']}")
     return len(rows) - len(measured)
-
-
-def _cell_supply(text):
-    """NAME=V, a cell and one of its supplies."""
-    name, separator, value = text.partition("=")
-    if not separator or not name:
-        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=V")
-    return name, _supply(value)
 
 
 def _slew(text):
@@ -492,8 +478,6 @@ def build_parser():
                                  help="supply whose constraints are characterised (repeatable; default: every supply)")
     liberty_command.add_argument("--constraint-cell", action="append", metavar="NAME",
                                  help="cell whose constraints are characterised (repeatable; default: every cell)")
-    liberty_command.add_argument("--cell-supply", type=_cell_supply, action="append", metavar="NAME=V",
-                                 help="build the cell at this supply only (repeatable; default: every supply)")
     liberty_command.add_argument("--constraint-slew", type=_slew, action="append", metavar="NS",
                                  help="constraint index point to add at every corner, in ns of the kit's scale "
                                       "before the corner's slew scale (repeatable)")
@@ -535,7 +519,7 @@ def build_parser():
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
-                             constraint_cell=None, cell_supply=None, samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
+                             constraint_cell=None, samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
     return parser
 
 

@@ -133,10 +133,10 @@ def test_latch_constraints_close_on_the_enable():
 
 
 def test_latch_reset_states():
-    say("the latch's reset arc is measured from a stored 1 with the latch opaque and transparent")
+    say("the latch's reset arc is measured from a stored 1 with the latch opaque and transparent, and on release")
     arc = next(arc for arc in DLHRQ_1.arcs if arc.related == "RESET_B")
-    states = [event.state for event in arc.sequence if event.measured]
-    assert states == ["GATE=0 D=0", "GATE=0 D=1", "GATE=1 D=1"]
+    states = [(event.measured, event.state) for event in arc.sequence if event.measured]
+    assert states == [(FALL, "GATE=0 D=0"), (FALL, "GATE=0 D=1"), (FALL, "GATE=1 D=1"), (RISE, "GATE=1 D=1")]
 
 
 # Sequences against the waveform
@@ -196,3 +196,13 @@ def test_flop_captures_on_the_rising_clock_only(kit, tmp_path):
     assert level_at(vectors, "CLK", before) == 0
     assert level_at(vectors, "Q", before) == 1
     assert level_at(vectors, "Q", windows[1]["stop"]) == 0
+
+
+@pytest.mark.ngspice
+def test_latch_reset_clears_and_its_release_passes_d(kit, tmp_path):
+    say("sg13g2_dlhrq_1: RESET_B clears Q in every side state, and its release with the latch open brings D back")
+    vectors, windows = simulate_arc(kit, tmp_path, DLHRQ_1, "RESET_B")
+    assert [window["out_dir"] for window in windows] == [FALL, FALL, FALL, RISE]
+    for window in windows:
+        assert level_at(vectors, "Q", window["start"]) == (1 if window["out_dir"] == FALL else 0), window["state"]
+        assert level_at(vectors, "Q", window["stop"]) == (0 if window["out_dir"] == FALL else 1), window["state"]

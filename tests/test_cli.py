@@ -157,30 +157,3 @@ def test_constraint_cells_choose_which_cells_are_searched(tmp_path, monkeypatch,
     cli.characterise_corner(None, kit, [DFRBP_1, DLHRQ_1], 1.2, tmp_path)
     assert searched == ["sg13g2_dfrbp_1", "sg13g2_dlhrq_1"]
 
-
-@pytest.mark.parametrize("text", ["sg13g2_dlhrq_1", "=1.2", "sg13g2_dlhrq_1=low", "sg13g2_dlhrq_1=3"])
-def test_garbled_cell_supply(capsys, text):
-    with pytest.raises(SystemExit) as stop:
-        cli.main(["liberty", "--cell-supply", text])
-    assert stop.value.code == 2
-    print(capsys.readouterr().err)
-
-
-@pytest.mark.parametrize("text", ["sg13g2_dllrq_1=1.2", "sg13g2_dlhrq_1=0.9"])
-def test_cell_supply_outside_the_run(tmp_path, capsys, text):
-    assert cli.main(["--build", str(tmp_path), "liberty", "--supply", "1.2", "--supply", "0.5",
-                     "--cell", "sg13g2_dfrbp_1", "--cell", "sg13g2_dlhrq_1", "--cell-supply", text]) == 1
-    assert "not one of the --cell names and --supply corners" in capsys.readouterr().err
-
-
-def test_cell_supply_keeps_a_cell_to_its_supplies(tmp_path, monkeypatch):
-    print("a cell named by --cell-supply is built at its supplies only, the others at every supply", flush=True)
-    built = []
-    monkeypatch.setattr(cli, "characterise_corner", lambda pool, kit, cells, vdd, build, **options:
-                        built.append((vdd, [cell.name for cell in cells])) or (None, []))
-    monkeypatch.setattr(cli, "_pool", lambda args, kit: None)
-    (tmp_path / "lib").mkdir()
-    assert cli.main(["--build", str(tmp_path), "liberty", "--supply", "1.2", "--supply", "0.5",
-                     "--cell", "sg13g2_dfrbp_1", "--cell", "sg13g2_dlhrq_1",
-                     "--cell-supply", "sg13g2_dlhrq_1=1.2"]) == 0
-    assert built == [(1.2, ["sg13g2_dfrbp_1", "sg13g2_dlhrq_1"]), (0.5, ["sg13g2_dfrbp_1"])]

@@ -33,7 +33,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 ## Command
 
 ```
-fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...]
+fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...] [--constraint-cell NAME ...]
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint|spread|second]
 fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...] [--floor]
 fivmin [-j N] vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y]
@@ -56,7 +56,10 @@ fivmin run
 | `--constraint-supply V` | corner whose constraint tables are searched, one of the `--supply` corners | every corner |
 | `--constraint-slew NS` | constraint index point to try at every corner, in ns before the corner's slew scale | none beyond the built-in points |
 | `--part P` | what `survey` compares: `all`, `delay`, `constraint`, `spread` or `second` | `all` |
-| `--cell NAME` | cell to characterise | `sg13g2_dfrbp_1` |
+| `--cell NAME` | cell to characterise (repeatable) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1`; `vddmin` takes the first |
+| `--constraint-cell NAME` | cell whose constraint tables are searched, one of the `--cell` names | every cell |
+
+Each cell is checked against the kit's netlist before anything runs: its ports must be the subcircuit's ports in order, and every function, state group, arc and constraint must name only pins the cell has. A mismatch stops the command with the cell and the offending name.
 
 Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files and the measurement code, so an interrupted run resumes where it stopped.
 
@@ -76,15 +79,28 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/mc/` | Monte Carlo samples, statistics with their intervals, nominal checks, histograms and the functional floor (see `doc/montecarlo.md`) |
 | `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, and a plot (see `doc/yield.md`) |
 | `build/report/` | `summary.md`, its tables as CSV and its plots (see `doc/report.md`) |
-| `lib/` | committed samples of both libraries, compared with the rebuilt ones in sign-off |
+| `lib/` | committed samples of both CI libraries, compared with the rebuilt ones in sign-off |
+| `lib/release/` | committed release libraries, compared with those of `make release` in the release sign-off |
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
 
 ## Method
 
-Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's, with 3, 6 and 12 fF added because the output transitions bend sharply below 23.4 fF. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a twentieth of that transition.
+Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's, with 3, 6 and 12 fF added because the output transitions bend sharply below 23.4 fF. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a twentieth of that transition. A delay deck's step grows with its load above 10 fF, up to three times that step from 30 fF on, because the output edge there is slow and the settle time long. At 0.50 V and the first slew this moved delays by at most 0.15 % at 64.8 fF and 0.05 % at 300 fF (`scripts/step_probe.py`).
 
-Each table point is one deck, and the arcs that share a stimulus (CLK to Q and CLK to Q_N, RESET_B to Q and RESET_B to Q_N) share the deck. Every output carries the table point's load, whether it is measured or not, because the delay of Q depends on the load of Q_N. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D. Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply. It is measured with the other inputs held in each of their states (two for CLK and D, four for RESET_B), and the largest rise and the largest fall figure are written.
+Each table point is one deck, and the arcs that share a stimulus (CLK to Q and CLK to Q_N, RESET_B to Q and RESET_B to Q_N) share the deck. Every output carries the table point's load, whether it is measured or not, because the delay of Q depends on the load of Q_N. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D.
+
+The two latches have an arc from the enable, one from D and one from RESET_B to Q.
+
+| Arc | Liberty timing type | Sequence | Side states |
+|---|---|---|---|
+| GATE to Q (`sg13g2_dlhrq_1`), GATE_N to Q (`sg13g2_dllrq_1`) | `rising_edge`, `falling_edge` | D set while the latch is opaque, then the enable opens; a 1 and then a 0 | none |
+| D to Q | `combinational`, positive unate | the latch held open, D rises and then falls | none |
+| RESET_B to Q | `clear`, Q falling and rising | RESET_B asserted over a 1, and released with the latch open and D high | falling: opaque with D low or high, transparent with D high; rising: transparent with D high |
+
+A transparent latch with D low already shows 0, so it is no side state of the reset arc. Q rises on the release only while the latch is open with D high. The library writes each latch with a `latch` group (`enable`, `data_in`, `clear`), and the enable pin carries `clock : true`.
+
+Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply. It is measured with the other inputs held in each of their states (two for CLK and D, four for RESET_B), and the largest rise and the largest fall figure are written.
 
 ### Constraints
 
@@ -98,6 +114,19 @@ Each constraint entry is the shortest skew at which the cell still works, found 
 | `removal_rising` | RESET_B, CLK | RESET_B is released after CLK rises with D high | no change |
 | `min_pulse_width` rise and fall | CLK | a high pulse that captures D high, or a low pulse between two rising edges | capture |
 | `min_pulse_width` fall | RESET_B | a low pulse that clears a stored 1 with CLK low and D high | capture |
+
+The latches are constrained against the edge that closes them, GATE falling or GATE_N rising, so their timing types end in `_falling` or `_rising` to match.
+
+| Table | Pin, related pin | Trial | Pass rule |
+|---|---|---|---|
+| setup rise and fall | D, enable | D moves while the latch is open, before it closes | capture, timed from D |
+| hold rise and fall | D, enable | D moves after the latch closes on the other value | no change |
+| recovery | RESET_B, enable | RESET_B is released while the latch is open with D high, before it closes | capture, timed from RESET_B |
+| removal | RESET_B, enable | RESET_B is released after the latch closes with D high | no change |
+| `min_pulse_width` | GATE (rise), GATE_N (fall) | a pulse that opens the latch with D high | capture |
+| `min_pulse_width` fall | RESET_B | a low pulse that clears a stored 1 with the latch opaque | capture |
+
+A latch's setup capture is timed from the D edge, because Q follows D through the open latch before it closes, so its long-skew trial is taken at each constrained slew rather than each related slew.
 
 A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. The long skew starts at 12 calibration delays plus 3 for the 10 fF load and both full ramps. It is doubled, up to 10 times, until doubling it once more moves the delay by less than 0.1 %, and a table point whose long-skew delay never settles is an error. No change passes when Q stays within 10 % of its rail over the whole window. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
 

@@ -67,7 +67,8 @@ def characterise_constraints(pool, kit, cell, corner, base, grid, build, added=(
     found = constraint.constraint_tables(pool, kit, cell, corner, base, slews, grid.slews[0])
     rows = constraint.unseen_points(pool, kit, cell, corner, base, slews, found, grid.slews[0], limits)
     verdicts = constraint.class_verdicts(rows, {table.constraint.kind for table in found.values()}, limits)
-    constraint.write_points(build / "lib" / f"{liberty.library_name(corner)}.unseen.csv", rows)
+    # One file a cell, because every cell of the corner shares its library name
+    constraint.write_points(build / "lib" / f"{liberty.library_name(corner)}.{cell.name}.unseen.csv", rows)
 
     print(f"  unseen constraint points {corner.name}:", flush=True)
     for row in rows:

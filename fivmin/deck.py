@@ -13,7 +13,8 @@ CALIBRATION_LOAD = 10e-15
 STEP_FRACTION = 0.05
 # A delay deck's maximum step grows with its load, to three times the calibration one from 30 fF on. At 0.50 V
 # and the first slew a step three times as long moved delays by at most 0.15 % at 64.8 fF and 0.05 % at 300 fF,
-# and four times as long by 0.34 % and 0.11 %, against a tenth of the 5 % bound (scripts/step_probe.py)
+# and four times as long by 0.34 % and 0.11 %, against a tenth of the 5 % bound (scripts/step_probe.py). It
+# moved no entry of the sg13g2_dfrbp_1 tables by more than 0.11 % at 1.20 V and 0.18 % at 0.50 V
 LOAD_STEP_LIMIT = 3.0
 
 

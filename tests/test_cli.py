@@ -108,6 +108,7 @@ def test_class_just_past_its_bound_is_left_out(tmp_path, monkeypatch, error_ps, 
     slews, added, tables, misses, record = cli.characterise_constraints(None, kit, DFRBP_1, corner, base, grid,
                                                                         tmp_path)
     names = {table.constraint.name for table in tables}
+    assert (tmp_path / "lib" / "fivmin_sg13g2_tt_1p20V_25C.sg13g2_dfrbp_1.unseen.csv").exists()
     print(f"setup error {error_ps} ps: kept {sorted(names)}, misses {misses}")
     setup = {item.name for item in DFRBP_1.constraints if item.kind == "setup"}
     assert (setup <= names) is kept

@@ -41,7 +41,7 @@ The figures below are from the release build, `fivmin -j 4 --build build/release
 | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal, 1,1 | -6669.1 | -70.4 | 333.45 | kept in the release build, misses between points in the survey |
 | tt_0p50V_25C | pulse width | 24 | 2 | CLK high pulse, 0 | 4426.3 | +296.1 | 221.32 | left out |
 
-The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. At 0.50 V the hold misses lie on the diagonal cells 1,1 to 5,5, with errors of 11.5 to 215.5 ps against bounds of 2.2 to 196.6 ps. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`.
+The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. At 0.50 V the hold misses lie on the diagonal cells 1,1 to 5,5, with errors of 11.5 to 215.5 ps against bounds of 2.2 to 196.6 ps. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`, one a cell and corner.
 
 The first build compared one point per table, the centre of the first grid interval, on the kit's 4-point index, and widened the bound of a class to twice the specification's where its own error needed it (setup at 1.20 V and recovery at 0.50 V). Its figures were these (`fivmin -j 7 liberty` on the tree of commit 6a618eb):
 

@@ -370,6 +370,9 @@ def check_cell(cell, netlist_ports=None):
         known([event.pin for event in events], what)
         if isinstance(item, Constraint):
             known([item.pin, item.timed[0]], what)
+            edge = {"_rising": RISE, "_falling": FALL}.get(item.timing_type[item.timing_type.rfind("_"):])
+            if edge is not None and item.related_dir != edge:
+                raise CellError(f"{where}: {what} is timed against a {item.related_dir} edge of {item.related}")
     if set(cell.capacitance_states) != set(cell.inputs):
         raise CellError(f"{where}: capacitance states cover {sorted(cell.capacitance_states)}, not every input")
     for pin, states in cell.capacitance_states.items():

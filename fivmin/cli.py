@@ -95,7 +95,7 @@ def _tables_json(models, capacitances, base, grid, misses):
     return {
         "timebase": {"delay": base.delay, "transition": base.transition,
                      "nominal_transition": base.nominal_transition, "slew_scale": base.slew_scale,
-                     "max_step": base.max_step},
+                     "max_step": base.max_step, "load_step_limit": deck.LOAD_STEP_LIMIT},
         "grid": {"slews": list(grid.slews), "loads": list(grid.loads)},
         "capacitance": capacitances,
         "arcs": {name: {"tables": {table: values.tolist() for table, values in model.tables.items()},
@@ -384,6 +384,8 @@ def _ratio(log10):
 def command_vddmin(args):
     kit = kitmod.load_kit(args.kit)
     cell, = _cells([args.yield_cell or DEFAULT_CELLS[0]], kit)
+    if cell.state_group.get("kind") != "ff":
+        raise CellError(f"{cell.name}: vddmin models a design of flops, and this cell is no flop")
     periods = sorted(set(args.period or montecarlo.DEFAULT_PERIODS))
     flops_list = sorted(set(args.flops or vddmin.DEFAULT_FLOPS))
     build = Path(args.build)

@@ -11,10 +11,11 @@ START_DELAYS = 2.0
 SETTLE_PER_LOAD = 3.0
 CALIBRATION_LOAD = 10e-15
 STEP_FRACTION = 0.05
-# A delay deck's maximum step grows with its load, to three times the calibration one from 30 fF on. At 0.50 V
-# and the first slew a step three times as long moved delays by at most 0.15 % at 64.8 fF and 0.05 % at 300 fF,
-# and four times as long by 0.34 % and 0.11 %, against a tenth of the 5 % bound (scripts/step_probe.py). It
-# moved no entry of the sg13g2_dfrbp_1 tables by more than 0.11 % at 1.20 V and 0.18 % at 0.50 V
+# A delay deck's maximum step grows with its load, to three times the calibration one from 30 fF on. The
+# worst shift that scripts/step_probe.py found at the first slew: a step three times as long moved the
+# transitions of sg13g2_dfrbpq_2 at 23.4 fF and 1.20 V by 0.39 % (2.34 times is used there, 0.15 % at twice),
+# its delays at 39 fF and 0.50 V by 0.21 %, against a tenth of the 5 % bound. It moved no entry of the
+# sg13g2_dfrbp_1 tables by more than 0.11 % at 1.20 V and 0.18 % at 0.50 V
 LOAD_STEP_LIMIT = 3.0
 
 

@@ -191,9 +191,12 @@ def subckt_ports(netlist, cell):
             ports = fields[2:]
             # Continuation lines carry more ports
             for more in lines[number + 1:]:
-                if not more.startswith("+"):
+                text = more.strip()
+                if text.startswith("*") or not text:
+                    continue
+                if not text.startswith("+"):
                     break
-                ports += more[1:].split()
+                ports += text[1:].split()
             return tuple(port for port in ports if "=" not in port)
     raise KitError(f"{netlist}: no subcircuit {cell}")
 

@@ -1,8 +1,8 @@
 # Delay deck step probe
-"""Run one delay deck of sg13g2_dfrbp_1 with its maximum step scaled by several factors, and print each
-deck's CPU seconds and every measured delay and transition.
+"""Run one delay deck of a cell with its maximum step scaled by several factors, and print each deck's CPU
+seconds and every measured delay and transition, with the largest change against the corner's own step.
 
-    python3 scripts/step_probe.py --supply 0.5 --group 1 --load 300 --slew-row 0 [--build DIR]
+    python3 scripts/step_probe.py --supply 0.5 --group 1 --load 300 --slew-row 0 [--cell NAME] [--build DIR]
 
 The deck is the table's own (characterise.delay_job) with only its maximum step and print step changed.
 """
@@ -21,14 +21,15 @@ FACTORS = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0)
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--supply", type=_supply, required=True)
-    parser.add_argument("--group", type=int, default=0, help="arc group: 0 CLK, 1 RESET_B")
+    parser.add_argument("--cell", default="sg13g2_dfrbp_1")
+    parser.add_argument("--group", type=int, default=0, help="arc group, in the order of the cell's arcs")
     parser.add_argument("--load", type=float, required=True, help="output load in fF")
     parser.add_argument("--slew-row", type=int, default=0)
     parser.add_argument("--build", default="build/step_probe")
     args = parser.parse_args(argv)
 
     kit = kitmod.load_kit()
-    cell = get_cell("sg13g2_dfrbp_1", kitmod.subckt_ports(kit.netlist, "sg13g2_dfrbp_1"))
+    cell = get_cell(args.cell, kitmod.subckt_ports(kit.netlist, args.cell))
     pool = Pool(Path(args.build), workers=1, kit=kit)
     corner = deck.Corner(args.supply, kit.header.nom_temperature)
     base = characterise.timebase(pool, kit, corner)
@@ -42,6 +43,7 @@ def main(argv=None):
     # Same deck, other steps
     job = characterise.delay_job(kit, cell, group, corner, base, slew, load, grid.slews[0])
     folder = Path(args.build) / "probe"
+    own = None
     for factor in FACTORS:
         step = base.max_step * factor
         lines = job.deck.splitlines()
@@ -51,10 +53,17 @@ def main(argv=None):
         text = "\n".join(lines) + "\n"
         raw, cpu = jobs.simulate(text, folder, kit)
         figures = job.measure(raw, **job.args)
-        values = [f"{event['delay'] * 1e12:.3f}/{event['transition'] * 1e12:.3f}"
-                  for arc in figures["arcs"].values() for event in arc["events"]]
-        print(f"  step x{factor:g} ({step * 1e12:.4g} ps): {cpu:.2f} CPU s, delay/transition ps: {' '.join(values)}",
-              flush=True)
+        events = [event for arc in figures["arcs"].values() for event in arc["events"]]
+        values = [f"{event['delay'] * 1e12:.3f}/{event['transition'] * 1e12:.3f}" for event in events]
+        if factor == 1.0:
+            own = events
+        change = ""
+        if own is not None:
+            delay = max(abs(new["delay"] / old["delay"] - 1) for new, old in zip(events, own))
+            transition = max(abs(new["transition"] / old["transition"] - 1) for new, old in zip(events, own))
+            change = f", largest change delay {100 * delay:.3f} %, transition {100 * transition:.3f} %"
+        print(f"  step x{factor:g} ({step * 1e12:.4g} ps): {cpu:.2f} CPU s{change}, delay/transition ps: "
+              f"{' '.join(values)}", flush=True)
     return 0
 
 

@@ -4,7 +4,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from fivmin import characterise, deck, jobs, rawfile
+from fivmin import characterise, constraint, deck, jobs, rawfile, rules, waveform
 from fivmin import kit as kitmod
 from fivmin.cells import (CELLS, DFRBP_1, DFRBPQ_2, DLHRQ_1, DLLRQ_1, FALL, RISE, CellError, Event, check_cell,
                           get_cell, names_in)
@@ -206,3 +206,78 @@ def test_latch_reset_clears_and_its_release_passes_d(kit, tmp_path):
     for window in windows:
         assert level_at(vectors, "Q", window["start"]) == (1 if window["out_dir"] == FALL else 0), window["state"]
         assert level_at(vectors, "Q", window["stop"]) == (0 if window["out_dir"] == FALL else 1), window["state"]
+
+
+# Pass rules on latch trials
+
+
+def latch_trial(kit, tmp_path, name, skew):
+    """One trial of a constraint of sg13g2_dlhrq_1 at the first slew, and its figures."""
+    item = next(item for item in DLHRQ_1.constraints if item.name == name)
+    slew = kit.slew_index[0]
+    job = constraint.trial_job(kit, DLHRQ_1, item, CORNER, BASE, slew, slew, skew, slew)
+    raw = jobs.run_deck(job.deck, tmp_path / f"trial_{skew * 1e12:+.0f}", kit)
+    return item, job.measure(raw, **job.args)
+
+
+@pytest.mark.ngspice
+def test_latch_capture_passes_long_and_fails_late(kit, tmp_path):
+    name = "RESET_B/recovery_falling/rise_constraint"
+    say(f"sg13g2_dlhrq_1 {name}: a release long before GATE falls captures; 12 ps after it, Q rises late")
+    slew = kit.slew_index[0]
+    item, reference = latch_trial(kit, tmp_path, name, constraint.long_skew(BASE, kit.header, slew, slew))
+    assert rules.judge(item.rule, reference, reference).passed
+    _, late = latch_trial(kit, tmp_path, name, -12e-12)
+    verdict = rules.judge(item.rule, late, reference)
+    say(f"  long-skew delay {reference['delay'] * 1e12:.2f} ps, at -12 ps {late['delay'] * 1e12:.2f} ps: {verdict.outcome}")
+    assert not verdict.passed and verdict.outcome == waveform.LATE
+
+
+@pytest.mark.ngspice
+def test_latch_no_change_passes_long_and_fails_on_a_glitch(kit, tmp_path):
+    name = "D/hold_falling/rise_constraint"
+    say(f"sg13g2_dlhrq_1 {name}: D rising long after GATE falls leaves Q low; 300 ps before, Q moves")
+    item, steady = latch_trial(kit, tmp_path, name, 1e-9)
+    assert rules.judge(item.rule, steady).passed
+    _, moved = latch_trial(kit, tmp_path, name, -300e-12)
+    verdict = rules.judge(item.rule, moved)
+    say(f"  at -300 ps: {verdict.outcome} ({verdict.detail})")
+    assert not verdict.passed and verdict.outcome == waveform.WRONG
+
+
+def test_extra_port_fails():
+    garbled = dataclasses.replace(DFRBPQ_2, ports=("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"))
+    with pytest.raises(CellError, match="neither input nor output \\['Q_N'\\]"):
+        check_cell(garbled)
+
+
+def test_initial_state_missing_an_input_fails():
+    arc = DLHRQ_1.arcs[1]
+    garbled_arc = dataclasses.replace(arc, initial={"GATE": 0, "D": 0})
+    garbled = dataclasses.replace(DLHRQ_1, arcs=(DLHRQ_1.arcs[0], garbled_arc, DLHRQ_1.arcs[2]))
+    with pytest.raises(CellError, match="not every input"):
+        check_cell(garbled)
+
+
+def test_capacitance_states_missing_an_input_fail():
+    states = {pin: value for pin, value in DLLRQ_1.capacitance_states.items() if pin != "D"}
+    with pytest.raises(CellError, match="capacitance states cover"):
+        check_cell(dataclasses.replace(DLLRQ_1, capacitance_states=states))
+
+
+def test_timing_type_against_the_wrong_related_edge_fails():
+    print("a setup_falling table whose related edge rises is refused", flush=True)
+    item = DLHRQ_1.constraints[0]
+    garbled = dataclasses.replace(DLHRQ_1, constraints=(dataclasses.replace(item, related_edge=RISE),))
+    with pytest.raises(CellError, match="timed against a rise edge of GATE"):
+        check_cell(garbled)
+
+
+def test_netlist_ports_in_lower_case_pass():
+    assert check_cell(DLLRQ_1, tuple(port.lower() for port in DLLRQ_1.ports)) is DLLRQ_1
+
+
+def test_subckt_ports_skip_comments_and_indented_continuations(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt wide Q D\n* inputs\n  + GATE RESET_B\n+ VDD VSS\n.ends\n")
+    assert kitmod.subckt_ports(netlist, "wide") == ("Q", "D", "GATE", "RESET_B", "VDD", "VSS")

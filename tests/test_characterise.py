@@ -199,3 +199,16 @@ def test_calibration_never_retries_an_ngspice_failure(kit):
     with pytest.raises(characterise.CharacterisationError):
         characterise.calibrate(pool, kit, deck.Corner(0.2))
     assert len(pool.windows) == 1
+
+
+@pytest.mark.parametrize("load, factor", [(1e-15, 1.0), (23.4e-15, 2.34), (300e-15, 3.0)])
+def test_delay_deck_steps_with_its_load(kit, load, factor):
+    print(f"a delay deck at {load * 1e15:g} fF steps at most {factor:g} times the corner's step", flush=True)
+    from fivmin.cells import DFRBP_1
+    base = deck.Timebase(delay=45e-12, transition=43e-12, nominal_transition=43e-12)
+    group = characterise.arc_groups(DFRBP_1)[0]
+    job = characterise.delay_job(kit, DFRBP_1, group, deck.Corner(1.2), base, 0.1e-9, load, 0.1e-9)
+    line = next(line for line in job.deck.splitlines() if line.startswith("tran "))
+    step, _, _, max_step = (float(value) for value in line.split()[1:])
+    assert max_step == pytest.approx(factor * base.max_step, rel=1e-5)
+    assert step == pytest.approx(max_step / 10, rel=1e-5)

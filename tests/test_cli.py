@@ -132,7 +132,7 @@ def test_constraint_cell_not_among_the_cells(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "liberty", "--supply", "1.2", "--cell", "sg13g2_dfrbp_1",
                      "--constraint-cell", "sg13g2_dlhrq_1"]) == 1
     assert "--constraint-cell sg13g2_dlhrq_1 is not one of the --cell names" in capsys.readouterr().err
-    assert not (tmp_path / "results").exists() or not any((tmp_path / "results").iterdir())
+    assert not (tmp_path / "lib").exists() and not (tmp_path / "runs.lock").exists()
 
 
 def test_constraint_cells_choose_which_cells_are_searched(tmp_path, monkeypatch, capsys):
@@ -158,3 +158,8 @@ def test_constraint_cells_choose_which_cells_are_searched(tmp_path, monkeypatch,
     cli.characterise_corner(None, kit, [DFRBP_1, DLHRQ_1], 1.2, tmp_path)
     assert searched == ["sg13g2_dfrbp_1", "sg13g2_dlhrq_1"]
 
+
+
+def test_vddmin_refuses_a_latch(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "vddmin", "--cell", "sg13g2_dlhrq_1"]) == 1
+    assert "vddmin models a design of flops" in capsys.readouterr().err

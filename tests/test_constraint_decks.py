@@ -5,7 +5,7 @@ import pytest
 
 from fivmin import characterise, constraint, deck
 from fivmin import kit as kitmod
-from fivmin.cells import AFTER, BEFORE, DFRBP_1, WIDTH
+from fivmin.cells import AFTER, BEFORE, DFRBP_1, DLHRQ_1, DLLRQ_1, FALL, RISE, WIDTH
 from fivmin.constraint import SearchError
 
 PS = 1e-12
@@ -78,7 +78,7 @@ def split_edges(item, waves):
     """Prelude edges of every pin, and the test edges of the constrained and related pins."""
     counts = prelude_counts(item)
     prelude, test = [], {}
-    for pin in DFRBP_1.inputs:
+    for pin in item.initial:
         found = edges(waves[deck.node(pin)])
         prelude += found[:counts[pin]]
         test[pin] = found[counts[pin]:]
@@ -305,3 +305,38 @@ def test_prelude_that_leaves_the_pin_at_its_test_level_fails(kit, placement):
     stuck = replace(item, prelude=item.prelude + (Event(item.pin, 1),))
     with pytest.raises(SearchError, match="the prelude leaves"):
         build(kit, stuck, 100 * PS)
+
+
+# Latch placement and references
+
+
+LATCH_ITEMS = [(cell, item) for cell in (DLHRQ_1, DLLRQ_1) for item in cell.constraints if item.placement != WIDTH]
+
+
+@pytest.mark.parametrize("skew", [40 * PS, -40 * PS], ids=["positive", "negative"])
+@pytest.mark.parametrize("cell, item", LATCH_ITEMS, ids=[f"{cell.name}-{item.name}" for cell, item in LATCH_ITEMS])
+def test_latch_skew_is_taken_against_the_closing_edge(kit, cell, item, skew):
+    job = constraint.trial_job(kit, cell, item, CORNER, BASE, CONSTRAINED_SLEW, RELATED_SLEW, skew, AUX_SLEW)
+    _, test = split_edges(item, sources(job.deck))
+    pin_edge, enable_edge = test[item.pin][0], test[item.related][0]
+    closing = FALL if cell is DLHRQ_1 else RISE
+    print(f"{cell.name} {item.name} skew {skew / PS:g} ps: {item.related} {closing} at "
+          f"{crossing(enable_edge) / PS:.3f} ps", flush=True)
+    assert (enable_edge[3] > enable_edge[2]) is (closing == RISE)
+    ahead = item.placement == BEFORE
+    measured = crossing(enable_edge) - crossing(pin_edge) if ahead else crossing(pin_edge) - crossing(enable_edge)
+    assert measured == pytest.approx(skew, abs=TIME_TOLERANCE)
+
+
+def test_reference_slew_follows_the_timed_pin():
+    print("a capture timed from its own pin takes its reference at the constrained slew, else the related", flush=True)
+    by_name = {item.name: item for item in DLHRQ_1.constraints}
+    setup = by_name["D/setup_falling/rise_constraint"]
+    recovery = by_name["RESET_B/recovery_falling/rise_constraint"]
+    width = by_name["GATE/min_pulse_width/rise_constraint"]
+    flop_setup = DFRBP_1.constraints[0]
+    for item in (setup, recovery, width):
+        assert constraint.reference_slew(item, 1.0, 2.0) == 1.0
+        assert constraint.reference_trial_slews(item, 3.0, 0.5) == (3.0, 0.5)
+    assert constraint.reference_slew(flop_setup, 1.0, 2.0) == 2.0
+    assert constraint.reference_trial_slews(flop_setup, 3.0, 0.5) == (0.5, 3.0)

@@ -76,3 +76,25 @@ def test_captured_value_on_and_past_the_band_edge(level, rail, side):
         assert edge["final"] == final
         assert edge["captured"] == captured
         assert edge["held"] is (captured is not None)
+
+
+@pytest.mark.parametrize("in_dir", [waveform.RISE, waveform.FALL])
+def test_capture_timed_from_either_enable_edge(in_dir):
+    print(f"a capture timed from a {in_dir} of its related pin measures from that crossing", flush=True)
+    time = np.linspace(0, 10e-9, 2001)
+    ramp = np.clip((time - 1e-9) / 1e-9, 0, 1)
+    enable = ramp if in_dir == waveform.RISE else 1 - ramp
+    q = np.clip((time - 3e-9) / 2e-9, 0, 1)
+    capture = {"out_dir": waveform.RISE, "in_dir": in_dir, "start": 0.5e-9, "stop": 10e-9, "hold": 8e-9,
+               "rails": {"Q": 1}}
+    edge = measure.capture_edges(time, enable, {"Q": q}, 1.0, "Q", [capture], None, LIMITS)["captures"][0]
+    assert edge["outcome"] == waveform.PASS
+    assert edge["delay"] == pytest.approx(2.5e-9, abs=1e-12)
+
+
+def test_capture_with_a_garbled_edge_direction_fails():
+    time = np.linspace(0, 10e-9, 201)
+    capture = {"out_dir": waveform.RISE, "in_dir": "up", "start": 0.0, "stop": 10e-9, "hold": 8e-9,
+               "rails": {"Q": 1}}
+    with pytest.raises(waveform.MeasureError, match="neither rise nor fall"):
+        measure.capture_edges(time, time, {"Q": time}, 1.0, "Q", [capture], None, LIMITS)

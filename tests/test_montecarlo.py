@@ -696,3 +696,44 @@ def test_nominal_transition_check(sample_ns, passed):
     assert [check["edge"] for check in checks] == [RISE, FALL]
     assert checks[0]["passed"] is passed and checks[1]["passed"] is True
     assert checks[0]["bound"] == pytest.approx(0.0025, rel=1e-9)
+
+
+def test_capture_pin_of_each_kind():
+    from fivmin.cells import DFRBPQ_2, DLHRQ_1, DLLRQ_1, INV_1
+    say("a flop captures on CLK rising, the latches when their enable opens, an inverter has no sequence")
+    assert montecarlo.capture_pin(DFRBPQ_2) == ("CLK", 1)
+    assert montecarlo.capture_pin(DLHRQ_1) == ("GATE", 1)
+    assert montecarlo.capture_pin(DLLRQ_1) == ("GATE_N", 0)
+    with pytest.raises(montecarlo.MonteCarloError, match="neither a flop nor a latch"):
+        montecarlo.capture_pin(INV_1)
+    import dataclasses
+    without_q = dataclasses.replace(DLHRQ_1, outputs=("Q_N",))
+    with pytest.raises(montecarlo.MonteCarloError, match="output Q"):
+        montecarlo.capture_pin(without_q)
+
+
+@pytest.mark.parametrize("vdd, window", [(1.2, 2e-9), (0.5, 60e-9)])
+def test_sample_plan_opens_a_low_enable(header, vdd, window):
+    say(f"{vdd} V: GATE_N starts high, falls to capture, and D moves only while it is high")
+    base = fake_base()
+    points, captures, stop = montecarlo.sample_plan(header, vdd, base, window, "GATE_N", 0)
+    assert set(points) == {"GATE_N", "D", "RESET_B"}
+    enable, data = ramps(points["GATE_N"]), ramps(points["D"])
+    assert points["GATE_N"][0] == (0.0, vdd)
+    assert [(v0, v1) for _, _, v0, v1 in enable] == [(vdd, 0.0), (0.0, vdd), (vdd, 0.0)]
+    assert [capture["in_dir"] for capture in captures] == [FALL, FALL]
+    level = header.input_pct[FALL] / 100.0 * vdd
+    for capture, opening in zip(captures, (enable[0], enable[2])):
+        assert capture["start"] == opening[0]
+        assert capture["stop"] - crossing(opening, level) == pytest.approx(window, rel=1e-12)
+    # D falls after the enable has closed and before it opens again
+    assert enable[1][1] <= data[1][0] and data[1][1] <= enable[2][0]
+
+
+def test_sample_job_of_a_latch_watches_its_enable(header):
+    from fivmin.cells import DLLRQ_1
+    kit = kitmod.load_kit()
+    job = montecarlo.sample_job(kit, DLLRQ_1, deck.Corner(1.2), fake_base(), 2e-9, montecarlo.Sample(None, None),
+                                1e-8)
+    assert job.args["related"] == "GATE_N" and job.args["outputs"] == ["Q"]
+    assert "write out.raw v(gate_n) v(q)" in job.deck

@@ -86,7 +86,7 @@ An arc with any failed point is left out of the library and named in `misses.txt
 
 ## Method
 
-Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's, with 3, 6 and 12 fF added because the output transitions bend sharply below 23.4 fF. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a twentieth of that transition. A delay deck's step grows with its load above 10 fF, up to three times that step from 30 fF on, because the output edge there is slow and the settle time long. At 0.50 V and the first slew this moved delays by at most 0.15 % at 64.8 fF and 0.05 % at 300 fF (`scripts/step_probe.py`), and it moved no delay or transition entry of `sg13g2_dfrbp_1` by more than 0.11 % at 1.20 V and 0.18 % at 0.50 V against the tables of commit 916e9b9, while it cut the CPU time of a 300 fF deck to about a third.
+Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's, with 3, 6 and 12 fF added because the output transitions bend sharply below 23.4 fF. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a twentieth of that transition. A delay deck's step grows with its load above 10 fF, up to three times that step from 30 fF on, because the output edge there is slow and the settle time long. At the first slew, `scripts/step_probe.py` found the largest shift in the transitions of `sg13g2_dfrbpq_2` at 23.4 fF and 1.20 V, 0.39 % for a step three times as long and 0.15 % for twice (2.34 times is used there), against a tenth of the 5 % bound. The step moved no delay or transition entry of `sg13g2_dfrbp_1` by more than 0.11 % at 1.20 V and 0.18 % at 0.50 V against the tables of commit 916e9b9, while it cut the CPU time of a 300 fF deck to about a third.
 
 Each table point is one deck, and the arcs that share a stimulus (CLK to Q and CLK to Q_N, RESET_B to Q and RESET_B to Q_N) share the deck. Every output carries the table point's load, whether it is measured or not, because the delay of Q depends on the load of Q_N. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D.
 

@@ -1,6 +1,6 @@
 # Monte Carlo delay distributions
 
-`fivmin mc` shows how the clock-to-Q delay of a flop spreads under local mismatch as the supply falls. Each sample is one virtual flop, simulated in one deck that stores a 1 and then a 0, so every sample gives a rising and a falling CLK to Q delay. The statistics are taken per cell, edge and supply, and never across supplies.
+`fivmin mc` shows how the clock-to-Q delay of a flop, or the enable-to-Q delay of a latch, spreads under local mismatch as the supply falls. Each sample is one virtual cell, simulated in one deck that stores a 1 and then a 0, so every sample gives a rising and a falling delay. A flop captures on its rising CLK edge, `sg13g2_dlhrq_1` when GATE rises and `sg13g2_dllrq_1` when GATE_N falls. The statistics are taken per cell, edge and supply, and never across supplies.
 
 ## Running it
 
@@ -10,7 +10,7 @@ fivmin [-j N] [--build DIR] mc [--cell NAME ...] [--supply V ...] [--samples N] 
 
 | Option | Meaning | Default |
 |---|---|---|
-| `--cell NAME` | cell to sample (repeatable) | `sg13g2_dfrbp_1` |
+| `--cell NAME` | cell to sample (repeatable) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` |
 | `--supply V` | supply in volts, 0.1 to 1.5 (repeatable) | 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45 and 0.40 |
 | `--samples N` | mismatch samples per cell and supply, 50 to 200 | 100 |
 | `--seed S` | base seed, 1 or more | 1 |
@@ -29,13 +29,13 @@ Results are stored by deck, as for every fivmin run, so an interrupted sweep res
 |---|---|
 | template | `fivmin/decks/montecarlo.sp` |
 | models | `.lib cornerMOSlv.lib mos_tt_mismatch` with `.option seed=S`; `mos_tt` and no seed for the nominal sample |
-| sequence | reset released, D rises, CLK rises (capture of a 1), CLK falls, D falls, CLK rises (capture of a 0) |
+| sequence | reset released, D rises, CLK rises (capture of a 1), CLK falls, D falls, CLK rises (capture of a 0); for a latch the enable opens and closes in place of CLK, so D only moves while the latch is opaque |
 | input transition | 0.1 ns times the corner's slew scale, 20 % to 80 %, on every input edge |
-| load | 10 fF on Q and on Q_N |
+| load | 10 fF on every output (Q, and Q_N where the cell has it) |
 | D before CLK | 20 calibration delays |
-| short window | 40 calibration delays after each CLK 50 % crossing |
-| long window | the longest period or 40 calibration delays, whichever is longer, after each CLK 50 % crossing |
-| written vectors | CLK, Q and Q_N |
+| short window | 40 calibration delays after each 50 % crossing of the capturing edge |
+| long window | the longest period or 40 calibration delays, whichever is longer, after each such crossing |
+| written vectors | the capturing pin and every output |
 | time step | at most a twentieth of the corner's calibration transition, as in the delay decks |
 
 The seed of sample k of a cell is `S + 1000 × cell index + k`, with the cells indexed in the order `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhrq_1`, `sg13g2_dllrq_1`, `sg13g2_slgcp_1`. The seed does not depend on the supply, so sample k is the same virtual flop at every supply.
@@ -118,3 +118,54 @@ The same command on the tree of commit 5a1fa1d, which simulates every sample in 
 | 0.40 | 57.58 | 8.98 % | 70.84 | 9.89 % | 0, 3 |
 
 In both sweeps the nominal sample agreed with the delay deck at every supply. The largest error was 0.18 % (0.102 ns of 56.55 ns, rising delay at 0.40 V), against a bound of 5 %. In the `.ci/run` of commit c6a56b7, fivmin's 100 samples at 0.50 V gave a sigma over mean of 6.010 % rising and 6.628 % falling, and the `spread` bench gave the same to the third decimal, a ratio of 1.000 for both edges. The two agree this closely because both simulate the same 100 virtual flops.
+
+### The second flop and the latches
+
+The sweep of the three cells below is from `fivmin -j 2 --build DIR mc --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1 --cell sg13g2_dllrq_1` with the other defaults (100 samples, base seed 1, periods 10 to 100 ns), simulated on 2026-12-24 on the tree of commit 7c7999e, in 34 minutes on 2 workers. Every sample from 1.20 V to 0.50 V was judged in the short window. The nominal sample agreed with the delay deck at all 120 checks, the largest error being 0.21 % (0.122 ns of 57.79 ns, `sg13g2_dllrq_1` falling delay at 0.40 V).
+
+`sg13g2_dfrbpq_2`, CLK to Q:
+
+| Supply (V) | Rise mean (ns) | Rise sigma/mean | Fall mean (ns) | Fall sigma/mean | Late at 100 ns (rise, fall) |
+|---|---|---|---|---|---|
+| 1.20 | 0.2068 | 1.63 % | 0.2014 | 1.39 % | 0, 0 |
+| 1.00 | 0.3232 | 1.98 % | 0.3164 | 1.62 % | 0, 0 |
+| 0.90 | 0.4403 | 2.28 % | 0.4334 | 1.83 % | 0, 0 |
+| 0.80 | 0.6579 | 2.75 % | 0.6531 | 2.19 % | 0, 0 |
+| 0.70 | 1.133 | 3.53 % | 1.141 | 2.84 % | 0, 0 |
+| 0.60 | 2.469 | 4.98 % | 2.544 | 4.08 % | 0, 0 |
+| 0.55 | 4.202 | 6.19 % | 4.405 | 5.13 % | 0, 0 |
+| 0.50 | 8.244 | 7.90 % | 8.848 | 6.63 % | 0, 0 |
+| 0.45 | 19.45 | 10.08 % | 21.47 | 8.47 % | 0, 0 |
+| 0.40 | 55.35 | 12.01 % | 62.6 | 9.91 % | 0, 0 |
+
+`sg13g2_dlhrq_1`, GATE to Q:
+
+| Supply (V) | Rise mean (ns) | Rise sigma/mean | Fall mean (ns) | Fall sigma/mean | Late at 100 ns (rise, fall) |
+|---|---|---|---|---|---|
+| 1.20 | 0.2264 | 1.43 % | 0.2209 | 1.29 % | 0, 0 |
+| 1.00 | 0.3538 | 1.72 % | 0.3469 | 1.61 % | 0, 0 |
+| 0.90 | 0.4824 | 1.99 % | 0.4755 | 1.90 % | 0, 0 |
+| 0.80 | 0.7221 | 2.41 % | 0.7173 | 2.35 % | 0, 0 |
+| 0.70 | 1.249 | 3.15 % | 1.254 | 3.10 % | 0, 0 |
+| 0.60 | 2.747 | 4.57 % | 2.8 | 4.47 % | 0, 0 |
+| 0.55 | 4.718 | 5.79 % | 4.854 | 5.63 % | 0, 0 |
+| 0.50 | 9.391 | 7.56 % | 9.772 | 7.28 % | 0, 0 |
+| 0.45 | 22.57 | 9.76 % | 23.82 | 9.32 % | 0, 0 |
+| 0.40 | 65.2 | 11.58 % | 69.98 | 10.95 % | 0, 4 |
+
+`sg13g2_dllrq_1`, GATE_N to Q:
+
+| Supply (V) | Rise mean (ns) | Rise sigma/mean | Fall mean (ns) | Fall sigma/mean | Late at 100 ns (rise, fall) |
+|---|---|---|---|---|---|
+| 1.20 | 0.2639 | 1.28 % | 0.2122 | 1.42 % | 0, 0 |
+| 1.00 | 0.4082 | 1.50 % | 0.3293 | 1.72 % | 0, 0 |
+| 0.90 | 0.553 | 1.69 % | 0.4481 | 1.98 % | 0, 0 |
+| 0.80 | 0.8213 | 1.99 % | 0.6701 | 2.41 % | 0, 0 |
+| 0.70 | 1.405 | 2.50 % | 1.158 | 3.14 % | 0, 0 |
+| 0.60 | 3.046 | 3.49 % | 2.545 | 4.53 % | 0, 0 |
+| 0.55 | 5.174 | 4.40 % | 4.361 | 5.72 % | 0, 0 |
+| 0.50 | 10.15 | 5.84 % | 8.649 | 7.49 % | 0, 0 |
+| 0.45 | 23.96 | 7.79 % | 20.7 | 9.76 % | 0, 0 |
+| 0.40 | 67.99 | 9.50 % | 59.7 | 11.67 % | 0, 1 |
+
+The latches spread about as much as the flops. The CLK to Q delay of `sg13g2_dfrbpq_2` is shorter than that of `sg13g2_dfrbp_1` at every supply, with an output stage twice as wide, while its sigma over mean is larger at every supply. `sg13g2_dllrq_1` rises more slowly than it falls at every supply. Only the spread bench of `sg13g2_dfrbp_1` is compared with a second simulation, so the spread of these three cells has no second simulation yet.

@@ -161,3 +161,40 @@ Rows F1 and F2 come from the first run of the extended sweep of ``sg13g2_dfrbp_1
      - high
      - While an edge is missing, the first window grows eight times with its time step, at most twice (16 and 128 µs). An ngspice failure is never retried.
      - ``tests/test_characterise.py`` (windows of 2, 16 and 128 µs, an inverter too slow for the third, an ngspice failure tried once).
+
+Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - A latch's setup and recovery captures are timed from D or RESET_B, because Q follows them through the open latch before it closes. Their delay depends on the constrained pin's slew, so a long-skew reference taken at each related slew with the constrained pin at the first slew would fail every slower constrained edge for push-out.
+     - high
+     - The long-skew trial is taken at each slew of the pin the capture is timed from (the constrained pin for latch setup and recovery and for every pulse width, the related pin otherwise), and the related pin's test edge is given by the table (the closing edge of the enable).
+     - ``tests/test_constraint_decks.py`` (reference slews of a latch and a flop, the skew against the closing edge of both latches), ``tests/test_cells.py`` (a recovery that captures at a long skew and is late 12 ps after the closing edge).
+   * - L2
+     - The kit's Liberty file gives ``sg13g2_dllrq_1`` a Q_N pin, which its transistor netlist does not have.
+     - low
+     - Every cell's ports are read from the kit netlist and must match the cell table in order, so ``sg13g2_dllrq_1`` has Q only.
+     - ``tests/test_cells.py`` (every cell against the netlist, ports out of order, a missing port, an extra port).
+   * - L3
+     - Released while the latch is open with D high, RESET_B makes Q rise, an arc that the sign-off command expects and the kit's library omits.
+     - medium
+     - The latch's reset deck measures that release, so the ``clear`` arc has a rising table from that one state and a falling table from the slowest of three.
+     - ``tests/test_cells.py`` (the reset deck clears Q in every state, and Q rises on the release).
+   * - L4
+     - With three more cells the CI sample needs twice the delay decks, and a 300 fF deck spends most of its time stepping through the settle time at the corner's fine step.
+     - medium
+     - A delay deck's maximum step grows with its load above 10 fF, to at most three times the corner's step. The largest shift found was 0.39 % in a transition of ``sg13g2_dfrbpq_2`` at 23.4 fF and 1.20 V, against a tenth of the 5 % bound.
+     - ``tests/test_deck.py`` and ``tests/test_characterise.py`` (the step at, just below and just above its limit, and in the deck), ``scripts/step_probe.py``.
+   * - L5
+     - Every cell of a corner wrote its unseen points to the same file, so only the last cell's were kept there.
+     - medium
+     - The file is written once a cell, ``fivmin_sg13g2_tt_<V>_25C.CELL.unseen.csv``.
+     - ``tests/test_cli.py`` (the file of the cell is written).

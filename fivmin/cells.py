@@ -60,9 +60,16 @@ class Constraint:
     initial: dict
     prelude: tuple = ()
     related_edge: str = ""
+    state: str = ""
 
     @property
     def name(self):
+        """The table's name, with the side state where a table is searched in more than one."""
+        base = f"{self.pin}/{self.timing_type}/{self.table}"
+        return f"{base}/{self.state}" if self.state else base
+
+    @property
+    def table_name(self):
         return f"{self.pin}/{self.timing_type}/{self.table}"
 
     @property
@@ -146,6 +153,9 @@ DFRBP_1_CONSTRAINTS = (
                _CLOCK_RISE, _RESET, (Event("RESET_B", 1), Event("CLK", 1), Event("D", 1))),
     Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
                ("RESET_B", FALL), _RESET_D, _STORE_ONE),
+    # With CLK high the slave latch is open, and the reset pulse must be longer there at 1.20 V
+    Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
+               ("RESET_B", FALL), _RESET_D, _STORE_ONE[:2], state="CLK=1"),
 )
 
 def _flop(name, ports, outputs, functions):

@@ -77,17 +77,21 @@ def characterise_constraints(pool, kit, cell, corner, base, grid, build, added=(
                  else f"{row['error_ps']:+8.3f} ps of {row['bound_ps']:.2f}")
         print(f"    {row['table']:40s} cell {row['row']},{row['column']}  table {row['table_ps']:10.2f} ps  "
               f"direct {direct}  error {error}", flush=True)
-    kept, misses = [], []
+    kept, misses, left_out = [], [], set()
     for name, table in found.items():
         verdict = verdicts.get(table.constraint.kind, {"passed": False, "reason": "no unseen point"})
         if table.misses:
             misses.append(f"{cell.name}/{corner.name}/{name}: left out, {len(table.misses)} points failed; "
                           f"first: {table.misses[0]}")
+            left_out.add(table.constraint.table_name)
         elif not verdict["passed"]:
             misses.append(f"{cell.name}/{corner.name}/{name}: left out, unseen {table.constraint.kind} "
                           f"points: {verdict['reason']}")
+            left_out.add(table.constraint.table_name)
         else:
             kept.append(table)
+    kept, dropped = constraint.merge_states(kept, left_out)
+    misses += [f"{cell.name}/{corner.name}/{name}: left out with another side state of its table" for name in dropped]
     return slews, added, kept, misses, _constraints_json(found, slews, added, rows, verdicts)
 
 

@@ -468,6 +468,32 @@ class ConstraintTable:
     references: dict = field(default_factory=dict)
 
 
+def merge_states(tables, left_out=()):
+    """One table from the tables of each side state, entry by entry the greatest, as the cell needs the most.
+
+    A table whose name is in left_out loses every state.  Returns the merged
+    tables, in the order of their first state, and the names of the states
+    dropped with a left-out table.
+    """
+    groups, dropped = {}, []
+    for table in tables:
+        name = table.constraint.table_name
+        if name in left_out:
+            dropped.append(table.constraint.name)
+            continue
+        groups.setdefault(name, []).append(table)
+    merged = []
+    for states in groups.values():
+        shapes = {np.shape(table.values) for table in states}
+        if len(shapes) != 1:
+            raise SearchError(f"{states[0].constraint.table_name}: side states have tables of shapes {sorted(shapes)}")
+        values = np.max([np.asarray(table.values, float) for table in states], axis=0)
+        first = states[0]
+        merged.append(ConstraintTable(first.constraint, values, [search for table in states for search in table.searches],
+                                      [], first.references))
+    return merged, dropped
+
+
 @dataclass
 class Place:
     """A table entry, its slews and the entries that predict its search."""

@@ -113,7 +113,8 @@ def test_class_just_past_its_bound_is_left_out(tmp_path, monkeypatch, error_ps, 
     setup = {item.name for item in DFRBP_1.constraints if item.kind == "setup"}
     assert (setup <= names) is kept
     assert len(slews) == 9 and len(added) == 5
-    assert len(names) == len(DFRBP_1.constraints) - (0 if kept else len(setup))
+    tables = {item.table_name for item in DFRBP_1.constraints}
+    assert len(names) == len(tables) - (0 if kept else len(setup))
     if not kept:
         assert all("left out" in miss and "setup" in miss for miss in misses) and len(misses) == len(setup)
     assert record["classes"]["setup"]["passed"] is kept

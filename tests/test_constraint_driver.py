@@ -322,3 +322,34 @@ def test_tables_feed_liberty_timings(kit, tables_run):
     assert len(groups) == 2
     assert "setup_rising" in text and "hold_rising" in text
     assert text.count("rise_constraint") == 2 and text.count("fall_constraint") == 2
+
+
+def _table(name, values, state=""):
+    from fivmin.cells import DFRBP_1
+    item = next(item for item in DFRBP_1.constraints if item.table_name == name and item.state == state)
+    return constraint.ConstraintTable(item, np.array(values, float), [])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_side_states_merge_to_the_greatest_entry(order):
+    print("two side states of one pulse width table give each entry the greater of the two, in either order", flush=True)
+    name = "RESET_B/min_pulse_width/fall_constraint"
+    low, high = _table(name, [80.0, 120.0, 90.0]), _table(name, [85.0, 110.0, 95.0], "CLK=1")
+    tables = [low, high] if order == 0 else [high, low]
+    other = _table("CLK/min_pulse_width/rise_constraint", [1.0, 2.0, 3.0])
+    merged, dropped = constraint.merge_states(tables + [other])
+    assert dropped == [] and len(merged) == 2
+    assert merged[0].values.tolist() == [85.0, 120.0, 95.0]
+    assert merged[0].constraint.table_name == name and merged[1] is not other and merged[1].values.tolist() == [1, 2, 3]
+
+
+def test_a_left_out_state_takes_its_table_with_it():
+    name = "RESET_B/min_pulse_width/fall_constraint"
+    merged, dropped = constraint.merge_states([_table(name, [80.0, 90.0], "CLK=1")], left_out={name})
+    assert merged == [] and dropped == [f"{name}/CLK=1"]
+
+
+def test_side_states_of_other_shapes_fail():
+    name = "RESET_B/min_pulse_width/fall_constraint"
+    with pytest.raises(constraint.SearchError, match="shapes"):
+        constraint.merge_states([_table(name, [80.0, 90.0]), _table(name, [80.0, 90.0, 100.0], "CLK=1")])

@@ -113,5 +113,6 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 | `.ci/run`, commit 47b1945, constraints at 1.20 V on the 9-point index, cores 3 and 4, the release build and a survey on five other cores | 2 | 2169 s |
 | `.ci/run`, commit 141cd42, cores 0 and 1, a `make run` with 6 workers on cores 2 to 7 | 2 | 3101 s |
 | `.ci/run`, commit 958ea05, cores 0 and 1, quiet machine | 2 | 2917 s |
+| `.ci/run`, commit 0337ff4, with `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` in the sample, cores 0 and 1, a release build with 5 workers on cores 2 to 7 | 2 | 2991 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners on the kit's index, the `.ci/run` of commit 6a618eb signed off but took 2964 s. The CI sample (`make sample`) therefore searches constraints at 1.20 V only. On the 9-point index, the 1.20 V searches and unseen points took 2409 and 357 ngspice CPU s in the `.ci/run` of commit 47b1945, and the whole run 2169 s. The 0.50 V searches and unseen points take about 4,400 CPU s more, which would take the run past 4,000 s, so `make release` searches them and `make release-check` signs them off (`doc/results.md`, Sign-off). The run of commit 958ea05 is over the 45-minute budget. Its 1.20 V searches and unseen points took 4,334 and 689 trials, 3,047 and 509 ngspice CPU s, so a trial cost 0.70 CPU s against 0.60 s in the trial-cost study, and `pytest` took 131 s, of which the tests of the floor search, the intervals and the report take about 30 s.

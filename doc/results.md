@@ -68,6 +68,45 @@ The first build compared one point per table, the centre of the first grid inter
 
 With the bounds of the first build, setup at 1.20 V and recovery at 0.50 V could not fail. Held to the specification's bound at every diagonal and corner cell on the kit's index, every class misses at 1.20 V, and the off-diagonal corner cell (first constrained, last related interval) is the worst point of every two-dimensional table there.
 
+### The second flop and the latches
+
+The classes of `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` are judged the same way. The figures below are from `make release-check JOBS=8` in a clean clone of commit 75a0ef2, whose release build is `fivmin --build build/release liberty --supply 1.2 --supply 0.5` over the four cells on the 9-point index, with results stored by earlier runs of the same decks reused. Its release sign-off, `signoff run signoff/fivmin_release.toml`, ended SIGNOFF PASS with 238 of 238 arcs once the libraries of that build were committed in `lib/release/`. A flop's reset pulse width is the greater of two searches, with CLK low and with CLK high, because the sign-off command found the cell still failing at 87.71 ps of RESET_B low with CLK high where the CLK-low table gave 81.24 ps.
+
+| Cell | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| `sg13g2_dfrbpq_2` | tt_1p20V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 1,1 | 116.0 | +1.5 | 5.80 | kept |
+| `sg13g2_dfrbpq_2` | tt_1p20V_25C | hold | 20 | 0 | D hold_rising rise_constraint, 0,0 | -52.0 | -1.0 | 2.60 | kept |
+| `sg13g2_dfrbpq_2` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 0,7 | -8.2 | +0.5 | 2.00 | kept |
+| `sg13g2_dfrbpq_2` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 0,0 | -99.9 | -1.0 | 4.99 | kept |
+| `sg13g2_dfrbpq_2` | tt_1p20V_25C | pulse width | 32 | 0 | CLK min_pulse_width rise_constraint, 0,0 | 93.8 | +4.0 | 4.69 | kept |
+| `sg13g2_dfrbpq_2` | tt_0p50V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 4,4 | 4592.4 | +103.2 | 229.62 | kept |
+| `sg13g2_dfrbpq_2` | tt_0p50V_25C | hold | 20 | 8 | D hold_rising fall_constraint, 4,4 | -11.4 | +18.5 | 2.00 | left out |
+| `sg13g2_dfrbpq_2` | tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 1,1 | 8337.9 | +121.0 | 416.89 | kept |
+| `sg13g2_dfrbpq_2` | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 1,1 | -6556.3 | -65.6 | 327.82 | kept |
+| `sg13g2_dfrbpq_2` | tt_0p50V_25C | pulse width | 32 | 1 | CLK min_pulse_width fall_constraint, 1,0 | 7139.7 | +477.6 | 356.98 | left out |
+| `sg13g2_dlhrq_1` | tt_1p20V_25C | setup | 20 | 0 | D setup_falling fall_constraint, 3,3 | 33.2 | +0.5 | 2.00 | kept |
+| `sg13g2_dlhrq_1` | tt_1p20V_25C | hold | 20 | 0 | D hold_falling fall_constraint, 5,5 | -10.1 | -0.5 | 2.00 | kept |
+| `sg13g2_dlhrq_1` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_falling rise_constraint, 4,4 | -46.1 | +1.0 | 2.31 | kept |
+| `sg13g2_dlhrq_1` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_falling rise_constraint, 3,3 | 58.6 | -1.0 | 2.93 | kept |
+| `sg13g2_dlhrq_1` | tt_1p20V_25C | pulse width | 16 | 1 | RESET_B min_pulse_width fall_constraint, 0,0 | 88.4 | +4.5 | 4.42 | left out |
+| `sg13g2_dlhrq_1` | tt_0p50V_25C | setup | 20 | 1 | D setup_falling rise_constraint, 2,2 | 7173.7 | +788.4 | 358.68 | left out |
+| `sg13g2_dlhrq_1` | tt_0p50V_25C | hold | 20 | 0 | D hold_falling rise_constraint, 0,0 | -3170.7 | -78.0 | 158.53 | kept |
+| `sg13g2_dlhrq_1` | tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery_falling rise_constraint, 3,3 | 1862.8 | +72.2 | 93.14 | kept |
+| `sg13g2_dlhrq_1` | tt_0p50V_25C | removal | 10 | 1 | RESET_B removal_falling rise_constraint, 7,7 | 836.4 | -44.0 | 41.82 | left out |
+| `sg13g2_dlhrq_1` | tt_0p50V_25C | pulse width | 16 | 1 | GATE min_pulse_width rise_constraint, 0,0 | 3801.2 | +260.2 | 190.06 | left out |
+| `sg13g2_dllrq_1` | tt_1p20V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 0,0 | 94.5 | +2.0 | 4.72 | kept |
+| `sg13g2_dllrq_1` | tt_1p20V_25C | hold | 20 | 0 | D hold_rising fall_constraint, 0,0 | -86.0 | -1.5 | 4.30 | kept |
+| `sg13g2_dllrq_1` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 4,4 | -61.3 | +1.0 | 3.06 | kept |
+| `sg13g2_dllrq_1` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 4,4 | 79.5 | -1.0 | 3.97 | kept |
+| `sg13g2_dllrq_1` | tt_1p20V_25C | pulse width | 16 | 1 | RESET_B min_pulse_width fall_constraint, 0,0 | 88.4 | +4.5 | 4.42 | left out |
+| `sg13g2_dllrq_1` | tt_0p50V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 0,0 | 4072.3 | +120.0 | 203.62 | kept |
+| `sg13g2_dllrq_1` | tt_0p50V_25C | hold | 20 | 0 | D hold_rising fall_constraint, 0,0 | -3375.6 | -140.4 | 168.78 | kept |
+| `sg13g2_dllrq_1` | tt_0p50V_25C | recovery | 10 | 1 | RESET_B recovery_rising rise_constraint, 1,1 | 36.8 | +7.5 | 2.00 | left out |
+| `sg13g2_dllrq_1` | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 1,1 | 1699.4 | +27.0 | 84.97 | kept |
+| `sg13g2_dllrq_1` | tt_0p50V_25C | pulse width | 16 | 1 | GATE_N min_pulse_width fall_constraint, 0,0 | 3492.7 | +360.1 | 174.64 | left out |
+
+Both latches share the reset pulse width at 1.20 V, 88.4 ps at the first interval, and its interpolated value lies 4.5 ps over it, 0.08 ps beyond the bound, so that class is left out of both. Every class left out stands on `signoff/pending` with its error and bound.
+
 ### Long-skew reference
 
 Each capture is judged against the delay of a trial at a long skew, and a 10 % push-out from that delay is the pass limit. The long skew starts at 15 calibration delays plus both full ramps. It is doubled until doubling it once more moves the delay by less than 0.1 %, up to 10 times, and the figures of that skew are the reference. A slew whose delay still moves after 10 doublings, or whose long-skew trial fails or is garbled, gets no reference, and its table entries are errors. Every reference, with its skew, its delay and the delay at twice the skew, is in the `references` list of each table in `build/release/lib/*.json`.

@@ -65,8 +65,7 @@ class Constraint:
     @property
     def name(self):
         """The table's name, with the side state where a table is searched in more than one."""
-        base = f"{self.pin}/{self.timing_type}/{self.table}"
-        return f"{base}/{self.state}" if self.state else base
+        return f"{self.table_name}/{self.state}" if self.state else self.table_name
 
     @property
     def table_name(self):

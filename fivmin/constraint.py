@@ -151,7 +151,10 @@ def _pulse_points(points, t_first, width, ramp_first, ramp_second, header, level
     # Meet the two ramps where they cross, short of the far rail
     slope_first, slope_second = 1.0 / ramp_first, 1.0 / ramp_second
     meet = (1.0 + slope_first * start_first + slope_second * start_second) / (slope_first + slope_second)
-    share = min(1.0, slope_first * (meet - start_first))
+    share = slope_first * (meet - start_first)
+    # Snap a peak within rounding of the far rail onto it, so that a low pulse never ends at 1e-15 V
+    if share >= 1.0 - ROUNDING:
+        share = 1.0
     points.append((start_first, home))
     points.append((meet, home + share * (far - home) if share < 1.0 else far))
     points.append((start_second + ramp_second, home))

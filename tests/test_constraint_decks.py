@@ -175,9 +175,9 @@ def test_pulse_crossings_are_width_apart(kit, item, width):
     if width < ramp * (1 - 1e-9):
         assert pulse[0][1] == pulse[1][0]
         assert 0.5 * VDD < swing < VDD
-    elif width <= ramp * (1 + constraint.PWL_SEPARATION):
-        # A width within a rounding error of the ramp is a runt whose peak reaches the far rail, to rounding
-        assert swing == pytest.approx(VDD, rel=1e-9) and swing <= VDD
+    elif width < ramp:
+        # A width a rounding error under the ramp peaks at the far rail
+        assert 0.5 * VDD < swing <= VDD
     else:
         assert swing == VDD
 

@@ -340,7 +340,8 @@ def test_side_states_merge_to_the_greatest_entry(order):
     merged, dropped = constraint.merge_states(tables + [other])
     assert dropped == [] and len(merged) == 2
     assert merged[0].values.tolist() == [85.0, 120.0, 95.0]
-    assert merged[0].constraint.table_name == name and merged[1] is not other and merged[1].values.tolist() == [1, 2, 3]
+    assert merged[0].constraint.table_name == name
+    assert merged[1].constraint is other.constraint and merged[1].values.tolist() == [1, 2, 3]
 
 
 def test_a_left_out_state_takes_its_table_with_it():

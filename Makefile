@@ -3,16 +3,30 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(abspath $(VENV)/bin)
 JOBS ?= $(shell nproc)
-# The 0.50 V constraint searches do not fit in the CI budget, so the sample holds constraints at 1.20 V only,
-# and of sg13g2_dfrbp_1 only; sg13g2_dllrq_1 is left to the release build (signoff/pending)
-SAMPLE := --supply 1.2 --supply 0.5 --constraint-supply 1.2 --constraint-cell sg13g2_dfrbp_1 \
-	--cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1
+# The CI sample holds sg13g2_dfrbp_1 at 1.20 V and 0.50 V and sg13g2_dlhrq_1 at 1.20 V, each with its delay
+# tables and pin capacitance, and the constraint tables of CI_TABLES at 1.20 V only. The latch has corners of its
+# own, so it is built in build/latch and judged by signoff/fivmin_latch.toml. Every other table and cell is
+# searched by the release build (signoff/pending)
+SAMPLE := --supply 1.2 --supply 0.5 --constraint-supply 1.2 --cell sg13g2_dfrbp_1
+SAMPLE_LATCH := --supply 1.2 --cell sg13g2_dlhrq_1
+SAMPLE_CELLS := sg13g2_dfrbp_1 sg13g2_dlhrq_1
+# One table of each class that CI judges: the flop's D setup with D rising and D hold with D falling, and the
+# latch's D setup with D rising
+CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/hold_rising/fall_constraint \
+	sg13g2_dlhrq_1:D/setup_falling/rise_constraint
+STRAY_TABLES := $(filter-out $(addsuffix :%,$(SAMPLE_CELLS)),$(CI_TABLES))
+tables_of = $(foreach name,$(filter $(1):%,$(CI_TABLES)),--constraint-table $(name))
 # The release build searches every constraint of every cell at both corners, in a build folder of its own
 RELEASE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1 --cell sg13g2_dllrq_1
 # The spread bench of signoff/fivmin.toml runs at 0.50 V, so the CI Monte Carlo sample does too
 MC_SAMPLE := --supply 0.5 --samples 100 --cell sg13g2_dfrbp_1
 
-.PHONY: install tools run test sample mc-sample signoff crosscheck pending release release-check clean
+SHELL := /bin/bash
+# Time a step into build/steps.txt, whose lines .ci/run prints at the end
+timed = mkdir -p build; TIMEFORMAT='$(1): %0R s wall, %0U s user and %0S s system CPU'; \
+	{ time $(2) 2>&3; } 3>&2 2>>build/steps.txt
+
+.PHONY: install tools run test sample mc-sample signoff crosscheck pending release release-check ci-tables cpu clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -32,20 +46,31 @@ run: install tools
 	$(BIN)/fivmin -j $(JOBS) run
 
 sample: install tools
-	$(BIN)/fivmin -j $(JOBS) liberty $(SAMPLE)
+	@test -z "$(STRAY_TABLES)" || { echo "CI_TABLES names a cell outside the sample: $(STRAY_TABLES)"; exit 1; }
+	$(call timed,fivmin liberty (CI sample),$(BIN)/fivmin -j $(JOBS) liberty $(SAMPLE) $(call tables_of,sg13g2_dfrbp_1))
+	$(call timed,fivmin liberty (CI latch),$(BIN)/fivmin -j $(JOBS) --build build/latch liberty $(SAMPLE_LATCH) \
+		$(call tables_of,sg13g2_dlhrq_1))
 
 mc-sample: install tools
-	$(BIN)/fivmin -j $(JOBS) mc $(MC_SAMPLE)
+	$(call timed,fivmin mc (CI sample),$(BIN)/fivmin -j $(JOBS) mc $(MC_SAMPLE))
 
 signoff: install tools
-	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
+	$(call timed,signoff run signoff/fivmin.toml,PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml)
+	$(call timed,signoff run signoff/fivmin_latch.toml,PATH=$(BIN):$$PATH signoff run signoff/fivmin_latch.toml)
 
 release: install tools
 	$(BIN)/fivmin -j $(JOBS) --build build/release liberty $(RELEASE)
 
 release-check: sample mc-sample release
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
+	PATH=$(BIN):$$PATH signoff run signoff/fivmin_latch.toml
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release.toml
+
+ci-tables:
+	@echo $(CI_TABLES)
+
+cpu: install
+	$(BIN)/python -m fivmin.cputime build build/latch
 
 crosscheck: install
 	$(BIN)/python -m fivmin.crosscheck
@@ -54,7 +79,7 @@ pending: install
 	$(BIN)/python -m fivmin.pending signoff/pending
 
 test: install tools
-	$(BIN)/python -m pytest -q
+	$(call timed,pytest,$(BIN)/python -m pytest -q)
 	$(MAKE) sample mc-sample signoff crosscheck pending
 
 clean:

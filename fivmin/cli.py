@@ -1,7 +1,9 @@
 # fivmin command
 import argparse
+import dataclasses
 import json
 import os
+import shlex
 import sys
 from pathlib import Path
 
@@ -110,10 +112,36 @@ def _tables_json(models, capacitances, base, grid, misses):
     }
 
 
-def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=(), constraint_cells=None):
+def chosen_tables(cells, names):
+    """The constraint tables to search, by cell, from CELL:TABLE names; None where no name is given.
+
+    TABLE is a table name such as D/setup_rising/rise_constraint, and takes
+    every side state of that table.  A name that is garbled, names no --cell
+    or no table of its cell is a UsageError.
+    """
+    if not names:
+        return None
+    tables = {cell.name: {item.table_name for item in cell.constraints} for cell in cells}
+    chosen = {}
+    for name in names:
+        cell_name, colon, table = name.partition(":")
+        if not colon or not cell_name or not table:
+            raise UsageError(f"--constraint-table {name!r} is not CELL:TABLE (for example "
+                             f"sg13g2_dfrbp_1:D/setup_rising/rise_constraint)")
+        if cell_name not in tables:
+            raise UsageError(f"--constraint-table {name}: {cell_name} is not one of the --cell names")
+        if table not in tables[cell_name]:
+            known = ", ".join(sorted(tables[cell_name])) or "none"
+            raise UsageError(f"--constraint-table {name}: {cell_name} has no table {table}; its tables are {known}")
+        chosen.setdefault(cell_name, set()).add(table)
+    return chosen
+
+
+def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=(), tables=None, command=""):
     """Measure every table of the cells at one supply and write its library.
 
-    constraint_cells names the cells whose constraints are searched; None is every cell.
+    tables gives, by cell, the constraint tables searched (chosen_tables); None is every table of every cell.
+    command is the command line that the library's header names.
     """
     corner = deck.Corner(vdd, kit.header.nom_temperature)
     print(f"corner {corner.name}", flush=True)
@@ -131,12 +159,19 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=()
         if cell.constraints and not constraints:
             print(f"  {cell.name}: constraints not characterised at {corner.name} (not a --constraint-supply)",
                   flush=True)
-        elif cell.constraints and constraint_cells is not None and cell.name not in constraint_cells:
-            print(f"  {cell.name}: constraints not characterised at {corner.name} (not a --constraint-cell)",
+        elif cell.constraints and tables is not None and cell.name not in tables:
+            print(f"  {cell.name}: constraints not characterised at {corner.name} (no --constraint-table)",
                   flush=True)
         elif cell.constraints:
+            searched = cell
+            if tables is not None:
+                searched = dataclasses.replace(cell, constraints=tuple(item for item in cell.constraints
+                                                                       if item.table_name in tables[cell.name]))
+                left = sorted({item.table_name for item in cell.constraints} - tables[cell.name])
+                print(f"  {cell.name}: constraint tables not characterised at {corner.name} (no --constraint-table): "
+                      f"{', '.join(left) or 'none'}", flush=True)
             slews, added_slews, kept_constraints, constraint_misses, constraint_record = characterise_constraints(
-                pool, kit, cell, corner, base, grid, build, added)
+                pool, kit, searched, corner, base, grid, build, added)
             misses += constraint_misses
         kept = []
         for name, model in models.items():
@@ -154,7 +189,7 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=()
 
     path = build / "lib" / f"{liberty.library_name(corner)}.lib"
     liberty.write_library(path, kit, corner, grid, written, slews,
-                          tuple(point * base.slew_scale for point in added_slews))
+                          tuple(point * base.slew_scale for point in added_slews), command)
     (build / "lib" / f"{liberty.library_name(corner)}.json").write_text(json.dumps(record, indent=1))
     print(f"  wrote {path}", flush=True)
     for miss in misses:
@@ -177,9 +212,7 @@ def _pool(args, kit):
 def command_liberty(args):
     kit = kitmod.load_kit(args.kit)
     cells = _cells(args.cell, kit)
-    stray = [name for name in args.constraint_cell or () if name not in args.cell]
-    if stray:
-        raise KeyError(f"--constraint-cell {stray[0]} is not one of the --cell names")
+    tables = chosen_tables(cells, args.constraint_table)
 
     build = Path(args.build)
     pool = _pool(args, kit)
@@ -189,7 +222,7 @@ def command_liberty(args):
         with_constraints = any(abs(vdd - other) < 1e-9 for other in chosen)
         _, misses = characterise_corner(pool, kit, cells, vdd, build, constraints=with_constraints,
                                         added=tuple(value * 1e-9 for value in args.constraint_slew or ()),
-                                        constraint_cells=args.constraint_cell)
+                                        tables=tables, command=getattr(args, "command_line", ""))
         all_misses += misses
     misses_path = build / "lib" / "misses.txt"
     misses_path.write_text("".join(f"{miss}\n" for miss in all_misses))
@@ -483,8 +516,9 @@ def build_parser():
     liberty_command.add_argument("--cell", action="append", help="cell name (repeatable)")
     liberty_command.add_argument("--constraint-supply", type=_supply, action="append",
                                  help="supply whose constraints are characterised (repeatable; default: every supply)")
-    liberty_command.add_argument("--constraint-cell", action="append", metavar="NAME",
-                                 help="cell whose constraints are characterised (repeatable; default: every cell)")
+    liberty_command.add_argument("--constraint-table", action="append", metavar="CELL:TABLE",
+                                 help="constraint table to search, such as sg13g2_dfrbp_1:D/setup_rising/rise_constraint "
+                                      "(repeatable; default: every table of every cell)")
     liberty_command.add_argument("--constraint-slew", type=_slew, action="append", metavar="NS",
                                  help="constraint index point to add at every corner, in ns of the kit's scale "
                                       "before the corner's slew scale (repeatable)")
@@ -526,12 +560,21 @@ def build_parser():
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
-                             constraint_cell=None, samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
+                             constraint_table=None, samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
     return parser
 
 
+def command_line(argv, command):
+    """The command as the library header names it: the subcommand and what follows, without -j or --build."""
+    words = list(argv)
+    start = words.index(command) if command in words else len(words)
+    return " ".join(["fivmin"] + [shlex.quote(word) for word in words[start:]])
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = build_parser().parse_args(argv)
+    args.command_line = command_line(argv, args.command)
     args.supply = getattr(args, "supply", None) or list(LIBERTY_CORNERS)
     args.cell = getattr(args, "cell", None) or list(DEFAULT_CELLS)
     if args.jobs < 1:
@@ -546,7 +589,7 @@ def main(argv=None):
         return args.handler(args)
     except (kitmod.KitError, KeyError, CellError, liberty.LibertyError, characterise.CharacterisationError,
             survey.SurveyError, constraint.SearchError, second.SecondError, montecarlo.MonteCarloError,
-            yieldmodel.YieldError, report.ReportError, BuildBusyError) as error:
+            yieldmodel.YieldError, report.ReportError, BuildBusyError, UsageError) as error:
         print(f"fivmin: {error}", file=sys.stderr)
         return 1
 

@@ -18,6 +18,7 @@ from . import rawfile, waveform
 RAW_NAME = "out.raw"
 LOG_TAIL_LINES = 30
 MEASUREMENT_SOURCES = ("rawfile.py", "waveform.py", "measure.py", "rules.py")
+CPU_FILE = "cpu.csv"
 
 
 class BuildBusyError(Exception):
@@ -81,6 +82,28 @@ def simulate(deck_text, folder, kit=None, name="deck"):
 def run_deck(deck_text, folder, kit=None, name="deck"):
     """Run one deck in its own folder and return the path of its raw file."""
     return simulate(deck_text, folder, kit, name)[0]
+
+
+# Groups of the CPU file, first match of the title wins
+CPU_GROUPS = (
+    ("calibration", "calibration"),
+    ("delay tables", "delay tables"),
+    ("pin capacitance", "pin capacitance"),
+    ("long-skew trials", "long-skew trials"),
+    ("unseen constraint points", "unseen constraint points"),
+    ("constraints", "constraint searches"),
+    ("monte carlo", "Monte Carlo"),
+    ("nominal check", "Monte Carlo"),
+    ("grid survey", "surveys"),
+    ("push-out spread", "surveys"),
+    ("second", "surveys"),
+)
+
+
+def cpu_group(title):
+    """The group of a run's title in the CPU file; "other" where no marker matches."""
+    lowered = title.lower()
+    return next((group for marker, group in CPU_GROUPS if marker in lowered), "other")
 
 
 def _file_digest(paths):
@@ -219,7 +242,18 @@ class Pool:
                     self._print(f"  error in {jobs[index].name}: {done[index]['message']}")
                 if not quiet and (finished % step == 0 or finished == len(todo)):
                     self._print(f"  {title}: {finished}/{len(todo)} run, {cpu_seconds:.0f} ngspice CPU s")
+        if todo:
+            self._record(title, len(todo), cpu_seconds)
         return [done[index] for index in range(len(jobs))]
+
+    def _record(self, title, count, cpu_seconds):
+        """Add the runs of one call to the build folder's CPU file, which every command of the build appends to."""
+        path = self.build / CPU_FILE
+        new = not path.exists()
+        with open(path, "a") as handle:
+            if new:
+                handle.write("group,title,runs,cpu_s\n")
+            handle.write(f"{cpu_group(title)},{title.replace(',', ' ')},{count},{cpu_seconds:.3f}\n")
 
     def say(self, text):
         self._print(text)

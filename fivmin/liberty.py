@@ -1,5 +1,6 @@
 # Liberty writer
 import re
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -220,7 +221,15 @@ def _added_text(added, time_scale):
             + " to the kit's points, where the bound between points needed them.")
 
 
-def write_library(path, kit, corner, grid, cells, constraint_slews=(), added_slews=()):
+def _command_text(command):
+    """Header note of the command that wrote the library, wrapped to the comment's width."""
+    if not command:
+        return ""
+    lines = textwrap.wrap(f"Written by: {command}", width=110, break_long_words=False, break_on_hyphens=False)
+    return "".join(f"\n   {line}" for line in lines)
+
+
+def write_library(path, kit, corner, grid, cells, constraint_slews=(), added_slews=(), command=""):
     """Write one corner's library; cells holds (cell, arcs, capacitances, constraint tables) for each cell."""
     time_scale, cap_scale = kit.header.time_scale, kit.header.cap_scale
     library = _header(kit, corner, grid, time_scale, cap_scale)
@@ -234,7 +243,7 @@ def write_library(path, kit, corner, grid, cells, constraint_slews=(), added_sle
             f"{corner.temperature:g} C, {corner.section}.\n"
             f"   Every output carries the same load as the measured one. Constraints and pulse widths are found by\n"
             f"   bisection to {constraint.STOP_WIDTH * 1e12:g} ps with {constraint.LOAD * 1e15:g} fF on every output."
-            + _added_text(added_slews, time_scale) + " */\n"
+            + _added_text(added_slews, time_scale) + _command_text(command) + " */\n"
             + str(library) + "\n")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -128,37 +128,99 @@ def test_spread_and_second_need_tables(tmp_path, capsys, part):
     assert "no constraint tables" in error or "run fivmin liberty first" in error
 
 
-def test_constraint_cell_not_among_the_cells(tmp_path, capsys):
-    print("a --constraint-cell that is not a --cell is refused before any simulation", flush=True)
+@pytest.mark.parametrize("name, message", [
+    ("sg13g2_dlhrq_1:D/setup_falling/rise_constraint", "sg13g2_dlhrq_1 is not one of the --cell names"),
+    ("sg13g2_dfrbp_1:D/setup_rising/rise_constrant", "sg13g2_dfrbp_1 has no table D/setup_rising/rise_constrant"),
+    ("sg13g2_dfrbp_1:D/setup_rising", "has no table D/setup_rising;"),
+    ("sg13g2_dfrbp_1/D/setup_rising/rise_constraint", "is not CELL:TABLE"),
+    ("sg13g2_dfrbp_1:", "is not CELL:TABLE"),
+    (":D/setup_rising/rise_constraint", "is not CELL:TABLE"),
+])
+def test_garbled_constraint_table_stops_the_build(tmp_path, capsys, name, message):
+    print(f"--constraint-table {name!r} is refused before any simulation", flush=True)
     assert cli.main(["--build", str(tmp_path), "liberty", "--supply", "1.2", "--cell", "sg13g2_dfrbp_1",
-                     "--constraint-cell", "sg13g2_dlhrq_1"]) == 1
-    assert "--constraint-cell sg13g2_dlhrq_1 is not one of the --cell names" in capsys.readouterr().err
+                     "--constraint-table", name]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
     assert not (tmp_path / "lib").exists() and not (tmp_path / "runs.lock").exists()
 
 
-def test_constraint_cells_choose_which_cells_are_searched(tmp_path, monkeypatch, capsys):
-    print("only the cells named by constraint_cells have their constraints searched", flush=True)
+def test_ci_table_list_names_tables_of_the_sample(capsys):
+    print("every table of the Makefile's CI_TABLES is a table of a sample cell, and a garbled one stops", flush=True)
+    import subprocess
+    from pathlib import Path
+
+    from fivmin.cells import DFRBP_1, DLHRQ_1
+
+    def listed(*extra):
+        found = subprocess.run(["make", "-s", "ci-tables", *extra], cwd=Path(__file__).parent.parent,
+                               capture_output=True, text=True, check=True)
+        return found.stdout.split()
+
+    names = listed()
+    print(names)
+    chosen = cli.chosen_tables([DFRBP_1, DLHRQ_1], names)
+    assert sum(len(tables) for tables in chosen.values()) == len(names) >= 3
+    assert {cell: {name.split("/")[1].split("_")[0] for name in tables} for cell, tables in chosen.items()} == {
+        "sg13g2_dfrbp_1": {"setup", "hold"}, "sg13g2_dlhrq_1": {"setup"}}
+    garbled = listed("CI_TABLES=sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dlhrq_1:D/setup_falling/rise")
+    with pytest.raises(cli.UsageError, match="sg13g2_dlhrq_1 has no table D/setup_falling/rise;"):
+        cli.chosen_tables([DFRBP_1, DLHRQ_1], garbled)
+
+
+def test_chosen_tables_by_cell():
+    from fivmin.cells import DFRBP_1, DLHRQ_1
+    assert cli.chosen_tables([DFRBP_1, DLHRQ_1], None) is None
+    assert cli.chosen_tables([DFRBP_1, DLHRQ_1], []) is None
+    chosen = cli.chosen_tables([DFRBP_1, DLHRQ_1], [
+        "sg13g2_dfrbp_1:D/hold_rising/fall_constraint", "sg13g2_dfrbp_1:RESET_B/min_pulse_width/fall_constraint",
+        "sg13g2_dlhrq_1:D/setup_falling/rise_constraint"])
+    assert chosen == {"sg13g2_dfrbp_1": {"D/hold_rising/fall_constraint", "RESET_B/min_pulse_width/fall_constraint"},
+                      "sg13g2_dlhrq_1": {"D/setup_falling/rise_constraint"}}
+
+
+def test_constraint_tables_choose_what_is_searched(tmp_path, monkeypatch, capsys):
+    print("only the tables named by --constraint-table are searched, with every side state of each", flush=True)
     from fivmin import characterise, deck
     from fivmin.cells import DFRBP_1, DLHRQ_1
 
-    searched = []
+    searched = {}
     base = deck.Timebase(45e-12, 43e-12, 43e-12)
     monkeypatch.setattr(characterise, "timebase", lambda pool, kit, corner: base)
     monkeypatch.setattr(characterise, "delay_tables", lambda *args: {})
     monkeypatch.setattr(characterise, "pin_capacitances", lambda *args: ({}, []))
     monkeypatch.setattr(cli, "characterise_constraints",
-                        lambda pool, kit, cell, *rest: searched.append(cell.name) or ((), (), [], [], {}))
+                        lambda pool, kit, cell, *rest: searched.update({cell.name: [item.name for item in
+                                                                                    cell.constraints]})
+                        or ((), (), [], [], {}))
     monkeypatch.setattr(cli.liberty, "write_library", lambda path, *args: path)
     (tmp_path / "lib").mkdir()
     kit = cli.kitmod.load_kit()
-    cli.characterise_corner(None, kit, [DFRBP_1, DLHRQ_1], 1.2, tmp_path, constraint_cells=["sg13g2_dlhrq_1"])
-    assert searched == ["sg13g2_dlhrq_1"]
-    assert "sg13g2_dfrbp_1: constraints not characterised at tt_1p20V_25C (not a --constraint-cell)" \
-        in capsys.readouterr().out
+
+    # Name a table with two side states, and nothing of the latch
+    tables = cli.chosen_tables([DFRBP_1, DLHRQ_1], ["sg13g2_dfrbp_1:RESET_B/min_pulse_width/fall_constraint",
+                                                    "sg13g2_dfrbp_1:D/setup_rising/fall_constraint"])
+    cli.characterise_corner(None, kit, [DFRBP_1, DLHRQ_1], 1.2, tmp_path, tables=tables)
+    assert searched == {"sg13g2_dfrbp_1": ["D/setup_rising/fall_constraint",
+                                           "RESET_B/min_pulse_width/fall_constraint",
+                                           "RESET_B/min_pulse_width/fall_constraint/CLK=1"]}
+    out = capsys.readouterr().out
+    assert "sg13g2_dlhrq_1: constraints not characterised at tt_1p20V_25C (no --constraint-table)" in out
+    assert "D/hold_rising/rise_constraint" in out
+
+    # Search every table when none is named
     searched.clear()
     cli.characterise_corner(None, kit, [DFRBP_1, DLHRQ_1], 1.2, tmp_path)
-    assert searched == ["sg13g2_dfrbp_1", "sg13g2_dlhrq_1"]
+    assert list(searched) == ["sg13g2_dfrbp_1", "sg13g2_dlhrq_1"]
+    assert searched["sg13g2_dfrbp_1"] == [item.name for item in DFRBP_1.constraints]
 
+
+def test_command_line_leaves_out_the_build_options():
+    argv = ["-j", "2", "--build", "build/latch", "liberty", "--supply", "1.2", "--cell", "sg13g2_dlhrq_1"]
+    assert cli.command_line(argv, "liberty") == "fivmin liberty --supply 1.2 --cell sg13g2_dlhrq_1"
+    assert cli.command_line(["run"], "run") == "fivmin run"
+    assert cli.command_line(["liberty", "--cell", "a b"], "liberty") == "fivmin liberty --cell 'a b'"
 
 
 def test_vddmin_refuses_a_latch(tmp_path, capsys):

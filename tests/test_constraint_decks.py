@@ -1,4 +1,5 @@
 # Constraint deck tests
+import dataclasses
 import re
 
 import pytest
@@ -187,6 +188,52 @@ def test_pulse_crossings_are_width_apart(kit, item, width):
 def test_pulse_width_must_be_positive(kit, item, width):
     with pytest.raises(SearchError):
         build(kit, item, width)
+
+
+# Thresholds of 30 % and 60 % differ in both edges, where 30 % and 70 % would put a rise and a fall
+# at the same share of their ramps
+UNEQUAL_INPUT = {RISE: 30.0, FALL: 60.0}
+PULSE_START = 1000 * PS
+FIRST_RAMP = 100 * PS
+SECOND_RAMP = 50 * PS
+
+
+def unequal_pulse(kit, level, width):
+    header = dataclasses.replace(kit.header, input_pct=UNEQUAL_INPUT)
+    points = []
+    end = constraint._pulse_points(points, PULSE_START, width, FIRST_RAMP, SECOND_RAMP, header, level, VDD)
+    return points, end
+
+
+@pytest.mark.parametrize("width", [300 * PS, 50 * PS], ids=["wide", "runt"])
+@pytest.mark.parametrize("level", [1, 0], ids=["high", "low"])
+def test_pulse_edges_cross_their_own_thresholds(kit, level, width):
+    points, end = unequal_pulse(kit, level, width)
+    home = (1 - level) * VDD
+    assert points[0][1] == home and points[-1] == (end, home)
+
+    # Find each edge at the threshold of its direction
+    first_dir, second_dir = (RISE, FALL) if level else (FALL, RISE)
+    first_edge, second_edge = edges(points)
+    first = crossing(first_edge, UNEQUAL_INPUT[first_dir] / 100 * VDD)
+    second = crossing(second_edge, UNEQUAL_INPUT[second_dir] / 100 * VDD)
+    assert first == pytest.approx(PULSE_START, abs=TIME_TOLERANCE)
+    assert second - first == pytest.approx(width, abs=TIME_TOLERANCE)
+
+
+@pytest.mark.parametrize("level, expected", [
+    # Rise from 1000 - 0.3 * 100 ps, fall from 1300 - 0.4 * 50 ps
+    (1, [(970, 0.0), (1070, VDD), (1280, VDD), (1330, 0.0)]),
+    # Fall from 1000 - 0.4 * 100 ps, rise from 1300 - 0.3 * 50 ps
+    (0, [(960, VDD), (1060, 0.0), (1285, 0.0), (1335, VDD)]),
+], ids=["high", "low"])
+def test_wide_pulse_points_by_hand(kit, level, expected):
+    points, end = unequal_pulse(kit, level, 300 * PS)
+    assert len(points) == len(expected)
+    for (time, value), (expected_ps, expected_value) in zip(points, expected):
+        assert time == pytest.approx(expected_ps * PS, abs=TIME_TOLERANCE)
+        assert value == expected_value
+    assert end == points[-1][0]
 
 
 # Sources of every constraint

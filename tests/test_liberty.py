@@ -27,6 +27,21 @@ def synthetic(kit, cell=DFRBP_1):
     return grid, models, capacitances
 
 
+def test_header_names_the_command(kit, tmp_path):
+    print("the header names the command that wrote the library, wrapped inside its comment", flush=True)
+    grid, models, capacitances = synthetic(kit)
+    command = "fivmin liberty --supply 1.2 " + " ".join(["--constraint-table sg13g2_dfrbp_1:D/setup_rising/rise_constraint"] * 4)
+    path = liberty.write_library(tmp_path / "x.lib", kit, deck.Corner(1.2), grid, [(DFRBP_1, models, capacitances, [])],
+                                 command=command)
+    text = path.read_text()
+    comment = text[:text.index("*/")]
+    assert " ".join(comment[comment.index("Written by:"):].split()) == f"Written by: {command}"
+    assert all(len(line) <= 120 for line in comment.splitlines())
+    assert parse_liberty(text).args[0] == "fivmin_sg13g2_tt_1p20V_25C"
+    bare = liberty.write_library(tmp_path / "y.lib", kit, deck.Corner(1.2), grid, [(DFRBP_1, models, capacitances, [])])
+    assert "Written by" not in bare.read_text()
+
+
 def test_written_library_reads_back(kit, tmp_path):
     grid, models, capacitances = synthetic(kit)
     corner = deck.Corner(0.5)

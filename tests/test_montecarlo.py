@@ -578,6 +578,45 @@ def test_delay_that_is_not_finite_fails(tmp_path, value):
 
 
 # --------------------------------------------------------------------------
+# Histogram
+
+
+def histogram_lines(monkeypatch, tmp_path, rows):
+    """Vertical lines that plot_histogram draws, as values by the edge of their axis."""
+    from matplotlib.axes import Axes
+
+    drawn = []
+    original = Axes.axvline
+
+    def record(axis, x=0, *args, **kwargs):
+        drawn.append((axis, x))
+        return original(axis, x, *args, **kwargs)
+
+    monkeypatch.setattr(Axes, "axvline", record)
+    path = montecarlo.plot_histogram(tmp_path / "histogram.png", rows, montecarlo.statistics(rows), UNIT[0])
+    assert path.is_file()
+
+    # Name each axis by its title, which is set after the line is drawn
+    lines = {edge: [x for axis, x in drawn if axis.get_title().startswith(f"Q {edge}:")] for edge in (RISE, FALL)}
+    assert sum(len(values) for values in lines.values()) == len(drawn)
+    return lines
+
+
+def mismatch_rows():
+    rows = [row(k, delay) for k, delay in enumerate([1.0, 1.1, 1.2, 1.3, 1.4])]
+    return rows + [row(k, delay, edge=FALL) for k, delay in enumerate([0.9, 1.0, 1.1, 1.2, 1.3])]
+
+
+@pytest.mark.parametrize("nominal, expected", [
+    ([row(None, 1.25), row(None, 1.05, edge=FALL)], {RISE: [1.25], FALL: [1.05]}),
+    ([row(None, 1.25), row(None, 1.05, edge=FALL, outcome=waveform.NO_EDGE)], {RISE: [1.25], FALL: []}),
+    ([], {RISE: [], FALL: []}),
+], ids=["both edges", "rise only", "none"])
+def test_histogram_marks_the_nominal_sample(monkeypatch, tmp_path, nominal, expected):
+    assert histogram_lines(monkeypatch, tmp_path, nominal + mismatch_rows()) == expected
+
+
+# --------------------------------------------------------------------------
 # Merging, reruns
 
 

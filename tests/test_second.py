@@ -54,6 +54,20 @@ def test_band_just_past_its_edge(share, passed):
     assert verdict.passed is passed
 
 
+@pytest.mark.parametrize("share, passed", [(1.0, True), (1 + HAIR, False)], ids=["at the stop", "past the stop"])
+def test_output_crossing_at_the_window_stop(share, passed):
+    stop = CAPTURE_WINDOW.stop
+    figures = captured(200 * PS, timed=stop - 200 * PS)
+
+    # Keep the band entry inside the window, so that only the output crossing decides
+    figures["output"] = stop * share
+    figures["entry"] = stop
+    verdict = second.judge(figures, CAPTURE_WINDOW, 200 * PS)
+    assert verdict.passed is passed
+    if not passed:
+        assert "never crosses" in verdict.detail
+
+
 def test_output_that_never_moves_fails():
     figures = {"input": 1.2e-9, "output": second.NO_CROSSING, "entry": second.NO_CROSSING, "worst": -1.0,
                "high": 0.0, "low": 0.0, "end": 0.0}

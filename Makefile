@@ -10,10 +10,10 @@ JOBS ?= $(shell nproc)
 SAMPLE := --supply 1.2 --supply 0.5 --constraint-supply 1.2 --cell sg13g2_dfrbp_1
 SAMPLE_LATCH := --supply 1.2 --cell sg13g2_dlhrq_1
 SAMPLE_CELLS := sg13g2_dfrbp_1 sg13g2_dlhrq_1
-# One table of each class that CI judges: the flop's D setup with D rising and D hold with D falling, and the
-# latch's D setup with D rising
-CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/hold_rising/fall_constraint \
-	sg13g2_dlhrq_1:D/setup_falling/rise_constraint
+# The flop's D setup and hold tables and the latch's D setup tables, both D edges each
+CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/setup_rising/fall_constraint \
+	sg13g2_dfrbp_1:D/hold_rising/rise_constraint sg13g2_dfrbp_1:D/hold_rising/fall_constraint \
+	sg13g2_dlhrq_1:D/setup_falling/rise_constraint sg13g2_dlhrq_1:D/setup_falling/fall_constraint
 STRAY_TABLES := $(filter-out $(addsuffix :%,$(SAMPLE_CELLS)),$(CI_TABLES))
 tables_of = $(foreach name,$(filter $(1):%,$(CI_TABLES)),--constraint-table $(name))
 # The release build searches every constraint of every cell at both corners, in a build folder of its own

@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of `sg13g2_dfrbp_1` under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`), and turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three estimates that it compares (`fivmin vddmin`, described in `doc/yield.md`). `fivmin mc --floor` follows the flop below the sweep to its functional floor, where a sample fails whatever the period, and `fivmin report` puts the answer on one page with its plots (`doc/report.md`). The committed samples in `lib/` hold every constraint class at 1.20 V, where all five pass their unseen-point check, and none at 0.50 V, which CI does not search. The release build searches both corners, and at 0.50 V it keeps setup, recovery and removal, although the constraint survey finds the bound missed between their unseen points (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
+This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of `sg13g2_dfrbp_1` under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`), and turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three estimates that it compares (`fivmin vddmin`, described in `doc/yield.md`). `fivmin mc --floor` follows the flop below the sweep to its functional floor, where a sample fails whatever the period, and `fivmin report` puts the answer on one page with its plots (`doc/report.md`). The committed CI samples in `lib/` and `lib/latch/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of four cells at both corners into `lib/release/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
@@ -14,7 +14,16 @@ make run       # characterises the default cells and corners into build/lib/, ru
 make release-check   # builds the CI sample and the release libraries, and signs off both
 ```
 
-`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample, which searches constraints at 1.20 V only, because the 0.50 V searches and their unseen points take about 4,400 ngspice CPU s (`doc/performance.md`). `make release` builds both corners with every constraint class into `build/release/lib/`, and `make release-check` signs off the CI sample with `signoff/fivmin.toml` and the release libraries with `signoff/fivmin_release.toml`. `make run` searches constraints at every corner into `build/lib/`. `make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). `make test` does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s (`doc/performance.md`), but its tests and the planted fault of the yield function run there. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`).
+`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample and signs it off. The sample is chosen to keep `.ci/run` within 45 minutes on 2 cores.
+
+| Cell | Corners | Tables | Build folder | Sign-off |
+|---|---|---|---|---|
+| `sg13g2_dfrbp_1` | 1.20 V, 0.50 V | delay, transition, pin capacitance; D setup and D hold, rise and fall, at 1.20 V | `build/` | `signoff/fivmin.toml` |
+| `sg13g2_dlhrq_1` | 1.20 V | delay, transition, pin capacitance; D setup, rise and fall | `build/latch/` | `signoff/fivmin_latch.toml` |
+
+The constraint tables come from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it, and a name that the cell does not have stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1`, the latch at 0.50 V and every other constraint table are built only by `make release`, which searches every table of four cells at both corners into `build/release/lib/`. `make release-check` signs off the CI sample with both CI configurations and the release libraries with `signoff/fivmin_release.toml`. `signoff/pending` lists what CI does not build under `ci:` rows.
+
+`make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s (`doc/performance.md`), but its tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/` and `build/latch/`, and `build/venv/bin/python -m fivmin.cputime DIR ...` for any build folders.
 
 ## Tools
 
@@ -33,7 +42,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 ## Command
 
 ```
-fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...] [--constraint-cell NAME ...]
+fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...] [--constraint-table CELL:TABLE ...]
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint|spread|second]
 fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...] [--floor]
 fivmin [-j N] vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y]
@@ -57,7 +66,7 @@ fivmin run
 | `--constraint-slew NS` | constraint index point to try at every corner, in ns before the corner's slew scale | none beyond the built-in points |
 | `--part P` | what `survey` compares: `all`, `delay`, `constraint`, `spread` or `second` | `all` |
 | `--cell NAME` | cell to characterise (repeatable) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1`; `vddmin` takes the first |
-| `--constraint-cell NAME` | cell whose constraint tables are searched, one of the `--cell` names | every cell |
+| `--constraint-table CELL:TABLE` | constraint table to search, with every side state of it, for example `sg13g2_dfrbp_1:D/setup_rising/rise_constraint`; CELL must be a `--cell` name | every table of every cell |
 
 Each cell is checked against the kit's netlist before anything runs: its ports must be the subcircuit's ports in order, and every function, state group, arc and constraint must name only pins the cell has. A mismatch stops the command with the cell and the offending name.
 
@@ -67,7 +76,7 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 
 | File | Content |
 |---|---|
-| `build/lib/fivmin_sg13g2_tt_<V>_25C.lib` | the Liberty file of one corner |
+| `build/lib/fivmin_sg13g2_tt_<V>_25C.lib` | the Liberty file of one corner, whose header names the command that wrote it |
 | `build/lib/fivmin_sg13g2_tt_<V>_25C.json` | the measured tables, the side state behind each entry, calibration figures and misses |
 | `build/lib/fivmin_sg13g2_tt_<V>_25C.CELL.unseen.csv` | each constraint table of one cell at a point between grid points, against a direct bisection there |
 | `build/lib/misses.txt` | every table point, arc, constraint or pin that failed, with its reason |
@@ -75,11 +84,13 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/survey/CELL_CORNER_constraints.csv`, `.png` | constraint survey: table against a direct bisection at each grid cell's centre, with the bound there |
 | `build/survey/CELL_CORNER_spread.csv` | entries found again with the push-out limit at 9 % and 11 %, with their spread and bound |
 | `build/survey/CELL_CORNER_second.csv` | table against the second bisection at two grid points of every constraint table |
+| `build/latch/lib/` | the CI sample's latch library and its records, from `make sample` |
+| `build/cpu.csv` | the simulations each group of runs made in that build folder and their ngspice CPU s |
 | `build/release/lib/` | the release libraries and their records, from `make release` |
 | `build/mc/` | Monte Carlo samples, statistics with their intervals, nominal checks, histograms and the functional floor (see `doc/montecarlo.md`) |
 | `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, and a plot (see `doc/yield.md`) |
 | `build/report/` | `summary.md`, its tables as CSV and its plots (see `doc/report.md`) |
-| `lib/` | committed samples of both CI libraries, compared with the rebuilt ones in sign-off |
+| `lib/`, `lib/latch/` | committed samples of the CI libraries, compared with the rebuilt ones in sign-off |
 | `lib/release/` | committed release libraries, compared with those of `make release` in the release sign-off |
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.

@@ -14,8 +14,9 @@ SAMPLE_CELLS := sg13g2_dfrbp_1 sg13g2_dlhrq_1
 CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/setup_rising/fall_constraint \
 	sg13g2_dfrbp_1:D/hold_rising/rise_constraint sg13g2_dfrbp_1:D/hold_rising/fall_constraint \
 	sg13g2_dlhrq_1:D/setup_falling/rise_constraint sg13g2_dlhrq_1:D/setup_falling/fall_constraint
-STRAY_TABLES := $(filter-out $(addsuffix :%,$(SAMPLE_CELLS)),$(CI_TABLES))
 tables_of = $(foreach name,$(filter $(1):%,$(CI_TABLES)),--constraint-table $(name))
+# A cell with no table named would have every table searched, so each sample cell must have one
+BARE_CELLS := $(strip $(foreach cell,$(SAMPLE_CELLS),$(if $(filter $(cell):%,$(CI_TABLES)),,$(cell))))
 # The release build searches every constraint of every cell at both corners, in a build folder of its own
 RELEASE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1 --cell sg13g2_dllrq_1
 # The spread bench of signoff/fivmin.toml runs at 0.50 V, so the CI Monte Carlo sample does too
@@ -46,7 +47,8 @@ run: install tools
 	$(BIN)/fivmin -j $(JOBS) run
 
 sample: install tools
-	@test -z "$(STRAY_TABLES)" || { echo "CI_TABLES names a cell outside the sample: $(STRAY_TABLES)"; exit 1; }
+	@test -z "$(BARE_CELLS)" || { echo "CI_TABLES names no table of $(BARE_CELLS)"; exit 1; }
+	$(BIN)/fivmin liberty --check $(addprefix --cell ,$(SAMPLE_CELLS)) $(addprefix --constraint-table ,$(CI_TABLES))
 	$(call timed,fivmin liberty (CI sample),$(BIN)/fivmin -j $(JOBS) liberty $(SAMPLE) $(call tables_of,sg13g2_dfrbp_1))
 	$(call timed,fivmin liberty (CI latch),$(BIN)/fivmin -j $(JOBS) --build build/latch liberty $(SAMPLE_LATCH) \
 		$(call tables_of,sg13g2_dlhrq_1))

@@ -116,8 +116,10 @@ def chosen_tables(cells, names):
     """The constraint tables to search, by cell, from CELL:TABLE names; None where no name is given.
 
     TABLE is a table name such as D/setup_rising/rise_constraint, and takes
-    every side state of that table.  A name that is garbled, names no --cell
-    or no table of its cell is a UsageError.
+    every side state of that table.  A class is judged on every table it
+    holds, so a class must be chosen whole.  A name that is garbled, names no
+    --cell or no table of its cell, or leaves part of a class out is a
+    UsageError.
     """
     if not names:
         return None
@@ -134,6 +136,15 @@ def chosen_tables(cells, names):
             known = ", ".join(sorted(tables[cell_name])) or "none"
             raise UsageError(f"--constraint-table {name}: {cell_name} has no table {table}; its tables are {known}")
         chosen.setdefault(cell_name, set()).add(table)
+
+    # Refuse part of a class, whose verdict would then rest on the tables named
+    for cell in cells:
+        names_chosen = chosen.get(cell.name, set())
+        kinds = {item.kind for item in cell.constraints if item.table_name in names_chosen}
+        missing = sorted({item.table_name for item in cell.constraints if item.kind in kinds} - names_chosen)
+        if missing:
+            raise UsageError(f"--constraint-table: a class of {cell.name} is judged on all of its tables, so name "
+                             f"{', '.join(f'{cell.name}:{name}' for name in missing)} too")
     return chosen
 
 
@@ -213,6 +224,13 @@ def command_liberty(args):
     kit = kitmod.load_kit(args.kit)
     cells = _cells(args.cell, kit)
     tables = chosen_tables(cells, args.constraint_table)
+    if args.check:
+        for cell in cells:
+            names = sorted({item.table_name for item in cell.constraints
+                            if tables is None or item.table_name in tables.get(cell.name, ())})
+            print(f"{cell.name}: constraint tables to search: {', '.join(names) or 'none'}")
+        print("cells and constraint tables checked, nothing simulated")
+        return 0
 
     build = Path(args.build)
     pool = _pool(args, kit)
@@ -522,6 +540,9 @@ def build_parser():
     liberty_command.add_argument("--constraint-slew", type=_slew, action="append", metavar="NS",
                                  help="constraint index point to add at every corner, in ns of the kit's scale "
                                       "before the corner's slew scale (repeatable)")
+    liberty_command.add_argument("--check", action="store_true",
+                                 help="check the cells and constraint tables against the kit, and stop before "
+                                      "any simulation")
     liberty_command.set_defaults(handler=command_liberty)
 
     survey_command = commands.add_parser("survey", help="compare each grid cell's centre with a direct run")
@@ -560,15 +581,21 @@ def build_parser():
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
-                             constraint_table=None, samples=montecarlo.DEFAULT_SAMPLES, seed=montecarlo.DEFAULT_SEED, period=None)
+                             constraint_table=None, check=False, samples=montecarlo.DEFAULT_SAMPLES,
+                             seed=montecarlo.DEFAULT_SEED, period=None)
     return parser
 
 
+GLOBAL_VALUED = ("-j", "--jobs", "--build", "--kit")
+
+
 def command_line(argv, command):
-    """The command as the library header names it: the subcommand and what follows, without -j or --build."""
+    """The command as the library header names it: the subcommand and what follows, without the options before it."""
     words = list(argv)
-    start = words.index(command) if command in words else len(words)
-    return " ".join(["fivmin"] + [shlex.quote(word) for word in words[start:]])
+    index = 0
+    while index < len(words) and words[index] != command:
+        index += 2 if words[index] in GLOBAL_VALUED else 1
+    return " ".join(["fivmin"] + [shlex.quote(word) for word in words[index:]])
 
 
 def main(argv=None):

@@ -28,9 +28,10 @@ class BuildBusyError(Exception):
 class SimulationError(Exception):
     """ngspice failed or wrote no raw file; the log tail is kept."""
 
-    def __init__(self, message, log_tail=""):
+    def __init__(self, message, log_tail="", cpu_seconds=0.0):
         super().__init__(message)
         self.log_tail = log_tail
+        self.cpu_seconds = cpu_seconds
 
 
 def ngspice_command():
@@ -75,7 +76,7 @@ def simulate(deck_text, folder, kit=None, name="deck"):
         if marker in log_text:
             failed = True
     if failed:
-        raise SimulationError(f"ngspice failed on {deck_path} (exit {status})", tail)
+        raise SimulationError(f"ngspice failed on {deck_path} (exit {status})", tail, cpu_seconds)
     return raw_path, cpu_seconds
 
 
@@ -87,6 +88,7 @@ def run_deck(deck_text, folder, kit=None, name="deck"):
 # Groups of the CPU file, first match of the title wins
 CPU_GROUPS = (
     ("calibration", "calibration"),
+    ("constraint survey", "surveys"),
     ("delay tables", "delay tables"),
     ("pin capacitance", "pin capacitance"),
     ("long-skew trials", "long-skew trials"),
@@ -191,14 +193,17 @@ class Pool:
     def _run_one(self, job, key, folders):
         folder = folders.get()
         try:
+            cpu_seconds = 0.0
             try:
                 raw, cpu_seconds = simulate(job.deck, folder, self.kit, name="deck")
                 figures = job.measure(raw, **job.args)
                 result = {"status": "ok", "figures": figures, "cpu_s": cpu_seconds}
             except SimulationError as error:
-                result = {"status": "error", "figures": None, "message": str(error), "log_tail": error.log_tail}
+                result = {"status": "error", "figures": None, "message": str(error), "log_tail": error.log_tail,
+                          "cpu_s": error.cpu_seconds}
             except (rawfile.RawError, waveform.MeasureError) as error:
-                result = {"status": "error", "figures": None, "message": f"measurement failed: {error}"}
+                result = {"status": "error", "figures": None, "message": f"measurement failed: {error}",
+                          "cpu_s": cpu_seconds}
             finally:
                 raw_path = Path(folder) / RAW_NAME
                 if raw_path.exists() and not self.keep_raw:

@@ -174,10 +174,38 @@ def test_chosen_tables_by_cell():
     assert cli.chosen_tables([DFRBP_1, DLHRQ_1], None) is None
     assert cli.chosen_tables([DFRBP_1, DLHRQ_1], []) is None
     chosen = cli.chosen_tables([DFRBP_1, DLHRQ_1], [
-        "sg13g2_dfrbp_1:D/hold_rising/fall_constraint", "sg13g2_dfrbp_1:RESET_B/min_pulse_width/fall_constraint",
-        "sg13g2_dlhrq_1:D/setup_falling/rise_constraint"])
-    assert chosen == {"sg13g2_dfrbp_1": {"D/hold_rising/fall_constraint", "RESET_B/min_pulse_width/fall_constraint"},
-                      "sg13g2_dlhrq_1": {"D/setup_falling/rise_constraint"}}
+        "sg13g2_dfrbp_1:D/hold_rising/fall_constraint", "sg13g2_dfrbp_1:D/hold_rising/rise_constraint",
+        "sg13g2_dlhrq_1:RESET_B/recovery_falling/rise_constraint"])
+    assert chosen == {"sg13g2_dfrbp_1": {"D/hold_rising/fall_constraint", "D/hold_rising/rise_constraint"},
+                      "sg13g2_dlhrq_1": {"RESET_B/recovery_falling/rise_constraint"}}
+
+
+@pytest.mark.parametrize("names, missing", [
+    (["sg13g2_dfrbp_1:D/hold_rising/fall_constraint"], "sg13g2_dfrbp_1:D/hold_rising/rise_constraint"),
+    (["sg13g2_dfrbp_1:D/hold_rising/rise_constraint"], "sg13g2_dfrbp_1:D/hold_rising/fall_constraint"),
+    (["sg13g2_dlhrq_1:GATE/min_pulse_width/rise_constraint"], "sg13g2_dlhrq_1:RESET_B/min_pulse_width/fall_constraint"),
+    (["sg13g2_dlhrq_1:RESET_B/min_pulse_width/fall_constraint"], "sg13g2_dlhrq_1:GATE/min_pulse_width/rise_constraint"),
+])
+def test_part_of_a_class_is_refused(names, missing):
+    print(f"{names} leaves {missing} out of its class", flush=True)
+    from fivmin.cells import DFRBP_1, DLHRQ_1
+    with pytest.raises(cli.UsageError, match=f"judged on all of its tables, so name {missing} too"):
+        cli.chosen_tables([DFRBP_1, DLHRQ_1], names)
+
+
+def test_check_stops_before_any_simulation(tmp_path, capsys):
+    print("--check lists the tables to search and creates nothing in the build folder", flush=True)
+    assert cli.main(["--build", str(tmp_path / "b"), "liberty", "--check", "--cell", "sg13g2_dfrbp_1", "--cell",
+                     "sg13g2_dlhrq_1", "--constraint-table", "sg13g2_dlhrq_1:D/setup_falling/rise_constraint",
+                     "--constraint-table", "sg13g2_dlhrq_1:D/setup_falling/fall_constraint"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "sg13g2_dfrbp_1: constraint tables to search: none" in out
+    assert ("sg13g2_dlhrq_1: constraint tables to search: D/setup_falling/fall_constraint, "
+            "D/setup_falling/rise_constraint") in out
+    assert not (tmp_path / "b").exists()
+    assert cli.main(["--build", str(tmp_path / "b"), "liberty", "--check", "--cell", "sg13g2_dlhrq_1"]) == 0
+    assert "GATE/min_pulse_width/rise_constraint" in capsys.readouterr().out
 
 
 def test_constraint_tables_choose_what_is_searched(tmp_path, monkeypatch, capsys):
@@ -198,11 +226,13 @@ def test_constraint_tables_choose_what_is_searched(tmp_path, monkeypatch, capsys
     (tmp_path / "lib").mkdir()
     kit = cli.kitmod.load_kit()
 
-    # Name a table with two side states, and nothing of the latch
+    # Name the pulse widths, one table with two side states, and nothing of the latch
     tables = cli.chosen_tables([DFRBP_1, DLHRQ_1], ["sg13g2_dfrbp_1:RESET_B/min_pulse_width/fall_constraint",
-                                                    "sg13g2_dfrbp_1:D/setup_rising/fall_constraint"])
+                                                    "sg13g2_dfrbp_1:CLK/min_pulse_width/fall_constraint",
+                                                    "sg13g2_dfrbp_1:CLK/min_pulse_width/rise_constraint"])
     cli.characterise_corner(None, kit, [DFRBP_1, DLHRQ_1], 1.2, tmp_path, tables=tables)
-    assert searched == {"sg13g2_dfrbp_1": ["D/setup_rising/fall_constraint",
+    assert searched == {"sg13g2_dfrbp_1": ["CLK/min_pulse_width/rise_constraint",
+                                           "CLK/min_pulse_width/fall_constraint",
                                            "RESET_B/min_pulse_width/fall_constraint",
                                            "RESET_B/min_pulse_width/fall_constraint/CLK=1"]}
     out = capsys.readouterr().out
@@ -221,6 +251,9 @@ def test_command_line_leaves_out_the_build_options():
     assert cli.command_line(argv, "liberty") == "fivmin liberty --supply 1.2 --cell sg13g2_dlhrq_1"
     assert cli.command_line(["run"], "run") == "fivmin run"
     assert cli.command_line(["liberty", "--cell", "a b"], "liberty") == "fivmin liberty --cell 'a b'"
+    assert cli.command_line(["--build", "liberty", "--keep-raw", "--kit", "run", "liberty", "--supply", "1.2"],
+                            "liberty") == "fivmin liberty --supply 1.2"
+    assert cli.command_line(["--jobs", "run", "run"], "run") == "fivmin run"
 
 
 def test_vddmin_refuses_a_latch(tmp_path, capsys):

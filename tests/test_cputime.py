@@ -18,6 +18,9 @@ from test_jobs import job
     ("sg13g2_dfrbp_1 monte carlo tt_0p50V_25C short window", "Monte Carlo"),
     ("sg13g2_dfrbp_1 nominal check tt_0p50V_25C", "Monte Carlo"),
     ("sg13g2_dfrbp_1 D/hold_rising/rise_constraint second", "surveys"),
+    ("sg13g2_dfrbp_1 constraint survey tt_1p20V_25C", "surveys"),
+    ("sg13g2_dfrbp_1 push-out spread tt_0p50V_25C", "surveys"),
+    ("sg13g2_dfrbp_1 grid survey tt_0p50V_25C", "surveys"),
     ("something new", "other"),
 ])
 def test_group_of_each_title(title, group):
@@ -39,6 +42,25 @@ def test_pool_writes_what_it_ran(tmp_path):
     sums = cputime.totals(rows)
     assert sums["calibration"][1] + sums["delay tables"][1] == pytest.approx(sum(stored), abs=2e-3)
     assert sum(stored) > 0
+
+
+def test_failed_runs_keep_their_cpu_seconds(tmp_path):
+    print("a run whose measurement fails still counts the ngspice time it took", flush=True)
+    from fivmin import rawfile
+
+    def wrong_vector(raw):
+        return {"final": float(rawfile.read_vectors(raw, ["v(nothere)"])["v(nothere)"][-1])}
+
+    broken = jobs.Job("wrong", job(0.5).deck, wrong_vector)
+    result = jobs.Pool(tmp_path, workers=1, stream=None).run([broken], title="sg13g2_dfrbp_1 delay tables x")[0]
+    assert result["status"] == "error" and result["cpu_s"] > 0
+    rows = cputime.read(tmp_path / jobs.CPU_FILE)
+    assert rows[0]["runs"] == 1 and rows[0]["cpu_s"] == pytest.approx(result["cpu_s"], abs=1e-3)
+
+    # Keep the time of a deck that ngspice itself rejects
+    rejected = jobs.Job("rejected", job(0.5).deck.replace("r1 a 0 1k", "r1 a 0 nonsense_value"), wrong_vector)
+    failed = jobs.Pool(tmp_path / "other", workers=1, stream=None).run([rejected])[0]
+    assert failed["status"] == "error" and failed["cpu_s"] >= 0
 
 
 def _write(path, text):

@@ -21,7 +21,7 @@ make release-check   # builds the CI sample and the release libraries, and signs
 | `sg13g2_dfrbp_1` | 1.20 V, 0.50 V | delay, transition, pin capacitance; D setup and D hold, rise and fall, at 1.20 V | `build/` | `signoff/fivmin.toml` |
 | `sg13g2_dlhrq_1` | 1.20 V | delay, transition, pin capacitance; D setup, rise and fall | `build/latch/` | `signoff/fivmin_latch.toml` |
 
-The constraint tables come from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it, and a name that the cell does not have stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1`, the latch at 0.50 V and every other constraint table are built only by `make release`, which searches every table of four cells at both corners into `build/release/lib/`. `make release-check` signs off the CI sample with both CI configurations and the release libraries with `signoff/fivmin_release.toml`. `signoff/pending` lists what CI does not build under `ci:` rows.
+The constraint tables come from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it. `make sample` first checks the whole list with `fivmin liberty --check`, so a name that the cell does not have, a class named only in part, or a sample cell with no table named stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1`, the latch at 0.50 V and every other constraint table are built only by `make release`, which searches every table of four cells at both corners into `build/release/lib/`. `make release-check` signs off the CI sample with both CI configurations and the release libraries with `signoff/fivmin_release.toml`. `signoff/pending` lists what CI does not build under `ci:` rows.
 
 `make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s (`doc/performance.md`), but its tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/` and `build/latch/`, and `build/venv/bin/python -m fivmin.cputime DIR ...` for any build folders.
 
@@ -42,7 +42,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 ## Command
 
 ```
-fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...] [--constraint-table CELL:TABLE ...]
+fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...] [--constraint-table CELL:TABLE ...] [--check]
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint|spread|second]
 fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...] [--floor]
 fivmin [-j N] vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y]
@@ -66,7 +66,8 @@ fivmin run
 | `--constraint-slew NS` | constraint index point to try at every corner, in ns before the corner's slew scale | none beyond the built-in points |
 | `--part P` | what `survey` compares: `all`, `delay`, `constraint`, `spread` or `second` | `all` |
 | `--cell NAME` | cell to characterise (repeatable) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1`; `vddmin` takes the first |
-| `--constraint-table CELL:TABLE` | constraint table to search, with every side state of it, for example `sg13g2_dfrbp_1:D/setup_rising/rise_constraint`; CELL must be a `--cell` name | every table of every cell |
+| `--constraint-table CELL:TABLE` | constraint table to search, with every side state of it, for example `sg13g2_dfrbp_1:D/setup_rising/rise_constraint`; CELL must be a `--cell` name, and a class (setup, hold, recovery, removal, pulse width) must be named whole, because it is judged on all of its tables | every table of every cell |
+| `--check` | check the cells and constraint tables against the kit, print the tables to search, and stop before any simulation | off |
 
 Each cell is checked against the kit's netlist before anything runs: its ports must be the subcircuit's ports in order, and every function, state group, arc and constraint must name only pins the cell has. A mismatch stops the command with the cell and the offending name.
 

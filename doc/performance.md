@@ -114,5 +114,36 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 | `.ci/run`, commit 141cd42, cores 0 and 1, a `make run` with 6 workers on cores 2 to 7 | 2 | 3101 s |
 | `.ci/run`, commit 958ea05, cores 0 and 1, quiet machine | 2 | 2917 s |
 | `.ci/run`, commit 0337ff4, with `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` in the sample, cores 0 and 1, a release build with 5 workers on cores 2 to 7 | 2 | 2991 s |
+| `.ci/run`, commit 083f5ab, the fixed table list (`CI_TABLES`), cores 0 and 1, a release build with 6 workers on cores 2 to 7 | 2 | 1559 s |
 
-The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. With constraints at both corners on the kit's index, the `.ci/run` of commit 6a618eb signed off but took 2964 s. The CI sample (`make sample`) therefore searches constraints at 1.20 V only. On the 9-point index, the 1.20 V searches and unseen points took 2409 and 357 ngspice CPU s in the `.ci/run` of commit 47b1945, and the whole run 2169 s. The 0.50 V searches and unseen points take about 4,400 CPU s more, which would take the run past 4,000 s, so `make release` searches them and `make release-check` signs them off (`doc/results.md`, Sign-off). The run of commit 958ea05 is over the 45-minute budget. Its 1.20 V searches and unseen points took 4,334 and 689 trials, 3,047 and 509 ngspice CPU s, so a trial cost 0.70 CPU s against 0.60 s in the trial-cost study, and `pytest` took 131 s, of which the tests of the floor search, the intervals and the report take about 30 s.
+The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
+
+These are the steps of the `.ci/run` of commit 083f5ab above, with the ngspice CPU s of fivmin's own runs.
+
+| Step | Wall (s) | CPU of the step (s) |
+|---|---|---|
+| `pytest` | 105 | 123 |
+| `fivmin liberty` of the flop | 948 | 1844 |
+| `fivmin liberty` of the latch | 322 | 611 |
+| `fivmin mc` | 60 | 116 |
+| `signoff run signoff/fivmin.toml` | 91 | 173 |
+| `signoff run signoff/fivmin_latch.toml` | 2 | 3 |
+
+| Build folder | Group | ngspice runs | ngspice CPU s |
+|---|---|---|---|
+| `build` | calibration | 4 | 1 |
+| `build` | delay tables | 280 | 348 |
+| `build` | pin capacitance | 16 | 7 |
+| `build` | long-skew trials | 136 | 63 |
+| `build` | constraint searches | 2718 | 1276 |
+| `build` | unseen constraint points | 322 | 137 |
+| `build` | Monte Carlo | 102 | 113 |
+| `build/latch` | calibration | 2 | 0 |
+| `build/latch` | delay tables | 210 | 115 |
+| `build/latch` | pin capacitance | 8 | 2 |
+| `build/latch` | long-skew trials | 68 | 23 |
+| `build/latch` | constraint searches | 1357 | 418 |
+| `build/latch` | unseen constraint points | 161 | 45 |
+| all | total | 5384 | 2549 |
+
+A constraint trial of these tables costs 0.47 CPU s for the flop and 0.31 CPU s for the latch, against 0.70 CPU s over all nine tables of the flop in the run of commit 958ea05. The searches run in rounds whose width is limited by the predictions along each row, so the two workers are not always both busy (1,844 CPU s in 948 s for the flop).

@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises `sg13g2_dfrbp_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of `sg13g2_dfrbp_1` under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`), and turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three estimates that it compares (`fivmin vddmin`, described in `doc/yield.md`). `fivmin mc --floor` follows the flop below the sweep to its functional floor, where a sample fails whatever the period, and `fivmin report` puts the answer on one page with its plots (`doc/report.md`). The committed CI samples in `lib/` and `lib/latch/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of four cells at both corners into `lib/release/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
+This release characterises the flops `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` and the latches `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of the flops and the enable to Q delay of the latches under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`). For `sg13g2_dfrbp_1` it turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three estimates that it compares (`fivmin vddmin`, described in `doc/yield.md`). `fivmin mc --floor` follows the flop below the sweep to its functional floor, where a sample fails whatever the period, and `fivmin report` puts the answer on one page with its plots (`doc/report.md`). The committed CI samples in `lib/` and `lib/latch/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of four cells at both corners into `lib/release/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 

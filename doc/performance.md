@@ -115,10 +115,11 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 | `.ci/run`, commit 958ea05, cores 0 and 1, quiet machine | 2 | 2917 s |
 | `.ci/run`, commit 0337ff4, with `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` in the sample, cores 0 and 1, a release build with 5 workers on cores 2 to 7 | 2 | 2991 s |
 | `.ci/run`, commit 083f5ab, the fixed table list (`CI_TABLES`), cores 0 and 1, a release build with 6 workers on cores 2 to 7 | 2 | 1559 s |
+| `.ci/run`, commit 972f2eb, the same sample, cores 0 and 1, quiet machine | 2 | 1650 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 
-These are the steps of the `.ci/run` of commit 083f5ab above, with the ngspice CPU s of fivmin's own runs.
+These are the steps of the `.ci/run` of commit 083f5ab above, with the ngspice CPU s of fivmin's own runs. The run of commit 972f2eb, alone on the machine, took longer: 1,019 s for the flop's `fivmin liberty`, 315 s for the latch's, 117 s for `signoff run signoff/fivmin.toml`, and 2,702 ngspice CPU s in all against 2,549 s. Both runs made the same 5,384 simulations, so compare CPU figures within one run only.
 
 | Step | Wall (s) | CPU of the step (s) |
 |---|---|---|

@@ -4,7 +4,19 @@ This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 
 
 ## Sign-off
 
-You sign off the libraries with `make signoff`, which runs `signoff run signoff/fivmin.toml` on the libraries that `make sample` wrote. The sample searches constraints at 1.20 V only (see `doc/performance.md`). The run below is `.ci/run` on a clean clone of commit 47b1945 with 2 workers and an empty HOME.
+You sign off the CI sample with `make signoff`, which runs `signoff run` with `signoff/fivmin.toml` on the libraries that `make sample` wrote to `build/lib/` and with `signoff/fivmin_latch.toml` on the latch library in `build/latch/lib/`. The sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V and `sg13g2_dlhrq_1` at 1.20 V, with the constraint tables of `CI_TABLES` in the `Makefile` at 1.20 V (the D setup and hold tables of the flop and the D setup tables of the latch). Every other table, `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1` and the latch at 0.50 V are built by `make release` and judged by `signoff/fivmin_release.toml`.
+
+The current figures come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
+
+| Configuration | Libraries | Arcs against ngspice | Other checks | Verdict |
+|---|---|---|---|---|
+| `signoff/fivmin.toml` | `sg13g2_dfrbp_1` at 1.20 V and 0.50 V | 58 of 58 | lock, rebuilt, reference at 1.20 V, liberty, logic, the `spread` bench (2 of 2) and the faults (3 of 3) | SIGNOFF PASS |
+| `signoff/fivmin_latch.toml` | `sg13g2_dlhrq_1` at 1.20 V | 29 of 29 | lock, rebuilt, reference, liberty, logic | SIGNOFF PASS |
+| `signoff/fivmin_release.toml` | four cells at 1.20 V and 0.50 V | 238 of 238 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
+
+The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, hold of D in the latch sample, where CI searches the setup tables only, and in the release libraries hold of D of both flops and setup of D of `sg13g2_dlhrq_1` at 0.50 V. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 6 % (flop), 9 % (latch) and 8 % (release) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
+
+The run below is the older `.ci/run` on a clean clone of commit 47b1945 with 2 workers and an empty HOME, when the sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V.
 
 | Check | Result |
 |---|---|

@@ -7,9 +7,9 @@ JOBS ?= $(shell nproc)
 # tables and pin capacitance, and the constraint tables of CI_TABLES at 1.20 V only. The latch has corners of its
 # own, so it is built in build/latch and judged by signoff/fivmin_latch.toml. Every other table and cell is
 # searched by the release build (signoff/pending)
-SAMPLE := --supply 1.2 --supply 0.5 --constraint-supply 1.2 --cell sg13g2_dfrbp_1
-SAMPLE_LATCH := --supply 1.2 --cell sg13g2_dlhrq_1
-SAMPLE_CELLS := sg13g2_dfrbp_1 sg13g2_dlhrq_1
+SAMPLE_FLOP := sg13g2_dfrbp_1
+SAMPLE_LATCH := sg13g2_dlhrq_1
+SAMPLE_CELLS := $(SAMPLE_FLOP) $(SAMPLE_LATCH)
 # The flop's D setup and hold tables and the latch's D setup tables, both D edges each
 CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/setup_rising/fall_constraint \
 	sg13g2_dfrbp_1:D/hold_rising/rise_constraint sg13g2_dfrbp_1:D/hold_rising/fall_constraint \
@@ -49,9 +49,10 @@ run: install tools
 sample: install tools
 	@test -z "$(BARE_CELLS)" || { echo "CI_TABLES names no table of $(BARE_CELLS)"; exit 1; }
 	$(BIN)/fivmin liberty --check $(addprefix --cell ,$(SAMPLE_CELLS)) $(addprefix --constraint-table ,$(CI_TABLES))
-	$(call timed,fivmin liberty (CI sample),$(BIN)/fivmin -j $(JOBS) liberty $(SAMPLE) $(call tables_of,sg13g2_dfrbp_1))
-	$(call timed,fivmin liberty (CI latch),$(BIN)/fivmin -j $(JOBS) --build build/latch liberty $(SAMPLE_LATCH) \
-		$(call tables_of,sg13g2_dlhrq_1))
+	$(call timed,fivmin liberty (CI sample),$(BIN)/fivmin -j $(JOBS) liberty --supply 1.2 --supply 0.5 \
+		--constraint-supply 1.2 --cell $(SAMPLE_FLOP) $(call tables_of,$(SAMPLE_FLOP)))
+	$(call timed,fivmin liberty (CI latch),$(BIN)/fivmin -j $(JOBS) --build build/latch liberty --supply 1.2 \
+		--cell $(SAMPLE_LATCH) $(call tables_of,$(SAMPLE_LATCH)))
 
 mc-sample: install tools
 	$(call timed,fivmin mc (CI sample),$(BIN)/fivmin -j $(JOBS) mc $(MC_SAMPLE))

@@ -73,10 +73,10 @@ ci-tables:
 	@echo $(CI_TABLES)
 
 cpu: install
-	$(BIN)/python -m fivmin.cputime build build/latch
+	$(BIN)/python -m fivmin.sim.cputime build build/latch
 
 crosscheck: install
-	$(BIN)/python -m fivmin.crosscheck
+	$(BIN)/python -m fivmin.montecarlo.crosscheck
 
 pending: install
 	$(BIN)/python -m fivmin.pending signoff/pending

@@ -9,10 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (characterise, constraint, deck, floor, kit as kitmod, liberty, montecarlo, report, second, spread, survey,
-               vddmin, yieldmodel)
+from . import report
 from .cells import CELLS, CellError, get_cell
-from .jobs import BuildBusyError, Pool
+from .liberty import characterise, constraint, second, spread, survey, writer
+from .montecarlo import distributions
+from .sim import deck, kit as kitmod
+from .sim.jobs import BuildBusyError, Pool
+from .vddmin import estimates, floor, yieldmodel
 
 LIBERTY_CORNERS = (1.20, 0.50)
 DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1")
@@ -70,7 +73,7 @@ def characterise_constraints(pool, kit, cell, corner, base, grid, build, added=(
     rows = constraint.unseen_points(pool, kit, cell, corner, base, slews, found, grid.slews[0], limits)
     verdicts = constraint.class_verdicts(rows, {table.constraint.kind for table in found.values()}, limits)
     # One file a cell, because every cell of the corner shares its library name
-    constraint.write_points(build / "lib" / f"{liberty.library_name(corner)}.{cell.name}.unseen.csv", rows)
+    constraint.write_points(build / "lib" / f"{writer.library_name(corner)}.{cell.name}.unseen.csv", rows)
 
     print(f"  unseen constraint points {corner.name}:", flush=True)
     for row in rows:
@@ -198,10 +201,10 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=()
             continue
         written.append((cell, kept, capacitances, kept_constraints))
 
-    path = build / "lib" / f"{liberty.library_name(corner)}.lib"
-    liberty.write_library(path, kit, corner, grid, written, slews,
+    path = build / "lib" / f"{writer.library_name(corner)}.lib"
+    writer.write_library(path, kit, corner, grid, written, slews,
                           tuple(point * base.slew_scale for point in added_slews), command)
-    (build / "lib" / f"{liberty.library_name(corner)}.json").write_text(json.dumps(record, indent=1))
+    (build / "lib" / f"{writer.library_name(corner)}.json").write_text(json.dumps(record, indent=1))
     print(f"  wrote {path}", flush=True)
     for miss in misses:
         print(f"  miss: {miss}", flush=True)
@@ -344,8 +347,8 @@ def _samples(text):
     except ValueError:
         raise argparse.ArgumentTypeError(f"sample count {text!r} is not a whole number") from None
     try:
-        return montecarlo.check_count(count)
-    except montecarlo.MonteCarloError as error:
+        return distributions.check_count(count)
+    except distributions.MonteCarloError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
 
 
@@ -372,14 +375,14 @@ def _seed(text):
 def command_mc(args):
     kit = kitmod.load_kit(args.kit)
     cells = _cells(args.mc_cell or list(DEFAULT_CELLS), kit)
-    supplies = args.mc_supply or list(montecarlo.SUPPLIES)
+    supplies = args.mc_supply or list(distributions.SUPPLIES)
     if args.floor:
         supplies += [supply for supply in floor.SUPPLIES if all(abs(supply - other) > 1e-9 for other in supplies)]
-    periods = args.period or list(montecarlo.DEFAULT_PERIODS)
+    periods = args.period or list(distributions.DEFAULT_PERIODS)
     build = Path(args.build)
     pool = _pool(args, kit)
     out = build / "mc"
-    _, table, checks = montecarlo.sweep(pool, kit, cells, supplies, args.samples, args.seed, periods, out)
+    _, table, checks = distributions.sweep(pool, kit, cells, supplies, args.samples, args.seed, periods, out)
     print(f"wrote {out / 'samples.csv'}, {out / 'statistics.csv'}, {out / 'nominal.csv'} and one histogram "
           f"per cell and supply in {out}")
     if args.floor:
@@ -396,17 +399,17 @@ def command_mc(args):
                     print(f"  {who}: clean again below it at "
                           f"{', '.join(f'{supply:.2f}' for supply in item['clean_below'])} V")
         print(f"wrote {path}")
-    unit = montecarlo.time_unit(kit.header)[0]
+    unit = distributions.time_unit(kit.header)[0]
     if args.floor:
         # Read the checks again, because the floor search adds supplies of its own
-        checks = montecarlo.read_nominal(out / "nominal.csv")
+        checks = distributions.read_nominal(out / "nominal.csv")
     misses = [check for check in checks if not check["passed"]]
     for check in misses:
         error = ("not measured" if check["error"] is None
                  else f"{check['error']:+.4g} {unit}, bound {check['bound']:.4g} {unit}")
         print(f"  miss: nominal sample of {check['cell']} at {check['corner']}, Q {check['edge']} {check['figure']}: {error}")
-    print(f"nominal check: {len(checks) - len(misses)}/{len(checks)} within {montecarlo.NOMINAL_PCT:g} % "
-          f"or {montecarlo.NOMINAL_PS:g} ps of the delay deck")
+    print(f"nominal check: {len(checks) - len(misses)}/{len(checks)} within {distributions.NOMINAL_PCT:g} % "
+          f"or {distributions.NOMINAL_PS:g} ps of the delay deck")
     return 0
 
 
@@ -441,12 +444,12 @@ def command_vddmin(args):
     cell, = _cells([args.yield_cell or DEFAULT_CELLS[0]], kit)
     if cell.state_group.get("kind") != "ff":
         raise CellError(f"{cell.name}: vddmin models a design of flops, and this cell is no flop")
-    periods = sorted(set(args.period or montecarlo.DEFAULT_PERIODS))
-    flops_list = sorted(set(args.flops or vddmin.DEFAULT_FLOPS))
+    periods = sorted(set(args.period or distributions.DEFAULT_PERIODS))
+    flops_list = sorted(set(args.flops or estimates.DEFAULT_FLOPS))
     build = Path(args.build)
     pool = _pool(args, kit)
-    unit = montecarlo.time_unit(kit.header)[0]
-    records, fits, entries, checks, misses = vddmin.run(pool, kit, cell, periods, flops_list, args.target, build)
+    unit = distributions.time_unit(kit.header)[0]
+    records, fits, entries, checks, misses = estimates.run(pool, kit, cell, periods, flops_list, args.target, build)
 
     added = sorted({record["supply_v"] for record in records if record["added"]}, reverse=True)
     print(f"{cell.name}: supplies added across the failure transitions: "
@@ -459,7 +462,7 @@ def command_vddmin(args):
         left = (f", left out for want of a mean: {', '.join(f'{value:g}' for value in item['left_out'])} V"
                 if item["left_out"] else "")
         print(f"  Q {edge} {figure:6s}: alpha {law.alpha:.3f} +- {law.alpha_error:.3f} (paper: "
-              f"{vddmin.alphapower.PAPER_ALPHA:g}), V_TH {law.threshold:.4f} +- {law.threshold_error:.4f} V, "
+              f"{estimates.alphapower.PAPER_ALPHA:g}), V_TH {law.threshold:.4f} +- {law.threshold_error:.4f} V, "
               f"threshold sigma {1000 * item['sigma']:.2f} mV; supplies the fit did not see: {scores}{left}")
 
     for period in sorted({record["period_ns"] for record in records}):
@@ -477,7 +480,7 @@ def command_vddmin(args):
     for entry in entries:
         print(f"  T = {entry['period_ns']:g} {unit}, N = {entry['flops']:>8d}, Y at most "
               f"{entry['allowed_ratio']:.3g}: {entry['estimate']:13s} {entry['text']}")
-    print(vddmin.N_NOTE)
+    print(estimates.N_NOTE)
     for check in checks:
         state = "met" if check["passed"] else "MISS"
         print(f"  alpha-power check T = {check['period_ns']:g} {unit}, one flop at {100 * check['target']:g} %: "
@@ -514,7 +517,7 @@ def command_run(args):
     status = command_mc(args)
     if status:
         return status
-    args.yield_cell, args.flops, args.target = None, None, vddmin.DEFAULT_TARGET
+    args.yield_cell, args.flops, args.target = None, None, estimates.DEFAULT_TARGET
     status = command_vddmin(args)
     if status:
         return status
@@ -557,9 +560,9 @@ def build_parser():
     mc_command.add_argument("--cell", dest="mc_cell", metavar="NAME", action="append", help="cell name (repeatable)")
     mc_command.add_argument("--supply", dest="mc_supply", metavar="V", type=_mc_supply, action="append",
                             help="supply in V, 0.1 to 1.5 (repeatable; default: the sweep from 1.20 to 0.40 V)")
-    mc_command.add_argument("--samples", metavar="N", type=_samples, default=montecarlo.DEFAULT_SAMPLES,
-                            help=f"mismatch samples, {montecarlo.MIN_SAMPLES} to {montecarlo.MAX_SAMPLES}")
-    mc_command.add_argument("--seed", metavar="S", type=_seed, default=montecarlo.DEFAULT_SEED, help="base seed, 1 or more")
+    mc_command.add_argument("--samples", metavar="N", type=_samples, default=distributions.DEFAULT_SAMPLES,
+                            help=f"mismatch samples, {distributions.MIN_SAMPLES} to {distributions.MAX_SAMPLES}")
+    mc_command.add_argument("--seed", metavar="S", type=_seed, default=distributions.DEFAULT_SEED, help="base seed, 1 or more")
     mc_command.add_argument("--period", metavar="NS", type=_period, action="append",
                             help="clock period in ns (repeatable; default: 10, 20, 50 and 100)")
     mc_command.add_argument("--floor", action="store_true",
@@ -572,7 +575,7 @@ def build_parser():
                                 help="clock period in ns (repeatable; default: 10, 20, 50 and 100)")
     vddmin_command.add_argument("--flops", metavar="N", type=_flops, action="append",
                                 help="flops in the design (repeatable; default: 1, 1000 and 1000000)")
-    vddmin_command.add_argument("--target", metavar="Y", type=_target, default=vddmin.DEFAULT_TARGET,
+    vddmin_command.add_argument("--target", metavar="Y", type=_target, default=estimates.DEFAULT_TARGET,
                                 help="target yield of the design, between 0 and 1 (default: 0.99)")
     vddmin_command.set_defaults(handler=command_vddmin)
 
@@ -581,8 +584,8 @@ def build_parser():
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
-                             constraint_table=None, check=False, samples=montecarlo.DEFAULT_SAMPLES,
-                             seed=montecarlo.DEFAULT_SEED, period=None)
+                             constraint_table=None, check=False, samples=distributions.DEFAULT_SAMPLES,
+                             seed=distributions.DEFAULT_SEED, period=None)
     return parser
 
 
@@ -614,8 +617,8 @@ def main(argv=None):
         return 2
     try:
         return args.handler(args)
-    except (kitmod.KitError, KeyError, CellError, liberty.LibertyError, characterise.CharacterisationError,
-            survey.SurveyError, constraint.SearchError, second.SecondError, montecarlo.MonteCarloError,
+    except (kitmod.KitError, KeyError, CellError, writer.LibertyError, characterise.CharacterisationError,
+            survey.SurveyError, constraint.SearchError, second.SecondError, distributions.MonteCarloError,
             yieldmodel.YieldError, report.ReportError, BuildBusyError, UsageError) as error:
         print(f"fivmin: {error}", file=sys.stderr)
         return 1

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import floor, intervals, montecarlo, vddmin, yieldmodel
-from .jobs import write_atomic
-from .montecarlo import FOOTER, MonteCarloError, _write_csv
-from .yieldmodel import VALUE, YieldError
+from .montecarlo import distributions, intervals
+from .montecarlo.distributions import FOOTER, MonteCarloError, _write_csv
+from .sim.jobs import write_atomic
+from .vddmin import estimates, floor, yieldmodel
+from .vddmin.yieldmodel import VALUE, YieldError
 
 REPORT_FLOPS = (1, 100, 10000, 1000000)
 REPORT_TARGETS = (0.99, 0.9)
@@ -46,17 +47,17 @@ def load(build, unit):
     """Every input of the report, statistics first; a missing or garbled one is an error."""
     mc, out = Path(build) / "mc", Path(build) / "yield"
     try:
-        statistics = montecarlo.read_statistics(_required(mc / "statistics.csv", "fivmin mc"), unit)
+        statistics = distributions.read_statistics(_required(mc / "statistics.csv", "fivmin mc"), unit)
         if not statistics:
             raise ReportError(f"{mc / 'statistics.csv'}: no rows")
         floors = floor.read_floors(_required(mc / "floor.csv", "fivmin mc --floor"))
         models = _required(mc / "models.txt", "fivmin mc").read_text().splitlines()
         if not models or not models[0].startswith("model file:"):
             raise ReportError(f"{mc / 'models.txt'}: the model file line is missing")
-        nominal = montecarlo.read_nominal(_required(mc / "nominal.csv", "fivmin mc"))
-        records = vddmin.read_estimates(_required(out / "estimates.csv", "fivmin vddmin"))
-        fits = vddmin.read_fit_rows(_required(out / "alphapower.csv", "fivmin vddmin"))
-        laws = vddmin.settle_laws(fits, out / "alphapower.csv")
+        nominal = distributions.read_nominal(_required(mc / "nominal.csv", "fivmin mc"))
+        records = estimates.read_estimates(_required(out / "estimates.csv", "fivmin vddmin"))
+        fits = estimates.read_fit_rows(_required(out / "alphapower.csv", "fivmin vddmin"))
+        laws = estimates.settle_laws(fits, out / "alphapower.csv")
         misses = _required(out / "misses.txt", "fivmin vddmin").read_text().splitlines()
     except (MonteCarloError, YieldError) as error:
         raise ReportError(str(error)) from None
@@ -112,7 +113,7 @@ def statistics_line(entry):
 
 def added_supplies(records, cell):
     """Supplies of the estimates that are in neither the sweep nor the extended sweep."""
-    sweep = montecarlo.SUPPLIES + floor.SUPPLIES
+    sweep = distributions.SUPPLIES + floor.SUPPLIES
     found = {record["supply_v"] for record in records if record["cell"] == cell}
     return sorted((supply for supply in found if all(abs(supply - value) > 1e-6 for value in sweep)), reverse=True)
 
@@ -142,16 +143,16 @@ def vddmin_rows(records, laws, cell, periods, flops_list=REPORT_FLOPS, targets=R
     for period in periods:
         for target in targets:
             for flops in flops_list:
-                found = vddmin.vddmin(records, laws, cell, period, flops, target)
+                found = estimates.vddmin(records, laws, cell, period, flops, target)
                 row = {"cell": cell, "period_ns": period, "target": target, "flops": flops,
                        "allowed_ratio": yieldmodel.allowed_ratio(target, flops)}
-                monte_carlo = found[vddmin.MONTE_CARLO]
-                for estimate, name in ((vddmin.MONTE_CARLO, "monte_carlo"), (vddmin.GAUSSIAN, "gaussian"),
-                                       (vddmin.ALPHA, "alpha_power")):
+                monte_carlo = found[estimates.MONTE_CARLO]
+                for estimate, name in ((estimates.MONTE_CARLO, "monte_carlo"), (estimates.GAUSSIAN, "gaussian"),
+                                       (estimates.ALPHA, "alpha_power")):
                     kind, supply = found[estimate]
                     row[f"{name}_kind"], row[f"{name}_v"] = kind, supply
-                    row[f"{name}_text"] = vddmin.describe(kind, supply, samples)
-                    if estimate != vddmin.MONTE_CARLO:
+                    row[f"{name}_text"] = estimates.describe(kind, supply, samples)
+                    if estimate != estimates.MONTE_CARLO:
                         both = kind == VALUE and monte_carlo[0] == VALUE
                         row[f"{name}_error_v"] = supply - monte_carlo[1] if both else None
                 rows.append(row)
@@ -168,11 +169,11 @@ def trust_lines(records, checks, cell):
     chosen = [record for record in records if record["cell"] == cell]
     inside = sum(1 for record in chosen if record["gaussian_inside"])
     compared = [check for check in checks if check["error_v"] is not None]
-    within = sum(1 for check in compared if abs(check["error_v"]) <= vddmin.ALPHA_BOUND_V)
+    within = sum(1 for check in compared if abs(check["error_v"]) <= estimates.ALPHA_BOUND_V)
     passed = sum(1 for check in checks if check["passed"])
     return [
         f"Gaussian tail: inside the Monte Carlo 95 % interval at {inside} of {len(chosen)} supplies and periods.",
-        f"Alpha-power law: VDDmin of one flop within {1000 * vddmin.ALPHA_BOUND_V:.0f} mV of Monte Carlo at {within} "
+        f"Alpha-power law: VDDmin of one flop within {1000 * estimates.ALPHA_BOUND_V:.0f} mV of Monte Carlo at {within} "
         f"of {len(compared)} compared checks, and {passed} of {len(checks)} checks met with a mismatch shift larger "
         f"than the bound.",
     ]
@@ -294,17 +295,17 @@ def plot_spread(path, statistics, cell):
 
 def plot_vddmin(path, records, laws, cell, periods, unit, targets=REPORT_TARGETS, flops_list=PLOT_FLOPS):
     """VDDmin against N per period: both model estimates as lines and Monte Carlo values as points, per target."""
-    _, figure, axes = vddmin.period_panels(periods)
+    _, figure, axes = estimates.period_panels(periods)
     for axis, period in zip(axes, periods):
         for target, colour in zip(targets, ("tab:blue", "tab:green", "tab:purple")):
-            curves = {vddmin.MONTE_CARLO: [], vddmin.GAUSSIAN: [], vddmin.ALPHA: []}
+            curves = {estimates.MONTE_CARLO: [], estimates.GAUSSIAN: [], estimates.ALPHA: []}
             for flops in flops_list:
-                found = vddmin.vddmin(records, laws, cell, period, flops, target)
+                found = estimates.vddmin(records, laws, cell, period, flops, target)
                 for estimate, (kind, supply) in found.items():
                     curves[estimate].append(supply if kind == VALUE else np.nan)
-            axis.plot(flops_list, curves[vddmin.GAUSSIAN], "-", color=colour, label=f"Gaussian tail, {100 * target:g} %")
-            axis.plot(flops_list, curves[vddmin.ALPHA], "--", color=colour, label=f"alpha-power, {100 * target:g} %")
-            axis.plot(flops_list, curves[vddmin.MONTE_CARLO], "o", color=colour, markersize=4,
+            axis.plot(flops_list, curves[estimates.GAUSSIAN], "-", color=colour, label=f"Gaussian tail, {100 * target:g} %")
+            axis.plot(flops_list, curves[estimates.ALPHA], "--", color=colour, label=f"alpha-power, {100 * target:g} %")
+            axis.plot(flops_list, curves[estimates.MONTE_CARLO], "o", color=colour, markersize=4,
                       label=f"Monte Carlo, {100 * target:g} %")
         axis.set_xscale("log")
         axis.set_xlabel("flops in the design N")
@@ -459,7 +460,7 @@ def miss_lines(inputs, cells):
 def write(build, kit, periods=None):
     """build/report/summary.md, its CSV files and plots. The old summary goes first, so that a failed report
     never leaves one behind."""
-    unit = montecarlo.time_unit(kit.header)[0]
+    unit = distributions.time_unit(kit.header)[0]
     out = Path(build) / "report"
     summary = out / "summary.md"
     summary.unlink(missing_ok=True)
@@ -487,8 +488,8 @@ def write(build, kit, periods=None):
             lines += cell_section(inputs, cell, unit, plots)
             continue
         rows = vddmin_rows(inputs.records, inputs.laws, cell, periods)
-        checks = vddmin.alpha_checks(inputs.records, inputs.laws, cell, periods)
-        plots["failure_ratio"] = vddmin.plot(out / f"{cell}_failure_ratio.png", inputs.records, inputs.laws, cell,
+        checks = estimates.alpha_checks(inputs.records, inputs.laws, cell, periods)
+        plots["failure_ratio"] = estimates.plot(out / f"{cell}_failure_ratio.png", inputs.records, inputs.laws, cell,
                                              periods, unit)
         plots["vddmin"] = plot_vddmin(out / f"{cell}_vddmin.png", inputs.records, inputs.laws, cell, periods, unit)
         paths += plots.values()

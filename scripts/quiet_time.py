@@ -3,10 +3,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from fivmin import characterise, constraint, deck, kit as kitmod
+from fivmin.liberty import characterise, constraint
+from fivmin.sim import deck, kit as kitmod
 from fivmin.cells import WIDTH, get_cell
 from fivmin.cli import _supply
-from fivmin.jobs import Pool
+from fivmin.sim.jobs import Pool
 
 GAPS = (10.0, 20.0, 40.0, 80.0, 160.0)
 

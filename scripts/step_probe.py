@@ -10,10 +10,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from fivmin import characterise, deck, jobs, kit as kitmod
+from fivmin.liberty import characterise
+from fivmin.sim import deck, jobs, kit as kitmod
 from fivmin.cells import get_cell
 from fivmin.cli import _supply
-from fivmin.jobs import Pool
+from fivmin.sim.jobs import Pool
 
 FACTORS = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0)
 

@@ -3,10 +3,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from fivmin import characterise, deck, kit as kitmod
+from fivmin.liberty import characterise
+from fivmin.sim import deck, kit as kitmod
 from fivmin.cells import get_cell
 from fivmin.cli import _supply
-from fivmin.jobs import Pool
+from fivmin.sim.jobs import Pool
 
 SUPPLIES = (0.50, 0.475, 0.45, 0.425, 0.40)
 LOAD = 6e-15

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from fivmin import alphapower
-from fivmin.alphapower import FitError
+from fivmin.vddmin import alphapower
+from fivmin.vddmin.alphapower import FitError
 
 SWEEP = np.array([1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45, 0.40])
 

@@ -4,10 +4,12 @@ import dataclasses
 import numpy as np
 import pytest
 
-from fivmin import characterise, constraint, deck, jobs, rawfile, rules, waveform
-from fivmin import kit as kitmod
-from fivmin.cells import (CELLS, DFRBP_1, DFRBPQ_2, DLHRQ_1, DLLRQ_1, FALL, RISE, CellError, Event, check_cell,
-                          get_cell, names_in)
+from fivmin.liberty import characterise, constraint
+from fivmin.sim import deck, jobs, rawfile, rules, waveform
+from fivmin.sim import kit as kitmod
+from fivmin.cells import (
+    CELLS, DFRBP_1, DFRBPQ_2, DLHRQ_1, DLLRQ_1, FALL, RISE, CellError, Event, check_cell, get_cell, names_in,
+)
 
 # The 1.20 V calibration figures of the named runs, so that no test calibrates
 BASE = deck.Timebase(delay=45.1e-12, transition=43.1e-12, nominal_transition=43.1e-12)

@@ -3,8 +3,9 @@ import re
 
 import pytest
 
-from fivmin import characterise, deck, waveform
-from fivmin import kit as kitmod
+from fivmin.liberty import characterise
+from fivmin.sim import deck, waveform
+from fivmin.sim import kit as kitmod
 from fivmin.cells import DFRBP_1, FALL, RISE
 
 

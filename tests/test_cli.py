@@ -73,7 +73,8 @@ def _fake_constraints(monkeypatch, error_ps, direct_ps=120.0):
     """Constraint tables that all search cleanly, with every unseen point of setup off by error_ps."""
     import numpy as np
 
-    from fivmin import constraint, deck
+    from fivmin.liberty import constraint
+    from fivmin.sim import deck
     from fivmin.cells import DFRBP_1, WIDTH
 
     def tables(pool, kit, cell, corner, base, slews, aux_slew):
@@ -99,7 +100,7 @@ def _fake_constraints(monkeypatch, error_ps, direct_ps=120.0):
 @pytest.mark.parametrize("error_ps, kept", [(6.0, True), (-6.0, True), (6.01, False), (-6.01, False)])
 def test_class_just_past_its_bound_is_left_out(tmp_path, monkeypatch, error_ps, kept):
     # 5 % of 120 ps is 6 ps
-    from fivmin import characterise
+    from fivmin.liberty import characterise
     from fivmin.cells import DFRBP_1
     base, corner = _fake_constraints(monkeypatch, error_ps)
     kit = cli.kitmod.load_kit()
@@ -210,7 +211,8 @@ def test_check_stops_before_any_simulation(tmp_path, capsys):
 
 def test_constraint_tables_choose_what_is_searched(tmp_path, monkeypatch, capsys):
     print("only the tables named by --constraint-table are searched, with every side state of each", flush=True)
-    from fivmin import characterise, deck
+    from fivmin.liberty import characterise
+    from fivmin.sim import deck
     from fivmin.cells import DFRBP_1, DLHRQ_1
 
     searched = {}
@@ -222,7 +224,7 @@ def test_constraint_tables_choose_what_is_searched(tmp_path, monkeypatch, capsys
                         lambda pool, kit, cell, *rest: searched.update({cell.name: [item.name for item in
                                                                                     cell.constraints]})
                         or ((), (), [], [], {}))
-    monkeypatch.setattr(cli.liberty, "write_library", lambda path, *args: path)
+    monkeypatch.setattr(cli.writer, "write_library", lambda path, *args: path)
     (tmp_path / "lib").mkdir()
     kit = cli.kitmod.load_kit()
 

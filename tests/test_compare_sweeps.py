@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from fivmin import montecarlo
+from fivmin.montecarlo import distributions as montecarlo
 
 SCRIPT = Path(__file__).parents[1] / "scripts" / "compare_sweeps.py"
 OLD_HEADER = ("cell,supply_v,corner,sample,seed,section,edge,window_ns,reruns,delay_ns,transition_ns,settle_ns,"

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fivmin import characterise, deck, jobs, rawfile, waveform
+from fivmin.liberty import characterise
+from fivmin.sim import deck, jobs, rawfile, waveform
 from fivmin.cells import DFRBP_1, FALL, RISE
-from fivmin.kit import load_kit
+from fivmin.sim.kit import load_kit
 
 CASES = Path(__file__).parent / "cases"
 

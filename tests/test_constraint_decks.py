@@ -4,10 +4,11 @@ import re
 
 import pytest
 
-from fivmin import characterise, constraint, deck
-from fivmin import kit as kitmod
+from fivmin.liberty import characterise, constraint
+from fivmin.sim import deck
+from fivmin.sim import kit as kitmod
 from fivmin.cells import AFTER, BEFORE, DFRBP_1, DLHRQ_1, DLLRQ_1, FALL, RISE, WIDTH
-from fivmin.constraint import SearchError
+from fivmin.liberty.constraint import SearchError
 
 PS = 1e-12
 # Source times are written to 9 digits, so crossings agree to well under a femtosecond

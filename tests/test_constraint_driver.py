@@ -5,11 +5,12 @@ from dataclasses import dataclass
 import numpy as np
 import pytest
 
-from fivmin import constraint, deck, liberty
-from fivmin import kit as kitmod
+from fivmin.liberty import constraint, writer as liberty
+from fivmin.sim import deck
+from fivmin.sim import kit as kitmod
 from fivmin.cells import DFRBP_1, NO_CHANGE, WIDTH
-from fivmin.constraint import FIRST_HALF_WIDTH, MAX_DOUBLINGS, STOP_WIDTH, Search, SearchError
-from fivmin.jobs import Job
+from fivmin.liberty.constraint import FIRST_HALF_WIDTH, MAX_DOUBLINGS, STOP_WIDTH, Search, SearchError
+from fivmin.sim.jobs import Job
 
 PS = 1e-12
 # Skews pass through 6-digit job names and float sums, so bounds allow a femtosecond

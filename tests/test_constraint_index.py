@@ -5,10 +5,11 @@ import re
 import numpy as np
 import pytest
 
-from fivmin import constraint, deck
-from fivmin import kit as kitmod
+from fivmin.liberty import constraint
+from fivmin.sim import deck
+from fivmin.sim import kit as kitmod
 from fivmin.cells import DFRBP_1, NO_CHANGE, WIDTH
-from fivmin.constraint import STOP_WIDTH, SearchError
+from fivmin.liberty.constraint import STOP_WIDTH, SearchError
 
 from test_constraint_driver import TOLERANCE, FakePool, capture
 

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from fivmin import cputime, jobs
+from fivmin.sim import cputime, jobs
 
 from test_jobs import job
 
@@ -46,7 +46,7 @@ def test_pool_writes_what_it_ran(tmp_path):
 
 def test_failed_runs_keep_their_cpu_seconds(tmp_path):
     print("a run whose measurement fails still counts the ngspice time it took", flush=True)
-    from fivmin import rawfile
+    from fivmin.sim import rawfile
 
     def wrong_vector(raw):
         return {"final": float(rawfile.read_vectors(raw, ["v(nothere)"])["v(nothere)"][-1])}

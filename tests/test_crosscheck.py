@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from fivmin import crosscheck, intervals, montecarlo, pending
+from fivmin.montecarlo import crosscheck, intervals, distributions as montecarlo
+from fivmin import pending
 from fivmin.cells import FALL, RISE
 
 FIXTURE = Path(__file__).parent / "fixtures" / "signoff_spec_report.json"

@@ -1,7 +1,7 @@
 # Deck building tests
 import pytest
 
-from fivmin import deck, kit as kitmod
+from fivmin.sim import deck, kit as kitmod
 from fivmin.cells import DFRBP_1, FALL, RISE, Event
 
 

@@ -1,7 +1,8 @@
 # Functional floor tests
 import pytest
 
-from fivmin import floor, montecarlo
+from fivmin.vddmin import floor
+from fivmin.montecarlo import distributions as montecarlo
 
 CELL = "sg13g2_dfrbp_1"
 

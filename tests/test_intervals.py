@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from fivmin import intervals, montecarlo
+from fivmin.montecarlo import intervals, distributions as montecarlo
 
 # Chi-square quantiles of 99 degrees of freedom and the Student-t quantile, from printed tables
 CHI2_99_LOW, CHI2_99_HIGH = 73.361, 128.422

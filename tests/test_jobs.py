@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from fivmin import jobs, rawfile
+from fivmin.sim import jobs, rawfile
 
 DECK = """* fivmin job test
 v1 a 0 pwl(0 0 1n ${level})

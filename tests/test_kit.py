@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from fivmin import kit as kitmod
+from fivmin.sim import kit as kitmod
 
 CASES = Path(__file__).parent / "cases" / "kit"
 

@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from fivmin import characterise, deck, kit as kitmod, liberty
+from fivmin.liberty import characterise, writer as liberty
+from fivmin.sim import deck, kit as kitmod
 from fivmin.cells import DFRBP_1, DLHRQ_1, DLLRQ_1
 
 

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from fivmin import jobs, measure, waveform
+from fivmin.sim import jobs, measure, waveform
 
 DECK = """* fivmin charge test
 vp p 0 pwl(0 0 1n 0 2n 0.5 5n 0.5 6n 0)

@@ -5,10 +5,12 @@ import math
 
 import pytest
 
-from fivmin import cli, deck, montecarlo, waveform
-from fivmin import kit as kitmod
+from fivmin import cli
+from fivmin.sim import deck, waveform
+from fivmin.montecarlo import distributions as montecarlo
+from fivmin.sim import kit as kitmod
 from fivmin.cells import FALL, RISE
-from fivmin.montecarlo import MonteCarloError
+from fivmin.montecarlo.distributions import MonteCarloError
 
 CELL = "sg13g2_dfrbp_1"
 UNIT = ("ns", 1e-9)

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from fivmin import characterise, deck, jobs, montecarlo, rawfile, waveform
+from fivmin.liberty import characterise
+from fivmin.sim import deck, jobs, rawfile, waveform
+from fivmin.montecarlo import distributions as montecarlo
 from fivmin.cells import DFRBP_1, FALL, RISE
 
 pytestmark = pytest.mark.ngspice

@@ -6,10 +6,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from fivmin import deck, measure, montecarlo, waveform
-from fivmin import kit as kitmod
+from fivmin.sim import deck, measure, waveform
+from fivmin.montecarlo import distributions as montecarlo
+from fivmin.sim import kit as kitmod
 from fivmin.cells import DFRBP_1, FALL, INV_1, RISE
-from fivmin.montecarlo import MonteCarloError
+from fivmin.montecarlo.distributions import MonteCarloError
 
 NS = 1e-9
 VDD = 1.2

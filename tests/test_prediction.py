@@ -1,9 +1,9 @@
 # Predicted first bracket tests
 import pytest
 
-from fivmin import constraint
+from fivmin.liberty import constraint
 from fivmin.cells import DFRBP_1, WIDTH
-from fivmin.constraint import FIRST_HALF_WIDTH, STOP_WIDTH, Search, SearchError, predict
+from fivmin.liberty.constraint import FIRST_HALF_WIDTH, STOP_WIDTH, Search, SearchError, predict
 
 from test_constraint_driver import REFERENCE, SETUP, TITLE, TOLERANCE, assert_found, make_job, threshold_pool
 

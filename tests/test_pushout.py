@@ -1,10 +1,11 @@
 # Push-out curve tests
 import pytest
 
-from fivmin import constraint, rules
+from fivmin.liberty import constraint
+from fivmin.sim import rules
 from fivmin.cells import DFRBP_1
-from fivmin.constraint import SearchError, push_out_crossing
-from fivmin.survey import read_limits
+from fivmin.liberty.constraint import SearchError, push_out_crossing
+from fivmin.liberty.survey import read_limits
 
 PS = 1e-12
 
@@ -56,7 +57,8 @@ def test_garbled_or_uncrossed_curves_fail(skews, delays, limit):
 def bench(tmp_path_factory):
     import sys
 
-    from fivmin import characterise, deck, jobs
+    from fivmin.liberty import characterise
+    from fivmin.sim import deck, jobs
 
     kit = jobs.kitmod.load_kit()
     pool = jobs.Pool(tmp_path_factory.mktemp("pushout"), workers=2, kit=kit, stream=sys.stdout)

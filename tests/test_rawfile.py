@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fivmin.rawfile import Plot, RawError, read_raw, read_vectors
+from fivmin.sim.rawfile import Plot, RawError, read_raw, read_vectors
 
 CASES = Path(__file__).parent / "cases"
 
@@ -355,7 +355,7 @@ def test_roundtrip_waveforms_differ_from_each_other():
 @pytest.fixture(scope="module")
 def roundtrip_raw(tmp_path_factory):
     assert shutil.which("ngspice") is not None, "ngspice is not on the path"
-    from fivmin.jobs import run_deck
+    from fivmin.sim.jobs import run_deck
     folder = tmp_path_factory.mktemp("raw_roundtrip")
     return run_deck(roundtrip_deck(), folder, name="raw_roundtrip")
 

@@ -6,10 +6,11 @@ import re
 import numpy as np
 import pytest
 
-from fivmin import constraint, deck, rules
-from fivmin import kit as kitmod
+from fivmin.liberty import constraint
+from fivmin.sim import deck, rules
+from fivmin.sim import kit as kitmod
 from fivmin.cells import DFRBP_1, WIDTH
-from fivmin.constraint import REFERENCE_CHANGE, REFERENCE_DOUBLINGS
+from fivmin.liberty.constraint import REFERENCE_CHANGE, REFERENCE_DOUBLINGS
 
 PS = 1e-12
 BASE = deck.Timebase(delay=50e-12, transition=40e-12, nominal_transition=40e-12)

@@ -5,7 +5,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from fivmin import cli, floor, montecarlo, report, vddmin
+from fivmin import cli, report
+from fivmin.vddmin import floor, estimates as vddmin
+from fivmin.montecarlo import distributions as montecarlo
 
 CELL = "sg13g2_dfrbp_1"
 COUNT = 60

@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 from fivmin.cells import CAPTURE, NO_CHANGE, PULSE
-from fivmin.rules import (
+from fivmin.sim.rules import (
     PULSE_TOLERANCE, PUSH_OUT, RuleError, Verdict, capture_figures, judge, pulse_figures, steady_figures,
 )
-from fivmin.waveform import DEFAULT_THRESHOLDS, ERROR, FALL, LATE, NO_EDGE, PASS, RISE, WRONG, MeasureError
+from fivmin.sim.waveform import DEFAULT_THRESHOLDS, ERROR, FALL, LATE, NO_EDGE, PASS, RISE, WRONG, MeasureError
 
 NS = 1e-9
 VDD = 1.2

@@ -3,7 +3,9 @@ import math
 
 import pytest
 
-from fivmin.constraint import FIRST_HALF_WIDTH, MAX_DOUBLINGS, STOP_WIDTH, SearchError, bisect, narrow, step_limit
+from fivmin.liberty.constraint import (
+    FIRST_HALF_WIDTH, MAX_DOUBLINGS, STOP_WIDTH, SearchError, bisect, narrow, step_limit,
+)
 
 PS = 1e-12
 

@@ -7,10 +7,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from fivmin import second
+from fivmin.liberty import second
 from fivmin.cells import CAPTURE, DFRBP_1, NO_CHANGE, RISE
-from fivmin.constraint import REFERENCE_CHANGE
-from fivmin.rules import PUSH_OUT
+from fivmin.liberty.constraint import REFERENCE_CHANGE
+from fivmin.sim.rules import PUSH_OUT
 
 PS = 1e-12
 VDD = 1.2
@@ -357,9 +357,10 @@ def test_failed_trial_leaves_an_error():
 
 @pytest.mark.ngspice
 def test_setup_first_entry_at_1p20V(tmp_path):
-    from fivmin import characterise, deck
-    from fivmin import kit as kitmod
-    from fivmin.jobs import Pool
+    from fivmin.liberty import characterise
+    from fivmin.sim import deck
+    from fivmin.sim import kit as kitmod
+    from fivmin.sim.jobs import Pool
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     kit = kitmod.load_kit()

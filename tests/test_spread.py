@@ -3,10 +3,11 @@ import re
 
 import pytest
 
-from fivmin import constraint, deck, spread
-from fivmin import kit as kitmod
+from fivmin.liberty import constraint, spread
+from fivmin.sim import deck
+from fivmin.sim import kit as kitmod
 from fivmin.cells import DFRBP_1, NO_CHANGE, WIDTH
-from fivmin.constraint import STOP_WIDTH, SearchError
+from fivmin.liberty.constraint import STOP_WIDTH, SearchError
 
 PS = 1e-12
 BASE = deck.Timebase(delay=50e-12, transition=40e-12, nominal_transition=40e-12)

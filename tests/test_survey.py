@@ -1,8 +1,8 @@
 # Grid survey tests
 import pytest
 
-from fivmin import characterise, survey
-from fivmin import kit as kitmod
+from fivmin.liberty import characterise, survey
+from fivmin.sim import kit as kitmod
 
 SLEWS = (1.0, 2.0, 4.0)
 LOADS = (10.0, 20.0, 50.0, 100.0)
@@ -42,7 +42,8 @@ def constraint_record(tmp_path, tables, slews=(20 * PS, 300 * PS, 900 * PS)):
     """A build folder whose 1.20 V record holds the given constraint tables of sg13g2_dfrbp_1."""
     import json
 
-    from fivmin import deck, liberty
+    from fivmin.sim import deck
+    from fivmin.liberty import writer as liberty
     folder = tmp_path / "lib"
     folder.mkdir()
     record = {"sg13g2_dfrbp_1": {"grid": {"slews": [15 * PS]},
@@ -55,7 +56,8 @@ def constraint_record(tmp_path, tables, slews=(20 * PS, 300 * PS, 900 * PS)):
 @pytest.fixture
 def surveyed(monkeypatch):
     """Run constraint surveys with fake timebase and bisections; records what was compared."""
-    from fivmin import constraint, deck
+    from fivmin.liberty import constraint
+    from fivmin.sim import deck
     seen = {}
 
     def direct_points(pool, kit, cell, corner, base, slews, found, place_maker, aux_slew, limits, title):
@@ -125,7 +127,8 @@ def test_worst_constraint_row_in_either_order(order):
 
 
 def test_spread_survey_reads_the_written_tables(tmp_path, monkeypatch):
-    from fivmin import deck, spread
+    from fivmin.sim import deck
+    from fivmin.liberty import spread
     from fivmin.cells import DFRBP_1
     seen = {}
 

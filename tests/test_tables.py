@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from fivmin import constraint, tables
+from fivmin.liberty import constraint, tables
 
 SLEWS = (1.0, 2.0, 4.0)
 LOADS = (10.0, 20.0, 50.0, 100.0)

@@ -1,9 +1,9 @@
 # Unseen-point places and verdict tests
 import pytest
 
-from fivmin import constraint
+from fivmin.liberty import constraint
 from fivmin.cells import DFRBP_1, WIDTH
-from fivmin.constraint import SearchError, bound, class_verdicts
+from fivmin.liberty.constraint import SearchError, bound, class_verdicts
 
 LIMITS = (5.0, 2e-12)
 PS = 1e-12

@@ -5,8 +5,10 @@ import pytest
 from scipy.optimize import brentq
 from scipy.stats import norm
 
-from fivmin import alphapower, cli, montecarlo, vddmin, yieldmodel
-from fivmin.yieldmodel import BOUND, NOT_MET, UNRESOLVED, VALUE, YieldError
+from fivmin.vddmin import alphapower, estimates as vddmin, yieldmodel
+from fivmin import cli
+from fivmin.montecarlo import distributions as montecarlo
+from fivmin.vddmin.yieldmodel import BOUND, NOT_MET, UNRESOLVED, VALUE, YieldError
 
 CELL = "sg13g2_dfrbp_1"
 

@@ -7,12 +7,10 @@ import pytest
 from scipy.interpolate import make_interp_spline
 from scipy.optimize import brentq
 
-from fivmin import waveform as wf
-from fivmin.waveform import (
-    FALL, LATE, NO_EDGE, PASS, RISE, WRONG,
-    MeasureError, Thresholds,
-    classify_edge, classify_steady, crossings, delay, first_crossing,
-    settle_time, transition, value_at, worst_deviation,
+from fivmin.sim import waveform as wf
+from fivmin.sim.waveform import (
+    FALL, LATE, NO_EDGE, PASS, RISE, WRONG, MeasureError, Thresholds, classify_edge, classify_steady, crossings,
+    delay, first_crossing, settle_time, transition, value_at, worst_deviation,
 )
 
 NS = 1e-9

@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from fivmin import yieldmodel
-from fivmin.yieldmodel import YieldError
+from fivmin.vddmin import yieldmodel
+from fivmin.vddmin.yieldmodel import YieldError
 
 
 def say(text):

@@ -3,9 +3,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import deck, measure, waveform
-from .cells import FALL, RISE
-from .jobs import Job
+from ..cells import FALL, RISE
+from ..sim import deck, measure, waveform
+from ..sim.jobs import Job
 
 CALIBRATION_WINDOW = 2e-6
 CALIBRATION_STEP = 0.5e-9

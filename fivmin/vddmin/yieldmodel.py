@@ -1,7 +1,7 @@
 # Yield of N units
 import math
 
-from .waveform import ERROR, FALL, LATE, NO_EDGE, PASS, RISE, WRONG
+from ..sim.waveform import ERROR, FALL, LATE, NO_EDGE, PASS, RISE, WRONG
 
 
 class YieldError(Exception):

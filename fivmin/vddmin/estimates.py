@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import alphapower, montecarlo, yieldmodel
-from .montecarlo import NOMINAL, _number, _read_csv, _write_csv
+from ..montecarlo import distributions
+from ..montecarlo.distributions import NOMINAL, _number, _read_csv, _write_csv
+from . import alphapower, yieldmodel
 from .yieldmodel import BOUND, NOT_MET, UNRESOLVED, VALUE, YieldError
 
 FINE_STEP = 0.01
@@ -24,7 +25,7 @@ DEFAULT_TARGET = 0.99
 MONTE_CARLO, GAUSSIAN, ALPHA = "monte carlo", "gaussian tail", "alpha-power"
 UNKNOWN = "unknown"
 ESTIMATES = (MONTE_CARLO, GAUSSIAN, ALPHA)
-FOOTER = montecarlo.FOOTER
+FOOTER = distributions.FOOTER
 N_NOTE = ("N counts flops here. In the SOTB ring-oscillator study the exponent counts whole 1001-stage ring "
           "oscillators, so its N = 10 stands for a circuit of about 10k gates.")
 
@@ -79,7 +80,7 @@ def sweep_shape(rows, cell):
         if row["cell"] != cell or row["sample"] == NOMINAL or row["edge"] != "rise":
             continue
         counts[_key(row["supply_v"])] = counts.get(_key(row["supply_v"]), 0) + 1
-        bases.add(row["seed"] - int(row["sample"]) - montecarlo.SEED_STRIDE * montecarlo.cell_index(cell))
+        bases.add(row["seed"] - int(row["sample"]) - distributions.SEED_STRIDE * distributions.cell_index(cell))
     if not counts:
         raise YieldError(f"{cell} has no Monte Carlo samples; run fivmin mc first")
     if len(set(counts.values())) != 1 or len(bases) != 1:
@@ -108,14 +109,14 @@ def add_fine_supplies(pool, kit, cell, rows, periods, out, unit):
             break
         pool.say(f"vddmin: round {round_number} adds {', '.join(f'{supply:.2f}' for supply in wanted)} V "
                  f"across the failure transitions")
-        rows, _, _ = montecarlo.sweep(pool, kit, [cell], wanted, count, seed, periods, out)
+        rows, _, _ = distributions.sweep(pool, kit, [cell], wanted, count, seed, periods, out)
     raise YieldError(f"the failure transitions still have gaps after {MAX_ROUNDS} rounds of added supplies")
 
 
 # Alpha-power fits
 
 
-def fit_laws(table, cell, sweep=montecarlo.SUPPLIES, scored=SCORED_SUPPLIES):
+def fit_laws(table, cell, sweep=distributions.SUPPLIES, scored=SCORED_SUPPLIES):
     """Per edge, the law fitted to the mean settle time and to the mean delay over the sweep less the scored supplies,
     with the threshold sigma from the highest supply and the error at each scored supply. A supply where no
     sample settled has no mean and is left out of the fit."""
@@ -162,15 +163,15 @@ def write_fits(path, cell, fits):
 
 def _read(path, columns, what):
     try:
-        return _read_csv(path, columns, what, montecarlo.read_counted(path, what))
-    except montecarlo.MonteCarloError as error:
+        return _read_csv(path, columns, what, distributions.read_counted(path, what))
+    except distributions.MonteCarloError as error:
         raise YieldError(str(error)) from None
 
 
 def _float(text, where, allow_empty=False):
     try:
         value = _number(text, float, where)
-    except montecarlo.MonteCarloError as error:
+    except distributions.MonteCarloError as error:
         raise YieldError(str(error)) from None
     if value is None and not allow_empty:
         raise YieldError(f"{where}: a number is missing")
@@ -245,7 +246,7 @@ def nominal_settles(rows, cell):
     for row in rows:
         if row["cell"] != cell or row["sample"] != NOMINAL:
             continue
-        settle = row["settle"] if row["outcome"] in montecarlo.MEASURED else None
+        settle = row["settle"] if row["outcome"] in distributions.MEASURED else None
         key = _key(row["supply_v"])
         found[key] = None if settle is None or found.get(key, 0.0) is None else max(found.get(key, 0.0), settle)
     return found
@@ -260,7 +261,7 @@ def inside(value, low, high):
     return value is not None and low <= value <= high
 
 
-def estimates(rows, table, laws, cell, periods, sweep=montecarlo.SUPPLIES):
+def estimates(rows, table, laws, cell, periods, sweep=distributions.SUPPLIES):
     """One record per period and supply: the counts with their interval and the two model estimates. Where no
     sample settled on an edge, the Gaussian tail has no mean or sigma and stays empty."""
     entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
@@ -615,18 +616,18 @@ def vddmin_window(records, margin=0.05):
 
 def run(pool, kit, cell, periods, flops_list, target, build):
     """Added supplies, estimates, fits, VDDmin and method checks of one cell; returns the miss lines."""
-    unit = montecarlo.time_unit(kit.header)
+    unit = distributions.time_unit(kit.header)
     mc_out, out = Path(build) / "mc", Path(build) / "yield"
     samples_path = mc_out / "samples.csv"
     if not samples_path.exists():
         raise YieldError(f"{samples_path}: no such file; run fivmin mc first")
-    rows = montecarlo.read_samples(samples_path, unit[0])
+    rows = distributions.read_samples(samples_path, unit[0])
     scaled = [period / unit[1] for period in periods]
     for period in scaled:
         period_counts(rows, cell.name, period)
 
     rows = add_fine_supplies(pool, kit, cell, rows, periods, mc_out, unit)
-    table = montecarlo.statistics(rows)
+    table = distributions.statistics(rows)
     fits = fit_laws(table, cell.name)
     fits_path = write_fits(out / "alphapower.csv", cell.name, fits)
     laws = read_fits(fits_path)

@@ -1,8 +1,9 @@
 # Push-out spread
 import csv
 
-from . import constraint, rules
-from .cells import WIDTH
+from ..cells import WIDTH
+from ..sim import rules
+from . import constraint
 from .constraint import FIRST_HALF_WIDTH, STOP_WIDTH, Search, SearchError, bound
 
 # The entries are found again with the push-out limit moved this far either side of the tables' 10 %

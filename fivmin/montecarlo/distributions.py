@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, deck, intervals, measure, waveform
-from . import kit as kitmod
-from .cells import FALL, RISE
-from .jobs import Job, write_atomic
+from ..cells import FALL, RISE
+from ..liberty import characterise
+from ..sim import deck, kit as kitmod, measure, waveform
+from ..sim.jobs import Job, write_atomic
+from . import intervals
 
 SUPPLIES = (1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45, 0.40)
 # Seeds are spaced by the cell's place in this list, so a cell keeps its seeds when others are added

@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from . import __version__, constraint
+from .. import __version__
+from . import constraint
 
-GENERATOR = "fivmin liberty (fivmin/liberty.py)"
+GENERATOR = "fivmin liberty (fivmin/liberty/writer.py)"
 
 
 class LibertyError(Exception):

@@ -5,9 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit as kitmod
-from . import montecarlo, pending
-from .cells import FALL, RISE
+from .. import pending
+from ..cells import FALL, RISE
+from ..sim import kit as kitmod
+from . import distributions
 
 SPREAD_FACTOR = 1.4
 SPREAD_CELL = "sg13g2_dfrbp_1"
@@ -82,7 +83,7 @@ def nominal_findings(checks, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m fivmin.crosscheck",
+        prog="python3 -m fivmin.montecarlo.crosscheck",
         description="Monte Carlo cross-checks: the spread against the signoff bench (factor 1.4), and the nominal "
                     "sample against the delay deck. Exit 0: all met, 1: a miss, 2: an input missing or garbled.")
     parser.add_argument("--report", default="build/signoff/fivmin/report.json")
@@ -91,16 +92,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        unit = montecarlo.time_unit(kitmod.load_kit().header)[0]
-        table = montecarlo.read_statistics(Path(args.mc) / "statistics.csv", unit)
-        checks = montecarlo.read_nominal(Path(args.mc) / "nominal.csv")
+        unit = distributions.time_unit(kitmod.load_kit().header)[0]
+        table = distributions.read_statistics(Path(args.mc) / "statistics.csv", unit)
+        checks = distributions.read_nominal(Path(args.mc) / "nominal.csv")
         rows = pending.read_pending(args.pending)
         try:
             report = json.loads(Path(args.report).read_text())
         except (OSError, ValueError) as error:
             raise CrossCheckError(f"{args.report}: {error}") from None
         spreads = spread_checks(table, report)
-    except (CrossCheckError, montecarlo.MonteCarloError, pending.PendingError, kitmod.KitError) as error:
+    except (CrossCheckError, distributions.MonteCarloError, pending.PendingError, kitmod.KitError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 2
 
@@ -113,8 +114,8 @@ def main(argv=None):
         print(f"  Q {check['edge']}: fivmin {100 * check['fivmin']:.3f} % ({check['samples']} samples), "
               f"bench {100 * check['bench']:.3f} %, ratio {check['ratio']:.3f}  {verdict}")
 
-    print(f"nominal check: nominal sample against the delay deck within {montecarlo.NOMINAL_PCT:g} % "
-          f"or {montecarlo.NOMINAL_PS:g} ps")
+    print(f"nominal check: nominal sample against the delay deck within {distributions.NOMINAL_PCT:g} % "
+          f"or {distributions.NOMINAL_PS:g} ps")
     if not checks:
         print("  nominal.csv holds no check", file=sys.stderr)
         return 2

@@ -3,7 +3,7 @@ import string
 from dataclasses import dataclass
 from importlib import resources
 
-from .cells import FALL, RISE
+from ..cells import FALL, RISE
 
 SETTLE_DELAYS = 12.0
 # Every sequence starts with reset asserted, which the operating point settles, so the first event waits little
@@ -20,7 +20,7 @@ LOAD_STEP_LIMIT = 3.0
 
 
 def load_template(name):
-    text = resources.files("fivmin").joinpath("decks", f"{name}.sp").read_text()
+    text = resources.files("fivmin.sim").joinpath("decks", f"{name}.sp").read_text()
     return string.Template(text)
 
 

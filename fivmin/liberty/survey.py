@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constraint, deck, liberty, spread
+from ..sim import deck
+from . import characterise, constraint, spread, writer
 from .tables import bilinear
 
 LIMITS_FILE = Path("signoff/fivmin.limits.toml")
@@ -33,7 +34,7 @@ def midpoints(grid):
 
 def _record(kit, cell, vdd, build):
     corner = deck.Corner(vdd, kit.header.nom_temperature)
-    record_path = build / "lib" / f"{liberty.library_name(corner)}.json"
+    record_path = build / "lib" / f"{writer.library_name(corner)}.json"
     try:
         record = json.loads(record_path.read_text())[cell.name]
     except (OSError, KeyError, ValueError) as error:
@@ -162,9 +163,9 @@ def worst_rows(rows):
 def write_rows(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+        table = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        table.writeheader()
+        table.writerows(rows)
     return path
 
 

@@ -5,9 +5,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import characterise, deck, measure, rules, tables, waveform
-from .cells import AFTER, BEFORE, FALL, RISE, WIDTH
-from .jobs import Job
+from ..cells import AFTER, BEFORE, FALL, RISE, WIDTH
+from ..sim import deck, measure, rules, waveform
+from ..sim.jobs import Job
+from . import characterise, tables
 
 STOP_WIDTH = 0.5e-12
 # Bracket ends carry rounding, so a width within a part in 10^9 of the stop width counts as at it

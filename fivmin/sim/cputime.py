@@ -55,7 +55,7 @@ def table(folders):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fivmin.cputime",
+    parser = argparse.ArgumentParser(prog="python -m fivmin.sim.cputime",
                                      description="ngspice CPU seconds of each group of runs in build folders")
     parser.add_argument("folder", nargs="+", help="build folder holding a cpu.csv")
     args = parser.parse_args(argv)

@@ -9,12 +9,13 @@ from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 
-from . import characterise, liberty, waveform
-from .cells import AFTER, BEFORE, CAPTURE, FALL, NO_CHANGE, RISE, WIDTH
+from ..cells import AFTER, BEFORE, CAPTURE, FALL, NO_CHANGE, RISE, WIDTH
+from ..sim import waveform
+from ..sim.deck import Corner
+from ..sim.jobs import Job
+from ..sim.rules import PUSH_OUT
+from . import characterise, writer
 from .constraint import SearchError, bound, reference_change, reference_converged
-from .deck import Corner
-from .jobs import Job
-from .rules import PUSH_OUT
 
 TEMPLATE = "second"
 LOG_NAME = "deck.log"
@@ -64,7 +65,7 @@ def code_digest():
     """Digest of this module and its deck template, so that a change never reuses a stored trial."""
     digest = hashlib.sha256()
     digest.update(Path(__file__).read_bytes())
-    digest.update(resources.files("fivmin").joinpath("decks", f"{TEMPLATE}.sp").read_bytes())
+    digest.update(resources.files("fivmin.sim").joinpath("decks", f"{TEMPLATE}.sp").read_bytes())
     return digest.hexdigest()[:16]
 
 
@@ -205,7 +206,7 @@ class Window:
 
 
 def _template():
-    text = resources.files("fivmin").joinpath("decks", f"{TEMPLATE}.sp").read_text()
+    text = resources.files("fivmin.sim").joinpath("decks", f"{TEMPLATE}.sp").read_text()
     return string.Template(text)
 
 
@@ -637,7 +638,7 @@ def _entry(values, place):
 
 def _record(kit, cell, vdd, build):
     corner = Corner(vdd, kit.header.nom_temperature)
-    path = Path(build) / "lib" / f"{liberty.library_name(corner)}.json"
+    path = Path(build) / "lib" / f"{writer.library_name(corner)}.json"
     try:
         record = json.loads(path.read_text())[cell.name]
         tables = record["constraints"]["tables"]
@@ -706,9 +707,9 @@ def write_rows(path, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(COLUMNS))
-        writer.writeheader()
-        writer.writerows(rows)
+        table = csv.DictWriter(handle, fieldnames=list(COLUMNS))
+        table.writeheader()
+        table.writerows(rows)
     return path
 
 

@@ -378,7 +378,7 @@ class Thresholds:
 
     @classmethod
     def from_header(cls, header):
-        """From a kit header (fivmin.kit.Header: dicts keyed by 'rise' and 'fall')."""
+        """From a kit header (fivmin.sim.kit.Header: dicts keyed by 'rise' and 'fall')."""
         return cls(
             input_pct_rise=header.input_pct[RISE], input_pct_fall=header.input_pct[FALL],
             output_pct_rise=header.output_pct[RISE], output_pct_fall=header.output_pct[FALL],

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..cells import CAPTURE, FALL, NO_CHANGE, PULSE, RISE
 from . import waveform
-from .cells import CAPTURE, FALL, NO_CHANGE, PULSE, RISE
 
 PUSH_OUT = 0.10
 PULSE_TOLERANCE = 0.10

@@ -1,8 +1,10 @@
 # Functional floor
 from pathlib import Path
 
-from . import montecarlo, vddmin, waveform
-from .montecarlo import NOMINAL, MonteCarloError, _read_csv, _write_csv
+from ..montecarlo import distributions
+from ..montecarlo.distributions import NOMINAL, MonteCarloError, _read_csv, _write_csv
+from ..sim import waveform
+from . import estimates
 
 SUPPLIES = (0.35, 0.30, 0.25, 0.20)
 # Every sample of sg13g2_dfrbp_1 captures at 0.20 V, so the search goes on down to here while none fails
@@ -18,7 +20,7 @@ VALUE, BOUND, NOT_MET, UNKNOWN = "value", "bound", "not met", "unknown"
 KINDS = (VALUE, BOUND, NOT_MET, UNKNOWN)
 SAMPLES, NOMINAL_FLOP = "samples", "nominal flop"
 WHO = (SAMPLES, NOMINAL_FLOP)
-FOOTER = montecarlo.FOOTER
+FOOTER = distributions.FOOTER
 
 
 def _key(supply):
@@ -127,7 +129,7 @@ def lower_supply(found, lowest=LOWEST, step=DOWN_STEP):
 def search(pool, kit, cell, rows, periods, out):
     """Go down in 50 mV steps while every sample captures, then fill the 10 mV steps between each floor and its
     first failure with the cell's own seeds, and find the floor."""
-    count, seed = vddmin.sweep_shape(rows, cell.name)
+    count, seed = estimates.sweep_shape(rows, cell.name)
     added = set()
     for _ in range(round((min(SUPPLIES) - LOWEST) / DOWN_STEP)):
         below = {lower_supply(item) for item in floors(rows, cell.name).values()} - {None}
@@ -137,7 +139,7 @@ def search(pool, kit, cell, rows, periods, out):
         pool.say(f"floor: the {clean} of {cell.name} capture down to {max(below) + DOWN_STEP:.2f} V, so "
                  f"{max(below):.2f} V is added")
         added.add(max(below))
-        rows, _, _ = montecarlo.sweep(pool, kit, [cell], [max(below)], count, seed, periods, out)
+        rows, _, _ = distributions.sweep(pool, kit, [cell], [max(below)], count, seed, periods, out)
     for round_number in range(1, MAX_ROUNDS + 2):
         found = floors(rows, cell.name)
         wanted = set()
@@ -152,7 +154,7 @@ def search(pool, kit, cell, rows, periods, out):
         pool.say(f"floor: round {round_number} adds {', '.join(f'{supply:.2f}' for supply in wanted)} V between "
                  f"the last clean supply and the first failure")
         added |= set(wanted)
-        rows, _, _ = montecarlo.sweep(pool, kit, [cell], wanted, count, seed, periods, out)
+        rows, _, _ = distributions.sweep(pool, kit, [cell], wanted, count, seed, periods, out)
     raise MonteCarloError(f"{cell.name}: the floor still has a gap wider than {1000 * STEP:g} mV after "
                           f"{MAX_ROUNDS} rounds")
 
@@ -188,14 +190,14 @@ def _supplies(text, where):
 def read_floors(path):
     """{(cell, who): record} of floor.csv; a missing, cut or garbled file is an error."""
     found = {}
-    lines = montecarlo.read_counted(path, "floor")
+    lines = distributions.read_counted(path, "floor")
     for where, fields in _read_csv(path, COLUMNS, "floor", lines):
         record = dict(zip(COLUMNS, fields))
         if record["who"] not in WHO or record["kind"] not in KINDS:
             raise MonteCarloError(f"{where}: unknown floor kind {record['kind']!r} or sample set {record['who']!r}")
-        record["floor_v"] = montecarlo._number(record["floor_v"], float, where)
-        record["first_failure_v"] = montecarlo._number(record["first_failure_v"], float, where)
-        record["failed_samples"] = montecarlo._number(record["failed_samples"], int, where)
+        record["floor_v"] = distributions._number(record["floor_v"], float, where)
+        record["first_failure_v"] = distributions._number(record["first_failure_v"], float, where)
+        record["failed_samples"] = distributions._number(record["failed_samples"], int, where)
         needs_floor = record["kind"] in (VALUE, BOUND)
         needs_failure = record["kind"] != BOUND
         if (record["floor_v"] is None) == needs_floor or (record["first_failure_v"] is None) == needs_failure:
@@ -220,8 +222,8 @@ def read_floors(path):
 
 def run(pool, kit, cells, periods, out):
     """Floor of every cell from samples.csv, refined, written to floor.csv."""
-    unit = montecarlo.time_unit(kit.header)
-    rows = montecarlo.read_samples(Path(out) / "samples.csv", unit[0])
+    unit = distributions.time_unit(kit.header)
+    rows = distributions.read_samples(Path(out) / "samples.csv", unit[0])
     records = []
     for cell in cells:
         found, added, rows = search(pool, kit, cell, rows, periods, out)

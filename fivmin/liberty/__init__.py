@@ -1,0 +1,1 @@
+# Liberty tables: characterisation, constraint searches and the writer

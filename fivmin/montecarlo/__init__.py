@@ -1,0 +1,1 @@
+# Monte Carlo sweep, intervals and cross-checks

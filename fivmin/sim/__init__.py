@@ -1,0 +1,1 @@
+# Simulation: kit, decks, jobs, raw files and measurements

@@ -1,0 +1,1 @@
+# VDDmin: yield of N cells, estimates and the functional floor

@@ -23,7 +23,7 @@ make release-check   # builds the CI sample and the release libraries, and signs
 
 The constraint tables come from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it. `make sample` first checks the whole list with `fivmin liberty --check`, so a name that the cell does not have, a class named only in part, or a sample cell with no table named stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1`, the latch at 0.50 V and every other constraint table are built only by `make release`, which searches every table of four cells at both corners into `build/release/lib/`. `make release-check` signs off the CI sample with both CI configurations and the release libraries with `signoff/fivmin_release.toml`. `signoff/pending` lists what CI does not build under `ci:` rows.
 
-`make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s (`doc/performance.md`), but its tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/` and `build/latch/`, and `build/venv/bin/python -m fivmin.cputime DIR ...` for any build folders.
+`make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s (`doc/performance.md`), but its tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/` and `build/latch/`, and `build/venv/bin/python -m fivmin.sim.cputime DIR ...` for any build folders.
 
 ## Tools
 
@@ -50,7 +50,7 @@ fivmin report
 fivmin run
 ```
 
-`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `vddmin` adds Monte Carlo supplies across each period's failure transition and writes the failure ratio, the three estimates and VDDmin, as `doc/yield.md` describes. `mc --floor` adds the supplies below the sweep and finds each cell's functional floor. `report` writes the summary of `doc/report.md` from the files of `mc --floor` and `vddmin`, and fails when one is missing or garbled. `run` is `liberty`, `mc --floor`, `vddmin` and then `report`, each with the defaults.
+`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/liberty/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `vddmin` adds Monte Carlo supplies across each period's failure transition and writes the failure ratio, the three estimates and VDDmin, as `doc/yield.md` describes. `mc --floor` adds the supplies below the sweep and finds each cell's functional floor. `report` writes the summary of `doc/report.md` from the files of `mc --floor` and `vddmin`, and fails when one is missing or garbled. `run` is `liberty`, `mc --floor`, `vddmin` and then `report`, each with the defaults.
 
 `build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
 
@@ -95,6 +95,21 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `lib/release/` | committed release libraries, compared with those of `make release` in the release sign-off |
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
+
+## Source layout
+
+The package is laid out by stage. A module imports only from its own stage or an earlier one, in the order of the table, and `tests/test_layout.py` checks that for every import. The cell table and the pending list import nothing of fivmin, so every stage may read them.
+
+| Path | Content |
+|---|---|
+| `fivmin/sim/` | kit access (`kit.py`), deck building (`deck.py`) and templates (`decks/*.sp`), the job pool and result store (`jobs.py`), raw files, waveform measurements, constraint pass rules (`rules.py`), ngspice CPU time by group (`cputime.py`) |
+| `fivmin/liberty/` | table characterisation (`characterise.py`), constraint searches (`constraint.py`), table interpolation, the grid and constraint surveys, the push-out spread, the second bisection, and the Liberty writer (`writer.py`) |
+| `fivmin/montecarlo/` | the Monte Carlo sweep and its files (`distributions.py`), intervals of mean and spread, the cross-checks (`crosscheck.py`) |
+| `fivmin/vddmin/` | the yield of N cells (`yieldmodel.py`), the alpha-power law, the three estimates and VDDmin (`estimates.py`), the functional floor (`floor.py`) |
+| `fivmin/` | the cell table (`cells.py`), the pending-list guard (`pending.py`), the report (`report.py`) and the command (`cli.py`) |
+| `scripts/` | probes that are run by hand, not by `make` |
+| `signoff/` | the sign-off configurations, the locked limits, the benches and `pending` |
+| `tests/` | `test_*.py`, test inputs that fivmin writes (`cases/`), files from elsewhere (`fixtures/`), planted faults (`faults/`) |
 
 ## Method
 

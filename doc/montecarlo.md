@@ -27,7 +27,7 @@ Results are stored by deck, as for every fivmin run, so an interrupted sweep res
 
 | Item | Value |
 |---|---|
-| template | `fivmin/decks/montecarlo.sp` |
+| template | `fivmin/sim/decks/montecarlo.sp` |
 | models | `.lib cornerMOSlv.lib mos_tt_mismatch` with `.option seed=S`; `mos_tt` and no seed for the nominal sample |
 | sequence | reset released, D rises, CLK rises (capture of a 1), CLK falls, D falls, CLK rises (capture of a 0); for a latch the enable opens and closes in place of CLK, so D only moves while the latch is opaque |
 | input transition | 0.1 ns times the corner's slew scale, 20 % to 80 %, on every input edge |
@@ -96,7 +96,7 @@ Each mean and sigma over mean carries a 95 % interval, because 100 samples leave
 
 The delay and transition of the nominal sample are compared with those of the delay deck of the Liberty tables (`delay.sp` with `mos_tt`), run at the Monte Carlo point, which no table holds. They must agree within 5 % or 2 ps at every supply. A miss is printed and must stand on `signoff/pending` under `mc:nominal:CELL/CORNER/EDGE/FIGURE` with its error.
 
-The spread is compared with a second simulation. The `spread` bench of `signoff/fivmin.toml` (`signoff/benches/spread_dfrbp_1.sp`) is a plain deck with its own stimulus and `.meas` lines, which `signoff run` simulates over 100 mismatch samples at 0.50 V. `python3 -m fivmin.crosscheck` (`make crosscheck`) reads the bench's sigma over mean from `report.json` and requires fivmin's 100-sample figure to lie within a factor of 1.4 of it for both edges. `signoff` seeds its samples 1 to 100, which are the seeds of fivmin's samples 0 to 99 of `sg13g2_dfrbp_1` with the default base seed, so both sides simulate the same 100 virtual flops. CI runs both checks at 0.50 V (`make mc-sample signoff crosscheck`).
+The spread is compared with a second simulation. The `spread` bench of `signoff/fivmin.toml` (`signoff/benches/spread_dfrbp_1.sp`) is a plain deck with its own stimulus and `.meas` lines, which `signoff run` simulates over 100 mismatch samples at 0.50 V. `python3 -m fivmin.montecarlo.crosscheck` (`make crosscheck`) reads the bench's sigma over mean from `report.json` and requires fivmin's 100-sample figure to lie within a factor of 1.4 of it for both edges. `signoff` seeds its samples 1 to 100, which are the seeds of fivmin's samples 0 to 99 of `sg13g2_dfrbp_1` with the default base seed, so both sides simulate the same 100 virtual flops. CI runs both checks at 0.50 V (`make mc-sample signoff crosscheck`).
 
 ## Results
 

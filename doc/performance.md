@@ -56,7 +56,7 @@ Each of 36 trial decks per corner (every table at its four kit slews, with the s
 | test block, both ramps and the skew between them | 35.5 % | 36.6 % | 52.5 % | 51.7 % |
 | tail after the test edges | 10.6 % | 6.9 % | 16.4 % | 16.7 % |
 
-A trial of these decks took 0.60 CPU s at 1.20 V and 0.57 s at 0.50 V. Start-up is 0.17 s, of which loading the model library takes about 0.085 s, and it is paid by every deck. Elsewhere the maximum step sets the step almost everywhere: without it a deck needs 8 to 12 % of the points, but a coarser step moved 0.50 V entries by up to 270 ps (see `STEP_FRACTION` in `fivmin/constraint.py`).
+A trial of these decks took 0.60 CPU s at 1.20 V and 0.57 s at 0.50 V. Start-up is 0.17 s, of which loading the model library takes about 0.085 s, and it is paid by every deck. Elsewhere the maximum step sets the step almost everywhere: without it a deck needs 8 to 12 % of the points, but a coarser step moved 0.50 V entries by up to 270 ps (see `STEP_FRACTION` in `fivmin/liberty/constraint.py`).
 
 Two cuts were tried on whole tables, each against a run of the unchanged tree, and neither was kept.
 

@@ -160,7 +160,7 @@ Setup and hold at both corners and recovery at 0.50 V move by more than twice th
 
 ### Second method
 
-`fivmin survey --part second` bisects two grid points of every constraint table again: the first entry, and the entry at the kit's second constrained and third related index points (0.516 and 1.263 ns before the slew scale, row 4 and column 6). The second method shares no deck code with the tables. `fivmin/second.py` builds its own stimulus, with 15 calibration delays between prelude events, runs its own deck (`fivmin/decks/second.sp`) at a twentieth of the calibration transition instead of a tenth, reads crossings and rail bands from its own measurements in the ngspice log, takes its own converged reference at each point's own slews, and bisects to 0.05 ps. It keeps the same pass rules. Each point must agree within a tenth of the specification's bound at the second value. The runs were `fivmin -j 2 survey --part second --supply 1.2` and `--supply 0.5` on the tree of commit 2a981ea, each in a build folder holding a copy of the release record of that commit, 219 trials at 1.20 V and 336 at 0.50 V.
+`fivmin survey --part second` bisects two grid points of every constraint table again: the first entry, and the entry at the kit's second constrained and third related index points (0.516 and 1.263 ns before the slew scale, row 4 and column 6). The second method shares no deck code with the tables. `fivmin/liberty/second.py` builds its own stimulus, with 15 calibration delays between prelude events, runs its own deck (`fivmin/sim/decks/second.sp`) at a twentieth of the calibration transition instead of a tenth, reads crossings and rail bands from its own measurements in the ngspice log, takes its own converged reference at each point's own slews, and bisects to 0.05 ps. It keeps the same pass rules. Each point must agree within a tenth of the specification's bound at the second value. The runs were `fivmin -j 2 survey --part second --supply 1.2` and `--supply 0.5` on the tree of commit 2a981ea, each in a build folder holding a copy of the release record of that commit, 219 trials at 1.20 V and 336 at 0.50 V.
 
 | Corner | Points | Within a tenth of the bound | Largest difference over a tenth of the bound |
 |---|---|---|---|

@@ -562,7 +562,8 @@ def build_parser():
                             help="supply in V, 0.1 to 1.5 (repeatable; default: the sweep from 1.20 to 0.40 V)")
     mc_command.add_argument("--samples", metavar="N", type=_samples, default=distributions.DEFAULT_SAMPLES,
                             help=f"mismatch samples, {distributions.MIN_SAMPLES} to {distributions.MAX_SAMPLES}")
-    mc_command.add_argument("--seed", metavar="S", type=_seed, default=distributions.DEFAULT_SEED, help="base seed, 1 or more")
+    mc_command.add_argument("--seed", metavar="S", type=_seed, default=distributions.DEFAULT_SEED,
+                            help="base seed, 1 or more")
     mc_command.add_argument("--period", metavar="NS", type=_period, action="append",
                             help="clock period in ns (repeatable; default: 10, 20, 50 and 100)")
     mc_command.add_argument("--floor", action="store_true",

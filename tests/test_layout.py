@@ -47,7 +47,7 @@ def imported(path, root):
                 base = node.module.split(".")[1:]
             else:
                 continue
-            # from a package, each name is a module of it
+            # Take names from a package as its modules
             if (root.joinpath(*base) / "__init__.py").exists() or not base:
                 found += [base + [alias.name] for alias in node.names]
             else:

@@ -71,7 +71,7 @@ fivmin run
 
 Each cell is checked against the kit's netlist before anything runs: its ports must be the subcircuit's ports in order, and every function, state group, arc and constraint must name only pins the cell has. A mismatch stops the command with the cell and the offending name.
 
-Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files and the measurement code, so an interrupted run resumes where it stopped.
+Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files, the measurement code (the text of `rawfile.py`, `waveform.py`, `measure.py` and `rules.py` in `fivmin/sim/`) and the module path and name of the function that measures the run, so an interrupted run resumes where it stopped. A stored result is not reused once any of these changes, and that includes moving the measuring module to another package.
 
 ## Outputs
 

@@ -99,6 +99,26 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 
 `fivmin mc --floor` simulates the four supplies of the extended sweep and every supply that its search adds, 101 samples each. In the run of `doc/report.md` (`make run` at commit bde7bab, 6 workers, while a CI run shared the machine), the ten supplies of the sweep took 1,662 ngspice CPU s, the four of the extended sweep 724 CPU s, and the ten that the floor search added below 0.20 V 2,544 CPU s. The 13 supplies that `fivmin vddmin` then added across the failure transitions, three of them below 0.40 V for the 100 ns period, took 2,615 CPU s. A sample costs 1.5 to 1.9 CPU s from 0.40 V down to 0.15 V, where the windows still follow the calibration, and up to 4.2 CPU s at 0.13 to 0.10 V, where most samples have no edge and run a third deck four times as long. `fivmin report` simulates nothing and takes a few seconds, most of it drawing the plots. CI runs neither, but runs their tests on synthetic samples.
 
+## Stored results after a module moves
+
+The result store's key holds the text of the measurement sources (`rawfile.py`, `waveform.py`, `measure.py` and `rules.py`) and the module path and name of the measuring function. Commit b6f88cd moved every module into `fivmin/sim/`, `fivmin/liberty/`, `fivmin/montecarlo/` and `fivmin/vddmin/`, which changed both, so a build folder from before the move simulates everything again. Two runs of `make run` with 6 workers on cores 2 to 7 measure what that costs.
+
+- before: a clone of commit f11775f, whose store held the results of a release build and of a `.ci/run` of the same decks, so that only the Monte Carlo, floor and VDDmin supplies ran;
+- after: a clone of commit b7b7a4b (the moved tree) in an empty build folder, which is what a stored build costs again once its keys change. During its Monte Carlo part, `make release` from a copy of its stored results and `signoff run signoff/fivmin_release.toml` ran on cores 0 and 1 for a few minutes.
+
+| Run | Part | Wall (s) | ngspice runs | ngspice CPU s |
+|---|---|---|---|---|
+| before | Monte Carlo, floor, VDDmin and report | 2,284 | 12,477 | 12,032 |
+| after | Liberty corners of the four cells at 1.20 V | 2,804 | | |
+| after | Liberty corners of the four cells at 0.50 V | 4,320 | | |
+| after | both Liberty corners, with every calibration run | 7,124 | 53,361 | 36,252 |
+| after | Monte Carlo, floor, VDDmin and report | 3,291 | 12,492 | 16,665 |
+| after | whole run | 10,187 | 65,853 | 52,917 |
+
+The run counts and CPU seconds are those of `python -m fivmin.sim.cputime build` after each run. The before-run's counts hold its calibration runs too. The after-run's Monte Carlo group has 102 runs more than the before-run's, the size of the CI's 0.50 V Monte Carlo sample of `sg13g2_dfrbp_1`, which the before-run found stored. Its CPU seconds a run are 1.33 against 0.97, with the same decks and six processes in both, so compare CPU figures within one run only. The wall times of the two Liberty corners are read from the times their libraries were written.
+
+Every figure came out the same. The libraries of the after-run differ from `lib/release/` of commit 972f2eb only in the generator path and the command in their header. `make release` on a copy of the after-run's results wrote the same tables and the same 24 misses, and its libraries are the ones in `lib/release/` now. The report answers with the same supplies as `doc/report.md`: a floor of 0.17 V for the samples and 0.13 V for the nominal flop, the same Gaussian tail and alpha-power VDDmin at every period and N, and the Gaussian tail inside the Monte Carlo interval at 144 of 148 points. It lists 32 misses, as the before-run's report did. A second `make run` on the same build folder, at commit a85b67e, found every simulation stored, wrote the same libraries, answer table and misses, and ended after 89 s.
+
 ## CI time
 
 | Run | Workers | Time |
@@ -116,6 +136,7 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 | `.ci/run`, commit 0337ff4, with `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` in the sample, cores 0 and 1, a release build with 5 workers on cores 2 to 7 | 2 | 2991 s |
 | `.ci/run`, commit 083f5ab, the fixed table list (`CI_TABLES`), cores 0 and 1, a release build with 6 workers on cores 2 to 7 | 2 | 1559 s |
 | `.ci/run`, commit 972f2eb, the same sample, cores 0 and 1, quiet machine | 2 | 1650 s |
+| `.ci/run`, commit b6f88cd, package laid out by stage, cores 0 and 1, a `make run` with 6 workers on cores 2 to 7 | 2 | 1727 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 

@@ -15,7 +15,7 @@ from .liberty import characterise, constraint, second, spread, survey, writer
 from .montecarlo import distributions
 from .sim import deck, kit as kitmod
 from .sim.jobs import BuildBusyError, Pool
-from .vddmin import estimates, floor, yieldmodel
+from .vddmin import deep, estimates, floor, yieldmodel
 
 LIBERTY_CORNERS = (1.20, 0.50)
 DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1")
@@ -413,6 +413,17 @@ def command_mc(args):
     return 0
 
 
+def _deep_samples(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"deep sample count {text!r} is not a whole number") from None
+    if not deep.MIN_SAMPLES <= value <= deep.MAX_SAMPLES:
+        raise argparse.ArgumentTypeError(f"deep sample count {value} is outside {deep.MIN_SAMPLES} to "
+                                         f"{deep.MAX_SAMPLES}")
+    return value
+
+
 def _flops(text):
     try:
         value = int(text)
@@ -488,13 +499,63 @@ def command_vddmin(args):
     print(f"{len(misses)} method misses, listed in {build / 'yield' / 'misses.txt'}")
     for line in misses:
         print(f"  miss: {line}")
+    tail_check(args, pool, kit, cell, records, periods, build, unit)
     print(f"wrote {build / 'yield'}: estimates.csv, vddmin.csv, alphapower.csv, checks.csv, misses.txt and "
-          f"{cell.name}_failure_ratio.png")
+          f"{cell.name}_failure_ratio.png" + (f", {deep.DEEP_FILE} and {deep.SAMPLES_FILE}" if args.deep else ""))
     failed = [entry for entry in entries if entry["kind"] == yieldmodel.NOT_MET]
     for entry in failed:
         print(f"fivmin: {entry['estimate']} misses the target at the highest supply for N = {entry['flops']} at "
               f"T = {entry['period_ns']:g} {unit}", file=sys.stderr)
     return 1 if failed else 0
+
+
+def tail_check(args, pool, kit, cell, records, periods, build, unit):
+    """The tail check with --deep, or the deep.csv of an earlier run; then the estimate to use."""
+    out = build / "yield"
+    path = out / deep.DEEP_FILE
+    rows = None
+    if args.deep:
+        samples = distributions.read_samples(build / "mc" / "samples.csv", unit)
+        rows, _, _ = deep.run(pool, kit, cell, records, samples, periods, args.deep_samples, build)
+    elif path.exists():
+        try:
+            rows = deep.read_deep(path)
+            deep.match_estimates(rows, records)
+            print(f"tail check: {path} of an earlier run is kept, and its model values are those of these estimates")
+        except yieldmodel.YieldError as error:
+            rows = None
+            print(f"tail check: the {path} of an earlier run does not fit these estimates ({error}); run fivmin "
+                  f"vddmin --deep")
+    else:
+        print("tail check: not run (fivmin vddmin --deep runs it)")
+    rows = None if rows is None else [row for row in rows if row["cell"] == cell.name] or None
+
+    if rows is not None:
+        supplies = sorted({row["supply_v"] for row in rows}, reverse=True)
+        print(f"tail check of {cell.name} (a deep ratio below {100 * deep.COMPARED_BELOW:g} % is compared; the "
+              f"alpha-power Y has no verdict):")
+        total = 0.0
+        for supply in supplies:
+            first = next(row for row in rows if row["supply_v"] == supply)
+            total += first["cpu_s"]
+            print(f"  {supply:.2f} V, chosen by T = {' and '.join(f'{value:g}' for value in first['chosen_by'])} "
+                  f"{unit}, {first['samples']} samples, {first['cpu_s']:.0f} ngspice CPU s")
+            for row in (row for row in rows if row["supply_v"] == supply):
+                state = "compared" if row["compared"] else "not compared"
+                tails = "".join(f"  {name} {_ratio(row[f'{name}_log10'])}"
+                                + ("" if row[f"{name}_inside"] is None
+                                   else (" inside" if row[f"{name}_inside"] else " OUTSIDE"))
+                                for name in ("gaussian", "lognormal"))
+                print(f"    T = {row['period_ns']:g} {unit}: {row['failed']}+{row['unknown']}/{row['samples']} "
+                      f"[{row['interval_low']:.3g}, {row['interval_high']:.3g}] {state}{tails}  alpha-power "
+                      f"{_ratio(row['alpha_power_log10'])}")
+        print(f"  tail check: {total:.0f} ngspice CPU s in all")
+        for line in deep.deep_misses(rows):
+            print(f"  miss: {line}")
+        estimates.plot(out / f"{cell.name}_failure_ratio.png", records, estimates.read_fits(out / "alphapower.csv"),
+                       cell.name, sorted({record["period_ns"] for record in records}), unit, rows)
+    found = deep.estimate_to_use(records, rows, cell.name)
+    print(f"estimate to use: {found['named'] or 'none'} ({found['kind']}: {found['reason']})")
 
 
 def command_report(args):
@@ -578,6 +639,11 @@ def build_parser():
                                 help="flops in the design (repeatable; default: 1, 1000 and 1000000)")
     vddmin_command.add_argument("--target", metavar="Y", type=_target, default=estimates.DEFAULT_TARGET,
                                 help="target yield of the design, between 0 and 1 (default: 0.99)")
+    vddmin_command.add_argument("--deep", action="store_true",
+                                help="tail check: deep samples above the transitions of the two longest periods")
+    vddmin_command.add_argument("--deep-samples", metavar="N", type=_deep_samples, default=deep.DEFAULT_SAMPLES,
+                                help=f"samples at each deep supply, {deep.MIN_SAMPLES} to {deep.MAX_SAMPLES} "
+                                     f"(default: {deep.DEFAULT_SAMPLES})")
     vddmin_command.set_defaults(handler=command_vddmin)
 
     report_command = commands.add_parser("report", help="summary, tables and plots of the answer in build/report")
@@ -586,7 +652,8 @@ def build_parser():
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
                              constraint_table=None, check=False, samples=distributions.DEFAULT_SAMPLES,
-                             seed=distributions.DEFAULT_SEED, period=None)
+                             seed=distributions.DEFAULT_SEED, period=None, deep=False,
+                             deep_samples=deep.DEFAULT_SAMPLES)
     return parser
 
 

@@ -22,9 +22,13 @@ SCAN_STEP = 0.001
 DEFAULT_FLOPS = (1, 1000, 1000000)
 DEFAULT_TARGET = 0.99
 
-MONTE_CARLO, GAUSSIAN, ALPHA = "monte carlo", "gaussian tail", "alpha-power"
+MONTE_CARLO, GAUSSIAN, LOGNORMAL, ALPHA = "monte carlo", "gaussian tail", "log-normal tail", "alpha-power"
 UNKNOWN = "unknown"
-ESTIMATES = (MONTE_CARLO, GAUSSIAN, ALPHA)
+ESTIMATES = (MONTE_CARLO, GAUSSIAN, LOGNORMAL, ALPHA)
+# Model estimates and their columns in estimates.csv
+MODELS = {GAUSSIAN: "gaussian", LOGNORMAL: "lognormal", ALPHA: "alpha_power"}
+TAILS = (GAUSSIAN, LOGNORMAL)
+MISS_KEYS = {GAUSSIAN: "gaussian-tail", LOGNORMAL: "lognormal-tail", ALPHA: "alpha-power"}
 FOOTER = distributions.FOOTER
 N_NOTE = ("N counts flops here. In the SOTB ring-oscillator study the exponent counts whole 1001-stage ring "
           "oscillators, so its N = 10 stands for a circuit of about 10k gates.")
@@ -233,7 +237,8 @@ def settle_laws(rows, path):
 
 ESTIMATE_COLUMNS = ("cell", "period_ns", "supply_v", "added", "samples", "failed", "unknown", "ratio_low",
                     "ratio_high", "interval_low", "interval_high", "gaussian", "gaussian_log10", "gaussian_inside",
-                    "alpha_power", "alpha_power_log10", "nominal", "nominal_settle")
+                    "lognormal", "lognormal_log10", "lognormal_inside", "alpha_power", "alpha_power_log10", "nominal",
+                    "nominal_settle")
 
 
 def _verdict(value):
@@ -252,6 +257,30 @@ def nominal_settles(rows, cell):
     return found
 
 
+def log_settles(rows, cell):
+    """{(supply, edge): (m, s)}, the mean and sigma of the log settle time over the samples that statistics()
+    measures; m or s is None where fewer than one or two samples settled."""
+    groups = {}
+    for row in rows:
+        if row["cell"] != cell or row["sample"] == NOMINAL:
+            continue
+        group = groups.setdefault((_key(row["supply_v"]), row["edge"]), [])
+        if row["outcome"] in distributions.MEASURED and row["delay"] is not None and row["settle"] is not None:
+            if not row["settle"] > 0:
+                raise YieldError(f"{cell} sample {row['sample']} at {row['supply_v']:g} V: settle time "
+                                 f"{row['settle']!r} has no logarithm")
+            group.append(math.log(row["settle"]))
+    return {key: (float(np.mean(logs)) if logs else None, float(np.std(logs, ddof=1)) if len(logs) > 1 else None)
+            for key, logs in groups.items()}
+
+
+def _tail(log_ratio):
+    """A tail as the files keep it and its log10, or two None."""
+    if log_ratio is None:
+        return None, None
+    return _stored(math.exp(log_ratio)), log_ratio / math.log(10)
+
+
 def _stored(value):
     """A number as the files keep it, to 9 digits, so that a flag computed here holds for the values read back."""
     return None if value is None else float(f"{value:.9g}")
@@ -265,6 +294,7 @@ def estimates(rows, table, laws, cell, periods, sweep=distributions.SUPPLIES):
     """One record per period and supply: the counts with their interval and the two model estimates. Where no
     sample settled on an edge, the Gaussian tail has no mean or sigma and stays empty."""
     entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
+    logs = log_settles(rows, cell)
     settles = nominal_settles(rows, cell)
     records = []
     for period in periods:
@@ -278,15 +308,21 @@ def estimates(rows, table, laws, cell, periods, sweep=distributions.SUPPLIES):
             gaussian = None
             if all(value is not None for pair in edges.values() for value in pair):
                 gaussian = yieldmodel.gaussian_log_ratio(edges, period)
+            moments = {edge: logs.get((supply, edge), (None, None)) for edge in yieldmodel.EDGES}
+            lognormal = None
+            if all(value is not None for pair in moments.values() for value in pair):
+                lognormal = yieldmodel.lognormal_log_ratio(moments, period)
             alpha = alphapower.log_ratio([laws[(cell, edge)] for edge in yieldmodel.EDGES], period, supply)
-            ratio = None if gaussian is None else _stored(math.exp(gaussian))
+            ratio, log10 = _tail(gaussian)
+            log_ratio, log_log10 = _tail(lognormal)
             records.append({
                 "cell": cell, "period_ns": period, "supply_v": supply,
                 "added": all(abs(supply - value) > 1e-6 for value in sweep),
                 "samples": n, "failed": k, "unknown": u, "ratio_low": k / n, "ratio_high": (k + u) / n,
                 "interval_low": low, "interval_high": high,
-                "gaussian": ratio, "gaussian_log10": None if gaussian is None else gaussian / math.log(10),
-                "gaussian_inside": inside(ratio, low, high),
+                "gaussian": ratio, "gaussian_log10": log10, "gaussian_inside": inside(ratio, low, high),
+                "lognormal": log_ratio, "lognormal_log10": log_log10,
+                "lognormal_inside": inside(log_ratio, low, high),
                 "alpha_power": math.exp(alpha), "alpha_power_log10": alpha / math.log(10),
                 "nominal": _verdict(entry["nominal"]), "nominal_settle": settles.get(supply),
             })
@@ -313,14 +349,14 @@ def read_estimates(path):
         for name in ("period_ns", "supply_v", "ratio_low", "ratio_high", "interval_low", "interval_high",
                      "alpha_power", "alpha_power_log10"):
             record[name] = _float(record[name], where)
-        for name in ("gaussian", "gaussian_log10", "nominal_settle"):
+        for name in ("gaussian", "gaussian_log10", "lognormal", "lognormal_log10", "nominal_settle"):
             record[name] = _float(record[name], where, allow_empty=True)
         for name in ("samples", "failed", "unknown"):
             try:
                 record[name] = int(record[name])
             except ValueError:
                 raise YieldError(f"{where}: {name} {record[name]!r} is not a whole number") from None
-        for name in ("added", "gaussian_inside"):
+        for name in ("added", "gaussian_inside", "lognormal_inside"):
             if record[name] not in ("yes", "no"):
                 raise YieldError(f"{where}: {name} {record[name]!r} is neither yes nor no")
             record[name] = record[name] == "yes"
@@ -331,11 +367,10 @@ def read_estimates(path):
         n, k, u = record["samples"], record["failed"], record["unknown"]
         if not (n >= 1 and k >= 0 and u >= 0 and k + u <= n):
             raise YieldError(f"{where}: counts {k} failed and {u} unknown of {n} do not fit")
-        ratios = [record[name] for name in ("ratio_low", "ratio_high", "alpha_power")]
-        if record["gaussian"] is not None:
-            ratios.append(record["gaussian"])
+        ratios = [record[name] for name in ("ratio_low", "ratio_high", "alpha_power", "gaussian", "lognormal")
+                  if record[name] is not None]
         if any(not 0 <= ratio <= 1 for ratio in ratios) or record["alpha_power_log10"] > 0 \
-                or (record["gaussian_log10"] or 0.0) > 0:
+                or (record["gaussian_log10"] or 0.0) > 0 or (record["lognormal_log10"] or 0.0) > 0:
             raise YieldError(f"{where}: a ratio lies outside 0 to 1")
         interval = (yieldmodel.clopper_pearson(k, n)[0], yieldmodel.clopper_pearson(k + u, n)[1])
         if not (_agrees(record["ratio_low"], k / n) and _agrees(record["ratio_high"], (k + u) / n)
@@ -343,16 +378,19 @@ def read_estimates(path):
             raise YieldError(f"{where}: ratios or interval do not follow from {k} failed and {u} unknown of {n}")
 
         # Model values and flags
-        if (record["gaussian"] is None) != (record["gaussian_log10"] is None):
-            raise YieldError(f"{where}: the Gaussian ratio and its logarithm disagree")
+        for name in ("gaussian", "lognormal"):
+            if (record[name] is None) != (record[f"{name}_log10"] is None):
+                raise YieldError(f"{where}: the {name} ratio and its logarithm disagree")
         for ratio, log10 in ((record["gaussian"], record["gaussian_log10"]),
+                             (record["lognormal"], record["lognormal_log10"]),
                              (record["alpha_power"], record["alpha_power_log10"])):
             # Both are kept to 9 digits, so compare them on the log scale
             if ratio is not None and log10 > -300 and (ratio <= 0.0 or abs(math.log10(ratio) - log10)
                                                        > 1e-8 * max(1.0, abs(log10))):
                 raise YieldError(f"{where}: ratio {ratio!r} is not 10 to the {log10!r}")
-        if record["gaussian_inside"] != inside(record["gaussian"], record["interval_low"], record["interval_high"]):
-            raise YieldError(f"{where}: gaussian_inside does not match the ratio and the interval")
+        for name in ("gaussian", "lognormal"):
+            if record[f"{name}_inside"] != inside(record[name], record["interval_low"], record["interval_high"]):
+                raise YieldError(f"{where}: {name}_inside does not match the ratio and the interval")
         key = (record["cell"], record["period_ns"], record["supply_v"])
         if key in seen:
             raise YieldError(f"{where}: a second row of {key[0]} at {key[1]:g} and {key[2]:g} V")
@@ -397,11 +435,13 @@ def vddmin(records, laws, cell, period, flops, target):
     counts = {record["supply_v"]: (record["samples"], record["failed"], record["unknown"]) for record in chosen}
     found = {MONTE_CARLO: yieldmodel.monte_carlo_vddmin(counts, needed)}
 
-    # A supply where the Gaussian tail has no value counts as failing there
-    points = [(record["supply_v"], 0.0 if record["gaussian_log10"] is None else record["gaussian_log10"] * math.log(10))
-              for record in chosen]
-    finite = {_key(supply) for supply, value in points if math.isfinite(yieldmodel.probit_of_log(value))}
-    found[GAUSSIAN] = yieldmodel.lowest_supply(points, needed, lambda supply: _key(supply) in finite)
+    # A supply where a tail has no value counts as failing there
+    for estimate in TAILS:
+        column = f"{MODELS[estimate]}_log10"
+        points = [(record["supply_v"], 0.0 if record[column] is None else record[column] * math.log(10))
+                  for record in chosen]
+        finite = {_key(supply) for supply, value in points if math.isfinite(yieldmodel.probit_of_log(value))}
+        found[estimate] = yieldmodel.lowest_supply(points, needed, lambda supply, finite=finite: _key(supply) in finite)
 
     # Scan the fitted law on a 1 mV grid over the sampled supplies
     edges = [laws[(cell, edge)] for edge in yieldmodel.EDGES]
@@ -451,21 +491,22 @@ def write_vddmin(path, table):
 # Method checks
 
 
-def gaussian_misses(records):
-    """Every supply and period where the Gaussian tail lies outside the Monte Carlo interval or has no value."""
+def gaussian_misses(records, column="gaussian"):
+    """Every supply and period where a tail (the Gaussian one by default) lies outside the Monte Carlo interval
+    or has no value."""
     misses = []
     for record in records:
-        if record["gaussian_inside"]:
+        if record[f"{column}_inside"]:
             continue
-        value = record["gaussian"]
+        value = record[column]
         if value is None:
-            misses.append({**record, "side": "none", "edge": None, "distance": math.inf})
+            misses.append({**record, "side": "none", "edge": None, "distance": math.inf, "value": None})
             continue
         side = "below" if value < record["interval_low"] else "above"
         edge = record["interval_low"] if side == "below" else record["interval_high"]
         # Distance in decades, so that a tail of 1e-9 against a limit of 0.01 ranks above 0.5 against 0.3
         distance = math.inf if value == 0.0 else abs(math.log10(value / edge))
-        misses.append({**record, "side": side, "edge": edge, "distance": distance})
+        misses.append({**record, "side": side, "edge": edge, "distance": distance, "value": value})
     return misses
 
 
@@ -527,17 +568,19 @@ def score_misses(cell, fits):
     return sorted(misses, key=lambda miss: -abs(miss["error"]))
 
 
-def miss_lines(cell, gaussian, alpha, scores=()):
+def miss_lines(cell, gaussian, alpha, scores=(), lognormal=()):
     """The printed list of misses, one line each, each kind worst first."""
     lines = []
-    for miss in sorted(gaussian, key=lambda miss: -miss["distance"]):
-        where = f"estimate:gaussian-tail:{cell} at {miss['supply_v']:.2f} V, {miss['period_ns']:g} ns: "
-        counts = f"({miss['failed']} failed, {miss['unknown']} unknown of {miss['samples']})"
-        if miss["gaussian"] is None:
-            lines.append(where + f"no value, because an edge has no settle-time mean and sigma {counts}")
-            continue
-        lines.append(where + f"{miss['gaussian']:.3g} {miss['side']} the Monte Carlo interval "
-                     f"{miss['interval_low']:.3g} to {miss['interval_high']:.3g} {counts}")
+    for estimate, found in ((GAUSSIAN, gaussian), (LOGNORMAL, lognormal)):
+        for miss in sorted(found, key=lambda miss: -miss["distance"]):
+            where = f"estimate:{MISS_KEYS[estimate]}:{cell} at {miss['supply_v']:.2f} V, {miss['period_ns']:g} ns: "
+            counts = f"({miss['failed']} failed, {miss['unknown']} unknown of {miss['samples']})"
+            if miss["value"] is None:
+                what = "settle-time" if estimate == GAUSSIAN else "log settle-time"
+                lines.append(where + f"no value, because an edge has no {what} mean and sigma {counts}")
+                continue
+            lines.append(where + f"{miss['value']:.3g} {miss['side']} the Monte Carlo interval "
+                         f"{miss['interval_low']:.3g} to {miss['interval_high']:.3g} {counts}")
     for check in alpha:
         if not check["passed"]:
             lines.append(f"estimate:alpha-power:{cell} at {check['period_ns']:g} ns, one flop at "
@@ -566,8 +609,9 @@ def period_panels(periods):
     return plt, figure, list(axes.flat[:len(periods)])
 
 
-def plot(path, records, laws, cell, periods, unit):
-    """Failure ratio against supply per period: the Monte Carlo interval band and counts, and both model estimates."""
+def plot(path, records, laws, cell, periods, unit, deep=()):
+    """Failure ratio against supply per period: the Monte Carlo interval band and counts, the three model
+    estimates, and the intervals of the tail check where it ran."""
     floor = 1e-6
     plt, figure, axes = period_panels(periods)
     for axis, period in zip(axes, periods):
@@ -584,6 +628,19 @@ def plot(path, records, laws, cell, periods, unit):
         axis.plot(supplies, [np.nan if record["gaussian"] is None else max(record["gaussian"], floor)
                              for record in chosen], "-", marker=".",
                   color="tab:orange", label="Gaussian tail")
+        axis.plot(supplies, [np.nan if record["lognormal"] is None else max(record["lognormal"], floor)
+                             for record in chosen], "-", marker=".",
+                  color="tab:red", label="log-normal tail")
+        checked = [row for row in deep if row["cell"] == cell and same_period(row["period_ns"], period)]
+        if checked:
+            # A zero count has no point, so the bar alone shows its interval
+            axis.vlines([row["supply_v"] for row in checked], [max(row["interval_low"], floor) for row in checked],
+                        [row["interval_high"] for row in checked], color="black", linewidth=2,
+                        label=f"tail check 95 % interval, {checked[0]['samples']} samples")
+            counted = [row for row in checked if row["failed"] + row["unknown"] > 0]
+            axis.plot([row["supply_v"] for row in counted],
+                      [(row["failed"] + row["unknown"]) / row["samples"] for row in counted], "s", color="black",
+                      markersize=3)
         dense = np.linspace(low, high, 300)
         edges = [laws[(cell, edge)] for edge in yieldmodel.EDGES]
         axis.plot(dense, [max(math.exp(alphapower.log_ratio(edges, period, value)), floor) for value in dense], "--",
@@ -638,7 +695,8 @@ def run(pool, kit, cell, periods, flops_list, target, build):
     write_vddmin(out / "vddmin.csv", entries)
     checks = alpha_checks(records, laws, cell.name, scaled)
     write_checks(out / "checks.csv", checks)
-    misses = miss_lines(cell.name, gaussian_misses(records), checks, score_misses(cell.name, fits))
+    misses = miss_lines(cell.name, gaussian_misses(records), checks, score_misses(cell.name, fits),
+                        gaussian_misses(records, "lognormal"))
     (out / "misses.txt").write_text("".join(f"{line}\n" for line in misses))
     plot(out / f"{cell.name}_failure_ratio.png", records, laws, cell.name, scaled, unit[0])
     return records, fits, entries, checks, misses

@@ -188,6 +188,27 @@ def gaussian_log_ratio(edges, period):
     return either_fails(tails)
 
 
+# Log-normal tail
+
+
+def lognormal_log_ratio(edges, period):
+    """Log failure ratio from each edge's mean m and sigma s of the log settle time, edges independent:
+    1 - prod(1 - Q((ln T - m) / s))."""
+    from scipy.stats import norm
+
+    if sorted(edges) != sorted(EDGES):
+        raise YieldError(f"the log-normal tail needs a rise and a fall edge, got {sorted(edges)}")
+    if not period > 0:
+        raise YieldError(f"period {period!r} has no logarithm")
+    tails = []
+    for edge in EDGES:
+        mean, sigma = edges[edge]
+        if mean is None or sigma is None or not math.isfinite(mean) or not math.isfinite(sigma) or not sigma > 0:
+            raise YieldError(f"{edge} edge: log settle-time mean {mean!r} and sigma {sigma!r} do not give a tail")
+        tails.append(float(norm.logsf((math.log(period) - mean) / sigma)))
+    return either_fails(tails)
+
+
 # Interpolation between supplies
 
 

@@ -198,3 +198,25 @@ Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg1
      - medium
      - The file is written once a cell, ``fivmin_sg13g2_tt_<V>_25C.CELL.unseen.csv``.
      - ``tests/test_cli.py`` (the file of the cell is written).
+
+Rows V3 and V4 come from a reading of the plan's tail check and log-normal tail, with the requirements and the plan as input and nothing simulated. They go in with the tail check (``fivmin vddmin --deep``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V3
+     - The 100 ns deep supply, 0.41 V, lies inside the 50 ns transition (Y about 0.9 there). 3,600 of 4,000 gives the interval 0.890 to 0.909, ±0.054 in probit, while a log-normal tail from 100 sweep samples has a probit error of about 0.135, so a correct estimate would lie inside only about 30 % of the time.
+     - high
+     - A deep supply is compared only for the periods whose deep ratio (k + u)/n is below 1 %, which includes the period that chose it. The alpha-power law keeps its 10 mV bound on VDDmin, and its Y beside the deep interval has no verdict.
+     - ``tests/test_deep.py`` (deep ratios of 39, 40 and 41 of 4,000, compared only below 1 %, and a row not compared gives no miss). The run of ``doc/yield.md``, where 50 ns at 0.41 V is not compared.
+   * - V4
+     - With one seed block for both deep supplies, the slow flops at 0.41 V are the slow ones at 0.44 V, so two checks see a failure with 63 to 78 % chance, not 86 %. With zero counts, the estimate nearest the upper end of the interval wins, so an alpha-power Y of 8e-4 beats a correct 2.5e-4. A period with no sweep failure would check at 0.40 V with the same decks as another.
+     - medium
+     - Each deep supply has a seed block of its own (base seed + 10,000,000 + 1,000,000 × deep index + 10,000 × cell index + k). Qualifying estimates are ranked by the binomial log-likelihood of the compared deep counts, and nothing is ranked when every compared count is zero. A period with no sweep failure at the lowest supply gets no deep check, and the report says so.
+     - ``tests/test_deep.py`` (the seed blocks against each other and the sweep's, the ranking of two qualifying estimates in both orders, all-zero counts, none qualifying, a period without a transition, two periods that choose one supply).

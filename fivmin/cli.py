@@ -652,7 +652,7 @@ def build_parser():
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
                              constraint_table=None, check=False, samples=distributions.DEFAULT_SAMPLES,
-                             seed=distributions.DEFAULT_SEED, period=None, deep=False,
+                             seed=distributions.DEFAULT_SEED, period=None, deep=True,
                              deep_samples=deep.DEFAULT_SAMPLES)
     return parser
 

@@ -9,7 +9,7 @@ import numpy as np
 from .montecarlo import distributions, intervals
 from .montecarlo.distributions import FOOTER, MonteCarloError, _write_csv
 from .sim.jobs import write_atomic
-from .vddmin import estimates, floor, yieldmodel
+from .vddmin import deep, estimates, floor, yieldmodel
 from .vddmin.yieldmodel import VALUE, YieldError
 
 REPORT_FLOPS = (1, 100, 10000, 1000000)
@@ -35,6 +35,7 @@ class Inputs:
     laws: dict
     fits: list
     misses: list
+    deep: list | None = None
 
 
 def _required(path, command):
@@ -59,9 +60,14 @@ def load(build, unit):
         fits = estimates.read_fit_rows(_required(out / "alphapower.csv", "fivmin vddmin"))
         laws = estimates.settle_laws(fits, out / "alphapower.csv")
         misses = _required(out / "misses.txt", "fivmin vddmin").read_text().splitlines()
+        # A build without the tail check has no deep.csv, and the report says so per cell
+        rows = None
+        if (out / deep.DEEP_FILE).exists():
+            rows = deep.read_deep(out / deep.DEEP_FILE)
+            deep.match_estimates(rows, records)
     except (MonteCarloError, YieldError) as error:
         raise ReportError(str(error)) from None
-    return Inputs(statistics, floors, models, nominal, records, laws, fits, misses)
+    return Inputs(statistics, floors, models, nominal, records, laws, fits, misses, rows)
 
 
 def _commit():
@@ -147,8 +153,7 @@ def vddmin_rows(records, laws, cell, periods, flops_list=REPORT_FLOPS, targets=R
                 row = {"cell": cell, "period_ns": period, "target": target, "flops": flops,
                        "allowed_ratio": yieldmodel.allowed_ratio(target, flops)}
                 monte_carlo = found[estimates.MONTE_CARLO]
-                for estimate, name in ((estimates.MONTE_CARLO, "monte_carlo"), (estimates.GAUSSIAN, "gaussian"),
-                                       (estimates.ALPHA, "alpha_power")):
+                for estimate, name in ((estimates.MONTE_CARLO, "monte_carlo"), *estimates.MODELS.items()):
                     kind, supply = found[estimate]
                     row[f"{name}_kind"], row[f"{name}_v"] = kind, supply
                     row[f"{name}_text"] = estimates.describe(kind, supply, samples)
@@ -167,16 +172,69 @@ def _with_error(row, name):
 def trust_lines(records, checks, cell):
     """How each model estimate fared against Monte Carlo, in counts."""
     chosen = [record for record in records if record["cell"] == cell]
-    inside = sum(1 for record in chosen if record["gaussian_inside"])
     compared = [check for check in checks if check["error_v"] is not None]
     within = sum(1 for check in compared if abs(check["error_v"]) <= estimates.ALPHA_BOUND_V)
     passed = sum(1 for check in checks if check["passed"])
-    return [
-        f"Gaussian tail: inside the Monte Carlo 95 % interval at {inside} of {len(chosen)} supplies and periods.",
+    lines = []
+    for estimate in estimates.TAILS:
+        inside = sum(1 for record in chosen if record[f"{estimates.MODELS[estimate]}_inside"])
+        lines.append(f"{estimate[0].upper()}{estimate[1:]}: inside the Monte Carlo 95 % interval at {inside} of "
+                     f"{len(chosen)} supplies and periods.")
+    return lines + [
         f"Alpha-power law: VDDmin of one flop within {1000 * estimates.ALPHA_BOUND_V:.0f} mV of Monte Carlo at {within} "
         f"of {len(compared)} compared checks, and {passed} of {len(checks)} checks met with a mismatch shift larger "
         f"than the bound.",
     ]
+
+
+def use_line(found):
+    """The estimate to use and its reason, as one sentence."""
+    if found["named"]:
+        return f"{found['named'][0].upper()}{found['named'][1:]}, {found['reason']}."
+    return f"None: {found['reason']}."
+
+
+def deep_lines(records, rows, cell, unit):
+    """Markdown of the tail check of one cell: the deep supplies, counts and verdicts, and the periods not checked."""
+    if rows is None:
+        return ["### Tail check", "", f"No tail check has run for {cell} (`fivmin vddmin --deep`), so its estimate "
+                f"to use rests on the sweep alone.", ""]
+    counts = deep.counts_from_records(records, cell)
+    _, unchecked = deep.deep_supplies(counts)
+    supplies = sorted({row["supply_v"] for row in rows}, reverse=True)
+    lines = ["### Tail check", "",
+             f"Deep samples with seed blocks of their own, judged by the sweep's failure rule, at the lowest supply "
+             f"above the failure transition of each of the two longest periods that have one. A period is compared "
+             f"where its deep ratio is below {100 * deep.COMPARED_BELOW:g} %. The alpha-power Y is shown without a "
+             f"verdict, because that law is judged by its VDDmin.", "",
+             "| Supply | Chosen by | T | Deep k/n [95 %] | Compared | Gaussian tail | Log-normal tail | Alpha-power |",
+             "|---|---|---|---|---|---|---|---|"]
+    for supply in supplies:
+        for row in (row for row in rows if row["supply_v"] == supply):
+            chosen = " and ".join(f"{value:g}" for value in row["chosen_by"])
+            tails = []
+            for name in ("gaussian", "lognormal"):
+                verdict = row[f"{name}_inside"]
+                tails.append(f"{_ratio_text(row[f'{name}_log10'])}"
+                             + ("" if verdict is None else (" inside" if verdict else " **outside**")))
+            lines.append(f"| {supply:.2f} V | {chosen} {unit} | {row['period_ns']:g} {unit} | "
+                         f"{row['failed'] + row['unknown']}/{row['samples']} [{row['interval_low']:.3g}, "
+                         f"{row['interval_high']:.3g}] | {'yes' if row['compared'] else 'no'} | {tails[0]} | "
+                         f"{tails[1]} | {_ratio_text(row['alpha_power_log10'])} |")
+    cpu = {row["supply_v"]: row["cpu_s"] for row in rows}
+    lines += ["", "The deep samples took " + ", ".join(f"{cpu[supply]:,.0f} ngspice CPU s at {supply:.2f} V"
+                                                       for supply in supplies)
+              + f", {sum(cpu.values()):,.0f} CPU s in all."]
+    for period, reason in sorted(unchecked.items(), reverse=True):
+        lines.append(f"T = {period:g} {unit} is not checked: {reason}.")
+    lines.append("")
+    return lines
+
+
+def _ratio_text(log10):
+    if log10 is None:
+        return "none"
+    return "below 1e-300" if log10 < -300 else f"{10 ** log10:.3g}"
 
 
 def floor_line(item, who_text):
@@ -194,8 +252,8 @@ STATISTICS_COLUMNS = ("cell", "supply_v", "edge", "samples", "measured", "mean",
                       "sigma_over_mean", "sigma_over_mean_low", "sigma_over_mean_high", "interval", "normality_p",
                       "nominal", "left_out")
 VDDMIN_COLUMNS = ("cell", "period_ns", "target", "flops", "allowed_ratio", "monte_carlo_kind", "monte_carlo_v",
-                  "gaussian_kind", "gaussian_v", "gaussian_error_v", "alpha_power_kind", "alpha_power_v",
-                  "alpha_power_error_v")
+                  "gaussian_kind", "gaussian_v", "gaussian_error_v", "lognormal_kind", "lognormal_v",
+                  "lognormal_error_v", "alpha_power_kind", "alpha_power_v", "alpha_power_error_v")
 ALPHA_COLUMNS = ("cell", "edge", "figure", "alpha", "alpha_error", "paper_alpha", "threshold_v", "threshold_error_v",
                  "threshold_sigma_v", "fitted_supplies", "scored")
 
@@ -220,9 +278,12 @@ def write_tables(out, build, inputs, rows, unit):
         table.append([texts.get(name, row[name]) for name in ALPHA_COLUMNS])
     paths.append(_write_csv(out / "alpha.csv", ALPHA_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
 
-    # Copy the floors as read, because load() has checked every row of them
+    # Copy the floors and the tail check as read, because load() has checked every row of them
     write_atomic(out / "floor.csv", (Path(build) / "mc" / "floor.csv").read_text())
     paths.append(out / "floor.csv")
+    if inputs.deep is not None:
+        write_atomic(out / deep.DEEP_FILE, (Path(build) / "yield" / deep.DEEP_FILE).read_text())
+        paths.append(out / deep.DEEP_FILE)
     return paths
 
 
@@ -298,12 +359,14 @@ def plot_vddmin(path, records, laws, cell, periods, unit, targets=REPORT_TARGETS
     _, figure, axes = estimates.period_panels(periods)
     for axis, period in zip(axes, periods):
         for target, colour in zip(targets, ("tab:blue", "tab:green", "tab:purple")):
-            curves = {estimates.MONTE_CARLO: [], estimates.GAUSSIAN: [], estimates.ALPHA: []}
+            curves = {estimate: [] for estimate in estimates.ESTIMATES}
             for flops in flops_list:
                 found = estimates.vddmin(records, laws, cell, period, flops, target)
                 for estimate, (kind, supply) in found.items():
                     curves[estimate].append(supply if kind == VALUE else np.nan)
             axis.plot(flops_list, curves[estimates.GAUSSIAN], "-", color=colour, label=f"Gaussian tail, {100 * target:g} %")
+            axis.plot(flops_list, curves[estimates.LOGNORMAL], "-.", color=colour,
+                      label=f"log-normal tail, {100 * target:g} %")
             axis.plot(flops_list, curves[estimates.ALPHA], "--", color=colour, label=f"alpha-power, {100 * target:g} %")
             axis.plot(flops_list, curves[estimates.MONTE_CARLO], "o", color=colour, markersize=4,
                       label=f"Monte Carlo, {100 * target:g} %")
@@ -350,8 +413,13 @@ def cell_section(inputs, cell, unit, plots, rows=None, checks=None):
         if row["flops"] in (1, max(REPORT_FLOPS)) and row["target"] == REPORT_TARGETS[0]:
             lines.append(f"| VDDmin of {row['flops']:,} flop{'s' if row['flops'] > 1 else ''} at "
                          f"{100 * row['target']:g} % yield, T = {row['period_ns']:g} {unit} | Monte Carlo "
-                         f"{row['monte_carlo_text']}, Gaussian tail {_with_error(row, 'gaussian')}, alpha-power "
-                         f"{_with_error(row, 'alpha_power')} |")
+                         f"{row['monte_carlo_text']}, Gaussian tail {_with_error(row, 'gaussian')}, log-normal tail "
+                         f"{_with_error(row, 'lognormal')}, alpha-power {_with_error(row, 'alpha_power')} |")
+    deep_rows = None
+    if rows is not None:
+        deep_rows = [row for row in inputs.deep or () if row["cell"] == cell] or None
+        use = deep.estimate_to_use(inputs.records, deep_rows, cell)
+        lines.append(f"| estimate to use | {use_line(use)} |")
     if rows is None:
         lines += ["", f"fivmin vddmin has not been run for {cell}, so it has no failure ratio or VDDmin.", ""]
     else:
@@ -406,14 +474,29 @@ def cell_section(inputs, cell, unit, plots, rows=None, checks=None):
               f"the failure transitions and by the floor search: "
               + (", ".join(f"{value:.2f}" for value in added) + " V." if added else "none."), "",
               f"![failure ratio]({plots['failure_ratio'].name})", "",
-              "| T | Target | N | Y at most | Monte Carlo | Gaussian tail (error) | Alpha-power (error) |",
-              "|---|---|---|---|---|---|---|"]
+              "| T | Target | N | Y at most | Monte Carlo | Gaussian tail (error) | Log-normal tail (error) | "
+              "Alpha-power (error) |",
+              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['period_ns']:g} {unit} | {100 * row['target']:g} % | {row['flops']:,} | "
                      f"{row['allowed_ratio']:.3g} | {row['monte_carlo_text']} | {_with_error(row, 'gaussian')} | "
-                     f"{_with_error(row, 'alpha_power')} |")
+                     f"{_with_error(row, 'lognormal')} | {_with_error(row, 'alpha_power')} |")
     lines += ["", "Errors are the model's VDDmin less the Monte Carlo one, where both are values.", "",
               f"![VDDmin against N]({plots['vddmin'].name})", ""]
+
+    # Tail check and the estimate to use
+    lines += deep_lines(inputs.records, deep_rows, cell, unit)
+    lines += ["### Estimate to use", "",
+              "An estimate qualifies when its Y lies inside every sweep interval and every compared deep interval. "
+              "Several are ranked by the binomial log-likelihood of the compared deep counts.", "",
+              "| Estimate | Sweep intervals missed | Deep intervals missed | Log-likelihood of the deep counts | "
+              "Qualifies |", "|---|---|---|---|---|"]
+    for estimate, verdict in use["verdicts"].items():
+        likelihood = "n/a" if verdict["log_likelihood"] is None else f"{verdict['log_likelihood']:.2f}"
+        deep_text = "no tail check" if deep_rows is None else f"{verdict['deep_missed']} of {verdict['deep_total']}"
+        lines.append(f"| {estimate} | {verdict['sweep_missed']} of {verdict['sweep_total']} | {deep_text} | "
+                     f"{likelihood} | {'yes' if verdict['qualifies'] else 'no'} |")
+    lines += ["", f"Estimate to use: {use_line(use)}", ""]
 
     # Alpha-power law
     lines += ["### Alpha-power law", "",
@@ -443,6 +526,7 @@ def cell_section(inputs, cell, unit, plots, rows=None, checks=None):
 def miss_lines(inputs, cells):
     """Every miss that the inputs record: method misses, nominal checks, floors that are no value."""
     lines = [line for line in inputs.misses if line.strip()]
+    lines += deep.deep_misses([row for row in inputs.deep or () if row["cell"] in cells])
     grouped = {}
     for check in inputs.nominal:
         if check["cell"] in cells and not check["passed"]:
@@ -490,7 +574,7 @@ def write(build, kit, periods=None):
         rows = vddmin_rows(inputs.records, inputs.laws, cell, periods)
         checks = estimates.alpha_checks(inputs.records, inputs.laws, cell, periods)
         plots["failure_ratio"] = estimates.plot(out / f"{cell}_failure_ratio.png", inputs.records, inputs.laws, cell,
-                                             periods, unit)
+                                                periods, unit, inputs.deep or ())
         plots["vddmin"] = plot_vddmin(out / f"{cell}_vddmin.png", inputs.records, inputs.laws, cell, periods, unit)
         paths += plots.values()
         lines += cell_section(inputs, cell, unit, plots, rows, checks)

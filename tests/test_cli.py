@@ -261,3 +261,23 @@ def test_command_line_leaves_out_the_build_options():
 def test_vddmin_refuses_a_latch(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "vddmin", "--cell", "sg13g2_dlhrq_1"]) == 1
     assert "vddmin models a design of flops" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value, accepted", [("99", False), ("100", True), ("10000", True), ("10001", False),
+                                             ("4000.5", False), ("many", False)])
+def test_deep_sample_count_limits(value, accepted, capsys):
+    print(f"--deep-samples {value}: {'accepted' if accepted else 'refused'}", flush=True)
+    parser = cli.build_parser()
+    if accepted:
+        assert parser.parse_args(["vddmin", "--deep", "--deep-samples", value]).deep_samples == int(value)
+        return
+    with pytest.raises(SystemExit):
+        parser.parse_args(["vddmin", "--deep", "--deep-samples", value])
+    assert "deep sample count" in capsys.readouterr().err
+
+
+def test_run_includes_the_tail_check_and_vddmin_leaves_it_out():
+    parser = cli.build_parser()
+    assert parser.parse_args(["run"]).deep is True
+    found = parser.parse_args(["vddmin"])
+    assert found.deep is False and found.deep_samples == 4000

@@ -17,6 +17,7 @@ from test_jobs import job
     ("sg13g2_dfrbp_1 constraints tt_1p20V_25C", "constraint searches"),
     ("sg13g2_dfrbp_1 monte carlo tt_0p50V_25C short window", "Monte Carlo"),
     ("sg13g2_dfrbp_1 nominal check tt_0p50V_25C", "Monte Carlo"),
+    ("sg13g2_dfrbp_1 tail check tt_0p41V_25C", "tail check"),
     ("sg13g2_dfrbp_1 D/hold_rising/rise_constraint second", "surveys"),
     ("sg13g2_dfrbp_1 constraint survey tt_1p20V_25C", "surveys"),
     ("sg13g2_dfrbp_1 push-out spread tt_0p50V_25C", "surveys"),

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from fivmin import cli, report
-from fivmin.vddmin import floor, estimates as vddmin
+from fivmin.vddmin import deep, floor, estimates as vddmin
 from fivmin.montecarlo import distributions as montecarlo
 
 CELL = "sg13g2_dfrbp_1"
@@ -233,3 +233,64 @@ def test_floor_that_is_no_value_reaches_the_misses(tmp_path, broken, kind, text)
     assert floor.read_floors(folder / "mc" / "floor.csv")[(CELL, floor.SAMPLES)]["text"] == text
     inputs = report.load(folder, "ns")
     assert f"functional floor of {CELL} (samples): {text}" in report.miss_lines(inputs, [CELL])
+
+
+# --------------------------------------------------------------------------
+# Tail check in the report
+
+
+def add_tail_check(folder, slow=1, count=200):
+    """deep_samples-like rows at each deep supply of the synthetic sweep, `slow` of them settling after 100 ns,
+    judged and written to deep.csv as fivmin vddmin --deep does."""
+    records = vddmin.read_estimates(folder / "yield" / "estimates.csv")
+    chosen, unchecked = deep.deep_supplies(deep.counts_from_records(records, CELL))
+    rows = []
+    for item in chosen:
+        for k in range(count):
+            settle = 150.0 if k < slow else settle_ns(item["supply"], 0.0)
+            for edge in ("rise", "fall"):
+                rows.append({**sample_row(item["supply"], str(k), edge, settle,
+                                          "late" if settle > 100.0 else "pass"), "window": 100.0})
+    found = deep.deep_rows(rows, records, CELL, chosen, PERIODS)
+    deep.write_deep(folder / "yield" / deep.DEEP_FILE, found)
+    return chosen, unchecked, found
+
+
+def test_report_without_a_tail_check_says_so(tmp_path):
+    say("a build without deep.csv: the report says that no tail check ran and the sweep alone decides")
+    folder = synthetic_build(tmp_path)
+    summary, _, _ = report.write(folder, KIT)
+    text = summary.read_text()
+    assert f"No tail check has run for {CELL}" in text
+    assert "| estimate to use |" in text and "Estimate to use:" in text
+
+
+def test_report_gives_the_tail_check_and_its_verdicts(tmp_path):
+    folder = synthetic_build(tmp_path)
+    chosen, unchecked, found = add_tail_check(folder)
+    say(f"deep supplies {[(item['supply'], item['periods']) for item in chosen]}, not checked {unchecked}")
+    summary, paths, misses = report.write(folder, KIT)
+    text = summary.read_text()
+    assert "### Tail check" in text and "No tail check has run" not in text
+    for item in chosen:
+        assert f"| {item['supply']:.2f} V |" in text
+    # One slow sample of 200 fails at every period at each deep supply: 1/200 is compared, below 1 %
+    row = next(row for row in found if row["period_ns"] == 100.0 and row["supply_v"] == chosen[0]["supply"])
+    assert (row["failed"], row["samples"], row["compared"]) == (1, 200, True)
+    assert f"1/200 [{row['interval_low']:.3g}, {row['interval_high']:.3g}] | yes |" in text
+    assert (folder / "report" / deep.DEEP_FILE).exists()
+    assert deep.deep_misses(found) == [line for line in misses if "-deep:" in line]
+
+
+def test_report_stops_on_a_tail_check_of_other_estimates(tmp_path):
+    say("a deep.csv whose Gaussian Y is not that of estimates.csv stops the report")
+    folder = synthetic_build(tmp_path)
+    _, _, found = add_tail_check(folder)
+    changed = [dict(row) for row in found]
+    value = changed[0]["gaussian"] or 1e-6
+    changed[0]["gaussian"], changed[0]["gaussian_log10"] = value / 2, math.log10(value / 2)
+    changed[0]["gaussian_inside"] = vddmin.inside(value / 2, changed[0]["interval_low"],
+                                                  changed[0]["interval_high"]) if changed[0]["compared"] else None
+    deep.write_deep(folder / "yield" / deep.DEEP_FILE, changed)
+    with pytest.raises(report.ReportError, match="run fivmin vddmin --deep again"):
+        report.write(folder, KIT)

@@ -103,13 +103,15 @@ def test_sweep_shape_refuses_unequal_supplies():
 
 
 def record(supply, failed, period=10.0, samples=100, unknown=0, gaussian=1e-6, nominal="pass", settle=5.0,
-           alpha=1e-6, added=False):
+           alpha=1e-6, added=False, lognormal=2e-6):
     low = yieldmodel.clopper_pearson(failed, samples)[0]
     high = yieldmodel.clopper_pearson(failed + unknown, samples)[1]
     return {"cell": CELL, "period_ns": period, "supply_v": supply, "added": added, "samples": samples,
             "failed": failed, "unknown": unknown, "ratio_low": failed / samples,
             "ratio_high": (failed + unknown) / samples, "interval_low": low, "interval_high": high,
             "gaussian": gaussian, "gaussian_log10": math.log10(gaussian), "gaussian_inside": low <= gaussian <= high,
+            "lognormal": lognormal, "lognormal_log10": math.log10(lognormal),
+            "lognormal_inside": low <= lognormal <= high,
             "alpha_power": alpha, "alpha_power_log10": math.log10(alpha), "nominal": nominal, "nominal_settle": settle}
 
 
@@ -453,7 +455,8 @@ def sample_rows(supply, settles, outcome="pass"):
     for label, settle in [("nominal", settles[0])] + [(str(k), value) for k, value in enumerate(settles)]:
         for edge in ("rise", "fall"):
             rows.append({"cell": CELL, "sample": label, "supply_v": supply, "edge": edge, "outcome": outcome,
-                         "settle": settle if outcome == "pass" else None, "window": 100.0})
+                         "settle": settle if outcome == "pass" else None,
+                         "delay": settle if outcome == "pass" else None, "window": 100.0})
     return rows
 
 
@@ -474,6 +477,9 @@ def test_estimates_with_every_sample_missing_its_edge():
     # At 0.50 V: Q(4) on both edges, 2 x 3.167e-5
     assert by_supply[0.5]["gaussian"] == pytest.approx(2 * 3.16712e-5, rel=1e-4)
     assert by_supply[0.5]["nominal_settle"] == 5.0
+    # Log-normal at 0.50 V: ln 5, ln 6, ln 7 have m 1.78237 and s 0.16843, so Q(3.0886) = 1.0056e-3 per edge
+    assert by_supply[0.4]["lognormal"] is None and by_supply[0.4]["lognormal_inside"] is False
+    assert by_supply[0.5]["lognormal"] == pytest.approx(1 - (1 - 1.0056e-3) ** 2, rel=1e-3)
 
 
 def test_fit_without_a_sigma_at_the_top_fails_clearly():

@@ -150,6 +150,57 @@ def test_gaussian_tail_refuses_bad_statistics(edges):
         yieldmodel.gaussian_log_ratio(edges, 10.0)
 
 
+# --------------------------------------------------------------------------
+# Log-normal tail
+
+
+def test_lognormal_tail_by_hand():
+    # Rise: m = ln 100 - 0.4, s = 0.2; fall: m = ln 100 - 0.3, s = 0.1; T = 100 ns puts them 2 and 3 sigma out.
+    # Q(2) = 0.0227501, Q(3) = 0.0013499, so Y = 1 - 0.9772499 x 0.9986501 = 0.0240693
+    edges = {"rise": (math.log(100.0) - 0.4, 0.2), "fall": (math.log(100.0) - 0.3, 0.1)}
+    ratio = math.exp(yieldmodel.lognormal_log_ratio(edges, 100.0))
+    say(f"log-normal tail at 2 and 3 sigma: {ratio:.7f} (by hand 0.0240693)")
+    assert ratio == pytest.approx(0.0240693, abs=2e-7)
+
+
+def test_lognormal_tail_shows_a_doubled_sigma_and_swapped_edges():
+    # Twice the rise s puts it 1 sigma out: Q(1) = 0.1586553 alone is more than six times the right answer
+    doubled = {"rise": (math.log(100.0) - 0.4, 0.4), "fall": (math.log(100.0) - 0.3, 0.1)}
+    assert math.exp(yieldmodel.lognormal_log_ratio(doubled, 100.0)) > 0.158
+    # The rise m with the fall s and the other way round: Q(4) and Q(1.5), 0.0668367 in all
+    swapped = {"rise": (math.log(100.0) - 0.4, 0.1), "fall": (math.log(100.0) - 0.3, 0.2)}
+    ratio = math.exp(yieldmodel.lognormal_log_ratio(swapped, 100.0))
+    say(f"swapped: {ratio:.7f}")
+    assert ratio == pytest.approx(1 - (1 - 3.16712e-5) * (1 - 0.0668072), abs=2e-7)
+
+
+def test_lognormal_tail_is_heavier_than_the_gaussian_one():
+    # Settle times 1.0, 1.2 and 1.6 of 1: the same three points as a Gaussian and as a log-normal, judged at 2.5
+    times = [1.0, 1.2, 1.6]
+    mean = sum(times) / 3
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in times) / 2)
+    logs = [math.log(value) for value in times]
+    m = sum(logs) / 3
+    s = math.sqrt(sum((value - m) ** 2 for value in logs) / 2)
+    gaussian = yieldmodel.gaussian_log_ratio({"rise": (mean, sigma), "fall": (mean, sigma)}, 2.5)
+    lognormal = yieldmodel.lognormal_log_ratio({"rise": (m, s), "fall": (m, s)}, 2.5)
+    say(f"Gaussian {math.exp(gaussian):.3g}, log-normal {math.exp(lognormal):.3g}")
+    assert lognormal > gaussian
+
+
+@pytest.mark.parametrize("edges, period", [
+    ({"rise": (1.0, 0.1)}, 10.0),
+    ({"rise": (1.0, 0.1), "fall": (1.0, 0.0)}, 10.0),
+    ({"rise": (1.0, None), "fall": (1.0, 0.1)}, 10.0),
+    ({"rise": (float("inf"), 0.1), "fall": (1.0, 0.1)}, 10.0),
+    ({"rise": (1.0, 0.1), "fall": (1.0, 0.1)}, 0.0),
+    ({"rise": (1.0, 0.1), "fall": (1.0, 0.1)}, -5.0),
+])
+def test_lognormal_tail_refuses_bad_statistics(edges, period):
+    with pytest.raises(YieldError):
+        yieldmodel.lognormal_log_ratio(edges, period)
+
+
 def test_either_fails_by_hand():
     # 0.1 and 0.2: 1 - 0.9 * 0.8 = 0.28
     assert math.exp(yieldmodel.either_fails([math.log(0.1), math.log(0.2)])) == pytest.approx(0.28, rel=1e-12)

@@ -96,6 +96,7 @@ CPU_GROUPS = (
     ("constraints", "constraint searches"),
     ("monte carlo", "Monte Carlo"),
     ("nominal check", "Monte Carlo"),
+    ("tail check", "tail check"),
     ("grid survey", "surveys"),
     ("push-out spread", "surveys"),
     ("second", "surveys"),

@@ -70,6 +70,16 @@ def deep_supplies(counts, checked=CHECKED_PERIODS):
     return chosen, unchecked
 
 
+def counts_from_records(records, cell):
+    """{period: {supply: (n, failed + unknown)}} of one cell from its estimates records."""
+    counts = {}
+    for record in records:
+        if record["cell"] == cell:
+            counts.setdefault(record["period_ns"], {})[estimates._key(record["supply_v"])] = (
+                record["samples"], record["failed"] + record["unknown"])
+    return counts
+
+
 # Samples
 
 
@@ -125,7 +135,7 @@ def deep_rows(samples, records, cell, chosen, periods):
             entry = counts[(cell, supply)]
             n, k, u = entry["n"], entry["k"], entry["u"]
             row = {"cell": cell, "supply_v": supply, "deep_index": item["index"],
-                   "chosen_by": " ".join(f"{value:g}" for value in item["periods"]), "period_ns": period,
+                   "chosen_by": " ".join(f"{value:.9g}" for value in item["periods"]), "period_ns": period,
                    "samples": n, "failed": k, "unknown": u, "ratio_high": (k + u) / n,
                    "interval_low": estimates._stored(yieldmodel.clopper_pearson(k, n)[0]),
                    "interval_high": estimates._stored(yieldmodel.clopper_pearson(k + u, n)[1]),
@@ -197,6 +207,10 @@ def read_deep(path):
             value, log10 = row[name], row[f"{name}_log10"]
             if (value is None) != (log10 is None) or (value is not None and not 0.0 <= value <= 1.0):
                 raise YieldError(f"{where}: the {name} ratio and its logarithm disagree")
+            # Both are kept to 9 digits, so compare them on the log scale
+            if value is not None and (log10 > 0 or (log10 > -300 and (value <= 0.0 or abs(math.log10(value) - log10)
+                                                                      > 1e-8 * max(1.0, abs(log10))))):
+                raise YieldError(f"{where}: the {name} ratio {value!r} is not 10 to the {log10!r}")
         for estimate in TAILS:
             name = MODELS[estimate]
             expected = inside(row[name], row["interval_low"], row["interval_high"]) if row["compared"] else None
@@ -248,8 +262,9 @@ def deep_misses(rows):
             if value is None:
                 lines.append(where + f"no value {counts}")
                 continue
-            side, edge = ("below", row["interval_low"]) if value < row["interval_low"] else ("above", row["interval_high"])
-            error = "" if value == 0.0 else f", {abs(math.log10(value / edge)):.2f} decades {side} its {side} end"
+            side, end, edge = (("below", "lower", row["interval_low"]) if value < row["interval_low"]
+                               else ("above", "upper", row["interval_high"]))
+            error = "" if value == 0.0 else f", {abs(math.log10(value / edge)):.2f} decades {side} its {end} end"
             lines.append(where + f"{value:.3g} outside the deep interval {row['interval_low']:.3g} to "
                          f"{row['interval_high']:.3g}{error} {counts}")
     return lines
@@ -269,8 +284,9 @@ def log_likelihood(rows, name):
         # 0 ln 0 is 0, so a count of zero under Y = 0 adds nothing
         if failing:
             total += failing * log_y
+        # expm1 keeps ln(1 - Y) finite where Y lies within 1e-16 of 1
         if n - failing:
-            total += (n - failing) * (math.log1p(-math.exp(log_y)) if log_y < 0 else -math.inf)
+            total += (n - failing) * (math.log(-math.expm1(log_y)) if log_y < 0 else -math.inf)
     return total
 
 

@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises the flops `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` and the latches `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of the flops and the enable to Q delay of the latches under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`). For `sg13g2_dfrbp_1` it turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three estimates that it compares (`fivmin vddmin`, described in `doc/yield.md`). `fivmin mc --floor` follows the flop below the sweep to its functional floor, where a sample fails whatever the period, and `fivmin report` puts the answer on one page with its plots (`doc/report.md`). The committed CI samples in `lib/` and `lib/latch/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of four cells at both corners into `lib/release/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
+This release characterises the flops `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` and the latches `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It also samples the CLK to Q delay of the flops and the enable to Q delay of the latches under local mismatch from 1.20 V down to 0.40 V (`fivmin mc`, described in `doc/montecarlo.md`). For `sg13g2_dfrbp_1` it turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three model estimates that it compares with Monte Carlo, and `fivmin vddmin --deep` checks the two tails against 4,000 samples where they differ (`doc/yield.md`). `fivmin mc --floor` follows the flop below the sweep to its functional floor, where a sample fails whatever the period, and `fivmin report` puts the answer on one page with its plots (`doc/report.md`). The committed CI samples in `lib/` and `lib/latch/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of four cells at both corners into `lib/release/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
@@ -10,7 +10,7 @@ On a fresh machine, from a clone of this repository:
 
 ```
 make test      # installs the Python packages, runs the tests, builds the sample and signs it off
-make run       # characterises the default cells and corners into build/lib/, runs the Monte Carlo sweep and the floor search into build/mc/, VDDmin into build/yield/ and the report into build/report/
+make run       # characterises the default cells and corners into build/lib/, runs the Monte Carlo sweep and the floor search into build/mc/, VDDmin and the tail check into build/yield/ and the report into build/report/
 make release-check   # builds the CI sample and the release libraries, and signs off both
 ```
 
@@ -23,7 +23,7 @@ make release-check   # builds the CI sample and the release libraries, and signs
 
 The constraint tables come from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it. `make sample` first checks the whole list with `fivmin liberty --check`, so a name that the cell does not have, a class named only in part, or a sample cell with no table named stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1`, the latch at 0.50 V and every other constraint table are built only by `make release`, which searches every table of four cells at both corners into `build/release/lib/`. `make release-check` signs off the CI sample with both CI configurations and the release libraries with `signoff/fivmin_release.toml`. `signoff/pending` lists what CI does not build under `ci:` rows.
 
-`make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s (`doc/performance.md`), but its tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/` and `build/latch/`, and `build/venv/bin/python -m fivmin.sim.cputime DIR ...` for any build folders.
+`make test` also runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s, or its tail check, which needs about 10,000 more (`doc/performance.md`), but their tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/` and `build/latch/`, and `build/venv/bin/python -m fivmin.sim.cputime DIR ...` for any build folders.
 
 ## Tools
 
@@ -45,12 +45,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...] [--constraint-table CELL:TABLE ...] [--check]
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint|spread|second]
 fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...] [--floor]
-fivmin [-j N] vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y]
+fivmin [-j N] vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y] [--deep] [--deep-samples N]
 fivmin report
 fivmin run
 ```
 
-`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/liberty/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `vddmin` adds Monte Carlo supplies across each period's failure transition and writes the failure ratio, the three estimates and VDDmin, as `doc/yield.md` describes. `mc --floor` adds the supplies below the sweep and finds each cell's functional floor. `report` writes the summary of `doc/report.md` from the files of `mc --floor` and `vddmin`, and fails when one is missing or garbled. `run` is `liberty`, `mc --floor`, `vddmin` and then `report`, each with the defaults.
+`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/liberty/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `vddmin` adds Monte Carlo supplies across each period's failure transition and writes the failure ratio, the three model estimates and VDDmin, as `doc/yield.md` describes. With `--deep` it also runs the tail check. `mc --floor` adds the supplies below the sweep and finds each cell's functional floor. `report` writes the summary of `doc/report.md` from the files of `mc --floor` and `vddmin`, and fails when one is missing or garbled. `run` is `liberty`, `mc --floor`, `vddmin --deep` and then `report`, each with the defaults.
 
 `build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
 
@@ -89,7 +89,7 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/cpu.csv` | the simulations each group of runs made in that build folder and their ngspice CPU s |
 | `build/release/lib/` | the release libraries and their records, from `make release` |
 | `build/mc/` | Monte Carlo samples, statistics with their intervals, nominal checks, histograms and the functional floor (see `doc/montecarlo.md`) |
-| `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, and a plot (see `doc/yield.md`) |
+| `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, the tail check (`deep.csv`, `deep_samples.csv`) and a plot (see `doc/yield.md`) |
 | `build/report/` | `summary.md`, its tables as CSV and its plots (see `doc/report.md`) |
 | `lib/`, `lib/latch/` | committed samples of the CI libraries, compared with the rebuilt ones in sign-off |
 | `lib/release/` | committed release libraries, compared with those of `make release` in the release sign-off |
@@ -105,7 +105,7 @@ The package is laid out by stage. A module imports only from its own stage or an
 | `fivmin/sim/` | kit access (`kit.py`), deck building (`deck.py`) and templates (`decks/*.sp`), the job pool and result store (`jobs.py`), raw files, waveform measurements, constraint pass rules (`rules.py`), ngspice CPU time by group (`cputime.py`) |
 | `fivmin/liberty/` | table characterisation (`characterise.py`), constraint searches (`constraint.py`), table interpolation, the grid and constraint surveys, the push-out spread, the second bisection, and the Liberty writer (`writer.py`) |
 | `fivmin/montecarlo/` | the Monte Carlo sweep and its files (`distributions.py`), intervals of mean and spread, the cross-checks (`crosscheck.py`) |
-| `fivmin/vddmin/` | the yield of N cells (`yieldmodel.py`), the alpha-power law, the three estimates and VDDmin (`estimates.py`), the functional floor (`floor.py`) |
+| `fivmin/vddmin/` | the yield of N cells (`yieldmodel.py`), the alpha-power law, the estimates and VDDmin (`estimates.py`), the tail check and the estimate to use (`deep.py`), the functional floor (`floor.py`) |
 | `fivmin/` | the cell table (`cells.py`), the pending-list guard (`pending.py`), the report (`report.py`) and the command (`cli.py`) |
 | `scripts/` | probes that are run by hand, not by `make` |
 | `signoff/` | the sign-off configurations, the locked limits, the benches and `pending` |

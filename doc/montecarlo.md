@@ -17,7 +17,7 @@ fivmin [-j N] [--build DIR] mc [--cell NAME ...] [--supply V ...] [--samples N] 
 | `--period NS` | clock period in ns (repeatable) | 10, 20, 50 and 100 |
 | `--floor` | add 0.35, 0.30, 0.25 and 0.20 V, go on down to the functional floor and write `floor.csv` | off |
 
-A sample count outside 50 to 200 is a usage error. Before it starts, `fivmin mc` prints the number of runs, the model sections, the seed rule and the mismatch parameters it read from the kit. It then prints progress for each supply, followed by the mean and sigma over mean of each edge. `make run` runs `fivmin mc --floor` with the defaults after the Liberty corners, and `fivmin vddmin` (`doc/yield.md`) and `fivmin report` (`doc/report.md`) after it.
+A sample count outside 50 to 200 is a usage error. Before it starts, `fivmin mc` prints the number of runs, the model sections, the seed rule and the mismatch parameters it read from the kit. It then prints progress for each supply, followed by the mean and sigma over mean of each edge. `make run` runs `fivmin mc --floor` with the defaults after the Liberty corners, and `fivmin vddmin --deep` (`doc/yield.md`) and `fivmin report` (`doc/report.md`) after it.
 
 With `--floor`, the sweep gains 0.35, 0.30, 0.25 and 0.20 V, with the same seeds and window rules, each supply's windows and time step following its own calibration. A supply is clean when every sample captures both values, whatever the period (pass or late on both edges). The floor of the mismatch samples and that of the nominal flop are found apart. While either is still clean at the lowest supply, the search goes on down in 50 mV steps to 0.10 V. It then runs every 10 mV step between each one's last clean supply and its first failing one, and writes both floors to `floor.csv`. A cell that never fails is reported as a bound ("0.10 V or lower"), never as a value, and one that fails at the highest supply has no floor. An ngspice failure at the first supply that is not clean makes the floor unknown. Below 0.25 V the inverter of the calibration is too slow for the first 2 µs window, so that window grows eight times, at most twice, while an edge is missing from it.
 

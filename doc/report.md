@@ -1,6 +1,6 @@
 # Reading the report
 
-`fivmin report` puts the answer to the two questions of fivmin on one page per cell: how low a design of N flops can run, and which estimate of that supply you can trust. It reads the files of `fivmin mc --floor` and `fivmin vddmin` and writes `build/report/summary.md`, its tables as CSV and four plots. `make run` runs it last, so after `make install` and `make run` the answer is in `build/report/`.
+`fivmin report` puts the answer to the two questions of fivmin on one page per cell: how low a design of N flops can run, and which estimate of that supply you can trust. It reads the files of `fivmin mc --floor` and `fivmin vddmin --deep` and writes `build/report/summary.md`, its tables as CSV and four plots. `make run` runs it last, so after `make install` and `make run` the answer is in `build/report/`.
 
 ## Running it
 
@@ -8,7 +8,7 @@
 fivmin [--build DIR] report
 ```
 
-The report simulates nothing. It fails, and leaves no `summary.md`, when an input is missing or garbled. A statistics row whose counts, figures or interval do not fit together, a floor whose text does not follow from its supplies, and an estimate whose interval does not follow from its counts all count as garbled.
+The report simulates nothing. It fails, and leaves no `summary.md`, when an input is missing or garbled. A statistics row whose counts, figures or interval do not fit together, a floor whose text does not follow from its supplies, and an estimate whose interval does not follow from its counts all count as garbled. So does a `deep.csv` whose model values are not those of `estimates.csv`, as after a new `fivmin vddmin` on other samples. Run `fivmin vddmin --deep` again then.
 
 | Input | Written by |
 |---|---|
@@ -16,28 +16,32 @@ The report simulates nothing. It fails, and leaves no `summary.md`, when an inpu
 | `build/mc/floor.csv` | `fivmin mc --floor` |
 | `build/mc/nominal.csv`, `build/mc/models.txt` | `fivmin mc` |
 | `build/yield/estimates.csv`, `alphapower.csv`, `misses.txt` | `fivmin vddmin` |
+| `build/yield/deep.csv`, where the tail check ran | `fivmin vddmin --deep` |
 
 | Output | Content |
 |---|---|
 | `summary.md` | the page described below, one section per cell |
 | `statistics.csv` | mean and sigma over mean of every cell, supply and edge, with their 95 % intervals and the method that drew them |
 | `floor.csv` | the floors of the mismatch samples and of the nominal flop, the first failure and the samples that failed there |
-| `vddmin.csv` | VDDmin per period, target and N from the three estimates side by side, with each model's error against Monte Carlo |
+| `vddmin.csv` | VDDmin per period, target and N from Monte Carlo and the three model estimates side by side, with each model's error against Monte Carlo |
+| `deep.csv` | the tail check as `fivmin vddmin --deep` wrote it, where it ran |
 | `alpha.csv` | the fitted alpha-power laws beside the body-bias optimisation paper's alpha of 2 |
 | `CELL_mean_delay.png`, `CELL_spread.png` | mean delay and sigma over mean against supply, with their intervals |
-| `CELL_failure_ratio.png`, `CELL_vddmin.png` | failure ratio per period with all three estimates, and VDDmin against N |
+| `CELL_failure_ratio.png`, `CELL_vddmin.png` | failure ratio per period with every estimate and the deep intervals, and VDDmin against N |
 
 ## The summary
 
-Each cell's section opens with a table of answers: the functional floor and VDDmin of one flop and of a million flops at a 99 % target for each period, with the three estimates side by side. Two lines below it count how often each model estimate agreed with Monte Carlo. The sections that follow hold the evidence.
+Each cell's section opens with a table of answers: the functional floor and VDDmin of one flop and of a million flops at a 99 % target for each period, with the estimates side by side, and the estimate to use. Three lines below it count how often each model estimate agreed with Monte Carlo. The sections that follow hold the evidence.
 
 | Section | What it gives |
 |---|---|
 | Delay distributions | mean and sigma over mean of CLK to Q per supply and edge on the 50 mV grid, each with its 95 % interval, the nominal sample and the samples left out by outcome |
 | Functional floor | the lowest supply at which every sample captures both values whatever the period, the first failure below it, and a comparison with the SOTB ring-oscillator study |
 | Failure ratio and VDDmin | the added supplies, and VDDmin at 1, 100, 10,000 and 1,000,000 flops and targets of 99 % and 90 % per period |
+| Tail check | the deep supplies, the deep counts with their 95 % intervals, whether each period is compared, each model's Y with the verdict of both tails, the ngspice CPU s, and the periods not checked |
+| Estimate to use | per model estimate, the sweep and deep intervals it misses and the log-likelihood of the deep counts, and the estimate named with its reason |
 | Alpha-power law | the fitted alpha, V_TH and threshold sigma per edge, the error at supplies the fit did not see, and the checks of its VDDmin |
-| Misses | every method miss, nominal check and floor that is no value |
+| Misses | every method miss, tail that misses a deep interval, nominal check and floor that is no value |
 | Models and seeds | the model file, sections, seed rule and mismatch parameters read from the kit |
 
 A mean with fewer than 8 measured samples has no interval, and the plots leave it out. Below the floor only a few samples are measured, and their mean would mislead. The VDDmin errors are the model's supply less the Monte Carlo one, given only where both are values. Monte Carlo with 100 samples resolves a failure ratio down to 0.036, so at a 99 % target, or for more than a few flops, only the two models give a number.

@@ -1,6 +1,6 @@
 # Failure ratio and VDDmin
 
-`fivmin vddmin` tells you the lowest supply at which a design of N flops still meets a target yield, and how far each estimate of that supply can be trusted. It reads the Monte Carlo samples that `fivmin mc` wrote (`doc/montecarlo.md`), adds samples at supplies 10 mV apart where the flops start to fail, and compares three estimates of the failure ratio of one flop with each other.
+`fivmin vddmin` tells you the lowest supply at which a design of N flops still meets a target yield, and how far each estimate of that supply can be trusted. It reads the Monte Carlo samples that `fivmin mc` wrote (`doc/montecarlo.md`), adds samples at supplies 10 mV apart where the flops start to fail, and compares three model estimates of the failure ratio of one flop with Monte Carlo. With `--deep` it checks the two tails against 4,000 more samples where the estimates differ, and names the estimate to use.
 
 N counts flops here. In the SOTB ring-oscillator study, the failure ratio is that of a whole 1001-stage ring oscillator and the exponent of (1 − Y)^N counts ring oscillators, so the study's N = 10 stands for a circuit of about 10k gates.
 
@@ -8,7 +8,7 @@ N counts flops here. In the SOTB ring-oscillator study, the failure ratio is tha
 
 ```
 fivmin mc                     # the supply sweep, 100 samples a supply
-fivmin vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y]
+fivmin vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y] [--deep] [--deep-samples N]
 ```
 
 | Option | Meaning | Default |
@@ -17,8 +17,10 @@ fivmin vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y]
 | `--period NS` | clock period in ns (repeatable) | 10, 20, 50 and 100 |
 | `--flops N` | flops in the design (repeatable) | 1, 1000 and 1000000 |
 | `--target Y` | target yield of the design, between 0 and 1 | 0.99 |
+| `--deep` | run the tail check | off (on in `fivmin run`) |
+| `--deep-samples N` | samples at each deep supply, 100 to 10,000 | 4,000 |
 
-`fivmin vddmin` refuses to start without `build/mc/samples.csv`, and it stops with an error when a period is longer than the window in which a sample had no edge. Run `fivmin mc` with the same `--period` values, because the Monte Carlo window covers the longest period. `fivmin run` runs `fivmin vddmin` with the defaults after `fivmin mc`. The command exits 1 when an estimate misses the target at the highest supply, and 0 otherwise, also when there are method misses.
+`fivmin vddmin` refuses to start without `build/mc/samples.csv`, and it stops with an error when a period is longer than the window in which a sample had no edge. Run `fivmin mc` with the same `--period` values, because the Monte Carlo window covers the longest period. `fivmin run` runs `fivmin vddmin --deep` with the other defaults after `fivmin mc`. The command exits 1 when an estimate misses the target at the highest supply, and 0 otherwise, also when there are method misses.
 
 ## Failure rule
 
@@ -32,11 +34,14 @@ Note that the rule judges the flop alone, with D well ahead of CLK. It leaves th
 |---|---|---|
 | Monte Carlo | count of failed samples, with the 95 % Clopper-Pearson interval | reference |
 | Gaussian tail | 1 − Φ((T − μ)/σ) per edge from the settle-time mean and sigma at V, the rising and falling capture combined as independent | inside the Monte Carlo interval at every supply and period, also where no sample or every sample fails |
+| Log-normal tail | 1 − Φ((ln T − m)/s) per edge, m and s the mean and sigma of the logarithm of the settle time at V, the two captures combined as independent | as the Gaussian tail, and inside every compared interval of the tail check |
 | Alpha-power law | mean settle time t = K·V/(V − V_TH)^α fitted per edge with `scipy.optimize.curve_fit` on the logarithm of the time, over the sweep less 0.55 V and 0.45 V; the threshold is shifted by a Gaussian whose sigma makes the law's spread match the measured one at the highest supply, σ/μ = α·σ_VTH/(V − V_TH) | VDDmin within 10 mV of the Monte Carlo VDDmin, with that bound smaller than the rise in VDDmin that mismatch causes |
 
 The law is fitted on the logarithm because the times span a factor of about 300 over the sweep, and a plain least-squares fit would follow the lowest supplies alone. The load C of the body-bias optimisation paper's t = k·C·V/(V − V_TH)^α is the fixed 10 fF of the Monte Carlo deck, so it is part of K. fivmin also fits the law to the mean CLK to Q delay (50 % to 50 %) and reports α of both fits beside the paper's α = 2 (section IV.C). A fit that stops at a limit of V_TH or α is an error.
 
-A supply where no sample of an edge settled gives the Gaussian tail no mean or sigma. It is then left empty, counts as failing in the VDDmin walk and is listed as a miss. The same supply is left out of the law's fit.
+The log-normal tail follows from the alpha-power law. A small threshold shift δ changes the settle time by about exp(α·δ/(V − V_TH)), so a Gaussian δ gives a Gaussian logarithm of the settle time, whose right tail is longer than a Gaussian on the time allows. Both tails use the same samples, those with a measured settle time.
+
+A supply where fewer than two samples of an edge settled gives a tail no mean or sigma. It is then left empty, counts as failing in the VDDmin walk and is listed as a miss. The same supply is left out of the law's fit.
 
 ## Added supplies
 
@@ -48,7 +53,7 @@ VDDmin(N, target) is the lowest supply, walking down from the highest, at which 
 
 - The Monte Carlo estimate uses the upper end of each interval. Between two supplies that both have 0 < k and k + u < n, the probit of Y is interpolated linearly in V. Next to a supply with no failure, or with every sample failing, VDDmin stays on the supply above.
 - Where the allowed Y lies below the upper limit at zero failures (0.0362 for 100 samples, 0.0183 for 200), the Monte Carlo result is "not resolved with n samples", never a value.
-- The Gaussian tail is interpolated in the same way between every pair of supplies.
+- Both tails are interpolated in the same way between every pair of supplies.
 - The alpha-power law is evaluated on a 1 mV grid from the highest to the lowest sampled supply, and interpolated in the same way.
 - A target met at the lowest supply is reported as a bound ("0.40 V or lower"). A target missed at the highest supply is an error.
 
@@ -56,25 +61,43 @@ VDDmin(N, target) is the lowest supply, walking down from the highest, at which 
 
 | Check | Rule |
 |---|---|
-| Gaussian tail | inside the Monte Carlo interval at every supply and period |
+| Gaussian and log-normal tails | inside the Monte Carlo interval at every supply and period, and inside every compared interval of the tail check |
 | Alpha-power VDDmin | for one flop at 95 % and 90 % yield, the two targets that 100 samples resolve, within 10 mV of the Monte Carlo VDDmin, and the Monte Carlo VDDmin more than 10 mV above the nominal flop's, because otherwise an estimate that ignores mismatch would pass as well |
 | Alpha-power fit | the mean at 0.55 V and 0.45 V, which the fit does not see, within 5 % or 2 ps |
 
-The nominal flop's VDDmin is the lowest supply at which the nominal sample settles within T. Between the last supply that passes and the first that fails, the logarithm of its settle time is interpolated linearly in V. A check that cannot be compared (a Monte Carlo VDDmin that is only a bound, or an unknown nominal sample) is a miss. Each miss is printed, written to `build/yield/misses.txt` and must stand on `signoff/pending` under `estimate:METHOD:CELL` with its error.
+The nominal flop's VDDmin is the lowest supply at which the nominal sample settles within T. Between the last supply that passes and the first that fails, the logarithm of its settle time is interpolated linearly in V. A check that cannot be compared (a Monte Carlo VDDmin that is only a bound, or an unknown nominal sample) is a miss. Each miss is printed, written to `build/yield/misses.txt` and must stand on `signoff/pending` under `estimate:METHOD:CELL` with its error, and a tail that misses a deep interval under `estimate:METHOD-deep:CELL`.
+
+## Tail check
+
+A hundred samples resolve a failure ratio only down to 3.6 %, so the sweep cannot tell the two tails apart where they differ, in the tail that sets VDDmin for many flops. `fivmin vddmin --deep` runs more samples where that tail can be seen.
+
+1. For each of the two longest periods whose failure transition lies inside the sampled supplies, the deep supply is the lowest supply above the transition at which no sweep sample fails. A period with no sweep failure at the lowest supply has no transition, gets no deep check, and is reported as not checked. Two periods that choose the same supply share its samples.
+2. Each deep supply runs `--deep-samples` mismatch samples (4,000 by default) with a seed block that no sweep sample and no other deep supply uses: base seed + 10,000,000 + 1,000,000 × deep index + 10,000 × cell index + k, the deep index counting the supplies from the longest period's.
+3. Each deck is the sweep's sample deck with a window of the longest period after each capture, and a sample is judged by the sweep's failure rule. An unknown sample counts at the upper end.
+4. A period is compared at a deep supply only where its deep ratio (k + u)/n is below 1 %, which always includes the period that chose the supply. Further up a transition the deep interval is far narrower than the sampling error of an estimate drawn from 100 sweep samples, so a correct estimate would fail there most of the time.
+5. Both tails must lie inside each compared 95 % Clopper-Pearson interval, and a tail that does not is a miss. The alpha-power Y is printed beside it without a verdict, because that law is judged by its 10 mV bound on VDDmin.
+
+The deep samples are a check. They do not join the sweep's counts, so VDDmin is the same with and without them. Without `--deep`, `fivmin vddmin` keeps the `deep.csv` of an earlier run and says whether its model values still match the new estimates. `fivmin report` stops when they do not.
+
+## Estimate to use
+
+An estimate qualifies when its Y lies inside every sweep interval and every compared deep interval. One that qualifies alone is named. Several are ranked by the binomial log-likelihood of the compared deep counts, the sum of k·ln Y + (n − k)·ln(1 − Y), because a distance from the upper end of the interval would reward the most pessimistic estimate whenever a count is zero. When every compared deep count is zero, the check does not discriminate, and none is named from it. When none qualifies, the report says so. Without a tail check, the estimate to use rests on the sweep alone, and the report says that too.
 
 ## Outputs
 
 | File | Content |
 |---|---|
-| `build/yield/estimates.csv` | per period and supply: n, k, u, the ratio range, the 95 % interval, the Gaussian tail and the alpha-power estimate (each with its log10), whether the Gaussian lies inside the interval, and the nominal sample's verdict and settle time |
+| `build/yield/estimates.csv` | per period and supply: n, k, u, the ratio range, the 95 % interval, both tails and the alpha-power estimate (each with its log10), whether each tail lies inside the interval, and the nominal sample's verdict and settle time |
 | `build/yield/vddmin.csv` | VDDmin per period, flop count and estimate, with its kind (value, bound, not resolved, not met) |
 | `build/yield/alphapower.csv` | the fitted K, V_TH and α per edge and figure with their standard errors, the threshold sigma, and the errors at the supplies the fit did not see |
 | `build/yield/checks.csv` | the alpha-power checks, with the Monte Carlo, alpha-power, Gaussian and nominal VDDmin |
 | `build/yield/misses.txt` | every method miss, one line each |
-| `build/yield/CELL_failure_ratio.png` | failure ratio against supply per period: the Monte Carlo interval and counts, the Gaussian tail and the alpha-power law |
+| `build/yield/deep.csv` | per deep supply and period: the deep n, k and u, the ratio and its 95 % interval, whether it is compared, each model's Y from the sweep and each tail's verdict, and the ngspice CPU s of the supply |
+| `build/yield/deep_samples.csv` | every deep sample, in the columns of `samples.csv` |
+| `build/yield/CELL_failure_ratio.png` | failure ratio against supply per period: the Monte Carlo interval and counts, the three model estimates, and the deep intervals |
 | `build/mc/samples.csv` | the samples of the added supplies join those of the sweep |
 
-Every file ends with a `# rows N` line, and `fivmin vddmin` reads `estimates.csv` and `alphapower.csv` back before it uses them. A file that is missing, cut short or garbled, or a row whose ratios, interval or flags do not follow from its counts, stops the command.
+Every file ends with a `# rows N` line, and `fivmin vddmin` reads `estimates.csv`, `alphapower.csv` and `deep.csv` back before it uses them. A file that is missing, cut short or garbled, or a row whose ratios, interval or flags do not follow from its counts, stops the command.
 
 ## Results
 

@@ -1,5 +1,7 @@
 # Tail check of the estimates
+import csv
 import math
+from pathlib import Path
 
 import pytest
 
@@ -318,3 +320,32 @@ def test_deep_rows_must_match_the_estimates():
         deep.match_estimates(rows, [record(DEEP_SUPPLY, 0, gaussian=3e-3, lognormal=4e-3, alpha=1e-6)])
     with pytest.raises(YieldError, match="has no estimate"):
         deep.match_estimates(rows, [record(0.42, 0, gaussian=2.5e-3, lognormal=4e-3, alpha=1e-6)])
+
+
+# --------------------------------------------------------------------------
+# Deep count against the samples file
+
+
+def test_deep_count_against_a_count_by_hand(tmp_path):
+    # The case holds samples 0 to 39 of the 0.41 V tail check and the four that fail at 100 ns. Read by eye, each of
+    # those four has a falling Q that stops between the rails inside the 100 ns window (no edge): samples 1656,
+    # 2151, 2686 and 3745, so 4 of 44 fail at 100 ns.
+    case = Path(__file__).parent / "cases" / "deep_samples_0p41V.csv"
+    text = case.read_text()
+    path = tmp_path / "deep_samples.csv"
+    path.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("# Generated")))
+    rows = distributions.read_samples(path, "ns")
+    chosen = [{"supply": 0.41, "index": 0, "periods": [100.0]}]
+    records = [record(0.41, 0, period=period) for period in (100.0, 70.0)]
+    found = {row["period_ns"]: row for row in deep.deep_rows(rows, records, CELL, chosen, [100.0, 70.0])}
+    say(f"tail check case: {found[100.0]['failed']} of {found[100.0]['samples']} fail at 100 ns, "
+        f"{found[70.0]['failed']} at 70 ns")
+    assert (found[100.0]["samples"], found[100.0]["failed"], found[100.0]["unknown"]) == (44, 4, 0)
+
+    # Count again from the text at 70 ns: a sample fails when an edge is wrong, has no edge or settles after 70 ns
+    failing = set()
+    for fields in csv.DictReader(line for line in text.splitlines() if not line.startswith("#")):
+        if fields["outcome"] in ("wrong", "no edge") or float(fields["settle_ns"]) > 70.0:
+            failing.add(fields["sample"])
+    assert {"1656", "2151", "2686", "3745"} <= failing
+    assert found[70.0]["failed"] == len(failing)

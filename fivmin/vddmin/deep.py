@@ -313,7 +313,11 @@ def estimate_to_use(records, rows, cell):
     qualified = [estimate for estimate in MODELS if verdicts[estimate]["qualifies"]]
     found = {"verdicts": verdicts, "qualified": qualified, "named": None}
     if not qualified:
-        found["kind"], found["reason"] = NONE_QUALIFIES, "no model estimate lies inside every interval"
+        misses = "; ".join(f"{estimate} misses {verdicts[estimate]['sweep_missed']} of {verdicts[estimate]['sweep_total']} "
+                           f"sweep intervals" + ("" if rows is None else f" and {verdicts[estimate]['deep_missed']} of "
+                                                 f"{verdicts[estimate]['deep_total']} compared deep intervals")
+                           for estimate in MODELS)
+        found["kind"], found["reason"] = NONE_QUALIFIES, f"no model estimate lies inside every interval ({misses})"
         return found
     if rows is None:
         found["kind"] = SWEEP_ONLY

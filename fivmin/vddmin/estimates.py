@@ -631,12 +631,13 @@ def plot(path, records, laws, cell, periods, unit, deep=()):
         axis.plot(supplies, [np.nan if record["lognormal"] is None else max(record["lognormal"], floor)
                              for record in chosen], "-", marker=".",
                   color="tab:red", label="log-normal tail")
-        checked = [row for row in deep if row["cell"] == cell and same_period(row["period_ns"], period)]
+        checked = [row for row in deep if row["cell"] == cell and row["compared"]
+                   and same_period(row["period_ns"], period)]
         if checked:
             # A zero count has no point, so the bar alone shows its interval
             axis.vlines([row["supply_v"] for row in checked], [max(row["interval_low"], floor) for row in checked],
                         [row["interval_high"] for row in checked], color="black", linewidth=2,
-                        label=f"tail check 95 % interval, {checked[0]['samples']} samples")
+                        label=f"tail check 95 % interval, {checked[0]['samples']} samples, where compared")
             counted = [row for row in checked if row["failed"] + row["unknown"] > 0]
             axis.plot([row["supply_v"] for row in counted],
                       [(row["failed"] + row["unknown"]) / row["samples"] for row in counted], "s", color="black",
@@ -652,7 +653,12 @@ def plot(path, records, laws, cell, periods, unit, deep=()):
         axis.set_xlabel("supply (V)")
         axis.set_ylabel("failure ratio Y")
         axis.grid(True, which="major", alpha=0.3)
-    axes[0].legend(loc="upper right", fontsize=7)
+    # Gather every panel's entries, because the tail check shows only in some
+    handles = {}
+    for axis in axes:
+        for handle, label in zip(*axis.get_legend_handles_labels()):
+            handles.setdefault(label, handle)
+    axes[0].legend(handles.values(), handles.keys(), loc="upper right", fontsize=7)
     figure.suptitle(f"{cell}: failure ratio of one flop", fontsize=10)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -99,6 +99,10 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 
 `fivmin mc --floor` simulates the four supplies of the extended sweep and every supply that its search adds, 101 samples each. In the run of `doc/report.md` (`make run` at commit bde7bab, 6 workers, while a CI run shared the machine), the ten supplies of the sweep took 1,662 ngspice CPU s, the four of the extended sweep 724 CPU s, and the ten that the floor search added below 0.20 V 2,544 CPU s. The 13 supplies that `fivmin vddmin` then added across the failure transitions, three of them below 0.40 V for the 100 ns period, took 2,615 CPU s. A sample costs 1.5 to 1.9 CPU s from 0.40 V down to 0.15 V, where the windows still follow the calibration, and up to 4.2 CPU s at 0.13 to 0.10 V, where most samples have no edge and run a third deck four times as long. `fivmin report` simulates nothing and takes a few seconds, most of it drawing the plots. CI runs neither, but runs their tests on synthetic samples.
 
+## Tail check
+
+`fivmin vddmin --deep` runs 4,000 samples at each of two deep supplies, one deck a sample with a window of the longest period (100 ns) after each capture, and never a rerun, because a sample with no edge in that window fails at every period. In the run of `doc/yield.md` (commit ddf5131, 6 workers on cores 2 to 7, nothing else running), the 4,000 samples at 0.41 V took 4,787 ngspice CPU s (1.20 s a sample) and those at 0.44 V 6,186 CPU s (1.55 s a sample), 10,974 CPU s in all and 1,850 s of wall time. That is 574 CPU s (5.5 %) over the 10,400 CPU s that the plan allows the two supplies, so it stands on `signoff/pending`. A sample costs more at 0.44 V because the same 100 ns window is 24 calibration delays there and 13 at 0.41 V, while the 70 delays of reset, gaps and setup before the captures are the same. `make run` runs the tail check after `fivmin vddmin`, and CI runs only its unit tests. Its runs are the group "tail check" in `build/cpu.csv`.
+
 ## Stored results after a module moves
 
 The result store's key holds the text of the measurement sources (`rawfile.py`, `waveform.py`, `measure.py` and `rules.py`) and the module path and name of the measuring function. Commit b6f88cd moved every module into `fivmin/sim/`, `fivmin/liberty/`, `fivmin/montecarlo/` and `fivmin/vddmin/`, which changed both, so a build folder from before the move simulates everything again. Two runs of `make run` with 6 workers on cores 2 to 7 measure what that costs.

@@ -48,22 +48,23 @@ A mean with fewer than 8 measured samples has no interval, and the plots leave i
 
 ## Results for sg13g2_dfrbp_1
 
-The figures and plots below come from one run. `make run` was started in a fresh clone at commit bde7bab on 2026-12-24 with `JOBS=6`, and finished after 3,904 s while a CI run shared the machine. It ran the Liberty corners, `fivmin mc --floor`, `fivmin vddmin` and `fivmin report` with the defaults: `sg13g2_dfrbp_1`, 100 mismatch samples a supply, base seed 1, periods of 10, 20, 50 and 100 ns. The report was then written again by `fivmin report` at commit 13f2985 on the same build folder, which simulates nothing, and that is the report shown here.
+The figures and plots below come from one build folder. `make run` was started in an empty folder at commit b7b7a4b with `JOBS=6` on cores 2 to 7 (the after-run of `doc/performance.md`). It ran the Liberty corners, `fivmin mc --floor`, `fivmin vddmin` and `fivmin report` with the defaults: `sg13g2_dfrbp_1`, 100 mismatch samples a supply, base seed 1, periods of 10, 20, 50 and 100 ns. `fivmin -j 6 vddmin --deep` at commit ddf5131 then ran the tail check, 4,000 samples at each of two supplies, and `fivmin vddmin --deep` and `fivmin report` at commit 7613ee2 read every result from the store and wrote the report shown here. Every figure of the sweep is the one that the `make run` of commit bde7bab gave before.
 
 ### Answer
 
-| Question | Monte Carlo | Gaussian tail | Alpha-power law |
-|---|---|---|---|
-| lowest supply at which all 100 samples capture both values, whatever the period | 0.17 V | | |
-| the same for the nominal flop | 0.13 V | | |
-| VDDmin of 1 flop at 99 %, T = 10 ns | not resolved with 100 samples | 0.516 V | 0.508 V |
-| VDDmin of 1,000,000 flops at 99 %, T = 10 ns | not resolved | 0.526 V | 0.521 V |
-| VDDmin of 1 flop at 99 %, T = 20 ns | not resolved | 0.475 V | 0.466 V |
-| VDDmin of 1,000,000 flops at 99 %, T = 20 ns | not resolved | 0.486 V | 0.479 V |
-| VDDmin of 1 flop at 99 %, T = 50 ns | not resolved | 0.431 V | 0.426 V |
-| VDDmin of 1,000,000 flops at 99 %, T = 50 ns | not resolved | 0.441 V | 0.439 V |
-| VDDmin of 1 flop at 99 %, T = 100 ns | not resolved | 0.400 V | 0.404 V |
-| VDDmin of 1,000,000 flops at 99 %, T = 100 ns | not resolved | 0.410 V | 0.417 V |
+| Question | Monte Carlo | Gaussian tail | Log-normal tail | Alpha-power law |
+|---|---|---|---|---|
+| lowest supply at which all 100 samples capture both values, whatever the period | 0.17 V | | | |
+| the same for the nominal flop | 0.13 V | | | |
+| VDDmin of 1 flop at 99 %, T = 10 ns | not resolved with 100 samples | 0.516 V | 0.517 V | 0.508 V |
+| VDDmin of 1,000,000 flops at 99 %, T = 10 ns | not resolved | 0.526 V | 0.529 V | 0.521 V |
+| VDDmin of 1 flop at 99 %, T = 20 ns | not resolved | 0.475 V | 0.476 V | 0.466 V |
+| VDDmin of 1,000,000 flops at 99 %, T = 20 ns | not resolved | 0.486 V | 0.489 V | 0.479 V |
+| VDDmin of 1 flop at 99 %, T = 50 ns | not resolved | 0.431 V | 0.431 V | 0.426 V |
+| VDDmin of 1,000,000 flops at 99 %, T = 50 ns | not resolved | 0.441 V | 0.445 V | 0.439 V |
+| VDDmin of 1 flop at 99 %, T = 100 ns | not resolved | 0.400 V | 0.401 V | 0.404 V |
+| VDDmin of 1,000,000 flops at 99 %, T = 100 ns | not resolved | 0.410 V | 0.415 V | 0.417 V |
+| estimate to use | none qualifies | | | |
 
 The functional floor of the 100 mismatch samples is 0.17 V. Sample 48 is the first to fail, at 0.16 V. Its Q never leaves the low rail on the rising capture, so the falling capture has no edge either. Every sample still captures at 0.20 V, where the delay is about 6.1 µs rising and 7.4 µs falling, so the search went on below the extended sweep (design review row F1). The nominal flop captures down to 0.13 V and fails at 0.12 V, so mismatch raises the floor of 100 flops by about 40 mV. The supplies below 0.20 V show how fast the functional failures grow.
 
@@ -80,7 +81,7 @@ The functional floor of the 100 mismatch samples is 0.17 V. Sample 48 is the fir
 
 A failing sample here mostly has no edge: its Q stays within a few percent of the rail it started on, or stops between the rails, even in a window of 160 calibration delays. A few cross and come back (wrong).
 
-The Gaussian tail is the estimate to use. It lies inside the Monte Carlo 95 % interval at 144 of 148 supplies and periods. The four misses are at 0.10 V, where only 3 rising and 1 falling sample settle, so it has no sigma and no value. The alpha-power VDDmin of one flop lies within 10 mV of Monte Carlo at 3 of the 8 checks that can be compared, and only one of those (100 ns at 95 %, 8.5 mV low) also has a mismatch shift larger than the bound. At 10 to 50 ns it lies 15 to 18 mV low, because a threshold sigma taken at 1.20 V underestimates the spread at low supply, and the fitted law misses the mean by 15 to 17 % at 0.45 V, a supply it did not see. At a million flops the two models differ by 2 to 7 mV, and neither can be checked there with 100 samples.
+No estimate is named for use. Both tails lie inside the Monte Carlo 95 % interval at 144 of 148 supplies and periods, and the four misses of each are at 0.10 V, where only 3 rising and 1 falling sample settle, so neither has a sigma or a value there. The tail check reaches failure ratios that 100 samples cannot, and there both tails are optimistic. At 0.41 V and 100 ns, 4 of 4,000 samples fail (95 % interval 2.73e-4 to 2.56e-3), where the Gaussian tail gives 2.35e-8 and the log-normal tail 3.85e-6. At 0.44 V and 50 ns, 2 of 4,000 fail (6.06e-5 to 1.80e-3), where they give 6.17e-8 and 4.92e-6. The log-normal tail comes 1.1 to 1.9 decades closer than the Gaussian one, but still lies below both intervals, so the VDDmin of many flops from either tail is too low. The alpha-power VDDmin of one flop lies within 10 mV of Monte Carlo at 3 of the 8 checks that can be compared, and only one of those (100 ns at 95 %, 8.5 mV low) also has a mismatch shift larger than the bound. At 10 to 50 ns it lies 15 to 18 mV low, because a threshold sigma taken at 1.20 V underestimates the spread at low supply, and the fitted law misses the mean by 15 to 17 % at 0.45 V, a supply it did not see. At a million flops the three models differ by 2 to 7 mV, and only the tail check reaches below the 3.6 % that 100 samples resolve.
 
 ### Delay and spread
 
@@ -96,7 +97,7 @@ The mean delay grows from 0.24 ns at 1.20 V to 8.9 ns at 0.50 V, 58 ns at 0.40 V
 
 ![VDDmin against N per period](report/sg13g2_dfrbp_1_vddmin.png)
 
-With the supplies of the floor search, the 100 ns period can now be compared as well: Monte Carlo gives 0.410 V at 95 % and 0.399 V at 90 % for one flop, and the nominal flop settles within 100 ns down to 0.390 V. The 13 supplies added across the failure transitions (0.52 to 0.37 V) took 2,615 ngspice CPU s, and the 10 supplies of the floor search below 0.20 V took 2,544 CPU s (`doc/performance.md`).
+The black bars on the 50 and 100 ns panels are the 95 % intervals of the tail check, drawn where a period is compared. The tails run below the bars at 0.41 V (100 ns) and 0.44 V (50 ns), and the log-normal tail (red) lies above the Gaussian one (orange) wherever the two part. `doc/yield.md` gives the tail check in full. With the supplies of the floor search, the 100 ns period can now be compared as well: Monte Carlo gives 0.410 V at 95 % and 0.399 V at 90 % for one flop, and the nominal flop settles within 100 ns down to 0.390 V. The 13 supplies added across the failure transitions (0.52 to 0.37 V) took 2,615 ngspice CPU s, and the 10 supplies of the floor search below 0.20 V took 2,544 CPU s (`doc/performance.md`).
 
 ### Comparison with the SOTB ring-oscillator study
 
@@ -104,11 +105,14 @@ The SOTB ring-oscillator study (section 5, Low-Voltage Operation) saw the first 
 
 ### Misses
 
-The report lists 22 misses, and each stands on `signoff/pending`.
+The section of `sg13g2_dfrbp_1` lists 30 misses, and each stands on `signoff/pending`. The report of this build also lists the nominal checks below the floors of the three other cells and names them as cells without VDDmin (`usecase:2:other-cells`).
 
 | Miss | Where |
 |---|---|
 | Gaussian tail without a value at 0.10 V, at every period | `estimate:gaussian-tail:sg13g2_dfrbp_1` |
+| log-normal tail without a value at 0.10 V, at every period | `estimate:lognormal-tail:sg13g2_dfrbp_1` |
+| Gaussian tail below the deep interval at 0.41 V, 100 ns and at 0.44 V, 50 ns, by 4.06 and 2.99 decades | `estimate:gaussian-tail-deep:sg13g2_dfrbp_1` |
+| log-normal tail below the deep interval at the same points, by 1.85 and 1.09 decades | `estimate:lognormal-tail-deep:sg13g2_dfrbp_1` |
 | alpha-power VDDmin: 5 of 8 checks off by 15.2 to 18.3 mV, and 2 within the bound where mismatch moves VDDmin by less than it (8.6 and 9.2 mV) | `estimate:alpha-power:sg13g2_dfrbp_1` |
 | alpha-power fit at supplies it did not see: −14.65 to −17.29 % at 0.45 V and −5.04 to −6.01 % at 0.55 V | `estimate:alpha-power-fit:sg13g2_dfrbp_1` |
 | nominal check at 0.12, 0.11 and 0.10 V: no delay to compare, because the nominal flop does not capture there | `floor:nominal-check:sg13g2_dfrbp_1` |

@@ -101,18 +101,18 @@ Every file ends with a `# rows N` line, and `fivmin vddmin` reads `estimates.csv
 
 ## Results
 
-The figures below come from one run in an empty build folder: `fivmin -j 6 --build DIR mc` and then `fivmin -j 6 --build DIR vddmin`, with the defaults (`sg13g2_dfrbp_1`, 100 samples a supply, base seed 1, periods 10, 20, 50 and 100 ns, 99 % target). The samples were simulated on the tree of commit 237bcbe and read again, all from the result store, by both commands on the tree of commit 1cee685, which wrote the files. No deck or measurement file differs between the two commits. The sweep took 1,743 ngspice CPU s and the added supplies 1,797 CPU s.
+The figures below come from one build folder. `make run` with 6 workers at commit b7b7a4b filled it from empty with the defaults (`sg13g2_dfrbp_1`, 100 samples a supply, base seed 1, periods 10, 20, 50 and 100 ns, 99 % target, and the supplies of `fivmin mc --floor`). `fivmin -j 6 vddmin --deep` at commit ddf5131 then ran the 8,000 deep samples, and `fivmin vddmin --deep` at commit 7613ee2 read every result from the store and wrote the files shown here. The deep decks are the same at both commits.
 
 ### Failure transitions
 
-The added supplies were 0.52, 0.51, 0.49, 0.48, 0.47, 0.46, 0.44, 0.43, 0.42 and 0.41 V, in three rounds. Every flop of the 100 fails within 20 to 30 mV, so no period reached three supplies with some but not all samples failing. The table gives the failed samples of 100 at each supply of the transition, none being unknown.
+Every flop of the 100 fails within 20 to 30 mV, so no period reached three supplies with some but not all samples failing. The table gives the failed samples of 100 at each supply of the transition, none being unknown.
 
 | Period (ns) | Lowest supply with no failure | Partly failing supplies (k of 100) | Highest supply with every sample failing |
 |---|---|---|---|
 | 10 | 0.52 V | 0.51 V (24), 0.50 V (97) | 0.49 V |
 | 20 | 0.48 V | 0.47 V (19), 0.46 V (95) | 0.45 V |
 | 50 | 0.44 V | 0.43 V (3), 0.42 V (54) | 0.41 V |
-| 100 | 0.41 V | 0.40 V (3) | none above 0.40 V |
+| 100 | 0.41 V | 0.40 V (3), 0.39 V (50) | 0.38 V |
 
 ### Alpha-power fits
 
@@ -125,28 +125,44 @@ The added supplies were 0.52, 0.51, 0.49, 0.48, 0.47, 0.46, 0.44, 0.43, 0.42 and
 
 The fitted α lies near 3 on both edges, against the value of 2 that the body-bias optimisation paper uses. The fit over 1.20 to 0.40 V predicts the mean 15 to 17 % low at 0.45 V and 5 to 6 % low at 0.55 V, so the law does not hold across the sweep, where the lowest supplies lie only about 0.1 V above the fitted threshold.
 
+### Tail check
+
+The two longest periods chose 0.41 V (100 ns) and 0.44 V (50 ns), the lowest supplies above their transitions with no sweep failure. Each ran 4,000 samples, seeds 10,000,001 to 10,004,000 at 0.41 V and 11,000,001 to 11,004,000 at 0.44 V. No sample was unknown.
+
+| Supply | T | Deep k of 4,000 | 95 % interval | Gaussian tail | Log-normal tail | Alpha-power (no verdict) |
+|---|---|---|---|---|---|---|
+| 0.41 V | 100 ns | 4 | 2.73e-4 to 2.56e-3 | 2.35e-8, miss | 3.85e-6, miss | 7.11e-5 |
+| 0.44 V | 50 ns | 2 | 6.06e-5 to 1.80e-3 | 6.17e-8, miss | 4.92e-6, miss | 3.47e-9 |
+| 0.44 V | 100 ns | 0 | 0 to 9.22e-4 | 8.6e-102, inside | 1.1e-33, inside | 5.1e-30 |
+
+At 0.41 V the 50 ns period fails 3,979 of 4,000 samples, and 10 and 20 ns fail every sample at both supplies, so those rows are not compared. Both tails lie below every interval where a deep sample failed, the Gaussian tail by 3.0 and 4.1 decades and the log-normal tail by 1.1 and 1.9 decades from the lower end. The four samples that fail at 0.41 V and 100 ns all have a falling Q that crosses 50 % after 79 to 87 ns and has not reached its 10 % band when the 100 ns window ends. The two at 0.44 V and 50 ns settle after 50.8 and 51.0 ns on the falling edge. The falling edge sets the tail at both supplies.
+
+### Estimate to use
+
+No model estimate qualifies. Each tail misses 4 of the 148 sweep intervals, those at 0.10 V, where it has no value, and 2 of the 3 compared deep intervals. The alpha-power law misses 9 sweep intervals and the same 2 deep intervals. For information, the log-likelihood of the deep counts is −74.35 for the log-normal tail, −77.45 for the alpha-power law and −103.47 for the Gaussian tail, but no ranking is made among estimates that do not qualify. Every Y in the tail that sets VDDmin for many flops is therefore optimistic by the figures above, and both tails stand on `signoff/pending`.
+
 ### VDDmin at a 99 % target
 
-| Period (ns) | N | Monte Carlo | Gaussian tail | Alpha-power law |
-|---|---|---|---|---|
-| 10 | 1 | not resolved with 100 samples | 0.516 V | 0.508 V |
-| 10 | 1,000 | not resolved with 100 samples | 0.522 V | 0.516 V |
-| 10 | 1,000,000 | not resolved with 100 samples | 0.526 V | 0.521 V |
-| 20 | 1 | not resolved with 100 samples | 0.475 V | 0.466 V |
-| 20 | 1,000 | not resolved with 100 samples | 0.482 V | 0.474 V |
-| 20 | 1,000,000 | not resolved with 100 samples | 0.486 V | 0.479 V |
-| 50 | 1 | not resolved with 100 samples | 0.431 V | 0.426 V |
-| 50 | 1,000 | not resolved with 100 samples | 0.437 V | 0.434 V |
-| 50 | 1,000,000 | not resolved with 100 samples | 0.441 V | 0.439 V |
-| 100 | 1 | not resolved with 100 samples | 0.400 V | 0.404 V |
-| 100 | 1,000 | not resolved with 100 samples | 0.406 V | 0.412 V |
-| 100 | 1,000,000 | not resolved with 100 samples | 0.410 V | 0.417 V |
+| Period (ns) | N | Monte Carlo | Gaussian tail | Log-normal tail | Alpha-power law |
+|---|---|---|---|---|---|
+| 10 | 1 | not resolved with 100 samples | 0.516 V | 0.517 V | 0.508 V |
+| 10 | 1,000 | not resolved with 100 samples | 0.522 V | 0.524 V | 0.516 V |
+| 10 | 1,000,000 | not resolved with 100 samples | 0.526 V | 0.529 V | 0.521 V |
+| 20 | 1 | not resolved with 100 samples | 0.475 V | 0.476 V | 0.466 V |
+| 20 | 1,000 | not resolved with 100 samples | 0.482 V | 0.484 V | 0.474 V |
+| 20 | 1,000,000 | not resolved with 100 samples | 0.486 V | 0.489 V | 0.479 V |
+| 50 | 1 | not resolved with 100 samples | 0.431 V | 0.431 V | 0.426 V |
+| 50 | 1,000 | not resolved with 100 samples | 0.437 V | 0.439 V | 0.434 V |
+| 50 | 1,000,000 | not resolved with 100 samples | 0.441 V | 0.445 V | 0.439 V |
+| 100 | 1 | not resolved with 100 samples | 0.400 V | 0.401 V | 0.404 V |
+| 100 | 1,000 | not resolved with 100 samples | 0.406 V | 0.409 V | 0.412 V |
+| 100 | 1,000,000 | not resolved with 100 samples | 0.410 V | 0.415 V | 0.417 V |
 
-A 99 % target allows a failure ratio of 0.01 for one flop, below the 0.0362 that 100 samples resolve, so Monte Carlo gives no value in this table. The two models differ by 2 to 9 mV. Neither can be checked at these ratios, and only the Gaussian tail has met its bound.
+A 99 % target allows a failure ratio of 0.01 for one flop, below the 0.0362 that 100 samples resolve, so Monte Carlo gives no value in this table. The log-normal tail puts VDDmin 0 to 5 mV above the Gaussian one, more as N grows. The tail check shows both tails optimistic at failure ratios near 1e-3, so the model VDDmin of many flops is too low by an amount that this check does not give.
 
 ### Method checks
 
-The Gaussian tail lies inside the Monte Carlo interval at every supply and period, 80 comparisons (20 supplies at 4 periods), including the supplies where no sample and where every sample fails.
+Both tails lie inside the Monte Carlo interval at 144 of the 148 supplies and periods (37 supplies at 4 periods). The four misses of each are at 0.10 V, where only 3 rising and 1 falling sample settle.
 
 | Period (ns) | Target, one flop | Monte Carlo | Alpha-power | Gaussian tail | Nominal flop | Alpha-power error | Rise by mismatch | Verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -156,7 +172,7 @@ The Gaussian tail lies inside the Monte Carlo interval at every supply and perio
 | 20 | 90 % | 0.480 V | 0.462 V | 0.472 V | 0.466 V | −18.3 mV | +14.0 mV | miss |
 | 50 | 95 % | 0.440 V | 0.423 V | 0.428 V | 0.421 V | −16.7 mV | +19.2 mV | miss |
 | 50 | 90 % | 0.429 V | 0.422 V | 0.426 V | 0.421 V | −7.6 mV | +8.6 mV | miss: rise not above 10 mV |
-| 100 | 95 % | 0.410 V | 0.401 V | 0.400 V | 0.40 V or lower | | | not compared |
-| 100 | 90 % | 0.40 V or lower | 0.400 V | 0.400 V | 0.40 V or lower | | | not compared |
+| 100 | 95 % | 0.410 V | 0.401 V | 0.397 V | 0.390 V | −8.5 mV | +19.8 mV | met |
+| 100 | 90 % | 0.399 V | 0.400 V | 0.396 V | 0.390 V | +0.6 mV | +9.2 mV | miss: rise not above 10 mV |
 
-The alpha-power law misses its 10 mV bound at every point that can be compared, always on the low side, because a threshold sigma taken at 1.20 V underestimates the spread at low supply. Note that the Monte Carlo VDDmin stays on the supply above wherever that supply has no failure, so it is known only to within the 10 mV step there, and part of each alpha-power error can come from that step. The 100 ns period cannot be compared here, because this sweep ends at 0.40 V. With the supplies of `fivmin mc --floor` it can. In the run of `doc/report.md`, which reproduces every figure of the table above, the alpha-power VDDmin at 100 ns lies 8.5 mV below Monte Carlo (0.410 V) at 95 %, within the bound with a mismatch shift of 19.8 mV, and 0.6 mV above it (0.399 V) at 90 %, where mismatch raises VDDmin by only 9.2 mV. These misses stand on `signoff/pending`.
+The alpha-power law misses its 10 mV bound at every point of 10 to 50 ns, always on the low side, because a threshold sigma taken at 1.20 V underestimates the spread at low supply. Note that the Monte Carlo VDDmin stays on the supply above wherever that supply has no failure, so it is known only to within the 10 mV step there, and part of each alpha-power error can come from that step. These misses stand on `signoff/pending`.

@@ -207,10 +207,9 @@ def read_deep(path):
             value, log10 = row[name], row[f"{name}_log10"]
             if (value is None) != (log10 is None) or (value is not None and not 0.0 <= value <= 1.0):
                 raise YieldError(f"{where}: the {name} ratio and its logarithm disagree")
-            # Both are kept to 9 digits, so compare them on the log scale
-            if value is not None and (log10 > 0 or (log10 > -300 and (value <= 0.0 or abs(math.log10(value) - log10)
-                                                                      > 1e-8 * max(1.0, abs(log10))))):
-                raise YieldError(f"{where}: the {name} ratio {value!r} is not 10 to the {log10!r}")
+            if value is not None and log10 > 0:
+                raise YieldError(f"{where}: the {name} log10 {log10!r} is above 0")
+            estimates.check_log10(where, value, log10)
         for estimate in TAILS:
             name = MODELS[estimate]
             expected = inside(row[name], row["interval_low"], row["interval_high"]) if row["compared"] else None

@@ -340,6 +340,13 @@ def _agrees(stored, value):
     return abs(stored - value) <= 1e-8 * max(abs(value), 1e-300)
 
 
+def check_log10(where, ratio, log10):
+    """Stop unless a ratio and its log10 agree; both are kept to 9 digits, so they are compared on the log scale."""
+    if ratio is not None and log10 > -300 and (ratio <= 0.0 or abs(math.log10(ratio) - log10)
+                                               > 1e-8 * max(1.0, abs(log10))):
+        raise YieldError(f"{where}: ratio {ratio!r} is not 10 to the {log10!r}")
+
+
 def read_estimates(path):
     """Records of estimates.csv; a missing, cut or garbled file is an error, and so is a row whose ratios,
     interval or flags do not follow from its counts and values."""
@@ -384,10 +391,7 @@ def read_estimates(path):
         for ratio, log10 in ((record["gaussian"], record["gaussian_log10"]),
                              (record["lognormal"], record["lognormal_log10"]),
                              (record["alpha_power"], record["alpha_power_log10"])):
-            # Both are kept to 9 digits, so compare them on the log scale
-            if ratio is not None and log10 > -300 and (ratio <= 0.0 or abs(math.log10(ratio) - log10)
-                                                       > 1e-8 * max(1.0, abs(log10))):
-                raise YieldError(f"{where}: ratio {ratio!r} is not 10 to the {log10!r}")
+            check_log10(where, ratio, log10)
         for name in ("gaussian", "lognormal"):
             if record[f"{name}_inside"] != inside(record[name], record["interval_low"], record["interval_high"]):
                 raise YieldError(f"{where}: {name}_inside does not match the ratio and the interval")

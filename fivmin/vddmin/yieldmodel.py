@@ -175,17 +175,7 @@ def failure_counts(rows, period, nominal="nominal"):
 
 def gaussian_log_ratio(edges, period):
     """Log failure ratio from each edge's settle-time mean and sigma, edges independent: 1 - prod(1 - Q((T - mu) / sigma))."""
-    from scipy.stats import norm
-
-    if sorted(edges) != sorted(EDGES):
-        raise YieldError(f"the Gaussian tail needs a rise and a fall edge, got {sorted(edges)}")
-    tails = []
-    for edge in EDGES:
-        mean, sigma = edges[edge]
-        if mean is None or sigma is None or not math.isfinite(mean) or not math.isfinite(sigma) or not sigma > 0:
-            raise YieldError(f"{edge} edge: settle-time mean {mean!r} and sigma {sigma!r} do not give a tail")
-        tails.append(float(norm.logsf((period - mean) / sigma)))
-    return either_fails(tails)
+    return _edge_tails(edges, period, "the Gaussian tail", "settle-time")
 
 
 # Log-normal tail
@@ -194,18 +184,23 @@ def gaussian_log_ratio(edges, period):
 def lognormal_log_ratio(edges, period):
     """Log failure ratio from each edge's mean m and sigma s of the log settle time, edges independent:
     1 - prod(1 - Q((ln T - m) / s))."""
+    if not period > 0:
+        raise YieldError(f"period {period!r} has no logarithm")
+    return _edge_tails(edges, math.log(period), "the log-normal tail", "log settle-time")
+
+
+def _edge_tails(edges, limit, what, figure):
+    """Log of the chance that either edge lies beyond limit, each edge a normal (mean, sigma)."""
     from scipy.stats import norm
 
     if sorted(edges) != sorted(EDGES):
-        raise YieldError(f"the log-normal tail needs a rise and a fall edge, got {sorted(edges)}")
-    if not period > 0:
-        raise YieldError(f"period {period!r} has no logarithm")
+        raise YieldError(f"{what} needs a rise and a fall edge, got {sorted(edges)}")
     tails = []
     for edge in EDGES:
         mean, sigma = edges[edge]
         if mean is None or sigma is None or not math.isfinite(mean) or not math.isfinite(sigma) or not sigma > 0:
-            raise YieldError(f"{edge} edge: log settle-time mean {mean!r} and sigma {sigma!r} do not give a tail")
-        tails.append(float(norm.logsf((math.log(period) - mean) / sigma)))
+            raise YieldError(f"{edge} edge: {figure} mean {mean!r} and sigma {sigma!r} do not give a tail")
+        tails.append(float(norm.logsf((limit - mean) / sigma)))
     return either_fails(tails)
 
 

@@ -1,6 +1,6 @@
 # Failure ratio and VDDmin
 
-`fivmin vddmin` tells you the lowest supply at which a design of N flops still meets a target yield, and how far each estimate of that supply can be trusted. It reads the Monte Carlo samples that `fivmin mc` wrote (`doc/montecarlo.md`), adds samples at supplies 10 mV apart where the flops start to fail, and compares three model estimates of the failure ratio of one flop with Monte Carlo. With `--deep` it checks the two tails against 4,000 more samples where the estimates differ, and names the estimate to use.
+`fivmin vddmin` tells you the lowest supply at which a design of N flops still meets a target yield, and how far each estimate of that supply can be trusted. It reads the Monte Carlo samples that `fivmin mc` wrote (`doc/montecarlo.md`), adds samples at supplies 10 mV apart where the flops start to fail, and compares three model estimates of the failure ratio of one flop with Monte Carlo. With `--deep` it checks the two tails against 4,000 more samples where the estimates differ, and names the estimate to use where one qualifies.
 
 N counts flops here. In the SOTB ring-oscillator study, the failure ratio is that of a whole 1001-stage ring oscillator and the exponent of (1 − Y)^N counts ring oscillators, so the study's N = 10 stands for a circuit of about 10k gates.
 
@@ -77,7 +77,7 @@ A hundred samples resolve a failure ratio only down to 3.6 %, so the sweep canno
 4. A period is compared at a deep supply only where its deep ratio (k + u)/n is below 1 %, which always includes the period that chose the supply. Further up a transition the deep interval is far narrower than the sampling error of an estimate drawn from 100 sweep samples, so a correct estimate would fail there most of the time.
 5. Both tails must lie inside each compared 95 % Clopper-Pearson interval, and a tail that does not is a miss. The alpha-power Y is printed beside it without a verdict, because that law is judged by its 10 mV bound on VDDmin.
 
-The deep samples are a check. They do not join the sweep's counts, so VDDmin is the same with and without them. Without `--deep`, `fivmin vddmin` keeps the `deep.csv` of an earlier run and says whether its model values still match the new estimates. `fivmin report` stops when they do not.
+When no period has a transition inside the sampled supplies, `--deep` stops with an error, because it has no supply to check. The deep samples are a check. They do not join the sweep's counts, so VDDmin is the same with and without them. Without `--deep`, `fivmin vddmin` keeps the `deep.csv` of an earlier run and says whether its model values still match the new estimates. `fivmin report` stops when they do not.
 
 ## Estimate to use
 

@@ -44,11 +44,11 @@ Each cell's section opens with a table of answers: the functional floor and VDDm
 | Misses | every method miss, tail that misses a deep interval, nominal check and floor that is no value |
 | Models and seeds | the model file, sections, seed rule and mismatch parameters read from the kit |
 
-A mean with fewer than 8 measured samples has no interval, and the plots leave it out. Below the floor only a few samples are measured, and their mean would mislead. The VDDmin errors are the model's supply less the Monte Carlo one, given only where both are values. Monte Carlo with 100 samples resolves a failure ratio down to 0.036, so at a 99 % target, or for more than a few flops, only the two models give a number.
+A mean with fewer than 8 measured samples has no interval, and the plots leave it out. Below the floor only a few samples are measured, and their mean would mislead. The VDDmin errors are the model's supply less the Monte Carlo one, given only where both are values. Monte Carlo with 100 samples resolves a failure ratio down to 0.036, so at a 99 % target, or for more than a few flops, only the three models give a number, and only the tail check can judge them there.
 
 ## Results for sg13g2_dfrbp_1
 
-The figures and plots below come from one build folder. `make run` was started in an empty folder at commit b7b7a4b with `JOBS=6` on cores 2 to 7 (the after-run of `doc/performance.md`). It ran the Liberty corners, `fivmin mc --floor`, `fivmin vddmin` and `fivmin report` with the defaults: `sg13g2_dfrbp_1`, 100 mismatch samples a supply, base seed 1, periods of 10, 20, 50 and 100 ns. `fivmin -j 6 vddmin --deep` at commit ddf5131 then ran the tail check, 4,000 samples at each of two supplies, and `fivmin vddmin --deep` and `fivmin report` at commit 7613ee2 read every result from the store and wrote the report shown here. Every figure of the sweep is the one that the `make run` of commit bde7bab gave before.
+The figures and plots below come from one build folder. `make run` was started in an empty folder at commit b7b7a4b with `JOBS=6` on cores 2 to 7 (the after-run of `doc/performance.md`). It ran the Liberty corners, `fivmin mc --floor`, `fivmin vddmin` and `fivmin report` with the defaults: `sg13g2_dfrbp_1`, 100 mismatch samples a supply, base seed 1, periods of 10, 20, 50 and 100 ns. `fivmin -j 6 vddmin --deep` at commit ddf5131 then ran the tail check, 4,000 samples at each of two supplies, and `fivmin vddmin --deep` and `fivmin report` at commit 7613ee2 read every result from the store and wrote the report shown here. The mean delays and spreads quoted below at 1.20, 0.50, 0.40 and 0.20 V, the floors and the failing counts of the floor supplies, the Gaussian and alpha-power VDDmin and the alpha-power checks are the same as in the `make run` of commit bde7bab that this page showed before.
 
 ### Answer
 

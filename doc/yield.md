@@ -81,7 +81,7 @@ When no period has a transition inside the sampled supplies, `--deep` stops with
 
 ## Estimate to use
 
-An estimate qualifies when its Y lies inside every sweep interval and every compared deep interval. One that qualifies alone is named. Several are ranked by the binomial log-likelihood of the compared deep counts, the sum of k·ln Y + (n − k)·ln(1 − Y), because a distance from the upper end of the interval would reward the most pessimistic estimate whenever a count is zero. When every compared deep count is zero, the check does not discriminate, and none is named from it. When none qualifies, the report says so. Without a tail check, the estimate to use rests on the sweep alone, and the report says that too.
+A model estimate qualifies when its Y lies inside every sweep interval and every compared deep interval. The alpha-power law is held to the same rule here, although a deep interval it misses is not counted as its miss. When none qualifies, the report says so. When every compared deep count is zero, the check does not discriminate, and no estimate is named, not even one that qualifies alone. Otherwise a single qualifier is named, and several are ranked by the binomial log-likelihood of the compared deep counts, the sum of k·ln Y + (n − k)·ln(1 − Y) with unknown samples in k, because a distance from the upper end of the interval would reward the most pessimistic estimate whenever a count is zero. Without a tail check, the estimate to use rests on the sweep alone, and the report says that too.
 
 ## Outputs
 

@@ -444,12 +444,6 @@ def _target(text):
     return value
 
 
-def _ratio(log10):
-    if log10 is None:
-        return "none"
-    return "below 1e-300" if log10 < -300 else f"{10 ** log10:.3g}"
-
-
 def command_vddmin(args):
     kit = kitmod.load_kit(args.kit)
     cell, = _cells([args.yield_cell or DEFAULT_CELLS[0]], kit)
@@ -478,13 +472,15 @@ def command_vddmin(args):
 
     for period in sorted({record["period_ns"] for record in records}):
         print(f"failure ratio at T = {period:g} {unit} (Monte Carlo k/n with its 95 % interval, Gaussian tail, "
-              f"alpha-power law):")
+              f"log-normal tail, alpha-power law):")
         for record in (record for record in records if record["period_ns"] == period):
-            mark = "" if record["gaussian_inside"] else "  gaussian outside the interval"
+            mark = "".join(f"  {name} outside the interval" for name in ("gaussian", "lognormal")
+                           if not record[f"{name}_inside"])
             print(f"  {record['supply_v']:.2f} V{'*' if record['added'] else ' '} {record['failed']:3d}+"
                   f"{record['unknown']}/{record['samples']}  [{record['interval_low']:.3g}, "
-                  f"{record['interval_high']:.3g}]  gaussian {_ratio(record['gaussian_log10'])}  alpha-power "
-                  f"{_ratio(record['alpha_power_log10'])}  nominal {record['nominal']}{mark}")
+                  f"{record['interval_high']:.3g}]  gaussian {estimates.ratio_text(record['gaussian_log10'])}  log-normal "
+                  f"{estimates.ratio_text(record['lognormal_log10'])}  alpha-power {estimates.ratio_text(record['alpha_power_log10'])}  "
+                  f"nominal {record['nominal']}{mark}")
 
     print("* marks a supply added across a failure transition")
     print(f"VDDmin at a target yield of {100 * args.target:g} %:")
@@ -542,13 +538,13 @@ def tail_check(args, pool, kit, cell, records, periods, build, unit):
                   f"{unit}, {first['samples']} samples, {first['cpu_s']:.0f} ngspice CPU s")
             for row in (row for row in rows if row["supply_v"] == supply):
                 state = "compared" if row["compared"] else "not compared"
-                tails = "".join(f"  {name} {_ratio(row[f'{name}_log10'])}"
+                tails = "".join(f"  {name} {estimates.ratio_text(row[f'{name}_log10'])}"
                                 + ("" if row[f"{name}_inside"] is None
                                    else (" inside" if row[f"{name}_inside"] else " OUTSIDE"))
                                 for name in ("gaussian", "lognormal"))
                 print(f"    T = {row['period_ns']:g} {unit}: {row['failed']}+{row['unknown']}/{row['samples']} "
                       f"[{row['interval_low']:.3g}, {row['interval_high']:.3g}] {state}{tails}  alpha-power "
-                      f"{_ratio(row['alpha_power_log10'])}")
+                      f"{estimates.ratio_text(row['alpha_power_log10'])}")
         print(f"  tail check: {total:.0f} ngspice CPU s in all")
         for line in deep.deep_misses(rows):
             print(f"  miss: {line}")

@@ -215,12 +215,12 @@ def deep_lines(records, rows, cell, unit):
             tails = []
             for name in ("gaussian", "lognormal"):
                 verdict = row[f"{name}_inside"]
-                tails.append(f"{_ratio_text(row[f'{name}_log10'])}"
+                tails.append(f"{estimates.ratio_text(row[f'{name}_log10'])}"
                              + ("" if verdict is None else (" inside" if verdict else " **outside**")))
             lines.append(f"| {supply:.2f} V | {chosen} {unit} | {row['period_ns']:g} {unit} | "
                          f"{row['failed'] + row['unknown']}/{row['samples']} [{row['interval_low']:.3g}, "
                          f"{row['interval_high']:.3g}] | {'yes' if row['compared'] else 'no'} | {tails[0]} | "
-                         f"{tails[1]} | {_ratio_text(row['alpha_power_log10'])} |")
+                         f"{tails[1]} | {estimates.ratio_text(row['alpha_power_log10'])} |")
     cpu = {row["supply_v"]: row["cpu_s"] for row in rows}
     lines += ["", "The deep samples took " + ", ".join(f"{cpu[supply]:,.0f} ngspice CPU s at {supply:.2f} V"
                                                        for supply in supplies)
@@ -230,11 +230,6 @@ def deep_lines(records, rows, cell, unit):
     lines.append("")
     return lines
 
-
-def _ratio_text(log10):
-    if log10 is None:
-        return "none"
-    return "below 1e-300" if log10 < -300 else f"{10 ** log10:.3g}"
 
 
 def floor_line(item, who_text):

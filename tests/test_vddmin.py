@@ -494,3 +494,10 @@ def test_fit_without_a_sigma_at_the_top_fails_clearly():
     table[0]["settle_sigma"] = None
     with pytest.raises(YieldError, match="sigma"):
         vddmin.fit_laws(table, CELL)
+
+
+def test_ratio_text_keeps_tails_below_float_range():
+    assert vddmin.ratio_text(None) == "none"
+    assert vddmin.ratio_text(-3.0) == "0.001"
+    assert vddmin.ratio_text(-300.0) == "1e-300"
+    assert vddmin.ratio_text(-300.5) == "below 1e-300"

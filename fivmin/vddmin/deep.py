@@ -7,7 +7,7 @@ from ..montecarlo import distributions
 from ..montecarlo.distributions import Sample, _write_csv
 from ..sim import deck
 from . import estimates, yieldmodel
-from .estimates import ALPHA, GAUSSIAN, LOGNORMAL, MODELS, TAILS, inside, same_period
+from .estimates import MODELS, TAILS, inside, same_period
 from .yieldmodel import YieldError
 
 DEFAULT_SAMPLES = 4000
@@ -354,8 +354,7 @@ def run(pool, kit, cell, records, rows, periods, count, build):
     out = Path(build) / "yield"
     _, base = estimates.sweep_shape(rows, cell.name)
     scaled = [period / unit[1] for period in periods]
-    counts = {period: estimates.period_counts(rows, cell.name, period) for period in scaled}
-    chosen, unchecked = deep_supplies(counts)
+    chosen, unchecked = deep_supplies(counts_from_records(records, cell.name))
     for period, reason in sorted(unchecked.items(), reverse=True):
         pool.say(f"tail check {cell.name}: T = {period:g} {unit[0]} not checked: {reason}")
     if not chosen:

@@ -291,8 +291,8 @@ def inside(value, low, high):
 
 
 def estimates(rows, table, laws, cell, periods, sweep=distributions.SUPPLIES):
-    """One record per period and supply: the counts with their interval and the two model estimates. Where no
-    sample settled on an edge, the Gaussian tail has no mean or sigma and stays empty."""
+    """One record per period and supply: the counts with their interval and the three model estimates. Where fewer
+    than two samples settled on an edge, a tail has no mean or sigma and stays empty."""
     entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
     logs = log_settles(rows, cell)
     settles = nominal_settles(rows, cell)
@@ -456,6 +456,13 @@ def vddmin(records, laws, cell, period, flops, target):
     finite = {_key(supply) for supply, value in scan if -math.inf < value < 0.0}
     found[ALPHA] = yieldmodel.lowest_supply(scan, needed, lambda supply: _key(supply) in finite)
     return found
+
+
+def ratio_text(log10):
+    """A ratio for print from its log10, which keeps tails below float range."""
+    if log10 is None:
+        return "none"
+    return "below 1e-300" if log10 < -300 else f"{10 ** log10:.3g}"
 
 
 def describe(kind, supply, samples="n"):

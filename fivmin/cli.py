@@ -25,7 +25,7 @@ class UsageError(Exception):
     """A command-line value is out of range or unknown."""
 
 
-def _supply(text, lowest=0.2):
+def parse_supply(text, lowest=0.2):
     try:
         value = float(text)
     except ValueError:
@@ -37,7 +37,7 @@ def _supply(text, lowest=0.2):
 
 def _mc_supply(text):
     """A Monte Carlo supply, which may lie below the extended sweep to look for a floor under 0.20 V."""
-    return _supply(text, lowest=0.1)
+    return parse_supply(text, lowest=0.1)
 
 
 def _constraints_json(found, slews, added, rows, verdicts):
@@ -590,9 +590,9 @@ def build_parser():
     commands = parser.add_subparsers(dest="command", required=True)
 
     liberty_command = commands.add_parser("liberty", help="characterise cells and write one Liberty file per supply")
-    liberty_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
+    liberty_command.add_argument("--supply", type=parse_supply, action="append", help="corner supply in V (repeatable)")
     liberty_command.add_argument("--cell", action="append", help="cell name (repeatable)")
-    liberty_command.add_argument("--constraint-supply", type=_supply, action="append",
+    liberty_command.add_argument("--constraint-supply", type=parse_supply, action="append",
                                  help="supply whose constraints are characterised (repeatable; default: every supply)")
     liberty_command.add_argument("--constraint-table", action="append", metavar="CELL:TABLE",
                                  help="constraint table to search, such as sg13g2_dfrbp_1:D/setup_rising/rise_constraint "
@@ -606,7 +606,7 @@ def build_parser():
     liberty_command.set_defaults(handler=command_liberty)
 
     survey_command = commands.add_parser("survey", help="compare each grid cell's centre with a direct run")
-    survey_command.add_argument("--supply", type=_supply, action="append", help="corner supply in V (repeatable)")
+    survey_command.add_argument("--supply", type=parse_supply, action="append", help="corner supply in V (repeatable)")
     survey_command.add_argument("--cell", action="append", help="cell name (repeatable)")
     survey_command.add_argument("--part", choices=("all", "delay", "constraint", "spread", "second"),
                                 default="all", help="tables to survey, the push-out spread of the constraints, or "

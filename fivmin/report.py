@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .montecarlo import distributions, intervals
-from .montecarlo.distributions import FOOTER, MonteCarloError, _write_csv
+from .montecarlo.distributions import FOOTER, MonteCarloError, write_csv
 from .sim.jobs import write_atomic
 from .vddmin import deep, estimates, floor, yieldmodel
 from .vddmin.yieldmodel import VALUE, YieldError
@@ -261,17 +261,17 @@ def write_tables(out, build, inputs, rows, unit):
     """build/report/*.csv with the figures of the summary."""
     paths = []
     table = [[entry[name] for name in STATISTICS_COLUMNS] for entry in inputs.statistics]
-    paths.append(_write_csv(out / "statistics.csv", _time_names(STATISTICS_COLUMNS, ("mean", "mean_low", "mean_high",
+    paths.append(write_csv(out / "statistics.csv", _time_names(STATISTICS_COLUMNS, ("mean", "mean_low", "mean_high",
                                                                                      "nominal"), unit),
                             table, f"{FOOTER} {len(table)}\n"))
     table = [[row[name] for name in VDDMIN_COLUMNS] for row in rows]
-    paths.append(_write_csv(out / "vddmin.csv", VDDMIN_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
+    paths.append(write_csv(out / "vddmin.csv", VDDMIN_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
     table = []
     for row in inputs.fits:
         texts = {"fitted_supplies": " ".join(f"{value:g}" for value in row["fitted_supplies"]),
                  "scored": " ".join(f"{value:g}:{error:+.6f}" for value, error in row["scored"].items())}
         table.append([texts.get(name, row[name]) for name in ALPHA_COLUMNS])
-    paths.append(_write_csv(out / "alpha.csv", ALPHA_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
+    paths.append(write_csv(out / "alpha.csv", ALPHA_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
 
     # Copy the floors and the tail check as read, because load() has checked every row of them
     write_atomic(out / "floor.csv", (Path(build) / "mc" / "floor.csv").read_text())

@@ -6,7 +6,7 @@ from pathlib import Path
 from fivmin.liberty import characterise, constraint
 from fivmin.sim import deck, kit as kitmod
 from fivmin.cells import WIDTH, get_cell
-from fivmin.cli import _supply
+from fivmin.cli import parse_supply
 from fivmin.sim.jobs import Pool
 
 GAPS = (10.0, 20.0, 40.0, 80.0, 160.0)
@@ -16,7 +16,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="One constraint entry of sg13g2_dfrbp_1 searched again with longer "
                                                  "quiet times after the prelude, or longer watch times after the test")
     parser.add_argument("-j", type=int, default=2)
-    parser.add_argument("--supply", type=_supply, default=0.5)
+    parser.add_argument("--supply", type=parse_supply, default=0.5)
     parser.add_argument("--table", default="D/hold_rising/rise_constraint")
     parser.add_argument("--row", type=int, default=4)
     parser.add_argument("--column", type=int, default=6)
@@ -64,7 +64,7 @@ def main(argv=None):
         search = constraint.Search((item.name, gap), item, constrained, related, reference, centre=start,
                                    half_width=constraint.COLD_DELAYS * base.delay,
                                    floor=constraint.STOP_WIDTH if item.placement == WIDTH else None)
-        constraint.run_searches(pool, [search], constraint._job_maker(kit, cell, corner, base, aux),
+        constraint.run_searches(pool, [search], constraint.job_maker(kit, cell, corner, base, aux),
                                 f"{args.vary} {gap:g} delays")
         if search.error:
             print(f"{args.vary} {gap:g}: {search.error}", flush=True)

@@ -13,7 +13,7 @@ from pathlib import Path
 from fivmin.liberty import characterise
 from fivmin.sim import deck, jobs, kit as kitmod
 from fivmin.cells import get_cell
-from fivmin.cli import _supply
+from fivmin.cli import parse_supply
 from fivmin.sim.jobs import Pool
 
 FACTORS = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0)
@@ -21,7 +21,7 @@ FACTORS = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--supply", type=_supply, required=True)
+    parser.add_argument("--supply", type=parse_supply, required=True)
     parser.add_argument("--cell", default="sg13g2_dfrbp_1")
     parser.add_argument("--group", type=int, default=0, help="arc group, in the order of the cell's arcs")
     parser.add_argument("--load", type=float, required=True, help="output load in fF")

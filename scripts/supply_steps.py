@@ -6,7 +6,7 @@ from pathlib import Path
 from fivmin.liberty import characterise
 from fivmin.sim import deck, kit as kitmod
 from fivmin.cells import get_cell
-from fivmin.cli import _supply
+from fivmin.cli import parse_supply
 from fivmin.sim.jobs import Pool
 
 SUPPLIES = (0.50, 0.475, 0.45, 0.425, 0.40)
@@ -28,7 +28,7 @@ def step_ratios(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CLK->Q delay of sg13g2_dfrbp_1 at the low supplies")
     parser.add_argument("-j", type=int, default=2)
-    parser.add_argument("--supply", type=_supply, action="append")
+    parser.add_argument("--supply", type=parse_supply, action="append")
     parser.add_argument("--build", type=Path, default=Path("build/probe"))
     args = parser.parse_args(argv)
     if args.j < 1:

@@ -1,11 +1,15 @@
 # Tail check of the estimates
 import csv
 import math
+import re
 from pathlib import Path
 
 import pytest
 
+from fivmin.liberty import characterise
 from fivmin.montecarlo import distributions
+from fivmin.sim import deck, kit as kitmod, waveform
+from fivmin import cells
 from fivmin.vddmin import deep, estimates, yieldmodel
 from fivmin.vddmin.estimates import GAUSSIAN, LOGNORMAL
 from fivmin.vddmin.yieldmodel import YieldError
@@ -327,8 +331,8 @@ def test_deep_rows_must_match_the_estimates():
 
 
 def test_deep_count_against_a_count_by_hand(tmp_path):
-    # The case holds samples 0 to 39 of the 0.41 V tail check and the four that fail at 100 ns. Read by eye, each of
-    # those four has a falling Q that stops between the rails inside the 100 ns window (no edge): samples 1656,
+    # The case holds samples 0 to 39 of the 0.41 V tail check and the four that fail at 100 ns. In the case file each
+    # of those four has a falling Q that stops between the rails inside the 100 ns window (no edge): samples 1656,
     # 2151, 2686 and 3745, so 4 of 44 fail at 100 ns.
     case = Path(__file__).parent / "cases" / "deep_samples_0p41V.csv"
     text = case.read_text()
@@ -349,3 +353,79 @@ def test_deep_count_against_a_count_by_hand(tmp_path):
             failing.add(fields["sample"])
     assert {"1656", "2151", "2686", "3745"} <= failing
     assert found[70.0]["failed"] == len(failing)
+
+
+# --------------------------------------------------------------------------
+# Whole tail check with a stand-in pool
+
+NS = 1e-9
+PLANTED_FAILURES = (3, 57)
+
+
+def planted_settle(k, edge):
+    """Settle time in s that the stand-in pool gives edge `edge` of deep sample k; two samples rise after 100 ns."""
+    if edge == waveform.RISE:
+        return (150.0 + k) * NS if k in PLANTED_FAILURES else (5.0 + 0.01 * k) * NS
+    return (6.0 + 0.02 * k) * NS
+
+
+class SamplePool:
+    """Answers each sample deck from its seed, without ngspice."""
+
+    def __init__(self, first_seed):
+        self.first_seed = first_seed
+        self.decks = 0
+
+    def say(self, text):
+        say(text)
+
+    def run(self, jobs, title="simulations", quiet=False):
+        say(f"stand-in pool: {title}, {len(jobs)} decks")
+        results = []
+        for job in jobs:
+            k = int(re.search(r"\.option seed=(\d+)", job.deck).group(1)) - self.first_seed
+            captures = []
+            for edge in (waveform.RISE, waveform.FALL):
+                settle = planted_settle(k, edge)
+                captures.append({"out_dir": edge, "outcome": waveform.PASS if settle < 100 * NS else waveform.LATE,
+                                 "detail": "stand-in", "delay": 0.5 * settle, "settle": settle,
+                                 "transition": 0.25 * settle, "final": job.args["vdd"] if edge == waveform.RISE else 0.0,
+                                 "captured": 1 if edge == waveform.RISE else 0})
+            results.append({"status": "ok", "figures": {"captures": captures}, "cpu_s": 1.0 + 0.001 * k})
+            self.decks += 1
+        return results
+
+
+def test_tail_check_samples_round_trip_through_its_own_path(tmp_path, monkeypatch):
+    kit = kitmod.load_kit()
+    cell = cells.CELLS[CELL]
+    base = 1
+    sweep = [{"cell": CELL, "supply_v": supply, "sample": str(k), "edge": "rise",
+              "seed": base + k + distributions.SEED_STRIDE * distributions.cell_index(CELL)}
+             for supply in (0.42, 0.41, 0.40) for k in range(100)]
+    records = [record(0.42, 0), record(0.41, 0), record(0.40, 3, gaussian=0.02, lognormal=0.03, alpha=0.01)]
+    monkeypatch.setattr(characterise, "timebase",
+                        lambda pool, kit, corner: deck.Timebase(delay=0.2 * NS, transition=0.3 * NS,
+                                                                nominal_transition=0.03 * NS))
+    pool = SamplePool(deep.deep_seed(base, 0, CELL, 0))
+
+    found, chosen, unchecked = deep.run(pool, kit, cell, records, sweep, [100 * NS], 100, tmp_path)
+    say(f"tail check: {chosen}, {found[0]['failed']} of {found[0]['samples']} failed")
+    assert chosen == [{"supply": 0.41, "index": 0, "periods": [100.0]}] and unchecked == {}
+    assert pool.decks == 100
+    assert [(row["supply_v"], row["period_ns"], row["samples"], row["failed"], row["unknown"]) for row in found] == [
+        (0.41, 100.0, 100, len(PLANTED_FAILURES), 0)]
+    assert found[0]["cpu_s"] == pytest.approx(sum(1.0 + 0.001 * k for k in range(100)), rel=1e-8)
+
+    # Compare the samples file with the planted values, in ns
+    written = distributions.read_samples(tmp_path / "yield" / deep.SAMPLES_FILE, "ns")
+    assert len(written) == 200
+    for row in written:
+        k = int(row["sample"])
+        settle = planted_settle(k, row["edge"])
+        assert row["supply_v"] == 0.41 and row["window"] == pytest.approx(100.0, rel=1e-9)
+        assert row["seed"] == deep.deep_seed(base, 0, CELL, k)
+        assert row["settle"] == pytest.approx(settle / NS, rel=1e-9), (k, row["edge"])
+        assert row["delay"] == pytest.approx(0.5 * settle / NS, rel=1e-9)
+        assert row["transition"] == pytest.approx(0.25 * settle / NS, rel=1e-9)
+        assert row["outcome"] == (waveform.LATE if settle > 100 * NS else waveform.PASS)

@@ -92,7 +92,7 @@ def test_push_out_crossing_agrees_with_bisection(bench, name):
     assert not misses
     reference = figures[slews[0]]
     search = constraint.Search((name, (0, 0)), chosen, slews[0], slews[0], reference, centre=0.0)
-    constraint.run_searches(pool, [search], constraint._job_maker(kit, DFRBP_1, corner, base, aux), "bisection")
+    constraint.run_searches(pool, [search], constraint.job_maker(kit, DFRBP_1, corner, base, aux), "bisection")
     assert not search.error, search.error
 
     # Sweep coarse, then finely across the step that crosses the limit

@@ -594,3 +594,28 @@ def test_outcome_names():
     assert (wf.PASS, wf.LATE, wf.WRONG, wf.NO_EDGE, wf.ERROR) == ("pass", "late", "wrong", "no edge", "error")
     assert (wf.RISE, wf.FALL) == ("rise", "fall")
     assert math.isclose(wf.RAIL_BAND_PCT, 10.0)
+
+
+def test_rail_level_exactly_one_tolerance_from_the_supply():
+    # Choose a supply whose tolerance of 1e-9 of it is a whole number of its last-place units, so that a level
+    # one tolerance away is representable and the difference is exact
+    tolerance = round(1.2e-9 / 2**-52) * 2**-52
+    vdd = tolerance / 1e-9
+    assert 1e-9 * vdd == tolerance
+    t = np.array([0.0, 1 * NS, 2 * NS])
+    high, low = np.full(3, vdd), np.zeros(3)
+    say(f"vdd {vdd!r} V, tolerance {tolerance!r} V")
+    for level, wave, rail in ((vdd + tolerance, high, vdd), (vdd - tolerance, high, vdd),
+                              (tolerance, low, 0.0), (-tolerance, low, 0.0)):
+        assert abs(level - rail) == tolerance
+        steady = classify_steady(t, wave, vdd, level, 0.0, 2 * NS)
+        assert steady.outcome == PASS and f"of {rail:g} V" in steady.detail, level
+        assert settle_time(t, wave, vdd, level, 0.0) == 0.0
+
+        # One unit in the last place further from the rail is no rail
+        past = float(np.nextafter(level, np.inf if level > rail else -np.inf))
+        assert abs(past - rail) > tolerance
+        with pytest.raises(MeasureError):
+            classify_steady(t, wave, vdd, past, 0.0, 2 * NS)
+        with pytest.raises(MeasureError):
+            settle_time(t, wave, vdd, past, 0.0)

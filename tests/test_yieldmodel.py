@@ -334,6 +334,22 @@ def test_lowest_supply_bound_and_not_met():
     assert yieldmodel.lowest_supply(pairs, 1e-10, lambda value: True) == (yieldmodel.NOT_MET, 0.60)
 
 
+def test_lowest_supply_meets_a_ratio_equal_to_the_need():
+    # (1 - Y)^N equals the target when Y is exactly the allowed ratio, so the target is met there
+    needed = 1e-3
+    exact = [(0.60, math.log(needed)), (0.40, math.log(0.5))]
+    say(f"Y at 0.60 V equal to the allowed {needed:g}: {yieldmodel.lowest_supply(exact, needed, lambda value: False)}")
+    assert yieldmodel.lowest_supply(exact, needed, lambda value: False) == (yieldmodel.VALUE, 0.60)
+    past = [(0.60, math.nextafter(math.log(needed), 0.0)), (0.40, math.log(0.5))]
+    assert yieldmodel.lowest_supply(past, needed, lambda value: False) == (yieldmodel.NOT_MET, 0.60)
+
+    # Repeat at a supply below the highest
+    lower = [(0.60, math.log(1e-9)), (0.50, math.log(needed)), (0.40, math.log(0.5))]
+    assert yieldmodel.lowest_supply(lower, needed, lambda value: False) == (yieldmodel.VALUE, 0.50)
+    lower[1] = (0.50, math.nextafter(math.log(needed), 0.0))
+    assert yieldmodel.lowest_supply(lower, needed, lambda value: False) == (yieldmodel.VALUE, 0.60)
+
+
 def test_lowest_supply_stops_at_the_first_miss_walking_down():
     # Met again at 0.40 V after a miss at 0.45 V: the walk stops at 0.50 V
     pairs = points([(0.60, 1e-9), (0.50, 1e-9), (0.45, 0.5), (0.40, 1e-9)])

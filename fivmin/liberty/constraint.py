@@ -609,7 +609,7 @@ def _long_skew_figures(job, result):
     return figures
 
 
-def _job_maker(kit, cell, corner, base, aux_slew):
+def job_maker(kit, cell, corner, base, aux_slew):
     def make(search, skew):
         related = search.related_slew if search.related_slew is not None else aux_slew
         return trial_job(kit, cell, search.constraint, corner, base, search.constrained_slew, related, skew, aux_slew)
@@ -646,7 +646,7 @@ def constraint_tables(pool, kit, cell, corner, base, slews, aux_slew):
         if search.parallel is not None and not set(search.parallel) <= keys:
             search.parallel = None
 
-    run_searches(pool, searches, _job_maker(kit, cell, corner, base, aux_slew),
+    run_searches(pool, searches, job_maker(kit, cell, corner, base, aux_slew),
                  f"{cell.name} constraints {corner.name}")
     for table in found.values():
         for search in table.searches:
@@ -724,7 +724,7 @@ def direct_points(pool, kit, cell, corner, base, slews, found, place_maker, aux_
                                    centre=predicted[key],
                                    half_width=max(FIRST_HALF_WIDTH * STOP_WIDTH, bound(predicted[key], limits)),
                                    floor=STOP_WIDTH if constraint.placement == WIDTH else None))
-    run_searches(pool, searches, _job_maker(kit, cell, corner, base, aux_slew), f"{cell.name} {title} {corner.name}")
+    run_searches(pool, searches, job_maker(kit, cell, corner, base, aux_slew), f"{cell.name} {title} {corner.name}")
 
     rows = []
     for search in searches:

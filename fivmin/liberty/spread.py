@@ -67,7 +67,7 @@ def spread_rows(pool, kit, cell, corner, base, slews, values, aux_slew, limits, 
             places.append((row, pair))
 
     # Search both limits of every point together
-    make = constraint._job_maker(kit, cell, corner, base, aux_slew)
+    make = constraint.job_maker(kit, cell, corner, base, aux_slew)
     constraint.run_searches(pool, searches, make, f"{cell.name} push-out spread {corner.name}")
     for row, (at_low, at_high) in places:
         row["trials"] = len(at_low.trials) + len(at_high.trials)

@@ -354,7 +354,7 @@ def _cell_text(value):
     return str(value)
 
 
-def _write_csv(path, names, records, footer=""):
+def write_csv(path, names, records, footer=""):
     """Write a table in one rename; records are lists of cell values."""
     buffer = io.StringIO()
     writer = csv.writer(buffer, lineterminator="\n")
@@ -365,7 +365,7 @@ def _write_csv(path, names, records, footer=""):
     return Path(path)
 
 
-def _read_csv(path, names, what, lines=None):
+def read_csv(path, names, what, lines=None):
     """(where, row) pairs of a table whose header is exactly names; a missing file or a short row is an error."""
     path = Path(path)
     if lines is None:
@@ -386,11 +386,11 @@ def _read_csv(path, names, what, lines=None):
 
 def write_samples(path, rows, unit):
     """Write samples.csv in one rename, with a closing row count that a cut file lacks."""
-    return _write_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit),
+    return write_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit),
                       [[row[name] for name in SAMPLE_COLUMNS] for row in rows], f"{FOOTER} {len(rows)}\n")
 
 
-def _number(text, kind, where):
+def parse_number(text, kind, where):
     if text == "":
         return None
     try:
@@ -424,15 +424,15 @@ def read_counted(path, what):
 def read_samples(path, unit):
     """Rows of samples.csv; a missing, cut or garbled file is an error."""
     lines = read_counted(path, "samples")
-    pairs = _read_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit), f"samples (times in {unit})", lines)
+    pairs = read_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit), f"samples (times in {unit})", lines)
 
     rows = []
     for where, fields in pairs:
         row = dict(zip(SAMPLE_COLUMNS, fields))
         for name in ("supply_v", "window", "delay", "transition", "settle", "final_v", "cpu_s"):
-            row[name] = _number(row[name], float, where)
+            row[name] = parse_number(row[name], float, where)
         for name in ("seed", "reruns", "captured"):
-            row[name] = _number(row[name], int, where)
+            row[name] = parse_number(row[name], int, where)
         if row["outcome"] not in OUTCOMES:
             raise MonteCarloError(f"{where}: unknown outcome {row['outcome']!r}")
         if row["edge"] not in (RISE, FALL):
@@ -454,7 +454,7 @@ def merge_rows(old, new):
 
 
 def write_statistics(path, table, unit):
-    return _write_csv(path, _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit),
+    return write_csv(path, _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit),
                       [[entry[name] for name in STATISTICS_COLUMNS] for entry in table], f"{FOOTER} {len(table)}\n")
 
 
@@ -527,21 +527,21 @@ NOMINAL_COLUMNS = ("cell", "supply_v", "corner", "edge", "figure", "sample", "di
 
 
 def write_nominal(path, checks):
-    return _write_csv(path, NOMINAL_COLUMNS, [[check[name] for name in NOMINAL_COLUMNS[:-1]]
+    return write_csv(path, NOMINAL_COLUMNS, [[check[name] for name in NOMINAL_COLUMNS[:-1]]
                                               + ["yes" if check["passed"] else "no"] for check in checks])
 
 
 def read_nominal(path):
     """Rows of nominal.csv as write_nominal wrote them; a missing or garbled file is an error."""
     checks = []
-    for where, fields in _read_csv(path, NOMINAL_COLUMNS, "nominal check"):
+    for where, fields in read_csv(path, NOMINAL_COLUMNS, "nominal check"):
         check = dict(zip(NOMINAL_COLUMNS, fields))
         if check["passed"] not in ("yes", "no") or check["figure"] not in NOMINAL_FIGURES \
                 or check["edge"] not in (RISE, FALL):
             raise MonteCarloError(f"{where}: garbled nominal check row")
         check["passed"] = check["passed"] == "yes"
         for name in ("supply_v", "sample", "direct", "error", "bound"):
-            check[name] = _number(check[name], float, where)
+            check[name] = parse_number(check[name], float, where)
         checks.append(check)
     return checks
 
@@ -624,13 +624,13 @@ def read_statistics(path, unit):
     table, seen = [], set()
     names = _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit)
     lines = read_counted(path, "statistics")
-    for where, fields in _read_csv(path, names, f"statistics (times in {unit})", lines):
+    for where, fields in read_csv(path, names, f"statistics (times in {unit})", lines):
         entry = dict(zip(STATISTICS_COLUMNS, fields))
         for name in ("supply_v", "mean", "sigma", "sigma_over_mean", "mean_low", "mean_high", "sigma_over_mean_low",
                      "sigma_over_mean_high", "normality_p", "settle_mean", "settle_sigma", "nominal"):
-            entry[name] = _number(entry[name], float, where)
+            entry[name] = parse_number(entry[name], float, where)
         for name in ("samples", "measured") + OUTCOMES:
-            entry[name] = _number(entry[name], int, where)
+            entry[name] = parse_number(entry[name], int, where)
             if entry[name] is None or entry[name] < 0:
                 raise MonteCarloError(f"{where}: count {name} missing or negative")
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..liberty import characterise
 from ..montecarlo import distributions
-from ..montecarlo.distributions import Sample, _write_csv
+from ..montecarlo.distributions import Sample, write_csv
 from ..sim import deck
 from . import estimates, yieldmodel
 from .estimates import MODELS, TAILS, inside, same_period
@@ -75,7 +75,7 @@ def counts_from_records(records, cell):
     counts = {}
     for record in records:
         if record["cell"] == cell:
-            counts.setdefault(record["period_ns"], {})[estimates._key(record["supply_v"])] = (
+            counts.setdefault(record["period_ns"], {})[estimates.supply_key(record["supply_v"])] = (
                 record["samples"], record["failed"] + record["unknown"])
     return counts
 
@@ -105,7 +105,7 @@ def cpu_seconds(rows):
     found = {}
     for row in rows:
         if row["edge"] == distributions.RISE:
-            key = estimates._key(row["supply_v"])
+            key = estimates.supply_key(row["supply_v"])
             found[key] = found.get(key, 0.0) + (row["cpu_s"] or 0.0)
     return found
 
@@ -119,13 +119,13 @@ def deep_rows(samples, records, cell, chosen, periods):
     by_key = {}
     for record in records:
         if record["cell"] == cell:
-            by_key[(record["period_ns"], estimates._key(record["supply_v"]))] = record
+            by_key[(record["period_ns"], estimates.supply_key(record["supply_v"]))] = record
     cpu = cpu_seconds(samples)
     rows = []
     for period in periods:
         counts = yieldmodel.failure_counts([row for row in samples if row["cell"] == cell], period)
         for item in chosen:
-            supply = estimates._key(item["supply"])
+            supply = estimates.supply_key(item["supply"])
             if (cell, supply) not in counts:
                 raise YieldError(f"no deep samples of {cell} at {supply:g} V")
             record = next((value for (when, where), value in by_key.items()
@@ -137,8 +137,8 @@ def deep_rows(samples, records, cell, chosen, periods):
             row = {"cell": cell, "supply_v": supply, "deep_index": item["index"],
                    "chosen_by": " ".join(f"{value:.9g}" for value in item["periods"]), "period_ns": period,
                    "samples": n, "failed": k, "unknown": u, "ratio_high": (k + u) / n,
-                   "interval_low": estimates._stored(yieldmodel.clopper_pearson(k, n)[0]),
-                   "interval_high": estimates._stored(yieldmodel.clopper_pearson(k + u, n)[1]),
+                   "interval_low": estimates.as_stored(yieldmodel.clopper_pearson(k, n)[0]),
+                   "interval_high": estimates.as_stored(yieldmodel.clopper_pearson(k + u, n)[1]),
                    "compared": (k + u) / n < COMPARED_BELOW, "cpu_s": cpu.get(supply)}
             for name in MODELS.values():
                 row[name] = record[name]
@@ -161,7 +161,7 @@ FLAGS = ("compared", "gaussian_inside", "lognormal_inside")
 def write_deep(path, rows):
     text = {True: "yes", False: "no", None: ""}
     table = [[text[row[name]] if name in FLAGS else row[name] for name in DEEP_COLUMNS] for row in rows]
-    return _write_csv(path, DEEP_COLUMNS, table, f"{distributions.FOOTER} {len(table)}\n")
+    return write_csv(path, DEEP_COLUMNS, table, f"{distributions.FOOTER} {len(table)}\n")
 
 
 def read_deep(path):
@@ -170,13 +170,13 @@ def read_deep(path):
     if not Path(path).exists():
         raise YieldError(f"{path}: no such file; run fivmin vddmin --deep first")
     rows, seen = [], set()
-    for where, fields in estimates._read(path, DEEP_COLUMNS, "tail check"):
+    for where, fields in estimates.read_counted_table(path, DEEP_COLUMNS, "tail check"):
         row = dict(zip(DEEP_COLUMNS, fields))
         for name in ("supply_v", "period_ns", "ratio_high", "interval_low", "interval_high", "alpha_power",
                      "alpha_power_log10", "cpu_s"):
-            row[name] = estimates._float(row[name], where)
+            row[name] = estimates.parse_float(row[name], where)
         for name in ("gaussian", "gaussian_log10", "lognormal", "lognormal_log10"):
-            row[name] = estimates._float(row[name], where, allow_empty=True)
+            row[name] = estimates.parse_float(row[name], where, allow_empty=True)
         for name in ("deep_index", "samples", "failed", "unknown"):
             try:
                 row[name] = int(row[name])
@@ -196,8 +196,9 @@ def read_deep(path):
         if not (n >= 1 and k >= 0 and u >= 0 and k + u <= n) or row["deep_index"] < 0 or not row["chosen_by"]:
             raise YieldError(f"{where}: counts {k} failed and {u} unknown of {n}, index or periods do not fit")
         interval = (yieldmodel.clopper_pearson(k, n)[0], yieldmodel.clopper_pearson(k + u, n)[1])
-        if not (estimates._agrees(row["ratio_high"], (k + u) / n) and estimates._agrees(row["interval_low"], interval[0])
-                and estimates._agrees(row["interval_high"], interval[1])):
+        agrees = estimates.stored_agrees
+        if not (agrees(row["ratio_high"], (k + u) / n) and agrees(row["interval_low"], interval[0])
+                and agrees(row["interval_high"], interval[1])):
             raise YieldError(f"{where}: ratio or interval do not follow from {k} failed and {u} unknown of {n}")
         if row["compared"] is None or row["compared"] != (row["ratio_high"] < COMPARED_BELOW):
             raise YieldError(f"{where}: compared does not follow from the ratio {row['ratio_high']:g}")
@@ -236,7 +237,8 @@ def match_estimates(rows, records):
                              f"estimate; run fivmin vddmin --deep again")
         for name in MODELS.values():
             stored, value = row[name], record[name]
-            if (stored is None) != (value is None) or (stored is not None and not estimates._agrees(stored, value)):
+            if (stored is None) != (value is None) or (
+                    stored is not None and not estimates.stored_agrees(stored, value)):
                 raise YieldError(f"deep.csv: the {name} Y of {row['cell']} at {row['supply_v']:g} V and "
                                  f"{row['period_ns']:g} is not that of estimates.csv; run fivmin vddmin --deep again")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from ..montecarlo import distributions
-from ..montecarlo.distributions import NOMINAL, _number, _read_csv, _write_csv
+from ..montecarlo.distributions import NOMINAL, parse_number, read_csv, write_csv
 from . import alphapower, yieldmodel
 from .yieldmodel import BOUND, NOT_MET, UNRESOLVED, VALUE, YieldError
 
@@ -34,7 +34,7 @@ N_NOTE = ("N counts flops here. In the SOTB ring-oscillator study the exponent c
           "oscillators, so its N = 10 stands for a circuit of about 10k gates.")
 
 
-def _key(supply):
+def supply_key(supply):
     return round(supply, 6)
 
 
@@ -73,7 +73,7 @@ def fine_supplies(counts, step=FINE_STEP):
         low_step, high_step = round(below / step), round(above / step)
         if high_step - low_step < 2:
             continue
-        added.append(_key((low_step + high_step) // 2 * step))
+        added.append(supply_key((low_step + high_step) // 2 * step))
     return added
 
 
@@ -83,7 +83,7 @@ def sweep_shape(rows, cell):
     for row in rows:
         if row["cell"] != cell or row["sample"] == NOMINAL or row["edge"] != "rise":
             continue
-        counts[_key(row["supply_v"])] = counts.get(_key(row["supply_v"]), 0) + 1
+        counts[supply_key(row["supply_v"])] = counts.get(supply_key(row["supply_v"]), 0) + 1
         bases.add(row["seed"] - int(row["sample"]) - distributions.SEED_STRIDE * distributions.cell_index(cell))
     if not counts:
         raise YieldError(f"{cell} has no Monte Carlo samples; run fivmin mc first")
@@ -106,7 +106,8 @@ def add_fine_supplies(pool, kit, cell, rows, periods, out, unit):
         wanted = set()
         for period in periods:
             wanted |= set(fine_supplies(period_counts(rows, cell.name, period / unit[1])))
-        wanted = sorted(wanted - {_key(row["supply_v"]) for row in rows if row["cell"] == cell.name}, reverse=True)
+        present = {supply_key(row["supply_v"]) for row in rows if row["cell"] == cell.name}
+        wanted = sorted(wanted - present, reverse=True)
         if not wanted:
             return rows
         if round_number > MAX_ROUNDS:
@@ -124,10 +125,10 @@ def fit_laws(table, cell, sweep=distributions.SUPPLIES, scored=SCORED_SUPPLIES):
     """Per edge, the law fitted to the mean settle time and to the mean delay over the sweep less the scored supplies,
     with the threshold sigma from the highest supply and the error at each scored supply. A supply where no
     sample settled has no mean and is left out of the fit."""
-    entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
+    entries = {(supply_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
     present = sorted({supply for supply, _ in entries if any(abs(supply - value) < 1e-6 for value in sweep)})
     fitted = [supply for supply in present if all(abs(supply - value) > 1e-6 for value in scored)]
-    missing = [value for value in scored if _key(value) not in present]
+    missing = [value for value in scored if supply_key(value) not in present]
     if missing:
         raise YieldError(f"{cell}: no statistics at the scored supplies {missing}")
     fits = {}
@@ -141,7 +142,7 @@ def fit_laws(table, cell, sweep=distributions.SUPPLIES, scored=SCORED_SUPPLIES):
             sigma = alphapower.threshold_sigma(law, used[-1], top[spread_column] / top[column])
             scores = {}
             for value in scored:
-                measured = entries[(_key(value), edge)][column]
+                measured = entries[(supply_key(value), edge)][column]
                 if measured is None:
                     raise YieldError(f"{cell} {edge}: no mean {figure} at the scored supply {value:g} V")
                 scores[value] = (float(law.delay(value) / measured - 1.0), measured)
@@ -162,19 +163,19 @@ def write_fits(path, cell, fits):
                         law.alpha_error, item["sigma"], alphapower.PAPER_ALPHA,
                         " ".join(f"{value:g}" for value in law.supplies),
                         " ".join(f"{value:g}:{error:+.6f}" for value, (error, _) in item["scores"].items())])
-    return _write_csv(path, FIT_COLUMNS, records, f"{FOOTER} {len(records)}\n")
+    return write_csv(path, FIT_COLUMNS, records, f"{FOOTER} {len(records)}\n")
 
 
-def _read(path, columns, what):
+def read_counted_table(path, columns, what):
     try:
-        return _read_csv(path, columns, what, distributions.read_counted(path, what))
+        return read_csv(path, columns, what, distributions.read_counted(path, what))
     except distributions.MonteCarloError as error:
         raise YieldError(str(error)) from None
 
 
-def _float(text, where, allow_empty=False):
+def parse_float(text, where, allow_empty=False):
     try:
-        value = _number(text, float, where)
+        value = parse_number(text, float, where)
     except distributions.MonteCarloError as error:
         raise YieldError(str(error)) from None
     if value is None and not allow_empty:
@@ -185,15 +186,15 @@ def _float(text, where, allow_empty=False):
 def read_fit_rows(path):
     """Every row of alphapower.csv with its numbers, supplies and scores; a missing or garbled file is an error."""
     rows, seen = [], set()
-    for where, fields in _read(path, FIT_COLUMNS, "alpha-power fit"):
+    for where, fields in read_counted_table(path, FIT_COLUMNS, "alpha-power fit"):
         row = dict(zip(FIT_COLUMNS, fields))
         if row["edge"] not in yieldmodel.EDGES or row["figure"] not in ("settle", "delay"):
             raise YieldError(f"{where}: unknown edge or figure")
         for name in ("log_k", "threshold_v", "alpha", "threshold_sigma_v", "paper_alpha"):
-            row[name] = _float(row[name], where)
+            row[name] = parse_float(row[name], where)
         # A fit without a finite covariance writes its standard errors as nan
         for name in ("log_k_error", "threshold_error_v", "alpha_error"):
-            row[name] = None if row[name] == "nan" else _float(row[name], where, allow_empty=True)
+            row[name] = None if row[name] == "nan" else parse_float(row[name], where, allow_empty=True)
         if not row["alpha"] > 0 or not row["threshold_sigma_v"] > 0:
             raise YieldError(f"{where}: alpha and threshold sigma must be positive")
         try:
@@ -252,7 +253,7 @@ def nominal_settles(rows, cell):
         if row["cell"] != cell or row["sample"] != NOMINAL:
             continue
         settle = row["settle"] if row["outcome"] in distributions.MEASURED else None
-        key = _key(row["supply_v"])
+        key = supply_key(row["supply_v"])
         found[key] = None if settle is None or found.get(key, 0.0) is None else max(found.get(key, 0.0), settle)
     return found
 
@@ -264,7 +265,7 @@ def log_settles(rows, cell):
     for row in rows:
         if row["cell"] != cell or row["sample"] == NOMINAL:
             continue
-        group = groups.setdefault((_key(row["supply_v"]), row["edge"]), [])
+        group = groups.setdefault((supply_key(row["supply_v"]), row["edge"]), [])
         if row["outcome"] in distributions.MEASURED and row["delay"] is not None and row["settle"] is not None:
             if not row["settle"] > 0:
                 raise YieldError(f"{cell} sample {row['sample']} at {row['supply_v']:g} V: settle time "
@@ -278,10 +279,10 @@ def _tail(log_ratio):
     """A tail as the files keep it and its log10, or two None."""
     if log_ratio is None:
         return None, None
-    return _stored(math.exp(log_ratio)), log_ratio / math.log(10)
+    return as_stored(math.exp(log_ratio)), log_ratio / math.log(10)
 
 
-def _stored(value):
+def as_stored(value):
     """A number as the files keep it, to 9 digits, so that a flag computed here holds for the values read back."""
     return None if value is None else float(f"{value:.9g}")
 
@@ -293,7 +294,7 @@ def inside(value, low, high):
 def estimates(rows, table, laws, cell, periods, sweep=distributions.SUPPLIES):
     """One record per period and supply: the counts with their interval and the three model estimates. Where fewer
     than two samples settled on an edge, a tail has no mean or sigma and stays empty."""
-    entries = {(_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
+    entries = {(supply_key(entry["supply_v"]), entry["edge"]): entry for entry in table if entry["cell"] == cell}
     logs = log_settles(rows, cell)
     settles = nominal_settles(rows, cell)
     records = []
@@ -301,8 +302,8 @@ def estimates(rows, table, laws, cell, periods, sweep=distributions.SUPPLIES):
         counts = yieldmodel.failure_counts([row for row in rows if row["cell"] == cell], period)
         for (_, supply), entry in sorted(counts.items(), key=lambda item: -item[0][1]):
             n, k, u = entry["n"], entry["k"], entry["u"]
-            low = _stored(yieldmodel.clopper_pearson(k, n)[0])
-            high = _stored(yieldmodel.clopper_pearson(k + u, n)[1])
+            low = as_stored(yieldmodel.clopper_pearson(k, n)[0])
+            high = as_stored(yieldmodel.clopper_pearson(k + u, n)[1])
             edges = {edge: (entries[(supply, edge)]["settle_mean"], entries[(supply, edge)]["settle_sigma"])
                      for edge in yieldmodel.EDGES}
             gaussian = None
@@ -333,10 +334,10 @@ def write_estimates(path, records):
     text = {True: "yes", False: "no"}
     rows = [[text.get(record[name], record[name]) if isinstance(record[name], bool) else record[name]
              for name in ESTIMATE_COLUMNS] for record in records]
-    return _write_csv(path, ESTIMATE_COLUMNS, rows, f"{FOOTER} {len(rows)}\n")
+    return write_csv(path, ESTIMATE_COLUMNS, rows, f"{FOOTER} {len(rows)}\n")
 
 
-def _agrees(stored, value):
+def stored_agrees(stored, value):
     return abs(stored - value) <= 1e-8 * max(abs(value), 1e-300)
 
 
@@ -351,13 +352,13 @@ def read_estimates(path):
     """Records of estimates.csv; a missing, cut or garbled file is an error, and so is a row whose ratios,
     interval or flags do not follow from its counts and values."""
     records, seen = [], set()
-    for where, fields in _read(path, ESTIMATE_COLUMNS, "estimates"):
+    for where, fields in read_counted_table(path, ESTIMATE_COLUMNS, "estimates"):
         record = dict(zip(ESTIMATE_COLUMNS, fields))
         for name in ("period_ns", "supply_v", "ratio_low", "ratio_high", "interval_low", "interval_high",
                      "alpha_power", "alpha_power_log10"):
-            record[name] = _float(record[name], where)
+            record[name] = parse_float(record[name], where)
         for name in ("gaussian", "gaussian_log10", "lognormal", "lognormal_log10", "nominal_settle"):
-            record[name] = _float(record[name], where, allow_empty=True)
+            record[name] = parse_float(record[name], where, allow_empty=True)
         for name in ("samples", "failed", "unknown"):
             try:
                 record[name] = int(record[name])
@@ -380,8 +381,9 @@ def read_estimates(path):
                 or (record["gaussian_log10"] or 0.0) > 0 or (record["lognormal_log10"] or 0.0) > 0:
             raise YieldError(f"{where}: a ratio lies outside 0 to 1")
         interval = (yieldmodel.clopper_pearson(k, n)[0], yieldmodel.clopper_pearson(k + u, n)[1])
-        if not (_agrees(record["ratio_low"], k / n) and _agrees(record["ratio_high"], (k + u) / n)
-                and _agrees(record["interval_low"], interval[0]) and _agrees(record["interval_high"], interval[1])):
+        if not (stored_agrees(record["ratio_low"], k / n) and stored_agrees(record["ratio_high"], (k + u) / n)
+                and stored_agrees(record["interval_low"], interval[0])
+                and stored_agrees(record["interval_high"], interval[1])):
             raise YieldError(f"{where}: ratios or interval do not follow from {k} failed and {u} unknown of {n}")
 
         # Model values and flags
@@ -444,8 +446,9 @@ def vddmin(records, laws, cell, period, flops, target):
         column = f"{MODELS[estimate]}_log10"
         points = [(record["supply_v"], 0.0 if record[column] is None else record[column] * math.log(10))
                   for record in chosen]
-        finite = {_key(supply) for supply, value in points if math.isfinite(yieldmodel.probit_of_log(value))}
-        found[estimate] = yieldmodel.lowest_supply(points, needed, lambda supply, finite=finite: _key(supply) in finite)
+        finite = {supply_key(supply) for supply, value in points if math.isfinite(yieldmodel.probit_of_log(value))}
+        found[estimate] = yieldmodel.lowest_supply(points, needed,
+                                                   lambda supply, finite=finite: supply_key(supply) in finite)
 
     # Scan the fitted law on a 1 mV grid over the sampled supplies
     edges = [laws[(cell, edge)] for edge in yieldmodel.EDGES]
@@ -453,8 +456,8 @@ def vddmin(records, laws, cell, period, flops, target):
     grid = np.round(np.arange(top, bottom - SCAN_STEP / 2, -SCAN_STEP), 6)
     scan = [(float(supply), float(value)) for supply, value in zip(grid, alphapower.log_ratio(edges, period, grid))]
     # The probit of a log ratio is finite exactly where the ratio lies strictly between 0 and 1
-    finite = {_key(supply) for supply, value in scan if -math.inf < value < 0.0}
-    found[ALPHA] = yieldmodel.lowest_supply(scan, needed, lambda supply: _key(supply) in finite)
+    finite = {supply_key(supply) for supply, value in scan if -math.inf < value < 0.0}
+    found[ALPHA] = yieldmodel.lowest_supply(scan, needed, lambda supply: supply_key(supply) in finite)
     return found
 
 
@@ -495,7 +498,7 @@ def vddmin_table(records, laws, cell, periods, flops_list, target):
 
 
 def write_vddmin(path, table):
-    return _write_csv(path, VDDMIN_COLUMNS, [[entry[name] for name in VDDMIN_COLUMNS] for entry in table],
+    return write_csv(path, VDDMIN_COLUMNS, [[entry[name] for name in VDDMIN_COLUMNS] for entry in table],
                       f"{FOOTER} {len(table)}\n")
 
 
@@ -562,7 +565,7 @@ CHECK_COLUMNS = ("cell", "period_ns", "target", "monte_carlo", "alpha_power", "n
 
 
 def write_checks(path, checks):
-    return _write_csv(path, CHECK_COLUMNS, [[check[name] if name != "passed" else ("yes" if check[name] else "no")
+    return write_csv(path, CHECK_COLUMNS, [[check[name] if name != "passed" else ("yes" if check[name] else "no")
                                              for name in CHECK_COLUMNS] for check in checks],
                       f"{FOOTER} {len(checks)}\n")
 

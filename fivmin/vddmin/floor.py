@@ -2,7 +2,7 @@
 from pathlib import Path
 
 from ..montecarlo import distributions
-from ..montecarlo.distributions import NOMINAL, MonteCarloError, _read_csv, _write_csv
+from ..montecarlo.distributions import NOMINAL, MonteCarloError, read_csv, write_csv
 from ..sim import waveform
 from . import estimates
 
@@ -177,7 +177,7 @@ def write_floors(path, records):
                           " | ".join(f"{sample} {edge} {outcome}" for sample, edge, outcome in item["failures"]),
                           " ".join(f"{supply:.2f}" for supply in item["clean_below"]),
                           " ".join(f"{supply:.2f}" for supply in added), describe(item)])
-    return _write_csv(path, COLUMNS, table, f"{FOOTER} {len(table)}\n")
+    return write_csv(path, COLUMNS, table, f"{FOOTER} {len(table)}\n")
 
 
 def _supplies(text, where):
@@ -191,13 +191,13 @@ def read_floors(path):
     """{(cell, who): record} of floor.csv; a missing, cut or garbled file is an error."""
     found = {}
     lines = distributions.read_counted(path, "floor")
-    for where, fields in _read_csv(path, COLUMNS, "floor", lines):
+    for where, fields in read_csv(path, COLUMNS, "floor", lines):
         record = dict(zip(COLUMNS, fields))
         if record["who"] not in WHO or record["kind"] not in KINDS:
             raise MonteCarloError(f"{where}: unknown floor kind {record['kind']!r} or sample set {record['who']!r}")
-        record["floor_v"] = distributions._number(record["floor_v"], float, where)
-        record["first_failure_v"] = distributions._number(record["first_failure_v"], float, where)
-        record["failed_samples"] = distributions._number(record["failed_samples"], int, where)
+        record["floor_v"] = distributions.parse_number(record["floor_v"], float, where)
+        record["first_failure_v"] = distributions.parse_number(record["first_failure_v"], float, where)
+        record["failed_samples"] = distributions.parse_number(record["failed_samples"], int, where)
         needs_floor = record["kind"] in (VALUE, BOUND)
         needs_failure = record["kind"] != BOUND
         if (record["floor_v"] is None) == needs_floor or (record["first_failure_v"] is None) == needs_failure:

@@ -1,0 +1,69 @@
+# Liberty characterisation
+
+`fivmin liberty` measures every table of a cell in ngspice decks of its own, run on the kit's transistor netlist, and writes one Liberty file per supply corner. Delay and transition tables come from one deck a table point. Setup, hold, recovery, removal and pulse width tables come from a bisection a table point, and each constraint table is checked against direct bisections at points between its grid points before it is written. Pin capacitance comes from the charge that a pin draws over a full swing. The options of the command are in the README, and the measured errors are in `doc/results.md`.
+
+## Thresholds, index and time step
+
+Thresholds and units are read from the header of the kit's typical Liberty file (`sg13g2_stdcell_typ_1p20V_25C.lib`): delays at 50 % and transitions between 20 % and 80 %, in ns and pF. The load index is the kit's, with 3, 6 and 12 fF added because the output transitions bend sharply below 23.4 fF. The slew index of a corner is the kit's index times the corner's slew scale, which is the transition of an `sg13g2_inv_1` driving 10 fF, after a second inverter, at that supply over the same figure at the nominal supply. The maximum time step of every deck is a twentieth of that transition. A delay deck's step grows with its load above 10 fF, up to three times that step from 30 fF on, because the output edge there is slow and the settle time long. At the first slew, `scripts/step_probe.py` found the largest shift in the transitions of `sg13g2_dfrbpq_2` at 23.4 fF and 1.20 V, 0.39 % for a step three times as long and 0.15 % for twice (2.34 times is used there), against a tenth of the 5 % bound. The step moved no delay or transition entry of `sg13g2_dfrbp_1` by more than 0.11 % at 1.20 V and 0.18 % at 0.50 V against the tables of commit 916e9b9, while it cut the CPU time of a 300 fF deck to about a third.
+
+## Delay and transition arcs
+
+Each table point is one deck, and the arcs that share a stimulus (CLK to Q and CLK to Q_N, RESET_B to Q and RESET_B to Q_N) share the deck. Every output carries the table point's load, whether it is measured or not, because the delay of Q depends on the load of Q_N. For clock arcs the flop stores a 1 and then a 0. For the reset arcs the flop is cleared from a stored 1 under each of the four states of CLK and D.
+
+The two latches have an arc from the enable, one from D and one from RESET_B to Q.
+
+| Arc | Liberty timing type | Sequence | Side states |
+|---|---|---|---|
+| GATE to Q (`sg13g2_dlhrq_1`), GATE_N to Q (`sg13g2_dllrq_1`) | `rising_edge`, `falling_edge` | D set while the latch is opaque, then the enable opens; a 1 and then a 0 | none |
+| D to Q | `combinational`, positive unate | the latch held open, D rises and then falls | none |
+| RESET_B to Q | `clear`, Q falling and rising | RESET_B asserted over a 1, and released with the latch open and D high | falling: opaque with D low or high, transparent with D high; rising: transparent with D high |
+
+A transparent latch with D low already shows 0, so it is no side state of the reset arc. Q rises on the release only while the latch is open with D high. The library writes each latch with a `latch` group (`enable`, `data_in`, `clear`), and the enable pin carries `clock : true`.
+
+## Table entries and pin capacitance
+
+Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply. It is measured with the other inputs held in each of their states (two for CLK and D, four for RESET_B), and the largest rise and the largest fall figure are written.
+
+## Constraints
+
+Each constraint entry is the shortest skew at which the cell still works, found by bisection between the constrained pin's edge and the related pin's edge, measured between their 50 % crossings. Both outputs carry 10 fF. The grid is the kit's 4-point constraint index with five points added (0.07, 0.16, 0.30, 0.85 and 1.80 ns), times the corner's slew scale, in both the constrained and the related transition. The constraint survey placed the added points, and the library header lists them. Pulse widths are one-dimensional tables over the pin's own transition, and a pulse narrower than its ramps is a triangle that does not reach the far rail.
+
+| Table | Pin, related pin | Trial | Pass rule |
+|---|---|---|---|
+| `setup_rising` rise and fall | D, CLK | D moves before CLK rises, the flop holding the other value | capture |
+| `hold_rising` rise and fall | D, CLK | D moves after CLK rises, the flop holding the value opposite to the one captured | capture |
+| `recovery_rising` | RESET_B, CLK | RESET_B is released before CLK rises with D high | capture |
+| `removal_rising` | RESET_B, CLK | RESET_B is released after CLK rises with D high | no change |
+| `min_pulse_width` rise and fall | CLK | a high pulse that captures D high, or a low pulse between two rising edges | capture |
+| `min_pulse_width` fall | RESET_B | a low pulse that clears a stored 1 with CLK low and D high | capture |
+
+The latches are constrained against the edge that closes them, GATE falling or GATE_N rising, so their timing types end in `_falling` or `_rising` to match.
+
+| Table | Pin, related pin | Trial | Pass rule |
+|---|---|---|---|
+| setup rise and fall | D, enable | D moves while the latch is open, before it closes | capture, timed from D |
+| hold rise and fall | D, enable | D moves after the latch closes on the other value | no change |
+| recovery | RESET_B, enable | RESET_B is released while the latch is open with D high, before it closes | capture, timed from RESET_B |
+| removal | RESET_B, enable | RESET_B is released after the latch closes with D high | no change |
+| `min_pulse_width` | GATE (rise), GATE_N (fall) | a pulse that opens the latch with D high | capture |
+| `min_pulse_width` fall | RESET_B | a low pulse that clears a stored 1 with the latch opaque | capture |
+
+A latch's setup capture is timed from the D edge, because Q follows D through the open latch before it closes, so its long-skew trial is taken at each constrained slew rather than each related slew.
+
+### Pass rules
+
+A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. The long skew starts at 12 calibration delays plus 3 for the 10 fF load and both full ramps. It is doubled, up to 10 times, until doubling it once more moves the delay by less than 0.1 %, and a table point whose long-skew delay never settles is an error. No change passes when Q stays within 10 % of its rail over the whole window. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
+
+### Search
+
+A search starts from a bracket around a prediction. Inside a table, the prediction is the entry to the left plus the step between the same two columns in the row above. In the first row and the first column it is the entry before plus the step between the two entries before it, scaled by the ratio of the index intervals. The half-width is twice the miss of the previous prediction in that row, or in the first column down that column (a quarter of the step where there is none yet), and at least 32 stop widths (16 ps). An entry with only one neighbour, or none, starts around that neighbour, or zero, with a half-width of 4 calibration delays. Both ends are simulated and must bracket the change. While they do not, the bracket grows, doubling its distance from the start, up to 16 times. The bracket is then halved until it is 0.5 ps wide or less, at every corner, and its passing end is the table entry. The number of halvings is limited to one more than the first bracket needs, and reaching the limit is an error. The run prints the trials a search took on average.
+
+### Unseen points
+
+Each table is compared with direct bisections at its unseen points, the centres of every diagonal grid cell and of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. Each comparison is held to the specification's bound at that point, 5 % of the direct value or 2 ps, whichever is larger. A class (setup, hold, recovery, removal, pulse width) with any point over its bound is left out of the library with all its tables. The errors measured are in `doc/results.md`.
+
+## The CI sample and the release build
+
+The CI sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V and `sg13g2_dlhrq_1` at 1.20 V, as the table in the README lists. Its constraint tables come from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it. `make sample` first checks the whole list with `fivmin liberty --check`, so a name that the cell does not have, a class named only in part, or a sample cell with no table named stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1`, the latch at 0.50 V and every other constraint table are built only by `make release`, which searches every table of four cells at both corners into `build/release/lib/`. `make release-check` signs off the CI sample with both CI configurations and the release libraries with `signoff/fivmin_release.toml`. `signoff/pending` lists what CI does not build under `ci:` rows.
+
+Beside the sample, `make test` runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s, or its tail check, which needs about 11,000 more (`doc/performance.md`), but their tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/` and `build/latch/`, and `build/venv/bin/python -m fivmin.sim.cputime DIR ...` for any build folders.

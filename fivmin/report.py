@@ -262,8 +262,8 @@ def write_tables(out, build, inputs, rows, unit):
     paths = []
     table = [[entry[name] for name in STATISTICS_COLUMNS] for entry in inputs.statistics]
     paths.append(write_csv(out / "statistics.csv", _time_names(STATISTICS_COLUMNS, ("mean", "mean_low", "mean_high",
-                                                                                     "nominal"), unit),
-                            table, f"{FOOTER} {len(table)}\n"))
+                                                                                    "nominal"), unit),
+                           table, f"{FOOTER} {len(table)}\n"))
     table = [[row[name] for name in VDDMIN_COLUMNS] for row in rows]
     paths.append(write_csv(out / "vddmin.csv", VDDMIN_COLUMNS, table, f"{FOOTER} {len(table)}\n"))
     table = []

@@ -39,12 +39,16 @@ def from_base(node, here, path):
     return None
 
 
-def imported(path, root):
-    """Module parts below fivmin of every fivmin import in the file at path."""
+def parse(path):
     try:
-        tree = ast.parse(path.read_text(), filename=str(path))
+        return ast.parse(path.read_text(), filename=str(path))
     except SyntaxError as error:
         raise LayoutError(f"{path}: {error}") from error
+
+
+def imported(path, root):
+    """Module parts below fivmin of every fivmin import in the file at path."""
+    tree = parse(path)
     here = list(path.relative_to(root).with_suffix("").parts)[:-1]
     found = []
     for node in ast.walk(tree):
@@ -96,10 +100,7 @@ def module_parts(base, name, root):
 
 def private_uses(path, root):
     """Every underscored name of another fivmin module that the file at path imports or reads."""
-    try:
-        tree = ast.parse(path.read_text(), filename=str(path))
-    except SyntaxError as error:
-        raise LayoutError(f"{path}: {error}") from error
+    tree = parse(path)
     inside = root in path.parents
     here = list(path.relative_to(root).with_suffix("").parts)[:-1] if inside else None
     where = path.relative_to(root) if inside else path.name

@@ -387,7 +387,7 @@ def read_csv(path, names, what, lines=None):
 def write_samples(path, rows, unit):
     """Write samples.csv in one rename, with a closing row count that a cut file lacks."""
     return write_csv(path, _header_names(SAMPLE_COLUMNS, TIME_COLUMNS, unit),
-                      [[row[name] for name in SAMPLE_COLUMNS] for row in rows], f"{FOOTER} {len(rows)}\n")
+                     [[row[name] for name in SAMPLE_COLUMNS] for row in rows], f"{FOOTER} {len(rows)}\n")
 
 
 def parse_number(text, kind, where):
@@ -455,7 +455,7 @@ def merge_rows(old, new):
 
 def write_statistics(path, table, unit):
     return write_csv(path, _header_names(STATISTICS_COLUMNS, STATISTICS_TIME, unit),
-                      [[entry[name] for name in STATISTICS_COLUMNS] for entry in table], f"{FOOTER} {len(table)}\n")
+                     [[entry[name] for name in STATISTICS_COLUMNS] for entry in table], f"{FOOTER} {len(table)}\n")
 
 
 def plot_histogram(path, rows, table, unit, pin="CLK"):
@@ -528,7 +528,7 @@ NOMINAL_COLUMNS = ("cell", "supply_v", "corner", "edge", "figure", "sample", "di
 
 def write_nominal(path, checks):
     return write_csv(path, NOMINAL_COLUMNS, [[check[name] for name in NOMINAL_COLUMNS[:-1]]
-                                              + ["yes" if check["passed"] else "no"] for check in checks])
+                                             + ["yes" if check["passed"] else "no"] for check in checks])
 
 
 def read_nominal(path):

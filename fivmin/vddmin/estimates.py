@@ -499,7 +499,7 @@ def vddmin_table(records, laws, cell, periods, flops_list, target):
 
 def write_vddmin(path, table):
     return write_csv(path, VDDMIN_COLUMNS, [[entry[name] for name in VDDMIN_COLUMNS] for entry in table],
-                      f"{FOOTER} {len(table)}\n")
+                     f"{FOOTER} {len(table)}\n")
 
 
 # Method checks
@@ -566,8 +566,8 @@ CHECK_COLUMNS = ("cell", "period_ns", "target", "monte_carlo", "alpha_power", "n
 
 def write_checks(path, checks):
     return write_csv(path, CHECK_COLUMNS, [[check[name] if name != "passed" else ("yes" if check[name] else "no")
-                                             for name in CHECK_COLUMNS] for check in checks],
-                      f"{FOOTER} {len(checks)}\n")
+                                            for name in CHECK_COLUMNS] for check in checks],
+                     f"{FOOTER} {len(checks)}\n")
 
 
 def score_misses(cell, fits):

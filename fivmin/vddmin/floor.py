@@ -23,17 +23,13 @@ WHO = (SAMPLES, NOMINAL_FLOP)
 FOOTER = distributions.FOOTER
 
 
-def _key(supply):
-    return round(supply, 6)
-
-
 def supply_verdicts(rows, cell, who=SAMPLES):
     """{supply: (verdict, failures)}: 'clean' when every sample captured both values, 'broken' when one did not,
     'unknown' when none was broken but ngspice failed on one. Failures list (sample, edge, outcome)."""
     chosen = [row for row in rows if row["cell"] == cell and (row["sample"] == NOMINAL) == (who == NOMINAL_FLOP)]
     grouped = {}
     for row in chosen:
-        grouped.setdefault(_key(row["supply_v"]), []).append(row)
+        grouped.setdefault(estimates.supply_key(row["supply_v"]), []).append(row)
     verdicts = {}
     for supply, members in grouped.items():
         for row in members:
@@ -91,7 +87,7 @@ def refine_supplies(found, step=STEP):
     if found["kind"] != VALUE:
         return []
     low, high = round(found["first_failure_v"] / step), round(found["floor_v"] / step)
-    return [_key(index * step) for index in range(high - 1, low, -1)]
+    return [estimates.supply_key(index * step) for index in range(high - 1, low, -1)]
 
 
 def describe(found):
@@ -123,7 +119,7 @@ def lower_supply(found, lowest=LOWEST, step=DOWN_STEP):
     """The next supply down while a floor is only a bound above the lowest allowed, else None."""
     if found["kind"] != BOUND or found["floor_v"] - step < lowest - 1e-9:
         return None
-    return _key(round((found["floor_v"] - step) / STEP) * STEP)
+    return estimates.supply_key(round((found["floor_v"] - step) / STEP) * STEP)
 
 
 def search(pool, kit, cell, rows, periods, out):
@@ -145,7 +141,7 @@ def search(pool, kit, cell, rows, periods, out):
         wanted = set()
         for item in found.values():
             wanted |= set(refine_supplies(item))
-        have = {_key(row["supply_v"]) for row in rows if row["cell"] == cell.name}
+        have = {estimates.supply_key(row["supply_v"]) for row in rows if row["cell"] == cell.name}
         wanted = sorted(wanted - have, reverse=True)
         if not wanted:
             return found, sorted(added, reverse=True), rows

@@ -15,7 +15,7 @@ from .liberty import characterise, constraint, second, spread, survey, writer
 from .montecarlo import distributions
 from .sim import deck, kit as kitmod
 from .sim.jobs import BuildBusyError, Pool
-from .vddmin import deep, estimates, floor, yieldmodel
+from .vddmin import deep, estimates, floor, tail, yieldmodel
 
 LIBERTY_CORNERS = (1.20, 0.50)
 DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1")
@@ -424,6 +424,16 @@ def _deep_samples(text):
     return value
 
 
+def _tail_supplies(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"tail supply count {text!r} is not a whole number") from None
+    if not 1 <= value <= tail.MAX_SUPPLIES:
+        raise argparse.ArgumentTypeError(f"tail supply count {value} is outside 1 to {tail.MAX_SUPPLIES}")
+    return value
+
+
 def _flops(text):
     try:
         value = int(text)
@@ -496,8 +506,12 @@ def command_vddmin(args):
     for line in misses:
         print(f"  miss: {line}")
     tail_check(args, pool, kit, cell, records, periods, build, unit)
+    if getattr(args, "tail", False):
+        tail_points(args, pool, kit, cell, records, periods, flops_list, build, unit)
     print(f"wrote {build / 'yield'}: estimates.csv, vddmin.csv, alphapower.csv, checks.csv, misses.txt and "
-          f"{cell.name}_failure_ratio.png" + (f", {deep.DEEP_FILE} and {deep.SAMPLES_FILE}" if args.deep else ""))
+          f"{cell.name}_failure_ratio.png" + (f", {deep.DEEP_FILE} and {deep.SAMPLES_FILE}" if args.deep else "")
+          + (f", {tail.CHECKS_FILE}, {tail.POINTS_FILE} and {tail.VARIABLES_FILE}" if getattr(args, "tail", False)
+             else ""))
     failed = [entry for entry in entries if entry["kind"] == yieldmodel.NOT_MET]
     for entry in failed:
         print(f"fivmin: {entry['estimate']} misses the target at the highest supply for N = {entry['flops']} at "
@@ -552,6 +566,27 @@ def tail_check(args, pool, kit, cell, records, periods, build, unit):
                        cell.name, sorted({record["period_ns"] for record in records}), unit, rows)
     found = deep.estimate_to_use(records, rows, cell.name)
     print(f"estimate to use: {found['named'] or 'none'} ({found['kind']}: {found['reason']})")
+
+
+def tail_points(args, pool, kit, cell, records, periods, flops_list, build, unit):
+    """Failure points of each checked period's walk, after the checks of the explicit variables."""
+    samples = distributions.read_samples(build / "mc" / "samples.csv", unit)
+    points, variables, checks, costs = tail.run(pool, kit, cell, records, samples, periods, flops_list, args.target,
+                                                build, args.tail_supplies, args.tail_check_supply)
+    print(f"checks of the explicit variables of {cell.name}: {sum(row['passed'] for row in checks)}/{len(checks)} "
+          f"passed")
+    print(f"failure points of {cell.name} (distances in sigma of the kit's mismatch variables):")
+    for row in points:
+        key = (row["cell"], row["supply_v"], row["period_ns"], row["edge"])
+        lead = f"; leading {tail.leading_text(variables[key])}" if key in variables else ""
+        print(f"  {row['supply_v']:.2f} V, T = {row['period_ns']:g} {unit}, {row['edge']}"
+              f"{' (nearer)' if row['nearer'] else ''}: {tail.describe(row)}{lead}")
+    print(f"  {tail.FIRST_ORDER_NOTE}")
+    total_runs = sum(runs for runs, _ in costs.values())
+    total_cpu = sum(cpu for _, cpu in costs.values())
+    print("  runs of each part (runs read from the store count with their stored CPU s): " + ", ".join(
+        f"{part} {runs} runs {cpu:.0f} CPU s" for part, (runs, cpu) in costs.items())
+          + f"; {total_runs} runs, {total_cpu:.0f} ngspice CPU s in all")
 
 
 def command_report(args):
@@ -640,6 +675,14 @@ def build_parser():
     vddmin_command.add_argument("--deep-samples", metavar="N", type=_deep_samples, default=deep.DEFAULT_SAMPLES,
                                 help=f"samples at each deep supply, {deep.MIN_SAMPLES} to {deep.MAX_SAMPLES} "
                                      f"(default: {deep.DEFAULT_SAMPLES})")
+    vddmin_command.add_argument("--tail", action="store_true",
+                                help="failure points of the mismatch variables along each checked period's walk")
+    vddmin_command.add_argument("--tail-supplies", metavar="N", type=_tail_supplies, default=tail.DEFAULT_SUPPLIES,
+                                help=f"most supplies of each walk, 1 to {tail.MAX_SUPPLIES} "
+                                     f"(default: {tail.DEFAULT_SUPPLIES})")
+    vddmin_command.add_argument("--tail-check-supply", metavar="V", type=_mc_supply, default=tail.CHECK_SUPPLY,
+                                help=f"supply of the spread check of the explicit variables, which needs sweep "
+                                     f"samples there (default: {tail.CHECK_SUPPLY:.2f})")
     vddmin_command.set_defaults(handler=command_vddmin)
 
     report_command = commands.add_parser("report", help="summary, tables and plots of the answer in build/report")
@@ -649,7 +692,8 @@ def build_parser():
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
                              constraint_table=None, check=False, samples=distributions.DEFAULT_SAMPLES,
                              seed=distributions.DEFAULT_SEED, period=None, deep=True,
-                             deep_samples=deep.DEFAULT_SAMPLES)
+                             deep_samples=deep.DEFAULT_SAMPLES, tail=False, tail_supplies=tail.DEFAULT_SUPPLIES,
+                             tail_check_supply=tail.CHECK_SUPPLY)
     return parser
 
 

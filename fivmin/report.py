@@ -9,7 +9,7 @@ import numpy as np
 from .montecarlo import distributions, intervals
 from .montecarlo.distributions import FOOTER, MonteCarloError, write_csv
 from .sim.jobs import write_atomic
-from .vddmin import deep, estimates, floor, yieldmodel
+from .vddmin import deep, estimates, floor, tail, yieldmodel
 from .vddmin.yieldmodel import VALUE, YieldError
 
 REPORT_FLOPS = (1, 100, 10000, 1000000)
@@ -36,6 +36,7 @@ class Inputs:
     fits: list
     misses: list
     deep: list | None = None
+    tail: tuple | None = None
 
 
 def _required(path, command):
@@ -65,9 +66,14 @@ def load(build, unit):
         if (out / deep.DEEP_FILE).exists():
             rows = deep.read_deep(out / deep.DEEP_FILE)
             deep.match_estimates(rows, records)
+        # A build without --tail has no failure points; one with them must have all three files
+        points = None
+        if (out / tail.POINTS_FILE).exists():
+            points = (tail.read_points(out / tail.POINTS_FILE, unit), tail.read_variables(out / tail.VARIABLES_FILE),
+                      tail.read_checks(out / tail.CHECKS_FILE))
     except (MonteCarloError, YieldError) as error:
         raise ReportError(str(error)) from None
-    return Inputs(statistics, floors, models, nominal, records, laws, fits, misses, rows)
+    return Inputs(statistics, floors, models, nominal, records, laws, fits, misses, rows, points)
 
 
 def _commit():
@@ -230,6 +236,78 @@ def deep_lines(records, rows, cell, unit):
     lines.append("")
     return lines
 
+
+
+def tail_lines(found, cell, unit, plot=None):
+    """Markdown of the failure points of one cell: the checks of the variables, then per supply, period and edge
+    the distances, turns and leading variables."""
+    if found is None or not any(row["cell"] == cell for row in found[0]):
+        return ["### Failure points in the tail", "", f"No failure points have been found for {cell} "
+                f"(`fivmin vddmin --tail`).", ""]
+    points, variables, checks = found
+    rows = [row for row in points if row["cell"] == cell]
+    lines = ["### Failure points in the tail", "",
+             "The kit's mismatch draws are made explicit variables z, four a transistor, and each edge's nearest "
+             "failure point is found along the gradient of its log settle time, then refined by two "
+             "Hasofer-Lind and Rackwitz-Fiessler steps for the nearer edge. Distances are in sigma.", "",
+             "| Check | Supply | Edge | Figure | Explicit | Reference | Bound | Passed |", "|---|---|---|---|---|---|---|---|"]
+    for check in (check for check in checks if check["cell"] == cell):
+        lines.append(f"| {check['check']} | {check['supply_v']:.2f} V | {check['edge']} | {check['figure']} | "
+                     f"{check['explicit']:.6g} | {check['reference']:.6g} | {check['bound']} | "
+                     f"{'yes' if check['passed'] else '**no**'} |")
+    lines += ["", "| Supply | T | Edge | \\|g\\| / sweep log-sigma | Linear | First | Step 1 (turn) | Step 2 (turn) | "
+              "Phi(-d) | Leading variables | Runs | CPU s |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if row["status"] == tail.NOMINAL_FAILS:
+            lines.append(f"| {row['supply_v']:.2f} V | {row['period_ns']:g} {unit} | {row['edge']} | | | | | | | "
+                         f"nominal sample fails, not sampled | 0 | 0 |")
+            continue
+        steps = []
+        for number in (1, 2):
+            distance, turn = row[f"distance_step{number}"], row[f"turn_step{number}"]
+            steps.append("" if distance is None and turn is None else
+                         ("not resolved" if distance is None else f"{distance:.3f}")
+                         + ("" if turn is None else f" ({turn:.1f} deg)"))
+        key = (row["cell"], row["supply_v"], row["period_ns"], row["edge"])
+        sigma = "n/a" if row["log_sigma"] is None else f"{row['log_sigma']:.4f}"
+        lines.append(f"| {row['supply_v']:.2f} V | {row['period_ns']:g} {unit} | {row['edge']}"
+                     f"{' (nearer)' if row['nearer'] else ''} | {row['gradient_length']:.4f} / {sigma} | "
+                     f"{row['linear_distance']:.3f} | "
+                     + ("not resolved" if row["distance_first"] is None else f"{row['distance_first']:.3f}")
+                     + f" | {steps[0]} | {steps[1]} | "
+                     + ("" if row["first_order"] is None else f"{row['first_order']:.3g}") + " | "
+                     + (tail.leading_text(variables[key]) if key in variables else "") + f" | {row['runs']} | "
+                     f"{row['cpu_s']:,.0f} |")
+    lines += ["", f"{tail.FIRST_ORDER_NOTE}. The gradient at z = 0 took {rows[0]['gradient_runs']} runs a supply.", ""]
+    if plot is not None:
+        lines += [f"![Failure distance against supply]({plot.name})", ""]
+    return lines
+
+
+def plot_tail(path, points, cell, unit):
+    """Distance of each edge's failure point against supply, per period: linear, first search and refined."""
+    plt = _pyplot()
+    rows = [row for row in points if row["cell"] == cell and row["status"] == tail.RESOLVED]
+    periods = sorted({row["period_ns"] for row in rows})
+    if not periods:
+        return None
+    figure, axes = plt.subplots(1, len(periods), figsize=(5 * len(periods), 4), squeeze=False)
+    for axis, period in zip(axes[0], periods):
+        for mode, colour in zip(tail.MODES, ("tab:blue", "tab:red")):
+            chosen = sorted((row for row in rows if row["period_ns"] == period and row["edge"] == mode),
+                            key=lambda row: row["supply_v"])
+            if not chosen:
+                continue
+            supplies = [row["supply_v"] for row in chosen]
+            axis.plot(supplies, [row["linear_distance"] for row in chosen], ":", color=colour,
+                      label=f"{mode}, linear")
+            axis.plot(supplies, [row["distance"] for row in chosen], "o-", color=colour, label=f"{mode}, found")
+        axis.set_title(f"{cell}, T = {period:g} {unit}")
+        axis.set_xlabel("supply (V)")
+        axis.set_ylabel("distance to the failure point (sigma)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    return _save(figure, path)
 
 
 def floor_line(item, who_text):
@@ -481,6 +559,7 @@ def cell_section(inputs, cell, unit, plots, rows=None, checks=None):
 
     # Tail check and the estimate to use
     lines += deep_lines(inputs.records, deep_rows, cell, unit)
+    lines += tail_lines(inputs.tail, cell, unit, plots.get("tail"))
     lines += ["### Estimate to use", "",
               "An estimate qualifies when its Y lies inside every sweep interval and every compared deep interval. "
               "Several are ranked by the binomial log-likelihood of the compared deep counts.", "",
@@ -571,6 +650,10 @@ def write(build, kit, periods=None):
         plots["failure_ratio"] = estimates.plot(out / f"{cell}_failure_ratio.png", inputs.records, inputs.laws, cell,
                                                 periods, unit, inputs.deep or ())
         plots["vddmin"] = plot_vddmin(out / f"{cell}_vddmin.png", inputs.records, inputs.laws, cell, periods, unit)
+        if inputs.tail is not None:
+            drawn_tail = plot_tail(out / f"{cell}_tail_points.png", inputs.tail[0], cell, unit)
+            if drawn_tail is not None:
+                plots["tail"] = drawn_tail
         paths += plots.values()
         lines += cell_section(inputs, cell, unit, plots, rows, checks)
         all_rows += rows

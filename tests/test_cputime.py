@@ -18,6 +18,8 @@ from test_jobs import job
     ("sg13g2_dfrbp_1 monte carlo tt_0p50V_25C short window", "Monte Carlo"),
     ("sg13g2_dfrbp_1 nominal check tt_0p50V_25C", "Monte Carlo"),
     ("sg13g2_dfrbp_1 tail check tt_0p41V_25C", "tail check"),
+    ("sg13g2_dfrbp_1 tail check of z = 0 tt_0p41V_25C", "tail points"),
+    ("sg13g2_dfrbp_1 tail gradient", "tail points"),
     ("sg13g2_dfrbp_1 D/hold_rising/rise_constraint second", "surveys"),
     ("sg13g2_dfrbp_1 constraint survey tt_1p20V_25C", "surveys"),
     ("sg13g2_dfrbp_1 push-out spread tt_0p50V_25C", "surveys"),

@@ -294,3 +294,54 @@ def test_report_stops_on_a_tail_check_of_other_estimates(tmp_path):
     deep.write_deep(folder / "yield" / deep.DEEP_FILE, changed)
     with pytest.raises(report.ReportError, match="run fivmin vddmin --deep again"):
         report.write(folder, KIT)
+
+
+def add_tail_points(folder):
+    """tail_checks.csv, tail_points.csv and tail_variables.csv as fivmin vddmin --tail writes them."""
+    from fivmin.vddmin import failpoints, tail
+    import numpy as np
+    out = folder / "yield"
+    names = [f"XN{index}:{z}" for index in range(2) for z in ("zw", "zl", "zvt", "zu")]
+    point = np.array([0.1, -0.2, 3.0, 0.3, 0.0, 0.05, -1.5, 0.4])
+    rows = []
+    for mode, distance, nearer in (("rise", 6.2, False), ("fall", 3.7, True)):
+        rows.append({"cell": CELL, "supply_v": 0.41, "period_ns": 100.0, "edge": mode, "status": failpoints.RESOLVED,
+                     "nearer": nearer, "nominal_settle": 60.0, "gradient_length": 0.115, "log_sigma": 0.114,
+                     "linear_distance": 4.01, "distance_first": 3.9, "distance_step1": 3.8 if nearer else None,
+                     "turn_step1": 11.0 if nearer else None, "distance_step2": distance if nearer else None,
+                     "turn_step2": 8.0 if nearer else None, "distance": distance,
+                     "first_order": failpoints.first_order(distance), "one_sided": 0 if nearer else None,
+                     "runs": 600, "cpu_s": 2400.0, "gradient_runs": 272, "gradient_cpu_s": 1000.0, "reason": "",
+                     "point": point})
+    tail.write_points(out / tail.POINTS_FILE, rows, "ns")
+    tail.write_variables(out / tail.VARIABLES_FILE, rows, names)
+    checks = [{"check": "z = 0", "supply_v": 0.5, "edge": "rise", "figure": "settle ns", "explicit": 9.77602,
+               "reference": 9.77602, "bound": "printed digits", "passed": True}]
+    tail.write_checks(out / tail.CHECKS_FILE, checks, CELL)
+    return rows
+
+
+def test_report_gives_the_failure_points_and_their_leading_variables(tmp_path):
+    folder = synthetic_build(tmp_path)
+    add_tail_check(folder)
+    add_tail_points(folder)
+    summary, paths, _ = report.write(folder, KIT)
+    text = summary.read_text()
+    say("\n".join(line for line in text.splitlines() if line.startswith("| 0.41 V | 100 ns")))
+    assert "### Failure points in the tail" in text
+    assert "| 0.41 V | 100 ns | fall (nearer) | 0.1150 / 0.1140 | 4.010 | 3.900 | 3.800 (11.0 deg) | 3.700 (8.0 deg) |" \
+        in text
+    # Leading variables by hand: 3.0 of XN0 delvto holds 9 / 11.5525 of |z|², 78 %
+    assert "XN0 delvto + (78 %), XN1 delvto - (19 %), XN1 factuo + (1 %)" in text
+    assert "is not an estimate" in text
+    assert (folder / "report" / f"{CELL}_tail_points.png") in paths
+
+
+def test_report_stops_when_a_tail_file_is_missing(tmp_path):
+    from fivmin.vddmin import tail
+    folder = synthetic_build(tmp_path)
+    add_tail_check(folder)
+    add_tail_points(folder)
+    (folder / "yield" / tail.VARIABLES_FILE).unlink()
+    with pytest.raises(report.ReportError, match="no such file"):
+        report.write(folder, KIT)

@@ -10,7 +10,7 @@ import numpy as np
 
 from ..cells import FALL, RISE
 from ..liberty import characterise
-from ..sim import deck, kit as kitmod, measure, waveform
+from ..sim import deck, explicit, kit as kitmod, measure, waveform
 from ..sim.jobs import Job, write_atomic
 from . import intervals
 
@@ -170,27 +170,46 @@ def sample_plan(header, vdd, base, window, pin="CLK", level=1):
     return points, captures, captures[-1]["stop"] + 2 * base.delay
 
 
-def sample_job(kit, cell, corner, base, window, sample, limit):
-    """One sample's deck with both captures; limit is the period that tells late from pass."""
+def _sample_fields(kit, cell, corner, base, window, limit):
+    """Deck fields and measurement arguments that every sample deck of a cell shares."""
     pin, level = capture_pin(cell)
     vdd = corner.vdd
     points, captures, stop = sample_plan(kit.header, vdd, base, window, pin, level)
     for capture in captures:
         capture["rails"] = output_rails(cell, capture["level"])
-    options = "" if sample.seed is None else f".option seed={sample.seed}"
-    text = deck.render(
-        "montecarlo", cell=cell.name, sample=f"sample {sample.label}", vdd=vdd, window=f"{window:.6g}",
-        section=sample.section, temperature=corner.temperature, options=options,
+    fields = dict(
+        cell=cell.name, vdd=vdd, window=f"{window:.6g}", temperature=corner.temperature,
         sources="\n".join(deck.pwl_source(pin, points[pin]) for pin in cell.inputs),
         ports=" ".join({"VDD": "vdd", "VSS": "vss"}.get(port, deck.node(port)) for port in cell.ports),
         loads=characterise.output_loads(cell, LOAD), step=f"{base.max_step / 10:.6g}", stop=f"{stop:.9g}",
         max_step=f"{base.max_step:.6g}",
         vectors=" ".join(f"v({deck.node(name)})" for name in (pin,) + tuple(cell.outputs)),
     )
+    args = {"vdd": vdd, "related": pin, "output": "Q", "outputs": list(cell.outputs), "captures": captures,
+            "limit": limit, "limits": measure.thresholds(kit.header)}
+    return fields, args
+
+
+def sample_job(kit, cell, corner, base, window, sample, limit):
+    """One sample's deck with both captures; limit is the period that tells late from pass."""
+    fields, args = _sample_fields(kit, cell, corner, base, window, limit)
+    options = "" if sample.seed is None else f".option seed={sample.seed}"
+    text = deck.render("montecarlo", sample=f"sample {sample.label}", section=sample.section, options=options,
+                       **fields)
     name = f"{cell.name} {corner.name} sample {sample.label} window {window * 1e9:.4g} ns"
-    return Job(name, text, measure.captures, {"vdd": vdd, "related": pin, "output": "Q",
-                                               "outputs": list(cell.outputs), "captures": captures,
-                                               "limit": limit, "limits": measure.thresholds(kit.header)})
+    return Job(name, text, measure.captures, args)
+
+
+def explicit_job(kit, cell, corner, base, window, z, limit, copies, label):
+    """One sample's deck with the mismatch variables given as z; copies are the rewritten section and model
+    files in build/kit, whose contents join the result's key."""
+    section_path, model_path = copies
+    fields, args = _sample_fields(kit, cell, corner, base, window, limit)
+    text = deck.render("explicit", sample=label, corner_lib=section_path, section=explicit.SECTION,
+                       subckt=explicit.explicit_subckt(kit.netlist, cell.name, z),
+                       subckt_name=explicit.explicit_name(cell.name), **fields)
+    name = f"{cell.name} {corner.name} explicit {label} window {window * 1e9:.4g} ns"
+    return Job(name, text, measure.captures, args, includes=(str(section_path), str(model_path)))
 
 
 # Samples

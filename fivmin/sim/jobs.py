@@ -96,6 +96,9 @@ CPU_GROUPS = (
     ("constraints", "constraint searches"),
     ("monte carlo", "Monte Carlo"),
     ("nominal check", "Monte Carlo"),
+    ("tail check of", "tail points"),
+    ("tail gradient", "tail points"),
+    ("tail points", "tail points"),
     ("tail check", "tail check"),
     ("grid survey", "surveys"),
     ("push-out spread", "surveys"),
@@ -113,7 +116,10 @@ def _file_digest(paths):
     digest = hashlib.sha256()
     for path in paths:
         digest.update(Path(path).name.encode())
-        digest.update(Path(path).read_bytes())
+        try:
+            digest.update(Path(path).read_bytes())
+        except FileNotFoundError:
+            raise SimulationError(f"a file the deck includes is missing: {path}") from None
     return digest.hexdigest()
 
 
@@ -140,12 +146,17 @@ class Job:
     deck: str
     measure: object
     args: dict = field(default_factory=dict)
+    # Files the deck includes besides the kit's, such as the rewritten models in build/kit
+    includes: tuple = ()
 
     def key(self, kit):
         digest = hashlib.sha256()
-        for part in (self.deck, kit_digest(kit), code_digest(),
-                     f"{self.measure.__module__}.{self.measure.__qualname__}",
-                     json.dumps(self.args, sort_keys=True)):
+        parts = [self.deck, kit_digest(kit), code_digest(), f"{self.measure.__module__}.{self.measure.__qualname__}",
+                 json.dumps(self.args, sort_keys=True)]
+        # Read at every key, so that a changed copy never reuses an old result
+        if self.includes:
+            parts.append(_file_digest(self.includes))
+        for part in parts:
             digest.update(part.encode())
             digest.update(b"\0")
         return digest.hexdigest()[:24]

@@ -44,11 +44,12 @@ fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint|spread|second]
 fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...] [--floor]
 fivmin [-j N] vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y] [--deep] [--deep-samples N]
+       [--tail] [--tail-supplies N] [--tail-check-supply V]
 fivmin report
 fivmin run
 ```
 
-`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/liberty/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `vddmin` adds Monte Carlo supplies across each period's failure transition and writes the failure ratio, the three model estimates and VDDmin, as `doc/yield.md` describes. With `--deep` it also runs the tail check. `mc --floor` adds the supplies below the sweep and finds each cell's functional floor. `report` writes the summary of `doc/report.md` from the files of `mc --floor` and `vddmin`, and fails when one is missing or garbled. `run` is `liberty`, `mc --floor`, `vddmin --deep` and then `report`, each with the defaults.
+`liberty` characterises the cells and writes one library per supply. `survey` simulates the centre of every grid cell of the delay and transition tables that `liberty` wrote, bisects the centre of every grid cell of every constraint table (every interval of a pulse width table), and compares each with the interpolated table, to show where the grid needs more points. `--part spread` searches three rows of every capture table (the first, middle and last) and every pulse width entry again with the push-out limit at 9 % and at 11 %, and reports how far each class's entries move. `--part second` bisects two grid points of every constraint table again with a deck, stimulus and measurements of its own (`fivmin/liberty/second.py`), and compares them with the table within a tenth of the bound. `survey` exits 1 when a table entry or a point cannot be measured. You run it by hand; CI does not. `mc` runs the Monte Carlo sweep, and its options are in `doc/montecarlo.md`. `vddmin` adds Monte Carlo supplies across each period's failure transition and writes the failure ratio, the three model estimates and VDDmin, as `doc/yield.md` describes. With `--deep` it also runs the tail check, and with `--tail` it makes the kit's mismatch variables explicit and finds each edge's nearest failure point along each checked period's walk. `mc --floor` adds the supplies below the sweep and finds each cell's functional floor. `report` writes the summary of `doc/report.md` from the files of `mc --floor` and `vddmin`, and fails when one is missing or garbled. `run` is `liberty`, `mc --floor`, `vddmin --deep` and then `report`, each with the defaults.
 
 | Option | Meaning | Default |
 |---|---|---|
@@ -65,7 +66,7 @@ fivmin run
 
 Each cell is checked against the kit's netlist before anything runs: its ports must be the subcircuit's ports in order, and every function, state group, arc and constraint must name only pins the cell has. A mismatch stops the command with the cell and the offending name.
 
-Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files, the measurement code (the text of `rawfile.py`, `waveform.py`, `measure.py` and `rules.py` in `fivmin/sim/`) and the module path and name of the function that measures the run, so an interrupted run resumes where it stopped. A stored result is not reused once any of these changes, and that includes moving the measuring module to another package.
+Before each group of runs fivmin prints how many simulations it needs and how many are already stored, then reports progress. Results are stored in `build/results/`, keyed by the deck text, the kit's model and netlist files, the measurement code (the text of `rawfile.py`, `waveform.py`, `measure.py` and `rules.py` in `fivmin/sim/`) and the module path and name of the function that measures the run, and, for the decks of `--tail`, the text of the rewritten model files in `build/kit/` as read at run time, so an interrupted run resumes where it stopped. A stored result is not reused once any of these changes, and that includes moving the measuring module to another package.
 
 `build/venv/bin/python scripts/supply_steps.py [-j N] [--supply V ...]` measures the CLK to Q delay of `sg13g2_dfrbp_1` at 6 fF and the first slew point between 0.50 and 0.40 V, to show how fast delay grows per supply step.
 
@@ -87,7 +88,8 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/cpu.csv` | the simulations each group of runs made in that build folder and their ngspice CPU s |
 | `build/release/lib/` | the release libraries and their records, from `make release` |
 | `build/mc/` | Monte Carlo samples, statistics with their intervals, nominal checks, histograms and the functional floor (see `doc/montecarlo.md`) |
-| `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, the tail check (`deep.csv`, `deep_samples.csv`) and a plot (see `doc/yield.md`) |
+| `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, the tail check (`deep.csv`, `deep_samples.csv`), the failure points (`tail_checks.csv`, `tail_points.csv`, `tail_variables.csv`) and a plot (see `doc/yield.md`) |
+| `build/kit/` | the kit's mismatch model with its draws as explicit variables, and the corner section that includes it, written at run time by `--tail` |
 | `build/report/` | `summary.md`, its tables as CSV and its plots (see `doc/report.md`) |
 | `lib/`, `lib/latch/` | committed samples of the CI libraries, compared with the rebuilt ones in sign-off |
 | `lib/release/` | committed release libraries, compared with those of `make release` in the release sign-off |
@@ -102,10 +104,10 @@ The package is laid out by stage. A module imports only from its own stage or an
 
 | Path | Content |
 |---|---|
-| `fivmin/sim/` | kit access (`kit.py`), deck building (`deck.py`) and templates (`decks/*.sp`), the job pool and result store (`jobs.py`), raw files, waveform measurements, constraint pass rules (`rules.py`), ngspice CPU time by group (`cputime.py`) |
+| `fivmin/sim/` | kit access (`kit.py`), the explicit mismatch variables (`explicit.py`), deck building (`deck.py`) and templates (`decks/*.sp`), the job pool and result store (`jobs.py`), raw files, waveform measurements, constraint pass rules (`rules.py`), ngspice CPU time by group (`cputime.py`) |
 | `fivmin/liberty/` | table characterisation (`characterise.py`), constraint searches (`constraint.py`), table interpolation, the grid and constraint surveys, the push-out spread, the second bisection, and the Liberty writer (`writer.py`) |
 | `fivmin/montecarlo/` | the Monte Carlo sweep and its files (`distributions.py`), intervals of mean and spread, the cross-checks (`crosscheck.py`) |
-| `fivmin/vddmin/` | the yield of N cells (`yieldmodel.py`), the alpha-power law, the estimates and VDDmin (`estimates.py`), the tail check and the estimate to use (`deep.py`), the functional floor (`floor.py`) |
+| `fivmin/vddmin/` | the yield of N cells (`yieldmodel.py`), the alpha-power law, the estimates and VDDmin (`estimates.py`), the tail check and the estimate to use (`deep.py`), the failure points (`failpoints.py`, `tail.py`), the functional floor (`floor.py`) |
 | `fivmin/` | the cell table (`cells.py`), the pending-list guard (`pending.py`), the report (`report.py`) and the command (`cli.py`) |
 | `scripts/` | probes that are run by hand, not by `make` |
 | `signoff/` | the sign-off configurations, the locked limits, the benches and `pending` |

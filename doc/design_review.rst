@@ -220,3 +220,55 @@ Rows V3 and V4 come from a reading of the plan's tail check and log-normal tail,
      - medium
      - Each deep supply has a seed block of its own (base seed + 10,000,000 + 1,000,000 × deep index + 10,000 × cell index + k). Qualifying estimates are ranked by the binomial log-likelihood of the compared deep counts, and nothing is ranked when every compared count is zero. A period with no sweep failure at the lowest supply gets no deep check, and the report says so.
      - ``tests/test_deep.py`` (the seed blocks against each other and the sweep's, the ranking of two qualifying estimates in both orders, all-zero counts, none qualifying, a period without a transition, two periods that choose one supply).
+
+Rows Z0 to Z7 come from the eighth reading, of the plan's importance sampling in the tail: Z0, Z6 and Z7 from a pilot with the hold-out's decks, Z1 to Z5 from a reading with the requirements and the plan alone. ``fivmin vddmin --tail`` builds the explicit variables and the failure points. The sampling, its interval, its checks against brute force and its VDDmin come with the next issue and stand on ``signoff/pending`` under ``usecase:2:importance-sampling``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - Z0
+     - Scaled-sigma sampling fitted as ln Y(s) = a + b·ln s − c/s² left Y(1) at 0.41 V and 100 ns uncertain from 3.9e-6 to 4.3e-2, and by more than ten decades at 0.44 V.
+     - high
+     - Importance sampling on the kit's mismatch variables made explicit, with its own interval.
+     - ``tests/test_explicit.py`` (the rewrite of the 48 draws against the kit's text, a copy with one draw removed and one garbled, the deck's z against the stored z in both orders, z = 0 against ``mos_tt`` and a sample that moves the settle time, both in ngspice). The estimator's linear-rule test and the deep comparison: next issue.
+   * - Z1
+     - Walking every period up from the lowest deep supply searches a period whose nominal flop already misses it, where the linear distance is negative and doubling never fails.
+     - high
+     - Each period walks from its own deep supply and is searched only where the nominal sample passes it. The search doubles at most four times, and one that never fails is "not resolved".
+     - ``tests/test_failpoints.py`` (a rule that fails just past the last doubling and just inside it, a run without a verdict, a start that is not positive), ``tests/test_tail.py`` (a supply whose nominal sample misses the period is not searched and the walk goes on above it). The named run stops at the spread check (``doc/yield.md``).
+   * - Z2
+     - A target met at the lowest importance-sampling supply was printed as a value.
+     - medium
+     - It is a bound ("0.41 V or lower").
+     - next issue
+   * - Z3
+     - A zero deep count made the reported ratio divide by zero.
+     - medium
+     - The ratio is reported only where k > 0.
+     - next issue
+   * - Z4
+     - The result key did not hold the rewritten model files, so a corrected rewrite would reuse old runs.
+     - medium
+     - The key holds the text of both files in ``build/kit/`` as read when the key is made, and a missing file is an error.
+     - ``tests/test_explicit.py`` (one character of the rewritten model changed: the key changes and the deck runs again; the file removed: an error).
+   * - Z5
+     - The clock gate and the shift test need failure points of their own decks and failure modes.
+     - medium
+     - The searches take a verdict function per mode and points tagged by supply and period, so a rule whose deck depends on T can run its gradient per supply and period, with a point per mode.
+     - the clock gate's and the shift test's own issues
+   * - Z6
+     - An interval that reaches zero passed the rule of 30 failing samples.
+     - medium
+     - Such a result is "not resolved", and so is one whose odd and even samples disagree.
+     - next issue
+   * - Z7
+     - The failure region curves, so the point found along the gradient at z = 0 lies off the nearest one.
+     - high
+     - Two Hasofer-Lind and Rackwitz-Fiessler steps refine the nearer edge's point, each printing its turn and distance.
+     - ``tests/test_failpoints.py`` (a curved rule whose nearest point lies off the first direction: both steps bring the distance and the point closer, and each turn equals the hand calculation). The named run stops at the spread check, so no refinement has run on the cell.

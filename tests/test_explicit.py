@@ -107,17 +107,25 @@ def timebase(kit, tmp_path_factory):
     return corner, characterise.timebase(pool, kit, corner)
 
 
-def test_deck_z_values_are_the_stored_ones_in_both_orders(kit, timebase, tmp_path):
+def test_deck_z_values_are_the_stored_ones_in_both_orders(kit, timebase, tmp_path, monkeypatch):
     corner, base = timebase
     copies = explicit.write_copies(kit, tmp_path)
     first, second = explicit.draw(11, 136), explicit.draw(12, 136)
     assert not np.array_equal(first, second)
+
+    # A stand-in for ngspice: the result is stored with its z all the same
+    def fake(deck_text, folder, kit=None, name="deck"):
+        raise jobs.SimulationError("stand-in for ngspice", "", 0.0)
+    monkeypatch.setattr(jobs, "simulate", fake)
+    pool = jobs.Pool(tmp_path / "store", workers=1, kit=kit, stream=sys.stdout)
     for order in ((first, second), (second, first)):
-        found = [explicit.deck_z(distributions.explicit_job(kit, DFRBP_1, corner, base, WINDOW, z, WINDOW, copies,
-                                                            f"z {index}").deck, CELL)
-                 for index, z in enumerate(order)]
-        for stored, read in zip(order, found):
-            assert np.array_equal(read, stored)
+        made = [distributions.explicit_job(kit, DFRBP_1, corner, base, WINDOW, z, WINDOW, copies, f"z {index}")
+                for index, z in enumerate(order)]
+        results = pool.run(made, title="two samples")
+        found = [explicit.deck_z(job.deck, CELL) for job in made]
+        for given, read, result in zip(order, found, results):
+            assert np.array_equal(read, given)
+            assert np.array_equal(read, np.array(result["stored"]["z"]))
         assert not np.array_equal(found[0], found[1])
 
 

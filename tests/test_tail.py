@@ -316,3 +316,35 @@ def test_leading_variables_in_both_orders(order):
         tail.leading([("XN1:zq", 1.0)])
     with pytest.raises(YieldError):
         tail.leading([("XN1:zw", 0.0)])
+
+
+# Whole run
+
+
+@pytest.mark.parametrize("factor, stops", [(1.0, False), (1.35, True)])
+def test_a_missed_check_stops_the_run_before_any_point(tmp_path, monkeypatch, factor, stops):
+    from fivmin.cells import DFRBP_1
+    from fivmin.sim import kit as kitmod
+    kit = kitmod.load_kit()
+    base = np.random.default_rng(5).normal(10.0, 1.0, 100)
+    wide = base.mean() + (base - base.mean()) * factor
+    zero = tail.zero_rows([edge("rise", waveform.PASS), edge("fall", waveform.PASS)],
+                          [edge("rise", waveform.PASS), edge("fall", waveform.PASS)], 0.5, UNIT)
+    monkeypatch.setattr(tail.estimates, "sweep_shape", lambda rows, cell: (100, 1))
+    monkeypatch.setattr(tail, "starts", lambda records, cell: ({100.0: 0.41}, {}))
+    monkeypatch.setattr(tail, "zero_check", lambda runner, supply, unit: (zero, {"rise": 0.0, "fall": 0.0}))
+    monkeypatch.setattr(tail, "spread_check", lambda runner, samples, supply, seed, count, unit: tail.spread_rows(
+        {"rise": base, "fall": wide}, {"rise": base, "fall": base}, supply, unit))
+    walked = []
+    monkeypatch.setattr(tail, "walk", lambda *args: walked.append(args) or ([point_row()], [], None))
+    pool = FakePool()
+    if stops:
+        with pytest.raises(YieldError, match="tail run stopped"):
+            tail.run(pool, kit, DFRBP_1, [], [], [100e-9], [1000000], 0.99, tmp_path)
+        assert not walked and not (tmp_path / "yield" / tail.POINTS_FILE).exists()
+    else:
+        points, _, _, _ = tail.run(pool, kit, DFRBP_1, [], [], [100e-9], [1000000], 0.99, tmp_path)
+        assert len(walked) == 1 and points[0]["distance"] == 3.7
+    checks = tail.read_checks(tmp_path / "yield" / tail.CHECKS_FILE)
+    say(f"factor {factor}: " + ", ".join(f"{row['edge']} {row['figure']} {row['passed']}" for row in checks))
+    assert [row["passed"] for row in checks if row["figure"] == "settle sigma over mean"] == [True, not stops]

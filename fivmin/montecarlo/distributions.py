@@ -209,7 +209,8 @@ def explicit_job(kit, cell, corner, base, window, z, limit, copies, label):
                        subckt=explicit.explicit_subckt(kit.netlist, cell.name, z),
                        subckt_name=explicit.explicit_name(cell.name), **fields)
     name = f"{cell.name} {corner.name} explicit {label} window {window * 1e9:.4g} ns"
-    return Job(name, text, measure.captures, args, includes=(str(section_path), str(model_path)))
+    return Job(name, text, measure.captures, args, includes=(str(section_path), str(model_path)),
+               stored={"z": [float(value) for value in explicit.canonical(z)]})
 
 
 # Samples

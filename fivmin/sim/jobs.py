@@ -148,6 +148,8 @@ class Job:
     args: dict = field(default_factory=dict)
     # Files the deck includes besides the kit's, such as the rewritten models in build/kit
     includes: tuple = ()
+    # Inputs stored beside the figures, such as the z of an explicit sample; the deck already holds them
+    stored: dict = field(default_factory=dict)
 
     def key(self, kit):
         digest = hashlib.sha256()
@@ -225,6 +227,8 @@ class Pool:
         finally:
             folders.put(folder)
         result["name"] = job.name
+        if job.stored:
+            result["stored"] = job.stored
         write_atomic(self.results / f"{key}.json", json.dumps(result, indent=1, sort_keys=True))
         return result
 

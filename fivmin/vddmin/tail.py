@@ -562,6 +562,8 @@ def run(pool, kit, cell, records, samples, periods, flops_list, target, build, c
                  f"{'passed' if row['passed'] else 'MISSED'}")
     found = read_checks(write_checks(out / CHECKS_FILE, checks, cell.name))
     if reason is not None:
+        pool.say("  runs before the stop: " + ", ".join(f"{part} {runs} runs {cpu:.0f} CPU s"
+                                                      for part, (runs, cpu) in costs(runner).items()))
         raise YieldError(f"{cell.name}: tail run stopped: {reason}")
     write_variables(out / VARIABLES_FILE, rows, names)
     points = read_points(write_points(out / POINTS_FILE, rows, unit[0]), unit[0])

@@ -9,6 +9,7 @@ N counts flops here. In the SOTB ring-oscillator study, the failure ratio is tha
 ```
 fivmin mc                     # the supply sweep, 100 samples a supply
 fivmin vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y] [--deep] [--deep-samples N]
+              [--tail] [--tail-supplies N] [--tail-check-supply V]
 ```
 
 | Option | Meaning | Default |
@@ -19,6 +20,9 @@ fivmin vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y] [--de
 | `--target Y` | target yield of the design, between 0 and 1 | 0.99 |
 | `--deep` | run the tail check | off (on in `fivmin run`) |
 | `--deep-samples N` | samples at each deep supply, 100 to 10,000 | 4,000 |
+| `--tail` | make the kit's mismatch variables explicit and find each edge's nearest failure point along each checked period's walk | off |
+| `--tail-supplies N` | most supplies of each walk, 1 to 16 | 8 |
+| `--tail-check-supply V` | supply of the spread check of the explicit variables; the sweep must have samples there | 0.50 V |
 
 `fivmin vddmin` refuses to start without `build/mc/samples.csv`, and it stops with an error when a period is longer than the window in which a sample had no edge. Run `fivmin mc` with the same `--period` values, because the Monte Carlo window covers the longest period. `fivmin run` runs `fivmin vddmin --deep` with the other defaults after `fivmin mc`. The command exits 1 when an estimate misses the target at the highest supply, and 0 otherwise, also when there are method misses.
 
@@ -83,6 +87,19 @@ When no period has a transition inside the sampled supplies, `--deep` stops with
 
 A model estimate qualifies when its Y lies inside every sweep interval and every compared deep interval. The alpha-power law is held to the same rule here, although a deep interval it misses is not counted as its miss. When none qualifies, the report says so. When every compared deep count is zero, the check does not discriminate, and no estimate is named, not even one that qualifies alone. Otherwise a single qualifier is named, and several are ranked by the binomial log-likelihood of the compared deep counts, the sum of k·ln Y + (n − k)·ln(1 − Y) with unknown samples in k, because a distance from the upper end of the interval would reward the most pessimistic estimate whenever a count is zero. Without a tail check, the estimate to use rests on the sweep alone, and the report says that too.
 
+## Failure points in the tail
+
+The tail check shows that no model estimate reaches the tail, and brute force resolves a failure ratio only down to about 1e-3. A design of 1,000 flops at a 99 % target needs Y ≤ 1.0e-5, and a million flops Y ≤ 1.0e-8. The fourth estimate, mixture importance sampling around each edge's nearest failure point, is not built yet (`signoff/pending`, `usecase:2:importance-sampling`). `fivmin vddmin --tail` builds its first half: the kit's mismatch variables made explicit, with their checks, and the failure points.
+
+1. The kit draws `w`, `l`, `delvto` and `factuo` of every transistor with `agauss(nominal, sigma, switch)` in `sg13g2_moslv_mod_mismatch.lib`. fivmin writes, at run time, a copy into `build/kit/` in which each of the 48 draws becomes `(nominal)+(sigma)*z*(switch)`, with z an instance parameter (`zw`, `zl`, `zvt`, `zu`, default 0), and a copy of the `mos_tt_mismatch` section of `cornerMOSlv.lib` that includes it by its full path. The nominal, sigma and switch are the kit's text, moved. The switch is 1 with mismatch on and 0 with it off, where ngspice's agauss keeps the nominal. A copy with fewer or more than 48 draws, a draw that does not parse, a switch of another form or an agauss left over stops the run.
+2. Each deck holds the cell's subcircuit from the kit's netlist, renamed `CELL_z`, with each transistor given its own four z values: 136 variables for `sg13g2_dfrbp_1`. z is drawn by NumPy's `default_rng(seed).standard_normal`, printed to 12 digits in the deck and stored with the result in `build/results/`, and the result key holds the deck text and the text of both files in `build/kit/` as read at run time.
+3. Two checks come first, and either miss stops the run. With z = 0 the deck must give the settle time and delay of both edges of the `mos_tt` sample deck to the 6 printed digits, at the check supply and at every walk supply. At the check supply, 100 explicit samples (NumPy seeds base + 20,000,000 + 10,000 × cell index + k) and the sweep's 100 samples there must give a ratio of the settle time's sigma over mean inside 0.77 to 1.30 for each edge, and means within three standard errors of their difference.
+4. The deep supply of each checked period comes from the sweep's counts, as for the tail check, and its walk goes up in 20 mV steps. At each supply the logarithm of each edge's settle time is differentiated in every variable by central differences of one sigma at z = 0 (272 runs).
+5. For each period and edge, the failure point is searched along the gradient's direction from the linear distance (ln T − ln t₀)/|g|: doubled at most four times until a run fails, then halved seven times. A search that never fails is "not resolved", never a distance. The nearer edge then gets two Hasofer-Lind and Rackwitz-Fiessler steps: the gradient again at the point with half-sigma central differences, the point projected onto its direction, and the distance along it found again by bisection. Each step's turn and distance are printed. Where one side of a half-sigma difference has no settle time in the window, the difference is taken on the other side from the point itself, and the count is printed.
+6. A supply where the nominal sample (z = 0) misses the period is not searched, and the sweep's count stands there. A period's walk goes on while Φ(−distance) of its nearer edge lies above a hundredth of the Y that the largest N needs at the target, and stops at `--tail-supplies` supplies.
+
+The decks watch twice the longest period after each capture, so that a gradient at a failure point still sees its edges settle. A sample fails by the sweep's rule: a wrong value, no edge, or a settle time beyond T. Φ(−distance) is printed as the first-order figure of the nearer edge. It ignores the curvature of the failure region and is not an estimate of the failure ratio.
+
 ## Outputs
 
 | File | Content |
@@ -95,9 +112,13 @@ A model estimate qualifies when its Y lies inside every sweep interval and every
 | `build/yield/deep.csv` | per deep supply and period: the deep n, k and u, the ratio and its 95 % interval, whether it is compared, each model's Y from the sweep and each tail's verdict, and the ngspice CPU s of the supply |
 | `build/yield/deep_samples.csv` | every deep sample, in the columns of `samples.csv` |
 | `build/yield/CELL_failure_ratio.png` | failure ratio against supply per period: the Monte Carlo interval and counts, the three model estimates, and the deep intervals |
+| `build/yield/tail_checks.csv` | the checks of the explicit variables: each figure, explicit and reference value, bound and verdict; written also when a check stops the run |
+| `build/yield/tail_points.csv` | per supply, period and edge: status, nearer edge, nominal settle time, gradient length and the sweep's log-sigma, linear distance, distance after the first search and after each step with its turn, Φ(−distance), runs and CPU s of the search, and runs and CPU s of the supply's gradient |
+| `build/yield/tail_variables.csv` | the z of every variable at each resolved failure point |
+| `build/kit/` | the rewritten mismatch model and its corner section, written at run time |
 | `build/mc/samples.csv` | the samples of the added supplies join those of the sweep |
 
-Every file ends with a `# rows N` line, and `fivmin vddmin` reads `estimates.csv`, `alphapower.csv` and `deep.csv` back before it uses them. A file that is missing, cut short or garbled, or a row whose ratios, interval or flags do not follow from its counts, stops the command.
+Every file ends with a `# rows N` line, and `fivmin vddmin` reads `estimates.csv`, `alphapower.csv`, `deep.csv` and the three tail files back before it uses them. A file that is missing, cut short or garbled, or a row whose ratios, interval or flags do not follow from its counts, stops the command.
 
 ## Results
 
@@ -140,6 +161,23 @@ At 0.41 V the 50 ns period fails 3,979 of 4,000 samples, and 10 and 20 ns fail e
 ### Estimate to use
 
 No model estimate qualifies. Each tail misses 4 of the 148 sweep intervals, those at 0.10 V, where it has no value, and 2 of the 3 compared deep intervals. The alpha-power law misses 9 sweep intervals and the same 2 deep intervals. For information, the log-likelihood of the deep counts is −74.35 for the log-normal tail, −77.45 for the alpha-power law and −103.47 for the Gaussian tail, but no ranking is made among estimates that do not qualify. Every Y in the tail that sets VDDmin for many flops is therefore optimistic by the figures above, and both tails stand on `signoff/pending`.
+
+### Failure points in the tail
+
+These figures come from a build folder of their own. `fivmin -j 6 --build B mc --cell sg13g2_dfrbp_1` at commit 6911409 filled it with the sweep (100 samples a supply, base seed 1), and `fivmin -j 6 --build B vddmin --tail` at commit f896c64 added the supplies across the transitions and ran the checks. Its walks would start at the same deep supplies as above, 0.41 V for 100 ns and 0.44 V for 50 ns. The explicit check samples have the NumPy seeds 20,000,001 to 20,000,100.
+
+| Check | Supply | Edge | Explicit | Sweep or `mos_tt` | Bound | Met |
+|---|---|---|---|---|---|---|
+| z = 0, settle and delay | 0.50 V | rise | 9.77602 and 8.83587 ns | the same | printed digits | yes |
+| z = 0, settle and delay | 0.50 V | fall | 11.1371 and 9.83756 ns | the same | printed digits | yes |
+| settle sigma over mean | 0.50 V | rise | 0.0655 | 0.0578 | ratio 1.133 inside 0.77 to 1.30 | yes |
+| settle sigma over mean | 0.50 V | fall | 0.0942 | 0.0697 | ratio 1.351 inside 0.77 to 1.30 | **no** |
+| settle mean | 0.50 V | rise | 9.882 ns | 9.859 ns | 0.023 within 0.259 ns | yes |
+| settle mean | 0.50 V | fall | 11.534 ns | 11.187 ns | 0.348 within 0.401 ns | yes |
+
+The fall edge misses the spread check, so the run stops before any gradient and writes `tail_checks.csv` alone. The same command with `--tail-check-supply 0.41`, chosen after the miss at 0.50 V because the plan's pilot checked there, gave z = 0 equal to `mos_tt` to the printed digit (settle 49.7446 and 63.5863 ns), the rise ratio 1.183 and both means within three standard errors, and missed again on the fall ratio: 0.1366 against 0.1018, 1.341. Both checks use the same 100 virtual flops on each side, so the second miss is not independent of the first.
+
+The explicit variables reproduce the kit's draws where more samples are compared. `scripts/explicit_spread.py -j 6 --build B --samples 1000` (commit COMMIT) ran 1,000 explicit samples at 0.50 V (the check's seed block, k = 0 to 999) and 1,000 `agauss` samples of the sample deck (seeds 30,000,001 to 30,001,000), each watching 200 ns: the settle time's sigma over mean is 0.0828 against 0.0826 on the fall edge and 0.0621 against 0.0601 on the rise edge, and the means are 11.42 against 11.37 ns and 9.880 against 9.886 ns. The first 100 explicit samples give 0.0942 on the fall edge and the sweep's 100 give 0.0697, so the two sets of 100 lie at opposite ends of their spread. The miss stands on `signoff/pending`, and so do the failure points that the run did not write.
 
 ### VDDmin at a 99 % target
 

@@ -214,7 +214,11 @@ def test_the_walk_stops_at_its_supply_count(fake_checks):
                 for period in (50.0, 100.0)}
     say(f"two supplies a period: {supplies}")
     assert supplies == {50.0: [0.44, pytest.approx(0.46)], 100.0: [0.41, pytest.approx(0.43)]}
-    assert any("stops at 2 supplies" in line for line in runner.pool.lines)
+    assert any("stops at its limit of 2 supplies" in line for line in runner.pool.lines)
+    # Every search run is counted on its own row, and the rows hold them all
+    searched = sum(runs for tag, (runs, _) in runner.counts.items() if len(tag) == 4)
+    assert all(row["runs"] > 0 and row["cpu_s"] == row["runs"] for row in rows if row["status"] != tail.NOMINAL_FAILS)
+    assert sum(row["runs"] for row in rows) == searched
 
 
 def test_walk_goes_on_just_above_the_share_and_stops_just_below():

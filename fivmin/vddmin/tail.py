@@ -250,12 +250,12 @@ def gradients(runner, supplies, zero_figures, cell):
 
 
 def point_rows(cell, supply, period, found, zero, vectors, log_sigma, runner, unit):
-    """One row per edge of a period at a supply, and the variables of each resolved point."""
+    """One row per edge of a period (in the header's unit) at a supply, and the variables of each resolved point."""
     rows = []
     gradient_runs, gradient_cpu = runner.spent((supply, "gradient"))
     for mode in MODES:
         entry = found.get(mode) if found else None
-        row = {"cell": cell, "supply_v": supply, "period_ns": period / unit[1], "edge": mode,
+        row = {"cell": cell, "supply_v": supply, "period_ns": period, "edge": mode,
                "status": NOMINAL_FAILS if entry is None else entry["status"],
                "nearer": bool(entry and entry.get("nearer")),
                "nominal_settle": math.exp(zero[mode]) / unit[1] if zero[mode] is not None
@@ -331,8 +331,7 @@ def walk(runner, samples, cell, begin, periods, need, count, unit):
         for period, supply, index in order:
             entries = None if index is None else found[index]
             sweep = {mode: sigmas.get((supply, mode), (None, None))[1] for mode in MODES}
-            new = point_rows(cell, supply, period * unit[1], entries, zero_figures[supply], vectors[supply], sweep,
-                             runner, unit)
+            new = point_rows(cell, supply, period, entries, zero_figures[supply], vectors[supply], sweep, runner, unit)
             rows += new
             for row in new:
                 runner.pool.say(f"  {supply:.2f} V, T = {period:g} {unit[0]}, {row['edge']}: " + describe(row))
@@ -341,7 +340,8 @@ def walk(runner, samples, cell, begin, periods, need, count, unit):
             if index is not None and not walk_goes_on(nearer, need):
                 continue
             if state[period]["visited"] >= count:
-                runner.pool.say(f"  T = {period:g} {unit[0]}: the walk stops at {count} supplies")
+                runner.pool.say(f"  T = {period:g} {unit[0]}: the walk stops at its limit of {count} "
+                                f"suppl{'y' if count == 1 else 'ies'}")
                 continue
             state[period]["supply"] = supply + SUPPLY_STEP
             still.append(period)

@@ -71,6 +71,9 @@ def load(build, unit):
         if (out / tail.POINTS_FILE).exists():
             points = (tail.read_points(out / tail.POINTS_FILE, unit), tail.read_variables(out / tail.VARIABLES_FILE),
                       tail.read_checks(out / tail.CHECKS_FILE))
+        elif (out / tail.CHECKS_FILE).exists():
+            # A run that a check stopped leaves its checks alone
+            points = (None, None, tail.read_checks(out / tail.CHECKS_FILE))
     except (MonteCarloError, YieldError) as error:
         raise ReportError(str(error)) from None
     return Inputs(statistics, floors, models, nominal, records, laws, fits, misses, rows, points)
@@ -241,20 +244,25 @@ def deep_lines(records, rows, cell, unit):
 def tail_lines(found, cell, unit, plot=None):
     """Markdown of the failure points of one cell: the checks of the variables, then per supply, period and edge
     the distances, turns and leading variables."""
-    if found is None or not any(row["cell"] == cell for row in found[0]):
+    checks = [check for check in found[2] if check["cell"] == cell] if found is not None else []
+    if not checks:
         return ["### Failure points in the tail", "", f"No failure points have been found for {cell} "
                 f"(`fivmin vddmin --tail`).", ""]
-    points, variables, checks = found
-    rows = [row for row in points if row["cell"] == cell]
+    points, variables, _ = found
     lines = ["### Failure points in the tail", "",
              "The kit's mismatch draws are made explicit variables z, four a transistor, and each edge's nearest "
              "failure point is found along the gradient of its log settle time, then refined by two "
              "Hasofer-Lind and Rackwitz-Fiessler steps for the nearer edge. Distances are in sigma.", "",
              "| Check | Supply | Edge | Figure | Explicit | Reference | Bound | Passed |", "|---|---|---|---|---|---|---|---|"]
-    for check in (check for check in checks if check["cell"] == cell):
+    for check in checks:
         lines.append(f"| {check['check']} | {check['supply_v']:.2f} V | {check['edge']} | {check['figure']} | "
                      f"{check['explicit']:.6g} | {check['reference']:.6g} | {check['bound']} | "
                      f"{'yes' if check['passed'] else '**no**'} |")
+    rows = [row for row in points or () if row["cell"] == cell]
+    if not rows:
+        missed = sum(1 for check in checks if not check["passed"])
+        return lines + ["", f"The run stopped at the checks ({missed} missed), so it wrote no failure point of "
+                            f"{cell}." if missed else f"The run wrote no failure point of {cell}.", ""]
     lines += ["", "| Supply | T | Edge | \\|g\\| / sweep log-sigma | Linear | First | Step 1 (turn) | Step 2 (turn) | "
               "Phi(-d) | Leading variables | Runs | CPU s |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -650,7 +658,7 @@ def write(build, kit, periods=None):
         plots["failure_ratio"] = estimates.plot(out / f"{cell}_failure_ratio.png", inputs.records, inputs.laws, cell,
                                                 periods, unit, inputs.deep or ())
         plots["vddmin"] = plot_vddmin(out / f"{cell}_vddmin.png", inputs.records, inputs.laws, cell, periods, unit)
-        if inputs.tail is not None:
+        if inputs.tail is not None and inputs.tail[0] is not None:
             drawn_tail = plot_tail(out / f"{cell}_tail_points.png", inputs.tail[0], cell, unit)
             if drawn_tail is not None:
                 plots["tail"] = drawn_tail

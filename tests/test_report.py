@@ -345,3 +345,19 @@ def test_report_stops_when_a_tail_file_is_missing(tmp_path):
     (folder / "yield" / tail.VARIABLES_FILE).unlink()
     with pytest.raises(report.ReportError, match="no such file"):
         report.write(folder, KIT)
+
+
+def test_report_gives_the_checks_of_a_tail_run_that_they_stopped(tmp_path):
+    from fivmin.vddmin import tail
+    folder = synthetic_build(tmp_path)
+    add_tail_check(folder)
+    checks = [{"check": "spread", "supply_v": 0.5, "edge": "fall", "figure": "settle sigma over mean",
+               "explicit": 0.0942282438, "reference": 0.069739, "bound": "ratio 1.351 inside 0.77 to 1.3",
+               "passed": False}]
+    tail.write_checks(folder / "yield" / tail.CHECKS_FILE, checks, CELL)
+    summary, paths, _ = report.write(folder, KIT)
+    text = summary.read_text()
+    assert "| spread | 0.50 V | fall | settle sigma over mean | 0.0942282 | 0.069739 | ratio 1.351 inside 0.77 to 1.3 " \
+           "| **no** |" in text
+    assert f"The run stopped at the checks (1 missed), so it wrote no failure point of {CELL}." in text
+    assert not (folder / "report" / f"{CELL}_tail_points.png").exists()

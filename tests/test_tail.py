@@ -127,10 +127,20 @@ class FakePool:
         print(text, flush=True)
 
 
+def test_settle_limit_of_a_flop_and_a_latch():
+    from fivmin.cells import CELLS
+    assert tail.settle_limit(CELLS["sg13g2_dfrbp_1"], 100e-9) == 100e-9
+    assert tail.settle_limit(CELLS["sg13g2_dlhrq_1"], 100e-9) == 50e-9
+    with pytest.raises(YieldError):
+        tail.settle_limit(type("Gate", (), {"name": "sg13g2_inv_1", "state_group": {}})(), 100e-9)
+
+
 class FakeRunner:
     """Evaluates a linear rule in place of ngspice: log t = log t0(V) + g·z, steeper as the supply falls."""
 
     def __init__(self, nominal):
+        from fivmin.cells import CELLS
+        self.cell = CELLS[CELL]
         self.pool = FakePool()
         self.nominal = nominal
         self.counts = {}

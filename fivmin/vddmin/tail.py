@@ -76,6 +76,16 @@ def figures(result):
     return found
 
 
+def settle_limit(cell, period):
+    """The settle rule's limit at period T: T for a flop, T/2 for a latch, which is open half the period."""
+    kind = cell.state_group.get("kind")
+    if kind == "ff":
+        return period
+    if kind == "latch":
+        return period / 2
+    raise YieldError(f"{cell.name} is neither a flop nor a latch, so the settle rule has no limit for it")
+
+
 def fails_at(limit):
     """Verdict function of each mode at a log limit: True beyond it, None without a figure."""
     def for_mode(mode):
@@ -317,7 +327,7 @@ def walk(runner, samples, cell, begin, periods, need, count, unit):
         searches, order = [], []
         for period in active:
             supply = estimates.supply_key(state[period]["supply"])
-            limit = math.log(period * unit[1])
+            limit = math.log(settle_limit(runner.cell, period * unit[1]))
             zero = zero_figures[supply]
             if any(zero[mode] is None or not zero[mode] < limit for mode in MODES):
                 order.append((period, supply, None))

@@ -103,6 +103,10 @@ The long-window decks cost less here than in the first sweep (tree of commit c6a
 
 `fivmin vddmin --deep` runs 4,000 samples at each of two deep supplies, one deck a sample with a window of the longest period (100 ns) after each capture, and never a rerun, because a sample with no edge in that window fails at every period. In the run of `doc/yield.md` (commit ddf5131, 6 workers on cores 2 to 7, nothing else running), the 4,000 samples at 0.41 V took 4,787 ngspice CPU s (1.20 s a sample) and those at 0.44 V 6,186 CPU s (1.55 s a sample), 10,974 CPU s in all and 1,850 s of wall time. That is 574 CPU s (5.5 %) over the 10,400 CPU s that the plan allows the two supplies, so it stands on `signoff/pending`. A sample costs more at 0.44 V because the same 100 ns window is 24 calibration delays there and 13 at 0.41 V, while the 70 delays of reset, gaps and setup before the captures are the same. `make run` runs the tail check after `fivmin vddmin`, and CI runs only its unit tests. Its runs are the group "tail check" in `build/cpu.csv`.
 
+## Failure points in the tail
+
+`fivmin vddmin --tail` first runs its two checks: 2 runs for z = 0 against `mos_tt` at the check supply and at each walk supply, and 100 explicit samples at the check supply. Its decks watch twice the longest period, 200 ns, after each capture. In the runs of `doc/yield.md` (6 workers on cores 2 to 7, with a `.ci/run` on cores 0 and 1 during the second), the 100 samples took 481 ngspice CPU s at 0.50 V (4.8 s a sample, where 200 ns is about 55 calibration delays) and 200 CPU s at 0.41 V (2.0 s a sample). The spread check stopped both runs, so no gradient, search or refinement of the walk has a cost from a product run, and the plan's figure of about 1,500 CPU s a supply with both periods is not yet measured. The walk prints the runs and CPU s of each part (checks, gradients, first searches, refinement steps) when it ends or stops, and its runs are the group "tail points" in `build/cpu.csv`. CI runs the unit tests, the z = 0 check and a sample that must move the settle time at 0.50 V in a 20 ns window (4 ngspice runs), and the planted fault of the explicit variables.
+
 ## Stored results after a module moves
 
 The result store's key holds the text of the measurement sources (`rawfile.py`, `waveform.py`, `measure.py` and `rules.py`) and the module path and name of the measuring function. Commit b6f88cd moved every module into `fivmin/sim/`, `fivmin/liberty/`, `fivmin/montecarlo/` and `fivmin/vddmin/`, which changed both, so a build folder from before the move simulates everything again. Two runs of `make run` with 6 workers on cores 2 to 7 measure what that costs.
@@ -143,6 +147,8 @@ Every figure came out the same. The libraries of the after-run differ from `lib/
 | `.ci/run`, commit b6f88cd, package laid out by stage, cores 0 and 1, a `make run` with 6 workers on cores 2 to 7 | 2 | 1727 s |
 | `.ci/run`, commit 2901378, the same sample, cores 0 and 1, quiet machine | 2 | 2367 s |
 | `.ci/run`, commit bf2d69c, with the tail check's unit tests, cores 0 and 1, quiet machine | 2 | 2090 s |
+| `.ci/run`, commit 48b4bc0, the same sample, cores 0 and 1, quiet machine | 2 | 3436 s |
+| `.ci/run`, commit 6911409, the same sample, cores 0 and 1, quiet machine | 2 | 3424 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 

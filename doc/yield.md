@@ -98,7 +98,7 @@ The tail check shows that no model estimate reaches the tail, and brute force re
 5. For each period and edge, the failure point is searched along the gradient's direction from the linear distance (ln T − ln t₀)/|g|: doubled at most four times until a run fails, then halved seven times. A search that never fails is "not resolved", never a distance. The nearer edge then gets two Hasofer-Lind and Rackwitz-Fiessler steps: the gradient again at the point with half-sigma central differences, the point projected onto its direction, and the distance along it found again by bisection. Each step's turn and distance are printed. Where one side of a half-sigma difference has no settle time in the window, the difference is taken on the other side from the point itself, and the count is printed.
 6. A supply where the nominal sample (z = 0) misses the period is not searched, and the sweep's count stands there. A period's walk goes on while Φ(−distance) of its nearer edge lies above a hundredth of the Y that the largest N needs at the target, and stops at `--tail-supplies` supplies.
 
-The decks watch twice the longest period after each capture, so that a gradient at a failure point still sees its edges settle. A sample fails by the sweep's rule: a wrong value, no edge, or a settle time beyond T. Φ(−distance) is printed as the first-order figure of the nearer edge. It ignores the curvature of the failure region and is not an estimate of the failure ratio.
+The decks watch twice the longest period after each capture, so that a gradient at a failure point still sees its edges settle. The settle rule's limit is T for a flop and T/2 for a latch, which is open for half the period; `fivmin vddmin` takes flops only for now. A sample fails by the sweep's rule: a wrong value, no edge, or a settle time beyond T. Φ(−distance) is printed as the first-order figure of the nearer edge. It ignores the curvature of the failure region and is not an estimate of the failure ratio.
 
 ## Outputs
 

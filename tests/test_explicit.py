@@ -184,13 +184,17 @@ def test_a_changed_rewritten_file_forces_the_run_again(kit, timebase, tmp_path, 
 # ngspice
 
 
+@pytest.fixture
+def runner(kit, timebase, tmp_path):
+    """A tail runner of the flop in a build folder of its own, with the module's timebase."""
+    found = tail.Runner(jobs.Pool(tmp_path, workers=2, kit=kit, stream=sys.stdout), kit, DFRBP_1,
+                        explicit.write_copies(kit, tmp_path), WINDOW)
+    found.bases[SUPPLY] = timebase[1]
+    return found
+
+
 @pytest.mark.ngspice
-def test_z_zero_gives_the_mos_tt_result(kit, timebase, tmp_path):
-    corner, base = timebase
-    pool = jobs.Pool(tmp_path, workers=2, kit=kit, stream=sys.stdout)
-    copies = explicit.write_copies(kit, tmp_path)
-    runner = tail.Runner(pool, kit, DFRBP_1, copies, WINDOW)
-    runner.bases[SUPPLY] = base
+def test_z_zero_gives_the_mos_tt_result(runner):
     rows, zero = tail.zero_check(runner, SUPPLY, ("ns", 1e-9))
     for row in rows:
         say(f"z = 0 check: {row['edge']} {row['figure']}: {row['explicit']} against {row['reference']}")
@@ -198,12 +202,7 @@ def test_z_zero_gives_the_mos_tt_result(kit, timebase, tmp_path):
 
 
 @pytest.mark.ngspice
-def test_a_sample_moves_the_settle_time_away_from_z_zero(kit, timebase, tmp_path):
-    corner, base = timebase
-    pool = jobs.Pool(tmp_path, workers=2, kit=kit, stream=sys.stdout)
-    copies = explicit.write_copies(kit, tmp_path)
-    runner = tail.Runner(pool, kit, DFRBP_1, copies, WINDOW)
-    runner.bases[SUPPLY] = base
+def test_a_sample_moves_the_settle_time_away_from_z_zero(runner):
     z = explicit.draw(tail.explicit_seed(1, CELL, 0), 136)
     zero, moved = (tail.figures(result) for result in runner.run(
         [runner.job(SUPPLY, np.zeros(136), "z = 0"), runner.job(SUPPLY, z, "sample 0")], "two samples",

@@ -165,11 +165,16 @@ def write_copies(kit, build):
 # The cell's subcircuit
 
 
+def _subckt_start(lines, name):
+    """Index of the line that opens subcircuit name, or None."""
+    return next((number for number, line in enumerate(lines)
+                 if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == name), None)
+
+
 def devices(netlist, cell):
     """(instance, line) of every transistor of the kit's subcircuit, in netlist order; another element is an error."""
     lines = Path(netlist).read_text().splitlines()
-    start = next((number for number, line in enumerate(lines)
-                  if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == cell), None)
+    start = _subckt_start(lines, cell)
     if start is None:
         raise ExplicitError(f"{netlist}: no subcircuit {cell}")
     found = []
@@ -223,8 +228,7 @@ def deck_z(text, cell):
     """The z values that a deck passes to the cell's transistors, in variable order."""
     lines = text.splitlines()
     name = explicit_name(cell)
-    start = next((number for number, line in enumerate(lines)
-                  if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == name), None)
+    start = _subckt_start(lines, name)
     if start is None:
         raise ExplicitError(f"the deck has no subcircuit {name}")
     values = []

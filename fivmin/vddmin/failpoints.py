@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from .yieldmodel import YieldError
+
 # Search limits, by count
 DOUBLINGS = 4
 HALVINGS = 7
@@ -14,7 +16,7 @@ RESOLVED, NOT_RESOLVED = "resolved", "not resolved"
 FIRST, STEP = "first", "step"
 
 
-class PointError(Exception):
+class PointError(YieldError):
     """A gradient or a search has no figure to work with."""
 
 

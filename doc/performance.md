@@ -149,6 +149,7 @@ Every figure came out the same. The libraries of the after-run differ from `lib/
 | `.ci/run`, commit bf2d69c, with the tail check's unit tests, cores 0 and 1, quiet machine | 2 | 2090 s |
 | `.ci/run`, commit 48b4bc0, the same sample, cores 0 and 1, quiet machine | 2 | 3436 s |
 | `.ci/run`, commit 6911409, the same sample, cores 0 and 1, quiet machine | 2 | 3424 s |
+| `.ci/run`, commit f896c64, with the tests of the explicit variables and failure points, cores 0 and 1, the tail checks and probes with 6 workers on cores 2 to 7 | 2 | 3419 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 

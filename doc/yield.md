@@ -95,8 +95,8 @@ The tail check shows that no model estimate reaches the tail, and brute force re
 2. Each deck holds the cell's subcircuit from the kit's netlist, renamed `CELL_z`, with each transistor given its own four z values: 136 variables for `sg13g2_dfrbp_1`. z is drawn by NumPy's `default_rng(seed).standard_normal`, printed to 12 digits in the deck and stored with the result in `build/results/`, and the result key holds the deck text and the text of both files in `build/kit/` as read at run time.
 3. Two checks come first, and either miss stops the run. With z = 0 the deck must give the settle time and delay of both edges of the `mos_tt` sample deck to the 6 printed digits, at the check supply and at every walk supply. At the check supply, 100 explicit samples (NumPy seeds base + 20,000,000 + 10,000 × cell index + k) and the sweep's 100 samples there must give a ratio of the settle time's sigma over mean inside 0.77 to 1.30 for each edge, and means within three standard errors of their difference.
 4. The deep supply of each checked period comes from the sweep's counts, as for the tail check, and its walk goes up in 20 mV steps. At each supply the logarithm of each edge's settle time is differentiated in every variable by central differences of one sigma at z = 0 (272 runs).
-5. For each period and edge, the failure point is searched along the gradient's direction from the linear distance (ln T − ln t₀)/|g|: doubled at most four times until a run fails, then halved seven times. A search that never fails is "not resolved", never a distance. The nearer edge then gets two Hasofer-Lind and Rackwitz-Fiessler steps: the gradient again at the point with half-sigma central differences, the point projected onto its direction, and the distance along it found again by bisection. Each step's turn and distance are printed. Where one side of a half-sigma difference has no settle time in the window, the difference is taken on the other side from the point itself, and the count is printed.
-6. A supply where the nominal sample (z = 0) misses the period is not searched, and the sweep's count stands there. A period's walk goes on while Φ(−distance) of its nearer edge lies above a hundredth of the Y that the largest N needs at the target, and stops at `--tail-supplies` supplies.
+5. For each period and edge, the failure point is searched along the gradient's direction from the linear distance (ln T − ln t₀)/|g|: doubled at most four times until a run fails, then halved seven times. A search that never fails is "not resolved", never a distance. The nearer edge then gets two Hasofer-Lind and Rackwitz-Fiessler steps: the gradient again at the point with half-sigma central differences (273 runs, one of them at the point itself), the point projected onto its direction, and the distance along it found again by bisection. Each step's turn and distance are printed. Where one side of a half-sigma difference has no settle time in the window, the difference is taken on the other side from the point itself, and the count is printed.
+6. A supply where the nominal sample (z = 0) misses the period is not searched, and the sweep's count stands there. A period's walk goes on while Φ(−distance) of its nearer edge lies above a hundredth of the Y that the largest N needs at the target. It stops at a supply where neither edge has a resolved point, and at `--tail-supplies` supplies.
 
 The decks watch twice the longest period after each capture, so that a gradient at a failure point still sees its edges settle. The settle rule's limit is T for a flop and T/2 for a latch, which is open for half the period; `fivmin vddmin` takes flops only for now. A sample fails by the sweep's rule: a wrong value, no edge, or a settle time beyond T. Φ(−distance) is printed as the first-order figure of the nearer edge. It ignores the curvature of the failure region and is not an estimate of the failure ratio.
 

@@ -141,6 +141,7 @@ class FakeRunner:
     def __init__(self, nominal):
         from fivmin.cells import CELLS
         self.cell = CELLS[CELL]
+        self.gradient_supplies = []
         self.pool = FakePool()
         self.nominal = nominal
         self.counts = {}
@@ -180,6 +181,7 @@ def fake_checks(monkeypatch):
                  "reference": 1.0, "bound": "printed digits", "passed": True} for mode in tail.MODES], logs
 
     def gradients(runner, supplies, zero_figures, cell):
+        runner.gradient_supplies += list(supplies)
         return {supply: {mode: runner.slope(supply) * runner.direction for mode in tail.MODES}
                 for supply in supplies}
     monkeypatch.setattr(tail, "zero_check", zero_check)
@@ -196,6 +198,8 @@ def test_a_period_whose_nominal_sample_fails_is_not_sampled(fake_checks):
     assert [row["status"] for row in first] == [tail.NOMINAL_FAILS] * 2
     assert all(row["runs"] == 0 and row["distance"] is None for row in first)
     assert not any(tag[0] == 0.41 and len(tag) > 2 for tag in runner.counts)
+    assert 0.41 not in runner.gradient_supplies and runner.gradient_supplies[0] == pytest.approx(0.43)
+    assert all(row["gradient_length"] is None for row in first)
     found = [row for row in rows if row["supply_v"] == pytest.approx(0.43)]
     assert [row["status"] for row in found] == [failpoints.RESOLVED] * 2
 

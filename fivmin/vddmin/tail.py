@@ -299,6 +299,10 @@ def point_rows(cell, supply, period, found, zero, vectors, log_sigma, runner, un
     return rows
 
 
+def supply_of(state, period):
+    return estimates.supply_key(state[period]["supply"])
+
+
 def walk(runner, samples, cell, begin, periods, need, count, unit):
     """Failure points of each checked period from its deep supply upward, SUPPLY_STEP apart."""
     sigmas = estimates.log_settles(samples, cell)
@@ -306,7 +310,7 @@ def walk(runner, samples, cell, begin, periods, need, count, unit):
     zero_figures, vectors, checks, rows = {}, {}, [], []
     active = list(periods)
     while active:
-        supplies = sorted({estimates.supply_key(state[period]["supply"]) for period in active})
+        supplies = sorted({supply_of(state, period) for period in active})
         fresh = [supply for supply in supplies if supply not in zero_figures]
         for supply in fresh:
             found, zero_figures[supply] = zero_check(runner, supply, unit)
@@ -314,8 +318,14 @@ def walk(runner, samples, cell, begin, periods, need, count, unit):
             missed = [row for row in found if not row["passed"]]
             if missed:
                 return rows, checks, f"z = 0 differs from mos_tt at {supply:.2f} V ({_check_text(missed[0])})"
-        vectors.update(gradients(runner, fresh, zero_figures, cell))
-        for supply in fresh:
+        # A gradient only where some period's nominal sample passes
+        limits = {period: math.log(settle_limit(runner.cell, period * unit[1])) for period in active}
+        passes = {period: all(zero_figures[supply_of(state, period)][mode] is not None
+                              and zero_figures[supply_of(state, period)][mode] < limits[period] for mode in MODES)
+                  for period in active}
+        wanted = sorted({supply_of(state, period) for period in active if passes[period]} - set(vectors))
+        vectors.update(gradients(runner, wanted, zero_figures, cell))
+        for supply in wanted:
             runs, cpu = runner.spent((supply, "gradient"))
             sweep = {mode: sigmas.get((supply, mode), (None, None))[1] for mode in MODES}
             runner.pool.say(f"  {supply:.2f} V gradient: " + ", ".join(
@@ -326,13 +336,11 @@ def walk(runner, samples, cell, begin, periods, need, count, unit):
         # Searches of every active period, side by side
         searches, order = [], []
         for period in active:
-            supply = estimates.supply_key(state[period]["supply"])
-            limit = math.log(settle_limit(runner.cell, period * unit[1]))
-            zero = zero_figures[supply]
-            if any(zero[mode] is None or not zero[mode] < limit for mode in MODES):
+            supply, limit = supply_of(state, period), limits[period]
+            if not passes[period]:
                 order.append((period, supply, None))
                 continue
-            searches.append(failpoints.tagged(failpoints.period_points(zero, vectors[supply], limit,
+            searches.append(failpoints.tagged(failpoints.period_points(zero_figures[supply], vectors[supply], limit,
                                                                        fails_at(limit)), (supply, period)))
             order.append((period, supply, len(searches) - 1))
         found = failpoints.drive(failpoints.together(searches), runner.evaluate(f"{cell} tail points"))
@@ -341,7 +349,8 @@ def walk(runner, samples, cell, begin, periods, need, count, unit):
         for period, supply, index in order:
             entries = None if index is None else found[index]
             sweep = {mode: sigmas.get((supply, mode), (None, None))[1] for mode in MODES}
-            new = point_rows(cell, supply, period, entries, zero_figures[supply], vectors[supply], sweep, runner, unit)
+            new = point_rows(cell, supply, period, entries, zero_figures[supply], vectors.get(supply), sweep, runner,
+                             unit)
             rows += new
             for row in new:
                 runner.pool.say(f"  {supply:.2f} V, T = {period:g} {unit[0]}, {row['edge']}: " + describe(row))

@@ -36,6 +36,13 @@ FIRST_ORDER_NOTE = ("Phi(-distance) is the first-order figure of the nearer edge
                     "failure region and is not an estimate of the failure ratio")
 
 
+def deck_window(periods, unit):
+    """Time the decks watch after each capture: WINDOW_FACTOR times the longest period, periods in seconds.
+
+    The window reaches the result key through every capture time, so the order of this arithmetic is part of it."""
+    return WINDOW_FACTOR * max(period / unit[1] for period in periods) * unit[1]
+
+
 def check_supplies(count):
     if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= MAX_SUPPLIES:
         raise YieldError(f"--tail-supplies {count!r} is outside 1 to {MAX_SUPPLIES}")
@@ -554,14 +561,13 @@ def run(pool, kit, cell, records, samples, periods, flops_list, target, build, c
     copies = explicit.write_copies(kit, build)
     names = explicit.variable_names(kit.netlist, cell.name)
     _, base_seed = estimates.sweep_shape(samples, cell.name)
-    scaled = sorted(period / unit[1] for period in periods)
     begin, unchecked = starts(records, cell.name)
     for period, reason in sorted(unchecked.items(), reverse=True):
         pool.say(f"tail points {cell.name}: T = {period:g} {unit[0]} not walked: {reason}")
     if not begin:
         raise YieldError(f"{cell.name}: no checked period has a deep supply, so the tail has no walk")
     need = yieldmodel.allowed_ratio(target, max(flops_list))
-    window = WINDOW_FACTOR * max(scaled) * unit[1]
+    window = deck_window(periods, unit)
     runner = Runner(pool, kit, cell, copies, window)
     pool.say(f"tail points {cell.name}: {len(names)} variables, decks watch {window / unit[1]:g} {unit[0]}; walks "
              + "; ".join(f"T = {period:g} {unit[0]} from {supply:.2f} V" for period, supply in sorted(begin.items()))

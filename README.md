@@ -72,6 +72,10 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 
 `build/venv/bin/python scripts/compare_sweeps.py OLD NEW` compares two `fivmin mc` output folders (`build/mc` of two builds) sample by sample. It reports every outcome that differs and every delay, transition, mean and sigma over mean that moved by more than 0.1 %, and exits 1 when there is one, or 2 when a file is missing or garbled.
 
+`build/venv/bin/python scripts/explicit_spread.py [-j N] [--supply V] [--samples N] [--build DIR]` compares the settle-time spread of explicit samples, drawn as the tail check draws them, with `agauss` samples of the sample deck at one supply.
+
+`build/venv/bin/python scripts/tail_walk_probe.py [-j N] [--supplies N] [--build DIR]` runs the walk of `fivmin vddmin --tail` on a build folder that `fivmin vddmin` filled, without the checks at the check supply. It is a development probe: its figures are not an answer of fivmin, and it writes no file of `build/yield/`.
+
 ## Outputs
 
 | File | Content |

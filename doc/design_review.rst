@@ -271,4 +271,4 @@ Rows Z0 to Z7 come from the eighth reading, of the plan's importance sampling in
      - The failure region curves, so the point found along the gradient at z = 0 lies off the nearest one.
      - high
      - Two Hasofer-Lind and Rackwitz-Fiessler steps refine the nearer edge's point, each printing its turn and distance.
-     - ``tests/test_failpoints.py`` (a curved rule whose nearest point lies off the first direction: both steps bring the distance and the point closer, and each turn equals the hand calculation). The named run stops at the spread check, so no refinement has run on the cell.
+     - ``tests/test_failpoints.py`` (a curved rule whose nearest point lies off the first direction: both steps bring the distance and the point closer, and each turn equals the hand calculation). The named run stops at the spread check. The development probe ``scripts/tail_walk_probe.py``, which leaves that check out, ran the steps on the cell: the second step still turns the point by 11.0° at 0.43 V and 100 ns, which stands on ``signoff/pending`` (``method:tail-refinement-steps``).

@@ -177,7 +177,7 @@ These figures come from a build folder of their own. `fivmin -j 6 --build B mc -
 
 The fall edge misses the spread check, so the run stops before any gradient and writes `tail_checks.csv` alone. The same command with `--tail-check-supply 0.41` (commit f896c64, and from the store at 15fd357), chosen after the miss at 0.50 V because the plan's pilot checked there, gave z = 0 equal to `mos_tt` to the printed digit (settle 49.7446 and 63.5863 ns), the rise ratio 1.183 and both means within three standard errors, and missed again on the fall ratio: 0.1366 against 0.1018, 1.341. Both checks use the same 100 virtual flops on each side, so the second miss is not independent of the first.
 
-The explicit variables reproduce the kit's draws where more samples are compared. `scripts/explicit_spread.py -j 6 --build B --samples 1000` at commit b3b2b1a printed the following figures, reading its 2,000 runs from the store, where a probe with the same decks had put them: 1,000 explicit samples at 0.50 V (the check's seed block, k = 0 to 999) and 1,000 `agauss` samples of the sample deck (seeds 30,000,001 to 30,001,000), each watching 200 ns, give a settle-time sigma over mean of 0.0828 against 0.0826 on the fall edge and 0.0621 against 0.0601 on the rise edge, and the means are 11.42 against 11.37 ns and 9.880 against 9.886 ns. The first 100 explicit samples give 0.0942 on the fall edge and the sweep's 100 give 0.0697, so the two sets of 100 lie at opposite ends of their spread. The miss stands on `signoff/pending`, and so do the failure points that the run did not write.
+The explicit variables reproduce the kit's draws where more samples are compared. `scripts/explicit_spread.py -j 6 --build B --samples 1000` at commit b3b2b1a printed the following figures, reading its 2,000 runs from the store, where a probe with the same decks had put them: 1,000 explicit samples at 0.50 V (the check's seed block, k = 0 to 999) and 1,000 `agauss` samples of the sample deck (seeds 30,000,001 to 30,001,000), each watching 200 ns, give a settle-time sigma over mean of 0.0828 against 0.0826 on the fall edge and 0.0621 against 0.0601 on the rise edge, and the means are 11.42 against 11.37 ns and 9.880 against 9.886 ns. The first 100 explicit samples give 0.0942 on the fall edge and the sweep's 100 give 0.0697, so the two sets of 100 lie at opposite ends of their spread. The miss stands on `signoff/pending`, and so do the failure points that the run did not write. `scripts/tail_walk_probe.py` walks without the checks at the check supply, to exercise the searches on the cell. Its figures are not an answer of fivmin, and the one that bears on the method, two refinement steps that do not settle deep in the tail, stands on `signoff/pending`.
 
 ### VDDmin at a 99 % target
 

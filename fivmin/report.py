@@ -270,12 +270,7 @@ def tail_lines(found, cell, unit, plot=None):
             lines.append(f"| {row['supply_v']:.2f} V | {row['period_ns']:g} {unit} | {row['edge']} | | | | | | | "
                          f"nominal sample fails, not sampled | 0 | 0 |")
             continue
-        steps = []
-        for number in (1, 2):
-            distance, turn = row[f"distance_step{number}"], row[f"turn_step{number}"]
-            steps.append("" if distance is None and turn is None else
-                         ("not resolved" if distance is None else f"{distance:.3f}")
-                         + ("" if turn is None else f" ({turn:.1f} deg)"))
+        steps = [tail.step_text(row, number) for number in (1, 2)]
         key = (row["cell"], row["supply_v"], row["period_ns"], row["edge"])
         sigma = "n/a" if row["log_sigma"] is None else f"{row['log_sigma']:.4f}"
         lines.append(f"| {row['supply_v']:.2f} V | {row['period_ns']:g} {unit} | {row['edge']}"

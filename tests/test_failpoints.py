@@ -205,3 +205,12 @@ def test_a_nominal_point_that_fails_is_never_searched():
 @pytest.mark.parametrize("distance, figure", [(3.0, 1.3498980316301e-3), (5.6, 1.0717590258310887e-8)])
 def test_first_order_figure(distance, figure):
     assert fp.first_order(distance) == pytest.approx(figure, rel=1e-9)
+
+
+def test_a_refinement_without_a_gradient_at_the_point_is_not_resolved():
+    # Above z0 = 3.9 variable 5 has no settle time on either side of the half-sigma step
+    rule = lambda z: {"fall": math.inf if z[0] > 3.9 and abs(z[5]) > 0.1 else float(z[0])}
+    found = fp.drive(fp.refine(4.0 * unit(0), "fall", beyond(4.0)), plain(rule))
+    say(f"no gradient at the point: {found}")
+    assert found["status"] == fp.NOT_RESOLVED and "distance" not in found
+    assert "no gradient at the point" in found["reason"] and found["runs"] == 2 * D + 1

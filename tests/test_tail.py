@@ -366,3 +366,25 @@ def test_a_missed_check_stops_the_run_before_any_point(tmp_path, monkeypatch, fa
     checks = tail.read_checks(tmp_path / "yield" / tail.CHECKS_FILE)
     say(f"factor {factor}: " + ", ".join(f"{row['edge']} {row['figure']} {row['passed']}" for row in checks))
     assert [row["passed"] for row in checks if row["figure"] == "settle sigma over mean"] == [True, not stops]
+
+
+def test_a_check_sample_that_ngspice_failed_stops_the_spread_check():
+    from types import SimpleNamespace
+    from fivmin.cells import DFRBP_1
+    from fivmin.sim import kit as kitmod
+    good = {"status": "ok", "name": "good", "figures": {"captures": [edge("rise", waveform.PASS),
+                                                                     edge("fall", waveform.PASS)]}}
+    bad = {"status": "error", "name": "sample 1", "message": "ngspice failed", "figures": None}
+    for results, stops in (([good, good, good], False), ([good, bad, good], True)):
+        runner = SimpleNamespace(cell=DFRBP_1, kit=kitmod.load_kit(), pool=FakePool(),
+                                 job=lambda supply, z, label: label, corner=lambda supply: SimpleNamespace(name="c"),
+                                 run=lambda jobs, title, tags, found=results: found)
+        samples = [{"cell": CELL, "supply_v": 0.5, "sample": str(k), "edge": mode, "outcome": waveform.PASS,
+                    "settle": 50.0 + k} for k in range(3) for mode in tail.MODES]
+        if stops:
+            with pytest.raises(YieldError, match="sample 1: ngspice failed"):
+                tail.spread_check(runner, samples, 0.5, 1, 3, UNIT)
+        else:
+            rows = tail.spread_check(runner, samples, 0.5, 1, 3, UNIT)
+            assert len(rows) == 4
+            assert any("rise 3 of 3 explicit and 3 sweep samples" in line for line in runner.pool.lines)

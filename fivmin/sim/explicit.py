@@ -102,7 +102,7 @@ USED = re.compile(r"\)\*(" + "|".join(Z_NAMES) + r")\*\(")
 
 
 def _declare(text):
-    """Add the z parameters, default 0, to every subcircuit that uses them."""
+    """Add the z parameters, default 0, to every subcircuit of the file; a draw outside one is an error."""
     lines = text.split("\n")
     out, inside, declared = [], None, []
     for line in lines:

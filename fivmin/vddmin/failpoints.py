@@ -169,7 +169,12 @@ def refine(point, mode, fails, step=REFINE_STEP):
     """One Hasofer-Lind and Rackwitz-Fiessler step: the gradient again at the point, the point projected onto
     its direction, and the distance along that direction found again by bisection."""
     point = np.asarray(point, dtype=float)
-    vectors, one_sided, gradient_runs = yield from gradient(point, step, [mode])
+    runs = 2 * len(point) + 1
+    # Near the failure point a variable can leave no settle time on either side; the step then ends unresolved
+    try:
+        vectors, one_sided, gradient_runs = yield from gradient(point, step, [mode])
+    except PointError as error:
+        return {"status": NOT_RESOLVED, "reason": f"no gradient at the point: {error}", "runs": runs}
     vector = vectors[mode]
     length = float(np.linalg.norm(vector))
     if not length > 0:

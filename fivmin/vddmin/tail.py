@@ -4,7 +4,6 @@ from pathlib import Path
 
 import numpy as np
 
-from ..cells import FALL, RISE
 from ..liberty import characterise
 from ..montecarlo import distributions
 from ..montecarlo.distributions import NOMINAL, Sample, write_csv
@@ -13,7 +12,7 @@ from . import deep, estimates, failpoints, yieldmodel
 from .failpoints import NOT_RESOLVED, RESOLVED
 from .yieldmodel import YieldError
 
-MODES = (RISE, FALL)
+MODES = yieldmodel.EDGES
 SUPPLY_STEP = 0.02
 DEFAULT_SUPPLIES = 8
 MAX_SUPPLIES = 16
@@ -187,8 +186,8 @@ def zero_rows(kit_edges, zero_edges, supply, unit):
     return rows
 
 
-def settle_values(rows, cell, supply, edge, unit_scale=1.0):
-    return np.array([row["settle"] * unit_scale for row in rows
+def settle_values(rows, cell, supply, edge):
+    return np.array([row["settle"] for row in rows
                      if row["cell"] == cell and estimates.supply_key(row["supply_v"]) == estimates.supply_key(supply)
                      and row["sample"] != NOMINAL and row["edge"] == edge
                      and row["outcome"] in distributions.MEASURED and row["settle"] is not None])
@@ -232,10 +231,17 @@ def spread_check(runner, samples, supply, base_seed, count, unit):
                          [(supply, "checks")] * len(jobs))
     values = {mode: [] for mode in MODES}
     for result in results:
+        if result["status"] != "ok":
+            raise YieldError(f"spread check at {supply:.2f} V: {result['name']}: {result['message']}")
         for mode, value in figures(result).items():
-            if value is not None and math.isfinite(value):
+            if value is None:
+                raise YieldError(f"spread check at {supply:.2f} V: {result['name']} has no {mode} verdict")
+            if math.isfinite(value):
                 values[mode].append(math.exp(value) / unit[1])
     sweep = {mode: settle_values(samples, cell, supply, mode) for mode in MODES}
+    # A sample that captures the wrong value or has no edge has no settle time, on either side
+    runner.pool.say(f"  spread check at {supply:.2f} V: settle times of " + ", ".join(
+        f"{mode} {len(values[mode])} of {count} explicit and {len(sweep[mode])} sweep samples" for mode in MODES))
     return spread_rows({mode: np.array(found) for mode, found in values.items()}, sweep, supply, unit)
 
 
@@ -379,6 +385,14 @@ def _check_text(row):
     return f"{row['edge']} {row['figure']}: {row['explicit']:.6g} against {row['reference']:.6g}, {row['bound']}"
 
 
+def step_text(row, number):
+    """Distance and turn of one refinement step of a row, or nothing where the step did not run."""
+    distance, turn = row[f"distance_step{number}"], row[f"turn_step{number}"]
+    if distance is None and turn is None:
+        return ""
+    return ("not resolved" if distance is None else f"{distance:.3f}") + ("" if turn is None else f" ({turn:.1f} deg)")
+
+
 def describe(row):
     """One line of a point row."""
     if row["status"] == NOMINAL_FAILS:
@@ -386,11 +400,9 @@ def describe(row):
     parts = [f"linear {row['linear_distance']:.3f}"]
     parts.append("first " + ("not resolved" if row["distance_first"] is None else f"{row['distance_first']:.3f}"))
     for number in (1, 2):
-        if row[f"turn_step{number}"] is not None or row[f"distance_step{number}"] is not None:
-            distance = row[f"distance_step{number}"]
-            turn = row[f"turn_step{number}"]
-            parts.append(f"step {number} " + ("not resolved" if distance is None else f"{distance:.3f}")
-                         + ("" if turn is None else f" (turn {turn:.1f} deg)"))
+        text = step_text(row, number)
+        if text:
+            parts.append(f"step {number} {text}")
     if row["first_order"] is not None:
         parts.append(f"Phi(-d) {row['first_order']:.3g}")
     parts.append(f"{row['runs']} runs, {row['cpu_s']:.0f} CPU s")

@@ -27,10 +27,13 @@ class Arc:
     timing_sense: str
     sequence: tuple
     initial: dict
+    when: str = ""
 
     @property
     def name(self):
-        return f"{self.related}->{self.output}"
+        """related->output, with the arc's condition in brackets where it has one."""
+        base = f"{self.related}->{self.output}"
+        return f"{base}[{self.when}]" if self.when else base
 
     def edges(self):
         return sorted({event.measured for event in self.sequence if event.measured})
@@ -61,6 +64,7 @@ class Constraint:
     prelude: tuple = ()
     related_edge: str = ""
     state: str = ""
+    returns: bool = False
 
     @property
     def name(self):
@@ -83,6 +87,8 @@ class Constraint:
 
 @dataclass(frozen=True)
 class Cell:
+    """A cell of the table.  held gives the level of each input that use cases 1 and 2 hold still (a scan
+    flop's SCE, SCD and SET_B); attributes and pin_attributes are extra Liberty attributes as (name, value)."""
     name: str
     ports: tuple
     inputs: tuple
@@ -93,6 +99,9 @@ class Cell:
     capacitance_states: dict
     arcs: tuple = field(default=())
     constraints: tuple = field(default=())
+    held: dict = field(default_factory=dict)
+    attributes: tuple = field(default=())
+    pin_attributes: dict = field(default_factory=dict)
 
 
 def _clock_sequence(first_edge, second_edge):
@@ -291,6 +300,236 @@ def _latch(name, enable, on):
 DLHRQ_1 = _latch("sg13g2_dlhrq_1", "GATE", 1)
 DLLRQ_1 = _latch("sg13g2_dllrq_1", "GATE_N", 0)
 
+
+# Scan flop with set and reset
+
+_SCAN_INPUTS = ("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B")
+# Reset asserted and set released, the scan mux on D
+_SCAN_RESET = {"CLK": 0, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0, "SET_B": 1}
+
+
+def _scan_state(**levels):
+    return {**_SCAN_RESET, **levels}
+
+
+def _scan_clock_sequence(data, other, first_edge, second_edge):
+    """Release reset, then store 1 and 0 through the data pin that SCE selects, with the other data pin at
+    either level."""
+    sequence = [Event("RESET_B", 1)]
+    for level in (0, 1):
+        sequence += [
+            Event(other, level),
+            Event(data, 1),
+            Event("CLK", 1, measured=first_edge, state=f"{data}=1 {other}={level}", moves=True),
+            Event("CLK", 0),
+            Event(data, 0),
+            Event("CLK", 1, measured=second_edge, state=f"{data}=0 {other}={level}", moves=True),
+            Event("CLK", 0),
+        ]
+    return tuple(sequence)
+
+
+def _scan_async_sequence(pin, output_edge):
+    """pin (RESET_B or SET_B) falling from the opposite stored value, for each CLK, SCE and data level.
+
+    The stored value is made by the other asynchronous pin, so that no clock edge is needed; D and SCD
+    carry the same level, so the mux passes it whichever way SCE points.
+    """
+    other = "SET_B" if pin == "RESET_B" else "RESET_B"
+    sequence = [Event("RESET_B", 1)]
+    clock = 0
+    for clock_state, scan, data in product((0, 1), (0, 1), (0, 1)):
+        sequence += [Event("SCE", scan), Event("D", data), Event("SCD", data)]
+        if clock_state != clock:
+            sequence.append(Event("CLK", clock_state, moves=True))
+            clock = clock_state
+        # Store the opposite value after the clock moved, which could capture the data
+        sequence += [
+            Event(other, 0, moves=True),
+            Event(other, 1, moves=True),
+            Event(pin, 0, measured=output_edge, state=f"CLK={clock_state} SCE={scan} D=SCD={data}", moves=True),
+            Event(pin, 1, moves=True),
+        ]
+    return tuple(sequence)
+
+
+def _scan_captures(data, scan):
+    """Setup and hold of one data pin of the scan mux, with SCE at scan and the other data pin at the level
+    that Q must not capture."""
+    other = "SCD" if data == "D" else "D"
+    low = _scan_state(SCE=scan)
+    high = _scan_state(SCE=scan, **{data: 1})
+    release = (Event("RESET_B", 1),)
+    store_one = (Event("RESET_B", 1), Event("CLK", 1), Event("CLK", 0))
+    return (
+        Constraint(data, "CLK", "setup_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
+                   _CLOCK_RISE, low, release),
+        Constraint(data, "CLK", "setup_rising", "fall_constraint", CAPTURE, BEFORE, 0, "Q", FALL, None,
+                   _CLOCK_RISE, _scan_state(SCE=scan, **{data: 1, other: 1}), store_one),
+        Constraint(data, "CLK", "hold_rising", "rise_constraint", CAPTURE, AFTER, 1, "Q", FALL, None,
+                   _CLOCK_RISE, high, store_one + (Event(data, 0), Event(other, 1))),
+        Constraint(data, "CLK", "hold_rising", "fall_constraint", CAPTURE, AFTER, 0, "Q", RISE, None,
+                   _CLOCK_RISE, high, release),
+    )
+
+
+def _select_captures():
+    """Setup and hold of SCE: D and SCD differ, so the edge of SCE decides what Q captures."""
+    d_high = _scan_state(D=1)
+    scd_high = _scan_state(SCD=1)
+    release = (Event("RESET_B", 1),)
+    return (
+        # SCE rising selects SCD, high
+        Constraint("SCE", "CLK", "setup_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
+                   _CLOCK_RISE, scd_high, release),
+        # SCE falling selects D, high
+        Constraint("SCE", "CLK", "setup_rising", "fall_constraint", CAPTURE, BEFORE, 0, "Q", RISE, None,
+                   _CLOCK_RISE, _scan_state(D=1, SCE=1), release),
+        # D, high, is captured and SCE then rises toward SCD, low
+        Constraint("SCE", "CLK", "hold_rising", "rise_constraint", CAPTURE, AFTER, 1, "Q", RISE, None,
+                   _CLOCK_RISE, d_high, release),
+        # SCD, high, is captured and SCE then falls toward D, low
+        Constraint("SCE", "CLK", "hold_rising", "fall_constraint", CAPTURE, AFTER, 0, "Q", RISE, None,
+                   _CLOCK_RISE, _scan_state(SCD=1, SCE=1), release),
+    )
+
+
+_SET = _scan_state(RESET_B=1, SET_B=0)
+_STORE_ONE_SCAN = (Event("RESET_B", 1), Event("CLK", 1), Event("CLK", 0))
+
+SDFBBP_1_CONSTRAINTS = _scan_captures("D", 0) + _scan_captures("SCD", 1) + _select_captures() + (
+    Constraint("RESET_B", "CLK", "recovery_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
+               _CLOCK_RISE, _scan_state(D=1)),
+    Constraint("RESET_B", "CLK", "removal_rising", "rise_constraint", NO_CHANGE, AFTER, 1, "Q", None, 0,
+               _CLOCK_RISE, _scan_state(D=1)),
+    Constraint("SET_B", "CLK", "recovery_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", FALL, None,
+               _CLOCK_RISE, _SET),
+    Constraint("SET_B", "CLK", "removal_rising", "rise_constraint", NO_CHANGE, AFTER, 1, "Q", None, 1,
+               _CLOCK_RISE, _SET),
+    Constraint("CLK", "CLK", "min_pulse_width", "rise_constraint", CAPTURE, WIDTH, 1, "Q", RISE, None,
+               _CLOCK_RISE, _scan_state(D=1), (Event("RESET_B", 1),)),
+    Constraint("CLK", "CLK", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", RISE, None,
+               _CLOCK_RISE, _SCAN_RESET, (Event("RESET_B", 1), Event("CLK", 1), Event("D", 1))),
+    Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
+               ("RESET_B", FALL), _scan_state(D=1), _STORE_ONE_SCAN),
+    Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
+               ("RESET_B", FALL), _scan_state(D=1), _STORE_ONE_SCAN[:2], state="CLK=1"),
+    Constraint("SET_B", "SET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", RISE, None,
+               ("SET_B", FALL), _SCAN_RESET, (Event("RESET_B", 1),)),
+    Constraint("SET_B", "SET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", RISE, None,
+               ("SET_B", FALL), _SCAN_RESET, (Event("RESET_B", 1), Event("CLK", 1)), state="CLK=1"),
+)
+
+
+def _scan_arcs():
+    arcs = []
+    for output, rises in (("Q", True), ("Q_N", False)):
+        edges = (RISE, FALL) if rises else (FALL, RISE)
+        arcs.append(Arc("CLK", output, "rising_edge", "non_unate", _scan_clock_sequence("D", "SCD", *edges),
+                        dict(_SCAN_RESET), when="!SCE"))
+        arcs.append(Arc("CLK", output, "rising_edge", "non_unate",
+                        (Event("SCE", 1),) + _scan_clock_sequence("SCD", "D", *edges), dict(_SCAN_RESET),
+                        when="SCE"))
+    for output, rises in (("Q", True), ("Q_N", False)):
+        arcs.append(Arc("RESET_B", output, "clear" if rises else "preset",
+                        "positive_unate" if rises else "negative_unate",
+                        _scan_async_sequence("RESET_B", FALL if rises else RISE), dict(_SCAN_RESET)))
+        arcs.append(Arc("SET_B", output, "preset" if rises else "clear",
+                        "negative_unate" if rises else "positive_unate",
+                        _scan_async_sequence("SET_B", RISE if rises else FALL), dict(_SCAN_RESET)))
+    return tuple(arcs)
+
+
+def _levels(pin, states):
+    """Capacitance states of pin: each dict of the others' levels, over the scan flop's inactive defaults."""
+    defaults = {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0, "SET_B": 1}
+    return tuple({other: state.get(other, level) for other, level in defaults.items() if other != pin}
+                 for state in states)
+
+
+SDFBBP_1 = Cell(
+    name="sg13g2_sdfbbp_1",
+    ports=("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"),
+    inputs=_SCAN_INPUTS,
+    outputs=("Q", "Q_N"),
+    clock="CLK",
+    functions={"Q": "IQ", "Q_N": "IQN"},
+    # With SET_B and RESET_B both low, Q is high and Q_N low (tests/test_scan_flop.py simulates it)
+    state_group={"kind": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK",
+                 "next_state": "(SCE*SCD)+(!SCE*D)", "clear": "!RESET_B", "preset": "!SET_B",
+                 "clear_preset_var1": "H", "clear_preset_var2": "L"},
+    capacitance_states={
+        "CLK": _levels("CLK", ({"D": 0}, {"D": 1}, {"SCE": 1, "SCD": 1})),
+        "D": _levels("D", ({"CLK": 0}, {"CLK": 1})),
+        "RESET_B": _levels("RESET_B", ({"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0},
+                                       {"CLK": 1, "D": 1})),
+        "SCD": _levels("SCD", ({"CLK": 0, "SCE": 1}, {"CLK": 1, "SCE": 1})),
+        "SCE": _levels("SCE", ({"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}, {"CLK": 1, "D": 0, "SCD": 1})),
+        "SET_B": _levels("SET_B", ({"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0},
+                                   {"CLK": 1, "D": 1})),
+    },
+    arcs=_scan_arcs(),
+    constraints=SDFBBP_1_CONSTRAINTS,
+    held={"SCD": 0, "SCE": 0, "SET_B": 1},
+)
+
+
+# Integrated clock gate
+
+_GATE_IDLE = {"CLK": 0, "GATE": 0, "SCE": 0}
+_GATE_CLOCK = ("CLK", RISE)
+
+
+def _gate_enables(pin):
+    """Setup and hold of one enable against CLK rising: a pulse where GCLK must pulse, else no change."""
+    low, high = dict(_GATE_IDLE), {**_GATE_IDLE, pin: 1}
+    return (
+        Constraint(pin, "CLK", "setup_rising", "rise_constraint", PULSE, BEFORE, 1, "GCLK", RISE, None,
+                   _GATE_CLOCK, low, returns=True),
+        Constraint(pin, "CLK", "setup_rising", "fall_constraint", NO_CHANGE, BEFORE, 0, "GCLK", None, 0,
+                   _GATE_CLOCK, high, returns=True),
+        Constraint(pin, "CLK", "hold_rising", "rise_constraint", NO_CHANGE, AFTER, 1, "GCLK", None, 0,
+                   _GATE_CLOCK, low, returns=True),
+        Constraint(pin, "CLK", "hold_rising", "fall_constraint", PULSE, AFTER, 0, "GCLK", RISE, None,
+                   _GATE_CLOCK, high, returns=True),
+    )
+
+
+def _gate_sequence():
+    """CLK rising and falling with the gate enabled by GATE, by SCE and by both."""
+    sequence = []
+    for gate, scan in ((1, 0), (0, 1), (1, 1)):
+        state = f"GATE={gate} SCE={scan}"
+        sequence += [
+            Event("GATE", gate),
+            Event("SCE", scan),
+            Event("CLK", 1, measured=RISE, state=state, moves=True),
+            Event("CLK", 0, measured=FALL, state=state, moves=True),
+        ]
+    return tuple(sequence)
+
+
+SLGCP_1 = Cell(
+    name="sg13g2_slgcp_1",
+    ports=("GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"),
+    inputs=("CLK", "GATE", "SCE"),
+    outputs=("GCLK",),
+    clock="CLK",
+    functions={"GCLK": "CLK*IQ"},
+    state_group={"kind": "latch", "variables": ("IQ", "IQN"), "enable": "!CLK", "data_in": "GATE+SCE"},
+    capacitance_states={
+        "CLK": ({"GATE": 0, "SCE": 0}, {"GATE": 1, "SCE": 0}),
+        "GATE": ({"CLK": 0, "SCE": 0}, {"CLK": 1, "SCE": 0}),
+        "SCE": ({"CLK": 0, "GATE": 0}, {"CLK": 1, "GATE": 0}),
+    },
+    arcs=(Arc("CLK", "GCLK", "combinational", "positive_unate", _gate_sequence(), dict(_GATE_IDLE)),),
+    constraints=_gate_enables("GATE") + _gate_enables("SCE"),
+    held={"SCE": 0},
+    attributes=(("clock_gating_integrated_cell", "latch_posedge_precontrol"),),
+    pin_attributes={"CLK": (("clock_gate_clock_pin", "true"),), "GATE": (("clock_gate_enable_pin", "true"),),
+                    "SCE": (("clock_gate_test_pin", "true"),), "GCLK": (("clock_gate_out_pin", "true"),)},
+)
+
 INV_1 = Cell(
     name="sg13g2_inv_1",
     ports=("Y", "A", "VDD", "VSS"),
@@ -302,7 +541,7 @@ INV_1 = Cell(
     capacitance_states={"A": ({},)},
 )
 
-CELLS = {cell.name: cell for cell in (DFRBP_1, DFRBPQ_2, DLHRQ_1, DLLRQ_1, INV_1)}
+CELLS = {cell.name: cell for cell in (DFRBP_1, DFRBPQ_2, SDFBBP_1, DLHRQ_1, DLLRQ_1, SLGCP_1, INV_1)}
 
 
 def get_cell(name, netlist_ports=None):
@@ -382,6 +621,10 @@ def check_cell(cell, netlist_ports=None):
             edge = {"_rising": RISE, "_falling": FALL}.get(item.timing_type[item.timing_type.rfind("_"):])
             if edge is not None and item.related_dir != edge:
                 raise CellError(f"{where}: {what} is timed against a {item.related_dir} edge of {item.related}")
+    known(list(cell.held), "held")
+    unknown = [pin for pin in cell.pin_attributes if pin not in signals]
+    if unknown:
+        raise CellError(f"{where}: pin attributes name unknown pin {', '.join(unknown)}")
     if set(cell.capacitance_states) != set(cell.inputs):
         raise CellError(f"{where}: capacitance states cover {sorted(cell.capacitance_states)}, not every input")
     for pin, states in cell.capacitance_states.items():

@@ -169,8 +169,13 @@ class TrialBlock:
     stop: float
 
 
-def place_test(constraint, initial_points, levels, now, vdd, header, constrained_slew, related_slew, skew, settle):
-    """Add the constrained and related edges at a skew after the prelude."""
+def place_test(constraint, initial_points, levels, now, vdd, header, constrained_slew, related_slew, skew, settle,
+               high=None):
+    """Add the constrained and related edges at a skew after the prelude.
+
+    Where the constraint returns, the related pin goes back high (or low)
+    after its ramp and high more, so that a clock gate's GCLK pulse ends.
+    """
     points = {pin: list(pairs) for pin, pairs in initial_points.items()}
     pin_dir = RISE if constraint.level else FALL
     ramp = deck.ramp_time(constrained_slew, header, pin_dir)
@@ -205,6 +210,15 @@ def place_test(constraint, initial_points, levels, now, vdd, header, constrained
     _append_edge(points[constraint.related], related_start, related_ramp, (1 - related_level) * vdd,
                  related_level * vdd)
     end = max(pin_start + ramp, related_start + related_ramp)
+    if constraint.returns:
+        if high is None or not high > 0:
+            raise SearchError(f"{constraint.name}: the related pin returns, but its high time {high!r} is not positive")
+        back_dir = FALL if related_dir == RISE else RISE
+        back_ramp = deck.ramp_time(related_slew, header, back_dir)
+        back_start = related_start + related_ramp + high
+        _append_edge(points[constraint.related], back_start, back_ramp, related_level * vdd,
+                     (1 - related_level) * vdd)
+        end = max(end, back_start + back_ramp)
     return TrialBlock(points, start, end + settle)
 
 
@@ -217,7 +231,8 @@ def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_sle
     for event in constraint.prelude:
         levels[event.pin] = event.level
     tail = (CAPTURE_TAIL_DELAYS if constraint.rule == rules.CAPTURE else STEADY_TAIL_DELAYS) * base.delay
-    block = place_test(constraint, points, levels, now, vdd, header, constrained_slew, related_slew, skew, tail)
+    block = place_test(constraint, points, levels, now, vdd, header, constrained_slew, related_slew, skew, tail,
+                       high=base.settle(LOAD) if constraint.returns else None)
 
     sources = "\n".join(deck.pwl_source(pin, block.points[pin]) for pin in cell.inputs)
     max_step = STEP_FRACTION * base.transition

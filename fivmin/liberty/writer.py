@@ -151,18 +151,33 @@ def _pg_pins():
     ]
 
 
+# Values of IQ and IQN while clear and preset are both asserted
+PRESET_VARIABLES = ("clear_preset_var1", "clear_preset_var2")
+PRESET_LEVELS = ("L", "H", "N", "T", "X")
+
+
 def _state_group(cell):
     spec = cell.state_group
     attributes = []
     for key in ("clear", "preset", "clocked_on", "next_state", "enable", "data_in"):
         if key in spec:
             attributes.append(Attribute(key, EscapedString(spec[key])))
+    for key in PRESET_VARIABLES:
+        if key in spec:
+            if spec[key] not in PRESET_LEVELS:
+                raise LibertyError(f"{cell.name}: {key} is {spec[key]!r}, not one of {', '.join(PRESET_LEVELS)}")
+            attributes.append(Attribute(key, spec[key]))
     return Group(spec["kind"], list(spec["variables"]), attributes)
+
+
+def _extra(pairs):
+    """Liberty attributes given as (name, value): true stays bare, any other value is a string."""
+    return [Attribute(name, value if value == "true" else EscapedString(value)) for name, value in pairs]
 
 
 def cell_group(kit, cell, arcs, capacitances, grid, time_scale, cap_scale, constraints=(), constraint_slews=()):
     """One cell with its state group, pins, capacitances and the arcs and constraint tables given."""
-    group = Group("cell", [cell.name], [Attribute("area", cell_area(kit, cell.name))])
+    group = Group("cell", [cell.name], [Attribute("area", cell_area(kit, cell.name))] + _extra(cell.attributes))
     group.groups += _pg_pins()
     if cell.state_group:
         group.groups.append(_state_group(cell))
@@ -176,7 +191,7 @@ def cell_group(kit, cell, arcs, capacitances, grid, time_scale, cap_scale, const
             Attribute("related_power_pin", "VDD"),
             Attribute("related_ground_pin", "VSS"),
             Attribute("max_capacitance", round(max(loads), 6)),
-        ])
+        ] + _extra(cell.pin_attributes.get(output, ())))
         for tables in arcs:
             arc = tables.arc
             if arc.output != output:
@@ -186,6 +201,8 @@ def cell_group(kit, cell, arcs, capacitances, grid, time_scale, cap_scale, const
                 Attribute("timing_sense", arc.timing_sense),
                 Attribute("timing_type", arc.timing_type),
             ])
+            if arc.when:
+                timing.attributes.append(Attribute("when", EscapedString(arc.when)))
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if name in tables.tables:
                     timing.groups.append(_table(name, delay_template(grid), slews, loads,
@@ -200,6 +217,7 @@ def cell_group(kit, cell, arcs, capacitances, grid, time_scale, cap_scale, const
         attributes = [Attribute("direction", "input")]
         if name == cell.clock:
             attributes.append(Attribute("clock", "true"))
+        attributes += _extra(cell.pin_attributes.get(name, ()))
         attributes += [
             Attribute("related_power_pin", "VDD"),
             Attribute("related_ground_pin", "VSS"),

@@ -125,20 +125,67 @@ def _edge(points, start, ramp, low, high):
     return start + ramp
 
 
+def is_clock_gate(cell):
+    return "clock_gating_integrated_cell" in dict(cell.attributes)
+
+
+def measured_output(cell):
+    """The output whose delay the samples give: GCLK of a clock gate, else Q."""
+    return "GCLK" if is_clock_gate(cell) else "Q"
+
+
 def capture_pin(cell):
-    """The pin whose edge captures D, and the level it moves to: a flop's clock, or a latch's enable opening."""
+    """The pin whose edge captures D, and the level it moves to: a flop's clock, a latch's enable opening,
+    or a clock gate's CLK rising. Inputs that the cell holds still (cell.held) take no part."""
     group = cell.state_group
-    if group.get("kind") == "ff":
+    moving = set(cell.inputs) - set(cell.held)
+    if is_clock_gate(cell):
+        pin, level = cell.clock, 1
+        needed = {pin, "GATE"}
+    elif group.get("kind") == "ff":
         pin, level = group.get("clocked_on", ""), 1
+        needed = {pin, "D", "RESET_B"}
     elif group.get("kind") == "latch":
         enable = group.get("enable", "")
         pin, level = (enable[1:], 0) if enable.startswith("!") else (enable, 1)
+        needed = {pin, "D", "RESET_B"}
     else:
         raise MonteCarloError(f"{cell.name} is neither a flop nor a latch, so it has no Monte Carlo sequence")
-    if set(cell.inputs) != {pin, "D", "RESET_B"} or "Q" not in cell.outputs:
-        raise MonteCarloError(f"{cell.name} has no Monte Carlo sequence: it needs inputs {pin or 'CLK'}, D and "
-                              f"RESET_B and output Q")
+    if moving != needed or measured_output(cell) not in cell.outputs:
+        raise MonteCarloError(f"{cell.name} has no Monte Carlo sequence: it needs inputs {', '.join(sorted(needed))} "
+                              f"besides those it holds and output {measured_output(cell)}")
     return pin, level
+
+
+def capture_arc(cell):
+    """Name of the delay arc that the nominal sample is checked against: the capture pin's to the measured
+    output, the first such where the cell has one for each level of a held pin."""
+    pin, _ = capture_pin(cell)
+    output = measured_output(cell)
+    for arc in cell.arcs:
+        if arc.related == pin and arc.output == output:
+            return arc.name
+    raise MonteCarloError(f"{cell.name} has no delay arc from {pin} to {output}")
+
+
+def gate_plan(header, vdd, base, window):
+    """Sources and capture windows of a clock gate: GATE rises, then CLK rises and GCLK follows it up, and
+    CLK falls and GCLK follows it down, each followed by its window."""
+    slew = SLEW * base.slew_scale
+    ramps = {RISE: deck.ramp_time(slew, header, RISE), FALL: deck.ramp_time(slew, header, FALL)}
+    gap, setup = GAP_DELAYS * base.delay, SETUP_DELAYS * base.delay
+    points = {"CLK": [(0.0, 0.0)], "GATE": [(0.0, 0.0)]}
+    now = _edge(points["GATE"], gap, ramps[RISE], 0.0, vdd) + setup
+    captures = []
+    for value, direction in ((1, RISE), (0, FALL)):
+        share = header.input_pct[RISE] / 100.0 if value else 1.0 - header.input_pct[FALL] / 100.0
+        crossing = now + ramps[direction] * share
+        _edge(points["CLK"], now, ramps[direction], (1 - value) * vdd, value * vdd)
+        stop = crossing + window
+        captures.append({"out_dir": direction, "in_dir": direction, "start": now, "stop": stop,
+                         "hold": crossing + window / 2, "level": value})
+        now = stop
+    return points, captures, captures[-1]["stop"] + 2 * base.delay
 
 
 def sample_plan(header, vdd, base, window, pin="CLK", level=1):
@@ -174,9 +221,17 @@ def _sample_fields(kit, cell, corner, base, window, limit):
     """Deck fields and measurement arguments that every sample deck of a cell shares."""
     pin, level = capture_pin(cell)
     vdd = corner.vdd
-    points, captures, stop = sample_plan(kit.header, vdd, base, window, pin, level)
-    for capture in captures:
-        capture["rails"] = output_rails(cell, capture["level"])
+    if is_clock_gate(cell):
+        points, captures, stop = gate_plan(kit.header, vdd, base, window)
+        for capture in captures:
+            capture["rails"] = {"GCLK": capture["level"]}
+    else:
+        points, captures, stop = sample_plan(kit.header, vdd, base, window, pin, level)
+        for capture in captures:
+            capture["rails"] = output_rails(cell, capture["level"])
+    # Held pins stay at their level throughout
+    for name, held_level in cell.held.items():
+        points[name] = [(0.0, held_level * vdd)]
     fields = dict(
         cell=cell.name, vdd=vdd, window=f"{window:.6g}", temperature=corner.temperature,
         sources="\n".join(deck.pwl_source(pin, points[pin]) for pin in cell.inputs),
@@ -185,7 +240,7 @@ def _sample_fields(kit, cell, corner, base, window, limit):
         max_step=f"{base.max_step:.6g}",
         vectors=" ".join(f"v({deck.node(name)})" for name in (pin,) + tuple(cell.outputs)),
     )
-    args = {"vdd": vdd, "related": pin, "output": "Q", "outputs": list(cell.outputs), "captures": captures,
+    args = {"vdd": vdd, "related": pin, "output": measured_output(cell), "outputs": list(cell.outputs), "captures": captures,
             "limit": limit, "limits": measure.thresholds(kit.header)}
     return fields, args
 
@@ -478,7 +533,7 @@ def write_statistics(path, table, unit):
                      [[entry[name] for name in STATISTICS_COLUMNS] for entry in table], f"{FOOTER} {len(table)}\n")
 
 
-def plot_histogram(path, rows, table, unit, pin="CLK"):
+def plot_histogram(path, rows, table, unit, pin="CLK", output="Q"):
     """Delay histograms of one cell and supply, rise and fall side by side, the nominal sample marked."""
     import matplotlib
     matplotlib.use("Agg")
@@ -498,8 +553,8 @@ def plot_histogram(path, rows, table, unit, pin="CLK"):
             f"mean {entry['mean']:.4g} {unit}, sigma/mean "
             + ("n/a" if entry["sigma_over_mean"] is None else f"{100 * entry['sigma_over_mean']:.2f} %")
             + f", {entry['measured']}/{entry['samples']} measured")
-        axis.set_title(f"Q {edge}: {spread}", fontsize=9)
-        axis.set_xlabel(f"{pin} to Q delay ({unit})")
+        axis.set_title(f"{output} {edge}: {spread}", fontsize=9)
+        axis.set_xlabel(f"{pin} to {output} delay ({unit})")
         axis.set_ylabel("samples")
     first = rows[0]
     figure.suptitle(f"{first['cell']} at {first['supply_v']:.2f} V", fontsize=10)
@@ -516,8 +571,8 @@ def plot_histogram(path, rows, table, unit, pin="CLK"):
 def nominal_job(kit, cell, corner, base):
     """The delay deck of the capturing pin's arcs at the Monte Carlo point, which no table holds."""
     slew = SLEW * base.slew_scale
-    pin, _ = capture_pin(cell)
-    group = next(group for group in characterise.arc_groups(cell) if group[0].related == pin)
+    arc = capture_arc(cell)
+    group = next(group for group in characterise.arc_groups(cell) if arc in [item.name for item in group])
     return characterise.delay_job(kit, cell, group, corner, base, slew, LOAD, slew)
 
 
@@ -618,7 +673,7 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
 
             direct = pool.run([nominal_job(kit, cell, corner, base)], title=f"{cell.name} nominal check {corner.name}",
                               quiet=True)[0]
-            for check in nominal_errors(new, direct, unit, f"{capture_pin(cell)[0]}->Q"):
+            for check in nominal_errors(new, direct, unit, capture_arc(cell)):
                 check.update(cell=cell.name, supply_v=vdd, corner=corner.name)
                 nominal_checks.append(check)
 
@@ -626,9 +681,10 @@ def sweep(pool, kit, cells, supplies, count, seed, periods, out):
             for entry in table:
                 spread = "n/a" if entry["sigma_over_mean"] is None else f"{100 * entry['sigma_over_mean']:.2f} %"
                 mean = "n/a" if entry["mean"] is None else f"{entry['mean']:.5g} {unit[0]}"
-                pool.say(f"  Q {entry['edge']}: mean {mean}, sigma/mean {spread}, "
+                pool.say(f"  {measured_output(cell)} {entry['edge']}: mean {mean}, sigma/mean {spread}, "
                          f"{entry['measured']}/{entry['samples']} measured")
-            plot_histogram(out / f"{cell.name}_{corner.name}.png", new, table, unit[0], capture_pin(cell)[0])
+            plot_histogram(out / f"{cell.name}_{corner.name}.png", new, table, unit[0], capture_pin(cell)[0],
+                           measured_output(cell))
 
     table = statistics(rows)
     write_statistics(statistics_path, table, unit[0])

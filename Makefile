@@ -3,22 +3,28 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(abspath $(VENV)/bin)
 JOBS ?= $(shell nproc)
-# The CI sample holds sg13g2_dfrbp_1 at 1.20 V and 0.50 V and sg13g2_dlhrq_1 at 1.20 V, each with its delay
-# tables and pin capacitance, and the constraint tables of CI_TABLES at 1.20 V only. The latch has corners of its
-# own, so it is built in build/latch and judged by signoff/fivmin_latch.toml. Every other table and cell is
-# searched by the release build (signoff/pending)
+# The CI sample holds sg13g2_dfrbp_1 at 1.20 V and 0.50 V, and sg13g2_dlhrq_1 and sg13g2_slgcp_1 at 1.20 V, each
+# with its delay tables and pin capacitance, and the constraint tables of CI_TABLES at 1.20 V only. The latch and
+# the clock gate have corners of their own, so they are built in build/latch and build/gate and judged by
+# signoff/fivmin_latch.toml and signoff/fivmin_gate.toml. Every other table and cell is searched by the release
+# build (signoff/pending)
 SAMPLE_FLOP := sg13g2_dfrbp_1
 SAMPLE_LATCH := sg13g2_dlhrq_1
-SAMPLE_CELLS := $(SAMPLE_FLOP) $(SAMPLE_LATCH)
-# The flop's D setup and hold tables and the latch's D setup tables, both D edges each
+SAMPLE_GATE := sg13g2_slgcp_1
+SAMPLE_CELLS := $(SAMPLE_FLOP) $(SAMPLE_LATCH) $(SAMPLE_GATE)
+# The flop's D setup and hold tables, the latch's D setup tables and the clock gate's hold class (GATE and SCE)
 CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/setup_rising/fall_constraint \
 	sg13g2_dfrbp_1:D/hold_rising/rise_constraint sg13g2_dfrbp_1:D/hold_rising/fall_constraint \
-	sg13g2_dlhrq_1:D/setup_falling/rise_constraint sg13g2_dlhrq_1:D/setup_falling/fall_constraint
+	sg13g2_dlhrq_1:D/setup_falling/rise_constraint sg13g2_dlhrq_1:D/setup_falling/fall_constraint \
+	sg13g2_slgcp_1:GATE/hold_rising/rise_constraint sg13g2_slgcp_1:GATE/hold_rising/fall_constraint \
+	sg13g2_slgcp_1:SCE/hold_rising/rise_constraint sg13g2_slgcp_1:SCE/hold_rising/fall_constraint
 tables_of = $(foreach name,$(filter $(1):%,$(CI_TABLES)),--constraint-table $(name))
 # A cell with no table named would have every table searched, so each sample cell must have one
 BARE_CELLS := $(strip $(foreach cell,$(SAMPLE_CELLS),$(if $(filter $(cell):%,$(CI_TABLES)),,$(cell))))
-# The release build searches every constraint of every cell at both corners, in a build folder of its own
+# The release build searches every constraint of every cell at both corners, in build folders of its own: the
+# four cells of the first release in build/release, and the scan flop and the clock gate in build/release2
 RELEASE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1 --cell sg13g2_dllrq_1
+RELEASE2 := --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1
 # The spread bench of signoff/fivmin.toml runs at 0.50 V, so the CI Monte Carlo sample does too
 MC_SAMPLE := --supply 0.5 --samples 100 --cell sg13g2_dfrbp_1
 
@@ -53,6 +59,8 @@ sample: install tools
 		--constraint-supply 1.2 --cell $(SAMPLE_FLOP) $(call tables_of,$(SAMPLE_FLOP)))
 	$(call timed,fivmin liberty (CI latch),$(BIN)/fivmin -j $(JOBS) --build build/latch liberty --supply 1.2 \
 		--cell $(SAMPLE_LATCH) $(call tables_of,$(SAMPLE_LATCH)))
+	$(call timed,fivmin liberty (CI clock gate),$(BIN)/fivmin -j $(JOBS) --build build/gate liberty --supply 1.2 \
+		--cell $(SAMPLE_GATE) $(call tables_of,$(SAMPLE_GATE)))
 
 mc-sample: install tools
 	$(call timed,fivmin mc (CI sample),$(BIN)/fivmin -j $(JOBS) mc $(MC_SAMPLE))
@@ -60,20 +68,24 @@ mc-sample: install tools
 signoff: install tools
 	$(call timed,signoff run signoff/fivmin.toml,PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml)
 	$(call timed,signoff run signoff/fivmin_latch.toml,PATH=$(BIN):$$PATH signoff run signoff/fivmin_latch.toml)
+	$(call timed,signoff run signoff/fivmin_gate.toml,PATH=$(BIN):$$PATH signoff run signoff/fivmin_gate.toml)
 
 release: install tools
 	$(BIN)/fivmin -j $(JOBS) --build build/release liberty $(RELEASE)
+	$(BIN)/fivmin -j $(JOBS) --build build/release2 liberty $(RELEASE2)
 
 release-check: sample mc-sample release
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin_latch.toml
+	PATH=$(BIN):$$PATH signoff run signoff/fivmin_gate.toml
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release.toml
+	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release2.toml
 
 ci-tables:
 	@echo $(CI_TABLES)
 
 cpu: install
-	$(BIN)/python -m fivmin.sim.cputime build build/latch
+	$(BIN)/python -m fivmin.sim.cputime build build/latch build/gate
 
 crosscheck: install
 	$(BIN)/python -m fivmin.montecarlo.crosscheck

@@ -46,7 +46,7 @@ The plan went through a design review before design work, with only the requirem
      - A clock-gate hold trial passed a GCLK pulse cut short, and several constraints have no output edge when they pass.
      - high
      - Each constraint table names its pass rule (capture, no change, pulse).
-     - ``tests/test_rules.py`` (each rule with a passing, a glitching and a truncated case, push-out and width just inside and just past 10 %, a full-width pulse that starts late, garbled figures).
+     - ``tests/test_rules.py`` (each rule with a passing, a glitching and a truncated case, push-out and width just inside and just past 10 %, a full-width pulse that starts late, garbled figures), and ngspice trials of ``sg13g2_slgcp_1`` in ``tests/test_scan_gate.py``: GATE falling 100 ps before CLK in a hold trial that must pulse fails, and GATE falling 100 ps after CLK in a setup trial where GCLK must stay low fails as wrong.
    * - R8
      - The 0.50 V corner had no ``unlike_kit``, so the reference check looked for a kit table that does not exist.
      - medium
@@ -86,7 +86,7 @@ The plan went through a design review before design work, with only the requirem
      - The clock-gate pulse rule passes a GCLK pulse that starts late, because the pulse width is set by the deck's clock high time. The library then allows a GATE arrival whose CLK to GCLK delay has doubled.
      - high
      - Where GCLK must pulse, the CLK to GCLK rising delay must also be at most 10 % above its long-skew value.
-     - ``tests/test_rules.py`` (a full-width pulse whose delay has doubled fails the pulse rule). No clock-gate deck exists yet to run a late-GATE trial, so ``review2:3:clock-gate-pulse`` stays open.
+     - ``tests/test_rules.py`` (a full-width pulse whose delay has doubled fails the pulse rule) and ``tests/test_scan_gate.py::test_late_gate_with_a_doubled_delay_fails``, which bisects the GATE arrival of a ``sg13g2_slgcp_1`` setup trial at 1.20 V until GCLK still pulses full height with at least twice the long-skew delay (209.3 against 101.1 ps, 51.9 ps before CLK) and finds that trial late.
    * - S4
      - The first build left Q_N open while Q was measured, and the sign-off bench loads both outputs alike. At 1.20 V, 174 ps slew and 23.4 fF, CLK to Q rising read 307.0 ps with Q_N open and 297.2 ps with Q_N loaded, about 3 % at every CLK to Q grid point.
      - medium

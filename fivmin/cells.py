@@ -88,7 +88,8 @@ class Constraint:
 @dataclass(frozen=True)
 class Cell:
     """A cell of the table.  held gives the level of each input that use cases 1 and 2 hold still (a scan
-    flop's SCE, SCD and SET_B); attributes and pin_attributes are extra Liberty attributes as (name, value)."""
+    flop's SCE, SCD and SET_B); attributes and pin_attributes are extra Liberty attributes as (name, value).
+    test_cell gives a scan cell's function without its scan mux: next_state, and signal_type by pin."""
     name: str
     ports: tuple
     inputs: tuple
@@ -102,6 +103,7 @@ class Cell:
     held: dict = field(default_factory=dict)
     attributes: tuple = field(default=())
     pin_attributes: dict = field(default_factory=dict)
+    test_cell: dict = field(default_factory=dict)
 
 
 def _clock_sequence(first_edge, second_edge):
@@ -471,6 +473,8 @@ SDFBBP_1 = Cell(
     arcs=_scan_arcs(),
     constraints=SDFBBP_1_CONSTRAINTS,
     held={"SCD": 0, "SCE": 0, "SET_B": 1},
+    test_cell={"next_state": "D", "signal_type": {"SCD": "test_scan_in", "SCE": "test_scan_enable",
+                                                  "Q": "test_scan_out", "Q_N": "test_scan_out_inverted"}},
 )
 
 
@@ -622,6 +626,11 @@ def check_cell(cell, netlist_ports=None):
             if edge is not None and item.related_dir != edge:
                 raise CellError(f"{where}: {what} is timed against a {item.related_dir} edge of {item.related}")
     known(list(cell.held), "held")
+    if cell.test_cell:
+        unknown = [name for name in names_in(cell.test_cell.get("next_state", "")) if name not in cell.inputs]
+        unknown += [pin for pin in cell.test_cell.get("signal_type", {}) if pin not in signals]
+        if unknown or not cell.test_cell.get("next_state"):
+            raise CellError(f"{where}: test_cell names unknown {', '.join(unknown) or 'nothing'}, or has no next_state")
     unknown = [pin for pin in cell.pin_attributes if pin not in signals]
     if unknown:
         raise CellError(f"{where}: pin attributes name unknown pin {', '.join(unknown)}")

@@ -18,7 +18,8 @@ from .sim.jobs import BuildBusyError, Pool
 from .vddmin import deep, estimates, floor, tail, yieldmodel
 
 LIBERTY_CORNERS = (1.20, 0.50)
-DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1")
+DEFAULT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1",
+                 "sg13g2_slgcp_1")
 
 
 class UsageError(Exception):

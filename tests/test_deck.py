@@ -76,15 +76,22 @@ def test_schedule_skips_events_that_change_nothing(header):
 
 
 def test_every_sequence_starts_with_reset_asserted():
-    # The first event waits only START_DELAYS, which holds only when the operating point is a reset state
+    # The first event waits only START_DELAYS, which holds only when the operating point fixes the stored value:
+    # reset or set asserted, or a latch open (the clock gate's latch while CLK is low)
     from fivmin.cells import CELLS
 
     for cell in CELLS.values():
         for item in cell.arcs + cell.constraints:
+            where = (cell.name, getattr(item, "name", item))
+            asserted = [pin for pin in ("RESET_B", "SET_B") if item.initial.get(pin) == 0]
             if "RESET_B" in item.initial:
-                assert item.initial["RESET_B"] == 0, (cell.name, getattr(item, "name", item))
+                assert len(asserted) == 1, where
+            elif cell.state_group.get("kind") == "latch":
+                enable = cell.state_group["enable"]
+                pin, open_level = (enable[1:], 0) if enable.startswith("!") else (enable, 1)
+                assert item.initial[pin] == open_level, where
             else:
-                assert not item.initial, (cell.name, item)
+                assert not item.initial, where
 
 
 def test_load_step_grows_with_the_load_to_its_limit():

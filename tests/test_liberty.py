@@ -115,3 +115,70 @@ def test_latch_group_and_arcs(kit, tmp_path, cell, enable, edge):
     assert str(timings["RESET_B"]["timing_type"]) == "clear"
     assert str(group.get_group("pin", cell.clock)["clock"]) == "true"
     assert "clock" not in [attribute.name for attribute in group.get_group("pin", "D").attributes]
+
+
+def test_scan_flop_group_and_conditions(kit, tmp_path):
+    from fivmin.cells import SDFBBP_1
+    print("sg13g2_sdfbbp_1: ff group with clear, preset and both preset variables; CLK arcs carry their when",
+          flush=True)
+    grid, models, capacitances = synthetic(kit, SDFBBP_1)
+    path = liberty.write_library(tmp_path / "scan.lib", kit, deck.Corner(1.2), grid,
+                                 [(SDFBBP_1, models, capacitances, [])])
+    group = parse_liberty(path.read_text()).get_group("cell", SDFBBP_1.name)
+    flop = group.get_group("ff")
+    assert {key: str(flop[key]).strip('"') for key in ("clocked_on", "next_state", "clear", "preset")} == {
+        "clocked_on": "CLK", "next_state": "(SCE*SCD)+(!SCE*D)", "clear": "!RESET_B", "preset": "!SET_B"}
+    assert (str(flop["clear_preset_var1"]), str(flop["clear_preset_var2"])) == ("H", "L")
+    for output in ("Q", "Q_N"):
+        clock = [timing for timing in group.get_group("pin", output).get_groups("timing")
+                 if str(timing["related_pin"]).strip('"') == "CLK"]
+        assert sorted(str(timing["when"]).strip('"') for timing in clock) == ["!SCE", "SCE"]
+        others = [timing for timing in group.get_group("pin", output).get_groups("timing")
+                  if str(timing["related_pin"]).strip('"') != "CLK"]
+        assert len(others) == 2 and all("when" not in [item.name for item in timing.attributes] for timing in others)
+    kinds = {(str(timing["related_pin"]).strip('"'), str(timing["timing_type"]))
+             for timing in group.get_group("pin", "Q").get_groups("timing")}
+    assert ("SET_B", "preset") in kinds and ("RESET_B", "clear") in kinds
+
+
+def test_clock_gate_attributes(kit, tmp_path):
+    from fivmin.cells import SLGCP_1
+    print("sg13g2_slgcp_1: clock_gating_integrated_cell, the clock_gate pin attributes and the latch group", flush=True)
+    grid, models, capacitances = synthetic(kit, SLGCP_1)
+    path = liberty.write_library(tmp_path / "gate.lib", kit, deck.Corner(1.2), grid,
+                                 [(SLGCP_1, models, capacitances, [])])
+    text = path.read_text()
+    assert 'clock_gating_integrated_cell : "latch_posedge_precontrol";' in text
+    group = parse_liberty(text).get_group("cell", SLGCP_1.name)
+    latch = group.get_group("latch")
+    assert {key: str(latch[key]).strip('"') for key in ("enable", "data_in")} == {"enable": "!CLK",
+                                                                                 "data_in": "GATE+SCE"}
+    flags = {"CLK": "clock_gate_clock_pin", "GATE": "clock_gate_enable_pin", "SCE": "clock_gate_test_pin",
+             "GCLK": "clock_gate_out_pin"}
+    for pin, flag in flags.items():
+        assert str(group.get_group("pin", pin)[flag]) == "true"
+        others = set(flags.values()) - {flag}
+        assert not others & {item.name for item in group.get_group("pin", pin).attributes}
+    gclk = group.get_group("pin", "GCLK")
+    assert str(gclk["function"]).strip('"') == "CLK*IQ"
+    (timing,) = gclk.get_groups("timing")
+    assert (str(timing["timing_type"]), str(timing["timing_sense"])) == ("combinational", "positive_unate")
+
+
+def test_scan_flop_test_cell(kit, tmp_path):
+    from fivmin.cells import SDFBBP_1
+    print("sg13g2_sdfbbp_1: test_cell holds the flop without its mux, and the scan pins' signal types", flush=True)
+    grid, models, capacitances = synthetic(kit, SDFBBP_1)
+    path = liberty.write_library(tmp_path / "scan.lib", kit, deck.Corner(1.2), grid,
+                                 [(SDFBBP_1, models, capacitances, [])])
+    group = parse_liberty(path.read_text()).get_group("cell", SDFBBP_1.name)
+    test = group.get_group("test_cell")
+    flop = test.get_group("ff")
+    assert str(flop["next_state"]).strip('"') == "D"
+    assert str(flop["clear"]).strip('"') == "!RESET_B" and str(flop["preset"]).strip('"') == "!SET_B"
+    assert str(group.get_group("ff")["next_state"]).strip('"') == "(SCE*SCD)+(!SCE*D)"
+    types = {pin.args[0]: str(pin["signal_type"]) for pin in test.get_groups("pin")
+             if "signal_type" in [item.name for item in pin.attributes]}
+    assert types == {"SCD": "test_scan_in", "SCE": "test_scan_enable", "Q": "test_scan_out",
+                     "Q_N": "test_scan_out_inverted"}
+    assert sorted(pin.args[0] for pin in test.get_groups("pin")) == sorted(SDFBBP_1.inputs + SDFBBP_1.outputs)

@@ -753,6 +753,62 @@ def test_capture_pin_of_each_kind():
         montecarlo.capture_pin(without_q)
 
 
+def test_capture_pin_of_the_scan_flop_and_the_clock_gate():
+    from fivmin.cells import SDFBBP_1, SLGCP_1
+    say("the scan flop captures on CLK with SCE, SCD and SET_B held; the clock gate's GCLK follows CLK")
+    assert montecarlo.capture_pin(SDFBBP_1) == ("CLK", 1)
+    assert montecarlo.capture_arc(SDFBBP_1) == "CLK->Q[!SCE]"
+    assert montecarlo.measured_output(SDFBBP_1) == "Q"
+    assert montecarlo.capture_pin(SLGCP_1) == ("CLK", 1)
+    assert montecarlo.capture_arc(SLGCP_1) == "CLK->GCLK"
+    assert montecarlo.measured_output(SLGCP_1) == "GCLK"
+
+
+def test_scan_flop_without_held_pins_has_no_sequence():
+    import dataclasses
+    from fivmin.cells import SDFBBP_1
+    loose = dataclasses.replace(SDFBBP_1, held={"SCE": 0})
+    with pytest.raises(montecarlo.MonteCarloError, match="besides those it holds"):
+        montecarlo.capture_pin(loose)
+
+
+@pytest.mark.parametrize("vdd, window", [(1.2, 2e-9), (0.5, 60e-9)])
+def test_gate_plan_follows_clk_up_and_down(header, vdd, window):
+    say(f"{vdd} V: GATE rises, then CLK rises and falls, each followed by its window")
+    base = fake_base()
+    points, captures, stop = montecarlo.gate_plan(header, vdd, base, window)
+    assert set(points) == {"CLK", "GATE"}
+    clock, gate = ramps(points["CLK"]), ramps(points["GATE"])
+    assert [(v0, v1) for _, _, v0, v1 in clock] == [(0.0, vdd), (vdd, 0.0)]
+    assert [(v0, v1) for _, _, v0, v1 in gate] == [(0.0, vdd)]
+    assert [(capture["out_dir"], capture["in_dir"], capture["level"]) for capture in captures] == [
+        (RISE, RISE, 1), (FALL, FALL, 0)]
+    # GATE has settled 20 calibration delays before CLK rises
+    assert clock[0][0] - gate[0][1] == pytest.approx(montecarlo.SETUP_DELAYS * base.delay, rel=1e-9)
+    for capture, edge, direction in zip(captures, clock, (RISE, FALL)):
+        level = header.input_pct[direction] / 100.0 * vdd
+        assert capture["start"] == edge[0]
+        assert capture["stop"] - crossing(edge, level) == pytest.approx(window, rel=1e-12)
+        assert capture["hold"] == pytest.approx(capture["stop"] - window / 2, rel=1e-12)
+    # CLK falls only once the first window has ended
+    assert clock[1][0] == captures[0]["stop"] and stop > captures[1]["stop"]
+
+
+def test_sample_jobs_of_the_new_cells_hold_their_pins(header):
+    from fivmin.cells import SDFBBP_1, SLGCP_1
+    kit = kitmod.load_kit()
+    vdd = 1.2
+    scan = montecarlo.sample_job(kit, SDFBBP_1, deck.Corner(vdd), fake_base(), 2e-9, montecarlo.Sample(None, None), 1e-8)
+    say(scan.deck)
+    assert "vsce sce 0 pwl(0 0)" in scan.deck and "vscd scd 0 pwl(0 0)" in scan.deck
+    assert f"vset_b set_b 0 pwl(0 {vdd:g})" in scan.deck
+    assert [capture["rails"] for capture in scan.args["captures"]] == [{"Q": 1, "Q_N": 0}, {"Q": 0, "Q_N": 1}]
+    gate = montecarlo.sample_job(kit, SLGCP_1, deck.Corner(vdd), fake_base(), 2e-9, montecarlo.Sample(None, None), 1e-8)
+    assert "vsce sce 0 pwl(0 0)" in gate.deck
+    assert gate.args["output"] == "GCLK" and gate.args["related"] == "CLK"
+    assert [capture["rails"] for capture in gate.args["captures"]] == [{"GCLK": 1}, {"GCLK": 0}]
+
+
 @pytest.mark.parametrize("vdd, window", [(1.2, 2e-9), (0.5, 60e-9)])
 def test_sample_plan_opens_a_low_enable(header, vdd, window):
     say(f"{vdd} V: GATE_N starts high, falls to capture, and D moves only while it is high")

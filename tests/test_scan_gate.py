@@ -244,17 +244,18 @@ def gate_trial(kit, tmp_path, name, skew):
 @pytest.mark.ngspice
 def test_late_gate_with_a_doubled_delay_fails(kit, tmp_path):
     name = "GATE/setup_rising/rise_constraint"
-    say(f"sg13g2_slgcp_1 {name}: a GATE so late that CLK to GCLK has doubled fails, though GCLK still pulses")
+    say(f"sg13g2_slgcp_1 {name}: a GATE so late that CLK to GCLK has doubled fails, and so does one whose GCLK "
+        f"is late by more than 10 % while its width is still within 10 %")
     slew = kit.slew_index[0]
     item, reference = gate_trial(kit, tmp_path, name, constraint.long_skew(BASE, kit.header, slew, slew))
     assert reference["outcome"] == waveform.PASS
     assert rules.judge(item.rule, reference, reference).passed
     # Bisect the GATE arrival between no pulse and the long skew until GCLK pulses full height with at
-    # least twice the long-skew delay
+    # least twice the long-skew delay, keeping every late trial on the way
     early, late = constraint.long_skew(BASE, kit.header, slew, slew), 0.0
     _, figures = gate_trial(kit, tmp_path, name, late)
     assert figures["outcome"] == waveform.NO_EDGE, "GATE at the CLK edge still opens the gate"
-    doubled = None
+    doubled, narrow_enough = None, None
     for _ in range(40):
         skew = (early + late) / 2
         _, figures = gate_trial(kit, tmp_path, name, skew)
@@ -262,16 +263,23 @@ def test_late_gate_with_a_doubled_delay_fails(kit, tmp_path):
             f"{(figures.get('delay') or 0) * 1e12:.1f} ps, width {(figures.get('width') or 0) * 1e12:.1f} ps")
         if figures["outcome"] != waveform.PASS:
             late = skew
-        elif figures["delay"] >= 2 * reference["delay"]:
+            continue
+        share = figures["delay"] / reference["delay"]
+        width_share = abs(figures["width"] - reference["width"]) / reference["width"]
+        if 1 + rules.PUSH_OUT < share and width_share < rules.PULSE_TOLERANCE and narrow_enough is None:
+            narrow_enough = figures
+        if share >= 2:
             doubled = figures
             break
-        else:
-            early = skew
+        early = skew
     assert doubled is not None, "no GATE arrival gave a full pulse with a doubled delay"
-    verdict = rules.judge(item.rule, doubled, reference)
-    say(f"  long-skew delay {reference['delay'] * 1e12:.1f} ps, late {doubled['delay'] * 1e12:.1f} ps: "
-        f"{verdict.outcome} ({verdict.detail})")
-    assert not verdict.passed and verdict.outcome == waveform.LATE
+    assert narrow_enough is not None, "no late trial kept its width within 10 %"
+    for what, figures in (("width within 10 %", narrow_enough), ("doubled", doubled)):
+        verdict = rules.judge(item.rule, figures, reference)
+        say(f"  {what}: long-skew delay {reference['delay'] * 1e12:.1f} ps, trial {figures['delay'] * 1e12:.1f} ps, "
+            f"width {figures['width'] * 1e12:.1f} against {reference['width'] * 1e12:.1f} ps: {verdict.outcome} "
+            f"({verdict.detail})")
+        assert not verdict.passed and verdict.outcome == waveform.LATE
 
 
 @pytest.mark.ngspice
@@ -308,3 +316,11 @@ def test_gclk_follows_clk_in_every_enabled_state(kit, tmp_path):
         after = 1 if window["out_dir"] == RISE else 0
         assert level(vectors, "GCLK", window["start"]) == 1 - after, window["state"]
         assert level(vectors, "GCLK", window["stop"]) == after, window["state"]
+
+
+def test_test_cell_naming_an_unknown_pin_fails():
+    garbled = dataclasses.replace(SDFBBP_1, test_cell={"next_state": "D", "signal_type": {"SI": "test_scan_in"}})
+    with pytest.raises(CellError, match="test_cell names unknown SI"):
+        check_cell(garbled)
+    with pytest.raises(CellError, match="no next_state"):
+        check_cell(dataclasses.replace(SDFBBP_1, test_cell={"signal_type": {}}))

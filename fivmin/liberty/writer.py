@@ -170,6 +170,25 @@ def _state_group(cell):
     return Group(spec["kind"], list(spec["variables"]), attributes)
 
 
+def _test_cell(cell):
+    """The scan cell's function without its mux, for scan insertion: the state group with the test_cell's
+    next_state, every pin with its direction and signal_type, and each output's function."""
+    spec = cell.test_cell
+    state = _state_group(cell)
+    state.attributes = [Attribute("next_state", EscapedString(spec["next_state"])) if item.name == "next_state"
+                        else item for item in state.attributes]
+    group = Group("test_cell", [], [], [state])
+    signal = spec.get("signal_type", {})
+    for name in cell.inputs + cell.outputs:
+        attributes = [Attribute("direction", "output" if name in cell.outputs else "input")]
+        if name in cell.outputs:
+            attributes.append(Attribute("function", EscapedString(cell.functions[name])))
+        if name in signal:
+            attributes.append(Attribute("signal_type", signal[name]))
+        group.groups.append(Group("pin", [name], attributes))
+    return group
+
+
 def _extra(pairs):
     """Liberty attributes given as (name, value): true stays bare, any other value is a string."""
     return [Attribute(name, value if value == "true" else EscapedString(value)) for name, value in pairs]
@@ -181,6 +200,8 @@ def cell_group(kit, cell, arcs, capacitances, grid, time_scale, cap_scale, const
     group.groups += _pg_pins()
     if cell.state_group:
         group.groups.append(_state_group(cell))
+    if cell.test_cell:
+        group.groups.append(_test_cell(cell))
 
     slews = np.array(grid.slews) / time_scale
     loads = np.array(grid.loads) / cap_scale

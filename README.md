@@ -2,7 +2,7 @@
 
 fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. It answers two questions: how low a design of N flops can run, and which estimate of that supply you can trust. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
-This release characterises the flops `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` and the latches `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` at 1.20 V and 0.50 V: delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It samples the CLK to Q delay of the flops and the enable to Q delay of the latches under local mismatch from 1.20 V down to 0.40 V. For `sg13g2_dfrbp_1` it turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three model estimates that it compares with Monte Carlo and with a tail check of 4,000 samples. What is not built or not met yet is listed, a row each, in `signoff/pending`.
+This release characterises the six sequential cells of the specification at 1.20 V and 0.50 V: the flops `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2`, the scan flop with set and reset `sg13g2_sdfbbp_1`, the latches `sg13g2_dlhrq_1` and `sg13g2_dllrq_1`, and the integrated clock gate `sg13g2_slgcp_1`. It writes delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It samples the CLK to Q delay of the flops, the enable to Q delay of the latches and the CLK to GCLK delay of the clock gate under local mismatch from 1.20 V down to 0.40 V. For `sg13g2_dfrbp_1` it turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three model estimates that it compares with Monte Carlo and with a tail check of 4,000 samples. What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set up and run
 
@@ -11,7 +11,7 @@ On a fresh machine, from a clone of this repository:
 ```
 make test      # installs the Python packages, runs the tests, builds the sample and signs it off
 make run       # characterises the default cells and corners into build/lib/, runs the Monte Carlo sweep and the floor search into build/mc/, VDDmin and the tail check into build/yield/ and the report into build/report/
-make release-check   # builds the CI sample and the release libraries, and signs off both
+make release-check   # builds the CI sample and the release libraries, and signs off all of them
 ```
 
 `make` creates a virtual environment in `build/venv`. `make test` builds the CI sample below and signs it off. The sample is chosen to keep `.ci/run` within 45 minutes on 2 cores, and `doc/method.md` says what it leaves to the release build.
@@ -20,6 +20,7 @@ make release-check   # builds the CI sample and the release libraries, and signs
 |---|---|---|---|---|
 | `sg13g2_dfrbp_1` | 1.20 V, 0.50 V | delay, transition, pin capacitance; D setup and D hold, rise and fall, at 1.20 V | `build/` | `signoff/fivmin.toml` |
 | `sg13g2_dlhrq_1` | 1.20 V | delay, transition, pin capacitance; D setup, rise and fall | `build/latch/` | `signoff/fivmin_latch.toml` |
+| `sg13g2_slgcp_1` | 1.20 V | delay, transition, pin capacitance; GATE and SCE hold, rise and fall | `build/gate/` | `signoff/fivmin_gate.toml` |
 
 From an empty build folder, `make run` took 10,187 s of wall time and 52,917 ngspice CPU s with 6 workers at commit b7b7a4b (`doc/performance.md`, Stored results after a module moves). That was before it ran the tail check, whose own run took 10,974 ngspice CPU s more (`doc/performance.md`, Tail check). Results are stored as they finish, so you can stop it and start it again.
 
@@ -60,7 +61,7 @@ fivmin run
 | `--constraint-supply V` | corner whose constraint tables are searched, one of the `--supply` corners | every corner |
 | `--constraint-slew NS` | constraint index point to try at every corner, in ns before the corner's slew scale | none beyond the built-in points |
 | `--part P` | what `survey` compares: `all`, `delay`, `constraint`, `spread` or `second` | `all` |
-| `--cell NAME` | cell to characterise (repeatable) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1`; `vddmin` takes the first |
+| `--cell NAME` | cell to characterise (repeatable) | the six cells `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhrq_1`, `sg13g2_dllrq_1` and `sg13g2_slgcp_1`; `vddmin` takes the first |
 | `--constraint-table CELL:TABLE` | constraint table to search, with every side state of it, for example `sg13g2_dfrbp_1:D/setup_rising/rise_constraint`; CELL must be a `--cell` name, and a class (setup, hold, recovery, removal, pulse width) must be named whole, because it is judged on all of its tables | every table of every cell |
 | `--check` | check the cells and constraint tables against the kit, print the tables to search, and stop before any simulation | off |
 
@@ -88,17 +89,17 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/survey/CELL_CORNER_constraints.csv`, `.png` | constraint survey: table against a direct bisection at each grid cell's centre, with the bound there |
 | `build/survey/CELL_CORNER_spread.csv` | entries found again with the push-out limit at 9 % and 11 %, with their spread and bound |
 | `build/survey/CELL_CORNER_second.csv` | table against the second bisection at two grid points of every constraint table |
-| `build/latch/lib/` | the CI sample's latch library and its records, from `make sample` |
+| `build/latch/lib/`, `build/gate/lib/` | the CI sample's latch and clock-gate libraries and their records, from `make sample` |
 | `build/cpu.csv` | the simulations each group of runs made in that build folder and their ngspice CPU s |
-| `build/release/lib/` | the release libraries and their records, from `make release` |
+| `build/release/lib/`, `build/release2/lib/` | the release libraries and their records, from `make release`: the first four cells, and the scan flop and the clock gate |
 | `build/mc/` | Monte Carlo samples, statistics with their intervals, nominal checks, histograms and the functional floor (see `doc/montecarlo.md`) |
 | `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, the tail check (`deep.csv`, `deep_samples.csv`), the failure points (`tail_checks.csv`, `tail_points.csv`, `tail_variables.csv`) and a plot (see `doc/yield.md`) |
 | `build/kit/` | the kit's mismatch model with its draws as explicit variables, and the corner section that includes it, written at run time by `--tail` |
 | `build/report/` | `summary.md`, its tables as CSV and its plots (see `doc/report.md`) |
-| `lib/`, `lib/latch/` | committed samples of the CI libraries, compared with the rebuilt ones in sign-off |
-| `lib/release/` | committed release libraries, compared with those of `make release` in the release sign-off |
+| `lib/`, `lib/latch/`, `lib/gate/` | committed samples of the CI libraries, compared with the rebuilt ones in sign-off |
+| `lib/release/`, `lib/release2/` | committed release libraries, compared with those of `make release` in the release sign-offs `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml` |
 
-The committed CI samples in `lib/` and `lib/latch/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of four cells at both corners into `lib/release/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`).
+The committed CI samples in `lib/`, `lib/latch/` and `lib/gate/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of the six cells at both corners, the first four into `lib/release/` and the scan flop and the clock gate into `lib/release2/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`).
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
 

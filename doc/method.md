@@ -20,6 +20,18 @@ The two latches have an arc from the enable, one from D and one from RESET_B to 
 
 A transparent latch with D low already shows 0, so it is no side state of the reset arc. Q rises on the release only while the latch is open with D high. The library writes each latch with a `latch` group (`enable`, `data_in`, `clear`), and the enable pin carries `clock : true`.
 
+The scan flop `sg13g2_sdfbbp_1` has a clock arc for each setting of its scan mux, and arcs from both asynchronous pins. The clock gate `sg13g2_slgcp_1` has one arc, CLK to GCLK.
+
+| Arc | Liberty timing type | Sequence | Side states |
+|---|---|---|---|
+| CLK to Q and Q_N, `when : "!SCE"` | `rising_edge` | D stores a 1 and then a 0 | SCD low and high |
+| CLK to Q and Q_N, `when : "SCE"` | `rising_edge` | SCE high, SCD stores a 1 and then a 0 | D low and high |
+| RESET_B to Q (`clear`) and Q_N (`preset`) | Q falling, Q_N rising | SET_B stores a 1, then RESET_B falls | CLK, SCE and D = SCD, each low and high (8) |
+| SET_B to Q (`preset`) and Q_N (`clear`) | Q rising, Q_N falling | RESET_B stores a 0, then SET_B falls | the same 8 |
+| CLK to GCLK | `combinational`, positive unate | CLK rises and falls with the gate enabled | enabled by GATE, by SCE and by both |
+
+The scan flop's `ff` group has `next_state : "(SCE*SCD)+(!SCE*D)"`, `clear : "!RESET_B"`, `preset : "!SET_B"`, and `clear_preset_var1 : H` and `clear_preset_var2 : L`, because with both pins low Q is high and Q_N low. `tests/test_scan_gate.py` reads that from ngspice, with RESET_B low first and SET_B low first. The scan pins carry no `test_cell` group, which fivmin does not write. The clock gate is written with `clock_gating_integrated_cell : "latch_posedge_precontrol"`, `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` on CLK, GATE, SCE and GCLK, a `latch` group open while CLK is low (`enable : "!CLK"`, `data_in : "GATE+SCE"`), and GCLK's function `CLK*IQ`.
+
 ## Table entries and pin capacitance
 
 Each delay entry is the slowest state's delay, and each transition entry is the widest state's transition, taken separately so that a table never jumps where the slowest state changes. Input capacitance is the charge that the pin's source delivers over a full rising and falling swing, divided by the supply. It is measured with the other inputs held in each of their states (two for CLK and D, four for RESET_B), and the largest rise and the largest fall figure are written.
@@ -50,9 +62,34 @@ The latches are constrained against the edge that closes them, GATE falling or G
 
 A latch's setup capture is timed from the D edge, because Q follows D through the open latch before it closes, so its long-skew trial is taken at each constrained slew rather than each related slew.
 
+The scan flop has the flop's tables for each data pin of its mux and for SCE, and recovery, removal and a pulse width for SET_B too. Every related edge is CLK rising.
+
+| Table | Pin | Trial | Pass rule |
+|---|---|---|---|
+| setup and hold, rise and fall | D (SCE low), SCD (SCE high) | as the flop's D tables; the other data pin holds the level that Q must not take | capture |
+| setup rise | SCE | SCE rises before CLK, selecting SCD high over D low | capture |
+| setup fall | SCE | SCE falls before CLK, selecting D high over SCD low | capture |
+| hold rise | SCE | D high is captured, then SCE rises toward SCD low | capture |
+| hold fall | SCE | SCD high is captured, then SCE falls toward D low | capture |
+| `recovery_rising`, `removal_rising` | RESET_B | as the flop's, with D high | capture, no change (Q stays low) |
+| `recovery_rising`, `removal_rising` | SET_B | SET_B is released before or after CLK rises with D low | capture (Q falls), no change (Q stays high) |
+| `min_pulse_width` | CLK, RESET_B | as the flop's, RESET_B with CLK low and high | capture |
+| `min_pulse_width` fall | SET_B | a low pulse that sets a stored 0, with CLK low and high | capture |
+
+The clock gate's tables are against CLK rising. In each trial CLK goes back low after its ramp and 15 calibration delays more (the settle time with 10 fF), so that GCLK ends its pulse.
+
+| Table | Pin | Trial | Pass rule |
+|---|---|---|---|
+| setup rise | GATE, SCE | the enable rises before CLK: GCLK must pulse | pulse |
+| setup fall | GATE, SCE | the enable falls before CLK: GCLK must stay low | no change |
+| hold rise | GATE, SCE | the enable rises after CLK: GCLK must stay low | no change |
+| hold fall | GATE, SCE | the enable falls after CLK: GCLK must pulse whole | pulse |
+
+The other enable pin stays low in each trial.
+
 ### Pass rules
 
-A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. The long skew starts at 12 calibration delays plus 3 for the 10 fF load and both full ramps. It is doubled, up to 10 times, until doubling it once more moves the delay by less than 0.1 %, and a table point whose long-skew delay never settles is an error. No change passes when Q stays within 10 % of its rail over the whole window. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
+A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. The long skew starts at 12 calibration delays plus 3 for the 10 fF load and both full ramps. It is doubled, up to 10 times, until doubling it once more moves the delay by less than 0.1 %, and a table point whose long-skew delay never settles is an error. No change passes when Q stays within 10 % of its rail over the whole window. A pulse passes when GCLK reaches the high rail and returns, its width is within 10 % of the long-skew trial's and its CLK to GCLK delay is at most 10 % above the long-skew delay, so that a GCLK cut short and a GCLK that starts late both fail. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.
 
 ### Search
 
@@ -64,6 +101,6 @@ Each table is compared with direct bisections at its unseen points, the centres 
 
 ## The CI sample and the release build
 
-The CI sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V and `sg13g2_dlhrq_1` at 1.20 V, as the table in the README lists. Its constraint tables come from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it. `make sample` first checks the whole list with `fivmin liberty --check`, so a name that the cell does not have, a class named only in part, or a sample cell with no table named stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1`, the latch at 0.50 V and every other constraint table are built only by `make release`, which searches every table of four cells at both corners into `build/release/lib/`. `make release-check` signs off the CI sample with both CI configurations and the release libraries with `signoff/fivmin_release.toml`. `signoff/pending` lists what CI does not build under `ci:` rows.
+The CI sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, as the table in the README lists. Its constraint tables come from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it. `make sample` first checks the whole list with `fivmin liberty --check`, so a name that the cell does not have, a class named only in part, or a sample cell with no table named stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, the latch and the clock gate at 0.50 V and every other constraint table are built only by `make release`, which searches every table of the first four cells at both corners into `build/release/lib/`, and of the scan flop and the clock gate into `build/release2/lib/`. `make release-check` signs off the CI sample with its three CI configurations and the release libraries with `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml`. `signoff/pending` lists what CI does not build under `ci:` rows.
 
-Beside the sample, `make test` runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s, or its tail check, which needs about 11,000 more (`doc/performance.md`), but their tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/` and `build/latch/`, and `build/venv/bin/python -m fivmin.sim.cputime DIR ...` for any build folders.
+Beside the sample, `make test` runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s, or its tail check, which needs about 11,000 more (`doc/performance.md`), but their tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/`, `build/latch/` and `build/gate/`, and `build/venv/bin/python -m fivmin.sim.cputime DIR ...` for any build folders.

@@ -11,13 +11,13 @@ JOBS ?= $(shell nproc)
 SAMPLE_FLOP := sg13g2_dfrbp_1
 SAMPLE_LATCH := sg13g2_dlhrq_1
 SAMPLE_GATE := sg13g2_slgcp_1
-SAMPLE_CELLS := $(SAMPLE_FLOP) $(SAMPLE_LATCH) $(SAMPLE_GATE)
-# The flop's D setup and hold tables, the latch's D setup tables and the clock gate's hold class (GATE and SCE)
+SAMPLE_CELLS := $(SAMPLE_FLOP) $(SAMPLE_LATCH)
+# The flop's D setup and hold tables and the latch's D setup tables, both D edges each. The clock gate's smallest
+# class, its hold tables of GATE and SCE, took about 3,000 ngspice CPU s at 1.20 V, so CI builds its delay
+# tables and pin capacitance only (--no-constraints)
 CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/setup_rising/fall_constraint \
 	sg13g2_dfrbp_1:D/hold_rising/rise_constraint sg13g2_dfrbp_1:D/hold_rising/fall_constraint \
-	sg13g2_dlhrq_1:D/setup_falling/rise_constraint sg13g2_dlhrq_1:D/setup_falling/fall_constraint \
-	sg13g2_slgcp_1:GATE/hold_rising/rise_constraint sg13g2_slgcp_1:GATE/hold_rising/fall_constraint \
-	sg13g2_slgcp_1:SCE/hold_rising/rise_constraint sg13g2_slgcp_1:SCE/hold_rising/fall_constraint
+	sg13g2_dlhrq_1:D/setup_falling/rise_constraint sg13g2_dlhrq_1:D/setup_falling/fall_constraint
 tables_of = $(foreach name,$(filter $(1):%,$(CI_TABLES)),--constraint-table $(name))
 # A cell with no table named would have every table searched, so each sample cell must have one
 BARE_CELLS := $(strip $(foreach cell,$(SAMPLE_CELLS),$(if $(filter $(cell):%,$(CI_TABLES)),,$(cell))))
@@ -60,7 +60,7 @@ sample: install tools
 	$(call timed,fivmin liberty (CI latch),$(BIN)/fivmin -j $(JOBS) --build build/latch liberty --supply 1.2 \
 		--cell $(SAMPLE_LATCH) $(call tables_of,$(SAMPLE_LATCH)))
 	$(call timed,fivmin liberty (CI clock gate),$(BIN)/fivmin -j $(JOBS) --build build/gate liberty --supply 1.2 \
-		--cell $(SAMPLE_GATE) $(call tables_of,$(SAMPLE_GATE)))
+		--cell $(SAMPLE_GATE) --no-constraints)
 
 mc-sample: install tools
 	$(call timed,fivmin mc (CI sample),$(BIN)/fivmin -j $(JOBS) mc $(MC_SAMPLE))

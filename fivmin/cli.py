@@ -152,11 +152,13 @@ def chosen_tables(cells, names):
     return chosen
 
 
-def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=(), tables=None, command=""):
+def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=(), tables=None, command="",
+                        why="not a --constraint-supply"):
     """Measure every table of the cells at one supply and write its library.
 
     tables gives, by cell, the constraint tables searched (chosen_tables); None is every table of every cell.
-    command is the command line that the library's header names.
+    command is the command line that the library's header names, and why says why constraints are left out
+    where constraints is false.
     """
     corner = deck.Corner(vdd, kit.header.nom_temperature)
     print(f"corner {corner.name}", flush=True)
@@ -172,8 +174,7 @@ def characterise_corner(pool, kit, cells, vdd, build, constraints=True, added=()
         misses += capacitance_misses
         kept_constraints, constraint_record = [], {}
         if cell.constraints and not constraints:
-            print(f"  {cell.name}: constraints not characterised at {corner.name} (not a --constraint-supply)",
-                  flush=True)
+            print(f"  {cell.name}: constraints not characterised at {corner.name} ({why})", flush=True)
         elif cell.constraints and tables is not None and cell.name not in tables:
             print(f"  {cell.name}: constraints not characterised at {corner.name} (no --constraint-table)",
                   flush=True)
@@ -227,7 +228,10 @@ def _pool(args, kit):
 def command_liberty(args):
     kit = kitmod.load_kit(args.kit)
     cells = _cells(args.cell, kit)
-    tables = chosen_tables(cells, args.constraint_table)
+    if args.no_constraints and (args.constraint_table or args.constraint_supply or args.constraint_slew):
+        raise UsageError("--no-constraints searches no constraint, so it takes no --constraint-table, "
+                         "--constraint-supply or --constraint-slew")
+    tables = {} if args.no_constraints else chosen_tables(cells, args.constraint_table)
     if args.check:
         for cell in cells:
             names = sorted({item.table_name for item in cell.constraints
@@ -241,10 +245,11 @@ def command_liberty(args):
     all_misses = []
     chosen = args.supply if args.constraint_supply is None else args.constraint_supply
     for vdd in args.supply:
-        with_constraints = any(abs(vdd - other) < 1e-9 for other in chosen)
+        with_constraints = not args.no_constraints and any(abs(vdd - other) < 1e-9 for other in chosen)
         _, misses = characterise_corner(pool, kit, cells, vdd, build, constraints=with_constraints,
                                         added=tuple(value * 1e-9 for value in args.constraint_slew or ()),
-                                        tables=tables, command=getattr(args, "command_line", ""))
+                                        tables=tables, command=getattr(args, "command_line", ""),
+                                        why="--no-constraints" if args.no_constraints else "not a --constraint-supply")
         all_misses += misses
     misses_path = build / "lib" / "misses.txt"
     misses_path.write_text("".join(f"{miss}\n" for miss in all_misses))
@@ -636,6 +641,8 @@ def build_parser():
     liberty_command.add_argument("--constraint-slew", type=_slew, action="append", metavar="NS",
                                  help="constraint index point to add at every corner, in ns of the kit's scale "
                                       "before the corner's slew scale (repeatable)")
+    liberty_command.add_argument("--no-constraints", action="store_true",
+                                 help="characterise delay tables and pin capacitance only, and search no constraint")
     liberty_command.add_argument("--check", action="store_true",
                                  help="check the cells and constraint tables against the kit, and stop before "
                                       "any simulation")
@@ -691,7 +698,7 @@ def build_parser():
 
     run_command = commands.add_parser("run", help="every built stage with its defaults")
     run_command.set_defaults(handler=command_run, supply=None, cell=None, constraint_supply=None, constraint_slew=None,
-                             constraint_table=None, check=False, samples=distributions.DEFAULT_SAMPLES,
+                             constraint_table=None, no_constraints=False, check=False, samples=distributions.DEFAULT_SAMPLES,
                              seed=distributions.DEFAULT_SEED, period=None, deep=True,
                              deep_samples=deep.DEFAULT_SAMPLES, tail=False, tail_supplies=tail.DEFAULT_SUPPLIES,
                              tail_check_supply=tail.CHECK_SUPPLY)

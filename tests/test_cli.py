@@ -152,7 +152,7 @@ def test_ci_table_list_names_tables_of_the_sample(capsys):
     import subprocess
     from pathlib import Path
 
-    from fivmin.cells import DFRBP_1, DLHRQ_1, SLGCP_1
+    from fivmin.cells import DFRBP_1, DLHRQ_1
 
     def listed(*extra):
         found = subprocess.run(["make", "-s", "ci-tables", *extra], cwd=Path(__file__).parent.parent,
@@ -161,10 +161,10 @@ def test_ci_table_list_names_tables_of_the_sample(capsys):
 
     names = listed()
     print(names)
-    chosen = cli.chosen_tables([DFRBP_1, DLHRQ_1, SLGCP_1], names)
-    assert sum(len(tables) for tables in chosen.values()) == len(names) == 10
+    chosen = cli.chosen_tables([DFRBP_1, DLHRQ_1], names)
+    assert sum(len(tables) for tables in chosen.values()) == len(names) == 6
     assert {cell: {name.split("/")[1].split("_")[0] for name in tables} for cell, tables in chosen.items()} == {
-        "sg13g2_dfrbp_1": {"setup", "hold"}, "sg13g2_dlhrq_1": {"setup"}, "sg13g2_slgcp_1": {"hold"}}
+        "sg13g2_dfrbp_1": {"setup", "hold"}, "sg13g2_dlhrq_1": {"setup"}}
     garbled = listed("CI_TABLES=sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dlhrq_1:D/setup_falling/rise")
     with pytest.raises(cli.UsageError, match="sg13g2_dlhrq_1 has no table D/setup_falling/rise;"):
         cli.chosen_tables([DFRBP_1, DLHRQ_1], garbled)
@@ -281,3 +281,32 @@ def test_run_includes_the_tail_check_and_vddmin_leaves_it_out():
     assert parser.parse_args(["run"]).deep is True
     found = parser.parse_args(["vddmin"])
     assert found.deep is False and found.deep_samples == 4000
+
+
+@pytest.mark.parametrize("extra", [["--constraint-table", "sg13g2_slgcp_1:GATE/hold_rising/rise_constraint"],
+                                   ["--constraint-supply", "1.2"], ["--constraint-slew", "0.3"]])
+def test_no_constraints_with_a_constraint_option_is_a_usage_error(tmp_path, capsys, extra):
+    print(f"--no-constraints with {extra[0]} stops before any simulation", flush=True)
+    status = cli.main(["--build", str(tmp_path), "liberty", "--supply", "1.2", "--cell", "sg13g2_slgcp_1",
+                       "--no-constraints", *extra])
+    assert status == 1
+    assert "--no-constraints searches no constraint" in capsys.readouterr().err
+    assert not (tmp_path / "results").exists()
+
+
+def test_no_constraints_leaves_every_constraint_out(monkeypatch, tmp_path, capsys):
+    print("--no-constraints passes no constraint corner to the characterisation", flush=True)
+    calls = []
+
+    def fake_corner(pool, kit, cells, vdd, build, constraints=True, added=(), tables=None, command="", why=""):
+        calls.append((vdd, constraints, tables, why))
+        return build / "x.lib", []
+
+    monkeypatch.setattr(cli, "characterise_corner", fake_corner)
+    monkeypatch.setattr(cli, "_pool", lambda args, kit: None)
+    (tmp_path / "lib").mkdir()
+    status = cli.main(["--build", str(tmp_path), "liberty", "--supply", "1.2", "--supply", "0.5", "--cell",
+                       "sg13g2_slgcp_1", "--no-constraints"])
+    assert status == 0
+    assert calls == [(1.2, False, {}, "--no-constraints"), (0.5, False, {}, "--no-constraints")]
+

@@ -20,7 +20,7 @@ make release-check   # builds the CI sample and the release libraries, and signs
 |---|---|---|---|---|
 | `sg13g2_dfrbp_1` | 1.20 V, 0.50 V | delay, transition, pin capacitance; D setup and D hold, rise and fall, at 1.20 V | `build/` | `signoff/fivmin.toml` |
 | `sg13g2_dlhrq_1` | 1.20 V | delay, transition, pin capacitance; D setup, rise and fall | `build/latch/` | `signoff/fivmin_latch.toml` |
-| `sg13g2_slgcp_1` | 1.20 V | delay, transition, pin capacitance; GATE and SCE hold, rise and fall | `build/gate/` | `signoff/fivmin_gate.toml` |
+| `sg13g2_slgcp_1` | 1.20 V | delay, transition, pin capacitance; no constraint table | `build/gate/` | `signoff/fivmin_gate.toml` |
 
 From an empty build folder, `make run` took 10,187 s of wall time and 52,917 ngspice CPU s with 6 workers at commit b7b7a4b (`doc/performance.md`, Stored results after a module moves). That was before it ran the tail check, whose own run took 10,974 ngspice CPU s more (`doc/performance.md`, Tail check). Results are stored as they finish, so you can stop it and start it again.
 
@@ -41,7 +41,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 ## Command
 
 ```
-fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...] [--constraint-table CELL:TABLE ...] [--check]
+fivmin [-j N] [--build DIR] [--keep-raw] liberty [--supply V ...] [--constraint-supply V ...] [--constraint-slew NS ...] [--cell NAME ...] [--constraint-table CELL:TABLE ...] [--no-constraints] [--check]
 fivmin [-j N] survey [--supply V ...] [--cell NAME ...] [--part all|delay|constraint|spread|second]
 fivmin [-j N] mc [--cell NAME ...] [--supply V ...] [--samples N] [--seed S] [--period NS ...] [--floor]
 fivmin [-j N] vddmin [--cell NAME] [--period NS ...] [--flops N ...] [--target Y] [--deep] [--deep-samples N]
@@ -63,6 +63,7 @@ fivmin run
 | `--part P` | what `survey` compares: `all`, `delay`, `constraint`, `spread` or `second` | `all` |
 | `--cell NAME` | cell to characterise (repeatable) | the six cells `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhrq_1`, `sg13g2_dllrq_1` and `sg13g2_slgcp_1`; `vddmin` takes the first |
 | `--constraint-table CELL:TABLE` | constraint table to search, with every side state of it, for example `sg13g2_dfrbp_1:D/setup_rising/rise_constraint`; CELL must be a `--cell` name, and a class (setup, hold, recovery, removal, pulse width) must be named whole, because it is judged on all of its tables | every table of every cell |
+| `--no-constraints` | characterise delay tables and pin capacitance only; it takes no other constraint option | off |
 | `--check` | check the cells and constraint tables against the kit, print the tables to search, and stop before any simulation | off |
 
 Each cell is checked against the kit's netlist before anything runs: its ports must be the subcircuit's ports in order, and every function, state group, arc and constraint must name only pins the cell has. A mismatch stops the command with the cell and the offending name.

@@ -10,7 +10,7 @@ fivmin [-j N] [--build DIR] mc [--cell NAME ...] [--supply V ...] [--samples N] 
 
 | Option | Meaning | Default |
 |---|---|---|
-| `--cell NAME` | cell to sample (repeatable) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` |
+| `--cell NAME` | cell to sample (repeatable) | the six cells `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhrq_1`, `sg13g2_dllrq_1` and `sg13g2_slgcp_1` |
 | `--supply V` | supply in volts, 0.1 to 1.5 (repeatable) | 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45 and 0.40 |
 | `--samples N` | mismatch samples per cell and supply, 50 to 200 | 100 |
 | `--seed S` | base seed, 1 or more | 1 |
@@ -29,9 +29,9 @@ Results are stored by deck, as for every fivmin run, so an interrupted sweep res
 |---|---|
 | template | `fivmin/sim/decks/montecarlo.sp` |
 | models | `.lib cornerMOSlv.lib mos_tt_mismatch` with `.option seed=S`; `mos_tt` and no seed for the nominal sample |
-| sequence | reset released, D rises, CLK rises (capture of a 1), CLK falls, D falls, CLK rises (capture of a 0); for a latch the enable opens and closes in place of CLK, so D only moves while the latch is opaque |
+| sequence | reset released, D rises, CLK rises (capture of a 1), CLK falls, D falls, CLK rises (capture of a 0); for a latch the enable opens and closes in place of CLK, so D only moves while the latch is opaque; the scan flop holds SCE and SCD low and SET_B high; the clock gate holds SCE low, GATE rises, then CLK rises (GCLK rising) and falls (GCLK falling) |
 | input transition | 0.1 ns times the corner's slew scale, 20 % to 80 %, on every input edge |
-| load | 10 fF on every output (Q, and Q_N where the cell has it) |
+| load | 10 fF on every output (Q, and Q_N where the cell has it; GCLK) |
 | D before CLK | 20 calibration delays |
 | short window | 40 calibration delays after each 50 % crossing of the capturing edge |
 | long window | the longest period or 40 calibration delays, whichever is longer, after each such crossing |
@@ -169,3 +169,40 @@ The sweep of the three cells below is from `fivmin -j 2 --build DIR mc --cell sg
 | 0.40 | 67.99 | 9.50 % | 59.7 | 11.67 % | 0, 1 |
 
 The latches spread about as much as the flops. The CLK to Q delay of `sg13g2_dfrbpq_2` is shorter than that of `sg13g2_dfrbp_1` at every supply, with an output stage twice as wide, while its sigma over mean is larger at every supply. `sg13g2_dllrq_1` rises more slowly than it falls at every supply. Only the spread bench of `sg13g2_dfrbp_1` is compared with a second simulation, so the spread of these three cells has no second simulation yet.
+
+### The scan flop and the clock gate
+
+The sweep of the two cells below is from `fivmin -j 2 --build DIR mc --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` with the other defaults (100 samples, base seed 1, so seeds 2,001 to 2,100 for the scan flop and 5,001 to 5,100 for the clock gate, periods 10 to 100 ns), simulated on 2026-12-25 on the tree of commit 11d5a4b, in 53 minutes on 2 workers beside a release build on the other six cores. Its 2,040 sample decks took 5,384 ngspice CPU s. Every sample from 1.20 V to 0.50 V was judged in the short window, and every one at 0.45 V and 0.40 V in the long window. No edge was wrong or missing. The nominal sample agreed with the delay deck at all 80 checks, the largest error being 0.18 % (0.077 ns of 42.35 ns, GCLK rising at 0.40 V).
+
+`sg13g2_sdfbbp_1`, CLK to Q, with SCE and SCD low and SET_B high:
+
+| Supply (V) | Rise mean (ns) | Rise sigma/mean | Fall mean (ns) | Fall sigma/mean | Late at 100 ns (rise, fall) |
+|---|---|---|---|---|---|
+| 1.20 | 0.3366 | 1.41 % | 0.2892 | 1.36 % | 0, 0 |
+| 1.00 | 0.5249 | 1.69 % | 0.452 | 1.65 % | 0, 0 |
+| 0.90 | 0.7151 | 1.93 % | 0.6177 | 1.90 % | 0, 0 |
+| 0.80 | 1.07 | 2.32 % | 0.9286 | 2.31 % | 0, 0 |
+| 0.70 | 1.848 | 2.96 % | 1.617 | 3.01 % | 0, 0 |
+| 0.60 | 4.058 | 4.18 % | 3.591 | 4.34 % | 0, 0 |
+| 0.55 | 6.957 | 5.22 % | 6.198 | 5.49 % | 0, 0 |
+| 0.50 | 13.81 | 6.78 % | 12.4 | 7.18 % | 0, 0 |
+| 0.45 | 33.05 | 8.79 % | 29.94 | 9.34 % | 0, 0 |
+| 0.40 | 95.06 | 10.52 % | 86.94 | 11.12 % | 47, 40 |
+
+`sg13g2_slgcp_1`, CLK to GCLK, enabled by GATE with SCE low:
+
+| Supply (V) | Rise mean (ns) | Rise sigma/mean | Fall mean (ns) | Fall sigma/mean | Late at 100 ns (rise, fall) |
+|---|---|---|---|---|---|
+| 1.20 | 0.1287 | 2.08 % | 0.1197 | 1.67 % | 0, 0 |
+| 1.00 | 0.2048 | 2.42 % | 0.184 | 2.00 % | 0, 0 |
+| 0.90 | 0.2826 | 2.75 % | 0.249 | 2.32 % | 0, 0 |
+| 0.80 | 0.4297 | 3.30 % | 0.3703 | 2.83 % | 0, 0 |
+| 0.70 | 0.7581 | 4.28 % | 0.6358 | 3.66 % | 0, 0 |
+| 0.60 | 1.712 | 6.14 % | 1.38 | 5.10 % | 0, 0 |
+| 0.55 | 2.986 | 7.75 % | 2.337 | 6.22 % | 0, 0 |
+| 0.50 | 6.045 | 10.13 % | 4.544 | 7.80 % | 0, 0 |
+| 0.45 | 14.78 | 13.06 % | 10.61 | 9.95 % | 0, 0 |
+| 0.40 | 43.36 | 15.35 % | 30.16 | 12.19 % | 0, 0 |
+
+The scan flop is the slowest of the six cells at every supply, its rising edge 1.43 times that of `sg13g2_dfrbp_1` at 1.20 V and 1.65 times at 0.40 V, where almost half its samples settle after 100 ns. The clock gate's GCLK is the fastest edge of the six cells, and both its edges have the largest spread over the mean at every supply. As for the latches, these spreads have no second simulation yet.
+

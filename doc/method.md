@@ -30,7 +30,7 @@ The scan flop `sg13g2_sdfbbp_1` has a clock arc for each setting of its scan mux
 | SET_B to Q (`preset`) and Q_N (`clear`) | Q rising, Q_N falling | RESET_B stores a 0, then SET_B falls | the same 8 |
 | CLK to GCLK | `combinational`, positive unate | CLK rises and falls with the gate enabled | enabled by GATE, by SCE and by both |
 
-The scan flop's `ff` group has `next_state : "(SCE*SCD)+(!SCE*D)"`, `clear : "!RESET_B"`, `preset : "!SET_B"`, and `clear_preset_var1 : H` and `clear_preset_var2 : L`, because with both pins low Q is high and Q_N low. `tests/test_scan_gate.py` reads that from ngspice, with RESET_B low first and SET_B low first. The scan pins carry no `test_cell` group, which fivmin does not write. The clock gate is written with `clock_gating_integrated_cell : "latch_posedge_precontrol"`, `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` on CLK, GATE, SCE and GCLK, a `latch` group open while CLK is low (`enable : "!CLK"`, `data_in : "GATE+SCE"`), and GCLK's function `CLK*IQ`.
+The scan flop's `ff` group has `next_state : "(SCE*SCD)+(!SCE*D)"`, `clear : "!RESET_B"`, `preset : "!SET_B"`, and `clear_preset_var1 : H` and `clear_preset_var2 : L`, because with both pins low Q is high and Q_N low. `tests/test_scan_gate.py` reads that from ngspice, with RESET_B low first and SET_B low first. A `test_cell` group holds the flop without its mux (`next_state : "D"`) and the signal types of SCD (`test_scan_in`), SCE (`test_scan_enable`), Q (`test_scan_out`) and Q_N (`test_scan_out_inverted`). OpenSTA and Yosys read it without a warning, in `signoff run` and alone. The clock gate is written with `clock_gating_integrated_cell : "latch_posedge_precontrol"`, `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` on CLK, GATE, SCE and GCLK, a `latch` group open while CLK is low (`enable : "!CLK"`, `data_in : "GATE+SCE"`), and GCLK's function `CLK*IQ`.
 
 ## Table entries and pin capacitance
 

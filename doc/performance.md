@@ -19,6 +19,25 @@ Every figure below is measured, and each names the run that made it. CPU seconds
 | push-out spread | 324 searches, 2678 trials | 324 searches, 4472 trials | 162 points at two limits, only when you run `fivmin survey --part spread` |
 | second method | 18 searches | 18 searches | two grid points of each table with their own references, at a twentieth of the transition, only when you run `fivmin survey --part second` |
 
+### The scan flop and the clock gate
+
+The second release build, `fivmin --build build/release2 liberty --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` (started with 6 workers on cores 2 to 7 at commit 11d5a4b beside a Monte Carlo sweep and a `.ci/run` on cores 0 and 1, then started again with 8 workers at commit 180110c, reusing the stored results), made these runs on the 9-point index. Its `build/release2/cpu.csv` counts only the runs that each process simulated, so a run cut short by the restart is not in it. The whole build took 3 hours and 27 minutes of wall time, 48,818 runs and 71,846 ngspice CPU s.
+
+| Cell | Group | Runs at 1.20 V | CPU s at 1.20 V | Runs at 0.50 V | CPU s at 0.50 V |
+|---|---|---|---|---|---|
+| `sg13g2_sdfbbp_1` | delay tables (4 decks on 7 slews and 10 loads) | 280 | 3,170 | 280 | 2,963 |
+| `sg13g2_sdfbbp_1` | pin capacitance | 18 | 35 | 18 | 31 |
+| `sg13g2_sdfbbp_1` | long-skew trials | 680 | 1,165 | 680 | 1,052 |
+| `sg13g2_sdfbbp_1` | constraint searches (1,350 searches) | 11,465 | 18,035 | 15,167 | 20,789 |
+| `sg13g2_sdfbbp_1` | unseen constraint points (208 searches) | 1,711 | 2,055 | 2,780 | 3,141 |
+| `sg13g2_slgcp_1` | delay tables (1 deck on 7 slews and 10 loads) | 70 | 152 | 70 | 112 |
+| `sg13g2_slgcp_1` | pin capacitance | 6 | 5 | 6 | 4 |
+| `sg13g2_slgcp_1` | long-skew trials | 262 | 1,868 | 302 | 859 |
+| `sg13g2_slgcp_1` | constraint searches (648 searches) | 5,431 | 6,270 | 7,903 | 8,205 |
+| `sg13g2_slgcp_1` | unseen constraint points (80 searches) | 652 | 813 | 1,033 | 1,122 |
+
+A search took 8.5 trials at 1.20 V and 11.3 at 0.50 V for the scan flop, and 8.4 and 12.2 for the clock gate, as the run printed. A scan-flop trial cost 1.57 CPU s at 1.20 V and 1.37 at 0.50 V on the fully loaded machine, where the `.ci/run` of commit 180110c on cores 0 and 1 took 1.01 CPU s a trial of `sg13g2_dfrbp_1` (2,736 CPU s for 2,718 trials) against 0.47 in the CI run of commit 083f5ab. The scan flop's delay decks step through eight side states of each asynchronous pin, and cost about 11 CPU s a deck. The clock gate's setup rise reference doubled its skew 9 times at 1.20 V before the GCLK delay moved by less than 0.1 %, and 10 times, the limit, for an unseen point, so its long-skew trials cost 1,868 CPU s there. CI holds none of these searches: the clock gate's hold class alone, half of its 648 searches, took about 3,000 ngspice CPU s at 1.20 V (`signoff/pending`, `ci:constraints:sg13g2_slgcp_1`).
+
 ## Constraint searches
 
 A search takes 8.4 trials on average at 1.20 V and 12.2 at 0.50 V on the 9-point index, against a budget of 12 and 14. The run prints the figure after the searches of each corner. The first build took 11.4 and 24.7 trials on the kit's 4-point index, with a bracket of ±16 ps around the entry beside it.
@@ -150,6 +169,7 @@ Every figure came out the same. The libraries of the after-run differ from `lib/
 | `.ci/run`, commit 48b4bc0, the same sample, cores 0 and 1, quiet machine | 2 | 3436 s |
 | `.ci/run`, commit 6911409, the same sample, cores 0 and 1, quiet machine | 2 | 3424 s |
 | `.ci/run`, commit f896c64, with the tests of the explicit variables and failure points, cores 0 and 1, the tail checks and probes with 6 workers on cores 2 to 7 | 2 | 3419 s |
+| `.ci/run`, commit 180110c, with the clock gate's delay tables and the tests of the new cells, cores 0 and 1, the second release build with 6 workers on cores 2 to 7 | 2 | 3832 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 

@@ -4,7 +4,7 @@ This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 
 
 ## Sign-off
 
-You sign off the CI sample with `make signoff`, which runs `signoff run` with `signoff/fivmin.toml` on the libraries that `make sample` wrote to `build/lib/` and with `signoff/fivmin_latch.toml` on the latch library in `build/latch/lib/`. The sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V and `sg13g2_dlhrq_1` at 1.20 V, with the constraint tables of `CI_TABLES` in the `Makefile` at 1.20 V (the D setup and hold tables of the flop and the D setup tables of the latch). Every other table, `sg13g2_dfrbpq_2`, `sg13g2_dllrq_1` and the latch at 0.50 V are built by `make release` and judged by `signoff/fivmin_release.toml`.
+You sign off the CI sample with `make signoff`, which runs `signoff run` with `signoff/fivmin.toml` on the libraries that `make sample` wrote to `build/lib/`, with `signoff/fivmin_latch.toml` on the latch library in `build/latch/lib/` and with `signoff/fivmin_gate.toml` on the clock-gate library in `build/gate/lib/`. The sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, with the constraint tables of `CI_TABLES` in the `Makefile` at 1.20 V (the D setup and hold tables of the flop and the D setup tables of the latch) and none of the clock gate. Every other table, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, and the latch and the clock gate at 0.50 V are built by `make release` and judged by `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml`.
 
 The current figures come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
 
@@ -13,6 +13,8 @@ The current figures come from `make release-check JOBS=8` in a clean clone of co
 | `signoff/fivmin.toml` | `sg13g2_dfrbp_1` at 1.20 V and 0.50 V | 58 of 58 | lock, rebuilt, reference at 1.20 V, liberty, logic, the `spread` bench (2 of 2) and the faults (3 of 3) | SIGNOFF PASS |
 | `signoff/fivmin_latch.toml` | `sg13g2_dlhrq_1` at 1.20 V | 29 of 29 | lock, rebuilt, reference, liberty, logic | SIGNOFF PASS |
 | `signoff/fivmin_release.toml` | four cells at 1.20 V and 0.50 V | 238 of 238 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
+| `signoff/fivmin_gate.toml` | `sg13g2_slgcp_1` at 1.20 V, commit 180110c | 11 of 11 | lock, rebuilt, reference, liberty, logic, the fault (1 of 1) | SIGNOFF PASS |
+| `signoff/fivmin_release2.toml` | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 1.20 V and 0.50 V, the libraries of this page's second release build | 178 of 178 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 
 The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, hold of D in the latch sample, where CI searches the setup tables only, and in the release libraries hold of D of both flops and setup of D of `sg13g2_dlhrq_1` at 0.50 V. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 6 % (flop), 9 % (latch) and 8 % (release) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
 
@@ -118,6 +120,32 @@ The classes of `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` are judg
 | `sg13g2_dllrq_1` | tt_0p50V_25C | pulse width | 16 | 1 | GATE_N min_pulse_width fall_constraint, 0,0 | 3492.7 | +360.1 | 174.64 | left out |
 
 Both latches share the reset pulse width at 1.20 V, 88.4 ps at the first interval, and its interpolated value lies 4.5 ps over it, 0.08 ps beyond the bound, so that class is left out of both. Every class left out stands on `signoff/pending` with its error and bound.
+
+### The scan flop and the clock gate
+
+`sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` are built by the second release build, `fivmin --build build/release2 liberty --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` on the 9-point index. The run was started with 6 workers on the tree of commit 11d5a4b and, after its 1.20 V corner, started again with 8 workers on the tree of commit 180110c, which reused every stored result; the decks and measurement code are the same in both trees. Each class is judged as for the other cells.
+
+| Cell | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | setup | 60 | 0 | D setup_rising fall_constraint, 0,7 | -95.6 | +1.5 | 4.78 | kept |
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | hold | 60 | 0 | D hold_rising fall_constraint, 1,1 | -96.8 | -1.5 | 4.84 | kept |
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | recovery | 20 | 2 | SET_B recovery_rising rise_constraint, 6,6 | 141.9 | +9.0 | 7.10 | left out |
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | removal | 20 | 0 | SET_B removal_rising rise_constraint, 0,0 | 30.1 | +0.5 | 2.00 | kept |
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | pulse width | 48 | 0 | CLK min_pulse_width rise_constraint, 0,0 | 100.3 | +3.0 | 5.01 | kept |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | setup | 60 | 0 | D setup_rising fall_constraint, 4,4 | 4738.0 | +74.3 | 236.90 | kept |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | hold | 60 | 0 | D hold_rising fall_constraint, 3,3 | -1954.9 | -54.6 | 97.75 | kept |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | recovery | 20 | 4 | SET_B recovery_rising rise_constraint, 5,5 | 1101.7 | +152.9 | 55.08 | left out |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | removal | 20 | 0 | SET_B removal_rising rise_constraint, 0,0 | 1487.6 | -31.8 | 74.38 | kept |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | pulse width | 48 | 2 | CLK min_pulse_width rise_constraint, 1,0 | 6624.2 | +591.2 | 331.21 | left out |
+| `sg13g2_slgcp_1` | tt_1p20V_25C | setup | 40 | 0 | GATE setup_rising rise_constraint, 0,0 | 84.5 | +2.5 | 4.22 | kept |
+| `sg13g2_slgcp_1` | tt_1p20V_25C | hold | 40 | 0 | GATE hold_rising rise_constraint, 0,0 | -55.7 | -1.0 | 2.78 | kept |
+| `sg13g2_slgcp_1` | tt_0p50V_25C | setup | 40 | 0 | GATE setup_rising rise_constraint, 0,0 | 3869.7 | +168.4 | 193.49 | kept |
+| `sg13g2_slgcp_1` | tt_0p50V_25C | hold | 40 | 0 | GATE hold_rising rise_constraint, 0,0 | -2892.3 | -132.9 | 144.61 | kept |
+
+The clock gate keeps both classes at both corners, so its library holds every table of its four pins. Its worst points lie in the first diagonal cell of the GATE rise tables, at 87 % and 92 % of the bound at 0.50 V.
+The SET_B recovery of the scan flop grows steeply with slew along the diagonal: at 1.20 V the direct bisections read 38.6, 79.5, 150.9 and 259.1 ps over the last four diagonal cells, so the bilinear table lies above the curve between points, by up to 9.0 ps at cell 6,6. It leaves the recovery class out at both corners, with the RESET_B table, whose points all pass. The pulse width class misses at 0.50 V only in the second interval of the CLK tables, as for the other two flops. Every class left out stands on `signoff/pending` with its error and bound.
+
+`signoff run signoff/fivmin_release2.toml` on these libraries, committed in `lib/release2/`, ended SIGNOFF PASS with 178 of 178 arcs, 6 of 6 logic items and 20 of 20 liberty items, and the reference check at 1.20 V (kit median 3.00 % of the delay and slew entries; constraints 9.46 % from the kit's at the median, noted and not judged). The logic check read the scan flop's `ff` group with both preset variables and the clock gate's `latch` group against the transistors, and OpenSTA and Yosys read the clock-gate attributes and the scan flop's `test_cell` without a warning. In the CI sample, `signoff run signoff/fivmin_gate.toml` on the clock gate at 1.20 V ended SIGNOFF PASS with 11 of 11 arcs, a kit median of 1.40 % and its planted fault caught.
 
 ### Long-skew reference
 

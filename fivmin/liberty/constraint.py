@@ -173,8 +173,9 @@ def place_test(constraint, initial_points, levels, now, vdd, header, constrained
                high=None):
     """Add the constrained and related edges at a skew after the prelude.
 
-    Where the constraint returns, the related pin goes back high (or low)
-    after its ramp and high more, so that a clock gate's GCLK pulse ends.
+    Where the constraint returns, the related pin goes back to its starting
+    level once its ramp and `high` more have passed, so that a clock gate's
+    GCLK pulse ends.
     """
     points = {pin: list(pairs) for pin, pairs in initial_points.items()}
     pin_dir = RISE if constraint.level else FALL

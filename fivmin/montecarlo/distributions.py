@@ -158,8 +158,9 @@ def capture_pin(cell):
 
 
 def capture_arc(cell):
-    """Name of the delay arc that the nominal sample is checked against: the capture pin's to the measured
-    output, the first such where the cell has one for each level of a held pin."""
+    """Name of the delay arc that the nominal sample is checked against: the first of the cell's arcs from
+    the capture pin to the measured output.  The scan flop lists its SCE-low arc first, as its samples hold
+    SCE low."""
     pin, _ = capture_pin(cell)
     output = measured_output(cell)
     for arc in cell.arcs:

@@ -1,5 +1,7 @@
 # Scan flop and clock gate tests
 import dataclasses
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,6 +16,11 @@ BASE = deck.Timebase(delay=45.1e-12, transition=43.1e-12, nominal_transition=43.
 CORNER = deck.Corner(1.2)
 LOAD = 10e-15
 RAIL_SHARE = 0.05
+# The 0.50 V calibration, from characterise.timebase at commit 6e3055c, whose decks the release build ran
+BASE_050 = deck.Timebase(delay=1.512471173494685e-09, transition=1.3901678078185907e-09,
+                         nominal_transition=4.3131388472797966e-11)
+CORNER_050 = deck.Corner(0.5)
+RELEASE2_050 = Path(__file__).resolve().parents[1] / "lib" / "release2" / "fivmin_sg13g2_tt_0p50V_25C.lib"
 
 
 def say(text):
@@ -324,3 +331,62 @@ def test_test_cell_naming_an_unknown_pin_fails():
         check_cell(garbled)
     with pytest.raises(CellError, match="no next_state"):
         check_cell(dataclasses.replace(SDFBBP_1, test_cell={"signal_type": {}}))
+
+
+# Committed clock-gate hold entries
+
+
+def group_body(text, header):
+    """Text inside the braces of the first group whose header matches; a missing group fails."""
+    found = re.search(header, text)
+    assert found, f"no group {header!r}"
+    start = text.index("{", found.end() - 1) + 1
+    depth, at = 1, start
+    while depth:
+        at += 1
+        assert at < len(text), f"group {header!r} never closes"
+        depth += {"{": 1, "}": -1}.get(text[at - 1], 0)
+    return text[start:at - 1]
+
+
+def numbers(text, name):
+    found = re.search(rf"{name}\s*\(([^;]*)\);", text)
+    assert found, f"no {name}"
+    rows = re.findall(r'"([^"]*)"', found.group(1))
+    return [[float(value) for value in row.split(",")] for row in rows]
+
+
+def constraint_table(path, cell, pin, related, timing_type, kind):
+    """index_1, index_2 and values in ns of one constraint table of a committed library."""
+    body = group_body(group_body(path.read_text(), rf"cell \({cell}\) {{"), rf"pin \({pin}\) {{")
+    for timing in re.split(r"timing \(\) {", body)[1:]:
+        if f'related_pin : "{related}";' in timing and f"timing_type : {timing_type};" in timing:
+            table = group_body(timing, rf"{kind} \(\w+\) {{")
+            return numbers(table, "index_1")[0], numbers(table, "index_2")[0], numbers(table, "values")
+    raise AssertionError(f"{cell} {pin} has no {timing_type} table against {related}")
+
+
+def test_constraint_table_reader_fails_on_a_missing_table():
+    with pytest.raises(AssertionError, match="no hold_falling"):
+        constraint_table(RELEASE2_050, "sg13g2_slgcp_1", "GATE", "CLK", "hold_falling", "rise_constraint")
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, miss:gate-hold-long-high:sg13g2_slgcp_1): "
+                   "the committed entry was searched with CLK high for 15 calibration delays only")
+def test_committed_gate_hold_entry_keeps_gclk_low_through_a_long_high_phase(kit, tmp_path):
+    name, row, column, high = "GATE/hold_rising/rise_constraint", 1, 4, 400e-9
+    item = next(item for item in SLGCP_1.constraints if item.name == name)
+    index_1, index_2, values = constraint_table(RELEASE2_050, "sg13g2_slgcp_1", "GATE", "CLK", "hold_rising",
+                                                "rise_constraint")
+    constrained, related, entry = index_1[row] * 1e-9, index_2[column] * 1e-9, values[row][column] * 1e-9
+    say(f"sg13g2_slgcp_1 {name} at 0.50 V, point {row},{column} (constrained {constrained * 1e9:.4g} ns, related "
+        f"{related * 1e9:.4g} ns): GATE at the committed entry {entry * 1e12:.1f} ps, CLK high for "
+        f"{high * 1e9:g} ns, keeps GCLK within {waveform.RAIL_BAND_PCT:g} % of ground")
+    aux = characterise.corner_grid(kit, BASE_050).slews[0]
+    job = constraint.trial_job(kit, SLGCP_1, item, CORNER_050, BASE_050, constrained, related, entry, aux, high=high)
+    raw = jobs.run_deck(job.deck, tmp_path / "gate_hold", kit)
+    figures = job.measure(raw, **job.args)
+    verdict = rules.judge(item.rule, figures)
+    say(f"  {verdict.outcome}: {verdict.detail}")
+    assert verdict.passed

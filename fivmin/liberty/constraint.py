@@ -223,7 +223,8 @@ def place_test(constraint, initial_points, levels, now, vdd, header, constrained
     return TrialBlock(points, start, end + settle)
 
 
-def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_slew, skew, aux_slew):
+def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_slew, skew, aux_slew, high=None):
+    """One trial; where the related pin returns, it stays high for `high`, settle(LOAD) unless given."""
     vdd, header = corner.vdd, kit.header
     points, _, now = deck.place_events(constraint.prelude, constraint.initial, vdd, header, aux_slew, LOAD, base,
                                        aux_slew, first=deck.START_DELAYS * base.delay,
@@ -233,7 +234,7 @@ def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_sle
         levels[event.pin] = event.level
     tail = (CAPTURE_TAIL_DELAYS if constraint.rule == rules.CAPTURE else STEADY_TAIL_DELAYS) * base.delay
     block = place_test(constraint, points, levels, now, vdd, header, constrained_slew, related_slew, skew, tail,
-                       high=base.settle(LOAD) if constraint.returns else None)
+                       high=(base.settle(LOAD) if high is None else high) if constraint.returns else None)
 
     sources = "\n".join(deck.pwl_source(pin, block.points[pin]) for pin in cell.inputs)
     max_step = STEP_FRACTION * base.transition

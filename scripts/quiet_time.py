@@ -13,17 +13,20 @@ GAPS = (10.0, 20.0, 40.0, 80.0, 160.0)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="One constraint entry of sg13g2_dfrbp_1 searched again with longer "
-                                                 "quiet times after the prelude, or longer watch times after the test")
+    parser = argparse.ArgumentParser(description="One constraint entry searched again with longer quiet times after "
+                                                 "the prelude, longer watch times after the test, or a longer high "
+                                                 "time of a returning clock")
+    parser.add_argument("--cell", default="sg13g2_dfrbp_1")
     parser.add_argument("-j", type=int, default=2)
     parser.add_argument("--supply", type=parse_supply, default=0.5)
     parser.add_argument("--table", default="D/hold_rising/rise_constraint")
     parser.add_argument("--row", type=int, default=4)
     parser.add_argument("--column", type=int, default=6)
-    parser.add_argument("--vary", choices=("gap", "tail"), default="gap",
-                        help="the prelude gap, or the tail after the test edges (default: gap)")
+    parser.add_argument("--vary", choices=("gap", "tail", "high"), default="gap",
+                        help="the prelude gap, the tail after the test edges, or the high time of a clock that "
+                             "returns (default: gap)")
     parser.add_argument("--gap", type=float, action="append",
-                        help="gap or tail in calibration delays (repeatable)")
+                        help="gap, tail or high time in calibration delays (repeatable)")
     parser.add_argument("--build", type=Path, default=Path("build/probe"))
     args = parser.parse_args(argv)
     if args.j < 1:
@@ -33,10 +36,15 @@ def main(argv=None):
         parser.error("every --gap must be positive")
 
     kit = kitmod.load_kit()
-    cell = get_cell("sg13g2_dfrbp_1")
+    try:
+        cell = get_cell(args.cell)
+    except KeyError as error:
+        parser.error(str(error))
     item = next((item for item in cell.constraints if item.name == args.table), None)
     if item is None:
-        parser.error(f"no constraint table {args.table}")
+        parser.error(f"{cell.name} has no constraint table {args.table}")
+    if args.vary == "high" and not item.returns:
+        parser.error(f"{cell.name} {item.name}: its related pin does not return, so it has no high time")
     pool = Pool(args.build, workers=args.j, kit=kit)
     corner = deck.Corner(args.supply, kit.header.nom_temperature)
     base = characterise.timebase(pool, kit, corner)
@@ -45,7 +53,7 @@ def main(argv=None):
     constrained = slews[args.row]
     related = None if item.placement == WIDTH else slews[args.column]
     reference_slew = constraint.reference_slew(item, constrained, related)
-    print(f"{item.name} at {corner.name}, constrained {constrained * 1e9:.4g} ns, related "
+    print(f"{cell.name} {item.name} at {corner.name}, constrained {constrained * 1e9:.4g} ns, related "
           f"{'none' if related is None else f'{related * 1e9:.4g} ns'}, calibration delay {base.delay * 1e9:.4g} ns",
           flush=True)
 
@@ -54,8 +62,10 @@ def main(argv=None):
         # Set the tables' prelude gap or tails for this run
         if args.vary == "gap":
             constraint.PRELUDE_GAP_DELAYS = gap
-        else:
+        elif args.vary == "tail":
             constraint.CAPTURE_TAIL_DELAYS = constraint.STEADY_TAIL_DELAYS = gap
+        else:
+            constraint.RETURN_HIGH_DELAYS = gap
         figures, misses = constraint.references(pool, kit, cell, corner, base, item, [reference_slew], aux)
         if misses:
             print(f"{args.vary} {gap:g}: {misses[0]}", flush=True)

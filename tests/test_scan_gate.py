@@ -240,6 +240,26 @@ def test_returning_clock_without_a_high_time_fails(high):
         returning_trial_points(50e-12, high)
 
 
+def pwl_points(text, pin):
+    found = re.search(rf"^v{pin.lower()} {pin.lower()} 0 pwl\(([^)]*)\)", text, re.MULTILINE)
+    assert found, f"no PWL source of {pin}"
+    values = [float(value) for value in found.group(1).split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+@pytest.mark.parametrize("high, expected", [(None, constraint.RETURN_HIGH_DELAYS * BASE_050.delay), (400e-9, 400e-9)])
+def test_returning_clock_stays_high_until_the_latch_has_settled(kit, high, expected):
+    say(f"sg13g2_slgcp_1 GATE/hold_rising/rise_constraint at 0.50 V: CLK stays high {expected * 1e9:.4g} ns after "
+        f"its ramp ({'the method' if high is None else 'given'})")
+    item = next(item for item in SLGCP_1.constraints if item.name == "GATE/hold_rising/rise_constraint")
+    slew = 2.25617e-9
+    job = constraint.trial_job(kit, SLGCP_1, item, CORNER_050, BASE_050, slew, slew, 0.0, slew, high=high)
+    clock = pwl_points(job.deck, "CLK")
+    assert [value for _, value in clock][-3:] == [CORNER_050.vdd, CORNER_050.vdd, 0.0]
+    assert clock[-2][0] - clock[-3][0] == pytest.approx(expected, rel=1e-6)
+    assert job.args["stop"] > clock[-1][0] + constraint.STEADY_TAIL_DELAYS * BASE_050.delay * 0.999
+
+
 def gate_trial(kit, tmp_path, name, skew):
     item = next(item for item in SLGCP_1.constraints if item.name == name)
     slew = kit.slew_index[0]

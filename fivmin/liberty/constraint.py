@@ -29,6 +29,11 @@ PRELUDE_GAP_DELAYS = 10.0
 # of 15 and 240 delays but 1.5 ps between 120 and 240 (scripts/quiet_time.py --vary tail)
 CAPTURE_TAIL_DELAYS = 10.0
 STEADY_TAIL_DELAYS = 120.0
+# An enable close to the CLK edge leaves a clock gate's latch near balance, and at 0.50 V it can resolve to
+# enabled tens of ns into the high phase, when GCLK rises.  A returning related pin stays high until the latch
+# has settled: at 0.50 V the GATE and SCE hold rise entries moved up to 24 ps from 60 to 120 delays, 1.2 ps from
+# 120 to 240 and none from 240 to 480 (scripts/quiet_time.py --vary high)
+RETURN_HIGH_DELAYS = 240.0
 # A search that no step predicts starts this many calibration delays either side, which holds the
 # first entry of every table at 1.20 V and most at 0.50 V (doc/performance.md, Constraint searches)
 COLD_DELAYS = 4.0
@@ -224,7 +229,7 @@ def place_test(constraint, initial_points, levels, now, vdd, header, constrained
 
 
 def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_slew, skew, aux_slew, high=None):
-    """One trial; where the related pin returns, it stays high for `high`, settle(LOAD) unless given."""
+    """One trial; where the related pin returns, it stays high for `high`, RETURN_HIGH_DELAYS unless given."""
     vdd, header = corner.vdd, kit.header
     points, _, now = deck.place_events(constraint.prelude, constraint.initial, vdd, header, aux_slew, LOAD, base,
                                        aux_slew, first=deck.START_DELAYS * base.delay,
@@ -234,7 +239,7 @@ def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_sle
         levels[event.pin] = event.level
     tail = (CAPTURE_TAIL_DELAYS if constraint.rule == rules.CAPTURE else STEADY_TAIL_DELAYS) * base.delay
     block = place_test(constraint, points, levels, now, vdd, header, constrained_slew, related_slew, skew, tail,
-                       high=(base.settle(LOAD) if high is None else high) if constraint.returns else None)
+                       high=(RETURN_HIGH_DELAYS * base.delay if high is None else high) if constraint.returns else None)
 
     sources = "\n".join(deck.pwl_source(pin, block.points[pin]) for pin in cell.inputs)
     max_step = STEP_FRACTION * base.transition

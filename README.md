@@ -1,6 +1,6 @@
 # fivmin
 
-fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. It answers two questions: how low a design of N flops can run, and which estimate of that supply you can trust. Every table comes from fivmin's own ngspice runs on the kit's transistor netlists, and each supply corner is written as a Liberty file that OpenSTA and Yosys read.
+fivmin characterises the sequential cells of the IHP SG13G2 standard-cell library from the kit's nominal supply down to 0.4 V. It answers two questions: how low a design of N flops can run, and which estimate of that supply you can trust. Every table comes from fivmin's own ngspice runs on the kit's schematic netlists (`sg13g2_stdcell.spice`), which hold no layout parasitics, so the tables and samples leave out the wiring of the drawn cells. Each supply corner is written as a Liberty file that OpenSTA and Yosys read.
 
 This release characterises the six sequential cells of the specification at 1.20 V and 0.50 V: the flops `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2`, the scan flop with set and reset `sg13g2_sdfbbp_1`, the latches `sg13g2_dlhrq_1` and `sg13g2_dllrq_1`, and the integrated clock gate `sg13g2_slgcp_1`. It writes delay and transition tables, setup, hold, recovery, removal and minimum pulse width tables found by bisection, and pin capacitance. It samples the CLK to Q delay of the flops, the enable to Q delay of the latches and the CLK to GCLK delay of the clock gate under local mismatch from 1.20 V down to 0.40 V. For `sg13g2_dfrbp_1` it turns those samples into the failure ratio of one flop and the VDDmin of a design of N flops, by three model estimates that it compares with Monte Carlo and with a tail check of 4,000 samples. What is not built or not met yet is listed, a row each, in `signoff/pending`.
 
@@ -100,7 +100,7 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `lib/`, `lib/latch/`, `lib/gate/` | committed samples of the CI libraries, compared with the rebuilt ones in sign-off |
 | `lib/release/`, `lib/release2/` | committed release libraries, compared with those of `make release` in the release sign-offs `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml` |
 
-The committed CI samples in `lib/`, `lib/latch/` and `lib/gate/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of the six cells at both corners, the first four into `lib/release/` and the scan flop and the clock gate into `lib/release2/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`).
+The committed CI samples in `lib/`, `lib/latch/` and `lib/gate/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of the six cells at both corners, the first four into `lib/release/` and the scan flop and the clock gate into `lib/release2/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). The classes of the other five cells, which no survey has checked, can miss it there too, as the kept `sg13g2_sdfbbp_1` D hold rise table at 0.50 V does in grid cell 1,4 (`signoff/pending`, `survey:new-cells`).
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
 

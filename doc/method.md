@@ -1,6 +1,6 @@
 # Liberty characterisation
 
-`fivmin liberty` measures every table of a cell in ngspice decks of its own, run on the kit's transistor netlist, and writes one Liberty file per supply corner. Delay and transition tables come from one deck a table point. Setup, hold, recovery, removal and pulse width tables come from a bisection a table point, and each constraint table is checked against direct bisections at points between its grid points before it is written. Pin capacitance comes from the charge that a pin draws over a full swing. The options of the command are in the README, and the measured errors are in `doc/results.md`.
+`fivmin liberty` measures every table of a cell in ngspice decks of its own, run on the kit's schematic netlists (`sg13g2_stdcell.spice`), which hold no layout parasitics, so the tables and samples leave out the wiring of the drawn cells. It writes one Liberty file per supply corner. Delay and transition tables come from one deck a table point. Setup, hold, recovery, removal and pulse width tables come from a bisection a table point, and each constraint table is checked against direct bisections at points between its grid points before it is written. Pin capacitance comes from the charge that a pin draws over a full swing. The options of the command are in the README, and the measured errors are in `doc/results.md`.
 
 ## Thresholds, index and time step
 
@@ -16,7 +16,7 @@ The two latches have an arc from the enable, one from D and one from RESET_B to 
 |---|---|---|---|
 | GATE to Q (`sg13g2_dlhrq_1`), GATE_N to Q (`sg13g2_dllrq_1`) | `rising_edge`, `falling_edge` | D set while the latch is opaque, then the enable opens; a 1 and then a 0 | none |
 | D to Q | `combinational`, positive unate | the latch held open, D rises and then falls | none |
-| RESET_B to Q | `clear`, Q falling and rising | RESET_B asserted over a 1, and released with the latch open and D high | falling: opaque with D low or high, transparent with D high; rising: transparent with D high |
+| RESET_B to Q | `clear`, Q falling. The rising table is written too, but OpenSTA reads only the falling edge of a clear arc (`report_lib_cell` shows RESET_B to Q falling alone), so the release of RESET_B is not timed | RESET_B asserted over a 1, and released with the latch open and D high | falling: opaque with D low or high, transparent with D high; rising: transparent with D high |
 
 A transparent latch with D low already shows 0, so it is no side state of the reset arc. Q rises on the release only while the latch is open with D high. The library writes each latch with a `latch` group (`enable`, `data_in`, `clear`), and the enable pin carries `clock : true`.
 

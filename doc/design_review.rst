@@ -162,7 +162,7 @@ Rows F1 and F2 come from the first run of the extended sweep of ``sg13g2_dfrbp_1
      - While an edge is missing, the first window grows eight times with its time step, at most twice (16 and 128 µs). An ngspice failure is never retried.
      - ``tests/test_characterise.py`` (windows of 2, 16 and 128 µs, an inverter too slow for the third, an ngspice failure tried once).
 
-Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells.
+Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells. Row L6 comes from the clock gate's tables.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +198,11 @@ Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg1
      - medium
      - The file is written once a cell, ``fivmin_sg13g2_tt_<V>_25C.CELL.unseen.csv``.
      - ``tests/test_cli.py`` (the file of the cell is written).
+   * - L6
+     - At 0.50 V the clock gate's hold entries let GCLK pulse late in a long CLK high phase.
+     - high
+     - CLK stays high 240 calibration delays, until the gate's latch settles.
+     - ``tests/test_scan_gate.py`` (a committed hold entry, CLK high 400 ns).
 
 Rows V3 and V4 come from a reading of the plan's tail check and log-normal tail, with the requirements and the plan as input and nothing simulated. They go in with the tail check (``fivmin vddmin --deep``).
 

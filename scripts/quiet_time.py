@@ -59,7 +59,7 @@ def main(argv=None):
 
     rows, start = [], 0.0
     for gap in gaps:
-        # Set the tables' prelude gap or tails for this run
+        # Set the tables' prelude gap, tails or high time for this run
         if args.vary == "gap":
             constraint.PRELUDE_GAP_DELAYS = gap
         elif args.vary == "tail":

@@ -356,17 +356,23 @@ def test_test_cell_naming_an_unknown_pin_fails():
 # Committed clock-gate hold entries
 
 
+def group_bodies(text, header):
+    """Text inside the braces of every group whose header matches; none found fails."""
+    bodies = []
+    for found in re.finditer(header, text):
+        start = text.index("{", found.end() - 1) + 1
+        depth, at = 1, start
+        while depth:
+            at += 1
+            assert at < len(text), f"group {header!r} never closes"
+            depth += {"{": 1, "}": -1}.get(text[at - 1], 0)
+        bodies.append(text[start:at - 1])
+    assert bodies, f"no group {header!r}"
+    return bodies
+
+
 def group_body(text, header):
-    """Text inside the braces of the first group whose header matches; a missing group fails."""
-    found = re.search(header, text)
-    assert found, f"no group {header!r}"
-    start = text.index("{", found.end() - 1) + 1
-    depth, at = 1, start
-    while depth:
-        at += 1
-        assert at < len(text), f"group {header!r} never closes"
-        depth += {"{": 1, "}": -1}.get(text[at - 1], 0)
-    return text[start:at - 1]
+    return group_bodies(text, header)[0]
 
 
 def numbers(text, name):
@@ -378,12 +384,19 @@ def numbers(text, name):
 
 def constraint_table(path, cell, pin, related, timing_type, kind):
     """index_1, index_2 and values in ns of one constraint table of a committed library."""
-    body = group_body(group_body(path.read_text(), rf"cell \({cell}\) {{"), rf"pin \({pin}\) {{")
-    for timing in re.split(r"timing \(\) {", body)[1:]:
-        if f'related_pin : "{related}";' in timing and f"timing_type : {timing_type};" in timing:
-            table = group_body(timing, rf"{kind} \(\w+\) {{")
-            return numbers(table, "index_1")[0], numbers(table, "index_2")[0], numbers(table, "values")
+    # A test_cell group holds pins of the same names, without timing
+    for body in group_bodies(group_body(path.read_text(), rf"cell \({cell}\) {{"), rf"pin \({pin}\) {{"):
+        for timing in group_bodies(body, r"timing \(\) {") if "timing () {" in body else ():
+            if f'related_pin : "{related}";' in timing and f"timing_type : {timing_type};" in timing:
+                table = group_body(timing, rf"{kind} \(\w+\) {{")
+                return numbers(table, "index_1")[0], numbers(table, "index_2")[0], numbers(table, "values")
     raise AssertionError(f"{cell} {pin} has no {timing_type} table against {related}")
+
+
+def test_constraint_table_reader_passes_over_the_test_cell():
+    index_1, index_2, values = constraint_table(RELEASE2_050, "sg13g2_sdfbbp_1", "D", "CLK", "hold_rising",
+                                                "rise_constraint")
+    assert len(index_1) == len(index_2) == len(values) == 9 and all(len(row) == 9 for row in values)
 
 
 def test_constraint_table_reader_fails_on_a_missing_table():
@@ -392,8 +405,6 @@ def test_constraint_table_reader_fails_on_a_missing_table():
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, miss:gate-hold-long-high:sg13g2_slgcp_1): "
-                   "the committed entry was searched with CLK high for 15 calibration delays only")
 def test_committed_gate_hold_entry_keeps_gclk_low_through_a_long_high_phase(kit, tmp_path):
     name, row, column, high = "GATE/hold_rising/rise_constraint", 1, 4, 400e-9
     item = next(item for item in SLGCP_1.constraints if item.name == name)

@@ -76,7 +76,7 @@ The scan flop has the flop's tables for each data pin of its mux and for SCE, an
 | `min_pulse_width` | CLK, RESET_B | as the flop's, RESET_B with CLK low and high | capture |
 | `min_pulse_width` fall | SET_B | a low pulse that sets a stored 0, with CLK low and high | capture |
 
-The clock gate's tables are against CLK rising. In each trial CLK goes back low after its ramp and 15 calibration delays more (the settle time with 10 fF), so that GCLK ends its pulse.
+The clock gate's tables are against CLK rising. In each trial CLK stays high for 240 calibration delays after its ramp (363 ns at 0.50 V), then goes back low, so that GCLK ends its pulse. An enable that changes close to the CLK edge leaves the gate's latch near its balance point, and at 0.50 V the latch can resolve to the enabled state tens of ns into the high phase, when GCLK rises. The high time lets the latch settle before the no-change rule stops watching GCLK, so an entry holds for any longer high time of the clock (Results, section High time of a returning clock).
 
 | Table | Pin | Trial | Pass rule |
 |---|---|---|---|

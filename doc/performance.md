@@ -21,22 +21,22 @@ Every figure below is measured, and each names the run that made it. CPU seconds
 
 ### The scan flop and the clock gate
 
-The second release build, `fivmin --build build/release2 liberty --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` (started with 6 workers on cores 2 to 7 at commit 11d5a4b beside a Monte Carlo sweep and a `.ci/run` on cores 0 and 1, then started again with 8 workers at commit 180110c, reusing the stored results), made these runs on the 9-point index. Its `build/release2/cpu.csv` counts only the runs that each process simulated, so a run cut short by the restart is not in it. The whole build took 3 hours and 27 minutes of wall time, 48,818 runs and 71,846 ngspice CPU s.
+The second release build, `fivmin --build build/release2 liberty --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` on the tree of commit df979df, made these runs on the 9-point index. The clock gate ran first, alone, with 7 workers on cores 1 to 7 (2 hours and 23 minutes of wall time), and the scan flop in `build/release2b` with 8 workers at nice 19 beside it and then alone (3 hours and 24 minutes of wall time, after 21 minutes with one worker on core 0); the full command then wrote both libraries from the stored results. The two `cpu.csv` files count the runs that each process simulated, so a run cut short when the scan flop's first process (one worker) was stopped is not in them. The whole build took 48,700 counted runs and 102,951 ngspice CPU s, with 169 uncounted delay decks of the scan flop at 1.20 V from that first process.
 
 | Cell | Group | Runs at 1.20 V | CPU s at 1.20 V | Runs at 0.50 V | CPU s at 0.50 V |
 |---|---|---|---|---|---|
-| `sg13g2_sdfbbp_1` | delay tables (4 decks on 7 slews and 10 loads) | 280 | 3,170 | 280 | 2,963 |
-| `sg13g2_sdfbbp_1` | pin capacitance | 18 | 35 | 18 | 31 |
-| `sg13g2_sdfbbp_1` | long-skew trials | 680 | 1,165 | 680 | 1,052 |
-| `sg13g2_sdfbbp_1` | constraint searches (1,350 searches) | 11,465 | 18,035 | 15,167 | 20,789 |
-| `sg13g2_sdfbbp_1` | unseen constraint points (208 searches) | 1,711 | 2,055 | 2,780 | 3,141 |
-| `sg13g2_slgcp_1` | delay tables (1 deck on 7 slews and 10 loads) | 70 | 152 | 70 | 112 |
-| `sg13g2_slgcp_1` | pin capacitance | 6 | 5 | 6 | 4 |
-| `sg13g2_slgcp_1` | long-skew trials | 262 | 1,868 | 302 | 859 |
-| `sg13g2_slgcp_1` | constraint searches (648 searches) | 5,431 | 6,270 | 7,903 | 8,205 |
-| `sg13g2_slgcp_1` | unseen constraint points (80 searches) | 652 | 813 | 1,033 | 1,122 |
+| `sg13g2_sdfbbp_1` | delay tables (4 decks on 7 slews and 10 loads) | 111 counted of 280 | 2,374 | 280 | 3,024 |
+| `sg13g2_sdfbbp_1` | pin capacitance | 18 | 36 | 18 | 29 |
+| `sg13g2_sdfbbp_1` | long-skew trials | 680 | 1,370 | 680 | 1,202 |
+| `sg13g2_sdfbbp_1` | constraint searches (1,350 searches) | 11,465 | 20,323 | 15,248 | 22,581 |
+| `sg13g2_sdfbbp_1` | unseen constraint points (208 searches) | 1,711 | 2,660 | 2,780 | 4,712 |
+| `sg13g2_slgcp_1` | delay tables (1 deck on 7 slews and 10 loads) | 70 | 249 | 70 | 209 |
+| `sg13g2_slgcp_1` | pin capacitance | 6 | 7 | 6 | 6 |
+| `sg13g2_slgcp_1` | long-skew trials | 262 | 3,286 | 302 | 1,690 |
+| `sg13g2_slgcp_1` | constraint searches (648 searches) | 5,431 | 14,930 | 7,870 | 19,681 |
+| `sg13g2_slgcp_1` | unseen constraint points (80 searches) | 652 | 1,948 | 1,032 | 2,629 |
 
-A search took 8.5 trials at 1.20 V and 11.3 at 0.50 V for the scan flop, and 8.4 and 12.2 for the clock gate, as the run printed. A scan-flop trial cost 1.57 CPU s at 1.20 V and 1.37 at 0.50 V on the fully loaded machine, where the `.ci/run` of commit 180110c on cores 0 and 1 took 1.01 CPU s a trial of `sg13g2_dfrbp_1` (2,736 CPU s for 2,718 trials) against 0.47 in the CI run of commit 083f5ab. The scan flop's delay decks step through eight side states of each asynchronous pin, and cost about 11 CPU s a deck. The clock gate's setup rise reference doubled its skew 9 times at 1.20 V before the GCLK delay moved by less than 0.1 %, and 10 times, the limit, for an unseen point, so its long-skew trials cost 1,868 CPU s there. CI holds none of these searches: the clock gate's hold class alone, half of its 648 searches, took about 3,000 ngspice CPU s at 1.20 V (`signoff/pending`, `ci:constraints:sg13g2_slgcp_1`).
+A search took 8.5 trials at 1.20 V and 11.3 at 0.50 V for the scan flop, and 8.4 and 12.1 for the clock gate, as the run printed. A clock-gate trial holds CLK high for 240 calibration delays, and cost 2.75 CPU s at 1.20 V and 2.50 at 0.50 V, against 1.15 and 1.04 in the build of commit 11d5a4b, whose trials held it for 15 and which shared a loaded machine. A scan-flop trial cost 1.77 CPU s at 1.20 V, mostly beside the clock gate's 7 workers, and 1.48 at 0.50 V, mostly alone. The scan flop's delay decks step through eight side states of each asynchronous pin, and cost about 11 CPU s a deck. The clock gate's setup rise reference doubled its skew 9 times at 1.20 V before the GCLK delay moved by less than 0.1 %, and 10 times, the limit, for an unseen point, so its long-skew trials cost 3,286 CPU s there. CI holds none of these searches: the clock gate's hold class alone, half of its 648 searches, took about 7,500 ngspice CPU s at 1.20 V (`signoff/pending`, `ci:constraints:sg13g2_slgcp_1`).
 
 ## Constraint searches
 
@@ -170,6 +170,7 @@ Every figure came out the same. The libraries of the after-run differ from `lib/
 | `.ci/run`, commit 6911409, the same sample, cores 0 and 1, quiet machine | 2 | 3424 s |
 | `.ci/run`, commit f896c64, with the tests of the explicit variables and failure points, cores 0 and 1, the tail checks and probes with 6 workers on cores 2 to 7 | 2 | 3419 s |
 | `.ci/run`, commit 180110c, with the clock gate's delay tables and the tests of the new cells, cores 0 and 1, the second release build with 6 workers on cores 2 to 7 | 2 | 3832 s |
+| `.ci/run`, commit 6e3055c, the same sample, cores 0 and 1, quiet machine | 2 | 3181 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 

@@ -123,7 +123,7 @@ Both latches share the reset pulse width at 1.20 V, 88.4 ps at the first interva
 
 ### The scan flop and the clock gate
 
-`sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` are built by the second release build, `fivmin --build build/release2 liberty --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` on the 9-point index. The run was started with 6 workers on the tree of commit 11d5a4b and, after its 1.20 V corner, started again with 8 workers on the tree of commit 180110c, which reused every stored result; the decks and measurement code are the same in both trees. Each class is judged as for the other cells.
+`sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` are built by the second release build, `fivmin --build build/release2 liberty --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` on the 9-point index, on the tree of commit df979df. The clock gate was run first, alone, with 7 workers (`--cell sg13g2_slgcp_1`), and the scan flop in a build folder of its own with 8 workers at nice 19 beside it; the full command then wrote both libraries from the stored results, the scan flop's copied into `build/release2`. Each class is judged as for the other cells.
 
 | Cell | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -140,12 +140,27 @@ Both latches share the reset pulse width at 1.20 V, 88.4 ps at the first interva
 | `sg13g2_slgcp_1` | tt_1p20V_25C | setup | 40 | 0 | GATE setup_rising rise_constraint, 0,0 | 84.5 | +2.5 | 4.22 | kept |
 | `sg13g2_slgcp_1` | tt_1p20V_25C | hold | 40 | 0 | GATE hold_rising rise_constraint, 0,0 | -55.7 | -1.0 | 2.78 | kept |
 | `sg13g2_slgcp_1` | tt_0p50V_25C | setup | 40 | 0 | GATE setup_rising rise_constraint, 0,0 | 3869.7 | +168.4 | 193.49 | kept |
-| `sg13g2_slgcp_1` | tt_0p50V_25C | hold | 40 | 0 | GATE hold_rising rise_constraint, 0,0 | -2892.3 | -132.9 | 144.61 | kept |
+| `sg13g2_slgcp_1` | tt_0p50V_25C | hold | 40 | 0 | GATE hold_rising rise_constraint, 0,0 | -2734.1 | -117.5 | 136.70 | kept |
 
-The clock gate keeps both classes at both corners, so its library holds every table of its four pins. Its worst points lie in the first diagonal cell of the GATE rise tables, at 87 % and 92 % of the bound at 0.50 V.
+The clock gate keeps both classes at both corners, so its library holds every table of its four pins. Its worst points lie in the first diagonal cell of the GATE rise tables, at 87 % and 86 % of the bound at 0.50 V. Its 1.20 V tables are the same, byte for byte, as with CLK high for 15 calibration delays. At 0.50 V every entry of the GATE and SCE hold rise tables grew, by up to 704.8 ps (GATE, 8,0), and the setup fall tables moved by -23.1 to +101.4 ps, while the setup rise and hold fall tables did not move. A setup fall trial whose CLK high phase ends while GCLK carries its small bump after the CLK edge adds the CLK fall to that bump: at 0,0 of GATE setup fall the entry is 2542.7 ps with CLK high for 15 calibration delays and 2528.7 ps with 30, 60 or 240 (the tables' trial decks, run by a probe script that is not kept on the tree of commit df979df), so for a high phase that short the table is up to 14 ps low there, against a bound of 126 ps. Between grid points off the diagonal, which the unseen points do not hold, the hold rise tables miss the bound: at the centre of grid cell 1,4 (constrained 3.71 ns, related 22.0 ns) a direct bisection needs 340.0 ps of GATE against the table's 297.0 ps (bound 17.0 ps) and 164.6 ps of SCE against 123.1 ps (bound 8.2 ps), from `constraint.direct_points` in a probe script that is not kept, on the tree of commit df979df (`signoff/pending`, `survey:new-cells`).
 The SET_B recovery of the scan flop grows steeply with slew along the diagonal: at 1.20 V the direct bisections read 38.6, 79.5, 150.9 and 259.1 ps over the last four diagonal cells, so the bilinear table lies above the curve between points, by up to 9.0 ps at cell 6,6. It leaves the recovery class out at both corners, with the RESET_B table, whose points all pass. The pulse width class misses at 0.50 V only in the second interval of the CLK tables, as for the other two flops. Every class left out stands on `signoff/pending` with its error and bound.
 
-`signoff run signoff/fivmin_release2.toml` on these libraries, committed in `lib/release2/`, ended SIGNOFF PASS with 178 of 178 arcs, 6 of 6 logic items and 20 of 20 liberty items, and the reference check at 1.20 V (kit median 3.00 % of the delay and slew entries; constraints 9.46 % from the kit's at the median, noted and not judged). The logic check read the scan flop's `ff` group with both preset variables and the clock gate's `latch` group against the transistors, and OpenSTA and Yosys read the clock-gate attributes and the scan flop's `test_cell` without a warning. In the CI sample, `signoff run signoff/fivmin_gate.toml` on the clock gate at 1.20 V ended SIGNOFF PASS with 11 of 11 arcs, a kit median of 1.40 % and its planted fault caught.
+`signoff run signoff/fivmin_release2.toml` on these libraries, committed in `lib/release2/`, ended SIGNOFF PASS with 178 of 178 arcs (run at commit df979df's tree with the rebuilt libraries), 6 of 6 logic items and 20 of 20 liberty items, and the reference check at 1.20 V (kit median 3.00 % of the delay and slew entries; constraints 9.46 % from the kit's at the median, noted and not judged). The logic check read the scan flop's `ff` group with both preset variables and the clock gate's `latch` group against the transistors, and OpenSTA and Yosys read the clock-gate attributes and the scan flop's `test_cell` without a warning. In the CI sample, `signoff run signoff/fivmin_gate.toml` on the clock gate at 1.20 V ended SIGNOFF PASS with 11 of 11 arcs, a kit median of 1.40 % and its planted fault caught.
+
+### High time of a returning clock
+
+In the clock gate's trials CLK goes back low after its high time. An enable that changes close to the CLK edge leaves the gate's latch near its balance point, and at 0.50 V the latch can resolve to the enabled state tens of ns into the high phase, when GCLK rises to the rail. A hold rise entry found with a short high time is then a property of the trial, and a longer clock high phase gets an extra GCLK pulse at an entry that STA reports as met. You read the entry against the high time below, from `build/venv/bin/python scripts/quiet_time.py -j 1 --cell sg13g2_slgcp_1 --vary high --table PIN/hold_rising/rise_constraint --supply 0.5 --row R --column C` with the high times as `--gap`, with the script as commit df979df holds it. Each entry is one bisection to 0.5 ps on the tables' own decks, with 10 fF on GCLK and the other enable low.
+
+| High time (calibration delays) | At 0.50 V (ns) | GATE 0,0 | GATE 1,4 | GATE 2,5 | GATE 8,8 | SCE 0,0 | SCE 1,4 | SCE 2,5 |
+|---|---|---|---|---|---|---|---|---|
+| 15 | 22.69 | -2731.4 | -77.2 | not run | -28020.6 | -2895.0 | -246.3 | not run |
+| 30 | 45.37 | -2608.8 | 79.0 | not run | -27991.4 | -2770.5 | -90.1 | not run |
+| 60 | 90.75 | -2546.0 | 178.4 | not run | -27972.2 | -2706.3 | 9.6 | not run |
+| 120 | 181.5 | -2532.0 | 202.4 | 400.6 | -27967.1 | -2692.2 | 33.6 | 219.0 |
+| 240 | 363 | -2531.6 | 203.5 | 401.8 | -27967.1 | -2691.5 | 34.7 | 219.7 |
+| 480 | 726 | not run | 203.5 | 401.8 | not run | not run | 34.7 | 219.7 |
+
+Entries are in ps. The entry grows with the high time and stops moving by 240 calibration delays, so the tables hold CLK high for 240 (`RETURN_HIGH_DELAYS` in `fivmin/liberty/constraint.py`). At 1.20 V the GATE entry at 1,4 reads -40.8 ps at every high time from 15 to 240 calibration delays (0.68 to 10.8 ns). The second release build below was run with this high time.
 
 ### Long-skew reference
 

@@ -162,7 +162,7 @@ Rows F1 and F2 come from the first run of the extended sweep of ``sg13g2_dfrbp_1
      - While an edge is missing, the first window grows eight times with its time step, at most twice (16 and 128 µs). An ngspice failure is never retried.
      - ``tests/test_characterise.py`` (windows of 2, 16 and 128 µs, an inverter too slow for the third, an ngspice failure tried once).
 
-Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells. Row L6 comes from the clock gate's tables.
+Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells. Row L6 comes from the clock gate's tables, and row L7 from the hold tables of every cell.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +203,11 @@ Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg1
      - high
      - CLK stays high 240 calibration delays, until the gate's latch settles.
      - ``tests/test_scan_gate.py`` (a committed hold entry, CLK high 400 ns).
+   * - L7
+     - Hold entries were searched with the data pin at rest from the operating point, and failed after a late move.
+     - high
+     - Each hold table is searched again with the pin moving last, and takes the greater entry.
+     - ``tests/test_hold_history.py``.
 
 Rows V3 and V4 come from a reading of the plan's tail check and log-normal tail, with the requirements and the plan as input and nothing simulated. They go in with the tail check (``fivmin vddmin --deep``).
 

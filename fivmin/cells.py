@@ -1,6 +1,6 @@
 # Cell table
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import product
 
 RISE, FALL = "rise", "fall"
@@ -138,13 +138,35 @@ def _reset_sequence(output_edge):
     return tuple(sequence)
 
 
+def _moved(constraints):
+    """Each hold table again with its pin moving to the held level as the last prelude event.
+
+    A hold depends on the pin's history: a pin that reached its level just
+    before the edge needs more hold than one at rest since the operating
+    point.  The side state starts the pin at the other level, so that
+    merge_states takes the greater entry of the two.
+    """
+    added = []
+    for item in constraints:
+        if not item.timing_type.startswith("hold") or item.state:
+            continue
+        held = 1 - item.level
+        prelude = tuple(event for event in item.prelude if event.pin != item.pin)
+        if item.prelude and item.prelude[-1] == Event(item.pin, held) and prelude == item.prelude[:-1]:
+            continue
+        initial = {**item.initial, item.pin: item.level}
+        added.append(replace(item, initial=initial, prelude=prelude + (Event(item.pin, held),),
+                             state=f"{item.pin}-moved"))
+    return tuple(constraints) + tuple(added)
+
+
 _RESET = {"CLK": 0, "D": 0, "RESET_B": 0}
 # D is high from the start wherever the prelude needs it, which saves an event in every trial
 _RESET_D = {"CLK": 0, "D": 1, "RESET_B": 0}
 _STORE_ONE = (Event("RESET_B", 1), Event("CLK", 1), Event("CLK", 0))
 _CLOCK_RISE = ("CLK", RISE)
 
-DFRBP_1_CONSTRAINTS = (
+DFRBP_1_CONSTRAINTS = _moved((
     Constraint("D", "CLK", "setup_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
                _CLOCK_RISE, _RESET, (Event("RESET_B", 1),)),
     Constraint("D", "CLK", "setup_rising", "fall_constraint", CAPTURE, BEFORE, 0, "Q", FALL, None,
@@ -166,7 +188,7 @@ DFRBP_1_CONSTRAINTS = (
     # With CLK high the slave latch is open, and the reset pulse must be longer there at 1.20 V
     Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
                ("RESET_B", FALL), _RESET_D, _STORE_ONE[:2], state="CLK=1"),
-)
+))
 
 def _flop(name, ports, outputs, functions):
     """A rising-edge flop with an active-low reset, and the arcs of each of its outputs."""
@@ -251,7 +273,7 @@ def _latch_constraints(enable, on):
     opened_d = {enable: off, "D": 1, "RESET_B": 0}
     transparent = (Event("RESET_B", 1), Event(enable, on))
     stored_one = (Event("RESET_B", 1), Event(enable, on), Event(enable, off))
-    return (
+    return _moved((
         Constraint("D", enable, "setup" + suffix, "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
                    ("D", RISE), opened, transparent, close[1]),
         Constraint("D", enable, "setup" + suffix, "fall_constraint", CAPTURE, BEFORE, 0, "Q", FALL, None,
@@ -268,7 +290,7 @@ def _latch_constraints(enable, on):
                    WIDTH, on, "Q", RISE, None, (enable, RISE if on else FALL), opened_d, (Event("RESET_B", 1),)),
         Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
                    ("RESET_B", FALL), opened_d, stored_one),
-    )
+    ))
 
 
 def _latch(name, enable, on):
@@ -399,7 +421,7 @@ def _select_captures():
 _SET = _scan_state(RESET_B=1, SET_B=0)
 _STORE_ONE_SCAN = (Event("RESET_B", 1), Event("CLK", 1), Event("CLK", 0))
 
-SDFBBP_1_CONSTRAINTS = _scan_captures("D", 0) + _scan_captures("SCD", 1) + _select_captures() + (
+SDFBBP_1_CONSTRAINTS = _moved(_scan_captures("D", 0) + _scan_captures("SCD", 1) + _select_captures() + (
     Constraint("RESET_B", "CLK", "recovery_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
                _CLOCK_RISE, _scan_state(D=1)),
     Constraint("RESET_B", "CLK", "removal_rising", "rise_constraint", NO_CHANGE, AFTER, 1, "Q", None, 0,
@@ -420,7 +442,7 @@ SDFBBP_1_CONSTRAINTS = _scan_captures("D", 0) + _scan_captures("SCD", 1) + _sele
                ("SET_B", FALL), _SCAN_RESET, (Event("RESET_B", 1),)),
     Constraint("SET_B", "SET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", RISE, None,
                ("SET_B", FALL), _SCAN_RESET, (Event("RESET_B", 1), Event("CLK", 1)), state="CLK=1"),
-)
+))
 
 
 def _scan_arcs():
@@ -527,7 +549,7 @@ SLGCP_1 = Cell(
         "SCE": ({"CLK": 0, "GATE": 0}, {"CLK": 1, "GATE": 0}),
     },
     arcs=(Arc("CLK", "GCLK", "combinational", "positive_unate", _gate_sequence(), dict(_GATE_IDLE)),),
-    constraints=_gate_enables("GATE") + _gate_enables("SCE"),
+    constraints=_moved(_gate_enables("GATE") + _gate_enables("SCE")),
     held={"SCE": 0},
     attributes=(("clock_gating_integrated_cell", "latch_posedge_precontrol"),),
     pin_attributes={"CLK": (("clock_gate_clock_pin", "true"),), "GATE": (("clock_gate_enable_pin", "true"),),

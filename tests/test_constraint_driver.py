@@ -318,7 +318,13 @@ def test_long_skew_trials_come_first(kit, tables_run):
 def test_tables_feed_liberty_timings(kit, tables_run):
     slews, _, found = tables_run
     time_scale = kit.header.time_scale
-    groups = liberty.constraint_timings("D", list(found.values()), slews, time_scale)
+    # The library takes each table merged over its side states, as characterise_constraints does
+    merged, dropped = constraint.merge_states(list(found.values()))
+    assert dropped == []
+    hold_fall = next(table for table in merged if table.constraint.table_name == "D/hold_rising/fall_constraint")
+    states = [found[name].values for name in ("D/hold_rising/fall_constraint", "D/hold_rising/fall_constraint/D-moved")]
+    assert np.array_equal(hold_fall.values, np.maximum(*states)) and not np.array_equal(*states)
+    groups = liberty.constraint_timings("D", merged, slews, time_scale)
     text = "\n".join(str(group) for group in groups)
     assert len(groups) == 2
     assert "setup_rising" in text and "hold_rising" in text

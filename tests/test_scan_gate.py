@@ -405,6 +405,8 @@ def test_constraint_table_reader_fails_on_a_missing_table():
 
 
 @pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending arc:sg13g2_slgcp_1/hold/tt_0p50V_25C): the "
+                                       "0.50 V library leaves the clock gate's hold class out")
 def test_committed_gate_hold_entry_keeps_gclk_low_through_a_long_high_phase(kit, tmp_path):
     name, row, column, high = "GATE/hold_rising/rise_constraint", 1, 4, 400e-9
     item = next(item for item in SLGCP_1.constraints if item.name == name)

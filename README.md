@@ -78,6 +78,8 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 
 `build/venv/bin/python scripts/tail_walk_probe.py [-j N] [--supplies N] [--build DIR]` runs the walk of `fivmin vddmin --tail` on a build folder that `fivmin vddmin` filled, without the checks at the check supply. It is a development probe: its figures are not an answer of fivmin, and it writes no file of `build/yield/`.
 
+`build/venv/bin/python scripts/hold_window.py LIB [LIB ...]` reads Liberty files and prints, for each data pin, the least sum of setup and hold over the grid for each level held, with its grid point and the number of negative entries. It exits 1 on a missing or garbled file.
+
 ## Outputs
 
 | File | Content |
@@ -101,6 +103,8 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `lib/release/`, `lib/release2/` | committed release libraries, compared with those of `make release` in the release sign-offs `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml` |
 
 The committed CI samples in `lib/`, `lib/latch/` and `lib/gate/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of the six cells at both corners, the first four into `lib/release/` and the scan flop and the clock gate into `lib/release2/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). The classes of the other five cells, which no survey has checked, can miss it there too, as the kept `sg13g2_sdfbbp_1` D hold rise table at 0.50 V does in grid cell 1,4 (`signoff/pending`, `survey:new-cells`).
+
+Each hold entry is the greater of two searches, with the data pin at rest from the operating point and with it moving 10 calibration delays before the test edges. A later move that still meets the setup table is not searched, and at many grid points setup plus hold is negative, so STA passes a data pulse that the cell does not capture. `scripts/hold_window.py LIB` prints that window for each data pin (`signoff/pending`, `method:hold-history-late`).
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
 

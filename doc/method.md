@@ -87,6 +87,17 @@ The clock gate's tables are against CLK rising. In each trial CLK stays high for
 
 The other enable pin stays low in each trial.
 
+### Data pin history
+
+Every trial starts from the operating point, and its prelude events (releasing reset, storing a value, opening a latch) come 10 calibration delays apart, 0.45 ns at 1.20 V and 15.1 ns at 0.50 V, with the test edges 10 calibration delays after the last. The hold a cell needs depends on how recently its data pin moved: a pin that has just reached its level leaves the cell's internal nodes less settled than one at rest since the operating point. So you get each hold table searched in two histories, and the entry written is the greater of the two:
+
+| History | Data pin before the test edges | Side state in the run's output |
+|---|---|---|
+| at rest | at its held level from the operating point, or as the table's trial above sets it | none |
+| moved | at the other level from the operating point, reaching the held level as the last prelude event | `PIN-moved`, for example `D/hold_falling/rise_constraint/D-moved` |
+
+A hold table whose trial already ends its prelude with that move (the rise tables of `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2`) has one history. Each history has its own long-skew trials and unseen points, and a class is left out when either misses. The moved history meets setup: its move comes at least 10 calibration delays and the related ramp before the related edge, at the first index slew, and in the committed release libraries every setup entry at that slew is at least 0.27 ns (1.20 V) and 7.6 ns (0.50 V) shorter than that. Moves later than that, which still meet the setup table, are not searched, and at some grid points of every cell setup plus hold is negative, so STA passes a data pulse that the cell does not capture (Results, section Hold after a late data move; `signoff/pending`, `method:hold-history-late`).
+
 ### Pass rules
 
 A capture passes when Q reaches the new value with a CLK to Q (or RESET_B to Q) delay at most 10 % above the delay of a trial at a long skew, and stays within 10 % of the new rail once it has reached it. The long skew starts at 12 calibration delays plus 3 for the 10 fF load and both full ramps. It is doubled, up to 10 times, until doubling it once more moves the delay by less than 0.1 %, and a table point whose long-skew delay never settles is an error. No change passes when Q stays within 10 % of its rail over the whole window. A pulse passes when GCLK reaches the high rail and returns, its width is within 10 % of the long-skew trial's and its CLK to GCLK delay is at most 10 % above the long-skew delay, so that a GCLK cut short and a GCLK that starts late both fail. Every trial is classified as pass, late, wrong or no edge, and an ngspice failure ends that search with an error.

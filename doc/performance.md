@@ -38,6 +38,8 @@ The second release build, `fivmin --build build/release2 liberty --supply 1.2 --
 
 A search took 8.5 trials at 1.20 V and 11.3 at 0.50 V for the scan flop, and 8.4 and 12.1 for the clock gate, as the run printed. A clock-gate trial holds CLK high for 240 calibration delays, and cost 2.75 CPU s at 1.20 V and 2.50 at 0.50 V, against 1.15 and 1.04 in the build of commit 11d5a4b, whose trials held it for 15 and which shared a loaded machine. A scan-flop trial cost 1.77 CPU s at 1.20 V, mostly beside the clock gate's 7 workers, and 1.48 at 0.50 V, mostly alone. The scan flop's delay decks step through eight side states of each asynchronous pin, and cost about 11 CPU s a deck. The clock gate's setup rise reference doubled its skew 9 times at 1.20 V before the GCLK delay moved by less than 0.1 %, and 10 times, the limit, for an unseen point, so its long-skew trials cost 3,286 CPU s there. CI holds none of these searches: the clock gate's hold class alone, half of its 648 searches, took about 7,500 ngspice CPU s at 1.20 V (`signoff/pending`, `ci:constraints:sg13g2_slgcp_1`).
 
+The moved history of every hold table (`doc/method.md`, Data pin history) adds one search a hold entry. In the rebuild of `doc/results.md` (Hold after a late data move), with up to 21 ngspice processes sharing 8 cores, `build/release2/cpu.csv` counts for it at 1.20 V: for the scan flop 4,549 trials, 312 long-skew trials and 489 unseen-point trials, 8,712 ngspice CPU s in all, and for the clock gate 2,708, 68 and 325, 7,122 CPU s. These counts hold the runs of a first start of the same build that was stopped after a few minutes and whose decks differed only in the side state's name.
+
 ## Constraint searches
 
 A search takes 8.4 trials on average at 1.20 V and 12.2 at 0.50 V on the 9-point index, against a budget of 12 and 14. The run prints the figure after the searches of each corner. The first build took 11.4 and 24.7 trials on the kit's 4-point index, with a bracket of ±16 ps around the entry beside it.

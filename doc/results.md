@@ -12,11 +12,11 @@ The current figures come from `make release-check JOBS=8` in a clean clone of co
 |---|---|---|---|---|
 | `signoff/fivmin.toml` | `sg13g2_dfrbp_1` at 1.20 V and 0.50 V | 58 of 58 | lock, rebuilt, reference at 1.20 V, liberty, logic, the `spread` bench (2 of 2) and the faults (3 of 3) | SIGNOFF PASS |
 | `signoff/fivmin_latch.toml` | `sg13g2_dlhrq_1` at 1.20 V | 29 of 29 | lock, rebuilt, reference, liberty, logic | SIGNOFF PASS |
-| `signoff/fivmin_release.toml` | four cells at 1.20 V and 0.50 V | 238 of 238 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
+| `signoff/fivmin_release.toml` | four cells at 1.20 V and 0.50 V, the libraries of the rebuild under Hold after a late data move | 238 of 238 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 | `signoff/fivmin_gate.toml` | `sg13g2_slgcp_1` at 1.20 V, commit 180110c | 11 of 11 | lock, rebuilt, reference, liberty, logic, the fault (1 of 1) | SIGNOFF PASS |
-| `signoff/fivmin_release2.toml` | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 1.20 V and 0.50 V, the libraries of this page's second release build | 178 of 178 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
+| `signoff/fivmin_release2.toml` | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 1.20 V and 0.50 V, the libraries of the rebuild under Hold after a late data move | 174 of 174 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 
-The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, hold of D in the latch sample, where CI searches the setup tables only, and in the release libraries hold of D of both flops and setup of D of `sg13g2_dlhrq_1` at 0.50 V. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 6 % (flop), 9 % (latch) and 8 % (release) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
+The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, hold of D in the latch sample, where CI searches the setup tables only, and in the release libraries hold of D of both flops, setup of D of `sg13g2_dlhrq_1` and hold of GATE and SCE of `sg13g2_slgcp_1` at 0.50 V. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 6 % (flop), 9 % (latch) and 8 % (release) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
 
 The run below is the older `.ci/run` on a clean clone of commit 47b1945 with 2 workers and an empty HOME, when the sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V.
 
@@ -45,17 +45,17 @@ The figures below are from the release build, `fivmin -j 4 --build build/release
 | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|
 | tt_1p20V_25C | setup | 20 | 0 | D setup rise, 0,0 | 115.7 | +1.5 | 5.79 | kept |
-| tt_1p20V_25C | hold | 20 | 0 | D hold rise, 0,0 | -48.3 | -1.0 | 2.42 | kept |
+| tt_1p20V_25C | hold | 30 | 0 | D hold rise, 0,0 | -48.3 | -1.0 | 2.42 | kept |
 | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery, 1,1 | 130.6 | +1.5 | 6.53 | kept |
 | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal, 0,0 | -102.0 | -1.0 | 5.10 | kept |
 | tt_1p20V_25C | pulse width | 24 | 0 | RESET_B low pulse, 0 | 103.6 | +3.5 | 5.18 | kept |
 | tt_0p50V_25C | setup | 20 | 0 | D setup fall, 4,4 | 4618.2 | +101.9 | 230.91 | kept in the release build, misses between points in the survey |
-| tt_0p50V_25C | hold | 20 | 9 | D hold rise, 3,3 | -44.2 | -39.5 | 2.21 | left out |
+| tt_0p50V_25C | hold | 30 | 13 | D hold rise, 3,3 | -44.2 | -39.5 | 2.21 | left out |
 | tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery, 1,1 | 8383.4 | +125.9 | 419.17 | kept in the release build, misses between points in the survey |
 | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal, 1,1 | -6669.1 | -70.4 | 333.45 | kept in the release build, misses between points in the survey |
 | tt_0p50V_25C | pulse width | 24 | 2 | CLK high pulse, 0 | 4426.3 | +296.1 | 221.32 | left out |
 
-The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. At 0.50 V the hold misses lie on the diagonal cells 1,1 to 5,5, with errors of 11.5 to 215.5 ps against bounds of 2.2 to 196.6 ps. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`, one a cell and corner.
+The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. The hold rows count the points of both histories of each hold table (Hold after a late data move), from the rebuild named there; the at-rest points are those of the earlier build. At 0.50 V the hold misses lie on the diagonal cells 1,1 to 5,5, with errors of 11.5 to 215.5 ps against bounds of 2.2 to 196.6 ps. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`, one a cell and corner.
 
 The first build compared one point per table, the centre of the first grid interval, on the kit's 4-point index, and widened the bound of a class to twice the specification's where its own error needed it (setup at 1.20 V and recovery at 0.50 V). Its figures were these (`fivmin -j 7 liberty` on the tree of commit 6a618eb):
 
@@ -89,32 +89,32 @@ The classes of `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` are judg
 | Cell | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | `sg13g2_dfrbpq_2` | tt_1p20V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 1,1 | 116.0 | +1.5 | 5.80 | kept |
-| `sg13g2_dfrbpq_2` | tt_1p20V_25C | hold | 20 | 0 | D hold_rising rise_constraint, 0,0 | -52.0 | -1.0 | 2.60 | kept |
+| `sg13g2_dfrbpq_2` | tt_1p20V_25C | hold | 30 | 0 | D hold_rising rise_constraint, 0,0 | -52.0 | -1.0 | 2.60 | kept |
 | `sg13g2_dfrbpq_2` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 0,7 | -8.2 | +0.5 | 2.00 | kept |
 | `sg13g2_dfrbpq_2` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 0,0 | -99.9 | -1.0 | 4.99 | kept |
 | `sg13g2_dfrbpq_2` | tt_1p20V_25C | pulse width | 32 | 0 | CLK min_pulse_width rise_constraint, 0,0 | 93.8 | +4.0 | 4.69 | kept |
 | `sg13g2_dfrbpq_2` | tt_0p50V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 4,4 | 4592.4 | +103.2 | 229.62 | kept |
-| `sg13g2_dfrbpq_2` | tt_0p50V_25C | hold | 20 | 8 | D hold_rising fall_constraint, 4,4 | -11.4 | +18.5 | 2.00 | left out |
+| `sg13g2_dfrbpq_2` | tt_0p50V_25C | hold | 30 | 12 | D hold_rising fall_constraint, 4,4 | -11.4 | +18.5 | 2.00 | left out |
 | `sg13g2_dfrbpq_2` | tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 1,1 | 8337.9 | +121.0 | 416.89 | kept |
 | `sg13g2_dfrbpq_2` | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 1,1 | -6556.3 | -65.6 | 327.82 | kept |
 | `sg13g2_dfrbpq_2` | tt_0p50V_25C | pulse width | 32 | 1 | CLK min_pulse_width fall_constraint, 1,0 | 7139.7 | +477.6 | 356.98 | left out |
 | `sg13g2_dlhrq_1` | tt_1p20V_25C | setup | 20 | 0 | D setup_falling fall_constraint, 3,3 | 33.2 | +0.5 | 2.00 | kept |
-| `sg13g2_dlhrq_1` | tt_1p20V_25C | hold | 20 | 0 | D hold_falling fall_constraint, 5,5 | -10.1 | -0.5 | 2.00 | kept |
+| `sg13g2_dlhrq_1` | tt_1p20V_25C | hold | 40 | 0 | D hold_falling fall_constraint/D-moved, 2,2 | -32.7 | -0.5 | 2.00 | kept |
 | `sg13g2_dlhrq_1` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_falling rise_constraint, 4,4 | -46.1 | +1.0 | 2.31 | kept |
 | `sg13g2_dlhrq_1` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_falling rise_constraint, 3,3 | 58.6 | -1.0 | 2.93 | kept |
 | `sg13g2_dlhrq_1` | tt_1p20V_25C | pulse width | 16 | 1 | RESET_B min_pulse_width fall_constraint, 0,0 | 88.4 | +4.5 | 4.42 | left out |
 | `sg13g2_dlhrq_1` | tt_0p50V_25C | setup | 20 | 1 | D setup_falling rise_constraint, 2,2 | 7173.7 | +788.4 | 358.68 | left out |
-| `sg13g2_dlhrq_1` | tt_0p50V_25C | hold | 20 | 0 | D hold_falling rise_constraint, 0,0 | -3170.7 | -78.0 | 158.53 | kept |
+| `sg13g2_dlhrq_1` | tt_0p50V_25C | hold | 40 | 0 | D hold_falling rise_constraint, 0,0 | -3170.7 | -78.0 | 158.53 | kept |
 | `sg13g2_dlhrq_1` | tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery_falling rise_constraint, 3,3 | 1862.8 | +72.2 | 93.14 | kept |
 | `sg13g2_dlhrq_1` | tt_0p50V_25C | removal | 10 | 1 | RESET_B removal_falling rise_constraint, 7,7 | 836.4 | -44.0 | 41.82 | left out |
 | `sg13g2_dlhrq_1` | tt_0p50V_25C | pulse width | 16 | 1 | GATE min_pulse_width rise_constraint, 0,0 | 3801.2 | +260.2 | 190.06 | left out |
 | `sg13g2_dllrq_1` | tt_1p20V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 0,0 | 94.5 | +2.0 | 4.72 | kept |
-| `sg13g2_dllrq_1` | tt_1p20V_25C | hold | 20 | 0 | D hold_rising fall_constraint, 0,0 | -86.0 | -1.5 | 4.30 | kept |
+| `sg13g2_dllrq_1` | tt_1p20V_25C | hold | 40 | 0 | D hold_rising fall_constraint/D-moved, 0,0 | -85.7 | -2.0 | 4.28 | kept |
 | `sg13g2_dllrq_1` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 4,4 | -61.3 | +1.0 | 3.06 | kept |
 | `sg13g2_dllrq_1` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 4,4 | 79.5 | -1.0 | 3.97 | kept |
 | `sg13g2_dllrq_1` | tt_1p20V_25C | pulse width | 16 | 1 | RESET_B min_pulse_width fall_constraint, 0,0 | 88.4 | +4.5 | 4.42 | left out |
 | `sg13g2_dllrq_1` | tt_0p50V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 0,0 | 4072.3 | +120.0 | 203.62 | kept |
-| `sg13g2_dllrq_1` | tt_0p50V_25C | hold | 20 | 0 | D hold_rising fall_constraint, 0,0 | -3375.6 | -140.4 | 168.78 | kept |
+| `sg13g2_dllrq_1` | tt_0p50V_25C | hold | 40 | 0 | D hold_rising fall_constraint, 0,0 | -3375.6 | -140.4 | 168.78 | kept |
 | `sg13g2_dllrq_1` | tt_0p50V_25C | recovery | 10 | 1 | RESET_B recovery_rising rise_constraint, 1,1 | 36.8 | +7.5 | 2.00 | left out |
 | `sg13g2_dllrq_1` | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 1,1 | 1699.4 | +27.0 | 84.97 | kept |
 | `sg13g2_dllrq_1` | tt_0p50V_25C | pulse width | 16 | 1 | GATE_N min_pulse_width fall_constraint, 0,0 | 3492.7 | +360.1 | 174.64 | left out |
@@ -128,24 +128,24 @@ Both latches share the reset pulse width at 1.20 V, 88.4 ps at the first interva
 | Cell | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | setup | 60 | 0 | D setup_rising fall_constraint, 0,7 | -95.6 | +1.5 | 4.78 | kept |
-| `sg13g2_sdfbbp_1` | tt_1p20V_25C | hold | 60 | 0 | D hold_rising fall_constraint, 1,1 | -96.8 | -1.5 | 4.84 | kept |
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | hold | 120 | 0 | D hold_rising rise_constraint/D-moved, 0,0 | -91.4 | -1.5 | 4.57 | kept |
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | recovery | 20 | 2 | SET_B recovery_rising rise_constraint, 6,6 | 141.9 | +9.0 | 7.10 | left out |
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | removal | 20 | 0 | SET_B removal_rising rise_constraint, 0,0 | 30.1 | +0.5 | 2.00 | kept |
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | pulse width | 48 | 0 | CLK min_pulse_width rise_constraint, 0,0 | 100.3 | +3.0 | 5.01 | kept |
 | `sg13g2_sdfbbp_1` | tt_0p50V_25C | setup | 60 | 0 | D setup_rising fall_constraint, 4,4 | 4738.0 | +74.3 | 236.90 | kept |
-| `sg13g2_sdfbbp_1` | tt_0p50V_25C | hold | 60 | 0 | D hold_rising fall_constraint, 3,3 | -1954.9 | -54.6 | 97.75 | kept |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | hold | 120 | 0 | D hold_rising fall_constraint, 3,3 | -1954.9 | -54.6 | 97.75 | kept |
 | `sg13g2_sdfbbp_1` | tt_0p50V_25C | recovery | 20 | 4 | SET_B recovery_rising rise_constraint, 5,5 | 1101.7 | +152.9 | 55.08 | left out |
 | `sg13g2_sdfbbp_1` | tt_0p50V_25C | removal | 20 | 0 | SET_B removal_rising rise_constraint, 0,0 | 1487.6 | -31.8 | 74.38 | kept |
 | `sg13g2_sdfbbp_1` | tt_0p50V_25C | pulse width | 48 | 2 | CLK min_pulse_width rise_constraint, 1,0 | 6624.2 | +591.2 | 331.21 | left out |
 | `sg13g2_slgcp_1` | tt_1p20V_25C | setup | 40 | 0 | GATE setup_rising rise_constraint, 0,0 | 84.5 | +2.5 | 4.22 | kept |
-| `sg13g2_slgcp_1` | tt_1p20V_25C | hold | 40 | 0 | GATE hold_rising rise_constraint, 0,0 | -55.7 | -1.0 | 2.78 | kept |
+| `sg13g2_slgcp_1` | tt_1p20V_25C | hold | 80 | 0 | GATE hold_rising rise_constraint/GATE-moved, 0,0 | -55.3 | -1.0 | 2.77 | kept |
 | `sg13g2_slgcp_1` | tt_0p50V_25C | setup | 40 | 0 | GATE setup_rising rise_constraint, 0,0 | 3869.7 | +168.4 | 193.49 | kept |
-| `sg13g2_slgcp_1` | tt_0p50V_25C | hold | 40 | 0 | GATE hold_rising rise_constraint, 0,0 | -2734.1 | -117.5 | 136.70 | kept |
+| `sg13g2_slgcp_1` | tt_0p50V_25C | hold | 40 at rest | 0 | GATE hold_rising rise_constraint, 0,0 | -2734.1 | -117.5 | 136.70 | left out: the moved history was not searched to the end |
 
-The clock gate keeps both classes at both corners, so its library holds every table of its four pins. Its worst points lie in the first diagonal cell of the GATE rise tables, at 87 % and 86 % of the bound at 0.50 V. Its 1.20 V tables are the same, byte for byte, as with CLK high for 15 calibration delays. At 0.50 V every entry of the GATE and SCE hold rise tables grew, by up to 704.8 ps (GATE, 8,0), and the setup fall tables moved by -23.1 to +101.4 ps, while the setup rise and hold fall tables did not move. A setup fall trial whose CLK high phase ends while GCLK carries its small bump after the CLK edge adds the CLK fall to that bump: at 0,0 of GATE setup fall the entry is 2542.7 ps with CLK high for 15 calibration delays and 2528.7 ps with 30, 60 or 240 (the tables' trial decks, run by a probe script that is not kept on the tree of commit df979df), so for a high phase that short the table is up to 14 ps low there, against a bound of 126 ps. Between grid points off the diagonal, which the unseen points do not hold, the hold rise tables miss the bound: at the centre of grid cell 1,4 (constrained 3.71 ns, related 22.0 ns) a direct bisection needs 340.0 ps of GATE against the table's 297.0 ps (bound 17.0 ps) and 164.6 ps of SCE against 123.1 ps (bound 8.2 ps), from `constraint.direct_points` in a probe script that is not kept, on the tree of commit df979df (`signoff/pending`, `survey:new-cells`).
+The clock gate keeps both classes at 1.20 V. At 0.50 V its hold class is left out of `lib/release2/`, because the rebuild below did not finish its moved history there; its row gives the at-rest points. Its worst setup point at 0.50 V lies in the first diagonal cell of GATE setup rise, at 87 % of the bound. A setup fall trial whose CLK high phase ends while GCLK carries its small bump after the CLK edge adds the CLK fall to that bump: at 0,0 of GATE setup fall the entry is 2542.7 ps with CLK high for 15 calibration delays and 2528.7 ps with 30, 60 or 240 (the tables' trial decks, run by a probe script that is not kept on the tree of commit df979df), so for a high phase that short the table is up to 14 ps low there, against a bound of 126 ps. Between grid points off the diagonal, which the unseen points do not hold, the at-rest hold rise tables miss the bound: at the centre of grid cell 1,4 (constrained 3.71 ns, related 22.0 ns) a direct bisection needs 340.0 ps of GATE against the table's 297.0 ps (bound 17.0 ps) and 164.6 ps of SCE against 123.1 ps (bound 8.2 ps), from `constraint.direct_points` in a probe script that is not kept, on the tree of commit df979df (`signoff/pending`, `survey:new-cells`).
 The SET_B recovery of the scan flop grows steeply with slew along the diagonal: at 1.20 V the direct bisections read 38.6, 79.5, 150.9 and 259.1 ps over the last four diagonal cells, so the bilinear table lies above the curve between points, by up to 9.0 ps at cell 6,6. It leaves the recovery class out at both corners, with the RESET_B table, whose points all pass. The pulse width class misses at 0.50 V only in the second interval of the CLK tables, as for the other two flops. Every class left out stands on `signoff/pending` with its error and bound.
 
-`signoff run signoff/fivmin_release2.toml` on these libraries, committed in `lib/release2/`, ended SIGNOFF PASS with 178 of 178 arcs (run at commit df979df's tree with the rebuilt libraries), 6 of 6 logic items and 20 of 20 liberty items, and the reference check at 1.20 V (kit median 3.00 % of the delay and slew entries; constraints 9.46 % from the kit's at the median, noted and not judged). The logic check read the scan flop's `ff` group with both preset variables and the clock gate's `latch` group against the transistors, and OpenSTA and Yosys read the clock-gate attributes and the scan flop's `test_cell` without a warning. In the CI sample, `signoff run signoff/fivmin_gate.toml` on the clock gate at 1.20 V ended SIGNOFF PASS with 11 of 11 arcs, a kit median of 1.40 % and its planted fault caught.
+`signoff run signoff/fivmin_release2.toml` on the libraries of the rebuild under Hold after a late data move, committed in `lib/release2/`, ended SIGNOFF PASS with 174 of 174 arcs (run on the tree of the commit that adds the moved history), 6 of 6 logic items and 20 of 20 liberty items, noting that the 0.50 V library leaves out the clock gate's hold of GATE and SCE, and the reference check at 1.20 V (kit median 3.00 % of the delay and slew entries; constraints 9.46 % from the kit's at the median, noted and not judged). The logic check read the scan flop's `ff` group with both preset variables and the clock gate's `latch` group against the transistors, and OpenSTA and Yosys read the clock-gate attributes and the scan flop's `test_cell` without a warning. In the CI sample, `signoff run signoff/fivmin_gate.toml` on the clock gate at 1.20 V ended SIGNOFF PASS with 11 of 11 arcs, a kit median of 1.40 % and its planted fault caught.
 
 ### High time of a returning clock
 
@@ -161,6 +161,39 @@ In the clock gate's trials CLK goes back low after its high time. An enable that
 | 480 | 726 | not run | 203.5 | 401.8 | not run | not run | 34.7 | 219.7 |
 
 Entries are in ps. The entry grows with the high time and stops moving by 240 calibration delays, so the tables hold CLK high for 240 (`RETURN_HIGH_DELAYS` in `fivmin/liberty/constraint.py`). At 1.20 V the GATE entry at 1,4 reads -40.8 ps at every high time from 15 to 240 calibration delays (0.68 to 10.8 ns). The second release build below was run with this high time.
+
+### Hold after a late data move
+
+A hold entry searched with the data pin at rest since the operating point does not hold after a move shortly before the edge. Each hold table is therefore searched in a second history, with the pin moving to its held level as the last prelude event, and the written entry is the greater of the two (`doc/method.md`, Data pin history). You read how the moved history's entry falls as the pin rests longer below, from `build/venv/bin/python scripts/quiet_time.py -j 3 --cell CELL --supply V --table TABLE --row 1 --column 4` with the gaps as `--gap`, on the tree of this page's release builds. The script spaces every prelude event by the gap, so the latch is open twice the gap before it closes. Each entry is one bisection to 0.5 ps with 10 fF on each output.
+
+| Gap (calibration delays) | `sg13g2_dlhrq_1` D hold fall rise, 0.50 V: gap (ns) | Entry (ps) | `sg13g2_sdfbbp_1` SCD hold rise fall, 1.20 V: gap (ns) | Entry (ps) |
+|---|---|---|---|---|
+| 10 | 15.1 | 421.0 | 0.45 | -31.7 |
+| 20 | 30.2 | 368.1 | 0.90 | -32.0 |
+| 40 | 60.5 | 296.9 | 1.80 | -32.4 |
+| 80 | 121 | 209.4 | not run | |
+| 111 | not run | | 5.00 | -33.4 |
+| 160 | 242 | 110.8 | not run | |
+| 1000 | not run | | 45.1 | -35.9 |
+
+Both entries fall as the pin rests longer, so the tables' gap of 10 calibration delays gives the largest of these. With the pin at rest from the operating point, the same points read 258.8 ps and -37.3 ps.
+
+The release builds were run again with both histories: `fivmin -j 7 --build build/release liberty` with the `RELEASE` cells and corners of the `Makefile`, in an empty build folder apart from the stored results of a `.ci/run` of commit 1c4c1da, and the `RELEASE2` command in `build/release2` on the results of the second release build of commit 1c4c1da. Parts of both ran as second processes in build folders of their own, with their results copied back. The clock gate's moved history at 0.50 V was stopped after 441 of its 972 searches, so the 0.50 V library of `lib/release2/` was written with `--constraint-table` naming every table of the scan flop and the clock gate's setup tables, and it leaves the clock gate's hold class out. Every other table of both releases is the same as before, and each hold table reads the greater of its two histories. How much the moved history adds over the one at rest:
+
+| Cell | Table | At 1.20 V (ps) | At 0.50 V (ps) |
+|---|---|---|---|
+| `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2` | D hold fall | 0.0 | -0.7 to +0.6 (class left out) |
+| `sg13g2_dlhrq_1` | D hold fall rise / fall | +1.1 to +2.2 / -0.3 to +0.5 | +72.8 to +295.9 / +0.1 to +2.3 |
+| `sg13g2_dllrq_1` | D hold rise rise / fall | +0.1 to +7.4 / -0.4 to +0.4 | +124.0 to +390.7 / -2.7 to +2.6 |
+| `sg13g2_sdfbbp_1` | D hold rise / fall | 0.0 to +0.5 / -0.5 to +0.5 | +2.9 to +6.6 / -0.3 to +0.8 |
+| `sg13g2_sdfbbp_1` | SCD hold rise / fall | -0.3 to +0.8 / +4.1 to +8.4 | +8.4 to +46.8 / +138.7 to +661.6 |
+| `sg13g2_sdfbbp_1` | SCE hold rise / fall | -0.3 to +7.0 / -0.2 to +3.2 | +71.7 to +260.5 / +37.7 to +393.5 |
+| `sg13g2_slgcp_1` | GATE hold rise / fall | 0.0 to +1.0 / +0.3 to +5.7 | not finished |
+| `sg13g2_slgcp_1` | SCE hold rise / fall | +0.1 to +1.0 / +1.5 to +5.1 | not finished |
+
+Each range is the least and greatest difference over the 81 grid points, from the JSON records that the builds write beside each library. Every hold class keeps or misses its unseen points as before. `tests/test_hold_history.py` runs the two cases of the fault on the committed libraries: `sg13g2_dlhrq_1` at 0.50 V, point 1,4, keeps Q low with D falling 40 ns before the test edges and rising at the new entry of 420.8 ps (it lost Q at the old entry of 259.0 ps), and `sg13g2_sdfbbp_1` at 1.20 V, point 1,4, gives CLK to Q of 468.2 ps against a limit of 475.5 ps with SCD rising 5 ns before the test edges and falling at the new entry of -31.6 ps (494.7 ps at the old entry of -37.1 ps).
+
+A move later than one prelude gap before the test edges is not searched. `scripts/hold_window.py` on the committed libraries finds setup plus hold negative at some grid points of every data pin written with both tables, for one level held or both: down to -11.660 ns (`sg13g2_dllrq_1` D held high, 0.50 V, 4,8) and -22.838 ns (`sg13g2_sdfbbp_1` SCD held low, 0.50 V, 8,8), and -0.016 to -0.284 ns at 1.20 V. There STA passes a data pulse that the cell does not capture, as `tests/test_hold_history.py` shows for `sg13g2_dllrq_1` at 0.50 V (`signoff/pending`, `method:hold-history-late`).
 
 ### Long-skew reference
 

@@ -178,7 +178,7 @@ A hold entry searched with the data pin at rest since the operating point does n
 
 Both entries fall as the pin rests longer, so the tables' gap of 10 calibration delays gives the largest of these. With the pin at rest from the operating point, the same points read 258.8 ps and -37.3 ps.
 
-The release builds were run again with both histories: `fivmin -j 7 --build build/release liberty` with the `RELEASE` cells and corners of the `Makefile`, in an empty build folder apart from the stored results of a `.ci/run` of commit 1c4c1da, and the `RELEASE2` command in `build/release2` on the results of the second release build of commit 1c4c1da. Parts of both ran as second processes in build folders of their own, with their results copied back. The clock gate's moved history at 0.50 V was stopped after 441 of its 972 searches, so the 0.50 V library of `lib/release2/` was written with `--constraint-table` naming every table of the scan flop and the clock gate's setup tables, and it leaves the clock gate's hold class out. Every other table of both releases is the same as before, and each hold table reads the greater of its two histories. How much the moved history adds over the one at rest:
+The release builds were run again with both histories: `fivmin -j 7 --build build/release liberty` with the `RELEASE` cells and corners of the `Makefile`, in an empty build folder apart from the stored results of a `.ci/run` of commit 1c4c1da, and the `RELEASE2` command in `build/release2` on the results of the second release build of commit 1c4c1da. The scan flop's and the clock gate's 0.50 V searches ran as second processes in build folders of their own, with the scan flop's results copied back. A second process for the latches at 0.50 V was stopped before its results were copied, and the first command ran those decks again. The clock gate's moved history at 0.50 V was stopped after 441 of its 972 searches, so the 0.50 V library of `lib/release2/` was written with `--constraint-table` naming every table of the scan flop and the clock gate's setup tables, and it leaves the clock gate's hold class out. Every other table of both releases is the same as before, and each hold table reads the greater of its two histories. How much the moved history adds over the one at rest:
 
 | Cell | Table | At 1.20 V (ps) | At 0.50 V (ps) |
 |---|---|---|---|

@@ -94,7 +94,7 @@ pending: install
 	$(BIN)/python -m fivmin.pending signoff/pending
 
 test: install tools
-	$(call timed,pytest,$(BIN)/python -m pytest -q)
+	$(call timed,pytest,$(BIN)/python -m pytest -q -n $(JOBS) --dist loadfile)
 	$(MAKE) sample mc-sample signoff crosscheck pending
 
 clean:

@@ -206,8 +206,8 @@ Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg1
    * - L7
      - Hold entries were searched with the data pin at rest from the operating point, and failed after a late move.
      - high
-     - Each hold table is searched again with the pin moving last, and takes the greater entry.
-     - ``tests/test_hold_history.py``.
+     - Each hold table is searched again with the pin moving last and with it moving at the setup entry, and takes the greatest entry.
+     - ``tests/test_hold_history.py``, ``tests/test_constraint_decks.py`` (the late history's move and hold edge).
 
 Rows V3 and V4 come from a reading of the plan's tail check and log-normal tail, with the requirements and the plan as input and nothing simulated. They go in with the tail check (``fivmin vddmin --deep``).
 

@@ -8,6 +8,10 @@ CAPTURE, NO_CHANGE, PULSE = "capture", "no change", "pulse"
 BEFORE, AFTER, WIDTH = "before", "after", "width"
 
 
+class CellError(ValueError):
+    """A cell definition whose ports, functions, arcs or sequences do not fit together."""
+
+
 @dataclass(frozen=True)
 class Event:
     """One input change of a delay sequence; a measured one names its output edge."""
@@ -47,7 +51,10 @@ class Constraint:
     pulse of the constrained pin).  A capture or pulse is timed from the edge
     `timed` (pin, direction); no change holds the output at `rail`.  The
     related pin moves in the direction of `timed` unless related_edge names
-    another, as where a latch's capture is timed from its data edge.
+    another, as where a latch's capture is timed from its data edge.  lead
+    names the setup table whose entry at the same point places the pin's
+    move to the held level, for a hold searched after a late move; such a
+    trial watches its output for the tail of tail_rule.
     """
     pin: str
     related: str
@@ -65,6 +72,8 @@ class Constraint:
     related_edge: str = ""
     state: str = ""
     returns: bool = False
+    lead: str = ""
+    tail_rule: str = ""
 
     @property
     def name(self):
@@ -160,13 +169,36 @@ def _moved(constraints):
     return tuple(constraints) + tuple(added)
 
 
+def _late(constraints):
+    """Each hold table again with its pin moving to the held level at the setup entry of the same point.
+
+    The side state is the setup table's trial of that move, with the hold
+    edge added after the related edge: it is judged by the setup table's
+    rule against that setup trial at its entry, and watched for the hold
+    table's tail.
+    """
+    setups = {(item.pin, item.related, item.level): item for item in constraints
+              if item.timing_type.startswith("setup") and not item.state}
+    added = []
+    for item in constraints:
+        if not item.timing_type.startswith("hold") or item.state:
+            continue
+        setup = setups.get((item.pin, item.related, 1 - item.level))
+        if setup is None or setup.related_dir != item.related_dir:
+            raise CellError(f"{item.name}: no setup table moves {item.pin} to {1 - item.level} against the same "
+                            f"{item.related} edge")
+        added.append(replace(setup, timing_type=item.timing_type, table=item.table, placement=AFTER, level=item.level,
+                             state=f"{item.pin}-late", lead=setup.table_name, tail_rule=item.rule))
+    return tuple(constraints) + tuple(added)
+
+
 _RESET = {"CLK": 0, "D": 0, "RESET_B": 0}
 # D is high from the start wherever the prelude needs it, which saves an event in every trial
 _RESET_D = {"CLK": 0, "D": 1, "RESET_B": 0}
 _STORE_ONE = (Event("RESET_B", 1), Event("CLK", 1), Event("CLK", 0))
 _CLOCK_RISE = ("CLK", RISE)
 
-DFRBP_1_CONSTRAINTS = _moved((
+DFRBP_1_CONSTRAINTS = _late(_moved((
     Constraint("D", "CLK", "setup_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
                _CLOCK_RISE, _RESET, (Event("RESET_B", 1),)),
     Constraint("D", "CLK", "setup_rising", "fall_constraint", CAPTURE, BEFORE, 0, "Q", FALL, None,
@@ -188,7 +220,8 @@ DFRBP_1_CONSTRAINTS = _moved((
     # With CLK high the slave latch is open, and the reset pulse must be longer there at 1.20 V
     Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
                ("RESET_B", FALL), _RESET_D, _STORE_ONE[:2], state="CLK=1"),
-))
+)))
+
 
 def _flop(name, ports, outputs, functions):
     """A rising-edge flop with an active-low reset, and the arcs of each of its outputs."""
@@ -273,7 +306,7 @@ def _latch_constraints(enable, on):
     opened_d = {enable: off, "D": 1, "RESET_B": 0}
     transparent = (Event("RESET_B", 1), Event(enable, on))
     stored_one = (Event("RESET_B", 1), Event(enable, on), Event(enable, off))
-    return _moved((
+    return _late(_moved((
         Constraint("D", enable, "setup" + suffix, "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
                    ("D", RISE), opened, transparent, close[1]),
         Constraint("D", enable, "setup" + suffix, "fall_constraint", CAPTURE, BEFORE, 0, "Q", FALL, None,
@@ -290,7 +323,7 @@ def _latch_constraints(enable, on):
                    WIDTH, on, "Q", RISE, None, (enable, RISE if on else FALL), opened_d, (Event("RESET_B", 1),)),
         Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", FALL, None,
                    ("RESET_B", FALL), opened_d, stored_one),
-    ))
+    )))
 
 
 def _latch(name, enable, on):
@@ -421,7 +454,7 @@ def _select_captures():
 _SET = _scan_state(RESET_B=1, SET_B=0)
 _STORE_ONE_SCAN = (Event("RESET_B", 1), Event("CLK", 1), Event("CLK", 0))
 
-SDFBBP_1_CONSTRAINTS = _moved(_scan_captures("D", 0) + _scan_captures("SCD", 1) + _select_captures() + (
+SDFBBP_1_CONSTRAINTS = _late(_moved(_scan_captures("D", 0) + _scan_captures("SCD", 1) + _select_captures() + (
     Constraint("RESET_B", "CLK", "recovery_rising", "rise_constraint", CAPTURE, BEFORE, 1, "Q", RISE, None,
                _CLOCK_RISE, _scan_state(D=1)),
     Constraint("RESET_B", "CLK", "removal_rising", "rise_constraint", NO_CHANGE, AFTER, 1, "Q", None, 0,
@@ -442,7 +475,7 @@ SDFBBP_1_CONSTRAINTS = _moved(_scan_captures("D", 0) + _scan_captures("SCD", 1) 
                ("SET_B", FALL), _SCAN_RESET, (Event("RESET_B", 1),)),
     Constraint("SET_B", "SET_B", "min_pulse_width", "fall_constraint", CAPTURE, WIDTH, 0, "Q", RISE, None,
                ("SET_B", FALL), _SCAN_RESET, (Event("RESET_B", 1), Event("CLK", 1)), state="CLK=1"),
-))
+)))
 
 
 def _scan_arcs():
@@ -549,7 +582,7 @@ SLGCP_1 = Cell(
         "SCE": ({"CLK": 0, "GATE": 0}, {"CLK": 1, "GATE": 0}),
     },
     arcs=(Arc("CLK", "GCLK", "combinational", "positive_unate", _gate_sequence(), dict(_GATE_IDLE)),),
-    constraints=_moved(_gate_enables("GATE") + _gate_enables("SCE")),
+    constraints=_late(_moved(_gate_enables("GATE") + _gate_enables("SCE"))),
     held={"SCE": 0},
     attributes=(("clock_gating_integrated_cell", "latch_posedge_precontrol"),),
     pin_attributes={"CLK": (("clock_gate_clock_pin", "true"),), "GATE": (("clock_gate_enable_pin", "true"),),
@@ -581,10 +614,6 @@ def get_cell(name, netlist_ports=None):
 
 
 # Definition check
-
-
-class CellError(ValueError):
-    """A cell definition whose ports, functions, arcs or sequences do not fit together."""
 
 
 POWER_PORTS = ("VDD", "VSS")
@@ -647,6 +676,10 @@ def check_cell(cell, netlist_ports=None):
             edge = {"_rising": RISE, "_falling": FALL}.get(item.timing_type[item.timing_type.rfind("_"):])
             if edge is not None and item.related_dir != edge:
                 raise CellError(f"{where}: {what} is timed against a {item.related_dir} edge of {item.related}")
+            if item.lead and item.lead not in {other.name for other in cell.constraints
+                                               if other.timing_type.startswith("setup")}:
+                raise CellError(f"{where}: {what} moves its pin at the entry of {item.lead}, which is no setup "
+                                f"table of the cell")
     known(list(cell.held), "held")
     if cell.test_cell:
         unknown = [name for name in names_in(cell.test_cell.get("next_state", "")) if name not in cell.inputs]

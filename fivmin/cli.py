@@ -149,6 +149,12 @@ def chosen_tables(cells, names):
         if missing:
             raise UsageError(f"--constraint-table: a class of {cell.name} is judged on all of its tables, so name "
                              f"{', '.join(f'{cell.name}:{name}' for name in missing)} too")
+        # A hold table's late history takes its move from a setup table
+        leads = sorted({item.lead for item in cell.constraints if item.lead and item.table_name in names_chosen}
+                       - names_chosen)
+        if leads:
+            raise UsageError(f"--constraint-table: the late history of a hold table of {cell.name} moves its pin at "
+                             f"a setup entry, so name {', '.join(f'{cell.name}:{name}' for name in leads)} too")
     return chosen
 
 

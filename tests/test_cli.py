@@ -174,11 +174,20 @@ def test_chosen_tables_by_cell():
     from fivmin.cells import DFRBP_1, DLHRQ_1
     assert cli.chosen_tables([DFRBP_1, DLHRQ_1], None) is None
     assert cli.chosen_tables([DFRBP_1, DLHRQ_1], []) is None
-    chosen = cli.chosen_tables([DFRBP_1, DLHRQ_1], [
-        "sg13g2_dfrbp_1:D/hold_rising/fall_constraint", "sg13g2_dfrbp_1:D/hold_rising/rise_constraint",
+    flop = {"D/hold_rising/fall_constraint", "D/hold_rising/rise_constraint", "D/setup_rising/fall_constraint",
+            "D/setup_rising/rise_constraint"}
+    chosen = cli.chosen_tables([DFRBP_1, DLHRQ_1], [f"sg13g2_dfrbp_1:{name}" for name in sorted(flop)] + [
         "sg13g2_dlhrq_1:RESET_B/recovery_falling/rise_constraint"])
-    assert chosen == {"sg13g2_dfrbp_1": {"D/hold_rising/fall_constraint", "D/hold_rising/rise_constraint"},
-                      "sg13g2_dlhrq_1": {"RESET_B/recovery_falling/rise_constraint"}}
+    assert chosen == {"sg13g2_dfrbp_1": flop, "sg13g2_dlhrq_1": {"RESET_B/recovery_falling/rise_constraint"}}
+
+
+def test_hold_without_its_setup_tables_is_refused():
+    from fivmin.cells import DFRBP_1
+    names = ["sg13g2_dfrbp_1:D/hold_rising/fall_constraint", "sg13g2_dfrbp_1:D/hold_rising/rise_constraint"]
+    print(f"{names}: the late history needs both D setup tables", flush=True)
+    with pytest.raises(cli.UsageError, match="so name sg13g2_dfrbp_1:D/setup_rising/fall_constraint, "
+                                             "sg13g2_dfrbp_1:D/setup_rising/rise_constraint too"):
+        cli.chosen_tables([DFRBP_1], names)
 
 
 @pytest.mark.parametrize("names, missing", [

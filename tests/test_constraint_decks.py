@@ -7,7 +7,7 @@ import pytest
 from fivmin.liberty import characterise, constraint
 from fivmin.sim import deck
 from fivmin.sim import kit as kitmod
-from fivmin.cells import AFTER, BEFORE, DFRBP_1, DLHRQ_1, DLLRQ_1, FALL, RISE, WIDTH
+from fivmin.cells import AFTER, BEFORE, DFRBP_1, DLHRQ_1, DLLRQ_1, FALL, RISE, SDFBBP_1, SLGCP_1, WIDTH
 from fivmin.liberty.constraint import SearchError
 
 PS = 1e-12
@@ -22,8 +22,11 @@ CONSTRAINED_SLEW = 30 * PS
 RELATED_SLEW = 75 * PS
 AUX_SLEW = 45 * PS
 
-BY_PLACEMENT = {placement: [item for item in DFRBP_1.constraints if item.placement == placement]
+# A late history moves its pin twice in the test block, so the placement tests take the other tables
+BY_PLACEMENT = {placement: [item for item in DFRBP_1.constraints if item.placement == placement and not item.lead]
                 for placement in (BEFORE, AFTER, WIDTH)}
+# Setup entry that places a late history's move; every skew below comes after it
+LEAD = 200 * PS
 
 
 def ids(items):
@@ -36,7 +39,8 @@ def kit():
 
 
 def build(kit, item, skew, constrained=CONSTRAINED_SLEW, related=RELATED_SLEW, aux=AUX_SLEW):
-    return constraint.trial_job(kit, DFRBP_1, item, CORNER, BASE, constrained, related, skew, aux)
+    return constraint.trial_job(kit, DFRBP_1, item, CORNER, BASE, constrained, related, skew, aux,
+                                lead=LEAD if item.lead else None)
 
 
 # Waveform parsing
@@ -358,7 +362,8 @@ def test_prelude_that_leaves_the_pin_at_its_test_level_fails(kit, placement):
 # Latch placement and references
 
 
-LATCH_ITEMS = [(cell, item) for cell in (DLHRQ_1, DLLRQ_1) for item in cell.constraints if item.placement != WIDTH]
+LATCH_ITEMS = [(cell, item) for cell in (DLHRQ_1, DLLRQ_1) for item in cell.constraints
+               if item.placement != WIDTH and not item.lead]
 
 
 @pytest.mark.parametrize("skew", [40 * PS, -40 * PS], ids=["positive", "negative"])
@@ -388,3 +393,62 @@ def test_reference_slew_follows_the_timed_pin():
         assert constraint.reference_trial_slews(item, 3.0, 0.5) == (3.0, 0.5)
     assert constraint.reference_slew(flop_setup, 1.0, 2.0) == 2.0
     assert constraint.reference_trial_slews(flop_setup, 3.0, 0.5) == (0.5, 3.0)
+
+
+# Late history placement
+
+
+LATE_ITEMS = [(cell, item) for cell in (DFRBP_1, DLHRQ_1, DLLRQ_1, SLGCP_1, SDFBBP_1) for item in cell.constraints
+              if item.lead]
+
+
+def late_job(kit, cell, item, skew, lead):
+    return constraint.trial_job(kit, cell, item, CORNER, BASE, CONSTRAINED_SLEW, RELATED_SLEW, skew, AUX_SLEW,
+                                lead=lead)
+
+
+@pytest.mark.parametrize("skew, lead", [(40 * PS, 60 * PS), (-20 * PS, 120 * PS), (300 * PS, -150 * PS)],
+                         ids=["after", "before", "negative-lead"])
+@pytest.mark.parametrize("cell, item", LATE_ITEMS, ids=[f"{cell.name}-{item.name}" for cell, item in LATE_ITEMS])
+def test_late_move_sits_at_its_lead_and_test_edge_at_its_skew(kit, cell, item, skew, lead):
+    job = late_job(kit, cell, item, skew, lead)
+    _, test = split_edges(item, sources(job.deck))
+    move, back = test[item.pin]
+    related_edge = test[item.related][0]
+    held = 1 - item.level
+    print(f"{cell.name} {item.name} lead {lead / PS:g} ps, skew {skew / PS:g} ps: {item.pin} at "
+          f"{crossing(move) / PS:.3f} and {crossing(back) / PS:.3f} ps, {item.related} at "
+          f"{crossing(related_edge) / PS:.3f} ps", flush=True)
+    assert (move[2], move[3]) == (item.level * VDD, held * VDD)
+    assert (back[2], back[3]) == (held * VDD, item.level * VDD)
+    assert crossing(related_edge) - crossing(move) == pytest.approx(lead, abs=TIME_TOLERANCE)
+    assert crossing(back) - crossing(related_edge) == pytest.approx(skew, abs=TIME_TOLERANCE)
+    assert job.args["start"] <= move[0] and job.args["stop"] > back[1]
+
+
+@pytest.mark.parametrize("cell, item", LATE_ITEMS[:2] + LATE_ITEMS[4:5],
+                         ids=[f"{cell.name}-{item.name}" for cell, item in LATE_ITEMS[:2] + LATE_ITEMS[4:5]])
+def test_late_test_edge_at_or_before_its_move_is_refused(kit, cell, item):
+    print(f"{item.name}: a test edge at the move, or 1 ps before it, has no pulse to end", flush=True)
+    for skew in (-60 * PS, -61 * PS):
+        with pytest.raises(SearchError, match="comes before the move"):
+            late_job(kit, cell, item, skew, 60 * PS)
+
+
+@pytest.mark.parametrize("lead", [None, float("nan")], ids=["none", "nan"])
+def test_late_history_without_a_lead_is_refused(kit, lead):
+    item = LATE_ITEMS[0][1]
+    with pytest.raises(SearchError, match="entry places the move"):
+        late_job(kit, DFRBP_1, item, 40 * PS, lead)
+
+
+def test_late_history_watches_for_its_hold_tables_tail(kit):
+    print("a latch's late trial is watched for the no-change tail of its hold table, a flop's for the capture "
+          "tail", flush=True)
+    for cell, delays in ((DFRBP_1, constraint.CAPTURE_TAIL_DELAYS), (DLHRQ_1, constraint.STEADY_TAIL_DELAYS)):
+        item = next(item for item in cell.constraints if item.lead)
+        job = late_job(kit, cell, item, 40 * PS, 60 * PS)
+        _, test = split_edges(item, sources(job.deck))
+        last = max(segment[1] for segments in test.values() for segment in segments)
+        print(f"  {cell.name} {item.name}: {(job.args['stop'] - last) / BASE.delay:.2f} delays after the last edge")
+        assert job.args["stop"] - last == pytest.approx(delays * BASE.delay, abs=TIME_TOLERANCE)

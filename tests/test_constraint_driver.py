@@ -287,7 +287,7 @@ def test_long_skew_trials_come_first(kit, tables_run):
     searches = [index for index, title in enumerate(titles) if "long-skew" not in title]
 
     # Check the order and count of the calls
-    measured = [item for item in DFRBP_1.constraints if item.rule != NO_CHANGE]
+    measured = [item for item in DFRBP_1.constraints if item.rule != NO_CHANGE and not item.lead]
     assert len(references) == len(measured)
     assert searches and max(references) < min(searches)
     assert all(call["quiet"] for call in pool.calls)
@@ -305,14 +305,35 @@ def test_long_skew_trials_come_first(kit, tables_run):
                 assert match.group(2) == item.name
                 assert match.group(4, 5, 6) == (f"{constrained:.3g}", f"{related:.3g}", f"{expected:.6g}")
 
-    # Check every search holds the long-skew figures
+    # Check every search holds the long-skew figures, a late history the setup trial at its lead
     for table in found.values():
         for search in table.searches:
             if table.constraint.rule == NO_CHANGE:
                 assert search.reference is None
+            elif table.constraint.lead:
+                assert search.reference["outcome"] == "pass" and "reference_change" not in search.reference
+                assert search.lead == found[table.constraint.lead].values[search.key[1]]
             else:
                 assert search.reference["outcome"] == "pass" and search.reference["delay"] == 1e-10
                 assert search.reference["reference_change"] == 0.0
+
+
+def test_late_history_runs_after_its_setup_tables_at_their_entries(tables_run):
+    _, pool, found = tables_run
+    titles = [call["title"] for call in pool.calls]
+    late = [index for index, title in enumerate(titles) if "late" in title or "at the leads" in title]
+    print(f"{len(late)} late calls of {len(titles)}: {sorted(set(titles[index] for index in late))}")
+    assert late and min(late) > max(index for index in range(len(titles)) if index not in late)
+
+    # Each reference trial is the setup trial at an entry of its table
+    leads = [pool.calls[index] for index in late if "at the leads" in titles[index]]
+    assert len(leads) == 2
+    for call in leads:
+        assert len(call["jobs"]) == 16
+        for job in call["jobs"]:
+            match = JOB_NAME.match(job.name)
+            assert match.group(2).startswith("D/setup_rising/")
+            assert match.group(6) in {f"{value:.6g}" for value in found[match.group(2)].values.ravel()}
 
 
 def test_tables_feed_liberty_timings(kit, tables_run):
@@ -322,8 +343,10 @@ def test_tables_feed_liberty_timings(kit, tables_run):
     merged, dropped = constraint.merge_states(list(found.values()))
     assert dropped == []
     hold_fall = next(table for table in merged if table.constraint.table_name == "D/hold_rising/fall_constraint")
-    states = [found[name].values for name in ("D/hold_rising/fall_constraint", "D/hold_rising/fall_constraint/D-moved")]
-    assert np.array_equal(hold_fall.values, np.maximum(*states)) and not np.array_equal(*states)
+    states = [found[name].values for name in ("D/hold_rising/fall_constraint", "D/hold_rising/fall_constraint/D-moved",
+                                              "D/hold_rising/fall_constraint/D-late")]
+    assert np.array_equal(hold_fall.values, np.max(states, axis=0))
+    assert not np.array_equal(states[0], states[1]) and not np.array_equal(states[1], states[2])
     groups = liberty.constraint_timings("D", merged, slews, time_scale)
     text = "\n".join(str(group) for group in groups)
     assert len(groups) == 2
@@ -361,3 +384,52 @@ def test_side_states_of_other_shapes_fail():
     name = "RESET_B/min_pulse_width/fall_constraint"
     with pytest.raises(constraint.SearchError, match="shapes"):
         constraint.merge_states([_table(name, [80.0, 90.0]), _table(name, [80.0, 90.0, 100.0], "CLK=1")])
+
+
+# Late history searches
+
+
+@pytest.mark.parametrize("floor, centre", [(199 * PS, 0.0), (200 * PS, 400 * PS), (300 * PS, 500 * PS)],
+                         ids=["floor-inside", "floor-at-the-end", "floor-beyond"])
+def test_late_first_bracket_reaches_past_its_floor(floor, centre):
+    late = next(item for item in DFRBP_1.constraints if item.lead)
+    search = constraint.late_search(("late", (0, 0)), late, 30 * PS, 75 * PS, None, -floor + STOP_WIDTH, BASE)
+    search.floor = floor
+    found = constraint._first_bracket(search, {})
+    print(f"floor {floor / PS:g} ps: centre {found[0] / PS:.3f} ps, half-width {found[1] / PS:.3f} ps", flush=True)
+    assert found[0] == pytest.approx(centre) and found[0] + found[1] > floor
+
+
+def test_late_search_finds_its_entry_above_the_move():
+    late = next(item for item in DFRBP_1.constraints if item.lead)
+    # A move 40 ps before the edge: the floor lies 40 ps before it, the entry 25 ps after it
+    search = constraint.late_search("late", late, 30 * PS, 75 * PS, dict(REFERENCE), 40 * PS, BASE)
+    pool = threshold_pool({"late": 25 * PS})
+    constraint.run_searches(pool, [search], make_job, TITLE)
+    print(f"floor {search.floor / PS:.2f} ps, entry {search.value / PS:.2f} ps", flush=True)
+    assert search.floor == pytest.approx(-40 * PS + STOP_WIDTH)
+    assert_found(search, 25 * PS)
+
+
+def test_late_search_passing_at_its_floor_fails():
+    late = next(item for item in DFRBP_1.constraints if item.lead)
+    search = constraint.late_search("late", late, 30 * PS, 75 * PS, dict(REFERENCE), 40 * PS, BASE)
+    constraint.run_searches(threshold_pool({"late": -100 * PS}), [search], make_job, TITLE)
+    print(search.error, flush=True)
+    assert search.value is None and "passes at the floor" in search.error
+
+
+def test_late_unseen_point_without_a_direct_setup_value_fails_its_class(kit):
+    slews = constraint.constraint_slews(kit, BASE)
+    items = {item.name: item for item in DFRBP_1.constraints}
+    setup, late = items["D/setup_rising/rise_constraint"], items["D/hold_rising/fall_constraint/D-late"]
+    shape = (len(slews), len(slews))
+    # The setup table failed a point, so it has no direct values to place the late history's move
+    found = {setup.name: constraint.ConstraintTable(setup, np.zeros(shape), [], ["a failed point"]),
+             late.name: constraint.ConstraintTable(late, np.full(shape, 50 * PS), [])}
+    rows = constraint.unseen_points(CellPool(slews), kit, DFRBP_1, CORNER, BASE, slews, found, AUX_SLEW, (5.0, 2e-12))
+    print(f"{len(rows)} rows: {sorted({row['error'] for row in rows})}", flush=True)
+    assert rows and all(row["table"] == late.name and row["direct_ps"] is None for row in rows)
+    assert all(row["error"] == "no direct D/setup_rising/rise_constraint value places the move" for row in rows)
+    verdicts = constraint.class_verdicts(rows, {"hold"}, (5.0, 2e-12))
+    assert not verdicts["hold"]["passed"]

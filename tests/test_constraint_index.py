@@ -27,13 +27,17 @@ def kit():
 
 
 def threshold(name, constrained, related):
-    """A constraint that bends with slew, so no plane fits any four entries."""
-    index = [item.name for item in DFRBP_1.constraints].index(name)
+    """A constraint that bends with slew, so no plane fits any four entries; a late history ends after its move."""
+    items = {item.name: item for item in DFRBP_1.constraints}
+    index = list(items).index(name)
     x = constrained / 1e-9
     if related is None:
         return (60 + 7 * index + 90 * x + 35 * x * x) * PS
     y = related / 1e-9
-    return (-20 + 5 * index + 80 * x - 30 * y + 25 * x * x + 11 * x * y) * PS
+    value = (-20 + 5 * index + 80 * x - 30 * y + 25 * x * x + 11 * x * y) * PS
+    if items[name].lead:
+        value = max(value, 10 * PS - threshold(items[name].lead, constrained, related))
+    return value
 
 
 class SlewPool(FakePool):

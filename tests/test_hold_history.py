@@ -44,6 +44,8 @@ def trial(kit, tmp_path, cell, item, corner, base, constrained, related, skew, g
 
 
 @pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending arc:sg13g2_dlhrq_1/D/hold_falling/tt_0p50V_25C): "
+                                       "lib/release leaves the latch's 0.50 V hold class out, so there is no entry to try")
 def test_committed_latch_hold_entry_keeps_q_after_d_moved_40_ns_before(kit, tmp_path):
     name, row, column, gap = "D/hold_falling/rise_constraint", 1, 4, 40e-9
     item = moved(DLHRQ_1, name)
@@ -136,8 +138,8 @@ def test_a_moved_state_is_never_moved_again():
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending method:hold-history-late): the hold tables "
-                                       "search no move later than one prelude gap before the test edges")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending arc:sg13g2_dllrq_1/D/hold_rising/tt_0p50V_25C): "
+                                       "lib/release leaves the latch's 0.50 V hold class out, so there is no entry to try")
 def test_latch_keeps_d_that_rose_at_the_setup_entry_and_fell_within_hold(kit, tmp_path):
     row, column = 1, 4
     from fivmin.cells import RISE
@@ -173,5 +175,35 @@ def test_latch_keeps_d_that_rose_at_the_setup_entry_and_fell_within_hold(kit, tm
     raw = jobs.run_deck(job.deck, tmp_path / "late_move", kit)
     figures = job.measure(raw, **job.args)
     verdict = rules.judge(setup.rule, figures, figures_long[constrained])
+    say(f"  {verdict.outcome}: {verdict.detail}")
+    assert verdict.passed
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending arc:sg13g2_dllrq_1/D/hold_rising/tt_0p50V_25C): "
+                                       "lib/release leaves the latch's 0.50 V hold class out, so there is no entry to try")
+def test_committed_latch_hold_entry_holds_after_d_rose_at_the_setup_entry(kit, tmp_path):
+    row, column = 1, 4
+    late = next(item for item in DLLRQ_1.constraints if item.name == "D/hold_rising/fall_constraint/D-late")
+    setup = next(item for item in DLLRQ_1.constraints if item.name == late.lead)
+    index_1, index_2, setups = constraint_table(RELEASE_050, "sg13g2_dllrq_1", "D", "GATE_N", "setup_rising",
+                                                "rise_constraint")
+    holds = constraint_table(RELEASE_050, "sg13g2_dllrq_1", "D", "GATE_N", "hold_rising", "fall_constraint")[2]
+    constrained, related = index_1[row] * 1e-9, index_2[column] * 1e-9
+    lead, entry = setups[row][column] * 1e-9, holds[row][column] * 1e-9
+    say(f"sg13g2_dllrq_1 at 0.50 V, point {row},{column} (constrained {constrained * 1e9:.4g} ns, related "
+        f"{related * 1e9:.4g} ns): D rises at the setup entry {lead * 1e12:.1f} ps and falls at the hold entry "
+        f"{entry * 1e12:.1f} ps; D to Q within {100 * rules.PUSH_OUT:g} % of the setup trial's")
+    # STA passes D falling at the hold entry, so the cell must hold what rose at the setup entry
+    assert entry > -lead, f"the hold entry {entry * 1e12:.1f} ps comes before the move {-lead * 1e12:.1f} ps"
+    aux = characterise.corner_grid(kit, BASE_050).slews[0]
+    runs = []
+    for item, skew, extra in ((setup, lead, {}), (late, entry, {"lead": lead})):
+        job = constraint.trial_job(kit, DLLRQ_1, item, CORNER_050, BASE_050, constrained, related, skew, aux, **extra)
+        raw = jobs.run_deck(job.deck, tmp_path / (item.state.lower().replace("-", "_") or "setup"), kit)
+        runs.append(job.measure(raw, **job.args))
+    reference, figures = runs
+    say(f"  setup trial at its entry: {reference['outcome']}, D to Q {reference['delay'] * 1e12:.1f} ps")
+    verdict = rules.judge(late.rule, figures, reference)
     say(f"  {verdict.outcome}: {verdict.detail}")
     assert verdict.passed

@@ -85,14 +85,19 @@ def test_each_point_moves_by_a_tenth_of_its_width(spread_run):
     slews, rows = spread_run
     measured = [item for item in DFRBP_1.constraints if item.rule != NO_CHANGE]
     assert {row["table"] for row in rows} == {item.name for item in measured}
+    # A late history has no deck at other limits, so its rows carry the reason and fail their class
+    late = [row for row in rows if row["table"].endswith("-late")]
+    assert late and all(row["error"] == "a late history is not searched at other push-out limits" for row in late)
     for row in rows:
+        if row in late:
+            continue
         start, width = knee(row["table"])
         assert not row["error"], row
         # The delay reaches 1.09 and 1.11 times its long-skew value 0.45 and 0.55 widths below the knee
         assert start - 0.45 * width - TOLERANCE <= row["low_ps"] * PS <= start - 0.45 * width + STOP_WIDTH + TOLERANCE
         assert start - 0.55 * width - TOLERANCE <= row["high_ps"] * PS <= start - 0.55 * width + STOP_WIDTH + TOLERANCE
         assert row["spread_ps"] == pytest.approx(0.1 * width / PS, abs=STOP_WIDTH / PS + 1e-3)
-    print(f"{len(rows)} points, spreads {sorted({round(row['spread_ps'], 1) for row in rows})} ps")
+    print(f"{len(rows)} points, spreads {sorted({round(row['spread_ps'], 1) for row in rows if row not in late})} ps")
 
 
 def test_limits_must_lie_either_side_of_the_tables(kit):

@@ -175,17 +175,22 @@ class TrialBlock:
 
 
 def place_test(constraint, initial_points, levels, now, vdd, header, constrained_slew, related_slew, skew, settle,
-               high=None):
+               high=None, lead=None):
     """Add the constrained and related edges at a skew after the prelude.
 
     Where the constraint returns, the related pin goes back to its starting
     level once its ramp and `high` more have passed, so that a clock gate's
-    GCLK pulse ends.
+    GCLK pulse ends.  Where it has a lead table, the pin first moves to the
+    held level `lead` before the related edge, and its test edge at `skew`
+    after it ends that pulse.
     """
     points = {pin: list(pairs) for pin, pairs in initial_points.items()}
     pin_dir = RISE if constraint.level else FALL
     ramp = deck.ramp_time(constrained_slew, header, pin_dir)
     start = now
+    if constraint.lead:
+        return _place_late(constraint, points, levels, now, vdd, header, constrained_slew, related_slew, skew, settle,
+                           high, lead)
     if levels[constraint.pin] == constraint.level:
         raise SearchError(f"{constraint.name}: the prelude leaves {constraint.pin} where its test edge goes")
 
@@ -216,20 +221,59 @@ def place_test(constraint, initial_points, levels, now, vdd, header, constrained
     _append_edge(points[constraint.related], related_start, related_ramp, (1 - related_level) * vdd,
                  related_level * vdd)
     end = max(pin_start + ramp, related_start + related_ramp)
-    if constraint.returns:
-        if high is None or not high > 0:
-            raise SearchError(f"{constraint.name}: the related pin returns, but its high time {high!r} is not positive")
-        back_dir = FALL if related_dir == RISE else RISE
-        back_ramp = deck.ramp_time(related_slew, header, back_dir)
-        back_start = related_start + related_ramp + high
-        _append_edge(points[constraint.related], back_start, back_ramp, related_level * vdd,
-                     (1 - related_level) * vdd)
-        end = max(end, back_start + back_ramp)
+    end = _return_related(constraint, points, vdd, header, related_slew, related_start, end, high)
     return TrialBlock(points, start, end + settle)
 
 
-def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_slew, skew, aux_slew, high=None):
-    """One trial; where the related pin returns, it stays high for `high`, RETURN_HIGH_DELAYS unless given."""
+def _return_related(constraint, points, vdd, header, related_slew, related_start, end, high):
+    """Take a returning related pin back after its high time; the end of the test block."""
+    if not constraint.returns:
+        return end
+    if high is None or not high > 0:
+        raise SearchError(f"{constraint.name}: the related pin returns, but its high time {high!r} is not positive")
+    related_dir = constraint.related_dir
+    related_level = 1 if related_dir == RISE else 0
+    back_dir = FALL if related_dir == RISE else RISE
+    back_ramp = deck.ramp_time(related_slew, header, back_dir)
+    back_start = related_start + deck.ramp_time(related_slew, header, related_dir) + high
+    _append_edge(points[constraint.related], back_start, back_ramp, related_level * vdd, (1 - related_level) * vdd)
+    return max(end, back_start + back_ramp)
+
+
+def _place_late(constraint, points, levels, now, vdd, header, constrained_slew, related_slew, skew, settle, high,
+                lead):
+    """The pin's move to the held level at `lead` before the related edge, and its test edge `skew` after it."""
+    if lead is None or not math.isfinite(lead):
+        raise SearchError(f"{constraint.name}: no {constraint.lead} entry places the move of {constraint.pin}")
+    if levels[constraint.pin] != constraint.level:
+        raise SearchError(f"{constraint.name}: the prelude leaves {constraint.pin} at the held level before its move")
+    if not lead + skew > 0:
+        raise SearchError(f"{constraint.name}: the test edge at {skew:.6g} s comes before the move at "
+                          f"{-lead:.6g} s")
+    held = 1 - constraint.level
+    move_ramp = deck.ramp_time(constrained_slew, header, RISE if held else FALL)
+    back_ramp = deck.ramp_time(constrained_slew, header, RISE if constraint.level else FALL)
+    related_dir = constraint.related_dir
+    related_level = 1 if related_dir == RISE else 0
+    related_ramp = deck.ramp_time(related_slew, header, related_dir)
+    if levels[constraint.related] == related_level:
+        raise SearchError(f"{constraint.name}: the prelude leaves {constraint.related} where its test edge goes")
+    t_related = now + max(related_ramp, move_ramp + lead)
+    end = _pulse_points(points[constraint.pin], t_related - lead, lead + skew, move_ramp, back_ramp, header, held, vdd)
+    related_start = _edge_start(t_related, related_ramp, header, related_dir)
+    _append_edge(points[constraint.related], related_start, related_ramp, (1 - related_level) * vdd,
+                 related_level * vdd)
+    end = max(end, related_start + related_ramp)
+    end = _return_related(constraint, points, vdd, header, related_slew, related_start, end, high)
+    return TrialBlock(points, now, end + settle)
+
+
+def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_slew, skew, aux_slew, high=None,
+              lead=None):
+    """One trial; where the related pin returns, it stays high for `high`, RETURN_HIGH_DELAYS unless given.
+
+    lead is the setup entry that places the pin's move in a late history.
+    """
     vdd, header = corner.vdd, kit.header
     points, _, now = deck.place_events(constraint.prelude, constraint.initial, vdd, header, aux_slew, LOAD, base,
                                        aux_slew, first=deck.START_DELAYS * base.delay,
@@ -237,9 +281,11 @@ def trial_job(kit, cell, constraint, corner, base, constrained_slew, related_sle
     levels = dict(constraint.initial)
     for event in constraint.prelude:
         levels[event.pin] = event.level
-    tail = (CAPTURE_TAIL_DELAYS if constraint.rule == rules.CAPTURE else STEADY_TAIL_DELAYS) * base.delay
+    watched = constraint.tail_rule or constraint.rule
+    tail = (CAPTURE_TAIL_DELAYS if watched == rules.CAPTURE else STEADY_TAIL_DELAYS) * base.delay
     block = place_test(constraint, points, levels, now, vdd, header, constrained_slew, related_slew, skew, tail,
-                       high=(RETURN_HIGH_DELAYS * base.delay if high is None else high) if constraint.returns else None)
+                       high=(RETURN_HIGH_DELAYS * base.delay if high is None else high) if constraint.returns else None,
+                       lead=lead)
 
     sources = "\n".join(deck.pwl_source(pin, block.points[pin]) for pin in cell.inputs)
     max_step = STEP_FRACTION * base.transition
@@ -288,6 +334,7 @@ class Search:
     trials: list = field(default_factory=list)
     bracket: tuple | None = None
     error: str = ""
+    lead: float | None = None
 
     @property
     def value(self):
@@ -351,7 +398,11 @@ def _first_bracket(search, finished):
     last_miss = None
     if search.line and search.line[-1][0] in finished:
         last_miss = finished[search.line[-1][0]].missed
-    return predict(search.line_slew, before, last_miss, parallel_step, search.cold)
+    centre, half, step = predict(search.line_slew, before, last_miss, parallel_step, search.cold)
+    # A late history's test edge comes after its move, so its bracket must reach past the floor
+    if search.lead is not None and search.floor is not None and centre + half <= search.floor:
+        centre = search.floor + half
+    return centre, half, step
 
 
 def reference_change(delay, doubled):
@@ -634,30 +685,103 @@ def _long_skew_figures(job, result):
 def job_maker(kit, cell, corner, base, aux_slew):
     def make(search, skew):
         related = search.related_slew if search.related_slew is not None else aux_slew
-        return trial_job(kit, cell, search.constraint, corner, base, search.constrained_slew, related, skew, aux_slew)
+        return trial_job(kit, cell, search.constraint, corner, base, search.constrained_slew, related, skew, aux_slew,
+                         lead=search.lead)
     return make
 
 
+def lead_references(pool, kit, cell, corner, base, constraint, places, aux_slew):
+    """Figures of the setup trial at each place's lead, which a late history is judged against.
+
+    places holds (key, constrained, related, lead).  The trial is the one
+    that ended the setup search there, so the store usually holds it.
+    Returns figures by key, None under the no-change rule, and the reason
+    where the trial failed or did not pass.
+    """
+    setups = {item.name: item for item in cell.constraints}
+    if constraint.lead not in setups:
+        raise SearchError(f"{cell.name} {constraint.name}: no setup table {constraint.lead}")
+    setup = setups[constraint.lead]
+    if constraint.rule == rules.NO_CHANGE:
+        return {key: None for key, *_ in places}, {}
+    jobs = [trial_job(kit, cell, setup, corner, base, constrained, aux_slew if related is None else related, lead,
+                      aux_slew) for _, constrained, related, lead in places]
+    title = f"{cell.name} constraints {corner.name}: setup trials at the leads of {constraint.name}"
+    figures, reasons = {}, {}
+    for (key, *_), job, result in zip(places, jobs, pool.run(jobs, title=title, quiet=True) if jobs else []):
+        try:
+            figures[key] = _long_skew_figures(job, result)
+        except SearchError as error:
+            reasons[key] = f"setup trial at its entry: {error}"
+    return figures, reasons
+
+
+def late_search(key, constraint, constrained, related, reference, lead, base, **extra):
+    """A search of a late history: its test edge never comes before the pin's move."""
+    return Search(key, constraint, constrained, related, reference, floor=-lead + STOP_WIDTH, lead=lead,
+                  cold=COLD_DELAYS * base.delay, **extra)
+
+
 def constraint_tables(pool, kit, cell, corner, base, slews, aux_slew):
-    """Every constraint table of a cell at a corner, each point found by bisection."""
-    searches, found = [], {}
-    for constraint in cell.constraints:
-        figures, misses = references(pool, kit, cell, corner, base, constraint, slews, aux_slew)
+    """Every constraint table of a cell at a corner, each point found by bisection.
+
+    A late history waits for the setup table whose entries place its move,
+    so it is searched after every other table.
+    """
+    found = {}
+    for late in (False, True):
+        chosen = [item for item in cell.constraints if bool(item.lead) == late]
+        if chosen:
+            _search_tables(pool, kit, cell, corner, base, slews, aux_slew, chosen, found)
+    return found
+
+
+def _search_tables(pool, kit, cell, corner, base, slews, aux_slew, constraints, found):
+    searches = []
+    for constraint in constraints:
         shape = (len(slews),) if constraint.placement == WIDTH else (len(slews), len(slews))
+        places = _points(constraint, slews)
+        if constraint.lead:
+            figures, misses = {}, []
+            setup = found.get(constraint.lead)
+            leads = {place.index: np.nan if setup is None else setup.values[place.index] for place in places}
+            ready = [((constraint.name, place.index), place.constrained, place.related, leads[place.index])
+                     for place in places if math.isfinite(leads[place.index])]
+            point_figures, reasons = lead_references(pool, kit, cell, corner, base, constraint, ready, aux_slew)
+        else:
+            figures, misses = references(pool, kit, cell, corner, base, constraint, slews, aux_slew)
         found[constraint.name] = ConstraintTable(constraint, np.full(shape, np.nan), [], misses, figures)
         floor = STOP_WIDTH if constraint.placement == WIDTH else None
-        for place in _points(constraint, slews):
-            point_slew = reference_slew(constraint, place.constrained, place.related)
-            if constraint.rule != rules.NO_CHANGE and point_slew not in figures:
-                found[constraint.name].misses.append(f"{constraint.name} {place.index}: no long-skew figures")
-                continue
-            search = Search((constraint.name, place.index), constraint, place.constrained, place.related,
-                            figures.get(point_slew),
-                            line=tuple(((constraint.name, index), slew) for index, slew in place.line),
-                            line_slew=place.line_slew,
-                            parallel=None if place.parallel is None else tuple((constraint.name, index)
-                                                                               for index in place.parallel),
-                            cold=COLD_DELAYS * base.delay, floor=floor)
+        for place in places:
+            key = (constraint.name, place.index)
+            neighbours = dict(line=tuple(((constraint.name, index), slew) for index, slew in place.line),
+                              line_slew=place.line_slew,
+                              parallel=None if place.parallel is None else tuple((constraint.name, index)
+                                                                                 for index in place.parallel))
+            if constraint.lead:
+                lead = leads[place.index]
+                if not math.isfinite(lead):
+                    found[constraint.name].misses.append(f"{constraint.name} {place.index}: no {constraint.lead} "
+                                                         f"entry places the move")
+                    continue
+                if key in reasons:
+                    found[constraint.name].misses.append(f"{constraint.name} {place.index}: {reasons[key]}")
+                    continue
+                search = late_search(key, constraint, place.constrained, place.related, point_figures[key], lead,
+                                      base, **neighbours)
+                # The first entry starts from the greatest of the table's other histories, after the move
+                if not place.line:
+                    others = [table.values[place.index] for table in found.values()
+                              if table.constraint.table_name == constraint.table_name and table.constraint is not constraint]
+                    search.centre = max([value for value in others if math.isfinite(value)] + [search.floor])
+                    search.half_width = max(FIRST_HALF_WIDTH * STOP_WIDTH, search.cold)
+            else:
+                point_slew = reference_slew(constraint, place.constrained, place.related)
+                if constraint.rule != rules.NO_CHANGE and point_slew not in figures:
+                    found[constraint.name].misses.append(f"{constraint.name} {place.index}: no long-skew figures")
+                    continue
+                search = Search(key, constraint, place.constrained, place.related, figures.get(point_slew),
+                                cold=COLD_DELAYS * base.delay, floor=floor, **neighbours)
             searches.append(search)
             found[constraint.name].searches.append(search)
 
@@ -668,16 +792,17 @@ def constraint_tables(pool, kit, cell, corner, base, slews, aux_slew):
         if search.parallel is not None and not set(search.parallel) <= keys:
             search.parallel = None
 
+    late = " after a late move" if any(constraint.lead for constraint in constraints) else ""
     run_searches(pool, searches, job_maker(kit, cell, corner, base, aux_slew),
-                 f"{cell.name} constraints {corner.name}")
-    for table in found.values():
+                 f"{cell.name} constraints {corner.name}{late}")
+    for constraint in constraints:
+        table = found[constraint.name]
         for search in table.searches:
             place = search.key[1]
             if search.error:
                 table.misses.append(f"{search.constraint.name} {place}: {search.error}")
             else:
                 table.values[place] = search.value
-    return found
 
 
 # Points between grid points
@@ -726,27 +851,60 @@ def direct_points(pool, kit, cell, corner, base, slews, found, place_maker, aux_
     Each search starts at the interpolated value, with a half-width of the
     bound there.
     """
-    searches, predicted = [], {}
-    for name, table in found.items():
-        constraint = table.constraint
-        if table.misses:
-            continue
-        places = place_maker(constraint, slews)
-        reference_slews = sorted({reference_slew(constraint, constrained, related)
-                                  for _, constrained, related in places})
-        figures, misses = references(pool, kit, cell, corner, base, constraint, reference_slews, aux_slew)
-        if misses:
-            table.misses += [f"{title}: {miss}" for miss in misses]
-            continue
-        for cell_index, constrained, related in places:
-            key = (name, cell_index)
-            predicted[key] = interpolate(table.values, slews, constrained, related)
-            searches.append(Search(key, constraint, constrained, related,
-                                   figures.get(reference_slew(constraint, constrained, related)),
-                                   centre=predicted[key],
-                                   half_width=max(FIRST_HALF_WIDTH * STOP_WIDTH, bound(predicted[key], limits)),
-                                   floor=STOP_WIDTH if constraint.placement == WIDTH else None))
-    run_searches(pool, searches, job_maker(kit, cell, corner, base, aux_slew), f"{cell.name} {title} {corner.name}")
+    searches, predicted, unplaced = [], {}, {}
+    # A late history takes its lead from the direct setup value at the same place, so it comes second
+    for late in (False, True):
+        leads = {search.key: search.value for search in searches if not search.error}
+        chosen = []
+        for name, table in found.items():
+            constraint = table.constraint
+            if table.misses or bool(constraint.lead) != late:
+                continue
+            places = place_maker(constraint, slews)
+            if late:
+                ready = []
+                for cell_index, constrained, related in places:
+                    lead = leads.get((constraint.lead, cell_index))
+                    if lead is None:
+                        unplaced[(name, cell_index)] = (constraint, constrained, related,
+                                                        f"no direct {constraint.lead} value places the move")
+                    else:
+                        ready.append(((name, cell_index), constrained, related, lead))
+                point_figures, reasons = lead_references(pool, kit, cell, corner, base, constraint, ready, aux_slew)
+                for key, constrained, related, lead in ready:
+                    predicted[key] = interpolate(table.values, slews, constrained, related)
+                    if key in reasons:
+                        unplaced[key] = (constraint, constrained, related, reasons[key])
+                        continue
+                    search = late_search(key, constraint, constrained, related, point_figures[key], lead, base,
+                                          half_width=max(FIRST_HALF_WIDTH * STOP_WIDTH, bound(predicted[key], limits)))
+                    search.centre = max(predicted[key], search.floor)
+                    chosen.append(search)
+                continue
+            reference_slews = sorted({reference_slew(constraint, constrained, related)
+                                      for _, constrained, related in places})
+            figures, misses = references(pool, kit, cell, corner, base, constraint, reference_slews, aux_slew)
+            if misses:
+                table.misses += [f"{title}: {miss}" for miss in misses]
+                continue
+            for cell_index, constrained, related in places:
+                key = (name, cell_index)
+                predicted[key] = interpolate(table.values, slews, constrained, related)
+                chosen.append(Search(key, constraint, constrained, related,
+                                     figures.get(reference_slew(constraint, constrained, related)),
+                                     centre=predicted[key],
+                                     half_width=max(FIRST_HALF_WIDTH * STOP_WIDTH, bound(predicted[key], limits)),
+                                     floor=STOP_WIDTH if constraint.placement == WIDTH else None))
+        if chosen:
+            extra = " after a late move" if late else ""
+            run_searches(pool, chosen, job_maker(kit, cell, corner, base, aux_slew),
+                         f"{cell.name} {title} {corner.name}{extra}")
+        searches += chosen
+
+    # A late place without its lead or reference is a failed row
+    for key, (constraint, constrained, related, reason) in unplaced.items():
+        searches.append(Search(key, constraint, constrained, related, None, error=reason))
+        predicted.setdefault(key, interpolate(found[key[0]].values, slews, constrained, related))
 
     rows = []
     for search in searches:

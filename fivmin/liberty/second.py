@@ -675,6 +675,9 @@ def compare_corner(pool, kit, cell, vdd, build, limits):
                         "table_ps": entry * 1e12 if math.isfinite(entry) else None, "agrees": False, "trials": 0,
                         "error": ""})
             rows.append(row)
+            if constraint.lead:
+                row["error"] = "the second method has no deck for a late history"
+                continue
             if not math.isfinite(entry):
                 row["error"] = "the table entry is not a number"
                 continue

@@ -14,7 +14,7 @@ make run       # characterises the default cells and corners into build/lib/, ru
 make release-check   # builds the CI sample and the release libraries, and signs off all of them
 ```
 
-`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample below and signs it off. The sample is chosen to keep `.ci/run` within 45 minutes on 2 cores, and `doc/method.md` says what it leaves to the release build.
+`make` creates a virtual environment in `build/venv`. `make test` builds the CI sample below and signs it off. The sample is chosen to keep `.ci/run` within the specification's 60 minutes on 2 cores (`doc/performance.md`, CI time), and `doc/method.md` says what it leaves to the release build.
 
 | Cell | Corners | Tables | Build folder | Sign-off |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ From an empty build folder, `make run` took 10,187 s of wall time and 52,917 ngs
 | OpenSTA (`sta`) | reads every Liberty file in sign-off |
 | Yosys | reads every Liberty file in sign-off |
 | `signoff` | the project's sign-off command (`signoff run signoff/fivmin.toml`) |
-| Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, pytest |
+| Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, pytest, pytest-xdist (which runs the tests on JOBS workers, a test file each) |
 
 The kit must be installed under `$PDK_ROOT/ihp-sg13g2`. fivmin sets `PDK=ihp-sg13g2` for every ngspice process, whatever the shell's `PDK` says, and copies the kit's `.spiceinit` beside every deck.
 
@@ -80,6 +80,8 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 
 `build/venv/bin/python scripts/hold_window.py LIB [LIB ...]` reads Liberty files and prints, for each data pin, the least sum of setup and hold over the grid for each level held, with its grid point and the number of negative entries. It exits 1 on a missing or garbled file.
 
+`build/venv/bin/python scripts/late_hold.py LIB --cell CELL --table TABLE --supply V --row R --column C [-j N] [--build DIR]` searches one hold entry of a Liberty file again in the late history: the pin moves at the library's own setup entry of that grid point, and the run prints the library's entry, the late one, their difference and the specification's bound there. It exits 1 on a missing or garbled file, a point off the table or a failed search.
+
 ## Outputs
 
 | File | Content |
@@ -104,7 +106,7 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 
 The committed CI samples in `lib/`, `lib/latch/` and `lib/gate/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of the six cells at both corners, the first four into `lib/release/` and the scan flop and the clock gate into `lib/release2/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). The classes of the other five cells, which no survey has checked, can miss it there too, as the kept `sg13g2_sdfbbp_1` D hold rise table at 0.50 V does in grid cell 1,4 (`signoff/pending`, `survey:new-cells`).
 
-Each hold entry is the greater of two searches, with the data pin at rest from the operating point and with it moving 10 calibration delays before the test edges. A later move that still meets the setup table is not searched, and at many grid points setup plus hold is negative, so STA passes a data pulse that the cell does not capture. `scripts/hold_window.py LIB` prints that window for each data pin (`signoff/pending`, `method:hold-history-late`).
+Each hold entry is the greatest of three searches: with the data pin at rest from the operating point, with it moving 10 calibration delays before the test edges, and with it moving at the setup entry of the same grid point, the latest move that STA accepts (`doc/method.md`, Data pin history). Its tables grow steeply with slew, and on the 9-point index every hold class of `lib/release/` and of the CI sample misses its unseen points, so those libraries hold no hold tables (`signoff/pending`, the `hold` rows). `lib/release2/` was written before the third search, and STA passes a data pulse there that the cell does not capture (`signoff/pending`, `arc:sg13g2_sdfbbp_1/hold/*` and `arc:sg13g2_slgcp_1/hold/*`). `scripts/hold_window.py LIB` prints setup plus hold for each data pin, and `scripts/late_hold.py LIB --cell CELL --table TABLE --supply V --row R --column C` searches one hold entry of a library again after a move at its setup entry.
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
 

@@ -89,14 +89,17 @@ The other enable pin stays low in each trial.
 
 ### Data pin history
 
-Every trial starts from the operating point, and its prelude events (releasing reset, storing a value, opening a latch) come 10 calibration delays apart, 0.45 ns at 1.20 V and 15.1 ns at 0.50 V, with the test edges 10 calibration delays after the last. The hold a cell needs depends on how recently its data pin moved: a pin that has just reached its level leaves the cell's internal nodes less settled than one at rest since the operating point. So you get each hold table searched in two histories, and the entry written is the greater of the two:
+Every trial starts from the operating point, and its prelude events (releasing reset, storing a value, opening a latch) come 10 calibration delays apart, 0.45 ns at 1.20 V and 15.1 ns at 0.50 V, with the test edges 10 calibration delays after the last. The hold a cell needs depends on how recently its data pin moved: a pin that has just reached its level leaves the cell's internal nodes less settled than one at rest since the operating point. So you get each hold table searched in three histories, and the entry written is the greatest of them:
 
-| History | Data pin before the test edges | Side state in the run's output |
-|---|---|---|
-| at rest | at its held level from the operating point, or as the table's trial above sets it | none |
-| moved | at the other level from the operating point, reaching the held level as the last prelude event | `PIN-moved`, for example `D/hold_falling/rise_constraint/D-moved` |
+| History | Data pin before the hold edge | Pass rule | Side state in the run's output |
+|---|---|---|---|
+| at rest | at its held level from the operating point, or as the table's trial above sets it | the hold table's, against its long-skew trial | none |
+| moved | at the other level from the operating point, reaching the held level as the last prelude event | the hold table's, against its long-skew trial | `PIN-moved`, for example `D/hold_falling/rise_constraint/D-moved` |
+| late | at the other level, moving to the held level at the entry of the setup table of that move, at the same grid point | the setup table's, against the setup trial at that entry | `PIN-late` |
 
-A hold table whose trial already ends its prelude with that move (the rise tables of `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2`) has one history. Each history has its own long-skew trials and unseen points, and a class is left out when either misses. The moved history meets setup: its move comes at least 10 calibration delays and the related ramp before the related edge, at the first index slew, and in the committed release libraries every setup entry at that slew is at least 0.27 ns (1.20 V) and 7.6 ns (0.50 V) shorter than that. Moves later than that, which still meet the setup table, are not searched, and at some grid points of every cell setup plus hold is negative, so STA passes a data pulse that the cell does not capture (Results, section Hold after a late data move; `signoff/pending`, `method:hold-history-late`).
+The late history is the latest move that STA accepts. Its trial is the setup table's trial at its entry with the hold edge added after the related edge, so a latch's capture is timed from D and a clock gate's from CLK, as in setup. A move at the setup entry already pushes the capture out by up to 10 % of the long-skew delay, and a rule against the long-skew delay would leave the hold edge no room at all. The late history therefore lets the hold edge push the capture out by at most 10 % of the setup trial's delay, about 21 % of the long-skew delay in all. Its trial is watched for the hold table's tail, 120 calibration delays where the hold table's rule is no change. Its search never places the hold edge before the move: its floor is half a stop width after it, so setup plus hold is positive at every grid point of the written tables. The late history waits for its setup table, so it is searched after every other table, and each of its unseen points moves the pin at the direct setup value of that point. `--constraint-table` refuses a hold table without the setup tables of its pin.
+
+A hold table whose at-rest trial already ends its prelude with the move (the rise tables of `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2`) has no moved state. Each history has its own long-skew or setup trials and unseen points, and a class is left out when any of them misses. The push-out spread and the second method have no deck for the late history, so they report its points as failed (`signoff/pending`, `survey:late-history`).
 
 ### Pass rules
 

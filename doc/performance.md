@@ -40,6 +40,17 @@ A search took 8.5 trials at 1.20 V and 11.3 at 0.50 V for the scan flop, and 8.4
 
 The moved history of every hold table (`doc/method.md`, Data pin history) adds one search a hold entry. In the rebuild of `doc/results.md` (Hold after a late data move), with up to 21 ngspice processes sharing 8 cores, `build/release2/cpu.csv` counts for it at 1.20 V: for the scan flop 4,549 trials, 312 long-skew trials and 489 unseen-point trials, 8,712 ngspice CPU s in all, and for the clock gate 2,708, 68 and 325, 7,122 CPU s. These counts hold the runs of a first start of the same build that was stopped after a few minutes and whose decks differed only in the side state's name.
 
+The late history adds one search a hold entry more, after every other table. In the rebuild of the first release libraries (`doc/results.md`, Hold after a late data move), eight processes, one a cell and corner with 2 to 4 workers each and up to 20 ngspice processes sharing 8 cores, printed these figures for the late searches of the two hold tables of each cell (162 searches), not counting their unseen points:
+
+| Cell | Trials at 1.20 V | Trials a search | CPU s at 1.20 V | Trials at 0.50 V | Trials a search | CPU s at 0.50 V |
+|---|---|---|---|---|---|---|
+| `sg13g2_dfrbp_1` | 1,378 | 8.5 | 1,391 | 2,026 | 12.5 | 2,101 |
+| `sg13g2_dfrbpq_2` | 1,381 | 8.5 | 1,345 | 2,026 | 12.5 | 2,006 |
+| `sg13g2_dlhrq_1` | 1,372 | 8.5 | 1,396 | 2,182 | 13.5 | 2,316 |
+| `sg13g2_dllrq_1` | 1,367 | 8.4 | 1,383 | 2,185 | 13.5 | 2,312 |
+
+The setup trial at each lead is the one that ended the setup search there, so every one was found stored. A late search waits for its setup table, and its rows wait for each other as any table's do, so its rounds are narrow: the 0.50 V late searches of a latch took about 40 minutes of wall time with 3 workers.
+
 ## Constraint searches
 
 A search takes 8.4 trials on average at 1.20 V and 12.2 at 0.50 V on the 9-point index, against a budget of 12 and 14. The run prints the figure after the searches of each corner. The first build took 11.4 and 24.7 trials on the kit's 4-point index, with a bracket of ±16 ps around the entry beside it.
@@ -173,8 +184,9 @@ Every figure came out the same. The libraries of the after-run differ from `lib/
 | `.ci/run`, commit f896c64, with the tests of the explicit variables and failure points, cores 0 and 1, the tail checks and probes with 6 workers on cores 2 to 7 | 2 | 3419 s |
 | `.ci/run`, commit 180110c, with the clock gate's delay tables and the tests of the new cells, cores 0 and 1, the second release build with 6 workers on cores 2 to 7 | 2 | 3832 s |
 | `.ci/run`, commit 6e3055c, the same sample, cores 0 and 1, quiet machine | 2 | 3181 s |
+| `.ci/run`, working tree of the commit that adds the late history, with `pytest` on one worker, cores 0 and 1, the release rebuild with up to 20 ngspice processes on cores 2 to 7 | 2 | stopped by `signoff/fivmin.toml` (rebuilt: the committed sample not yet updated) after 4,732 s |
 
-The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
+The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. The moved and late histories add 243 searches and 30 unseen points to the flop's D hold tables in the sample; in the loaded run above, the flop's `fivmin liberty` took 3,246 s of wall time and 6,058 s of CPU, and `pytest` 324 s on one core. `make test` now runs `pytest` on `JOBS` workers, a test file each (`pytest-xdist`). Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 
 These are the steps of the `.ci/run` of commit 083f5ab above, with the ngspice CPU s of fivmin's own runs. The run of commit 972f2eb, alone on the machine, took longer: 1,019 s for the flop's `fivmin liberty`, 315 s for the latch's, 117 s for `signoff run signoff/fivmin.toml`, and 2,702 ngspice CPU s in all against 2,549 s. Both runs made the same 5,384 simulations, so compare CPU figures within one run only.
 

@@ -6,17 +6,17 @@ This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 
 
 You sign off the CI sample with `make signoff`, which runs `signoff run` with `signoff/fivmin.toml` on the libraries that `make sample` wrote to `build/lib/`, with `signoff/fivmin_latch.toml` on the latch library in `build/latch/lib/` and with `signoff/fivmin_gate.toml` on the clock-gate library in `build/gate/lib/`. The sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, with the constraint tables of `CI_TABLES` in the `Makefile` at 1.20 V (the D setup and hold tables of the flop and the D setup tables of the latch) and none of the clock gate. Every other table, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, and the latch and the clock gate at 0.50 V are built by `make release` and judged by `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml`.
 
-The current figures come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
+The `signoff/fivmin.toml` row comes from `make sample` and `make signoff` in `.ci/run` on the working tree of the commit that adds the late history, and the `signoff/fivmin_release.toml` row from `signoff run signoff/fivmin_release.toml` on the rebuild under Hold after a late data move. The figures of the other rows come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
 
 | Configuration | Libraries | Arcs against ngspice | Other checks | Verdict |
 |---|---|---|---|---|
-| `signoff/fivmin.toml` | `sg13g2_dfrbp_1` at 1.20 V and 0.50 V | 58 of 58 | lock, rebuilt, reference at 1.20 V, liberty, logic, the `spread` bench (2 of 2) and the faults (3 of 3) | SIGNOFF PASS |
+| `signoff/fivmin.toml` | `sg13g2_dfrbp_1` at 1.20 V and 0.50 V | 56 of 56 | lock, rebuilt, reference at 1.20 V, liberty, logic, the `spread` bench (2 of 2) and the faults (3 of 3) | SIGNOFF PASS |
 | `signoff/fivmin_latch.toml` | `sg13g2_dlhrq_1` at 1.20 V | 29 of 29 | lock, rebuilt, reference, liberty, logic | SIGNOFF PASS |
-| `signoff/fivmin_release.toml` | four cells at 1.20 V and 0.50 V, the libraries of the rebuild under Hold after a late data move | 238 of 238 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
+| `signoff/fivmin_release.toml` | four cells at 1.20 V and 0.50 V, the libraries of the rebuild with the late history under Hold after a late data move | 226 of 226 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 | `signoff/fivmin_gate.toml` | `sg13g2_slgcp_1` at 1.20 V, commit 180110c | 11 of 11 | lock, rebuilt, reference, liberty, logic, the fault (1 of 1) | SIGNOFF PASS |
-| `signoff/fivmin_release2.toml` | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 1.20 V and 0.50 V, the libraries of the rebuild under Hold after a late data move | 174 of 174 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
+| `signoff/fivmin_release2.toml` | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 1.20 V and 0.50 V, the libraries of commit 5e2947b, written before the late history | 174 of 174 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 
-The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, hold of D in the latch sample, where CI searches the setup tables only, and in the release libraries hold of D of both flops, setup of D of `sg13g2_dlhrq_1` and hold of GATE and SCE of `sg13g2_slgcp_1` at 0.50 V. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 6 % (flop), 9 % (latch) and 8 % (release) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
+The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, and hold of D at 1.20 V, which misses its unseen points; hold of D in the latch sample, where CI searches the setup tables only; hold of D of all four cells of `lib/release/` at both corners and setup of D of `sg13g2_dlhrq_1` at 0.50 V; and hold of GATE and SCE of `sg13g2_slgcp_1` at 0.50 V in `lib/release2/`. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 6 % (flop), 9 % (latch) and 8 % (release) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
 
 The run below is the older `.ci/run` on a clean clone of commit 47b1945 with 2 workers and an empty HOME, when the sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V.
 
@@ -45,17 +45,17 @@ The figures below are from the release build, `fivmin -j 4 --build build/release
 | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|
 | tt_1p20V_25C | setup | 20 | 0 | D setup rise, 0,0 | 115.7 | +1.5 | 5.79 | kept |
-| tt_1p20V_25C | hold | 30 | 0 | D hold rise, 0,0 | -48.3 | -1.0 | 2.42 | kept |
+| tt_1p20V_25C | hold | 50 | 1 | D hold fall D-late, 0,0 | 16.9 | +3.0 | 2.00 | left out |
 | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery, 1,1 | 130.6 | +1.5 | 6.53 | kept |
 | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal, 0,0 | -102.0 | -1.0 | 5.10 | kept |
 | tt_1p20V_25C | pulse width | 24 | 0 | RESET_B low pulse, 0 | 103.6 | +3.5 | 5.18 | kept |
 | tt_0p50V_25C | setup | 20 | 0 | D setup fall, 4,4 | 4618.2 | +101.9 | 230.91 | kept in the release build, misses between points in the survey |
-| tt_0p50V_25C | hold | 30 | 13 | D hold rise, 3,3 | -44.2 | -39.5 | 2.21 | left out |
+| tt_0p50V_25C | hold | 50 | 14 | D hold rise, 3,3 | -44.2 | -39.5 | 2.21 | left out |
 | tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery, 1,1 | 8383.4 | +125.9 | 419.17 | kept in the release build, misses between points in the survey |
 | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal, 1,1 | -6669.1 | -70.4 | 333.45 | kept in the release build, misses between points in the survey |
 | tt_0p50V_25C | pulse width | 24 | 2 | CLK high pulse, 0 | 4426.3 | +296.1 | 221.32 | left out |
 
-The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. The hold rows count the points of both histories of each hold table (Hold after a late data move), from the rebuild named there; the at-rest points are those of the earlier build. At 0.50 V the hold misses lie on the diagonal cells 1,1 to 5,5, with errors of 11.5 to 215.5 ps against bounds of 2.2 to 196.6 ps. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`, one a cell and corner.
+The worst point is the one with the largest error against its own bound. Every point over the bound stands on `signoff/pending` with its error and bound. The hold rows count the points of the three histories of each hold table, from the rebuild under Hold after a late data move; their at-rest points are the same as those of the earlier build. At 0.50 V the at-rest and moved hold misses lie on the diagonal cells 1,1 to 5,5, with errors of 11.5 to 215.5 ps against bounds of 2.2 to 196.6 ps, and the late history misses in cell 0,0. The pulse width misses lie in the first two intervals (CLK high at 0.60 to 2.25 ns, CLK low at 2.25 to 5.15 ns). The complete tables of points are `build/release/lib/*.unseen.csv`, one a cell and corner.
 
 The first build compared one point per table, the centre of the first grid interval, on the kit's 4-point index, and widened the bound of a class to twice the specification's where its own error needed it (setup at 1.20 V and recovery at 0.50 V). Its figures were these (`fivmin -j 7 liberty` on the tree of commit 6a618eb):
 
@@ -84,37 +84,37 @@ With the bounds of the first build, setup at 1.20 V and recovery at 0.50 V could
 
 ### The second flop and the latches
 
-The classes of `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` are judged the same way. The figures below are from `make release-check JOBS=8` in a clean clone of commit 75a0ef2, whose release build is `fivmin --build build/release liberty --supply 1.2 --supply 0.5` over the four cells on the 9-point index, with results stored by earlier runs of the same decks reused. Its release sign-off, `signoff run signoff/fivmin_release.toml`, ended SIGNOFF PASS with 238 of 238 arcs once the libraries of that build were committed in `lib/release/`. A flop's reset pulse width is the greater of two searches, with CLK low and with CLK high, because the sign-off command found the cell still failing at 87.71 ps of RESET_B low with CLK high where the CLK-low table gave 81.24 ps.
+The classes of `sg13g2_dfrbpq_2`, `sg13g2_dlhrq_1` and `sg13g2_dllrq_1` are judged the same way. The figures below are from `make release-check JOBS=8` in a clean clone of commit 75a0ef2, whose release build is `fivmin --build build/release liberty --supply 1.2 --supply 0.5` over the four cells on the 9-point index, with results stored by earlier runs of the same decks reused. Its release sign-off, `signoff run signoff/fivmin_release.toml`, ended SIGNOFF PASS with 238 of 238 arcs once the libraries of that build were committed in `lib/release/`. The hold rows are from the rebuild under Hold after a late data move, whose sign-off ended SIGNOFF PASS with 226 of 226 arcs. A flop's reset pulse width is the greater of two searches, with CLK low and with CLK high, because the sign-off command found the cell still failing at 87.71 ps of RESET_B low with CLK high where the CLK-low table gave 81.24 ps.
 
 | Cell | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | `sg13g2_dfrbpq_2` | tt_1p20V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 1,1 | 116.0 | +1.5 | 5.80 | kept |
-| `sg13g2_dfrbpq_2` | tt_1p20V_25C | hold | 30 | 0 | D hold_rising rise_constraint, 0,0 | -52.0 | -1.0 | 2.60 | kept |
+| `sg13g2_dfrbpq_2` | tt_1p20V_25C | hold | 50 | 1 | D hold_rising fall_constraint/D-late, 0,0 | 15.2 | +3.0 | 2.00 | left out |
 | `sg13g2_dfrbpq_2` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 0,7 | -8.2 | +0.5 | 2.00 | kept |
 | `sg13g2_dfrbpq_2` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 0,0 | -99.9 | -1.0 | 4.99 | kept |
 | `sg13g2_dfrbpq_2` | tt_1p20V_25C | pulse width | 32 | 0 | CLK min_pulse_width rise_constraint, 0,0 | 93.8 | +4.0 | 4.69 | kept |
 | `sg13g2_dfrbpq_2` | tt_0p50V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 4,4 | 4592.4 | +103.2 | 229.62 | kept |
-| `sg13g2_dfrbpq_2` | tt_0p50V_25C | hold | 30 | 12 | D hold_rising fall_constraint, 4,4 | -11.4 | +18.5 | 2.00 | left out |
+| `sg13g2_dfrbpq_2` | tt_0p50V_25C | hold | 50 | 13 | D hold_rising fall_constraint, 4,4 | -11.4 | +18.5 | 2.00 | left out |
 | `sg13g2_dfrbpq_2` | tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 1,1 | 8337.9 | +121.0 | 416.89 | kept |
 | `sg13g2_dfrbpq_2` | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 1,1 | -6556.3 | -65.6 | 327.82 | kept |
 | `sg13g2_dfrbpq_2` | tt_0p50V_25C | pulse width | 32 | 1 | CLK min_pulse_width fall_constraint, 1,0 | 7139.7 | +477.6 | 356.98 | left out |
 | `sg13g2_dlhrq_1` | tt_1p20V_25C | setup | 20 | 0 | D setup_falling fall_constraint, 3,3 | 33.2 | +0.5 | 2.00 | kept |
-| `sg13g2_dlhrq_1` | tt_1p20V_25C | hold | 40 | 0 | D hold_falling fall_constraint/D-moved, 2,2 | -32.7 | -0.5 | 2.00 | kept |
+| `sg13g2_dlhrq_1` | tt_1p20V_25C | hold | 60 | 3 | D hold_falling fall_constraint/D-late, 1,1 | 6.4 | +4.5 | 2.00 | left out |
 | `sg13g2_dlhrq_1` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_falling rise_constraint, 4,4 | -46.1 | +1.0 | 2.31 | kept |
 | `sg13g2_dlhrq_1` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_falling rise_constraint, 3,3 | 58.6 | -1.0 | 2.93 | kept |
 | `sg13g2_dlhrq_1` | tt_1p20V_25C | pulse width | 16 | 1 | RESET_B min_pulse_width fall_constraint, 0,0 | 88.4 | +4.5 | 4.42 | left out |
 | `sg13g2_dlhrq_1` | tt_0p50V_25C | setup | 20 | 1 | D setup_falling rise_constraint, 2,2 | 7173.7 | +788.4 | 358.68 | left out |
-| `sg13g2_dlhrq_1` | tt_0p50V_25C | hold | 40 | 0 | D hold_falling rise_constraint, 0,0 | -3170.7 | -78.0 | 158.53 | kept |
+| `sg13g2_dlhrq_1` | tt_0p50V_25C | hold | 60 | 4 | D hold_falling fall_constraint/D-late, 0,0 | -188.9 | +161.0 | 9.45 | left out |
 | `sg13g2_dlhrq_1` | tt_0p50V_25C | recovery | 10 | 0 | RESET_B recovery_falling rise_constraint, 3,3 | 1862.8 | +72.2 | 93.14 | kept |
 | `sg13g2_dlhrq_1` | tt_0p50V_25C | removal | 10 | 1 | RESET_B removal_falling rise_constraint, 7,7 | 836.4 | -44.0 | 41.82 | left out |
 | `sg13g2_dlhrq_1` | tt_0p50V_25C | pulse width | 16 | 1 | GATE min_pulse_width rise_constraint, 0,0 | 3801.2 | +260.2 | 190.06 | left out |
 | `sg13g2_dllrq_1` | tt_1p20V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 0,0 | 94.5 | +2.0 | 4.72 | kept |
-| `sg13g2_dllrq_1` | tt_1p20V_25C | hold | 40 | 0 | D hold_rising fall_constraint/D-moved, 0,0 | -85.7 | -2.0 | 4.28 | kept |
+| `sg13g2_dllrq_1` | tt_1p20V_25C | hold | 60 | 3 | D hold_rising rise_constraint/D-late, 0,0 | -8.2 | +3.0 | 2.00 | left out |
 | `sg13g2_dllrq_1` | tt_1p20V_25C | recovery | 10 | 0 | RESET_B recovery_rising rise_constraint, 4,4 | -61.3 | +1.0 | 3.06 | kept |
 | `sg13g2_dllrq_1` | tt_1p20V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 4,4 | 79.5 | -1.0 | 3.97 | kept |
 | `sg13g2_dllrq_1` | tt_1p20V_25C | pulse width | 16 | 1 | RESET_B min_pulse_width fall_constraint, 0,0 | 88.4 | +4.5 | 4.42 | left out |
 | `sg13g2_dllrq_1` | tt_0p50V_25C | setup | 20 | 0 | D setup_rising fall_constraint, 0,0 | 4072.3 | +120.0 | 203.62 | kept |
-| `sg13g2_dllrq_1` | tt_0p50V_25C | hold | 40 | 0 | D hold_rising fall_constraint, 0,0 | -3375.6 | -140.4 | 168.78 | kept |
+| `sg13g2_dllrq_1` | tt_0p50V_25C | hold | 60 | 6 | D hold_rising fall_constraint/D-late, 0,0 | 370.4 | +343.6 | 18.52 | left out |
 | `sg13g2_dllrq_1` | tt_0p50V_25C | recovery | 10 | 1 | RESET_B recovery_rising rise_constraint, 1,1 | 36.8 | +7.5 | 2.00 | left out |
 | `sg13g2_dllrq_1` | tt_0p50V_25C | removal | 10 | 0 | RESET_B removal_rising rise_constraint, 1,1 | 1699.4 | +27.0 | 84.97 | kept |
 | `sg13g2_dllrq_1` | tt_0p50V_25C | pulse width | 16 | 1 | GATE_N min_pulse_width fall_constraint, 0,0 | 3492.7 | +360.1 | 174.64 | left out |
@@ -164,7 +164,7 @@ Entries are in ps. The entry grows with the high time and stops moving by 240 ca
 
 ### Hold after a late data move
 
-A hold entry searched with the data pin at rest since the operating point does not hold after a move shortly before the edge. Each hold table is therefore searched in a second history, with the pin moving to its held level as the last prelude event, and the written entry is the greater of the two (`doc/method.md`, Data pin history). You read how the moved history's entry falls as the pin rests longer below, from `build/venv/bin/python scripts/quiet_time.py -j 3 --cell CELL --supply V --table TABLE --row 1 --column 4` with the gaps as `--gap`, on the tree of this page's release builds. The script spaces every prelude event by the gap, so the latch is open twice the gap before it closes. Each entry is one bisection to 0.5 ps with 10 fF on each output.
+A hold entry searched with the data pin at rest since the operating point does not hold after a move shortly before the edge. Each hold table is therefore searched in two more histories, with the pin moving to its held level as the last prelude event and with it moving at the setup entry, and the written entry is the greatest of the three (`doc/method.md`, Data pin history). You read how the moved history's entry falls as the pin rests longer below, from `build/venv/bin/python scripts/quiet_time.py -j 3 --cell CELL --supply V --table TABLE --row 1 --column 4` with the gaps as `--gap`, on the tree of this page's release builds. The script spaces every prelude event by the gap, so the latch is open twice the gap before it closes. Each entry is one bisection to 0.5 ps with 10 fF on each output.
 
 | Gap (calibration delays) | `sg13g2_dlhrq_1` D hold fall rise, 0.50 V: gap (ns) | Entry (ps) | `sg13g2_sdfbbp_1` SCD hold rise fall, 1.20 V: gap (ns) | Entry (ps) |
 |---|---|---|---|---|
@@ -178,11 +178,11 @@ A hold entry searched with the data pin at rest since the operating point does n
 
 Both entries fall as the pin rests longer, so the tables' gap of 10 calibration delays gives the largest of these. With the pin at rest from the operating point, the same points read 258.8 ps and -37.3 ps.
 
-The release builds were run again with both histories: `fivmin -j 7 --build build/release liberty` with the `RELEASE` cells and corners of the `Makefile`, in an empty build folder apart from the stored results of a `.ci/run` of commit 1c4c1da, and the `RELEASE2` command in `build/release2` on the results of the second release build of commit 1c4c1da. The scan flop's and the clock gate's 0.50 V searches ran as second processes in build folders of their own, with the scan flop's results copied back. A second process for the latches at 0.50 V was stopped before its results were copied, and the first command ran those decks again. The clock gate's moved history at 0.50 V was stopped after 441 of its 972 searches, so the 0.50 V library of `lib/release2/` was written with `--constraint-table` naming every table of the scan flop and the clock gate's setup tables, and it leaves the clock gate's hold class out. Every other table of both releases is the same as before, and each hold table reads the greater of its two histories. How much the moved history adds over the one at rest:
+The moved history was added to both release builds first (commit 5e2947b). How much it added over the history at rest, from the JSON records of those builds:
 
 | Cell | Table | At 1.20 V (ps) | At 0.50 V (ps) |
 |---|---|---|---|
-| `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2` | D hold fall | 0.0 | -0.7 to +0.6 (class left out) |
+| `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2` | D hold fall | 0.0 | -0.7 to +0.6 |
 | `sg13g2_dlhrq_1` | D hold fall rise / fall | +1.1 to +2.2 / -0.3 to +0.5 | +72.8 to +295.9 / +0.1 to +2.3 |
 | `sg13g2_dllrq_1` | D hold rise rise / fall | +0.1 to +7.4 / -0.4 to +0.4 | +124.0 to +390.7 / -2.7 to +2.6 |
 | `sg13g2_sdfbbp_1` | D hold rise / fall | 0.0 to +0.5 / -0.5 to +0.5 | +2.9 to +6.6 / -0.3 to +0.8 |
@@ -191,9 +191,41 @@ The release builds were run again with both histories: `fivmin -j 7 --build buil
 | `sg13g2_slgcp_1` | GATE hold rise / fall | 0.0 to +1.0 / +0.3 to +5.7 | not finished |
 | `sg13g2_slgcp_1` | SCE hold rise / fall | +0.1 to +1.0 / +1.5 to +5.1 | not finished |
 
-Each range is the least and greatest difference over the 81 grid points, from the JSON records that the builds write beside each library. Every hold class keeps or misses its unseen points as before. `tests/test_hold_history.py` runs the two cases of the fault on the committed libraries: `sg13g2_dlhrq_1` at 0.50 V, point 1,4, keeps Q low with D falling 40 ns before the test edges and rising at the new entry of 420.8 ps (it lost Q at the old entry of 259.0 ps), and `sg13g2_sdfbbp_1` at 1.20 V, point 1,4, gives CLK to Q of 468.2 ps against a limit of 475.5 ps with SCD rising 5 ns before the test edges and falling at the new entry of -31.6 ps (494.7 ps at the old entry of -37.1 ps).
+Each range is the least and greatest difference over the 81 grid points.
 
-A move later than one prelude gap before the test edges is not searched. `scripts/hold_window.py` on the committed libraries finds setup plus hold negative at some grid points of every data pin written with both tables, for one level held or both: down to -11.660 ns (`sg13g2_dllrq_1` D held high, 0.50 V, 4,8) and -22.838 ns (`sg13g2_sdfbbp_1` SCD held low, 0.50 V, 8,8), and -0.016 to -0.284 ns at 1.20 V. There STA passes a data pulse that the cell does not capture, as `tests/test_hold_history.py` shows for `sg13g2_dllrq_1` at 0.50 V (`signoff/pending`, `method:hold-history-late`).
+The moved history still misses a move later in the cycle that meets setup. At 0.50 V, point 1,4 of `sg13g2_dllrq_1`, the setup rise entry lets D rise 4.267 ns after GATE_N rises, and the hold fall entry let it fall 0.163 ns before: STA passed both, and Q never rose. The late history moves the pin at the setup entry itself. At that point its search (`scripts/late_hold.py` on the committed library of commit e885394, and the same figure in the rebuild below) needs D to stay high until 8.535 ns after GATE_N rises, against a D to Q delay of 9.64 ns in the setup trial at its entry.
+
+The first release libraries were built again from an empty result store, with eight processes, one a cell and corner: `fivmin -j N --build build/r-CELL-V liberty --supply V --cell CELL`, first on the tree of commit e885394 and then, stopped and started again in the same folders, on the tree of the commit that adds the late history, whose other decks are the same text. Then `fivmin -j 8 --build build/release liberty` with the `RELEASE` cells and corners of the `Makefile`, on a folder holding the merged results of the eight, found every run stored and wrote `lib/release/`. The late history against the greater of the other two:
+
+| Cell | Table | Late entries at 1.20 V (ps) | Over the other two (ps) | Late entries at 0.50 V (ps) | Over the other two (ps) |
+|---|---|---|---|---|---|
+| `sg13g2_dfrbp_1` | D hold rise / fall | 23.0 to 713.8 / 4.9 to 607.8 | +68.4 to +978.0 / +27.7 to +841.6 | 1,520 to 80,171 / 435 to 64,445 | +1,550 to +96,635 / +329 to +71,707 |
+| `sg13g2_dfrbpq_2` | D hold rise / fall | 22.8 to 713.2 / 3.9 to 567.7 | +71.7 to +981.5 / +26.1 to +796.6 | 1,531 to 79,843 / 439 to 64,265 | +1,562 to +97,073 / +353 to +72,060 |
+| `sg13g2_dlhrq_1` | D hold fall rise / fall | 23.9 to 466.2 / -17.7 to 234.1 | +111.0 to +731.1 / -46.2 to +495.8 | -279 to 49,453 / -771 to 36,003 | +3,163 to +76,656 / -2,730 to +66,041 |
+| `sg13g2_dllrq_1` | D hold rise rise / fall | -16.2 to 190.7 / -9.2 to 427.5 | -30.0 to +530.3 / +82.6 to +707.2 | -1,201 to 29,470 / 79 to 59,165 | -771 to +66,244 / +3,481 to +78,741 |
+
+Each range is the least and greatest over the 81 grid points, from the JSON records that the build writes beside each library. The late entry is the greatest of the three at 81 of 81 points of every table but four: `sg13g2_dlhrq_1` D hold fall fall (59 at 1.20 V, 63 at 0.50 V) and `sg13g2_dllrq_1` D hold rise rise (63 and 72).
+
+The class verdicts of the rebuild are in the tables above. Every hold class of the four cells now misses its unseen points at both corners, in its late history, and at 0.50 V the flops' hold classes miss at rest too, as before. So `lib/release/` holds no hold table, and every other table in it is the same as before. The late hold rise table of `sg13g2_dfrbp_1` rises by 60 to 95 ps from one diagonal cell centre to the next at 1.20 V (its unseen points in the CI sample), and the late tables span tens of ns at 0.50 V (the table above). The 9-point index, placed for the tables at rest, is too coarse for them: at 1.20 V the misses lie in the first three diagonal cells, 2.0 to 4.5 ps over a bound of 2 ps, and at 0.50 V in the first five, up to 843 ps over a bound of 189 ps (`signoff/pending`, the `hold` rows).
+
+`scripts/hold_window.py` on the rebuilt `lib/release/` finds setup plus hold positive at every grid point of every hold class that it writes, as the search's floor makes it.
+
+`lib/release2/` is not yet built with the late history; the second release build takes about 103,000 ngspice CPU s (`doc/performance.md`). Its hold classes at 1.20 V and the scan flop's at 0.50 V are written without the late history, and `scripts/late_hold.py -j 2` on the committed tables finds them short of it at the point of each pin's least setup plus hold:
+
+| Cell | Corner | Table, point | Library (ps) | Late history (ps) | Bound (ps) |
+|---|---|---|---|---|---|
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | D hold rise, 2,8 | -15.8 | 304.8 | 15.2 |
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | SCD hold rise, 8,8 | -447.5 | 581.6 | 29.1 |
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | SCE hold rise, 8,1 | -383.7 | 126.2 | 6.3 |
+| `sg13g2_slgcp_1` | tt_1p20V_25C | GATE hold rise, 1,8 | -25.9 | 266.6 | 13.3 |
+| `sg13g2_slgcp_1` | tt_1p20V_25C | SCE hold rise, 8,8 | -379.6 | 686.0 | 34.3 |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | D hold rise, 8,8 | -25219.6 | 73946.2 | 3697.3 |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | SCD hold rise, 8,8 | -31557.0 | 77617.8 | 3880.9 |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | SCE hold rise, 8,1 | -39085.6 | 24795.9 | 1239.8 |
+
+Each stands on `signoff/pending` under its class. The clock gate's hold class at 0.50 V stays left out.
+
+In the CI sample the late history leaves the hold class of `sg13g2_dfrbp_1` at 1.20 V out: the late history of D hold fall misses its first diagonal cell, 19.85 ps in the table against 16.85 ps direct, +3.0 ps against the 2 ps floor of the bound (`make sample` on the tree of the commit that adds the late history). The late tables grow by about 90 ps an index step along the diagonal there, where the at-rest tables move by a few ps.
 
 ### Long-skew reference
 

@@ -184,6 +184,7 @@ Every figure came out the same. The libraries of the after-run differ from `lib/
 | `.ci/run`, commit f896c64, with the tests of the explicit variables and failure points, cores 0 and 1, the tail checks and probes with 6 workers on cores 2 to 7 | 2 | 3419 s |
 | `.ci/run`, commit 180110c, with the clock gate's delay tables and the tests of the new cells, cores 0 and 1, the second release build with 6 workers on cores 2 to 7 | 2 | 3832 s |
 | `.ci/run`, commit 6e3055c, the same sample, cores 0 and 1, quiet machine | 2 | 3181 s |
+| `.ci/run`, commit 7a46940 (the late history), `pytest` on 2 workers, cores 0 and 1, quiet machine | 2 | stopped in the latch's `fivmin liberty` after 3,425 s: `pytest` 160 s, the flop's `fivmin liberty` 3,026 s (`signoff/pending`, `cost:ci-time`) |
 | `.ci/run`, working tree of the commit that adds the late history, with `pytest` on one worker, cores 0 and 1, the release rebuild with up to 20 ngspice processes on cores 2 to 7 | 2 | stopped by `signoff/fivmin.toml` (rebuilt: the committed sample not yet updated) after 4,732 s |
 
 The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. The moved and late histories add 243 searches and 30 unseen points to the flop's D hold tables in the sample; in the loaded run above, the flop's `fivmin liberty` took 3,246 s of wall time and 6,058 s of CPU, and `pytest` 324 s on one core. `make test` now runs `pytest` on `JOBS` workers, a test file each (`pytest-xdist`). Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.

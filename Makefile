@@ -12,11 +12,12 @@ SAMPLE_FLOP := sg13g2_dfrbp_1
 SAMPLE_LATCH := sg13g2_dlhrq_1
 SAMPLE_GATE := sg13g2_slgcp_1
 SAMPLE_CELLS := $(SAMPLE_FLOP) $(SAMPLE_LATCH)
-# The flop's D setup and hold tables and the latch's D setup tables, both D edges each. The clock gate's smallest
-# class, its hold tables of GATE and SCE, took about 7,500 ngspice CPU s at 1.20 V at rest and 7,100 more with
-# the enable moving last, so CI builds its delay tables and pin capacitance only (--no-constraints)
+# The D setup tables of the flop and the latch, both D edges each. The flop's D hold tables, searched in three
+# histories, were 405 of the sample's 567 searches, so tests/test_late_search.py searches one of them on two index
+# points instead. The clock gate's smallest class, its hold tables of GATE and SCE, took about 7,500 ngspice CPU s
+# at 1.20 V at rest and 7,100 more with the enable moving last, so CI builds its delay tables and pin capacitance
+# only (--no-constraints)
 CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/setup_rising/fall_constraint \
-	sg13g2_dfrbp_1:D/hold_rising/rise_constraint sg13g2_dfrbp_1:D/hold_rising/fall_constraint \
 	sg13g2_dlhrq_1:D/setup_falling/rise_constraint sg13g2_dlhrq_1:D/setup_falling/fall_constraint
 tables_of = $(foreach name,$(filter $(1):%,$(CI_TABLES)),--constraint-table $(name))
 # A cell with no table named would have every table searched, so each sample cell must have one

@@ -162,7 +162,7 @@ Rows F1 and F2 come from the first run of the extended sweep of ``sg13g2_dfrbp_1
      - While an edge is missing, the first window grows eight times with its time step, at most twice (16 and 128 µs). An ngspice failure is never retried.
      - ``tests/test_characterise.py`` (windows of 2, 16 and 128 µs, an inverter too slow for the third, an ngspice failure tried once).
 
-Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells. Row L6 comes from the clock gate's tables, and row L7 from the hold tables of every cell.
+Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells. Row L6 comes from the clock gate's tables, row L7 from the hold tables of every cell, and row L8 from the CI time they cost.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,11 @@ Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg1
      - high
      - Each hold table is searched again with the pin moving last and with it moving at the setup entry, and takes the greatest entry.
      - ``tests/test_hold_history.py``, ``tests/test_constraint_decks.py`` (the late history's move and hold edge).
+   * - L8
+     - The flop's hold tables, searched in three histories, kept ``.ci/run`` over 60 minutes on 2 cores.
+     - medium
+     - The CI sample searches no hold table; one hold table is searched in every history on two index points.
+     - ``tests/test_late_search.py``; ``doc/performance.md``, CI time.
 
 Rows V3 and V4 come from a reading of the plan's tail check and log-normal tail, with the requirements and the plan as input and nothing simulated. They go in with the tail check (``fivmin vddmin --deep``).
 

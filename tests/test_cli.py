@@ -162,9 +162,9 @@ def test_ci_table_list_names_tables_of_the_sample(capsys):
     names = listed()
     print(names)
     chosen = cli.chosen_tables([DFRBP_1, DLHRQ_1], names)
-    assert sum(len(tables) for tables in chosen.values()) == len(names) == 6
+    assert sum(len(tables) for tables in chosen.values()) == len(names) == 4
     assert {cell: {name.split("/")[1].split("_")[0] for name in tables} for cell, tables in chosen.items()} == {
-        "sg13g2_dfrbp_1": {"setup", "hold"}, "sg13g2_dlhrq_1": {"setup"}}
+        "sg13g2_dfrbp_1": {"setup"}, "sg13g2_dlhrq_1": {"setup"}}
     garbled = listed("CI_TABLES=sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dlhrq_1:D/setup_falling/rise")
     with pytest.raises(cli.UsageError, match="sg13g2_dlhrq_1 has no table D/setup_falling/rise;"):
         cli.chosen_tables([DFRBP_1, DLHRQ_1], garbled)

@@ -18,7 +18,7 @@ make release-check   # builds the CI sample and the release libraries, and signs
 
 | Cell | Corners | Tables | Build folder | Sign-off |
 |---|---|---|---|---|
-| `sg13g2_dfrbp_1` | 1.20 V, 0.50 V | delay, transition, pin capacitance; D setup and D hold, rise and fall, at 1.20 V | `build/` | `signoff/fivmin.toml` |
+| `sg13g2_dfrbp_1` | 1.20 V, 0.50 V | delay, transition, pin capacitance; D setup, rise and fall, at 1.20 V | `build/` | `signoff/fivmin.toml` |
 | `sg13g2_dlhrq_1` | 1.20 V | delay, transition, pin capacitance; D setup, rise and fall | `build/latch/` | `signoff/fivmin_latch.toml` |
 | `sg13g2_slgcp_1` | 1.20 V | delay, transition, pin capacitance; no constraint table | `build/gate/` | `signoff/fivmin_gate.toml` |
 

@@ -4,7 +4,7 @@ This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 
 
 ## Sign-off
 
-You sign off the CI sample with `make signoff`, which runs `signoff run` with `signoff/fivmin.toml` on the libraries that `make sample` wrote to `build/lib/`, with `signoff/fivmin_latch.toml` on the latch library in `build/latch/lib/` and with `signoff/fivmin_gate.toml` on the clock-gate library in `build/gate/lib/`. The sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, with the constraint tables of `CI_TABLES` in the `Makefile` at 1.20 V (the D setup and hold tables of the flop and the D setup tables of the latch) and none of the clock gate. Every other table, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, and the latch and the clock gate at 0.50 V are built by `make release` and judged by `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml`.
+You sign off the CI sample with `make signoff`, which runs `signoff run` with `signoff/fivmin.toml` on the libraries that `make sample` wrote to `build/lib/`, with `signoff/fivmin_latch.toml` on the latch library in `build/latch/lib/` and with `signoff/fivmin_gate.toml` on the clock-gate library in `build/gate/lib/`. The sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, with the constraint tables of `CI_TABLES` in the `Makefile` at 1.20 V (the D setup tables of the flop and of the latch) and none of the clock gate. Every other table, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, and the latch and the clock gate at 0.50 V are built by `make release` and judged by `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml`.
 
 The `signoff/fivmin.toml` row comes from `make sample` and `make signoff` in `.ci/run` on the working tree of the commit that adds the late history, and the `signoff/fivmin_release.toml` row from `signoff run signoff/fivmin_release.toml` on the rebuild under Hold after a late data move. The figures of the other rows come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
 
@@ -206,7 +206,7 @@ The first release libraries were built again from an empty result store, with ei
 
 Each range is the least and greatest over the 81 grid points, from the JSON records that the build writes beside each library. The late entry is the greatest of the three at 81 of 81 points of every table but four: `sg13g2_dlhrq_1` D hold fall fall (59 at 1.20 V, 63 at 0.50 V) and `sg13g2_dllrq_1` D hold rise rise (63 and 72).
 
-The class verdicts of the rebuild are in the tables above. Every hold class of the four cells now misses its unseen points at both corners, in its late history, and at 0.50 V the flops' hold classes miss at rest too, as before. So `lib/release/` holds no hold table, and every other table in it is the same as before. The late hold rise table of `sg13g2_dfrbp_1` rises by 60 to 95 ps from one diagonal cell centre to the next at 1.20 V (its unseen points in the CI sample), and the late tables span tens of ns at 0.50 V (the table above). The 9-point index, placed for the tables at rest, is too coarse for them: at 1.20 V the misses lie in the first three diagonal cells, 2.0 to 4.5 ps over a bound of 2 ps, and at 0.50 V in the first five, up to 843 ps over a bound of 189 ps (`signoff/pending`, the `hold` rows).
+The class verdicts of the rebuild are in the tables above. Every hold class of the four cells now misses its unseen points at both corners, in its late history, and at 0.50 V the flops' hold classes miss at rest too, as before. So `lib/release/` holds no hold table, and every other table in it is the same as before. The late hold rise table of `sg13g2_dfrbp_1` rises by 60 to 95 ps from one diagonal cell centre to the next at 1.20 V (its unseen points in the CI sample of the commit that adds the late history, which still searched the flop's hold tables), and the late tables span tens of ns at 0.50 V (the table above). The 9-point index, placed for the tables at rest, is too coarse for them: at 1.20 V the misses lie in the first three diagonal cells, 2.0 to 4.5 ps over a bound of 2 ps, and at 0.50 V in the first five, up to 843 ps over a bound of 189 ps (`signoff/pending`, the `hold` rows).
 
 `scripts/hold_window.py` on the rebuilt `lib/release/` finds setup plus hold positive at every grid point of every hold class that it writes, as the search's floor makes it.
 
@@ -225,7 +225,7 @@ The class verdicts of the rebuild are in the tables above. Every hold class of t
 
 Each stands on `signoff/pending` under its class. The clock gate's hold class at 0.50 V stays left out.
 
-In the CI sample the late history leaves the hold class of `sg13g2_dfrbp_1` at 1.20 V out: the late history of D hold fall misses its first diagonal cell, 19.85 ps in the table against 16.85 ps direct, +3.0 ps against the 2 ps floor of the bound (`make sample` on the tree of the commit that adds the late history). The late tables grow by about 90 ps an index step along the diagonal there, where the at-rest tables move by a few ps.
+The late history of D hold fall of `sg13g2_dfrbp_1` at 1.20 V misses its first diagonal cell, 19.85 ps in the table against 16.85 ps direct, +3.0 ps against the 2 ps floor of the bound (`make sample` on the tree of the commit that adds the late history, when the CI sample still searched the flop's hold tables; the release build's row on `signoff/pending` gives the same error). The CI sample now searches no hold table. `tests/test_late_search.py` searches that table in its three histories on the first two points of the kit's index, where its run on the tree of the commit that takes the hold tables out of the sample read late entries of 4.9, 110.6, 144.7 and 217.0 ps, each 27.8 to 308.9 ps over the other two. The late tables grow by about 90 ps an index step along the diagonal there, where the at-rest tables move by a few ps.
 
 ### Long-skew reference
 

@@ -22,6 +22,14 @@ def spread_places(constraint_item, slews):
     return [((row, column), slews[row], slews[column]) for row in rows for column in range(len(slews))]
 
 
+def _row(corner, name, item, place, constrained, related, error=""):
+    """A spread row of one grid point, with no figures yet."""
+    return {"corner": corner.name, "table": name, "class": item.kind, "row": place[0],
+            "column": place[1] if len(place) > 1 else 0, "constrained_ns": constrained * 1e9,
+            "related_ns": None if related is None else related * 1e9, "table_ps": None, "low_ps": None,
+            "high_ps": None, "spread_ps": None, "bound_ps": None, "of_bound": None, "trials": 0, "error": error}
+
+
 def spread_rows(pool, kit, cell, corner, base, slews, values, aux_slew, limits, push_outs=PUSH_OUTS):
     """Each grid point of spread_places found again at both push-out limits.
 
@@ -43,21 +51,15 @@ def spread_rows(pool, kit, cell, corner, base, slews, values, aux_slew, limits, 
         chosen = spread_places(item, slews)
         # A late history's move sits at a setup entry of the one push-out limit, so the spread has no deck for it
         if item.lead:
-            rows += [{"corner": corner.name, "table": name, "class": item.kind, "row": place[0],
-                      "column": place[1] if len(place) > 1 else 0, "constrained_ns": constrained * 1e9,
-                      "related_ns": None if related is None else related * 1e9, "table_ps": None, "low_ps": None,
-                      "high_ps": None, "spread_ps": None, "bound_ps": None, "of_bound": None, "trials": 0,
-                      "error": "a late history is not searched at other push-out limits"}
+            rows += [_row(corner, name, item, place, constrained, related,
+                          "a late history is not searched at other push-out limits")
                      for place, constrained, related in chosen]
             continue
         reference_slews = sorted({constraint.reference_slew(item, constrained, related)
                                   for _, constrained, related in chosen})
         figures, misses = constraint.references(pool, kit, cell, corner, base, item, reference_slews, aux_slew)
         for place, constrained, related in chosen:
-            row = {"corner": corner.name, "table": name, "class": item.kind, "row": place[0],
-                   "column": place[1] if len(place) > 1 else 0, "constrained_ns": constrained * 1e9,
-                   "related_ns": None if related is None else related * 1e9, "table_ps": None, "low_ps": None,
-                   "high_ps": None, "spread_ps": None, "bound_ps": None, "of_bound": None, "trials": 0, "error": ""}
+            row = _row(corner, name, item, place, constrained, related)
             rows.append(row)
             entry = table[place[0]][place[1]] if len(place) > 1 else table[place[0]]
             reference = figures.get(constraint.reference_slew(item, constrained, related))

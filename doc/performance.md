@@ -184,37 +184,44 @@ Every figure came out the same. The libraries of the after-run differ from `lib/
 | `.ci/run`, commit f896c64, with the tests of the explicit variables and failure points, cores 0 and 1, the tail checks and probes with 6 workers on cores 2 to 7 | 2 | 3419 s |
 | `.ci/run`, commit 180110c, with the clock gate's delay tables and the tests of the new cells, cores 0 and 1, the second release build with 6 workers on cores 2 to 7 | 2 | 3832 s |
 | `.ci/run`, commit 6e3055c, the same sample, cores 0 and 1, quiet machine | 2 | 3181 s |
-| `.ci/run`, commit 7a46940 (the late history), `pytest` on 2 workers, cores 0 and 1, quiet machine | 2 | stopped in the latch's `fivmin liberty` after 3,425 s: `pytest` 160 s, the flop's `fivmin liberty` 3,026 s (`signoff/pending`, `cost:ci-time`) |
+| `.ci/run`, commit 7a46940 (the late history), `pytest` on 2 workers, cores 0 and 1, quiet machine | 2 | stopped in the latch's `fivmin liberty` after 3,425 s: `pytest` 160 s, the flop's `fivmin liberty` 3,026 s |
 | `.ci/run`, working tree of the commit that adds the late history, with `pytest` on one worker, cores 0 and 1, the release rebuild with up to 20 ngspice processes on cores 2 to 7 | 2 | stopped by `signoff/fivmin.toml` (rebuilt: the committed sample not yet updated) after 4,732 s |
+| `.ci/run`, commit 41e09f0, the flop's D hold tables in three histories in the sample, cores 0 and 1, the run below and then probes of the constraint index on cores 2 to 7 | 2 | 4651 s, exit 0: `pytest` 201 s, the flop's `fivmin liberty` 3,268 s, the latch's 664 s |
+| `.ci/run`, commit 1f3a00c, the sample with no hold table, cores 2 and 3, the run above on cores 0 and 1 and a probe of the constraint index with 4 workers on cores 4 to 7 | 2 | 2708 s |
 
-The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. The moved and late histories add 243 searches and 30 unseen points to the flop's D hold tables in the sample; in the loaded run above, the flop's `fivmin liberty` took 3,246 s of wall time and 6,058 s of CPU, and `pytest` 324 s on one core. `make test` now runs `pytest` on `JOBS` workers, a test file each (`pytest-xdist`). Until commit 3b5be2b the CI sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V and built the delay tables of `sg13g2_dfrbpq_2` and `sg13g2_dlhrq_1` at both corners, and a clean clone of commit d9b2992 took 3,508 s beside a loaded machine. The sample now holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup and hold tables of `sg13g2_dfrbp_1` and the D setup tables of `sg13g2_dlhrq_1`, all at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` at 1.20 V. `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
+The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. The sample holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup tables of `sg13g2_dfrbp_1` and `sg13g2_dlhrq_1`, at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V. It searches no hold table: the flop's D hold tables, in their three histories, were 405 of its 567 searches, and in the run of commit 41e09f0 above the flop's `fivmin liberty` took 3,268 s and the whole run 4,651 s. Without them, the run of commit 1f3a00c, with every core of the machine busy, took 2,708 s, 8 s over the plan's budget and 892 s inside the specification's 60 minutes. `tests/test_late_search.py` searches one hold table in its three histories on two index points instead (16 searches, 84 s on 2 workers of a busy machine, with `pytest -s` on that file alone). `make test` runs `pytest` on `JOBS` workers, a test file each (`pytest-xdist`). `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 
-These are the steps of the `.ci/run` of commit 083f5ab above, with the ngspice CPU s of fivmin's own runs. The run of commit 972f2eb, alone on the machine, took longer: 1,019 s for the flop's `fivmin liberty`, 315 s for the latch's, 117 s for `signoff run signoff/fivmin.toml`, and 2,702 ngspice CPU s in all against 2,549 s. Both runs made the same 5,384 simulations, so compare CPU figures within one run only.
+These are the steps of the `.ci/run` of commit 1f3a00c above, with the ngspice CPU s of fivmin's own runs. Every core of the machine was busy, and its delay tables took 737 CPU s against 348 in the run of commit 083f5ab, whose sample made the same delay runs, so compare CPU figures within one run only.
 
 | Step | Wall (s) | CPU of the step (s) |
 |---|---|---|
-| `pytest` | 105 | 123 |
-| `fivmin liberty` of the flop | 948 | 1844 |
-| `fivmin liberty` of the latch | 322 | 611 |
-| `fivmin mc` | 60 | 116 |
-| `signoff run signoff/fivmin.toml` | 91 | 173 |
-| `signoff run signoff/fivmin_latch.toml` | 2 | 3 |
+| `pytest` | 255 | 498 |
+| `fivmin liberty` of the flop | 1229 | 2360 |
+| `fivmin liberty` of the latch | 693 | 1327 |
+| `fivmin liberty` of the clock gate | 75 | 143 |
+| `fivmin mc` | 125 | 241 |
+| `signoff run signoff/fivmin.toml` | 217 | 411 |
+| `signoff run signoff/fivmin_latch.toml` | 5 | 7 |
+| `signoff run signoff/fivmin_gate.toml` | 43 | 44 |
 
 | Build folder | Group | ngspice runs | ngspice CPU s |
 |---|---|---|---|
-| `build` | calibration | 4 | 1 |
-| `build` | delay tables | 280 | 348 |
-| `build` | pin capacitance | 16 | 7 |
-| `build` | long-skew trials | 136 | 63 |
-| `build` | constraint searches | 2718 | 1276 |
-| `build` | unseen constraint points | 322 | 137 |
-| `build` | Monte Carlo | 102 | 113 |
-| `build/latch` | calibration | 2 | 0 |
-| `build/latch` | delay tables | 210 | 115 |
-| `build/latch` | pin capacitance | 8 | 2 |
-| `build/latch` | long-skew trials | 68 | 23 |
-| `build/latch` | constraint searches | 1357 | 418 |
-| `build/latch` | unseen constraint points | 161 | 45 |
-| all | total | 5384 | 2549 |
+| `build` | calibration | 4 | 2 |
+| `build` | delay tables | 280 | 737 |
+| `build` | pin capacitance | 16 | 16 |
+| `build` | long-skew trials | 68 | 68 |
+| `build` | constraint searches | 1361 | 1361 |
+| `build` | unseen constraint points | 162 | 160 |
+| `build` | Monte Carlo | 102 | 236 |
+| `build/latch` | calibration | 2 | 1 |
+| `build/latch` | delay tables | 210 | 270 |
+| `build/latch` | pin capacitance | 8 | 6 |
+| `build/latch` | long-skew trials | 68 | 50 |
+| `build/latch` | constraint searches | 1357 | 890 |
+| `build/latch` | unseen constraint points | 161 | 97 |
+| `build/gate` | calibration | 2 | 1 |
+| `build/gate` | delay tables | 70 | 133 |
+| `build/gate` | pin capacitance | 6 | 4 |
+| all | total | 3877 | 4032 |
 
-A constraint trial of these tables costs 0.47 CPU s for the flop and 0.31 CPU s for the latch, against 0.70 CPU s over all nine tables of the flop in the run of commit 958ea05. The searches run in rounds whose width is limited by the predictions along each row, so the two workers are not always both busy (1,844 CPU s in 948 s for the flop).
+A constraint trial of these tables costs 1.00 CPU s for the flop and 0.66 CPU s for the latch in this run. The searches run in rounds whose width is limited by the predictions along each row, so the two workers are not always both busy (2,360 CPU s in 1,229 s for the flop).

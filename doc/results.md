@@ -6,17 +6,17 @@ This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 
 
 You sign off the CI sample with `make signoff`, which runs `signoff run` with `signoff/fivmin.toml` on the libraries that `make sample` wrote to `build/lib/`, with `signoff/fivmin_latch.toml` on the latch library in `build/latch/lib/` and with `signoff/fivmin_gate.toml` on the clock-gate library in `build/gate/lib/`. The sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, with the constraint tables of `CI_TABLES` in the `Makefile` at 1.20 V (the D setup tables of the flop and of the latch) and none of the clock gate. Every other table, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, and the latch and the clock gate at 0.50 V are built by `make release` and judged by `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml`.
 
-The `signoff/fivmin.toml` row comes from `make sample` and `make signoff` in `.ci/run` on the working tree of the commit that adds the late history, and the `signoff/fivmin_release.toml` row from `signoff run signoff/fivmin_release.toml` on the rebuild under Hold after a late data move. The figures of the other rows come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
+The `signoff/fivmin.toml` and `signoff/fivmin_latch.toml` rows come from `make sample` and `make signoff` in the `.ci/run` of commit 1f3a00c on a clean clone, and the `signoff/fivmin_release.toml` row from `signoff run signoff/fivmin_release.toml` on the rebuild under Hold after a late data move. The figures of the other rows come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
 
 | Configuration | Libraries | Arcs against ngspice | Other checks | Verdict |
 |---|---|---|---|---|
-| `signoff/fivmin.toml` | `sg13g2_dfrbp_1` at 1.20 V and 0.50 V | 56 of 56 | lock, rebuilt, reference at 1.20 V, liberty, logic, the `spread` bench (2 of 2) and the faults (3 of 3) | SIGNOFF PASS |
-| `signoff/fivmin_latch.toml` | `sg13g2_dlhrq_1` at 1.20 V | 29 of 29 | lock, rebuilt, reference, liberty, logic | SIGNOFF PASS |
+| `signoff/fivmin.toml` | `sg13g2_dfrbp_1` at 1.20 V and 0.50 V | 56 of 56 | rebuilt, reference at 1.20 V, liberty, logic, the `spread` bench (2 of 2) and the faults (4 of 4) | SIGNOFF PASS |
+| `signoff/fivmin_latch.toml` | `sg13g2_dlhrq_1` at 1.20 V | 29 of 29 | rebuilt, reference, liberty, logic | SIGNOFF PASS |
 | `signoff/fivmin_release.toml` | four cells at 1.20 V and 0.50 V, the libraries of the rebuild with the late history under Hold after a late data move | 226 of 226 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 | `signoff/fivmin_gate.toml` | `sg13g2_slgcp_1` at 1.20 V, commit 180110c | 11 of 11 | lock, rebuilt, reference, liberty, logic, the fault (1 of 1) | SIGNOFF PASS |
 | `signoff/fivmin_release2.toml` | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 1.20 V and 0.50 V, the libraries of commit 5e2947b, written before the late history | 174 of 174 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 
-The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, and hold of D at 1.20 V, which misses its unseen points; hold of D in the latch sample, where CI searches the setup tables only; hold of D of all four cells of `lib/release/` at both corners and setup of D of `sg13g2_dlhrq_1` at 0.50 V; and hold of GATE and SCE of `sg13g2_slgcp_1` at 0.50 V in `lib/release2/`. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 6 % (flop), 9 % (latch) and 8 % (release) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
+The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, and hold of D at 1.20 V, which CI does not search; hold of D in the latch sample, where CI searches the setup tables only; hold of D of all four cells of `lib/release/` at both corners and setup of D of `sg13g2_dlhrq_1` at 0.50 V; and hold of GATE and SCE of `sg13g2_slgcp_1` at 0.50 V in `lib/release2/`. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 4 % (flop), 9 % (latch) and 8 % (release) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
 
 The run below is the older `.ci/run` on a clean clone of commit 47b1945 with 2 workers and an empty HOME, when the sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V.
 
@@ -207,6 +207,16 @@ The first release libraries were built again from an empty result store, with ei
 Each range is the least and greatest over the 81 grid points, from the JSON records that the build writes beside each library. The late entry is the greatest of the three at 81 of 81 points of every table but four: `sg13g2_dlhrq_1` D hold fall fall (59 at 1.20 V, 63 at 0.50 V) and `sg13g2_dllrq_1` D hold rise rise (63 and 72).
 
 The class verdicts of the rebuild are in the tables above. Every hold class of the four cells now misses its unseen points at both corners, in its late history, and at 0.50 V the flops' hold classes miss at rest too, as before. So `lib/release/` holds no hold table, and every other table in it is the same as before. The late hold rise table of `sg13g2_dfrbp_1` rises by 60 to 95 ps from one diagonal cell centre to the next at 1.20 V (its unseen points in the CI sample of the commit that adds the late history, which still searched the flop's hold tables), and the late tables span tens of ns at 0.50 V (the table above). The 9-point index, placed for the tables at rest, is too coarse for them: at 1.20 V the misses lie in the first three diagonal cells, 2.0 to 4.5 ps over a bound of 2 ps, and at 0.50 V in the first five, up to 843 ps over a bound of 189 ps (`signoff/pending`, the `hold` rows).
+
+Three index points more at 1.20 V keep these classes there. With 0.044, 0.115 and 0.23 ns added, the centres of the first three intervals, the D setup and hold tables of one cell at a time were built again on a 12-point index (`fivmin -j N --build B liberty --supply 1.2 --cell CELL`, the cell's D tables named with `--constraint-table` and the points with `--constraint-slew`, on the tree of commit 1f3a00c for the flop and of commit b62e212, which changes only the push-out spread, for the latches). Every unseen point of each hold class came within its bound:
+
+| Cell | Hold unseen points | Worst against its bound (ps) |
+|---|---|---|
+| `sg13g2_dfrbp_1` | 65 of 65 | D hold fall 7,7, at rest and moved: +1.5 of 4.9 (late, 0,0: +0.5 of 2.0) |
+| `sg13g2_dlhrq_1` | 78 of 78 | D hold fall fall, late, 2,2: +1.5 of 2.0 |
+| `sg13g2_dllrq_1` | 78 of 78 | D hold rise rise, late, 2,2: +1.0 of 2.0 |
+
+The index is unchanged: the added points would search every table at 1.20 V again, 144 entries a table against 81, in both release libraries and in the CI sample.
 
 `scripts/hold_window.py` on the rebuilt `lib/release/` finds setup plus hold positive at every grid point of every hold class that it writes, as the search's floor makes it.
 

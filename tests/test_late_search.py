@@ -1,7 +1,8 @@
 # Hold histories end to end
 """The D hold fall table of sg13g2_dfrbp_1 at 1.20 V searched in its three histories with ngspice, on the first
-two points of the kit's constraint index, with the setup rise table whose entries place the late move.  The CI
-sample does not search the flop's hold tables, so this is CI's run of the whole search of every history."""
+two points of the kit's constraint index, with the setup rise table whose entries place the late move, and each
+table at its one unseen point.  The CI sample does not search the flop's hold tables, so this is CI's ngspice run of
+the table and unseen-point searches of every history."""
 import dataclasses
 import math
 import sys
@@ -10,7 +11,7 @@ import numpy as np
 import pytest
 
 from fivmin.cells import DFRBP_1
-from fivmin.liberty import characterise, constraint
+from fivmin.liberty import characterise, constraint, survey
 from fivmin.sim import jobs
 from fivmin.sim import kit as kitmod
 
@@ -26,7 +27,7 @@ def say(text):
 
 
 @pytest.fixture(scope="module")
-def searched(tmp_path_factory):
+def searches(tmp_path_factory):
     kit = kitmod.load_kit()
     cell = dataclasses.replace(DFRBP_1, constraints=tuple(item for item in DFRBP_1.constraints
                                                           if item.table_name in (SETUP, HOLD)))
@@ -38,7 +39,15 @@ def searched(tmp_path_factory):
     found = constraint.constraint_tables(pool, kit, cell, CORNER, BASE, slews, aux)
     for name, table in found.items():
         say(f"  {name:40s} {np.round(table.values * 1e12, 1).tolist()} ps, misses {table.misses}")
-    return found
+    rows = constraint.unseen_points(pool, kit, cell, CORNER, BASE, slews, found, aux, survey.read_limits())
+    for row in rows:
+        say(f"  unseen {row['table']:40s} table {row['table_ps']:.2f} ps, direct {row['direct_ps']} ps, {row['error']}")
+    return found, rows
+
+
+@pytest.fixture(scope="module")
+def searched(searches):
+    return searches[0]
 
 
 @pytest.mark.ngspice
@@ -77,3 +86,15 @@ def test_late_move_needs_the_most_hold_here(searched):
     for name in STATES[1:3]:
         say(f"  late over {name}: {np.round((late - searched[name].values) * 1e12, 1).tolist()} ps")
         assert (late > searched[name].values).all(), name
+
+
+@pytest.mark.ngspice
+def test_late_unseen_point_moves_at_the_direct_setup_value(searches):
+    found, rows = searches
+    by_table = {row["table"]: row for row in rows}
+    assert sorted(by_table) == sorted(STATES) and len(rows) == 4
+    for row in rows:
+        assert row["error"] == "" and row["direct_ps"] is not None, row
+    # The late test edge comes after a move at the direct setup value of the same point
+    assert by_table[f"{HOLD}/D-late"]["direct_ps"] + by_table[SETUP]["direct_ps"] >= constraint.STOP_WIDTH * 1e12 - 1e-6
+    assert by_table[f"{HOLD}/D-late"]["direct_ps"] > by_table[HOLD]["direct_ps"]

@@ -189,7 +189,7 @@ Every figure came out the same. The libraries of the after-run differ from `lib/
 | `.ci/run`, commit 41e09f0, the flop's D hold tables in three histories in the sample, cores 0 and 1, the run below and then probes of the constraint index on cores 2 to 7 | 2 | 4651 s, exit 0: `pytest` 201 s, the flop's `fivmin liberty` 3,268 s, the latch's 664 s |
 | `.ci/run`, commit 1f3a00c, the sample with no hold table, cores 2 and 3, the run above on cores 0 and 1 and a probe of the constraint index with 4 workers on cores 4 to 7 | 2 | 2708 s |
 
-The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. The sample holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup tables of `sg13g2_dfrbp_1` and `sg13g2_dlhrq_1`, at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V. It searches no hold table: the flop's D hold tables, in their three histories, were 405 of its 567 searches, and in the run of commit 41e09f0 above the flop's `fivmin liberty` took 3,268 s and the whole run 4,651 s. Without them, the run of commit 1f3a00c, with every core of the machine busy, took 2,708 s, 8 s over the plan's budget and 892 s inside the specification's 60 minutes. `tests/test_late_search.py` searches one hold table in its three histories on two index points instead (16 searches, 84 s on 2 workers of a busy machine, with `pytest -s` on that file alone). `make test` runs `pytest` on `JOBS` workers, a test file each (`pytest-xdist`). `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
+The plan budgets 45 minutes (2700 s) on 2 cores, and the specification allows 60. The sample holds the constraint tables named by `CI_TABLES` in the `Makefile` (the D setup tables of `sg13g2_dfrbp_1` and `sg13g2_dlhrq_1`, at 1.20 V), `sg13g2_dfrbp_1` at both corners and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V. It searches no hold table: the flop's D hold tables, in their three histories, were 405 of its 567 searches, and in the run of commit 41e09f0 above the flop's `fivmin liberty` took 3,268 s and the whole run 4,651 s. Without them, the run of commit 1f3a00c, with every core of the machine busy, took 2,708 s, 8 s over the plan's budget and 892 s inside the specification's 60 minutes. `tests/test_late_search.py` searches one hold table in its three histories on two index points instead (16 searches and 4 unseen points, 86 s on 2 workers of a busy machine, with `pytest -s` on that file alone). `make test` runs `pytest` on `JOBS` workers, a test file each (`pytest-xdist`). `.ci/run` prints the time of each step and the ngspice CPU s of each group at its end.
 
 These are the steps of the `.ci/run` of commit 1f3a00c above, with the ngspice CPU s of fivmin's own runs. Every core of the machine was busy, and its delay tables took 737 CPU s against 348 in the run of commit 083f5ab, whose sample made the same delay runs, so compare CPU figures within one run only.
 

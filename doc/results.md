@@ -235,7 +235,7 @@ The index is unchanged: the added points would search every table at 1.20 V agai
 
 Each stands on `signoff/pending` under its class. The clock gate's hold class at 0.50 V stays left out.
 
-The late history of D hold fall of `sg13g2_dfrbp_1` at 1.20 V misses its first diagonal cell, 19.85 ps in the table against 16.85 ps direct, +3.0 ps against the 2 ps floor of the bound (`make sample` on the tree of the commit that adds the late history, when the CI sample still searched the flop's hold tables; the release build's row on `signoff/pending` gives the same error). The CI sample now searches no hold table. `tests/test_late_search.py` searches that table in its three histories on the first two points of the kit's index, where its run on the tree of the commit that takes the hold tables out of the sample read late entries of 4.9, 110.6, 144.7 and 217.0 ps, each 27.8 to 308.9 ps over the other two. The late tables grow by about 90 ps an index step along the diagonal there, where the at-rest tables move by a few ps.
+The late history of D hold fall of `sg13g2_dfrbp_1` at 1.20 V misses its first diagonal cell, 19.85 ps in the table against 16.85 ps direct, +3.0 ps against the 2 ps floor of the bound (`make sample` on the tree of the commit that adds the late history, when the CI sample still searched the flop's hold tables; the release build's row on `signoff/pending` gives the same error). `tests/test_late_search.py` searches that table in its three histories on the first two points of the kit's index, where its run on the tree of the commit that takes the hold tables out of the sample read late entries of 4.9, 110.6, 144.7 and 217.0 ps, each 27.8 to 308.9 ps over the other two. The late tables grow by about 90 ps an index step along the diagonal there, where the at-rest tables move by a few ps.
 
 ### Long-skew reference
 

@@ -23,9 +23,11 @@ tables_of = $(foreach name,$(filter $(1):%,$(CI_TABLES)),--constraint-table $(na
 # A cell with no table named would have every table searched, so each sample cell must have one
 BARE_CELLS := $(strip $(foreach cell,$(SAMPLE_CELLS),$(if $(filter $(cell):%,$(CI_TABLES)),,$(cell))))
 # The release build searches every constraint of every cell at both corners, in build folders of its own: the
-# four cells of the first release in build/release, and the scan flop and the clock gate in build/release2
+# four cells of the first release in build/release, and the scan flop and the clock gate in build/release2-1p20V
+# and build/release2-0p50V. The second took 60,888 ngspice CPU s at 1.20 V (doc/performance.md), so each of its
+# corners has a command and a sign-off of its own
 RELEASE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1 --cell sg13g2_dllrq_1
-RELEASE2 := --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1
+RELEASE2 := --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1
 # The spread bench of signoff/fivmin.toml runs at 0.50 V, so the CI Monte Carlo sample does too
 MC_SAMPLE := --supply 0.5 --samples 100 --cell sg13g2_dfrbp_1
 
@@ -34,7 +36,8 @@ SHELL := /bin/bash
 timed = mkdir -p build; TIMEFORMAT='$(1): %0R s wall, %0U s user and %0S s system CPU'; \
 	{ time $(2) 2>&3; } 3>&2 2>>build/steps.txt
 
-.PHONY: install tools run test sample mc-sample signoff crosscheck pending release release-check ci-tables cpu clean
+.PHONY: install tools run test sample mc-sample signoff crosscheck pending release release1 release2-1p20V \
+	release2-0p50V release-check ci-tables cpu clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -71,16 +74,25 @@ signoff: install tools
 	$(call timed,signoff run signoff/fivmin_latch.toml,PATH=$(BIN):$$PATH signoff run signoff/fivmin_latch.toml)
 	$(call timed,signoff run signoff/fivmin_gate.toml,PATH=$(BIN):$$PATH signoff run signoff/fivmin_gate.toml)
 
-release: install tools
+release: release1 release2-1p20V release2-0p50V
+
+release1: install tools
 	$(BIN)/fivmin -j $(JOBS) --build build/release liberty $(RELEASE)
-	$(BIN)/fivmin -j $(JOBS) --build build/release2 liberty $(RELEASE2)
+
+# One corner of the second release build; signoff/fivmin_release2_1p20V.toml and _0p50V.toml judge them
+release2-1p20V: install tools
+	$(BIN)/fivmin -j $(JOBS) --build build/release2-1p20V liberty --supply 1.2 $(RELEASE2)
+
+release2-0p50V: install tools
+	$(BIN)/fivmin -j $(JOBS) --build build/release2-0p50V liberty --supply 0.5 $(RELEASE2)
 
 release-check: sample mc-sample release
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin_latch.toml
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin_gate.toml
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release.toml
-	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release2.toml
+	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release2_1p20V.toml
+	PATH=$(BIN):$$PATH signoff run signoff/fivmin_release2_0p50V.toml
 
 ci-tables:
 	@echo $(CI_TABLES)

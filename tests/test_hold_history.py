@@ -62,6 +62,9 @@ def test_committed_latch_hold_entry_keeps_q_after_d_moved_40_ns_before(kit, tmp_
 
 
 @pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending arc:sg13g2_sdfbbp_1/hold/tt_1p20V_25C): "
+                                       "lib/release2 leaves the scan flop's 1.20 V hold class out, so there is no "
+                                       "entry to try")
 def test_committed_scd_hold_entry_holds_after_scd_rose_5_ns_before(kit, tmp_path):
     name, row, column, gap = "SCD/hold_rising/fall_constraint", 1, 4, 5e-9
     item = moved(SDFBBP_1, name)

@@ -81,6 +81,18 @@ def test_floor_rules_near_zero(error, passed):
     assert verdicts["hold"]["passed"] is passed
 
 
+@pytest.mark.parametrize("table, direct, passed", [(8.476141043647736, 6.4761410436477345, True),
+                                                   (8.476142043647736, 6.4761410436477345, False),
+                                                   (-8.65095, -11.1509, False)])
+def test_error_of_the_bound_itself_passes_despite_rounding(table, direct, passed):
+    # The first pair, D-late 0,0 of the scan flop's D hold rise at 1.20 V, differs by 2.0000000000000018
+    error = table - direct
+    verdict = class_verdicts([row("D/hold_rising/rise_constraint", direct, error, kind="hold")], {"hold"},
+                             LIMITS)["hold"]
+    print(f"table {table} ps, direct {direct} ps, error {error!r} ps: passed {verdict['passed']}")
+    assert verdict["passed"] is passed
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_is_taken_against_each_point_bound_in_either_order(order):
     # 8 ps is 0.8 of the bound at 200 ps, while 2.5 ps is over the 2 ps bound near zero

@@ -12,6 +12,7 @@ On a fresh machine, from a clone of this repository:
 make test      # installs the Python packages, runs the tests, builds the sample and signs it off
 make run       # characterises the default cells and corners into build/lib/, runs the Monte Carlo sweep and the floor search into build/mc/, VDDmin and the tail check into build/yield/ and the report into build/report/
 make release-check   # builds the CI sample and the release libraries, and signs off all of them
+make release2-1p20V  # builds one corner of the scan flop and the clock gate (60,888 ngspice CPU s at 1.20 V)
 ```
 
 `make` creates a virtual environment in `build/venv`. `make test` builds the CI sample below and signs it off. The sample is chosen to keep `.ci/run` within the specification's 60 minutes on 2 cores (`doc/performance.md`, CI time), and `doc/method.md` says what it leaves to the release build.
@@ -96,17 +97,17 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `build/survey/CELL_CORNER_second.csv` | table against the second bisection at two grid points of every constraint table |
 | `build/latch/lib/`, `build/gate/lib/` | the CI sample's latch and clock-gate libraries and their records, from `make sample` |
 | `build/cpu.csv` | the simulations each group of runs made in that build folder and their ngspice CPU s |
-| `build/release/lib/`, `build/release2/lib/` | the release libraries and their records, from `make release`: the first four cells, and the scan flop and the clock gate |
+| `build/release/lib/`, `build/release2-1p20V/lib/`, `build/release2-0p50V/lib/` | the release libraries and their records, from `make release`: the first four cells, and the scan flop and the clock gate a corner each (`make release2-1p20V`, `make release2-0p50V`) |
 | `build/mc/` | Monte Carlo samples, statistics with their intervals, nominal checks, histograms and the functional floor (see `doc/montecarlo.md`) |
 | `build/yield/` | failure ratios and their estimates, VDDmin, the alpha-power fits, the method checks and misses, the tail check (`deep.csv`, `deep_samples.csv`), the failure points (`tail_checks.csv`, `tail_points.csv`, `tail_variables.csv`) and a plot (see `doc/yield.md`) |
 | `build/kit/` | the kit's mismatch model with its draws as explicit variables, and the corner section that includes it, written at run time by `--tail` |
 | `build/report/` | `summary.md`, its tables as CSV and its plots (see `doc/report.md`) |
 | `lib/`, `lib/latch/`, `lib/gate/` | committed samples of the CI libraries, compared with the rebuilt ones in sign-off |
-| `lib/release/`, `lib/release2/` | committed release libraries, compared with those of `make release` in the release sign-offs `signoff/fivmin_release.toml` and `signoff/fivmin_release2.toml` |
+| `lib/release/`, `lib/release2/` | committed release libraries, compared with those of `make release` in the release sign-offs `signoff/fivmin_release.toml`, `signoff/fivmin_release2_1p20V.toml` and `signoff/fivmin_release2_0p50V.toml` |
 
 The committed CI samples in `lib/`, `lib/latch/` and `lib/gate/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of the six cells at both corners, the first four into `lib/release/` and the scan flop and the clock gate into `lib/release2/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). The classes of the other five cells, which no survey has checked, can miss it there too, as the kept `sg13g2_sdfbbp_1` D hold rise table at 0.50 V does in grid cell 1,4 (`signoff/pending`, `survey:new-cells`).
 
-Each hold entry is the greatest of three searches: with the data pin at rest from the operating point, with it moving 10 calibration delays before the test edges, and with it moving at the setup entry of the same grid point, the latest move that STA accepts (`doc/method.md`, Data pin history). Its tables grow steeply with slew, and on the 9-point index every hold class of `lib/release/` and of the CI sample misses its unseen points, so those libraries hold no hold tables (`signoff/pending`, the `hold` rows). `lib/release2/` was written before the third search, and STA passes a data pulse there that the cell does not capture (`signoff/pending`, `arc:sg13g2_sdfbbp_1/hold/*` and `arc:sg13g2_slgcp_1/hold/*`). `scripts/hold_window.py LIB` prints setup plus hold for each data pin, and `scripts/late_hold.py LIB --cell CELL --table TABLE --supply V --row R --column C` searches one hold entry of a library again after a move at its setup entry.
+Each hold entry is the greatest of three searches: with the data pin at rest from the operating point, with it moving 10 calibration delays before the test edges, and with it moving at the setup entry of the same grid point, the latest move that STA accepts (`doc/method.md`, Data pin history). Its tables grow steeply with slew, and on the 9-point index every hold class of `lib/release/`, of the CI sample and of the 1.20 V library in `lib/release2/` misses its unseen points, so those libraries hold no hold tables (`signoff/pending`, the `hold` rows). The 0.50 V library in `lib/release2/` was written before the third search, and STA passes a data pulse there that the scan flop does not capture (`signoff/pending`, `arc:sg13g2_sdfbbp_1/hold/tt_0p50V_25C`). `scripts/hold_window.py LIB` prints setup plus hold for each data pin, and `scripts/late_hold.py LIB --cell CELL --table TABLE --supply V --row R --column C` searches one hold entry of a library again after a move at its setup entry.
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
 

@@ -51,6 +51,21 @@ The late history adds one search a hold entry more, after every other table. In 
 
 The setup trial at each lead is the one that ended the setup search there, so every one was found stored. A late search waits for its setup table, and its rows wait for each other as any table's do, so its rounds are narrow: the 0.50 V late searches of a latch took about 40 minutes of wall time with 3 workers.
 
+The second release build at 1.20 V, with all three histories, was run from an empty result store on the tree of commit b78f622 as two processes side by side on 8 cores, `fivmin -j 4 --build build/r2-gate liberty --supply 1.2 --cell sg13g2_slgcp_1` and `fivmin -j 5 --build build/r2-flop liberty --supply 1.2 --cell sg13g2_sdfbbp_1`, each taking 2 hours and 13 minutes of wall time (`doc/results.md`, Hold after a late data move). Their `cpu.csv` files count 36,201 runs and 60,888 ngspice CPU s:
+
+| Cell | Group | Runs | CPU s | Trials a search |
+|---|---|---|---|---|
+| `sg13g2_sdfbbp_1` | delay tables and pin capacitance | 298 | 2,629 | |
+| `sg13g2_sdfbbp_1` | long-skew trials | 884 | 1,412 | |
+| `sg13g2_sdfbbp_1` | constraint searches (1,836 at rest and moved, 486 late) | 19,648 | 27,039 | 8.5 and 8.5 |
+| `sg13g2_sdfbbp_1` | unseen constraint points (268, and 60 late) | 2,699 | 3,510 | 8.2 and 8.3 |
+| `sg13g2_slgcp_1` | delay tables and pin capacitance | 76 | 155 | |
+| `sg13g2_slgcp_1` | long-skew trials | 330 | 2,253 | |
+| `sg13g2_slgcp_1` | constraint searches (972 at rest and moved, 324 late) | 10,953 | 21,344 | 8.4 and 8.7 |
+| `sg13g2_slgcp_1` | unseen constraint points (120, and 40 late) | 1,309 | 2,543 | 8.1 and 8.3 |
+
+The two calibration runs of each process (about 1 CPU s) are not in the table. A scan-flop trial cost 1.38 CPU s and a clock-gate trial 1.95. The late searches took 5,714 CPU s for the scan flop and 5,607 for the clock gate, about a fifth of each cell's constraint searches. Their rounds were narrow: 160 rounds for the clock gate's 324 late searches and 139 for the scan flop's 486, against 138 and 147 rounds for the 972 and 1,836 searches before them.
+
 ## Constraint searches
 
 A search takes 8.4 trials on average at 1.20 V and 12.2 at 0.50 V on the 9-point index, against a budget of 12 and 14. The run prints the figure after the searches of each corner. The first build took 11.4 and 24.7 trials on the kit's 4-point index, with a bracket of ±16 ps around the entry beside it.

@@ -928,11 +928,6 @@ def unseen_points(pool, kit, cell, corner, base, slews, found, aux_slew, limits)
                          "unseen constraint points")
 
 
-# Above the rounding of a difference of two entries of up to 1e5 ps, far below the stop width: an error of
-# exactly the bound is within it
-ROUNDING_PS = 1e-9
-
-
 def class_verdicts(rows, kinds, limits):
     """Worst unseen point of each class against the specification's bound at that point.
 
@@ -962,7 +957,7 @@ def class_verdicts(rows, kinds, limits):
         worst, worst_bound = max(judged, key=lambda pair: abs(pair[0]["error_ps"]) / pair[1])
         verdict.update(worst_ps=worst["error_ps"], bound_ps=worst_bound, table=worst["table"],
                        place=[worst.get("row"), worst.get("column")])
-        over = [row for row, limit in judged if abs(row["error_ps"]) - limit > ROUNDING_PS]
+        over = [row for row, limit in judged if abs(row["error_ps"]) > limit]
         if over:
             verdict["reason"] = (f"{len(over)} of {len(chosen)} points over the bound, worst {worst['table']} "
                                  f"cell {worst.get('row')},{worst.get('column')}: {worst['error_ps']:+.3f} ps "

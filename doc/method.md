@@ -111,7 +111,7 @@ A search starts from a bracket around a prediction. Inside a table, the predicti
 
 ### Unseen points
 
-Each table is compared with direct bisections at its unseen points, the centres of every diagonal grid cell and of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. Each comparison is held to the specification's bound at that point, 5 % of the direct value or 2 ps, whichever is larger. An error of the bound itself is within it: an error counts as over only when it exceeds the bound by more than 1e-9 ps, which is above the floating-point rounding of a difference of two entries of up to 10^5 ps and far below the 0.5 ps stop width. A class (setup, hold, recovery, removal, pulse width) with any point over its bound is left out of the library with all its tables. The errors measured are in `doc/results.md`.
+Each table is compared with direct bisections at its unseen points, the centres of every diagonal grid cell and of the two off-diagonal corner cells (first constrained and last related interval, and the reverse), and of every interval of a pulse width table. Each comparison is held to the specification's bound at that point, 5 % of the direct value or 2 ps, whichever is larger. A class (setup, hold, recovery, removal, pulse width) with any point over its bound is left out of the library with all its tables. The errors measured are in `doc/results.md`.
 
 ## The CI sample and the release build
 

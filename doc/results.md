@@ -129,7 +129,7 @@ Both latches share the reset pulse width at 1.20 V, 88.4 ps at the first interva
 | Cell | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | setup | 60 | 0 | D setup_rising fall_constraint, 0,7 | -95.6 | +1.5 | 4.78 | kept |
-| `sg13g2_sdfbbp_1` | tt_1p20V_25C | hold | 180 | 1 | SCE hold_rising rise_constraint/SCE-late, 1,1 | -11.2 | +2.5 | 2.00 | left out |
+| `sg13g2_sdfbbp_1` | tt_1p20V_25C | hold | 180 | 2 | SCE hold_rising rise_constraint/SCE-late, 1,1 | -11.2 | +2.5 | 2.00 | left out |
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | recovery | 20 | 2 | SET_B recovery_rising rise_constraint, 6,6 | 141.9 | +9.0 | 7.10 | left out |
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | removal | 20 | 0 | SET_B removal_rising rise_constraint, 0,0 | 30.1 | +0.5 | 2.00 | kept |
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | pulse width | 48 | 0 | CLK min_pulse_width rise_constraint, 0,0 | 100.3 | +3.0 | 5.01 | kept |
@@ -233,7 +233,7 @@ The second release build was run again at 1.20 V from an empty result store, on 
 
 Each range is the least and greatest over the 81 grid points, from the JSON record beside the library. The late entry is the greatest of the three at 81 of 81 points of every table but the clock gate's hold fall tables (78 for GATE, 79 for SCE). At the points that `scripts/late_hold.py` searched on the older tables, the build's late entries lie within 0.4 ps of that script's, below the 0.5 ps stop width: 305.2 against 304.8 ps (D rise 2,8), 581.6 against 581.6 (SCD rise 8,8), 126.2 against 126.2 (SCE rise 8,1), 266.8 against 266.6 (GATE rise 1,8) and 686.0 against 686.0 (SCE rise 8,8).
 
-Both hold classes now miss their unseen points in the late history, so `lib/release2/` holds no hold table at 1.20 V (the table under The scan flop and the clock gate, and `signoff/pending`, the `hold` rows). The scan flop misses by +2.5 ps against 2 ps at SCE hold rise 1,1, and the clock gate by up to -31.2 ps against 20.6 ps at SCE hold rise 4,4, where the table lies below the direct value.
+Both hold classes now miss their unseen points in the late history, so `lib/release2/` holds no hold table at 1.20 V (the table under The scan flop and the clock gate, and `signoff/pending`, the `hold` rows). The scan flop misses by +2.5 ps against 2 ps at SCE hold rise 1,1 (the run also counts D hold rise 0,0 at +2.0 ps, on the bound, as over it; `signoff/pending`, `miss:verdict-rounding`), and the clock gate by up to -31.2 ps against 20.6 ps at SCE hold rise 4,4, where the table lies below the direct value.
 
 The 0.50 V library is still the one written before the late history. `scripts/late_hold.py -j 2` on its tables finds the scan flop's hold class short of that history at the point of each pin's least setup plus hold:
 

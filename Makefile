@@ -22,12 +22,20 @@ CI_TABLES := sg13g2_dfrbp_1:D/setup_rising/rise_constraint sg13g2_dfrbp_1:D/setu
 tables_of = $(foreach name,$(filter $(1):%,$(CI_TABLES)),--constraint-table $(name))
 # A cell with no table named would have every table searched, so each sample cell must have one
 BARE_CELLS := $(strip $(foreach cell,$(SAMPLE_CELLS),$(if $(filter $(cell):%,$(CI_TABLES)),,$(cell))))
-# The release build searches every constraint of every cell at both corners, in build folders of its own: the
-# four cells of the first release in build/release, and the scan flop and the clock gate in build/release2-1p20V
-# and build/release2-0p50V. The second took 60,888 ngspice CPU s at 1.20 V (doc/performance.md), so each of its
-# corners has a command and a sign-off of its own
+# The release build searches every constraint of every cell at both corners but the clock gate's hold at 0.50 V,
+# in build folders of its own: the four cells of the first release in build/release, and the scan flop and the
+# clock gate in build/release2-1p20V and build/release2-0p50V. The second took 60,888 ngspice CPU s at 1.20 V
+# (doc/performance.md), so each of its corners has a command and a sign-off of its own
 RELEASE := --supply 1.2 --supply 0.5 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbpq_2 --cell sg13g2_dlhrq_1 --cell sg13g2_dllrq_1
 RELEASE2 := --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1
+# At 0.50 V every table of the scan flop and the clock gate's setup tables; the clock gate's hold class, about
+# 20,200 ngspice CPU s at 1.20 V in its three histories, is not searched there (signoff/pending)
+SDFBBP_TABLES := $(foreach pin,D SCD SCE,$(foreach kind,setup hold,$(pin)/$(kind)_rising/rise_constraint \
+	$(pin)/$(kind)_rising/fall_constraint)) CLK/min_pulse_width/rise_constraint CLK/min_pulse_width/fall_constraint \
+	$(foreach pin,RESET_B SET_B,$(pin)/min_pulse_width/fall_constraint $(pin)/recovery_rising/rise_constraint \
+	$(pin)/removal_rising/rise_constraint)
+SLGCP_050_TABLES := $(foreach pin,GATE SCE,$(pin)/setup_rising/rise_constraint $(pin)/setup_rising/fall_constraint)
+RELEASE2_050_TABLES := $(addprefix sg13g2_sdfbbp_1:,$(SDFBBP_TABLES)) $(addprefix sg13g2_slgcp_1:,$(SLGCP_050_TABLES))
 # The spread bench of signoff/fivmin.toml runs at 0.50 V, so the CI Monte Carlo sample does too
 MC_SAMPLE := --supply 0.5 --samples 100 --cell sg13g2_dfrbp_1
 
@@ -37,7 +45,7 @@ timed = mkdir -p build; TIMEFORMAT='$(1): %0R s wall, %0U s user and %0S s syste
 	{ time $(2) 2>&3; } 3>&2 2>>build/steps.txt
 
 .PHONY: install tools run test sample mc-sample signoff crosscheck pending release release1 release2-1p20V \
-	release2-0p50V release-check ci-tables cpu clean
+	release2-0p50V release-check ci-tables release2-0p50V-tables cpu clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -84,7 +92,8 @@ release2-1p20V: install tools
 	$(BIN)/fivmin -j $(JOBS) --build build/release2-1p20V liberty --supply 1.2 $(RELEASE2)
 
 release2-0p50V: install tools
-	$(BIN)/fivmin -j $(JOBS) --build build/release2-0p50V liberty --supply 0.5 $(RELEASE2)
+	$(BIN)/fivmin -j $(JOBS) --build build/release2-0p50V liberty --supply 0.5 $(RELEASE2) \
+		$(addprefix --constraint-table ,$(RELEASE2_050_TABLES))
 
 release-check: sample mc-sample release
 	PATH=$(BIN):$$PATH signoff run signoff/fivmin.toml
@@ -96,6 +105,9 @@ release-check: sample mc-sample release
 
 ci-tables:
 	@echo $(CI_TABLES)
+
+release2-0p50V-tables:
+	@echo $(RELEASE2_050_TABLES)
 
 cpu: install
 	$(BIN)/python -m fivmin.sim.cputime build build/latch build/gate

@@ -162,7 +162,7 @@ Rows F1 and F2 come from the first run of the extended sweep of ``sg13g2_dfrbp_1
      - While an edge is missing, the first window grows eight times with its time step, at most twice (16 and 128 µs). An ngspice failure is never retried.
      - ``tests/test_characterise.py`` (windows of 2, 16 and 128 µs, an inverter too slow for the third, an ngspice failure tried once).
 
-Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells. Row L6 comes from the clock gate's tables, row L7 from the hold tables of every cell, and row L8 from the CI time they cost.
+Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg13g2_dllrq_1``, and from the first release build with the three cells. Row L6 comes from the clock gate's tables, row L7 from the hold tables of every cell, row L8 from the CI time they cost, and row L9 from the second release build's 0.50 V library.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,11 @@ Rows L1 to L5 come from adding ``sg13g2_dfrbpq_2``, ``sg13g2_dlhrq_1`` and ``sg1
      - medium
      - The CI sample searches no hold table; one hold table is searched in every history on two index points.
      - ``tests/test_late_search.py``; ``doc/performance.md``, CI time.
+   * - L9
+     - The committed 0.50 V scan-flop hold tables predated the late history, and the flop lost pulses that STA passed.
+     - high
+     - ``make release2-0p50V`` writes that corner again with the late history.
+     - ``tests/test_release2_hold.py`` (each written hold table at 0,0).
 
 Rows V3 and V4 come from a reading of the plan's tail check and log-normal tail, with the requirements and the plan as input and nothing simulated. They go in with the tail check (``fivmin vddmin --deep``).
 

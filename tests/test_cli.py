@@ -170,6 +170,24 @@ def test_ci_table_list_names_tables_of_the_sample(capsys):
         cli.chosen_tables([DFRBP_1, DLHRQ_1], garbled)
 
 
+def test_release2_table_list_at_0p50V_leaves_out_only_the_clock_gate_hold(capsys):
+    print("the Makefile's 0.50 V list of the second release build names every scan-flop table and the clock "
+          "gate's setup tables", flush=True)
+    import subprocess
+    from pathlib import Path
+
+    from fivmin.cells import SDFBBP_1, SLGCP_1
+
+    found = subprocess.run(["make", "-s", "release2-0p50V-tables"], cwd=Path(__file__).parent.parent,
+                           capture_output=True, text=True, check=True)
+    names = found.stdout.split()
+    print(names)
+    chosen = cli.chosen_tables([SDFBBP_1, SLGCP_1], names)
+    assert len(names) == len(set(names)) == 24
+    assert chosen["sg13g2_sdfbbp_1"] == {item.table_name for item in SDFBBP_1.constraints}
+    assert chosen["sg13g2_slgcp_1"] == {item.table_name for item in SLGCP_1.constraints if item.kind == "setup"}
+
+
 def test_chosen_tables_by_cell():
     from fivmin.cells import DFRBP_1, DLHRQ_1
     assert cli.chosen_tables([DFRBP_1, DLHRQ_1], None) is None

@@ -17,9 +17,6 @@ from test_scan_gate import BASE_050, CORNER_050, RELEASE2_050, constraint_table
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 CLASS_ROW = "arc:sg13g2_sdfbbp_1/hold/tt_0p50V_25C"
 LATE = [item for item in SDFBBP_1.constraints if item.lead]
-# Listed miss while the library writes the class from the build before the late history
-WRITTEN_SHORT = pytest.mark.xfail(strict=True, reason=f"listed miss (signoff/pending {CLASS_ROW}): the committed "
-                                                      "library writes the class, and the flop loses the pulse")
 
 
 def say(text):
@@ -49,8 +46,7 @@ def test_every_scan_flop_hold_table_has_a_late_history():
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("late", [pytest.param(item, marks=WRITTEN_SHORT) for item in LATE],
-                         ids=[item.table_name for item in LATE])
+@pytest.mark.parametrize("late", LATE, ids=[item.table_name for item in LATE])
 def test_written_hold_entry_holds_a_pulse_from_the_setup_entry(kit, tmp_path, late):
     row = column = 0
     pin, _, kind = late.table_name.split("/")

@@ -394,7 +394,7 @@ def constraint_table(path, cell, pin, related, timing_type, kind):
 
 
 def test_constraint_table_reader_passes_over_the_test_cell():
-    index_1, index_2, values = constraint_table(RELEASE2_050, "sg13g2_sdfbbp_1", "D", "CLK", "hold_rising",
+    index_1, index_2, values = constraint_table(RELEASE2_050, "sg13g2_sdfbbp_1", "D", "CLK", "setup_rising",
                                                 "rise_constraint")
     assert len(index_1) == len(index_2) == len(values) == 9 and all(len(row) == 9 for row in values)
 

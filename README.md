@@ -105,9 +105,9 @@ Before each group of runs fivmin prints how many simulations it needs and how ma
 | `lib/`, `lib/latch/`, `lib/gate/` | committed samples of the CI libraries, compared with the rebuilt ones in sign-off |
 | `lib/release/`, `lib/release2/` | committed release libraries, compared with those of `make release` in the release sign-offs `signoff/fivmin_release.toml`, `signoff/fivmin_release2_1p20V.toml` and `signoff/fivmin_release2_0p50V.toml` |
 
-The committed CI samples in `lib/`, `lib/latch/` and `lib/gate/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of the six cells at both corners, the first four into `lib/release/` and the scan flop and the clock gate into `lib/release2/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). The classes of the other five cells, which no survey has checked, can miss it there too, as the kept `sg13g2_sdfbbp_1` D hold rise table at 0.50 V does in grid cell 1,4 (`signoff/pending`, `survey:new-cells`).
+The committed CI samples in `lib/`, `lib/latch/` and `lib/gate/` hold a fixed list of constraint tables at 1.20 V. The release build searches every table of the six cells at both corners, but the clock gate's hold class at 0.50 V, the first four cells into `lib/release/` and the scan flop and the clock gate into `lib/release2/`, and at 0.50 V it keeps the classes whose unseen points pass, although the constraint survey finds the bound missed between some of them (`doc/results.md`). The classes of the other five cells, which no survey has checked, can miss it there too (`signoff/pending`, `survey:new-cells`).
 
-Each hold entry is the greatest of three searches: with the data pin at rest from the operating point, with it moving 10 calibration delays before the test edges, and with it moving at the setup entry of the same grid point, the latest move that STA accepts (`doc/method.md`, Data pin history). Its tables grow steeply with slew, and on the 9-point index every hold class of `lib/release/`, of the CI sample and of the 1.20 V library in `lib/release2/` misses its unseen points, so those libraries hold no hold tables (`signoff/pending`, the `hold` rows). The 0.50 V library in `lib/release2/` was written before the third search, and STA passes a data pulse there that the scan flop does not capture (`signoff/pending`, `arc:sg13g2_sdfbbp_1/hold/tt_0p50V_25C`). `scripts/hold_window.py LIB` prints setup plus hold for each data pin, and `scripts/late_hold.py LIB --cell CELL --table TABLE --supply V --row R --column C` searches one hold entry of a library again after a move at its setup entry.
+Each hold entry is the greatest of three searches: with the data pin at rest from the operating point, with it moving 10 calibration delays before the test edges, and with it moving at the setup entry of the same grid point, the latest move that STA accepts (`doc/method.md`, Data pin history). Its tables grow steeply with slew, and on the 9-point index every hold class of `lib/release/`, of the CI sample and of `lib/release2/` misses its unseen points, so those libraries hold no hold tables (`signoff/pending`, the `hold` rows). `scripts/hold_window.py LIB` prints setup plus hold for each data pin, and `scripts/late_hold.py LIB --cell CELL --table TABLE --supply V --row R --column C` searches one hold entry of a library again after a move at its setup entry.
 
 An arc with any failed point is left out of the library and named in `misses.txt`, and so is every table of a constraint class with an unseen point over its bound. A failed ngspice run is never given a value.
 

@@ -115,6 +115,6 @@ Each table is compared with direct bisections at its unseen points, the centres 
 
 ## The CI sample and the release build
 
-The CI sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, as the table in the README lists. The clock gate is built with `--no-constraints`, its delay tables and pin capacitance only. Every other constraint table of the sample comes from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it. `make sample` first checks the whole list with `fivmin liberty --check`, so a name that the cell does not have, a class named only in part, or a sample cell with no table named stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, the latch and the clock gate at 0.50 V and every other constraint table are built only by `make release`, which searches every table of the first four cells at both corners into `build/release/lib/`, and of the scan flop and the clock gate into `build/release2-1p20V/lib/` and `build/release2-0p50V/lib/`, one command a corner (`make release2-1p20V`, `make release2-0p50V`). `make release-check` signs off the CI sample with its three CI configurations and the release libraries with `signoff/fivmin_release.toml`, `signoff/fivmin_release2_1p20V.toml` and `signoff/fivmin_release2_0p50V.toml`. The sample searches no hold table, because the flop's D hold tables, in their three histories, were 405 of its 567 searches and kept `.ci/run` over 60 minutes on 2 cores. Instead `tests/test_late_search.py` searches D hold fall of `sg13g2_dfrbp_1` at 1.20 V in its three histories, with the setup rise table that places the late move, on the first two points of the kit's index (16 searches), and each table at its one unseen point. `signoff/pending` lists what CI does not build under `ci:` rows.
+The CI sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, as the table in the README lists. The clock gate is built with `--no-constraints`, its delay tables and pin capacitance only. Every other constraint table of the sample comes from `CI_TABLES` in the `Makefile`, the one place that names them. Each name is `CELL:TABLE` as `--constraint-table` takes it. `make sample` first checks the whole list with `fivmin liberty --check`, so a name that the cell does not have, a class named only in part, or a sample cell with no table named stops the build before any simulation. `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, the latch and the clock gate at 0.50 V and every other constraint table are built only by `make release`, which searches every table of the first four cells at both corners into `build/release/lib/`, and of the scan flop and the clock gate into `build/release2-1p20V/lib/` and `build/release2-0p50V/lib/`, one command a corner (`make release2-1p20V`, `make release2-0p50V`). At 0.50 V the command names its tables, `RELEASE2_050_TABLES` in the `Makefile`: every table of the scan flop and the setup tables of the clock gate, whose hold class it does not search there (`signoff/pending`, `arc:sg13g2_slgcp_1/hold/tt_0p50V_25C`). `make release-check` signs off the CI sample with its three CI configurations and the release libraries with `signoff/fivmin_release.toml`, `signoff/fivmin_release2_1p20V.toml` and `signoff/fivmin_release2_0p50V.toml`. The sample searches no hold table, because the flop's D hold tables, in their three histories, were 405 of its 567 searches and kept `.ci/run` over 60 minutes on 2 cores. Instead `tests/test_late_search.py` searches D hold fall of `sg13g2_dfrbp_1` at 1.20 V in its three histories, with the setup rise table that places the late move, on the first two points of the kit's index (16 searches), and each table at its one unseen point. `signoff/pending` lists what CI does not build under `ci:` rows.
 
 Beside the sample, `make test` runs 100 Monte Carlo samples of `sg13g2_dfrbp_1` at 0.50 V (`make mc-sample`), the 100-sample spread bench of `signoff run`, and the two Monte Carlo cross-checks (`make crosscheck`). It does not run `fivmin vddmin`, which needs the whole sweep and about 3,500 ngspice CPU s, or its tail check, which needs about 11,000 more (`doc/performance.md`), but their tests and the planted fault of the yield function run there. `make run` searches constraints at every corner into `build/lib/`. `.ci/run` also installs the Debian packages that the build uses (`make`, `python3-venv`, `patch`). At the end it prints the wall and CPU time of each step (`build/steps.txt`) and the ngspice CPU s of each group of fivmin's runs. `make cpu` prints the same table for `build/`, `build/latch/` and `build/gate/`, and `build/venv/bin/python -m fivmin.sim.cputime DIR ...` for any build folders.

@@ -6,7 +6,7 @@ This page gives the measured accuracy of the `sg13g2_dfrbp_1` libraries at 1.20 
 
 You sign off the CI sample with `make signoff`, which runs `signoff run` with `signoff/fivmin.toml` on the libraries that `make sample` wrote to `build/lib/`, with `signoff/fivmin_latch.toml` on the latch library in `build/latch/lib/` and with `signoff/fivmin_gate.toml` on the clock-gate library in `build/gate/lib/`. The sample holds `sg13g2_dfrbp_1` at 1.20 V and 0.50 V, and `sg13g2_dlhrq_1` and `sg13g2_slgcp_1` at 1.20 V, with the constraint tables of `CI_TABLES` in the `Makefile` at 1.20 V (the D setup tables of the flop and of the latch) and none of the clock gate. Every other table, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1`, and the latch and the clock gate at 0.50 V are built by `make release` and judged by `signoff/fivmin_release.toml`, `signoff/fivmin_release2_1p20V.toml` and `signoff/fivmin_release2_0p50V.toml`.
 
-The `signoff/fivmin.toml` and `signoff/fivmin_latch.toml` rows come from `make sample` and `make signoff` in the `.ci/run` of commit 1f3a00c on a clean clone, the `signoff/fivmin_release.toml` row from `signoff run signoff/fivmin_release.toml` on the rebuild under Hold after a late data move, and the `signoff/fivmin_release2_1p20V.toml` row from `signoff run signoff/fivmin_release2_1p20V.toml` after `make release2-1p20V` on the second rebuild there. The figures of the other rows come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
+The `signoff/fivmin.toml` and `signoff/fivmin_latch.toml` rows come from `make sample` and `make signoff` in the `.ci/run` of commit 1f3a00c on a clean clone, the `signoff/fivmin_release.toml` row from `signoff run signoff/fivmin_release.toml` on the rebuild under Hold after a late data move, and the `signoff/fivmin_release2_1p20V.toml` and `signoff/fivmin_release2_0p50V.toml` rows from `signoff run` after `make release2-1p20V` and `make release2-0p50V` on the second and third rebuilds there. The figures of the other rows come from `make release-check JOBS=8` in a clean clone of commit 972f2eb with an empty HOME, which reused the results stored by the runs of the same decks in `.ci/run` of commit 083f5ab and in a release build of commit d9b2992 (`fivmin -j 6 --build build/release liberty` over the four cells at both corners, in a clean clone). The release libraries of that build equal those of commit 75a0ef2 in every figure, and the release build left out exactly the classes of the earlier run, with the same errors.
 
 | Configuration | Libraries | Arcs against ngspice | Other checks | Verdict |
 |---|---|---|---|---|
@@ -15,9 +15,10 @@ The `signoff/fivmin.toml` and `signoff/fivmin_latch.toml` rows come from `make s
 | `signoff/fivmin_release.toml` | four cells at 1.20 V and 0.50 V, the libraries of the rebuild with the late history under Hold after a late data move | 226 of 226 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 | `signoff/fivmin_gate.toml` | `sg13g2_slgcp_1` at 1.20 V, commit 180110c | 11 of 11 | lock, rebuilt, reference, liberty, logic, the fault (1 of 1) | SIGNOFF PASS |
 | `signoff/fivmin_release2_1p20V.toml` | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 1.20 V, the library of the rebuild with the late history under Hold after a late data move | 81 of 81 | lock, rebuilt, reference, liberty, logic | SIGNOFF PASS |
+| `signoff/fivmin_release2_0p50V.toml` | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 0.50 V, the library of the rebuild with the late history under Hold after a late data move | 77 of 77 | lock, rebuilt, liberty, logic; no kit table at 0.50 V | SIGNOFF PASS |
 | `signoff/fivmin_release2.toml`, both corners, before the split | `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` at 1.20 V and 0.50 V, the libraries of commit 5e2947b, written before the late history | 174 of 174 | lock, rebuilt, reference at 1.20 V, liberty, logic | SIGNOFF PASS |
 
-The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, and hold of D at 1.20 V, which CI does not search; hold of D in the latch sample, where CI searches the setup tables only; hold of D of all four cells of `lib/release/` at both corners and setup of D of `sg13g2_dlhrq_1` at 0.50 V; hold of GATE and SCE of `sg13g2_slgcp_1` at both corners in `lib/release2/`, and hold of D, SCD and SCE of `sg13g2_sdfbbp_1` at 1.20 V there. `signoff/fivmin_release2_0p50V.toml` has not been run: its library is still the one that the command of both corners wrote. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 4 % (flop), 9 % (latch), 8 % (release) and 8 % (second release, 7.98 %) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
+The command notes the constraint classes that each library leaves out: setup and hold of D in the CI sample at 0.50 V, where CI searches no constraints, and hold of D at 1.20 V, which CI does not search; hold of D in the latch sample, where CI searches the setup tables only; hold of D of all four cells of `lib/release/` at both corners and setup of D of `sg13g2_dlhrq_1` at 0.50 V; hold of GATE and SCE of `sg13g2_slgcp_1` at both corners in `lib/release2/`, and hold of D, SCD and SCE of `sg13g2_sdfbbp_1` at both corners there. The note does not name the pulse width, recovery and removal classes that the release build also leaves out, which stand on `signoff/pending`. It notes the constraints at 1.20 V as 4 % (flop), 9 % (latch), 8 % (release) and 8 % (second release, 7.98 %) from the kit's at the median, and does not judge them. The `.ci/run` of commit 083f5ab, with 2 workers beside a loaded machine, gave the same two CI verdicts.
 
 The run below is the older `.ci/run` on a clean clone of commit 47b1945 with 2 workers and an empty HOME, when the sample searched every constraint table of `sg13g2_dfrbp_1` at 1.20 V.
 
@@ -124,7 +125,7 @@ Both latches share the reset pulse width at 1.20 V, 88.4 ps at the first interva
 
 ### The scan flop and the clock gate
 
-`sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` are built by the second release build, `fivmin --build build/release2 liberty --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` on the 9-point index, on the tree of commit df979df. The clock gate was run first, alone, with 7 workers (`--cell sg13g2_slgcp_1`), and the scan flop in a build folder of its own with 8 workers at nice 19 beside it; the full command then wrote both libraries from the stored results, the scan flop's copied into `build/release2`. The 1.20 V hold rows are from the rebuild with the late history under Hold after a late data move, whose other 1.20 V rows and tables came out the same. Each class is judged as for the other cells.
+`sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` are built by the second release build, `fivmin --build build/release2 liberty --supply 1.2 --supply 0.5 --cell sg13g2_sdfbbp_1 --cell sg13g2_slgcp_1` on the 9-point index, on the tree of commit df979df. The clock gate was run first, alone, with 7 workers (`--cell sg13g2_slgcp_1`), and the scan flop in a build folder of its own with 8 workers at nice 19 beside it; the full command then wrote both libraries from the stored results, the scan flop's copied into `build/release2`. The hold rows are from the rebuilds with the late history under Hold after a late data move, whose other rows and tables came out the same. Each class is judged as for the other cells.
 
 | Cell | Corner | Class | Points | Over the bound | Worst point (table, cell) | Direct (ps) | Error (ps) | Bound (ps) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -134,16 +135,16 @@ Both latches share the reset pulse width at 1.20 V, 88.4 ps at the first interva
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | removal | 20 | 0 | SET_B removal_rising rise_constraint, 0,0 | 30.1 | +0.5 | 2.00 | kept |
 | `sg13g2_sdfbbp_1` | tt_1p20V_25C | pulse width | 48 | 0 | CLK min_pulse_width rise_constraint, 0,0 | 100.3 | +3.0 | 5.01 | kept |
 | `sg13g2_sdfbbp_1` | tt_0p50V_25C | setup | 60 | 0 | D setup_rising fall_constraint, 4,4 | 4738.0 | +74.3 | 236.90 | kept |
-| `sg13g2_sdfbbp_1` | tt_0p50V_25C | hold | 120 | 0 | D hold_rising fall_constraint, 3,3 | -1954.9 | -54.6 | 97.75 | kept |
+| `sg13g2_sdfbbp_1` | tt_0p50V_25C | hold | 180 | 7 | SCE hold_rising rise_constraint/SCE-late, 1,1 | -529.2 | +258.5 | 26.46 | left out |
 | `sg13g2_sdfbbp_1` | tt_0p50V_25C | recovery | 20 | 4 | SET_B recovery_rising rise_constraint, 5,5 | 1101.7 | +152.9 | 55.08 | left out |
 | `sg13g2_sdfbbp_1` | tt_0p50V_25C | removal | 20 | 0 | SET_B removal_rising rise_constraint, 0,0 | 1487.6 | -31.8 | 74.38 | kept |
 | `sg13g2_sdfbbp_1` | tt_0p50V_25C | pulse width | 48 | 2 | CLK min_pulse_width rise_constraint, 1,0 | 6624.2 | +591.2 | 331.21 | left out |
 | `sg13g2_slgcp_1` | tt_1p20V_25C | setup | 40 | 0 | GATE setup_rising rise_constraint, 0,0 | 84.5 | +2.5 | 4.22 | kept |
 | `sg13g2_slgcp_1` | tt_1p20V_25C | hold | 120 | 4 | SCE hold_rising rise_constraint/SCE-late, 4,4 | 411.1 | -31.2 | 20.56 | left out |
 | `sg13g2_slgcp_1` | tt_0p50V_25C | setup | 40 | 0 | GATE setup_rising rise_constraint, 0,0 | 3869.7 | +168.4 | 193.49 | kept |
-| `sg13g2_slgcp_1` | tt_0p50V_25C | hold | 40 at rest | 0 | GATE hold_rising rise_constraint, 0,0 | -2734.1 | -117.5 | 136.70 | left out: the moved history was not searched to the end |
+| `sg13g2_slgcp_1` | tt_0p50V_25C | hold | | | | | | | not searched by `make release2-0p50V` |
 
-The clock gate keeps its setup class at both corners and leaves its hold class out at both: at 1.20 V its late history misses, and at 0.50 V the moved history was not searched to the end; that row gives the at-rest points. Its worst setup point at 0.50 V lies in the first diagonal cell of GATE setup rise, at 87 % of the bound. A setup fall trial whose CLK high phase ends while GCLK carries its small bump after the CLK edge adds the CLK fall to that bump: at 0,0 of GATE setup fall the entry is 2542.7 ps with CLK high for 15 calibration delays and 2528.7 ps with 30, 60 or 240 (the tables' trial decks, run by a probe script that is not kept on the tree of commit df979df), so for a high phase that short the table is up to 14 ps low there, against a bound of 126 ps. Between grid points off the diagonal, which the unseen points do not hold, the at-rest hold rise tables miss the bound: at the centre of grid cell 1,4 (constrained 3.71 ns, related 22.0 ns) a direct bisection needs 340.0 ps of GATE against the table's 297.0 ps (bound 17.0 ps) and 164.6 ps of SCE against 123.1 ps (bound 8.2 ps), from `constraint.direct_points` in a probe script that is not kept, on the tree of commit df979df (`signoff/pending`, `survey:new-cells`).
+The clock gate keeps its setup class at both corners and leaves its hold class out at both: at 1.20 V its late history misses, and at 0.50 V `make release2-0p50V` does not search it. Its worst setup point at 0.50 V lies in the first diagonal cell of GATE setup rise, at 87 % of the bound. A setup fall trial whose CLK high phase ends while GCLK carries its small bump after the CLK edge adds the CLK fall to that bump: at 0,0 of GATE setup fall the entry is 2542.7 ps with CLK high for 15 calibration delays and 2528.7 ps with 30, 60 or 240 (the tables' trial decks, run by a probe script that is not kept on the tree of commit df979df), so for a high phase that short the table is up to 14 ps low there, against a bound of 126 ps. Between grid points off the diagonal, which the unseen points do not hold, the at-rest hold rise tables miss the bound: at the centre of grid cell 1,4 (constrained 3.71 ns, related 22.0 ns) a direct bisection needs 340.0 ps of GATE against the table's 297.0 ps (bound 17.0 ps) and 164.6 ps of SCE against 123.1 ps (bound 8.2 ps), from `constraint.direct_points` in a probe script that is not kept, on the tree of commit df979df (`signoff/pending`, `survey:new-cells`).
 The SET_B recovery of the scan flop grows steeply with slew along the diagonal: at 1.20 V the direct bisections read 38.6, 79.5, 150.9 and 259.1 ps over the last four diagonal cells, so the bilinear table lies above the curve between points, by up to 9.0 ps at cell 6,6. It leaves the recovery class out at both corners, with the RESET_B table, whose points all pass. The pulse width class misses at 0.50 V only in the second interval of the CLK tables, as for the other two flops. Every class left out stands on `signoff/pending` with its error and bound.
 
 `signoff run signoff/fivmin_release2.toml`, the configuration of both corners before each corner had its own, on the libraries of the moved-history rebuild under Hold after a late data move, then committed in `lib/release2/`, ended SIGNOFF PASS with 174 of 174 arcs (run on the tree of the commit that adds the moved history), 6 of 6 logic items and 20 of 20 liberty items, noting that the 0.50 V library leaves out the clock gate's hold of GATE and SCE, and the reference check at 1.20 V (kit median 3.00 % of the delay and slew entries; constraints 9.46 % from the kit's at the median, noted and not judged). The logic check read the scan flop's `ff` group with both preset variables and the clock gate's `latch` group against the transistors, and OpenSTA and Yosys read the clock-gate attributes and the scan flop's `test_cell` without a warning. In the CI sample, `signoff run signoff/fivmin_gate.toml` on the clock gate at 1.20 V ended SIGNOFF PASS with 11 of 11 arcs, a kit median of 1.40 % and its planted fault caught. `signoff run signoff/fivmin_release2_1p20V.toml` on the 1.20 V library of the rebuild with the late history ended SIGNOFF PASS with 81 of 81 arcs, 3 of 3 logic items and 10 of 10 liberty items, noting that the library leaves out the hold of D, SCD and SCE of the scan flop and of GATE and SCE of the clock gate (kit median 3.00 % of the delay and slew entries; constraints 7.98 % from the kit's at the median, noted and not judged).
@@ -235,15 +236,15 @@ Each range is the least and greatest over the 81 grid points, from the JSON reco
 
 Both hold classes now miss their unseen points in the late history, so `lib/release2/` holds no hold table at 1.20 V (the table under The scan flop and the clock gate, and `signoff/pending`, the `hold` rows). The scan flop misses by +2.5 ps against 2 ps at SCE hold rise 1,1 (the run also counts D hold rise 0,0 at +2.0 ps, on the bound, as over it; `signoff/pending`, `miss:verdict-rounding`), and the clock gate by up to -31.2 ps against 20.6 ps at SCE hold rise 4,4, where the table lies below the direct value.
 
-The 0.50 V library is still the one written before the late history. `scripts/late_hold.py -j 2` on its tables finds the scan flop's hold class short of that history at the point of each pin's least setup plus hold:
+The 0.50 V corner was run again from an empty result store on the tree of commit 89548e7, as two processes side by side on 8 cores: `fivmin -j 7 --build build/r2-flop-050 liberty --supply 0.5 --cell sg13g2_sdfbbp_1` (started with `-j 5` and resumed from its stored results) and the clock gate with the four setup tables that `RELEASE2_050_TABLES` in the `Makefile` names. Then `make release2-0p50V JOBS=8`, on a folder holding the merged results of the two, found every run stored and wrote `lib/release2/fivmin_sg13g2_tt_0p50V_25C.lib`. The new library differs from the old one only in the order of the tables in its header command and in the scan flop's hold tables, which it leaves out; every other table is the same. The late history against the greater of the other two:
 
-| Cell | Corner | Table, point | Library (ps) | Late history (ps) | Bound (ps) |
-|---|---|---|---|---|---|
-| `sg13g2_sdfbbp_1` | tt_0p50V_25C | D hold rise, 8,8 | -25219.6 | 73946.2 | 3697.3 |
-| `sg13g2_sdfbbp_1` | tt_0p50V_25C | SCD hold rise, 8,8 | -31557.0 | 77617.8 | 3880.9 |
-| `sg13g2_sdfbbp_1` | tt_0p50V_25C | SCE hold rise, 8,1 | -39085.6 | 24795.9 | 1239.8 |
+| Cell | Table | Late entries at 0.50 V (ps) | Over the other two (ps) |
+|---|---|---|---|
+| `sg13g2_sdfbbp_1` | D hold rise / fall | 401.9 to 73,946.9 / 17.4 to 65,693.7 | +5,489 to +99,167 / +1,857 to +82,974 |
+| `sg13g2_sdfbbp_1` | SCD hold rise / fall | 390.7 to 77,618.4 / 79.5 to 71,095.5 | +6,164 to +109,175 / +2,346 to +92,657 |
+| `sg13g2_sdfbbp_1` | SCE hold rise / fall | -2,552.2 to 42,476.8 / 113.6 to 67,379.7 | +2,257 to +63,880 / +2,016 to +85,849 |
 
-It stands on `signoff/pending` under its class, until `make release2-0p50V` builds that corner again. The clock gate's hold class at 0.50 V stays left out.
+The late entry is the greatest of the three at 81 of 81 points of every table. The hold class misses 7 of its 180 unseen points, all in the late history and in the first three diagonal cells, worst +258.5 ps against 26.5 ps at SCE hold rise 1,1 (`signoff/pending`, `arc:sg13g2_sdfbbp_1/hold/tt_0p50V_25C`). So `lib/release2/` holds no hold table at either corner. `tests/test_release2_hold.py` runs, for each scan-flop hold table that the committed 0.50 V library writes, the pulse from the written setup entry to the written hold entry at grid point 0,0; on the library written before the late history the flop lost that pulse in all six tables.
 
 The late history of D hold fall of `sg13g2_dfrbp_1` at 1.20 V misses its first diagonal cell, 19.85 ps in the table against 16.85 ps direct, +3.0 ps against the 2 ps floor of the bound (`make sample` on the tree of the commit that adds the late history, when the CI sample still searched the flop's hold tables; the release build's row on `signoff/pending` gives the same error). `tests/test_late_search.py` searches that table in its three histories on the first two points of the kit's index, where its run on the tree of the commit that takes the hold tables out of the sample read late entries of 4.9, 110.6, 144.7 and 217.0 ps, each 27.8 to 308.9 ps over the other two. The late tables grow by about 90 ps an index step along the diagonal there, where the at-rest tables move by a few ps.
 

@@ -66,7 +66,7 @@ The second release build at 1.20 V, with all three histories, was run from an em
 
 The two calibration runs of each process (about 1 CPU s) are not in the table. A scan-flop trial cost 1.38 CPU s and a clock-gate trial 1.95. The late searches took 5,714 CPU s for the scan flop and 5,607 for the clock gate, about a fifth of each cell's constraint searches. Their rounds were narrow: 160 rounds for the clock gate's 324 late searches and 139 for the scan flop's 486, against 138 and 147 rounds for the 972 and 1,836 searches before them.
 
-The 0.50 V corner of the second release build was run from an empty result store on the tree of commit 89548e7, as `fivmin -j 5`, then `-j 7`, `--build build/r2-flop-050 liberty --supply 0.5 --cell sg13g2_sdfbbp_1` and the clock gate with `-j 3` in `build/r2-gate-050`, side by side on 8 cores; the scan flop took 3 hours and 14 minutes of wall time. Its `cpu.csv` counts 32,267 runs and 63,415 ngspice CPU s, at 11.5 trials a search. The clock gate's counts 5,969 runs and 16,687 CPU s, which hold the hold trials of a first start that searched its every table and was stopped after 114 of its 972 searches, before `make release2-0p50V` named its setup tables only (12.1 trials a search).
+The 0.50 V corner of the second release build was run from an empty result store on the tree of commit ae0add6, whose product code 89548e7 leaves unchanged, as `fivmin -j 5`, then `-j 7`, `--build build/r2-flop-050 liberty --supply 0.5 --cell sg13g2_sdfbbp_1` and the clock gate with `-j 3` in `build/r2-gate-050`, side by side on 8 cores; the scan flop took 3 hours and 14 minutes of wall time. Its `cpu.csv` counts 32,267 runs and 63,415 ngspice CPU s, at 11.5 trials a search. The clock gate's counts 5,969 runs and 16,687 CPU s, which hold the hold trials of a first start that searched its every table and was stopped after 114 of its 972 searches, before `make release2-0p50V` named its setup tables only (12.1 trials a search).
 
 ## Constraint searches
 

@@ -236,7 +236,7 @@ Each range is the least and greatest over the 81 grid points, from the JSON reco
 
 Both hold classes now miss their unseen points in the late history, so `lib/release2/` holds no hold table at 1.20 V (the table under The scan flop and the clock gate, and `signoff/pending`, the `hold` rows). The scan flop misses by +2.5 ps against 2 ps at SCE hold rise 1,1 (the run also counts D hold rise 0,0 at +2.0 ps, on the bound, as over it; `signoff/pending`, `miss:verdict-rounding`), and the clock gate by up to -31.2 ps against 20.6 ps at SCE hold rise 4,4, where the table lies below the direct value.
 
-The 0.50 V corner was run again from an empty result store on the tree of commit 89548e7, as two processes side by side on 8 cores: `fivmin -j 7 --build build/r2-flop-050 liberty --supply 0.5 --cell sg13g2_sdfbbp_1` (started with `-j 5` and resumed from its stored results) and the clock gate with the four setup tables that `RELEASE2_050_TABLES` in the `Makefile` names. Then `make release2-0p50V JOBS=8`, on a folder holding the merged results of the two, found every run stored and wrote `lib/release2/fivmin_sg13g2_tt_0p50V_25C.lib`. The new library differs from the old one only in the order of the tables in its header command and in the scan flop's hold tables, which it leaves out; every other table is the same. The late history against the greater of the other two:
+The 0.50 V corner was run again from an empty result store on the tree of commit ae0add6, whose product code 89548e7 leaves unchanged, as two processes side by side on 8 cores: `fivmin -j 7 --build build/r2-flop-050 liberty --supply 0.5 --cell sg13g2_sdfbbp_1` (started with `-j 5` and resumed from its stored results) and the clock gate with the four setup tables that `RELEASE2_050_TABLES` in the `Makefile` names. Then `make release2-0p50V JOBS=8`, on a folder holding the merged results of the two, found every run stored and wrote `lib/release2/fivmin_sg13g2_tt_0p50V_25C.lib`. The new library differs from the old one only in the order of the tables in its header command and in the scan flop's hold tables, which it leaves out; every other table is the same. The late history against the greater of the other two:
 
 | Cell | Table | Late entries at 0.50 V (ps) | Over the other two (ps) |
 |---|---|---|---|
